@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and ran no
+simulation. Each finding below gives the failing case, its severity, the fix that the plan
+now carries, and the test or run that covers it. Where that test is not built yet, the
+finding says so and its rows stand on the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Injection switched on at an arbitrary ring phase captures A falling, or in quarter
+       mode B rising or falling, while the logic assumes A rising. The decision inverts or
+       reads a pair at its peak and the integrator runs away. Cold start would fail in about
+       half the fallback starts and three quarters of the quarter starts.
+     - critical
+     - Every strobe samples all six pairs. The signs of pairs 1, 2, 4 and 5 name the crossing
+       met, which selects the deciding pair and its polarity, and the predicted step of
+       N mod 4 must hold on every cycle.
+     - The tracking RTL testbench starts from each of the four capture points. The loop
+       bench starts the transistor loop more than 45 degrees from the A rising crossing.
+       The logic bench and the model's cold start from both capture points are not built yet.
+   * - 2
+     - Fallback at 28/4 and quarter at 29/4 differ by 3.6 %, four times any lock range, and
+       may lie in different bands, so one fine search cannot serve both.
+     - critical
+     - Each ratio gets its own band and fine search with the output stopped and injection
+       off. The fallback codes are kept for the return.
+     - Not built yet: the sequencer and the logic bench (cases at 25/4, 29/4 and 39/4).
+   * - 3
+     - A reference that returns after a loss, or a gap shorter than the loss threshold, lets
+       pulses reach the ring before the sequencer can stop the output, and one pull of 40
+       degrees leaves a runt pulse. Sampling the reference level with div_clk never sees a
+       change at ratio 8.
+     - critical
+     - refmon clears inj_gate at once from the div_clk domain, and only the sequencer sets
+       it again, after the mux acknowledges stop and a new fine search.
+     - Not built yet: refmon, the sequencer and the mux bench (row 6 of the specification).
+   * - 4
+     - A 5-bit bank with a capacitor ratio of 3 covers neither end of the range over corners,
+       and its top step nearly fills the fine range, leaving 3 % overlap.
+     - critical
+     - A 6-bit bank spanning at least 4.5 at typical, a fine range of at least 12 %, and
+       ring cell delay targets set per corner.
+     - The bands bench at all three corners (band_low, band_high, band_overlap). band_search
+       needs the logic's band search and is not built yet.
+   * - 5
+     - A bang-bang integrator dithers one fine LSB. With an LSB of 0.05 % and a correction
+       of 0.3 the settled edge moves about 3 ps in four cycles, over the 2 ps wander row.
+     - major
+     - A 10-bit fine DAC with an LSB of at most 0.015 %, a correction of at least 0.5, the
+       frequency error taken over at least 40 reference cycles and the wander at the last
+       edge before each pulse.
+     - The loop bench rows lock_quarter and lock_quarter_wander. model_agreement and the
+       model's wander row are not built yet.
+   * - 6
+     - The quarter lock range at 29/4 is below 1.7 % times the correction. A ring slipping
+       by 0.2 to 0.4 % reads within one count on a 256-cycle window, so lock was reported
+       while slipping.
+     - major
+     - Quarter correction of at least 0.5 measured with A and B fired together, a lock
+       range of at least 0.4 %, final fine steps counted over 4096 cycles, and lock on
+       1024-cycle windows with every snapshot agreeing.
+     - Not built yet: the quarter correction and lock range rows of the pulse bench, and
+       lockdet with its slipping case in the logic bench.
+   * - 7
+     - samp was read on the reference edge that launches the next strobe, racing the
+       receiver, strobe and comparator, so the logic could take a stale decision.
+     - major
+     - samp is captured on the falling edge of ref, half a period after the strobe.
+     - The tracking RTL captures samp on the falling edge, and runs so in the transistor loop.
+       The flow's input delays from the sampler bench are not built yet.
+   * - 8
+     - The loop bench could take 21 to 35 minutes a corner, over the bench time-out.
+     - major
+     - The first transistor run times one reference cycle of the whole loop at each corner,
+       and every bench is budgeted from that cost. The two-run form stands ready.
+     - The pilot timing in the simulation time notes, and CI's wall time.
+   * - 9
+     - A sampler fault aimed at holdover would not be caught, because that bench has no
+       sampler and reversed tracking stays under the 2 % row.
+     - major
+     - The pair-0 sampler with swapped inputs is aimed at model_lock_fallback, whose bench
+       characterises every sampler in place.
+     - Not built yet: the model bench and its fault entry.
+   * - 10
+     - A ratio of 41 or 42 brackets and locks above 4.0 GHz, and a write in the middle of a
+       sequence changes the target under it.
+     - minor
+     - The ratio register accepts 24 to 40 only, and a new ratio restarts the sequence.
+     - Not built yet: the register block and its logic bench case.

@@ -1,0 +1,119 @@
+// Fine-code tracking
+
+module track (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       load,
+    input  logic       quarter,
+    input  logic [5:0] ratio,
+    input  logic [2:0] gain_shift,
+    input  logic [9:0] fine_init,
+    input  logic [5:0] samp,
+    output logic [9:0] fine,
+    output logic [1:0] crossing,
+    output logic       valid,
+    output logic       early,
+    output logic       agree,
+    output logic [7:0] agree_count
+);
+
+  localparam int FRACTION = 7;
+  localparam int WIDTH = 10 + FRACTION;
+  localparam logic [WIDTH-1:0] MIDSCALE = {1'b1, {(WIDTH - 1) {1'b0}}};
+
+  logic [1:0] reset_chain;
+  logic reset_sync_n;
+  logic [5:0] samp_held;
+  logic [1:0] seen_crossing;
+  logic seen_valid;
+  logic seen_early;
+  logic [1:0] expected;
+  logic seeded;
+  logic match;
+  logic load_pending;
+  logic [WIDTH-1:0] level;
+  logic [WIDTH:0] step;
+  logic [WIDTH:0] raised;
+  logic [WIDTH:0] lowered;
+  logic [WIDTH-1:0] level_next;
+
+  // Synchronise reset release
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_chain <= '0;
+    else reset_chain <= {reset_chain[0], 1'b1};
+  end
+
+  assign reset_sync_n = reset_chain[1];
+
+  // Capture the samplers half a period after the strobe
+  always_ff @(negedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) samp_held <= '0;
+    else samp_held <= samp;
+  end
+
+  crossing_decode decode (
+      .samp    (samp_held),
+      .crossing(seen_crossing),
+      .valid   (seen_valid),
+      .early   (seen_early)
+  );
+
+  // Check the crossing against the ratio
+  assign match = seeded && seen_crossing == expected;
+
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      crossing    <= '0;
+      valid       <= 1'b0;
+      early       <= 1'b0;
+      agree       <= 1'b0;
+      agree_count <= '0;
+      expected    <= '0;
+      seeded      <= 1'b0;
+    end else if (!enable) begin
+      valid       <= 1'b0;
+      agree       <= 1'b0;
+      agree_count <= '0;
+      seeded      <= 1'b0;
+    end else begin
+      valid  <= seen_valid;
+      agree  <= seen_valid && match;
+      seeded <= seeded || seen_valid;
+
+      if (seen_valid) begin
+        crossing <= seen_crossing;
+        early    <= seen_early;
+        expected <= seen_crossing + ratio[1:0];
+      end else begin
+        expected <= expected + ratio[1:0];
+      end
+
+      if (!(seen_valid && match)) agree_count <= '0;
+      else if (agree_count != '1) agree_count <= agree_count + 8'd1;
+    end
+  end
+
+  // Step the accumulator, saturating at both ends
+  assign step    = (WIDTH + 1)'(1) << gain_shift;
+  assign raised  = {1'b0, level} + step;
+  assign lowered = {1'b0, level} - step;
+
+  assign level_next = seen_early ? (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0])
+                                : (raised[WIDTH] ? '1 : raised[WIDTH-1:0]);
+
+  // Sit at mid-scale in reset and load fine_init on the first edge after it
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      level        <= MIDSCALE;
+      load_pending <= 1'b1;
+    end else begin
+      load_pending <= 1'b0;
+      if (load || load_pending) level <= {fine_init, 1'b1, {(FRACTION - 1) {1'b0}}};
+      else if (enable && seen_valid) level <= level_next;
+    end
+  end
+
+  assign fine = level[WIDTH-1:FRACTION];
+
+endmodule

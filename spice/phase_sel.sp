@@ -1,0 +1,128 @@
+* Injection phase selector
+.subckt phase_sel pulse en0 en1 en2 en3 en4 en5 g0 g1 g2 g3 g4 g5 strobe vdd vss
+
+* drive switch gate 0
+Nmp_a0 gb0 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b0 gb0 en0 vdd vdd pmos_lvt nfin=6
+Nmn_a0 gb0 pulse x0 vss nmos_lvt nfin=8  $ series pair, pulse input at the output for speed
+Nmn_b0 x0 en0 vss vss nmos_lvt nfin=8
+Nmp_o0 g0 gb0 vdd vdd pmos_lvt nfin=18  $ fast rise into the 24-fin switch gate
+Nmn_o0 g0 gb0 vss vss nmos_lvt nfin=12
+Cgb0 gb0 vss {cwire}
+Cx0 x0 vss {cwire}
+Cg0 g0 vss {cwire}
+
+* drive switch gate 1
+Nmp_a1 gb1 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b1 gb1 en1 vdd vdd pmos_lvt nfin=6
+Nmn_a1 gb1 pulse x1 vss nmos_lvt nfin=8
+Nmn_b1 x1 en1 vss vss nmos_lvt nfin=8
+Nmp_o1 g1 gb1 vdd vdd pmos_lvt nfin=18
+Nmn_o1 g1 gb1 vss vss nmos_lvt nfin=12
+Cgb1 gb1 vss {cwire}
+Cx1 x1 vss {cwire}
+Cg1 g1 vss {cwire}
+
+* drive switch gate 2
+Nmp_a2 gb2 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b2 gb2 en2 vdd vdd pmos_lvt nfin=6
+Nmn_a2 gb2 pulse x2 vss nmos_lvt nfin=8
+Nmn_b2 x2 en2 vss vss nmos_lvt nfin=8
+Nmp_o2 g2 gb2 vdd vdd pmos_lvt nfin=18
+Nmn_o2 g2 gb2 vss vss nmos_lvt nfin=12
+Cgb2 gb2 vss {cwire}
+Cx2 x2 vss {cwire}
+Cg2 g2 vss {cwire}
+
+* drive switch gate 3
+Nmp_a3 gb3 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b3 gb3 en3 vdd vdd pmos_lvt nfin=6
+Nmn_a3 gb3 pulse x3 vss nmos_lvt nfin=8
+Nmn_b3 x3 en3 vss vss nmos_lvt nfin=8
+Nmp_o3 g3 gb3 vdd vdd pmos_lvt nfin=18
+Nmn_o3 g3 gb3 vss vss nmos_lvt nfin=12
+Cgb3 gb3 vss {cwire}
+Cx3 x3 vss {cwire}
+Cg3 g3 vss {cwire}
+
+* drive switch gate 4
+Nmp_a4 gb4 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b4 gb4 en4 vdd vdd pmos_lvt nfin=6
+Nmn_a4 gb4 pulse x4 vss nmos_lvt nfin=8
+Nmn_b4 x4 en4 vss vss nmos_lvt nfin=8
+Nmp_o4 g4 gb4 vdd vdd pmos_lvt nfin=18
+Nmn_o4 g4 gb4 vss vss nmos_lvt nfin=12
+Cgb4 gb4 vss {cwire}
+Cx4 x4 vss {cwire}
+Cg4 g4 vss {cwire}
+
+* drive switch gate 5
+Nmp_a5 gb5 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b5 gb5 en5 vdd vdd pmos_lvt nfin=6
+Nmn_a5 gb5 pulse x5 vss nmos_lvt nfin=8
+Nmn_b5 x5 en5 vss vss nmos_lvt nfin=8
+Nmp_o5 g5 gb5 vdd vdd pmos_lvt nfin=18
+Nmn_o5 g5 gb5 vss vss nmos_lvt nfin=12
+Cgb5 gb5 vss {cwire}
+Cx5 x5 vss {cwire}
+Cg5 g5 vss {cwire}
+
+* drive the replica
+* Same driver as the six, enabled for good, so the strobe follows the pulse over the corners.
+Nmp_a6 gb6 pulse vdd vdd pmos_lvt nfin=6
+Nmp_b6 gb6 vdd vdd vdd pmos_lvt nfin=6
+Nmn_a6 gb6 pulse x6 vss nmos_lvt nfin=8
+Nmn_b6 x6 vdd vss vss nmos_lvt nfin=8
+Nmp_o6 replica gb6 vdd vdd pmos_lvt nfin=18
+Nmn_o6 replica gb6 vss vss nmos_lvt nfin=12
+Cgb6 gb6 vss {cwire}
+Cx6 x6 vss {cwire}
+Creplica replica vss {cwire}
+
+* load the replica like a switch gate
+* The channel is tied to vss because the block has no ring common-mode node.
+Nmn_dummy vss replica vss vss nmos_lvt nfin=24
+
+* set the strobe latch on the replica edge
+* The resistor puts the strobe edge about 11 ps after the pulse centre at typical, where the
+* measured injection null lies, and tracks the delay resistor in pulse_gen.
+Rset replica set {38k*rscale}
+Nmp_s1 s1 set vdd vdd pmos_lvt nfin=2
+Nmp_s2 set_n hold s1 vdd pmos_lvt nfin=2
+Nmn_s1 set_n set vss vss nmos_lvt nfin=2
+Nmn_s2 set_n hold vss vss nmos_lvt nfin=1
+Nmp_h1 h1 reset vdd vdd pmos_lvt nfin=1
+Nmp_h2 hold set_n h1 vdd pmos_lvt nfin=1
+Nmn_h1 hold reset vss vss nmos_lvt nfin=1
+Nmn_h2 hold set_n vss vss nmos_lvt nfin=1
+
+* drive the sampler clocks
+* six samplers of four fins each
+Nmp_st strobe set_n vdd vdd pmos_lvt nfin=8
+Nmn_st strobe set_n vss vss nmos_lvt nfin=6
+
+* time the strobe high phase
+* Only the rising side of slow goes through the resistor. The falling side is fast, so reset
+* is a short self-timed pulse and the latch is ready again well before the next edge.
+Nmp_r1 r1 set_n vdd vdd pmos_lvt nfin=1
+Rstretch r1 slow {100k*rscale}
+Nmn_r1 slow set_n vss vss nmos_lvt nfin=1
+Cstretch slow vss {10f*cscale}
+* minimum size because the input ramp is slow
+Nmp_r2 slow_n slow vdd vdd pmos_lvt nfin=1
+Nmn_r2 slow_n slow vss vss nmos_lvt nfin=1
+Nmp_r3 reset slow_n vdd vdd pmos_lvt nfin=1
+Nmn_r3 reset slow_n vss vss nmos_lvt nfin=1
+
+* wire loads
+Cset set vss {cwire}
+Cs1 s1 vss {cwire}
+Cset_n set_n vss {cwire}
+Ch1 h1 vss {cwire}
+Chold hold vss {cwire}
+Cstrobe strobe vss {cwire}
+Cr1 r1 vss {cwire}
+Cslow slow vss {cwire}
+Cslow_n slow_n vss {cwire}
+Creset reset vss {cwire}
+.ends phase_sel

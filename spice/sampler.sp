@@ -1,0 +1,58 @@
+* StrongARM sampler
+
+* The ring pair crosses at 0.15-0.35 V, which leaves an NMOS input with
+* under 0.35 V of gate drive at ss. A PMOS input sees vdd minus that
+* common mode (0.3-0.5 V), so the StrongARM is built upside down: PMOS tail
+* and input pair, outputs reset low and one rises at the decision.
+.subckt sampler inp inn clk q vdd vss
+
+* strobe inverter, the only load on the shared strobe net
+Nmpstrobe clkb clk vdd vdd pmos_lvt nfin=3
+Nmnstrobe clkb clk vss vss nmos_lvt nfin=4
+Cclkb clkb vss {cwire}
+
+* tail
+* Kept small against the input width, so the pair runs at high gm/Id and
+* the latch mismatch refers to the input divided by a larger gain.
+Nmtail tail clkb vdd vdd pmos_lvt nfin=8
+Ctail tail vss {cwire}
+
+* input pair, slvt for gate drive at the highest common mode
+* nfin=16 sets the offset floor (3 sigma 16 mV from the pair alone) and adds
+* under 0.4 fF to each ring node.
+Nminp xn inp tail vdd pmos_slvt nfin=16
+Nminn xp inn tail vdd pmos_slvt nfin=16
+Cxn xn vss {cwire}
+Cxp xp vss {cwire}
+
+* regenerative latch
+* The PMOS pair is the second offset source. slvt and nfin=8 give the
+* lowest input-referred share, wider fins raise its gain more than they cut sigma.
+Nmlatchpn decn decp xn vdd pmos_slvt nfin=8
+Nmlatchpp decp decn xp vdd pmos_slvt nfin=8
+* rvt turns the NMOS on later in the rise, so its mismatch counts less
+Nmlatchnn decn decp vss vss nmos_rvt nfin=4
+Nmlatchnp decp decn vss vss nmos_rvt nfin=4
+Cdecn decn vss {cwire}
+Cdecp decp vss {cwire}
+
+* reset low while the strobe is low
+* xn and xp are left to settle near |vtp| through the latch PMOS. Clearing
+* them to vss made the latch PMOS offset about 40 % larger.
+Nmresetdn decn clkb vss vss nmos_lvt nfin=1
+Nmresetdp decp clkb vss vss nmos_lvt nfin=1
+
+* NOR set-reset latch, holds q while both outputs are reset low
+Nmpq1 qmid decn vdd vdd pmos_lvt nfin=3
+Nmpq2 q qb qmid vdd pmos_lvt nfin=3
+Nmnq1 q decn vss vss nmos_lvt nfin=2
+Nmnq2 q qb vss vss nmos_lvt nfin=2
+Nmpqb1 qbmid decp vdd vdd pmos_lvt nfin=3
+Nmpqb2 qb q qbmid vdd pmos_lvt nfin=3
+Nmnqb1 qb decp vss vss nmos_lvt nfin=2
+Nmnqb2 qb q vss vss nmos_lvt nfin=2
+Cqmid qmid vss {cwire}
+Cqbmid qbmid vss {cwire}
+Cqb qb vss {cwire}
+Cq q vss {cwire}
+.ends sampler

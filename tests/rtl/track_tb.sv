@@ -1,0 +1,277 @@
+// Tracking testbench
+
+`timescale 1ps / 1ps
+
+module track_tb;
+
+  localparam int HALF_PERIOD = 1250;
+  localparam int STROBE_DELAY = 100;
+  localparam int OFFSET = 10;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic enable;
+  logic load;
+  logic quarter;
+  logic [5:0] ratio;
+  logic [2:0] gain_shift;
+  logic [9:0] fine_init;
+  logic [5:0] samp;
+  logic [9:0] fine;
+  logic [1:0] crossing;
+  logic valid;
+  logic early;
+  logic agree;
+  logic [7:0] agree_count;
+  logic [22:0] outputs;
+
+  int passed = 0;
+  int failed = 0;
+  int unknown_outputs = 0;
+  bit watching = 1'b0;
+
+  track dut (.*);
+
+  assign outputs = {fine, crossing, valid, early, agree, agree_count};
+
+  always #HALF_PERIOD clk = !clk;
+
+  // Count unknown outputs once reset has been applied
+  always @(negedge clk) begin
+    if (watching && $isunknown(outputs)) begin
+      unknown_outputs++;
+      $display("unknown output at %0t ps: fine=%b crossing=%b valid=%b early=%b agree=%b count=%b",
+               $time, fine, crossing, valid, early, agree, agree_count);
+    end
+  end
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // Return the sampler signs for a ring phase in degrees
+  function automatic logic [5:0] signs(input int phase);
+    int angle;
+    for (int k = 0; k < 6; k++) begin
+      angle = ((phase - 30 * k) % 360 + 360) % 360;
+      signs[k] = angle > 0 && angle < 180;
+    end
+  endfunction
+
+  // Present one strobe and wait until the logic has used it
+  task automatic strobe(input int phase);
+    samp = signs(phase);
+    @(posedge clk);
+    #STROBE_DELAY;
+  endtask
+
+  task automatic set_ratio(input int n);
+    ratio   = 6'(n);
+    quarter = n % 2;
+  endtask
+
+  task automatic load_code(input int code);
+    fine_init = 10'(code);
+    load = 1'b1;
+    @(posedge clk);
+    #STROBE_DELAY;
+    load = 1'b0;
+    check(fine == 10'(code), $sformatf("load of %0d gave %0d", code, fine));
+  endtask
+
+  // Run a locked sequence at ratio n and check decode, polarity and agreement
+  task automatic run_ratio(input int n, input int start_phase, input int cycles);
+    int phase;
+    int offset;
+    int expected_crossing;
+    int previous_fine;
+    bit expected_early;
+    $display("ratio %0d: %0d cycles from phase %0d", n, cycles, start_phase);
+    set_ratio(n);
+    enable = 1'b0;
+    strobe(start_phase);
+    enable = 1'b1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      offset = (cycle % 3 == 2) ? -OFFSET : OFFSET;
+      phase = start_phase + cycle * n * 90 + offset;
+      expected_crossing = ((start_phase + cycle * n * 90) / 90) % 4;
+      expected_early = offset > 0;
+      previous_fine = fine;
+      strobe(phase);
+      check(valid === 1'b1, $sformatf("ratio %0d cycle %0d not valid", n, cycle));
+      check(crossing == 2'(expected_crossing),
+            $sformatf("ratio %0d cycle %0d crossing %0d, expected %0d", n, cycle, crossing,
+                      expected_crossing));
+      check(early == expected_early, $sformatf("ratio %0d cycle %0d early %b", n, cycle, early));
+      check(int'(fine) == previous_fine + (expected_early ? -1 : 1),
+            $sformatf("ratio %0d cycle %0d fine %0d after %0d", n, cycle, fine, previous_fine));
+      check(agree == (cycle > 0), $sformatf("ratio %0d cycle %0d agree %b", n, cycle, agree));
+      check(agree_count == 8'(cycle),
+            $sformatf("ratio %0d cycle %0d count %0d", n, cycle, agree_count));
+    end
+  endtask
+
+  initial begin
+    int previous_code;
+
+    rst_n = 1'b0;
+    enable = 1'b0;
+    load = 1'b0;
+    gain_shift = 3'd7;
+    fine_init = 10'd300;
+    samp = '0;
+    set_ratio(29);
+
+    // Reset with the clock running
+    $display("reset");
+    #1;
+    watching = 1'b1;
+    repeat (3) @(posedge clk);
+    #STROBE_DELAY;
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #STROBE_DELAY;
+    check(!$isunknown(outputs), "outputs known after reset");
+    check(fine == 10'd300, $sformatf("fine_init after reset gave %0d", fine));
+    check(valid == 1'b0 && agree == 1'b0 && agree_count == 8'd0, "idle flags after reset");
+
+    // Decode every crossing, early and late
+    $display("decode of the four crossings");
+    set_ratio(28);
+    enable = 1'b1;
+    for (int c = 0; c < 4; c++) begin
+      for (int direction = 0; direction < 2; direction++) begin
+        previous_code = fine;
+        strobe(90 * c + (direction ? OFFSET : -OFFSET));
+        check(valid && crossing == 2'(c), $sformatf("crossing %0d decoded as %0d valid %b", c, crossing, valid));
+        check(early == direction[0], $sformatf("crossing %0d early %b", c, early));
+        check(int'(fine) == previous_code + (direction ? -1 : 1),
+              $sformatf("crossing %0d fine %0d after %0d", c, fine, previous_code));
+      end
+    end
+
+    // Reject patterns between crossings
+    $display("invalid patterns");
+    for (int phase = 35; phase < 360; phase += 90) begin
+      previous_code = fine;
+      strobe(phase);
+      check(!valid && !agree && agree_count == 0, $sformatf("phase %0d accepted", phase));
+      check(int'(fine) == previous_code, $sformatf("phase %0d moved fine", phase));
+    end
+
+    // Predict quarter and fallback sequences
+    load_code(500);
+    run_ratio(29, 0, 12);
+    run_ratio(29, 180, 12);
+    run_ratio(28, 0, 8);
+    run_ratio(28, 180, 8);
+    run_ratio(30, 0, 8);
+    run_ratio(30, 180, 8);
+
+    // Break agreement with a skipped crossing
+    $display("skipped crossing");
+    set_ratio(29);
+    for (int cycle = 0; cycle < 4; cycle++) strobe(cycle * 29 * 90 + OFFSET);
+    check(agree && agree_count == 3, $sformatf("run previous_code skip count %0d", agree_count));
+    strobe(6 * 29 * 90 + OFFSET);
+    check(valid && !agree && agree_count == 0, "skip not flagged");
+    strobe(7 * 29 * 90 + OFFSET);
+    check(agree && agree_count == 1, "no agreement after reseed");
+
+    // Disagree every cycle when the ratio is wrong
+    $display("wrong ratio");
+    set_ratio(30);
+    enable = 1'b0;
+    strobe(0);
+    enable = 1'b1;
+    for (int cycle = 0; cycle < 6; cycle++) begin
+      strobe(cycle * 29 * 90 + OFFSET);
+      check(valid && !agree && agree_count == 0, $sformatf("wrong ratio cycle %0d agreed", cycle));
+    end
+
+    // A miss clears the run but keeps the prediction
+    $display("miss inside a run");
+    set_ratio(29);
+    for (int cycle = 0; cycle < 3; cycle++) strobe(cycle * 29 * 90 + OFFSET);
+    strobe(3 * 29 * 90 + 45);
+    check(!valid && agree_count == 0, "miss not flagged");
+    strobe(4 * 29 * 90 + OFFSET);
+    check(agree && agree_count == 1, "prediction lost across a miss");
+
+    // Saturate the agreement count
+    $display("agreement count saturation");
+    set_ratio(28);
+    for (int cycle = 0; cycle < 260; cycle++) strobe(cycle % 2 ? OFFSET : -OFFSET);
+    check(agree && agree_count == 8'd255, $sformatf("count %0d after 260 cycles", agree_count));
+
+    // Ignore samplers that change after the falling edge
+    $display("capture on the falling edge");
+    previous_code = fine;
+    samp = signs(-OFFSET);
+    @(negedge clk);
+    #STROBE_DELAY;
+    samp = signs(45);
+    @(posedge clk);
+    #STROBE_DELAY;
+    check(valid && !early && int'(fine) == previous_code + 1, "late change reached the logic");
+
+    // Slow the loop with a smaller gain
+    $display("gain_shift 5");
+    gain_shift = 3'd5;
+    load_code(400);
+    for (int cycle = 0; cycle < 8; cycle++) strobe(-OFFSET);
+    check(fine == 10'd402, $sformatf("eight late steps at gain 5 gave %0d", fine));
+    for (int cycle = 0; cycle < 8; cycle++) strobe(OFFSET);
+    check(fine == 10'd400, $sformatf("eight early steps at gain 5 gave %0d", fine));
+    gain_shift = 3'd0;
+    for (int cycle = 0; cycle < 64; cycle++) strobe(-OFFSET);
+    check(fine == 10'd401, $sformatf("64 late steps at gain 0 gave %0d", fine));
+    gain_shift = 3'd7;
+
+    // Saturate at both ends
+    $display("saturation");
+    set_ratio(28);
+    load_code(1021);
+    for (int cycle = 0; cycle < 5; cycle++) strobe(-OFFSET);
+    check(fine == 10'd1023, $sformatf("top saturation gave %0d", fine));
+    load_code(2);
+    for (int cycle = 0; cycle < 5; cycle++) strobe(OFFSET);
+    check(fine == 10'd0, $sformatf("bottom saturation gave %0d", fine));
+    strobe(-OFFSET);
+    check(fine == 10'd1, "no recovery from bottom");
+
+    // Hold while disabled
+    $display("hold while disabled");
+    enable = 1'b0;
+    load_code(700);
+    for (int cycle = 0; cycle < 4; cycle++) strobe(-OFFSET);
+    check(fine == 10'd700 && !valid && !agree && agree_count == 0, "code moved while disabled");
+
+    // Reset in the middle of a run
+    $display("reset during a run");
+    enable = 1'b1;
+    fine_init = 10'd123;
+    for (int cycle = 0; cycle < 4; cycle++) strobe(-OFFSET);
+    rst_n = 1'b0;
+    #1;
+    check(!$isunknown(outputs), "outputs known in reset");
+    @(posedge clk);
+    #STROBE_DELAY;
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #STROBE_DELAY;
+    check(fine == 10'd123, $sformatf("fine_init after second reset gave %0d", fine));
+
+    check(unknown_outputs == 0, "unknown outputs seen");
+    $display("reset_unknown_outputs = %0d", unknown_outputs);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "track_tb failed");
+    $finish;
+  end
+
+endmodule
