@@ -5,7 +5,7 @@ CONFIG := signoff/ocafracmult.toml
 RTL := rtl/crossing_decode.sv rtl/track.sv
 BUILD := build
 
-.PHONY: all kit rtl synth test check sim bands pilot clean
+.PHONY: all kit rtl synth test check sim bands plots clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -49,8 +49,9 @@ sim: kit
 bands: kit
 	signoff sim $(CONFIG) bands
 
-pilot: kit
-	signoff sim $(CONFIG) pilot
+# Datasheet plots from the last whole sign-off run
+plots:
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf $(BUILD)

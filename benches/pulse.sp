@@ -23,12 +23,12 @@ Xgen ref inj_gate pw0 pw1 pulse vddb 0 pulse_gen
 Xsel pulse vdd 0 0 vdd 0 0 g0 g1 g2 g3 g4 g5 strobe vddb 0 phase_sel
 
 * load with the injection switch gates
-Nsw0 mid g0 mid 0 nmos_lvt nfin=24
-Nsw1 mid g1 mid 0 nmos_lvt nfin=24
-Nsw2 mid g2 mid 0 nmos_lvt nfin=24
-Nsw3 mid g3 mid 0 nmos_lvt nfin=24
-Nsw4 mid g4 mid 0 nmos_lvt nfin=24
-Nsw5 mid g5 mid 0 nmos_lvt nfin=24
+Nsw0 mid g0 mid 0 nmos_lvt nfin=8
+Nsw1 mid g1 mid 0 nmos_lvt nfin=8
+Nsw2 mid g2 mid 0 nmos_lvt nfin=8
+Nsw3 mid g3 mid 0 nmos_lvt nfin=8
+Nsw4 mid g4 mid 0 nmos_lvt nfin=8
+Nsw5 mid g5 mid 0 nmos_lvt nfin=8
 Cg0 g0 0 {cwire}
 Cg1 g1 0 {cwire}
 Cg2 g2 0 {cwire}

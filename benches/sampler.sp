@@ -1,4 +1,4 @@
-sampler bench: decision delay, 1 mV resolution and mismatch offset
+sampler bench: decision delay and 1 mV resolution
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -53,6 +53,10 @@ Xl6 vss vdd q6 y6 INVx1_ASAP7_75t_R
 
 .tran 1p 18.5n 0 2p
 .options method=trap
+* Shunt every node with 10 G to ground so the operating point converges.
+* At ff and -40 C the stacked input nodes float on leakage alone while the
+* tail is off, and the solver fails without it. It carries under 0.1 nA.
+.options rshunt=1e10
 
 .control
 run
@@ -94,11 +98,10 @@ while k lt 7
   let k = k + 1
 end
 echo "sampler_errors = $&errors"
-let resolves = errors eq 0
-echo "sampler_resolves = $&resolves"
 
 * measure decision delay per common mode, worse of q rising and falling
 * A failed measurement keeps its 1 s preset, so it shows as a huge delay.
+let slow = 0
 let c = 0
 foreach cm 150 250 350
   let worst10 = 0
@@ -119,6 +122,9 @@ foreach cm 150 250 350
     end
     let j = j + 1
   end
+  if worst1 gt 1e-9
+    let slow = slow + 1
+  end
   let ps10 = worst10*1e12
   let ps1 = worst1*1e12
   echo "sampler_delay_10mv_cm{$cm}_ps = $&ps10"
@@ -128,83 +134,11 @@ foreach cm 150 250 350
   end
   let c = c + 1
 end
-* search the offset of 30 seeded mismatch draws, six samplers a run
-* Every device gets delvtrand = vt_sigma_fin/sqrt(nfin) x gauss, seeded per sampler.
-* A 9-step binary search on the trim source converges on the flip point.
-* The reported 3 sigma is never below the largest offset seen.
-alter vmode dc = 0
-alter @vstrobe[pulse] = [ $&vfull 0 0.98n 20p 20p 0.5n 1.5n ]
-let sigma_fin = v(sigma)[0]
-set vt_sigma = "$&sigma_fin"
-set offset_sum = 0
-set offset_square = 0
-set offset_worst = 0
-foreach r 0 1 2 3 4
-  foreach s 1 2 3 4 5 6
-    let seed = 6*$r + $s
-    setseed $&seed
-    foreach dev nmpstrobe nmnstrobe nmtail nminp nminn nmlatchpn nmlatchpp nmlatchnn nmlatchnp nmresetdn nmresetdp nmpq1 nmpq2 nmnq1 nmnq2 nmpqb1 nmpqb2 nmnqb1 nmnqb2
-      let fins = @n.xs{$s}.{$dev}[nfin]
-      let shift = $vt_sigma/sqrt(fins)*sgauss(0)
-      alter @n.xs{$s}.{$dev}[delvtrand] = $&shift
-    end
-    alter v.xd{$s}.vtrim dc = 0
-  end
-  delete all
-  stop when time > 1.7e-9
-  tran 1p 14.5e-9 0 2p
-  let vhalf = v(vdd)[0]/2
-  foreach s 1 2 3 4 5 6
-    let trim$s = 0
-  end
-  let step = 0.032
-  let k = 0
-  while k lt 9
-    let n = length(time)
-    foreach s 1 2 3 4 5 6
-      if v(q$s)[n-1] gt vhalf
-        let trim$s = trim$s - step
-      else
-        let trim$s = trim$s + step
-      end
-      let value = trim$s
-      alter v.xd{$s}.vtrim dc = $&value
-    end
-    let step = step/2
-    delete all
-    let k = k + 1
-    if k lt 9
-      let tnext = 1.7e-9 + k*1.5e-9
-      stop when time > $&tnext
-      resume
-    end
-  end
-  foreach s 1 2 3 4 5 6
-    let seed = 6*$r + $s
-    let offset_mv = trim$s*1000
-    echo "seed $&seed offset $&offset_mv mV"
-    let sum = $offset_sum + offset_mv
-    let square = $offset_square + offset_mv^2
-    let worst = $offset_worst
-    if abs(offset_mv) gt worst
-      let worst = abs(offset_mv)
-    end
-    set offset_sum = "$&sum"
-    set offset_square = "$&square"
-    set offset_worst = "$&worst"
-  end
-end
-let mean = $offset_sum/30
-let sigma_mv = sqrt(($offset_square - 30*mean^2)/29)
-let three_sigma = 3*sigma_mv
-let worst = $offset_worst
-if worst gt three_sigma
-  let three_sigma = worst
-end
-echo "sampler_offset_mean_mv = $&mean"
-echo "sampler_offset_sigma_mv = $&sigma_mv"
-echo "sampler_offset_3sigma_mv = $&three_sigma"
-echo "sampler_offset_max_mv = $offset_worst"
+
+* resolve only with every decision right and every delay measured
+let resolves = (errors eq 0) and (slow eq 0)
+echo "sampler_resolves = $&resolves"
+
 echo "sampler bench done"
 .endc
 .end

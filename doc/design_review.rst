@@ -100,3 +100,57 @@ First review
      - minor
      - The ratio register accepts 24 to 40 only, and a new ratio restarts the sequence.
      - Not built yet: the register block and its logic bench case.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases. Each was
+checked with the shortest run that could show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - refmon samples a 200 MHz toggle with div_clk. With the ring near 1.6 GHz during a band
+       search, div_clk is also 200 MHz, every sample is equal, a loss is flagged and start-up
+       hangs. At ratio 8 in lock, div_clk can sit on the toggle's edges.
+     - critical
+     - refmon samples a 3-bit Gray counter clocked by ref and flags a loss only when the
+       sampled value has not changed for 6 div_clk cycles.
+     - Not built yet: refmon and the logic bench. The rule stands with refmon on the pending list.
+   * - 12
+     - Twelve inverters in one loop have a DC state with alternate nodes high and low, held by
+       the main inverters against the latches. No bench started the ring from power-up, so a
+       ring that never starts could meet every row.
+     - major
+     - A start-up bench powers the ring and bias from a 1 ns supply ramp, and holds a second
+       ring in the latched state at power-up. Both must oscillate.
+     - startup bench at every corner, rows ring_start_ramp and ring_start_latched. It passed
+       at the typical corner on the schematic (both rings reach the full 0.75 V swing).
+   * - 13
+     - The strobe is not aligned with the injection null. The tracker then holds the ring
+       edge where every pulse moves it, so the ring drifts back between pulses, giving a
+       frequency error and a large reference spur.
+     - major
+     - The strobe is set by a replica of the switch driver with the switch's gate load, and its
+       delay was moved from the pulse centre to the injection null measured at typical (about
+       11 ps after the centre). A limit on the offset at every corner, and the offset in the
+       model's spur run, come with the pulse bench's phase-response runs.
+     - The case showed in the first transistor loop, which slipped every 11 to 12 reference
+       cycles (see the design failures). The loop bench now runs with the moved strobe. The
+       offset limit at every corner is not built yet and is listed.
+   * - 14
+     - A 1 % supply step moves the free-running ring by up to 0.8 %, twice the required
+       quarter lock range, and the sequencer has no defined exit for a lock lost after release.
+     - major
+     - On a lost lock the sequencer stops the output with acknowledge, searches band and fine
+       again, relocks, and falls back if quarter mode fails. The supply step in quarter lock
+       goes into the logic and mux benches.
+     - Not built yet: the sequencer, the logic bench and the mux bench. The exit is written
+       into the sequencer's entry on the pending list.

@@ -21,9 +21,11 @@ BAND_BITS = 6
 FINE_BITS = 10
 FINE_TOP = 2**FINE_BITS - 1
 
-# Transient settings: trap from a supply ramp, at least 80 steps a ring cycle. The fast
-# corner's time step collapsed at a 4 ps ceiling, so it runs at 3 ps.
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+# Transient settings: trap from a supply ramp with a 3 ps ceiling, over 100 steps a ring cycle.
+# The time step can still collapse near a pulse edge (seen at 4 ps at two corners), so a run
+# that fails that way is run once more at half the ceiling, which then holds for the bench.
+MAX_STEP = 3e-12
+RETRIES = 1
 FREE_SETTLE = 0.5e-9
 FREE_PERIODS = 4
 
@@ -31,10 +33,15 @@ FREE_PERIODS = 4
 LOOP_NUM = 29
 LOOP_DEN = 4
 LOOP_PAIRS = (0, 3)
-LOOP_CYCLES = 60
+LOOP_CYCLES = 56
 LOOP_WINDOW = 40
 START_PHASE_DEG = 150.0
-GAIN_SHIFT = 6
+GAIN_SHIFT = 5
+
+# The pulse on the pair at its peak delays the ring every cycle (0.17 % in the first loop),
+# and a pulse before the crossing pulls it only weakly. The start code is therefore found
+# 0.3 % fast, so that the first pulses act on the strong side, and the integrator centres it.
+SEARCH_BIAS = 0.003
 
 
 class BenchError(RuntimeError):
@@ -61,10 +68,7 @@ class Simulator:
         self.folder = corner["dir"]
         self.folder.mkdir(parents=True, exist_ok=True)
         self.seconds = {}
-        process = os.environ.get("SIGNOFF_PROCESS", corner["corner"][:2])
-        if process not in MAX_STEP:
-            raise BenchError(f"no time step is set for process {process}")
-        self.max_step = MAX_STEP[process]
+        self.max_step = MAX_STEP
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
         if not osdi.is_file():
@@ -83,6 +87,22 @@ class Simulator:
         ])
 
     def run(self, name, deck):
+        """Run one deck, once more at half the time-step ceiling if the step collapses."""
+        for attempt in range(RETRIES + 1):
+            try:
+                return self.run_once(name, deck)
+            except BenchError as error:
+                if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+                    raise
+                ceiling = f"{self.max_step:.1e} uic"
+                if ceiling not in deck:
+                    raise
+                self.max_step /= 2
+                deck = deck.replace(ceiling, f"{self.max_step:.1e} uic")
+                print(f"  {name}: time step collapsed, running again at a "
+                      f"{self.max_step * 1e12:.1f} ps ceiling", flush=True)
+
+    def run_once(self, name, deck):
         """Run one deck and return its log; any error or an unfinished run fails."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
@@ -343,9 +363,11 @@ def align_start(sim, band, fine, frequency):
     t = data["time"]
     vdd = sim.corner["vdd"]
     rising = measure.diff_crossings(t, data["v(xtop.xring.p0)"], data["v(xtop.xring.p6)"], "rise")
+    # skip any strobe that the supply ramp makes before the first reference edge
     strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
+    strobes = strobes[strobes > delay]
     if strobes.size < 2:
-        raise BenchError("align run: fewer than two strobes")
+        raise BenchError("align run: fewer than two strobes after the first reference edge")
     period = 1 / frequency
     phase = ring_phase_at(rising, period, strobes[:1])[0]
     shift = ((START_PHASE_DEG - phase) / 360.0 % 1.0) * period
@@ -357,7 +379,7 @@ def align_start(sim, band, fine, frequency):
 def loop_bench(sim):
     target = LOOP_NUM / LOOP_DEN * REF_HZ
     build_logic(sim)
-    band, fine, frequency = search_codes(sim, target)
+    band, fine, frequency = search_codes(sim, target * (1 + SEARCH_BIAS))
     delay = align_start(sim, band, fine, frequency)
     data = loop_deck(sim, "loop", band, fine, delay, LOOP_PAIRS, LOOP_CYCLES)
     report_loop(sim, data, band, fine, delay, frequency)
@@ -465,13 +487,15 @@ def band_sweep(sim, name, fine, bands, segments, vdd_scale=1.0):
              ".endc", ".end", ""]
     sim.run(name, "\n".join(deck))
     data = read_run(sim, name, probes, stop)
-    rising = measure.diff_crossings(data["time"], data[probes[0]], data[probes[1]], "rise")
+    both = np.sort(np.concatenate([
+        measure.diff_crossings(data["time"], data[probes[0]], data[probes[1]], direction)
+        for direction in ("rise", "fall")]))
     result = {}
     for index, band in enumerate(bands):
-        inside = rising[(rising > starts[index] + BAND_SETTLE) & (rising < starts[index + 1])]
-        if inside.size < 3:
+        inside = both[(both > starts[index] + BAND_SETTLE) & (both < starts[index + 1])]
+        if inside.size < 4:
             raise BenchError(f"{name}: band {band} gave {inside.size} crossings")
-        result[band] = measure.frequency(inside)
+        result[band] = measure.frequency(inside) / 2
     return result
 
 
@@ -515,7 +539,7 @@ def bands_bench(sim):
     raised = band_sweep(sim, "supply_up", middle, [32], [3e-9], 1.01)[32]
     sensitivity = measure.supply_sensitivity(nominal, raised, vdd, vdd * 1.01)
 
-    print(f"overlap_pair = {pair[0]}.{pair[1]}")
+    print(f"overlap_band = {min(pair)}")
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
@@ -524,14 +548,91 @@ def bands_bench(sim):
     print(f"supply_sens = {sensitivity:.3f}")
 
 
+OFFSET_SEEDS = 30
+OFFSET_STEPS = 9
+
+
+def sampler_devices(netlist):
+    """Device names and fin counts of the sampler subcircuit."""
+    devices, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "sampler"]:
+            inside = True
+        elif inside and fields and fields[0].lower().startswith(".ends"):
+            break
+        elif inside and fields and fields[0][0] in "Nn":
+            fins = [field for field in fields if field.lower().startswith("nfin=")]
+            if not fins:
+                raise BenchError(f"sampler device {fields[0]} has no nfin")
+            devices.append((fields[0].lower(), int(fins[0].split("=")[1])))
+    if not devices:
+        raise BenchError("no sampler subcircuit in the netlist")
+    return devices
+
+
+def sampler_offset_bench(sim):
+    """Offset of 30 seeded samplers, six a run, by a binary search on the input trim."""
+    sigma_fin = float(os.environ.get("SIGNOFF_VT_SIGMA_FIN", "nan"))
+    if not math.isfinite(sigma_fin):
+        raise BenchError("SIGNOFF_VT_SIGMA_FIN is not set")
+    devices = sampler_devices(sim.corner["netlist"])
+    circuit = (ROOT / "benches/sampler.sp").read_text().split(".control")[0].splitlines()[1:]
+    offsets = []
+    for run in range(OFFSET_SEEDS // 6):
+        lines = [f"* sampler offset run {run}", f".include {sim.corner['header']}",
+                 f".include {sim.corner['netlist']}", *circuit, ".control",
+                 "alter vmode dc = 0", "alter @vstrobe[pulse] = [ {vdd} 0 0.98n 20p 20p 0.5n 1.5n ]"
+                 .replace("{vdd}", str(sim.corner["vdd"]))]
+
+        # draw every device's threshold offset from its sampler's seed
+        for slot in range(1, 7):
+            seed = 6 * run + slot
+            draws = np.random.default_rng(seed).standard_normal(len(devices))
+            for (name, fins), draw in zip(devices, draws):
+                lines.append(f"alter @n.xs{slot}.{name}[delvtrand] = "
+                             f"{sigma_fin / math.sqrt(fins) * draw:.6e}")
+        lines += ["stop when time > 1.7e-9", "tran 1p 14.5e-9 0 2p",
+                  "let vhalf = v(vdd)[0]/2"]
+        lines += [f"let trim{slot} = 0" for slot in range(1, 7)]
+        lines += ["let step = 0.032", "let k = 0", f"while k lt {OFFSET_STEPS}",
+                  "  let n = length(time)"]
+        for slot in range(1, 7):
+            lines += [f"  if v(q{slot})[n-1] gt vhalf", f"    let trim{slot} = trim{slot} - step",
+                      "  else", f"    let trim{slot} = trim{slot} + step", "  end",
+                      f"  let value = trim{slot}", f"  alter v.xd{slot}.vtrim dc = $&value"]
+        lines += ["  let step = step/2", "  delete all", "  let k = k + 1",
+                  f"  if k lt {OFFSET_STEPS}", "    let tnext = 1.7e-9 + k*1.5e-9",
+                  "    stop when time > $&tnext", "    resume", "  end", "end"]
+        lines += [f"echo \"offset {slot} = $&trim{slot}\"" for slot in range(1, 7)]
+        lines += ["echo bench_done", "quit", ".endc", ".end", ""]
+        log = sim.run(f"offset{run}", "\n".join(lines))
+        found = re.findall(r"^offset (\d) = (\S+)", log, re.MULTILINE)
+        if len(found) != 6:
+            raise BenchError(f"offset{run}: {len(found)} of 6 offsets printed")
+        for slot, value in found:
+            offsets.append(float(value) * 1000)
+            print(f"seed {6 * run + int(slot)}: offset {offsets[-1]:+.2f} mV", flush=True)
+
+    # print the figures
+    values = np.array(offsets)
+    three_sigma = 3 * values.std(ddof=1)
+    print(f"sampler_offset_mean_mv = {values.mean():.3f}")
+    print(f"sampler_offset_sigma_mv = {values.std(ddof=1):.3f}")
+    print(f"sampler_offset_max_mv = {np.abs(values).max():.3f}")
+    print(f"sampler_offset_3sigma_mv = {max(three_sigma, np.abs(values).max()):.3f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "bands", "pilot"):
-        print("usage: bench.py loop|bands|pilot", file=sys.stderr)
+    benches = {"loop": loop_bench, "pilot": pilot_bench, "bands": bands_bench,
+               "sampler_offset": sampler_offset_bench}
+    if len(argv) != 2 or argv[1] not in benches:
+        print("usage: bench.py " + "|".join(benches), file=sys.stderr)
         return 2
     try:
         corner = environment()
         sim = Simulator(corner)
-        {"loop": loop_bench, "pilot": pilot_bench, "bands": bands_bench}[argv[1]](sim)
+        benches[argv[1]](sim)
     except (BenchError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

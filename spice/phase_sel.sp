@@ -6,7 +6,7 @@ Nmp_a0 gb0 pulse vdd vdd pmos_lvt nfin=6
 Nmp_b0 gb0 en0 vdd vdd pmos_lvt nfin=6
 Nmn_a0 gb0 pulse x0 vss nmos_lvt nfin=8  $ series pair, pulse input at the output for speed
 Nmn_b0 x0 en0 vss vss nmos_lvt nfin=8
-Nmp_o0 g0 gb0 vdd vdd pmos_lvt nfin=18  $ fast rise into the 24-fin switch gate
+Nmp_o0 g0 gb0 vdd vdd pmos_lvt nfin=18  $ sharp edges into the switch gate
 Nmn_o0 g0 gb0 vss vss nmos_lvt nfin=12
 Cgb0 gb0 vss {cwire}
 Cx0 x0 vss {cwire}
@@ -81,7 +81,7 @@ Creplica replica vss {cwire}
 
 * load the replica like a switch gate
 * The channel is tied to vss because the block has no ring common-mode node.
-Nmn_dummy vss replica vss vss nmos_lvt nfin=24
+Nmn_dummy vss replica vss vss nmos_lvt nfin=8
 
 * set the strobe latch on the replica edge
 * The resistor puts the strobe edge about 11 ps after the pulse centre at typical, where the

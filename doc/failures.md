@@ -48,3 +48,44 @@ keyword) gave misleading syntax errors and was renamed. Constant part-selects in
 A plain least-squares fit of output edges read 11.4 ppm on a test signal of 10 ppm with a 3 ps
 four-cycle pattern. The frequency error now averages each block of 29 output edges before the
 fit, which removes the pattern's bias to within 0.05 ppm.
+
+## First transistor loop slipped every eleven cycles
+The first whole-loop run at 29/4 (typical corner, 84 reference cycles) read the crossings in
+the right order (c stepping by one each cycle) but slipped every 11 to 12 reference cycles, with
+the edge drifting about 4 ps a cycle between slips. Two causes showed in short phase-response
+runs of the top with one pulse. The ring's response to a pulse is one-sided: a pulse that comes
+after the crossing pulls the crossing to the pulse's trailing edge, while one that comes before
+it moves the crossing by only about a third. And the strobe sat at the pulse centre, about
+11 ps before the injection null, so the tracker held the ring where each pulse delayed it and
+the ring drifted late between pulses. The strobe's delay in phase_sel was moved to the measured
+null (38 kΩ in place of 9 kΩ), and the integrator gain was raised from a quarter to half an LSB
+a cycle.
+
+## Switch drivers sized for the wrong switch
+phase_sel and pulse_gen were first sized for an 8-fin injection switch. The ring's switch was
+then sized at 24 fins, so the drivers were scaled up by three, the replica's dummy load was made
+equal to the switch, and the pulse bench now loads the drivers with 24-fin gates. The nominal
+trim became 10, because trim 01 falls to about 24 ps at the fast corner with the faster driver.
+
+## Code search ran out of crossings in the slowest band
+The loop bench's code search first measured band 63 for its period line, where the ring runs at
+about 1 GHz and a 2.7 ns run held only two crossings. The line is now taken from bands 0 and 32,
+and each free run lasts long enough for four periods at the slowest frequency it can meet.
+
+## Sampler kickback slowed the ring by 1.7 %
+With the offset-trimmed sampler (each input two 16-fin devices in series) the whole loop did not
+lock at all. The ring ran at 2.86 GHz against 2.909 GHz free running, and the crossing met by
+the pulse walked through A and B every cycle. The alignment run, which has strobes but no
+injection, showed why: every strobe lengthened the next ring periods by 30 to 40 ps in all,
+because the StrongARM's tail and latch swing couple into the twelve ring nodes through the large
+input gates at the very moment the deciding pair crosses. The same happened with 24-fin
+injection switches, so the switch was not the cause. The input pair went back to two fins, which
+brings the kickback back to what the first loop saw and leaves the 20 mV offset target open.
+The two-fin pair with the large latch of the offset-trimmed design does not resolve a 1 mV input
+at the slow corner, and its run fails its time step at the fast corner, so both sampler rows
+stand on the pending list until a sampler with an isolated input is drawn.
+
+## Band sweep over its time limit at the slow corner
+The bands bench took longer than its 30-minute limit at ss_0p665v_125c while four whole-loop runs
+shared the machine (one sweep of 64 bands took 15 minutes). It now has 75 minutes. At the fast
+corner it finished and showed a supply sensitivity of 1.59 % per % against 0.66 at typical.
