@@ -52,7 +52,7 @@ def lock_plot(folder, out):
     probes = ["v(ref)", "v(clk_out)"] + [f"v(fine{k}_in)" for k in range(10)]
     data = measure.read_wrdata(str(Path(folder) / "loop.txt"), probes)
     t = data["time"]
-    vdd = float(np.max(data["v(ref)"]))
+    vdd = float(np.median(data["v(ref)"][data["v(ref)"] > np.max(data["v(ref)"]) / 2]))
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     out_edges = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
     offset = (ref - measure.edge_before(out_edges, ref)) * 1e12
@@ -73,14 +73,15 @@ def lock_plot(folder, out):
 
 
 def main(argv):
-    runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/ocafracmult/spec"
-    logs = [(corner, runs / "bands" / corner / "command.log")
+    bands = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/ocafracmult/spec/bands"
+    loop = Path(argv[2]) if len(argv) > 2 else ROOT / "build/signoff/ocafracmult/spec/loop/tt_0p70v_25c"
+    logs = [(corner, bands / corner / "command.log")
             for corner in ("ss_0p665v_125c", "tt_0p70v_25c", "ff_0p735v_m40c")]
-    logs = [(corner, log) for corner, log in logs if log.is_file()]
+    logs = [(corner, log) for corner, log in logs if log.is_file() and "f_high_ghz" in log.read_text()]
     if not logs:
-        raise SystemExit("plots: no bands run under build/signoff/ocafracmult; run make check first")
+        raise SystemExit(f"plots: no finished bands run under {bands}; run make check first")
     tuning_plot(logs, ROOT / "doc/plots/tuning.png")
-    lock_plot(runs / "loop/tt_0p70v_25c", ROOT / "doc/plots/lock_tt.png")
+    lock_plot(loop, ROOT / "doc/plots/lock_tt.png")
 
 
 if __name__ == "__main__":

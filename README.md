@@ -40,31 +40,41 @@ never-injected pairs 1, 2, 4 and 5, and integrates the deciding pair's early or 
 ## Results
 
 Every figure below comes from the schematic (transistors, pre-layout, kit cells from the kit's
-schematic netlist with estimated wire loads), from the run named beside it. Runs named
-`signoff sim BENCH` were made with this revision at the corner given, one corner a run.
-Nothing here comes from the behavioural model, which is not built yet.
+schematic netlist with estimated wire loads), from the bench named beside it, run on this
+design either with `signoff sim BENCH --corner CORNER` or inside a whole `signoff run` of a clean
+clone. Nothing here comes from the behavioural model, which is not built yet.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band | 0.978 GHz | | 1.573 GHz | at most 2.4 GHz | signoff sim bands |
-| Highest frequency of the fastest band | 6.375 GHz | | 7.994 GHz | at least 4.0 GHz | signoff sim bands |
-| Smallest band overlap | 45.4 % | | 60.8 % | at least 10 % | signoff sim bands |
+| Lowest frequency of the slowest band | 0.978 GHz | | 1.578 GHz | at most 2.4 GHz | signoff sim bands |
+| Highest frequency of the fastest band | 6.375 GHz | | 8.096 GHz | at least 4.0 GHz | signoff sim bands |
+| Smallest band overlap | 45.4 % | | 60.3 % | at least 10 % | signoff sim bands |
 | Smallest fine range | 13.2 % | | 13.0 % | at least 12 % (plan) | signoff sim bands |
 | Supply sensitivity, mid band | 0.66 %/% | | 1.59 %/% | at most 0.8 %/% (plan) | signoff sim bands |
-| Injection pulse width, trim 10 | 33.5 ps | 38.4 ps | 29.7 ps | 25 to 45 ps (plan) | signoff sim pulse |
+| Injection pulse width, trim 10 | 33.5 ps | 38.0 ps | 29.4 ps | 25 to 45 ps (plan) | signoff sim pulse |
 | Strobe after pulse centre | 13.8 ps | 17.6 ps | | near the injection null | signoff sim pulse |
 | Ring starts from the latched state and from a supply ramp | yes | yes | yes | must start | signoff sim startup |
 | Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 51.0 mV | run fails | at most 20 mV (plan) | signoff sim sampler_mismatch |
-| Tap buffer swing at 4.4 GHz | 103.6 % | | | at least 90 % (plan) | signoff sim tap_buf |
-| Divide-by-8 at 4.4 GHz | counts right | | | must count | signoff sim div8 |
-| Loop frequency error at 29/4 | LOOP_TT_PPM | LOOP_SS_PPM | LOOP_FF_PPM | at most 20 ppm | signoff sim loop |
-| Loop edge wander, four cycles apart | LOOP_TT_PS | LOOP_SS_PS | LOOP_FF_PS | at most 2 ps | signoff sim loop |
+| Sampler resolves 1 mV | yes | no | run fails | must resolve | signoff sim sampler |
+| Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | signoff sim clk_mux |
+| Tap buffer swing at 4.4 GHz | 103.6 % | 102.7 % | 103.7 % | at least 90 % (plan) | signoff sim tap_buf |
+| Divide-by-8 at 4.4 GHz | counts right | counts right | counts right | must count | signoff sim div8 |
+| Loop frequency error at 29/4, last 40 cycles | 148 ppm | 1,394 ppm | not finished | at most 20 ppm | signoff sim loop |
+| Loop edge wander, four cycles apart | 9.0 ps | 318 ps | not finished | at most 2 ps | signoff sim loop |
+| Snapshot misses in the last 40 cycles | 0 | 4 | not finished | none | signoff sim loop |
 
 The bands figures at typical were taken before the sampler's input pair went back to two fins
 and the injection switch to eight, which moves every band by well under its fine range. An empty
-cell was not run at that corner during design. `signoff run` runs every bench at every corner,
+cell was not run at that corner during design. At typical the loop locks in quarter mode (the
+crossing met steps by one every cycle and every snapshot agrees), but the integrator is still
+walking the fine code through the measuring window, so neither lock row is met yet. The slow
+corner does not lock. `signoff run` runs every bench at every corner,
 and its report (build/signoff/ocafracmult/report.json and spec/table.md) is the record that
 sign-off judges. What is not met stands on the pending list, `signoff/pending`, with its reason.
+
+`doc/plots/tuning.png` (the fine range of every band, bands bench at the fast corner) and
+`doc/plots/lock_tt.png` (edge offset against the reference and the fine code, loop bench at
+typical) are made by `tools/plots.py` from those runs' folders.
 
 Random jitter, spurs, holdover and power are not estimated yet. They need the behavioural model
 and the noise budget, which are the next parts of the work.
