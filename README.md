@@ -46,11 +46,11 @@ clone. Nothing here comes from the behavioural model, which is not built yet.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band | 0.978 GHz | | 1.578 GHz | at most 2.4 GHz | signoff sim bands |
-| Highest frequency of the fastest band | 6.375 GHz | | 8.096 GHz | at least 4.0 GHz | signoff sim bands |
-| Smallest band overlap | 45.4 % | | 60.3 % | at least 10 % | signoff sim bands |
-| Smallest fine range | 13.2 % | | 13.0 % | at least 12 % (plan) | signoff sim bands |
-| Supply sensitivity, mid band | 0.66 %/% | | 1.59 %/% | at most 0.8 %/% (plan) | signoff sim bands |
+| Lowest frequency of the slowest band | 0.980 GHz | 0.707 GHz | 1.578 GHz | at most 2.4 GHz | signoff sim bands |
+| Highest frequency of the fastest band | 6.480 GHz | 5.533 GHz | 8.096 GHz | at least 4.0 GHz | signoff sim bands |
+| Smallest band overlap | 44.2 % | 35.7 % | 60.3 % | at least 10 % | signoff sim bands |
+| Smallest fine range | 13.2 % | 12.2 % | 13.0 % | at least 12 % (plan) | signoff sim bands |
+| Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% (plan) | signoff sim bands |
 | Injection pulse width, trim 10 | 33.5 ps | 38.0 ps | 29.4 ps | 25 to 45 ps (plan) | signoff sim pulse |
 | Strobe after pulse centre | 13.8 ps | 17.6 ps | | near the injection null | signoff sim pulse |
 | Ring starts from the latched state and from a supply ramp | yes | yes | yes | must start | signoff sim startup |
@@ -63,9 +63,8 @@ clone. Nothing here comes from the behavioural model, which is not built yet.
 | Loop edge wander, four cycles apart | 9.0 ps | 318 ps | not finished | at most 2 ps | signoff sim loop |
 | Snapshot misses in the last 40 cycles | 0 | 4 | not finished | none | signoff sim loop |
 
-The bands figures at typical were taken before the sampler's input pair went back to two fins
-and the injection switch to eight, which moves every band by well under its fine range. An empty
-cell was not run at that corner during design. At typical the loop locks in quarter mode (the
+The smallest fine range at typical (13.2 %) was taken before the sampler's input pair went back
+to two fins. An empty cell was not run at that corner during design. At typical the loop locks in quarter mode (the
 crossing met steps by one every cycle and every snapshot agrees), but the integrator is still
 walking the fine code through the measuring window, so neither lock row is met yet. The slow
 corner does not lock. `signoff run` runs every bench at every corner,
