@@ -108,14 +108,12 @@ class Simulator:
         log = self.folder / f"{name}.log"
         path.write_text(deck)
         print(f"  ngspice {name} ...", flush=True)
-        start = time.process_time()
         begin = time.time()
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         used = time.time() - begin
         self.seconds[name] = used
         log.write_text(result.stdout)
-        del start
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
         errors = [line for line in result.stdout.splitlines()
