@@ -52,7 +52,7 @@ meas tran t_first when v(root)=$&half rise=1 td=$&t_settle
 meas tran t_last when v(root)=$&half rise=9 td=$&t_settle
 let high_sum = 0
 let k = 1
-while k < 9
+while k lt 9
   meas tran t_up when v(root)=$&half rise=$&k td=$&t_settle
   meas tran t_down when v(root)=$&half fall=1 td=$&t_up
   let high_sum = high_sum + t_down - t_up
@@ -70,11 +70,11 @@ foreach node out root
   let t_prev = -1
   meas tran t_prev when v($node)=$&half cross=1 td=$&t_settle
   let done = 0
-  while done = 0
+  while done eq 0
     let k = k + 1
     let t_next = -1
     meas tran t_next when v($node)=$&half cross=$&k td=$&t_settle
-    if t_next <= t_prev
+    if t_next le t_prev
       let done = 1
     else
       let t_mid = (t_prev + t_next)/2
@@ -82,17 +82,17 @@ foreach node out root
       meas tran ring_on find v(xmux.ring_en) at=$&t_mid
       meas tran ref_on find v(xmux.ref_en) at=$&t_mid
       let period = tring_in
-      if ref_on > half
+      if ref_on gt half
         let period = tref_in
       end
-      if ring_on > half
+      if ring_on gt half
         let period = tring_in
       end
-      if (ring_on < half) & (ref_on < half) & (level > half)
+      if (ring_on lt half) and (ref_on lt half) and (level gt half)
         let period = tref_in
       end
       let pct = 100*(t_next - t_prev)/period
-      if pct < min_pct
+      if pct lt min_pct
         let min_pct = pct
       end
       let pulses = pulses + 1
@@ -115,13 +115,13 @@ meas tran out_stop_max max v(out) from=$&t_ack to=$&t_leave
 let t_after = t_clear + 100p
 meas tran ack_late_max max v(stopped) from=$&t_after to=$&t_end_in
 let mux_stopped_ok = 1
-if (t_request < 0) | (t_ack < t_request) | (t_ack - t_request > 10n)
+if (t_request lt 0) or (t_ack lt t_request) or (t_ack - t_request gt 10n)
   let mux_stopped_ok = 0
 end
-if (t_clear < t_leave) | (t_clear - t_leave > 1n)
+if (t_clear lt t_leave) or (t_clear - t_leave gt 1n)
   let mux_stopped_ok = 0
 end
-if (out_stop_max > low) | (ack_late_max > low)
+if (out_stop_max gt low) or (ack_late_max gt low)
   let mux_stopped_ok = 0
 end
 let ack_delay_ns = (t_ack - t_request)*1e9

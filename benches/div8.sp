@@ -29,7 +29,7 @@ tran 1p $&tstop uic
 let half = vdd_level/2
 let edges = vector(6)
 let k = 0
-while k < 6
+while k lt 6
   let t_edge = -1
   let n_edge = k + 4
   meas tran t_edge when v(div_clk)=$&half rise=$&n_edge
@@ -40,17 +40,17 @@ end
 * Check every period against eight input periods
 let ok = 1
 let k = 0
-while k < 5
+while k lt 5
   let period = edges[k+1] - edges[k]
-  if edges[k] < 0
+  if edges[k] lt 0
     let ok = 0
   end
-  if abs(period - 8*tclk_in) > 0.1*tclk_in
+  if abs(period - 8*tclk_in) gt 0.1*tclk_in
     let ok = 0
   end
   let k = k + 1
 end
-if edges[5] < 0
+if edges[5] lt 0
   let ok = 0
 end
 let div8_period_ps = (edges[5] - edges[0])/5*1e12

@@ -89,3 +89,11 @@ stand on the pending list until a sampler with an isolated input is drawn.
 The bands bench took longer than its 30-minute limit at ss_0p665v_125c while four whole-loop runs
 shared the machine (one sweep of 64 bands took 15 minutes). It now has 75 minutes. At the fast
 corner it finished and showed a supply sensitivity of 1.59 % per % against 0.66 at typical.
+
+## Mux and divider benches read their comparisons as redirections
+The first whole sign-off voided every clk_mux run, because its pulse search ends on a measure
+that finds no further crossing and signoff treats that as a failed measure that other figures
+rest on. The measure is now listed in the bench's may_fail. The same benches compared values
+with `<` and `>` inside `if` and `while`, which ngspice can read as redirections, so every
+comparison in the clk_mux and div8 decks now uses `lt`, `gt`, `le`, `and` and `or`. Both benches
+were rerun at the three corners and give the same figures as before.
