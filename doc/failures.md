@@ -58,8 +58,7 @@ after the crossing pulls the crossing to the pulse's trailing edge, while one th
 it moves the crossing by only about a third. And the strobe sat at the pulse centre, about
 11 ps before the injection null, so the tracker held the ring where each pulse delayed it and
 the ring drifted late between pulses. The strobe's delay in phase_sel was moved to the measured
-null (38 kΩ in place of 9 kΩ), and the integrator gain was raised from a quarter to half an LSB
-a cycle.
+null (38 kΩ in place of 9 kΩ).
 
 ## Switch drivers sized for the wrong switch
 phase_sel and pulse_gen were first sized for an 8-fin injection switch. The ring's switch was
