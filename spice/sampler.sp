@@ -19,7 +19,8 @@ Ctail tail vss {cwire}
 * input pair, slvt for gate drive at the highest common mode
 * Two fins keep the kickback into the ring small. The sampler fires at the
 * crossing, and two 16-fin devices in series slowed the ring by about 35 ps
-* every strobe, 1.7 % at 2.9 GHz. The offset is then about 46 mV at 3 sigma.
+* every strobe, 1.7 % at 2.9 GHz. The offset is then 48.8 mV (tt) and 51.0 mV
+* (ss) at 3 sigma.
 Nminp xn inp tail vdd pmos_slvt nfin=2
 Nminn xp inn tail vdd pmos_slvt nfin=2
 Cxn xn vss {cwire}
