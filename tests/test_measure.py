@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 HEADER = " time            v(a)            v(b)           \n"

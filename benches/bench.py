@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Command benches of ocafracmult"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bands import bands_bench  # noqa: E402
+from loop import loop_bench, pilot_bench  # noqa: E402
+from sampler_offset import sampler_offset_bench  # noqa: E402
+from simulator import BenchError, Simulator, environment  # noqa: E402
+
+BENCHES = {"loop": loop_bench, "pilot": pilot_bench, "bands": bands_bench,
+           "sampler_offset": sampler_offset_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: bench.py " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        corner = environment()
+        sim = Simulator(corner)
+        BENCHES[argv[1]](sim)
+    except (BenchError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -10,7 +10,7 @@ Newton iterations, not the matrix size.
 
 The pilot runs the whole loop for one and for three reference cycles at each corner, at band
 32 and fine code 512, and takes the difference, so that the start-up and the netlist load drop
-out. You run it as `python3 model/bench.py pilot` with the `SIGNOFF_*` variables of a loop run
+out. You run it as `python3 benches/bench.py pilot` with the `SIGNOFF_*` variables of a loop run
 folder (header, netlist, folder, corner and vdd). It ran before the long loop runs, with four to five
 other ngspice runs sharing the 8-core machine, so the figures carry about ±20 % of load noise.
 
