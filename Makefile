@@ -2,10 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ocafracmult.toml
-RTL := rtl/crossing_decode.sv rtl/track.sv
+RTL := rtl/crossing_decode.sv rtl/track.sv rtl/fcount.sv rtl/lockdet.sv rtl/refmon.sv rtl/regs.sv \
+	rtl/seq.sv rtl/ocafracmult_ctrl.sv
+RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
-.PHONY: all kit rtl synth test check sim bands plots clean
+.PHONY: all kit rtl synth test logic-reset check sim bands plots clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -20,23 +22,41 @@ $(BUILD)/kit/stamp: tools/kitcells.py
 	$(PYTHON) tools/kitcells.py $(BUILD)/kit $(KIT_CELLS)
 	touch $@
 
-# Build the tracking logic for Icarus and check it synthesises without latches
-rtl: $(BUILD)/rtl/track_tb.vvp synth
+# Build the logic testbenches and both cosimulation wrappers for Icarus, and
+# check that the logic synthesises without latches
+rtl: $(RTL_TESTS:%=$(BUILD)/rtl/%.vvp) $(BUILD)/rtl/track_cosim.vvp \
+	$(BUILD)/rtl/ocafracmult_ctrl_cosim.vvp synth
 
-$(BUILD)/rtl/track_tb.vvp: $(RTL) tests/rtl/track_tb.sv
+$(BUILD)/rtl/%_tb.vvp: $(RTL) tests/rtl/%_tb.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $(RTL) tests/rtl/track_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(RTL) tests/rtl/$*_tb.sv
 
-synth: $(BUILD)/rtl/track_synth.log
-
-$(BUILD)/rtl/track_synth.log: $(RTL)
+$(BUILD)/rtl/track_cosim.vvp: rtl/track_cosim.sv rtl/track.sv rtl/crossing_decode.sv
 	mkdir -p $(BUILD)/rtl
-	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL); synth -top track; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+	iverilog -g2012 -Wno-timescale -o $@ $^
 
-# Run the RTL testbench and the measurement tests
+$(BUILD)/rtl/ocafracmult_ctrl_cosim.vvp: rtl/ocafracmult_ctrl_cosim.sv $(RTL)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wno-timescale -o $@ $^
+
+synth: $(BUILD)/rtl/track_synth.log $(BUILD)/rtl/ctrl_synth.log
+
+$(BUILD)/rtl/track_synth.log: rtl/crossing_decode.sv rtl/track.sv
+	mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -q -l $@ -p "read_slang --top track $^; synth -top track; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+
+$(BUILD)/rtl/ctrl_synth.log: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -q -l $@ -p "read_slang --top ocafracmult_ctrl $(RTL); synth -top ocafracmult_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o $(BUILD)/rtl/ctrl_synth_stat.txt stat"
+
+# Run the logic testbenches and the measurement tests
 test: rtl
-	vvp -n $(BUILD)/rtl/track_tb.vvp
+	for bench in $(RTL_TESTS); do vvp -n $(BUILD)/rtl/$$bench.vvp || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# The reset test of the control logic alone
+logic-reset: $(BUILD)/rtl/ctrl_reset_tb.vvp
+	vvp -n $<
 
 # Everything CI runs: build, tests, then the whole sign-off
 check: kit test

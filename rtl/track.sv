@@ -5,16 +5,19 @@ module track (
     input  logic       rst_n,
     input  logic       enable,
     input  logic       load,
-    input  logic       quarter,
+    input  logic       freeze,
     input  logic [5:0] ratio,
-    input  logic [2:0] gain_shift,
+    input  logic [3:0] start_shift,
+    input  logic [3:0] track_shift,
     input  logic [9:0] fine_init,
     input  logic [5:0] samp,
     output logic [9:0] fine,
+    output logic [3:0] gear,
     output logic [1:0] crossing,
     output logic       valid,
     output logic       early,
     output logic       agree,
+    output logic       miss,
     output logic [7:0] agree_count
 );
 
@@ -31,6 +34,9 @@ module track (
   logic [1:0] expected;
   logic seeded;
   logic match;
+  logic decided;
+  logic last_early;
+  logic reversal;
   logic load_pending;
   logic [WIDTH-1:0] level;
   logic [WIDTH:0] step;
@@ -68,17 +74,20 @@ module track (
       valid       <= 1'b0;
       early       <= 1'b0;
       agree       <= 1'b0;
+      miss        <= 1'b0;
       agree_count <= '0;
       expected    <= '0;
       seeded      <= 1'b0;
     end else if (!enable) begin
       valid       <= 1'b0;
       agree       <= 1'b0;
+      miss        <= 1'b0;
       agree_count <= '0;
       seeded      <= 1'b0;
     end else begin
       valid  <= seen_valid;
       agree  <= seen_valid && match;
+      miss   <= !seen_valid;
       seeded <= seeded || seen_valid;
 
       if (seen_valid) begin
@@ -94,8 +103,26 @@ module track (
     end
   end
 
+  // Shift down one gear at each reversal of the decision
+  assign reversal = decided && seen_early != last_early;
+
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      gear       <= '0;
+      decided    <= 1'b0;
+      last_early <= 1'b0;
+    end else if (load || load_pending || !enable) begin
+      gear    <= start_shift;
+      decided <= 1'b0;
+    end else if (seen_valid && !freeze) begin
+      decided    <= 1'b1;
+      last_early <= seen_early;
+      if (reversal) gear <= gear > track_shift ? gear - 4'd1 : track_shift;
+    end
+  end
+
   // Step the accumulator, saturating at both ends
-  assign step    = (WIDTH + 1)'(1) << gain_shift;
+  assign step    = (WIDTH + 1)'(1) << gear;
   assign raised  = {1'b0, level} + step;
   assign lowered = {1'b0, level} - step;
 
@@ -110,7 +137,7 @@ module track (
     end else begin
       load_pending <= 1'b0;
       if (load || load_pending) level <= {fine_init, 1'b1, {(FRACTION - 1) {1'b0}}};
-      else if (enable && seen_valid) level <= level_next;
+      else if (enable && !freeze && seen_valid) level <= level_next;
     end
   end
 

@@ -3,44 +3,52 @@
 // d_cosim maps its node lists onto one input and one output vector,
 // most significant bit first.
 //
-// | din   | signal          | dout | signal             |
-// |-------|-----------------|------|--------------------|
-// | 28    | ref (clock)     | 15:6 | fine[9:0]          |
-// | 27    | rst_n           | 5:4  | crossing[1:0]      |
-// | 26    | enable          | 3    | valid              |
-// | 25    | load            | 2    | early              |
-// | 24:19 | ratio[5:0]      | 1    | agree              |
-// | 18:16 | gain_shift[2:0] | 0    | agree_count at 255 |
-// | 15:6  | fine_init[9:0]  |      |                    |
-// | 5:0   | samp[5:0]       |      |                    |
+// | din   | signal           | dout  | signal             |
+// |-------|------------------|-------|--------------------|
+// | 33    | ref (clock)      | 20:11 | fine[9:0]          |
+// | 32    | rst_n            | 10:9  | crossing[1:0]      |
+// | 31    | enable           | 8     | valid              |
+// | 30    | load             | 7     | early              |
+// | 29:24 | ratio[5:0]       | 6     | agree              |
+// | 23:20 | start_shift[3:0] | 5     | agree_count at 255 |
+// | 19:16 | track_shift[3:0] | 4     | miss               |
+// | 15:6  | fine_init[9:0]   | 3:0   | gear[3:0]          |
+// | 5:0   | samp[5:0]        |       |                    |
+//
+// A shift of s steps the code by 2^s / 128 LSB a cycle. The register
+// block resets the start gain to 9 (4 LSB) and the tracking gain to 4
+// (1/8 LSB), and a bench should drive the same values.
 
 `timescale 1ps / 1ps
 
 module track_cosim (
-    input  wire [28:0] din,
-    output wire [15:0] dout
+    input  wire [33:0] din,
+    output wire [20:0] dout
 );
 
   wire [7:0] agree_count;
 
   track loop (
-      .clk        (din[28]),
-      .rst_n      (din[27]),
-      .enable     (din[26]),
-      .load       (din[25]),
-      .quarter    (din[19]),
-      .ratio      (din[24:19]),
-      .gain_shift (din[18:16]),
+      .clk        (din[33]),
+      .rst_n      (din[32]),
+      .enable     (din[31]),
+      .load       (din[30]),
+      .freeze     (1'b0),
+      .ratio      (din[29:24]),
+      .start_shift(din[23:20]),
+      .track_shift(din[19:16]),
       .fine_init  (din[15:6]),
       .samp       (din[5:0]),
-      .fine       (dout[15:6]),
-      .crossing   (dout[5:4]),
-      .valid      (dout[3]),
-      .early      (dout[2]),
-      .agree      (dout[1]),
+      .fine       (dout[20:11]),
+      .gear       (dout[3:0]),
+      .crossing   (dout[10:9]),
+      .valid      (dout[8]),
+      .early      (dout[7]),
+      .agree      (dout[6]),
+      .miss       (dout[4]),
       .agree_count(agree_count)
   );
 
-  assign dout[0] = &agree_count;
+  assign dout[5] = &agree_count;
 
 endmodule

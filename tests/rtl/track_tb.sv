@@ -7,23 +7,32 @@ module track_tb;
   localparam int HALF_PERIOD = 1250;
   localparam int STROBE_DELAY = 100;
   localparam int OFFSET = 10;
+  localparam int START_SHIFT = 9;
+  localparam int TRACK_SHIFT = 4;
+  localparam real REF_PERIOD = 2.0 * HALF_PERIOD;
+  localparam real FINE_LSB = 1.3e-4;
+  localparam int SETTLE_CYCLES = 60;
+  localparam int SETTLE_BAND = 3;
 
   logic clk = 1'b0;
   logic rst_n;
   logic enable;
   logic load;
-  logic quarter;
+  logic freeze = 1'b0;
   logic [5:0] ratio;
-  logic [2:0] gain_shift;
+  logic [3:0] start_shift;
+  logic [3:0] track_shift;
   logic [9:0] fine_init;
   logic [5:0] samp;
   logic [9:0] fine;
+  logic [3:0] gear;
   logic [1:0] crossing;
   logic valid;
   logic early;
   logic agree;
+  logic miss;
   logic [7:0] agree_count;
-  logic [22:0] outputs;
+  logic [27:0] outputs;
 
   int passed = 0;
   int failed = 0;
@@ -32,7 +41,7 @@ module track_tb;
 
   track dut (.*);
 
-  assign outputs = {fine, crossing, valid, early, agree, agree_count};
+  assign outputs = {fine, gear, crossing, valid, early, agree, miss, agree_count};
 
   always #HALF_PERIOD clk = !clk;
 
@@ -40,8 +49,8 @@ module track_tb;
   always @(negedge clk) begin
     if (watching && $isunknown(outputs)) begin
       unknown_outputs++;
-      $display("unknown output at %0t ps: fine=%b crossing=%b valid=%b early=%b agree=%b count=%b",
-               $time, fine, crossing, valid, early, agree, agree_count);
+      $display("unknown output at %0t ps: fine=%b gear=%b crossing=%b valid=%b early=%b agree=%b miss=%b count=%b",
+               $time, fine, gear, crossing, valid, early, agree, miss, agree_count);
     end
   end
 
@@ -71,8 +80,12 @@ module track_tb;
   endtask
 
   task automatic set_ratio(input int n);
-    ratio   = 6'(n);
-    quarter = n % 2;
+    ratio = 6'(n);
+  endtask
+
+  task automatic set_gain(input int start, input int tracking);
+    start_shift = 4'(start);
+    track_shift = 4'(tracking);
   endtask
 
   task automatic load_code(input int code);
@@ -116,13 +129,52 @@ module track_tb;
     end
   endtask
 
+
+  // Run a behavioural ring at 29/4 whose free-running code is target and
+  // whose edge error x (ps, positive early) follows x <- (1 - beta)(x + drift)
+  task automatic settle(input real beta, input real target, input real start_error,
+                        input int cycles);
+    real error;
+    real ring_period;
+    real worst;
+    int last_outside;
+    int phase;
+    int code_error;
+    $display("settling at beta %.2f from code %0d to %.1f, edge %.0f ps off", beta, fine, target,
+             start_error);
+    set_ratio(29);
+    ring_period = REF_PERIOD * 4.0 / 29.0;
+    error = start_error;
+    worst = 0.0;
+    last_outside = 0;
+    enable = 1'b0;
+    strobe(0);
+    enable = 1'b1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      phase = cycle * 29 * 90 + $rtoi(error * 360.0 / ring_period + (error < 0 ? -0.5 : 0.5));
+      strobe(phase);
+      check(valid === 1'b1 && (cycle == 0 || agree === 1'b1),
+            $sformatf("beta %.2f cycle %0d slipped (edge %.1f ps)", beta, cycle, error));
+      code_error = $rtoi(int'(fine) - target + (int'(fine) < target ? -0.5 : 0.5));
+      if (code_error > SETTLE_BAND || code_error < -SETTLE_BAND) last_outside = cycle + 1;
+      if (cycle >= SETTLE_CYCLES && (error > worst || -error > worst)) worst = error < 0 ? -error : error;
+      error = (1.0 - beta) * (error + (int'(fine) - target) * FINE_LSB * REF_PERIOD);
+    end
+    $display("  settled within %0d LSB after %0d cycles, edge within %.1f ps after cycle %0d, gear %0d",
+             SETTLE_BAND, last_outside, worst, SETTLE_CYCLES, gear);
+    check(last_outside <= SETTLE_CYCLES,
+          $sformatf("beta %.2f target %.1f took %0d cycles", beta, target, last_outside));
+    check(gear == 4'(TRACK_SHIFT), $sformatf("beta %.2f left in gear %0d", beta, gear));
+  endtask
+
   initial begin
     int previous_code;
+    int previous_gear;
 
     rst_n = 1'b0;
     enable = 1'b0;
     load = 1'b0;
-    gain_shift = 3'd7;
+    set_gain(7, 7);
     fine_init = 10'd300;
     samp = '0;
     set_ratio(29);
@@ -138,7 +190,8 @@ module track_tb;
     #STROBE_DELAY;
     check(!$isunknown(outputs), "outputs known after reset");
     check(fine == 10'd300, $sformatf("fine_init after reset gave %0d", fine));
-    check(valid == 1'b0 && agree == 1'b0 && agree_count == 8'd0, "idle flags after reset");
+    check(valid == 1'b0 && agree == 1'b0 && miss == 1'b0 && agree_count == 8'd0,
+          "idle flags after reset");
 
     // Decode every crossing, early and late
     $display("decode of the four crossings");
@@ -161,6 +214,7 @@ module track_tb;
       previous_code = fine;
       strobe(phase);
       check(!valid && !agree && agree_count == 0, $sformatf("phase %0d accepted", phase));
+      check(miss, $sformatf("phase %0d not counted as a miss", phase));
       check(int'(fine) == previous_code, $sformatf("phase %0d moved fine", phase));
     end
 
@@ -221,17 +275,18 @@ module track_tb;
     check(valid && !early && int'(fine) == previous_code + 1, "late change reached the logic");
 
     // Slow the loop with a smaller gain
-    $display("gain_shift 5");
-    gain_shift = 3'd5;
+    $display("gain 5");
+    set_gain(5, 5);
     load_code(400);
     for (int cycle = 0; cycle < 8; cycle++) strobe(-OFFSET);
     check(fine == 10'd402, $sformatf("eight late steps at gain 5 gave %0d", fine));
     for (int cycle = 0; cycle < 8; cycle++) strobe(OFFSET);
     check(fine == 10'd400, $sformatf("eight early steps at gain 5 gave %0d", fine));
-    gain_shift = 3'd0;
+    set_gain(0, 0);
+    load_code(400);
     for (int cycle = 0; cycle < 64; cycle++) strobe(-OFFSET);
     check(fine == 10'd401, $sformatf("64 late steps at gain 0 gave %0d", fine));
-    gain_shift = 3'd7;
+    set_gain(7, 7);
 
     // Saturate at both ends
     $display("saturation");
@@ -266,6 +321,51 @@ module track_tb;
     repeat (3) @(posedge clk);
     #STROBE_DELAY;
     check(fine == 10'd123, $sformatf("fine_init after second reset gave %0d", fine));
+
+    // Halve the gain at each reversal down to the tracking gain
+    $display("gear shift");
+    set_ratio(28);
+    set_gain(START_SHIFT, TRACK_SHIFT);
+    load_code(500);
+    check(gear == 4'(START_SHIFT), $sformatf("load left gear %0d", gear));
+    strobe(-OFFSET);
+    check(fine == 10'd504 && gear == 4'(START_SHIFT), $sformatf("first step gave %0d in gear %0d", fine, gear));
+    for (int cycle = 1; cycle < 8; cycle++) begin
+      strobe(cycle % 2 ? OFFSET : -OFFSET);
+      check(int'(gear) == (START_SHIFT - cycle > TRACK_SHIFT ? START_SHIFT - cycle : TRACK_SHIFT),
+            $sformatf("reversal %0d left gear %0d", cycle, gear));
+    end
+    for (int cycle = 0; cycle < 4; cycle++) strobe(-OFFSET);
+    check(gear == 4'(TRACK_SHIFT), "gear moved without a reversal");
+    load_code(500);
+    check(gear == 4'(START_SHIFT), $sformatf("reload left gear %0d", gear));
+
+    // Settle from 0.3 % off with the edge on the far side
+    set_gain(START_SHIFT, TRACK_SHIFT);
+    load_code(500);
+    settle(0.25, 523.4, 20.0, 200);
+    load_code(500);
+    settle(0.25, 476.6, -20.0, 200);
+    load_code(500);
+    settle(0.18, 523.4, 20.0, 200);
+    load_code(500);
+    settle(0.18, 476.6, -20.0, 200);
+
+    // Skip an invalid snapshot in the middle of tracking
+    $display("invalid snapshot while tracking");
+    enable = 1'b0;
+    strobe(0);
+    enable = 1'b1;
+    strobe(OFFSET);
+    previous_code = fine;
+    previous_gear = gear;
+    strobe(29 * 90 + 45);
+    check(!valid && miss && !agree, "invalid snapshot not counted as a miss");
+    check(int'(fine) == previous_code && int'(gear) == previous_gear,
+          $sformatf("invalid snapshot moved fine %0d to %0d, gear %0d", previous_code, fine, gear));
+    strobe(2 * 29 * 90 + OFFSET);
+    check(valid && !miss && agree, "prediction lost after the invalid snapshot");
+    set_gain(7, 7);
 
     check(unknown_outputs == 0, "unknown outputs seen");
     $display("reset_unknown_outputs = %0d", unknown_outputs);

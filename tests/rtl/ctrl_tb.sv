@@ -1,0 +1,637 @@
+// Control logic testbench
+
+`timescale 1ps / 1ps
+
+module ctrl_tb;
+
+  localparam int REF_HALF = 1250;
+  localparam real REF_PERIOD = 2500.0;
+  localparam int RING_STEP = 125;
+  localparam real TOP_HZ = 6.0e9;
+  localparam real BAND_SPAN = 4.5;
+  localparam real FINE_LSB = 1.3e-4;
+  localparam real FALLBACK_BETA = 0.6;
+  localparam real QUARTER_BETA = 0.5;
+  localparam real QUARTER_PULL = 0.01;
+  localparam int STROBE_DELAY = 200;
+  localparam int WAIT_LIMIT = 60000;
+
+  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] RATIO = 4'h1;
+  localparam logic [3:0] STATUS = 4'h2;
+  localparam logic [3:0] CODES = 4'h3;
+  localparam logic [3:0] WINDOW = 4'h4;
+  localparam logic [3:0] GAIN = 4'h5;
+  localparam logic [3:0] TRIM = 4'h6;
+  localparam logic [3:0] PULL = 4'h7;
+  localparam logic [3:0] PRESET = 4'h8;
+  localparam logic [3:0] FALLBACK = 4'h9;
+  localparam logic [3:0] SEARCH = 4'hA;
+  localparam logic [15:0] TRACK_ON = 16'h0002;
+  localparam logic [15:0] START = 16'h0003;
+  localparam logic [15:0] PRESET_NOW = 16'h0006;
+
+  logic ref_clk = 1'b0;
+  logic div_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic reg_sel = 1'b0;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [5:0] samp = '0;
+  logic out_stopped = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [5:0] band;
+  logic [9:0] fine;
+  logic [5:0] inj_en;
+  logic inj_gate;
+  logic [1:0] out_sel;
+  logic [1:0] pw_trim;
+  logic locked;
+  logic quarter_failed;
+  logic cal_failed;
+  logic ref_lost;
+
+  // Bench knobs
+  bit ref_running = 1'b1;
+  bit pair_b_dead = 1'b0;
+  bit mux_stuck = 1'b0;
+  bit preset_used = 1'b0;
+  bit slips_allowed = 1'b0;
+  bit loss_expected = 1'b0;
+  real ring_scale = 1.0;
+  real beta_scale = 1.0;
+  real supply_step = 0.0;
+  int capture = -1;
+
+  // Ring state
+  real theta = 0.0;
+  real theta_time = 0.0;
+  real frequency = 1.0e9;
+  int last_attractor = -1;
+
+  // Monitors
+  int releases = 0;
+  int injections = 0;
+  int slips = 0;
+  int unlocked_releases = 0;
+  int band_moves_running = 0;
+  int gate_rises_running = 0;
+  int false_losses = 0;
+  int bad_selects = 0;
+  int first_crossing = -1;
+  real lowest_search_hz = 1.0e12;
+
+  int passed = 0;
+  int failed = 0;
+  string missed[$];
+
+  ocafracmult_ctrl dut (
+      .\ref          (ref_clk),
+      .div_clk       (div_clk),
+      .rst_n         (rst_n),
+      .reg_sel       (reg_sel),
+      .reg_we        (reg_we),
+      .reg_addr      (reg_addr),
+      .reg_wdata     (reg_wdata),
+      .reg_rdata     (reg_rdata),
+      .samp          (samp),
+      .out_stopped   (out_stopped),
+      .band          (band),
+      .fine          (fine),
+      .inj_en        (inj_en),
+      .inj_gate      (inj_gate),
+      .out_sel       (out_sel),
+      .pw_trim       (pw_trim),
+      .locked        (locked),
+      .quarter_failed(quarter_failed),
+      .cal_failed    (cal_failed),
+      .ref_lost      (ref_lost)
+  );
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      missed.push_back(what);
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // Reference with gaps that keep its phase
+  always #REF_HALF if (ref_running) ref_clk = !ref_clk;
+
+  // Ring frequency from band and fine
+  function automatic real ring_hz(input logic [5:0] band_code, input logic [9:0] fine_code);
+    ring_hz = ring_scale * TOP_HZ * (1.0 + supply_step) * BAND_SPAN ** (-real'(band_code) / 63.0)
+              * (1.0 + FINE_LSB * (real'(fine_code) - 512.0));
+  endfunction
+
+  function automatic real phase_now();
+    phase_now = theta + frequency * ($realtime - theta_time) * 1.0e-12;
+  endfunction
+
+  function automatic real fraction(input real value);
+    fraction = value - $floor(value);
+  endfunction
+
+  // Advance the ring and place each divider edge at its own time
+  always #RING_STEP begin
+    real next_theta;
+    real boundary;
+    theta = phase_now();
+    theta_time = $realtime;
+    frequency = ring_hz(band, fine);
+    next_theta = theta + frequency * RING_STEP * 1.0e-12;
+    boundary = 4.0 * $ceil(theta / 4.0);
+    if (boundary <= theta) boundary += 4.0;
+    if (boundary < next_theta)
+      div_clk <= #($rtoi((boundary - theta) / frequency * 1.0e12)) !(int'($floor(theta / 4.0)) % 2 == 1);
+    if (dut.sequencer.current == 2 && frequency < lowest_search_hz) lowest_search_hz = frequency;
+  end
+
+  // Pull the ring towards the nearest injected crossing at each pulse
+  function automatic int nearest_attractor(input real phase, input bit quarter);
+    real spacing;
+    spacing = quarter ? 0.25 : 0.5;
+    nearest_attractor = int'($floor(fraction(phase) / spacing + 0.5)) % (quarter ? 4 : 2);
+    if (!quarter) nearest_attractor *= 2;
+  endfunction
+
+  always @(posedge ref_clk) begin
+    real phase;
+    real error;
+    bit quarter;
+    int attractor;
+    logic [5:0] signs;
+    phase = phase_now();
+    if (inj_gate) begin
+      quarter = inj_en[3] && !pair_b_dead;
+      if (capture >= 0 && injections == 0) begin
+        phase = $floor(phase) + 0.25 * capture + 0.06;
+        first_crossing = capture;
+      end
+      attractor = nearest_attractor(phase, quarter);
+      error = fraction(phase - 0.25 * attractor + 0.5) - 0.5;
+      phase -= beta_scale * (quarter ? QUARTER_BETA : FALLBACK_BETA) * error
+               + (quarter ? QUARTER_PULL : 0.0);
+      if (last_attractor >= 0 && attractor != (last_attractor + dut.track_ratio) % 4 && out_sel == 2'b01
+          && !slips_allowed && ref_running) begin
+        slips++;
+        if (slips == 1) $display("slip at %0t ps: crossing %0d after %0d", $time, attractor, last_attractor);
+      end
+      last_attractor = attractor;
+      injections++;
+      theta = phase;
+      theta_time = $realtime;
+    end else begin
+      last_attractor = -1;
+      injections = 0;
+    end
+    for (int k = 0; k < 6; k++) signs[k] = fraction(phase - k / 12.0) > 0.0 && fraction(phase - k / 12.0) < 0.5;
+    samp <= #STROBE_DELAY signs;
+  end
+
+  // Clock mux acknowledge
+  always #1000 begin
+    static int stopped_for = 0;
+    stopped_for = out_sel == 2'b00 ? (stopped_for < 10 ? stopped_for + 1 : 10) : 0;
+    out_stopped = stopped_for >= 4 && !mux_stuck;
+  end
+
+  // Watch the rules of the output and injection
+  always @(out_sel) begin
+    if (out_sel == 2'b11) bad_selects++;
+    if (out_sel == 2'b01) begin
+      releases++;
+      if (!locked && !preset_used) unlocked_releases++;
+    end
+  end
+
+  always @(band) if (out_sel != 2'b00 || !out_stopped) band_moves_running++;
+  always @(posedge inj_gate) if (out_sel != 2'b00 && !preset_used) gate_rises_running++;
+  always @(posedge ref_lost) if (!loss_expected) false_losses++;
+
+  // Register access on the falling edge of the reference
+  task automatic write(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_sel   = 1'b1;
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_sel = 1'b0;
+    reg_we  = 1'b0;
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_sel  = 1'b1;
+    reg_we   = 1'b0;
+    reg_addr = address;
+    @(negedge ref_clk);
+    reg_sel = 1'b0;
+    data = reg_rdata;
+  endtask
+
+  // Wait a bounded number of reference cycles for the output to be released
+  task automatic wait_release(input int limit, output int cycles);
+    cycles = 0;
+    while (!(out_sel == 2'b01 && locked) && !cal_failed && cycles < limit) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+  endtask
+
+  // Measure the ring against a ratio over a number of reference cycles
+  task automatic ring_error(input int cycles, input int ratio, output real error);
+    real start;
+    @(posedge ref_clk);
+    #1;
+    start = phase_now();
+    repeat (cycles) @(posedge ref_clk);
+    #1;
+    error = (phase_now() - start) / (cycles * ratio / 4.0) - 1.0;
+  endtask
+
+  task automatic cold_start(input int ratio, input string name, output int cycles);
+    $display("%s: cold start to %0d/4", name, ratio);
+    write(RATIO, 16'(ratio));
+    releases = 0;
+    write(CONTROL, START);
+    repeat (2) @(posedge ref_clk);
+
+    // Forget slips that the bench caused by changing the ring before the stop
+    slips = 0;
+    wait_release(WAIT_LIMIT, cycles);
+    if (cal_failed) $display("  failed after %0d reference cycles, band %0d fine %0d", cycles, band, fine);
+    else $display("  released after %0d reference cycles, band %0d fine %0d", cycles, band, fine);
+  endtask
+
+  task automatic check_rules(input string name);
+    check(unlocked_releases == 0, $sformatf("%s: %0d releases without lock", name, unlocked_releases));
+    check(band_moves_running == 0, $sformatf("%s: band moved %0d times with the output running", name,
+                                             band_moves_running));
+    check(gate_rises_running == 0, $sformatf("%s: injection enabled %0d times with the output running",
+                                             name, gate_rises_running));
+    check(false_losses == 0, $sformatf("%s: %0d false reference losses", name, false_losses));
+    check(bad_selects == 0, $sformatf("%s: out_sel 11 seen", name));
+    check(slips == 0, $sformatf("%s: %0d slips with the output released", name, slips));
+    unlocked_releases = 0;
+    band_moves_running = 0;
+    gate_rises_running = 0;
+    false_losses = 0;
+    bad_selects = 0;
+    slips = 0;
+  endtask
+
+  task automatic check_quarter_lock(input string name);
+    real error;
+    check(out_sel == 2'b01 && locked, $sformatf("%s: not released in lock", name));
+    check(inj_en == 6'b001001, $sformatf("%s: inj_en %b", name, inj_en));
+    check(!quarter_failed && !cal_failed, $sformatf("%s: quarter_failed %b cal_failed %b", name,
+                                                     quarter_failed, cal_failed));
+    ring_error(400, 29, error);
+    check(error < 1.0e-5 && error > -1.0e-5, $sformatf("%s: ring off 29/4 by %.2e", name, error));
+  endtask
+
+  initial begin
+    logic [15:0] data;
+    logic [15:0] fallback_codes;
+    logic [15:0] search_codes;
+    int cycles;
+    int held_fine;
+    int pull;
+    int gate_low_at;
+    int missing;
+    real error;
+    real div_period;
+    static int quarter_ends[2] = '{25, 39};
+
+    // Reset
+    $display("reset");
+    #100;
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    band_moves_running = 0;
+
+    // Register defaults and refused ratios
+    $display("registers");
+    read(TRIM, data);
+    check(data == 16'h0002 && pw_trim == 2'b10, $sformatf("TRIM reset %h", data));
+    read(GAIN, data);
+    check(data == 16'h0049, $sformatf("GAIN reset %h", data));
+    read(RATIO, data);
+    check(data == 16'd32, $sformatf("RATIO reset %0d", data));
+    write(RATIO, 16'd23);
+    read(RATIO, data);
+    check(data == 16'd32, $sformatf("ratio 23 accepted as %0d", data));
+    read(STATUS, data);
+    check(data[4], "ratio 23 raised no error");
+    write(RATIO, 16'd41);
+    read(RATIO, data);
+    check(data == 16'd32, $sformatf("ratio 41 accepted as %0d", data));
+    read(STATUS, data);
+    check(data[4], "ratio 41 raised no error");
+    write(RATIO, 16'd40);
+    read(RATIO, data);
+    check(data == 16'd40, $sformatf("ratio 40 refused, read %0d", data));
+    read(STATUS, data);
+    check(!data[4], "error kept after ratio 40");
+    write(RATIO, 16'd24);
+    read(RATIO, data);
+    check(data == 16'd24, $sformatf("ratio 24 refused, read %0d", data));
+    check(out_sel == 2'b00 && !inj_gate && !locked, "idle state not stopped");
+
+    // Cold start to 8 on the product windows
+    cold_start(32, "ratio 8", cycles);
+    check(out_sel == 2'b01 && locked, "ratio 8: not released in lock");
+    check(inj_en == 6'b000001, $sformatf("ratio 8: inj_en %b", inj_en));
+    check(!quarter_failed && !cal_failed, "ratio 8: failure flag set");
+    ring_error(400, 32, error);
+    check(error < 1.0e-5 && error > -1.0e-5, $sformatf("ratio 8: ring off 8 by %.2e", error));
+    read(SEARCH, search_codes);
+    error = ring_hz(search_codes[15:10], search_codes[9:0]) / 3.2e9 - 1.0;
+    $display("  search code %0d leaves the free-running ring off by %.3f %%", search_codes[9:0], 100.0 * error);
+    check(error < 3.0e-4 && error > -3.0e-4, $sformatf("ratio 8: search off by %.2e", error));
+    check_rules("ratio 8");
+
+    // Cold start to 29/4 with shortened windows
+    write(WINDOW, 16'd2);
+    cold_start(29, "ratio 29/4", cycles);
+    check_quarter_lock("ratio 29/4");
+    check(releases == 1, $sformatf("ratio 29/4: %0d releases", releases));
+    read(FALLBACK, fallback_codes);
+    read(SEARCH, search_codes);
+    read(PULL, data);
+    $display("  fallback band %0d fine %0d, quarter band %0d search fine %0d, pull %0d",
+             fallback_codes[15:10], fallback_codes[9:0], search_codes[15:10], search_codes[9:0],
+             $signed(data));
+    check(fallback_codes[15:10] != band, "ratio 29/4: fallback and quarter in the same band");
+    error = ring_hz(search_codes[15:10], search_codes[9:0]) / 2.9e9 - 1.0;
+    $display("  quarter search leaves the free-running ring off by %.3f %%", 100.0 * error);
+    check(error < 1.5e-3 && error > -1.5e-3, $sformatf("ratio 29/4: search off by %.2e", error));
+    check($signed(data) >= 10 && $signed(data) <= 32, $sformatf("ratio 29/4: pull %0d", $signed(data)));
+    check_rules("ratio 29/4");
+
+    // The ends of the quarter range
+    foreach (quarter_ends[i]) begin
+      cold_start(quarter_ends[i], $sformatf("ratio %0d/4", quarter_ends[i]), cycles);
+      check(out_sel == 2'b01 && locked && inj_en == 6'b001001 && !quarter_failed,
+            $sformatf("ratio %0d/4: not released in quarter lock", quarter_ends[i]));
+      ring_error(400, quarter_ends[i], error);
+      check(error < 1.0e-5 && error > -1.0e-5,
+            $sformatf("ratio %0d/4: ring off by %.2e", quarter_ends[i], error));
+      read(FALLBACK, fallback_codes);
+      $display("  fallback band %0d, quarter band %0d", fallback_codes[15:10], band);
+      check(fallback_codes[15:10] != band, $sformatf("ratio %0d/4: one band for both", quarter_ends[i]));
+      check_rules($sformatf("ratio %0d/4", quarter_ends[i]));
+    end
+
+    // A new ratio waits for a restart
+    $display("ratio write while locked");
+    write(RATIO, 16'd32);
+    repeat (200) @(posedge ref_clk);
+    check(out_sel == 2'b01 && inj_en == 6'b001001 && locked, "ratio write disturbed the lock");
+    write(RATIO, 16'd29);
+
+    // Start injection in each of the four capture points
+    for (int point = 0; point < 4; point++) begin
+      capture = point;
+      cold_start(29, $sformatf("capture point %0d", point), cycles);
+      check(first_crossing == point, $sformatf("capture point %0d: first crossing %0d", point,
+                                               first_crossing));
+      check_quarter_lock($sformatf("capture point %0d", point));
+      check_rules($sformatf("capture point %0d", point));
+    end
+    capture = -1;
+
+    // Quarter failure and return to N - 1
+    pair_b_dead = 1'b1;
+    cold_start(29, "quarter failure", cycles);
+    read(FALLBACK, fallback_codes);
+    check(out_sel == 2'b01 && locked, "quarter failure: not released in lock");
+    check(quarter_failed && !cal_failed, "quarter failure: flags");
+    check(inj_en == 6'b000001, $sformatf("quarter failure: inj_en %b", inj_en));
+    check(band == fallback_codes[15:10], "quarter failure: fallback band not restored");
+    ring_error(400, 28, error);
+    check(error < 1.0e-5 && error > -1.0e-5, $sformatf("quarter failure: ring off 28/4 by %.2e", error));
+    check_rules("quarter failure");
+    pair_b_dead = 1'b0;
+
+    // Reference loss and return
+    cold_start(29, "reference loss", cycles);
+    check_quarter_lock("reference loss");
+    check_rules("reference loss lock");
+    read(PULL, data);
+    pull = $signed(data);
+    $display("reference loss: stopping the reference for 4 us");
+    loss_expected = 1'b1;
+    @(negedge ref_clk);
+    held_fine = dut.fine_tracked - pull;
+    ref_running = 1'b0;
+    div_period = REF_PERIOD * 32.0 / 29.0;
+    gate_low_at = -1;
+    for (int step = 0; step < 500; step++) begin
+      #100;
+      if (gate_low_at < 0 && !inj_gate) gate_low_at = step * 100;
+    end
+    $display("  injection off %0d ps after the last edge (%.1f div_clk cycles)", gate_low_at,
+             (gate_low_at + REF_HALF) / div_period);
+    check(gate_low_at >= 0 && gate_low_at + REF_HALF < 10.5 * div_period,
+          $sformatf("reference loss: injection off after %0d ps", gate_low_at));
+    check(ref_lost, "reference loss: not flagged");
+    check(int'(fine) == held_fine, $sformatf("reference loss: held fine %0d, expected %0d", fine, held_fine));
+    check(out_sel == 2'b01, "reference loss: output stopped in holdover");
+    #1000000;
+    begin
+      real start;
+      start = phase_now();
+      #1000000;
+      error = (phase_now() - start) / 2900.0 - 1.0;
+    end
+    $display("  holdover frequency error %.3f %%, held fine %0d, pull %0d, search fine %0d", 100.0 * error,
+             fine, pull, dut.search_codes[9:0]);
+    check(int'(fine) - int'(dut.search_codes[9:0]) <= 2 && int'(dut.search_codes[9:0]) - int'(fine) <= 2,
+          "reference loss: held code away from the search code");
+
+    // One count of the shortened long window is 0.11 % at 29/4, so the search
+    // alone can leave that much
+    check(error < 1.5e-3 && error > -1.5e-3, $sformatf("reference loss: holdover off by %.2e", error));
+    #2000000;
+    $display("  reference back");
+    ref_running = 1'b1;
+    begin
+      bit stopped_first;
+      stopped_first = 1'b0;
+      cycles = 0;
+      while (!inj_gate && cycles < WAIT_LIMIT) begin
+        @(posedge ref_clk);
+        if (out_sel == 2'b00 && out_stopped) stopped_first = 1'b1;
+        cycles++;
+      end
+      check(stopped_first, "reference return: injection before the output stopped");
+    end
+    wait_release(WAIT_LIMIT, cycles);
+    check(!ref_lost, "reference return: loss still flagged");
+    check_quarter_lock("reference return");
+    loss_expected = 1'b0;
+    check_rules("reference return");
+
+    // A gap one reference cycle shorter than the threshold
+    missing = int'($floor(6.0 * REF_PERIOD * 32.0 / 29.0 / REF_PERIOD)) - 1;
+    $display("short gap: %0d reference cycles missing", missing);
+    releases = 0;
+    slips_allowed = 1'b1;
+    @(posedge ref_clk);
+    #(REF_HALF + 10);
+    ref_running = 1'b0;
+    begin
+      bit held;
+      held = 1'b0;
+      for (int step = 0; step < missing * 25; step++) begin
+        #100;
+        if (dut.hold || !inj_gate) held = 1'b1;
+      end
+      ref_running = 1'b1;
+      repeat (20) begin
+        @(posedge ref_clk);
+        if (dut.hold) held = 1'b1;
+      end
+      check(!held, "short gap: reference monitor held the codes");
+    end
+    check(!ref_lost, "short gap: loss flagged");
+    wait_release(WAIT_LIMIT, cycles);
+    slips_allowed = 1'b0;
+    $display("  %0d new releases (the skipped crossings end the lock)", releases);
+    check_quarter_lock("short gap");
+    check_rules("short gap");
+
+    // A supply step beyond the lock range after release
+    $display("supply step of 2.5 %% in quarter lock");
+    releases = 0;
+    slips_allowed = 1'b1;
+    supply_step = 0.025;
+    cycles = 0;
+    while (locked && cycles < 4000) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    check(!locked, "supply step: lock not lost");
+    begin
+      int stop_cycles;
+      stop_cycles = 0;
+      while (out_sel != 2'b00 && stop_cycles < 100) begin
+        @(posedge ref_clk);
+        stop_cycles++;
+      end
+      $display("  lock lost after %0d cycles, output stopped %0d cycles later", cycles, stop_cycles);
+      check(out_sel == 2'b00, "supply step: output not stopped");
+    end
+    slips_allowed = 1'b0;
+    slips = 0;
+    wait_release(WAIT_LIMIT, cycles);
+    check_quarter_lock("supply step relock");
+    check_rules("supply step relock");
+
+    $display("supply back to nominal");
+    slips_allowed = 1'b1;
+    supply_step = 0.0;
+    cycles = 0;
+    while (locked && cycles < 4000) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    repeat (4) @(posedge ref_clk);
+    slips_allowed = 1'b0;
+    slips = 0;
+    wait_release(WAIT_LIMIT, cycles);
+    check_quarter_lock("supply return relock");
+    check_rules("supply return relock");
+
+    // Preset codes release at once
+    $display("preset");
+    read(CODES, data);
+    write(PRESET, {band, fine});
+    preset_used = 1'b1;
+    write(CONTROL, PRESET_NOW);
+    repeat (10) @(posedge ref_clk);
+    check(out_sel == 2'b01 && inj_gate, "preset: output not released");
+    wait_release(4000, cycles);
+    check_quarter_lock("preset");
+    preset_used = 1'b0;
+    check_rules("preset");
+
+    // A ring slipping at 0.3 % must not report lock
+    $display("slipping ring");
+    write(CONTROL, START);
+    repeat (2) @(posedge ref_clk);
+    cycles = 0;
+    while (!(out_sel == 2'b00 && out_stopped) && cycles < 100) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    beta_scale = 0.02;
+    preset_used = 1'b1;
+    write(CONTROL, 16'h0000);
+    write(PRESET, {search_codes[15:10], search_codes[9:0] + 10'd23});
+    write(CONTROL, 16'h0004);
+    begin
+      bit ever_locked;
+      ever_locked = 1'b0;
+      repeat (4000) begin
+        @(posedge ref_clk);
+        if (locked) ever_locked = 1'b1;
+      end
+      check(!ever_locked, "slipping ring: lock reported");
+    end
+    beta_scale = 1.0;
+    preset_used = 1'b0;
+    write(CONTROL, TRACK_ON);
+    slips = 0;
+    releases = 0;
+
+    // Injection that never locks ends in a failure after one retry
+    beta_scale = 0.0;
+    cold_start(32, "no injection lock", cycles);
+    check(cal_failed && out_sel == 2'b00 && !inj_gate, "no injection lock: no failure");
+    check(releases == 0, $sformatf("no injection lock: %0d releases", releases));
+    check_rules("no injection lock");
+    beta_scale = 1.0;
+
+    // Band search past a ring near 1.6 GHz
+    ring_scale = 0.5724;
+    lowest_search_hz = 1.0e12;
+    cold_start(24, "slow ring", cycles);
+    $display("  slowest ring in the band search %.2f GHz", lowest_search_hz / 1.0e9);
+    check(lowest_search_hz < 1.7e9, "slow ring: search never met 1.6 GHz");
+    check(out_sel == 2'b01 && locked && !cal_failed, "slow ring: not released in lock");
+    check_rules("slow ring");
+
+    // A calibration that cannot succeed
+    ring_scale = 0.3;
+    cold_start(32, "ring too slow", cycles);
+    check(cal_failed, "ring too slow: cal_failed not set");
+    check(out_sel == 2'b00 && !inj_gate && !locked, "ring too slow: output not stopped");
+    read(STATUS, data);
+    check(data[11:8] == 4'd9 && data[2], $sformatf("ring too slow: status %h", data));
+    check_rules("ring too slow");
+    ring_scale = 1.0;
+
+    // A clock mux that never acknowledges stop
+    mux_stuck = 1'b1;
+    write(CONTROL, START);
+    repeat (400) @(posedge ref_clk);
+    check(cal_failed && out_sel == 2'b00 && !inj_gate, "stuck mux: no failure");
+    mux_stuck = 1'b0;
+
+    $display("%0d passed, %0d failed", passed, failed);
+    foreach (missed[i]) $display("miss: %s", missed[i]);
+    if (failed != 0) $fatal(1, "ctrl_tb failed");
+    $finish;
+  end
+
+endmodule

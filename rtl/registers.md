@@ -1,0 +1,62 @@
+# Control logic registers
+
+The register block runs on the reference clock. A write takes effect on the rising edge of `ref` where `reg_sel` and `reg_we` are both high. A read is registered, so `reg_rdata` shows the addressed register on the edge after the one where `reg_sel` is high and `reg_we` is low, and it keeps that value until the next read. Unused bits read as zero, and addresses 0xB to 0xF read as zero and ignore writes.
+
+## Map
+
+| Address | Name | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | start | write 1 | 0 | Restarts the sequence from the band search with the ratio now in RATIO. Reads as 0. |
+| | | 1 | track | read/write | 1 | Lets the integrator move the fine code. With 0 the code holds while the snapshots are still decoded and checked. |
+| | | 2 | preset | write 1 | 0 | Loads band and fine from PRESET, enables injection for the mode of RATIO and releases the output at once. Reads as 0. |
+| | | 3 | bypass | read/write | 0 | Drives `out_sel` to 2'b10 (reference) whatever the sequencer does. |
+| 0x1 | RATIO | 5:0 | ratio | read/write | 32 | N, for an output of N/4 times the reference. |
+| 0x2 | STATUS | 0 | locked | read | 0 | Lock detector holds. |
+| | | 1 | quarter_failed | read | 0 | Quarter lock timed out and the output runs at N - 1. |
+| | | 2 | cal_failed | read | 0 | The sequence gave up, with the output stopped. |
+| | | 3 | ref_lost | read | 0 | The reference monitor holds the codes. |
+| | | 4 | ratio_error | read | 0 | The last write to RATIO was refused. |
+| | | 5 | released | read | 0 | `out_sel` is 2'b01. |
+| | | 11:8 | state | read | 0 | Sequencer state (see below). |
+| 0x3 | CODES | 15:10 | band | read | 32 | Band code in use. |
+| | | 9:0 | fine | read | 512 | Fine code of the integrator. |
+| 0x4 | WINDOW | 1:0 | window_shift | read/write | 0 | Divides every count window and the lock timeout by 2^window_shift. |
+| 0x5 | GAIN | 3:0 | start_shift | read/write | 9 | Acquisition gain of the integrator. |
+| | | 7:4 | track_shift | read/write | 4 | Tracking gain of the integrator. |
+| 0x6 | TRIM | 1:0 | pw_trim | read/write | 2'b10 | Pulse width trim. |
+| 0x7 | PULL | 15:0 | pull | read | 0 | Injection pull recorded at the last lock, in fine LSB, two's complement. |
+| 0x8 | PRESET | 15:10 | band | read/write | 32 | Band for the preset command. |
+| | | 9:0 | fine | read/write | 512 | Fine code for the preset command. |
+| 0x9 | FALLBACK | 15:10 | band | read | 0 | Band saved from the fallback lock of a quarter ratio. |
+| | | 9:0 | fine | read | 0 | Tracked fine code saved with it. |
+| 0xA | SEARCH | 15:10 | band | read | 32 | Band of the current target. |
+| | | 9:0 | fine | read | 512 | Fine code found by its search with injection off. |
+
+## Ratio
+
+RATIO accepts 24 to 40 only. A write outside that range leaves the ratio as it was and sets ratio_error, and the next accepted write clears it. A new ratio takes effect when you write start, so a write in the middle of a sequence never changes its target.
+
+## Windows and gains
+
+With window_shift at 0 the windows are the product's: the band search and the first eight fine steps count over 256 reference cycles, the last two fine steps over 4096 and the lock detector over 1024. The count targets scale with them (8N, 128N and 32N). A lock attempt times out after 8191 reference cycles at the same scale. Testbenches can set window_shift to 2 or 3 to run a sequence four or eight times faster, at a coarser frequency resolution.
+
+A gain shift of s moves the fine code by 2^s/128 LSB a cycle. The integrator starts each acquisition at start_shift and drops one step at every reversal of the early/late decision, down to track_shift. The reset values give 4 LSB a cycle at the start and 1/8 LSB in tracking. With a per-cycle correction of 0.18 to 0.33 and 0.013 % a fine LSB, they settle a start 0.3 % off (about 23 LSB) within 60 reference cycles. A load of the fine code, or injection turned on, puts the integrator back to start_shift.
+
+## Sequencer states
+
+| State | Name | Output | Meaning |
+|---|---|---|---|
+| 0 | IDLE | stop | After reset, waiting for start. |
+| 1 | STOP | stop | Waiting for `out_stopped` (255 cycles at most). |
+| 2 | BAND | stop | Band search with injection off. |
+| 3 | BRACKET | stop | Checks that fine codes 0 and 1023 bracket the target. |
+| 4 | FINE | stop | Fine search with injection off. |
+| 5 | INJECT | stop | Codes settle, then injection and tracking turn on. |
+| 6 | LOCK | stop | Waiting for the lock detector, with a timeout. |
+| 7 | RUN | ring | Output released and lock watched. |
+| 8 | RETURN | stop | The reference came back after a loss. |
+| 9 | FAIL | stop | Gave up, cal_failed is set. |
+
+After a preset the output is released before lock, and the sequencer treats a loss of lock as it would after a normal release only once the lock detector has held. The pull is recorded at that first lock, against the preset fine code.
+
+cal_failed is set when a band search cannot bracket its target, when the clock mux does not acknowledge a stop, and when lock fails twice at a fallback or integer ratio.
