@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Command benches of ocafracmult"""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bands import bands_bench  # noqa: E402
-from loop import loop_bench, pilot_bench  # noqa: E402
+from logic import logic_bench  # noqa: E402
+from loop import codes_bench, loop_bench, pilot_bench  # noqa: E402
 from sampler_offset import sampler_offset_bench  # noqa: E402
 from simulator import BenchError, Simulator, environment  # noqa: E402
 
-BENCHES = {"loop": loop_bench, "pilot": pilot_bench, "bands": bands_bench,
+BENCHES = {"logic": logic_bench, "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
            "sampler_offset": sampler_offset_bench}
 
 
@@ -19,6 +21,9 @@ def main(argv):
         print("usage: bench.py " + "|".join(BENCHES), file=sys.stderr)
         return 2
     try:
+        if argv[1] == "logic":
+            logic_bench(Path(os.environ.get("SIGNOFF_DIR", ".")))
+            return 0
         corner = environment()
         sim = Simulator(corner)
         BENCHES[argv[1]](sim)

@@ -6,22 +6,31 @@ import numpy as np
 
 import measure
 from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, bits,
-                       code_sources, controls, loads, read_run, reference_source, ring_ic,
-                       search_codes, top_instance)
+                       code_sources, controls, free_frequency, loads, read_run,
+                       reference_source, ring_ic, search_codes, top_instance)
 
-# Loop run: quarter ratio 29/4 with A and B injected
+# Loop run: quarter ratio 29/4 with A and B injected, settled, then a 40-cycle window
 LOOP_NUM = 29
 LOOP_DEN = 4
 LOOP_PAIRS = (0, 3)
-LOOP_CYCLES = 56
+SETTLE_CYCLES = 36
 LOOP_WINDOW = 40
+LOOP_CYCLES = SETTLE_CYCLES + LOOP_WINDOW + 2
 START_PHASE_DEG = 150.0
-GAIN_SHIFT = 5
 
-# The pulse on the pair at its peak delays the ring every cycle (0.17 % in the first loop),
-# and a pulse before the crossing pulls it only weakly. The start code is therefore found
-# 0.3 % fast, so that the first pulses act on the strong side, and the integrator centres it.
-SEARCH_BIAS = 0.003
+# Track gains as the register block resets them: 4 LSB a cycle at the start, halving at each
+# sign reversal down to 1/8 LSB a cycle (a shift of s is 2^s/128 LSB).
+START_SHIFT = 9
+TRACK_SHIFT = 4
+
+# Free-running codes for 29/4 at each corner, from `python3 benches/bench.py codes` (the
+# codes bench, transistors, injection off). The loop starts from them, so its first task is
+# to take up the injection pull.
+PRESETS = {
+    "tt_0p70v_25c": (14, 295, "codes bench at tt_0p70v_25c: 2.89964 GHz"),
+    "ss_0p665v_125c": (9, 496, "codes bench at ss_0p665v_125c: 2.89973 GHz"),
+    "ff_0p735v_m40c": (29, 408, "codes bench at ff_0p735v_m40c: 2.90010 GHz"),
+}
 
 
 def build_logic(sim):
@@ -37,12 +46,15 @@ def build_logic(sim):
 def logic_block(vdd, fine_init, ratio, enable_at):
     """Tracking RTL through d_cosim; every code it drives leaves through a dac_bridge."""
     high, low = "logic_high", "logic_low"
-    ratio_bits = [high if bit else low for bit in reversed(bits(ratio, 6))]
-    gain_bits = [high if bit else low for bit in reversed(bits(GAIN_SHIFT, 3))]
-    init_bits = [high if bit else low for bit in reversed(bits(fine_init, FINE_BITS))]
+
+    def levels(value, width):
+        return [high if bit else low for bit in reversed(bits(value, width))]
+
+    inputs = (levels(ratio, 6) + levels(START_SHIFT, 4) + levels(TRACK_SHIFT, 4)
+              + levels(fine_init, FINE_BITS) + [f"samp_d{k}" for k in reversed(range(6))])
     fine_out = [f"fine_d{k}" for k in reversed(range(FINE_BITS))]
     fine_in = [f"fine{k}_in" for k in reversed(range(FINE_BITS))]
-    samples = [f"samp_d{k}" for k in reversed(range(6))]
+    gear = [f"gear_d{k}" for k in reversed(range(4))]
     return "\n".join([
         f"Vrst rst_a 0 PWL(0 0 20p 0 40p {vdd})",
         f"Venable enable_a 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd})",
@@ -54,15 +66,16 @@ def logic_block(vdd, fine_init, ratio, enable_at):
         " to_digital",
         f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
         "rise_delay=1e-12 fall_delay=1e-12",
-        "alogic [ref_d rst_d enable_d load_d " + " ".join(ratio_bits + gain_bits + init_bits + samples)
-        + "]",
-        "+ [" + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d full_d] track_logic",
+        "alogic [ref_d rst_d enable_d load_d " + " ".join(inputs) + "]",
+        "+ [" + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d full_d miss_d "
+        + " ".join(gear) + "] track_logic",
         ".model track_logic d_cosim simulation=\"ivlng\" sim_args=[\"track_cosim.vvp\"] delay=1e-12",
         "adac [" + " ".join(fine_out) + "]",
         "+ [" + " ".join(fine_in) + "] to_code",
         f".model to_code dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12",
-        "aprobe [cross_d1 cross_d0 valid_d early_d agree_d] [cross1 cross0 valid early agree] to_probe",
+        "aprobe [cross_d1 cross_d0 valid_d early_d agree_d miss_d " + " ".join(gear) + "]",
+        "+ [cross1 cross0 valid early agree miss gear3 gear2 gear1 gear0] to_probe",
         ".model to_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
         "t_rise=1e-12 t_fall=1e-12",
     ])
@@ -76,7 +89,8 @@ def loop_deck(sim, name, band, fine, delay, pairs, cycles):
     enable_at = delay + REF_PERIOD
     probes = ["v(ref)", "v(clk_out)", "v(xtop.xring.p0)", "v(xtop.xring.p6)", "v(xtop.xring.p3)",
               "v(xtop.xring.p9)", "v(xtop.strobe)", "v(cross1)", "v(cross0)", "v(valid)",
-              "v(early)", "v(agree)"] + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
+              "v(early)", "v(agree)", "v(miss)"] + [f"v(gear{k})" for k in range(4)] \
+        + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
     deck = [sim.preamble(f"loop {name}"), reference_source(delay), loads(),
             top_instance(fine_nodes)]
     deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
@@ -122,12 +136,25 @@ def align_start(sim, band, fine, frequency):
 
 
 def loop_bench(sim):
-    target = LOOP_NUM / LOOP_DEN * REF_HZ
+    corner = sim.corner["corner"]
+    if corner not in PRESETS:
+        raise BenchError(f"no preset codes for {corner}; run the codes bench there first")
+    band, fine, source = PRESETS[corner]
+    print(f"preset codes: band {band}, fine {fine} ({source})", flush=True)
     build_logic(sim)
-    band, fine, frequency = search_codes(sim, target * (1 + SEARCH_BIAS))
+    frequency = free_frequency(sim, band, fine)
     delay = align_start(sim, band, fine, frequency)
     data = loop_deck(sim, "loop", band, fine, delay, LOOP_PAIRS, LOOP_CYCLES)
     report_loop(sim, data, band, fine, delay, frequency)
+
+
+def codes_bench(sim):
+    """Free-running codes for 29/4 at this corner, for the loop's preset table."""
+    target = LOOP_NUM / LOOP_DEN * REF_HZ
+    band, fine, frequency = search_codes(sim, target)
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"preset_ghz = {frequency / 1e9:.6f}")
 
 
 def sample_at(t, v, instants):
@@ -151,15 +178,19 @@ def report_loop(sim, data, band, fine, delay, frequency):
                        + sample_at(t, data["v(cross0)"], ref_falls)).astype(int)
     agree = sample_at(t, data["v(agree)"], ref_falls) > 0.5
     valid = sample_at(t, data["v(valid)"], ref_falls) > 0.5
+    gear = np.zeros(ref_falls.size, dtype=int)
+    for k in range(4):
+        gear += (sample_at(t, data[f"v(gear{k})"], ref_falls) > 0.5).astype(int) * 2**k
     code = np.zeros(ref_falls.size)
     for k in range(FINE_BITS):
         code += (sample_at(t, data[f"v(fine{k}_in)"], ref_falls) > vdd / 2) * 2**k
     settled = ref_falls > start
     misses = int(np.sum(~(agree & valid)[settled]))
     first = int(np.argmax(valid)) if valid.any() else -1
-    print("cycle crossing valid agree fine")
+    print("cycle crossing valid agree gear fine")
     for k in range(ref_falls.size):
-        print(f"{k:5d} {crossing[k]:8d} {int(valid[k]):5d} {int(agree[k]):5d} {int(code[k]):4d}")
+        print(f"{k:5d} {crossing[k]:8d} {int(valid[k]):5d} {int(agree[k]):5d} {gear[k]:4d} "
+              f"{int(code[k]):4d}")
 
     # print the figures
     print(f"band_code = {band}")
