@@ -50,7 +50,7 @@ def logic_block(vdd, fine_init, ratio, enable_at):
     def levels(value, width):
         return [high if bit else low for bit in reversed(bits(value, width))]
 
-    inputs = (levels(ratio, 6) + levels(START_SHIFT, 4) + levels(TRACK_SHIFT, 4)
+    inputs = (levels(ratio % 4, 2) + levels(START_SHIFT, 4) + levels(TRACK_SHIFT, 4)
               + levels(fine_init, FINE_BITS) + [f"samp_d{k}" for k in reversed(range(6))])
     fine_out = [f"fine_d{k}" for k in reversed(range(FINE_BITS))]
     fine_in = [f"fine{k}_in" for k in reversed(range(FINE_BITS))]

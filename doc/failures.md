@@ -96,3 +96,11 @@ rest on. The measure is now listed in the bench's may_fail. The same benches com
 with `<` and `>` inside `if` and `while`, which ngspice can read as redirections, so every
 comparison in the clk_mux and div8 decks now uses `lt`, `gt`, `le`, `and` and `or`. Both benches
 were rerun at the three corners and give the same figures as before.
+
+## Cosimulated ports wider than 32 bits
+The first loop run with the gear-shifted tracking kept the fine code at mid-scale for all 78
+reference cycles (24,454 ppm at typical), because the logic never left reset. d_cosim with
+Icarus passes at most 32 bits a port: the 34-bit input of the tracking wrapper lost its two top
+bits (the clock and the reset), and a short deck with a 33-bit output stalled outright. The
+tracking wrapper now takes N mod 4 in place of the whole ratio, which brings its input to 30 bits,
+and every cosimulated port stays at 32 bits or fewer.
