@@ -28,16 +28,19 @@ First review
      - Every strobe samples all six pairs. The signs of pairs 1, 2, 4 and 5 name the crossing
        met, which selects the deciding pair and its polarity, and the predicted step of
        N mod 4 must hold on every cycle.
-     - The tracking RTL testbench starts from each of the four capture points. The loop
-       bench starts the transistor loop more than 45 degrees from the A rising crossing.
-       The logic bench and the model's cold start from both capture points are not built yet.
+     - The tracking RTL testbench and the control logic's Icarus testbench (a behavioural
+       ring written in SystemVerilog) start from each of the four capture points. The loop
+       bench starts the transistor loop 150 degrees past the A rising crossing. The ngspice
+       logic bench around the model is not built yet.
    * - 2
      - Fallback at 28/4 and quarter at 29/4 differ by 3.6 %, four times any lock range, and
        may lie in different bands, so one fine search cannot serve both.
      - critical
      - Each ratio gets its own band and fine search with the output stopped and injection
        off. The fallback codes are kept for the return.
-     - Not built yet: the sequencer and the logic bench (cases at 25/4, 29/4 and 39/4).
+     - The control logic's Icarus testbench runs 25/4, 29/4 and 39/4 with fallback and
+       quarter codes in different bands, and a quarter failure with the return to N - 1.
+       The ngspice logic bench around the model is not built yet.
    * - 3
      - A reference that returns after a loss, or a gap shorter than the loss threshold, lets
        pulses reach the ring before the sequencer can stop the output, and one pull of 40
@@ -46,7 +49,9 @@ First review
      - critical
      - refmon clears inj_gate at once from the div_clk domain, and only the sequencer sets
        it again, after the mux acknowledges stop and a new fine search.
-     - Not built yet: refmon, the sequencer and the mux bench (row 6 of the specification).
+     - The control logic's Icarus testbench covers the loss, the return and a gap of five
+       missing cycles. The mux bench on transistors (row 6 of the specification) and the
+       ngspice logic bench are not built yet.
    * - 4
      - A 5-bit bank with a capacitor ratio of 3 covers neither end of the range over corners,
        and its top step nearly fills the fine range, leaving 3 % overlap.
@@ -72,8 +77,9 @@ First review
      - Quarter correction of at least 0.5 measured with A and B fired together, a lock
        range of at least 0.4 %, final fine steps counted over 4096 cycles, and lock on
        1024-cycle windows with every snapshot agreeing.
-     - Not built yet: the quarter correction and lock range rows of the pulse bench, and
-       lockdet with its slipping case in the logic bench.
+     - lockdet is built, and the control logic's Icarus testbench has a ring slipping at
+       0.3 % that never reports lock. The quarter correction and lock range rows come with the
+       injection bench.
    * - 7
      - samp was read on the reference edge that launches the next strobe, racing the
        receiver, strobe and comparator, so the logic could take a stale decision.
@@ -99,7 +105,8 @@ First review
        sequence changes the target under it.
      - minor
      - The ratio register accepts 24 to 40 only, and a new ratio restarts the sequence.
-     - Not built yet: the register block and its logic bench case.
+     - The control logic's Icarus testbench writes 23 and 41 and a ratio in the middle of a
+       lock, and checks that each is refused or ignored.
 
 Second review
 -------------
@@ -123,7 +130,8 @@ checked with the shortest run that could show it, where the part exists.
      - critical
      - refmon samples a 3-bit Gray counter clocked by ref and flags a loss only when the
        sampled value has not changed for 6 div_clk cycles.
-     - Not built yet: refmon and the logic bench. The rule stands with refmon on the pending list.
+     - refmon is built to this rule. The control logic's Icarus testbench runs a band search
+       past 1.58 GHz with no false loss. The ngspice logic bench is not built yet.
    * - 12
      - Twelve inverters in one loop have a DC state with alternate nodes high and low, held by
        the main inverters against the latches. No bench started the ring from power-up, so a
@@ -152,5 +160,75 @@ checked with the shortest run that could show it, where the part exists.
      - On a lost lock the sequencer stops the output with acknowledge, searches band and fine
        again, relocks, and falls back if quarter mode fails. The supply step in quarter lock
        goes into the logic and mux benches.
-     - Not built yet: the sequencer, the logic bench and the mux bench. The exit is written
-       into the sequencer's entry on the pending list.
+     - The sequencer has the exit, and the control logic's Icarus testbench takes it on a
+       2.5 % supply step and on its return. The 1 % step in the ngspice logic bench and in the
+       mux bench is not built yet.
+
+Review of the first loop
+------------------------
+
+After the first transistor loop, the specification and the updated plan were read once more
+against the loop's measured figures (15 to 19 s of one thread a reference cycle, an edge move of
+about 1.8 ps a fine LSB, a 49 mV sampler offset, a supply sensitivity of up to 1.59 %/%). Case 20
+was found in the loop's own waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A mux bench that runs the fine search and a lock count on transistors before it releases
+       the output needs over 9,000 reference cycles, about 38 hours at 15 s a cycle, for one
+       return.
+     - critical
+     - The whole sequences run in the model. On transistors the mux bench runs about 20
+       reference cycles around each stop, release, mode switch, loss, short gap, return and
+       supply step, each from .ic with codes and output select set through the registers.
+     - Not built yet: the mux bench (mux_min_pulse).
+   * - 16
+     - The measured quarter correction is about 0.18, not 0.5. The lock range is then 0.31 %,
+       a start 0.3 % off needs 44 to 52 cycles, a 1 % supply step unlocks quarter mode, and a
+       larger switch brings back the pull of the pair at its peak, which the held code would
+       carry into holdover.
+     - major
+     - The correction, the pull and the lock range are measured at every corner, the held code
+       drops the pull recorded at lock, and track starts at a gain set from the 1/β lag.
+     - The sequencer records the pull and steps it back on a loss. The tracking RTL testbench
+       settles a start 0.3 % off within 60 cycles at β of 0.18 and 0.25. The injection bench
+       measures β, the pull and the lock range. The holdover bench is not built yet.
+   * - 17
+     - A sampler offset moves rising and falling decisions apart, so at quarter and
+       half-integer ratios the edge follows drift inside a dead zone of up to ±5 ps.
+     - major
+     - An offset trim on the A and B samplers, or an offset small enough by design, and a slow
+       drift with the measured offsets in the model's wander run.
+     - The model bench's wander run with drift. The sampler offset row stays on the pending
+       list until the sampler with an isolated input is drawn.
+   * - 18
+     - A reference clock constrained on the wrong port leaves every register unconstrained, so
+       the flow's slack rows all pass.
+     - major
+     - The flow script prints the unconstrained endpoints as a row that must be zero.
+     - Not built yet: the flow script and its fault.
+   * - 19
+     - A 30 ps phase step leaves the decoding pairs within 1.3 ps of their own crossings, so the
+       snapshot is random and model and transistors can take different branches.
+     - minor
+     - A 20 ps step, and a snapshot outside the table moves nothing and counts as a miss.
+     - The tracking RTL testbench's invalid-snapshot case. The 20 ps step comparison is not
+       built yet.
+   * - 20
+     - The sampler decides 10 to 15 ps after its strobe edge, and the strobe edge sat at the
+       injection null, so track held the crossing about 25 ps after the pulse centre, past the
+       late edge of the lock region. The typical loop walked and ran away at the end of its run
+       (148 ppm, 9.0 ps) and the slow loop slipped (1,394 ppm).
+     - critical
+     - The sampler's decision instant is measured in place at every corner and placed near the
+       middle of the lock region, with a row on its distance from the nearer edge.
+     - The injection bench (lock region and decision instant at every corner) and the loop
+       bench.

@@ -1,0 +1,94 @@
+"""Bands bench helper tests"""
+
+import math
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import bands  # noqa: E402
+
+
+def ring_waves(time, periods, starts):
+    """Twelve ring phases, 30 degrees apart, whose period steps at the segment starts."""
+    cycles = np.zeros_like(time)
+    for index, period in enumerate(periods):
+        span = np.clip(time - starts[index], 0, starts[index + 1] - starts[index])
+        cycles += span / period
+    return [0.2 + 0.2 * np.sin(2 * math.pi * (cycles - k / 12)) for k in range(12)]
+
+
+def test_segment_periods():
+    periods = [150e-12, 400e-12, 1000e-12]
+    lengths = [3 * period for period in periods]
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    time = np.linspace(0, starts[-1], 40000)
+    waves = ring_waves(time, periods, starts)
+    result = bands.segment_periods(time, waves, starts, periods)
+    for (period, count), expected in zip(result, periods):
+        assert period == pytest.approx(expected, rel=1e-3)
+        assert count >= 10
+
+
+def test_segment_periods_too_short():
+    time = np.linspace(0, 1e-9, 4000)
+    waves = ring_waves(time, [400e-12], [0.0, 1e-9])
+    (period, count), = bands.segment_periods(time, waves, [0.0, 1e-9], [0.9e-9])
+    assert count == 0
+    assert math.isnan(period)
+
+
+def test_period_line():
+    line = bands.PeriodLine()
+    line.add(0, 100e-12)
+    shortest, longest = line.bounds(3)
+    assert shortest == pytest.approx(100e-12)
+    assert longest == pytest.approx(100e-12 * (1 + 3 * bands.FIRST_SLOPE))
+    for band in range(1, 6):
+        line.add(band, 100e-12 + band * 10e-12)
+    assert line.bounds(10) == pytest.approx((200e-12, 200e-12))
+
+
+def test_band_pwl():
+    text = bands.band_pwl(1, [0, 2, 3], [0.0, 1e-9, 2e-9, 3e-9], 0.7)
+    assert text.startswith("Vband1 band1_n_in 0 PWL(")
+    values = [float(word) for word in text[text.index("(") + 1:-1].split()]
+    levels = values[1::2]
+    assert levels == [0.7, 0.7, 0.0, 0.0, 0.0, 0.0]
+
+
+def test_search_margins():
+    table = [(0, 3.0e9, 3.4e9), (1, 2.8e9, 3.2e9)]
+    rows = bands.search_margins(table, {32: (32, 1, 512, False), 31: (31, 0, 100, False)})
+    assert [row[0] for row in rows] == [31, 32]
+    assert rows[0][5] == pytest.approx((3.1e9 - 3.0e9) / 3.1e9 * 100)
+    assert rows[1][5] == pytest.approx((3.2e9 - 3.2e9) / 3.2e9 * 100)
+
+
+def synthetic_table():
+    """Band centres halfway between the 100 MHz targets, so no search step is a close call."""
+    table = []
+    for band in range(64):
+        middle = 4.55e9 - 0.1e9 * band if band <= 25 else 2.05e9 * 0.97**(band - 25)
+        table.append((band, middle / 1.065, middle * 1.065))
+    return table
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_logic_search(tmp_path):
+    table = synthetic_table()
+    found, fastest = bands.run_search(tmp_path, table, window=1)
+    for ratio in range(bands.FIRST_RATIO, bands.LAST_RATIO + 1):
+        target = ratio / 4 * bands.REF_HZ
+        expected = max(band for band, low, high in table if (low + high) / 2 >= target)
+        searched, band, fine, failed = found[ratio]
+        assert searched == ratio
+        assert not failed
+        assert band == expected, f"ratio {ratio}"
+        low, high = table[band][1:]
+        frequency = low + (high - low) * fine / bands.FINE_TOP
+        assert frequency == pytest.approx(target, rel=3e-3), f"ratio {ratio}"
+    assert fastest >= max(row[2] for row in table if row[0] == found[bands.LAST_RATIO][1])

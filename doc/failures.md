@@ -104,3 +104,35 @@ Icarus passes at most 32 bits a port: the 34-bit input of the tracking wrapper l
 bits (the clock and the reset), and a short deck with a 33-bit output stalled outright. The
 tracking wrapper now takes N mod 4 in place of the whole ratio, which brings its input to 30 bits,
 and every cosimulated port stays at 32 bits or fewer.
+
+## Band sweep over its share of the CI time
+The 64-band sweep took 94,000 time points at a 3 ps ceiling whatever the band's period, 17.6
+minutes at typical and 21 minutes at the slow corner. Each fine end now runs as its own
+transient, with the bands swept in groups whose periods span at most 1.5 and a time step of 50
+points a cycle of the group's fastest band, capped at 10 ps. The bench takes 5 to 6 minutes a
+corner on a loaded machine (23,000 time points). Against a four times finer step the figures read
+0.09 to 0.36 % slow.
+
+## Time step collapse above 10 ps in the ring
+With a ceiling of 12 to 20 ps the time step collapsed near xring.p1, and at the fast corner also at
+7 and 10 ps. Gear integration, itl4, gmin, rshunt, KLU and trtol did not help. The sweep keeps a
+10 ps ceiling, runs a collapsed run once more at half the step, and holds both supply runs at one
+step so that their difference carries no step error.
+
+## First band measured before the bias settled
+The old sweep measured band 0 within 0.85 ns of the supply ramp, before the bias and the DAC had
+settled, which read 0.3 % fast at typical and 1.2 % slow at the slow corner. Band 0 is now measured
+alone after 1.2 ns, and each group's first band after 1 ns. A fine code switched inside a run
+needed three to four cycles to settle and once collapsed the step, so each fine end is a run of
+its own.
+
+## Band search testbench stuck at time zero
+The band-search testbench hung at time zero on unknown codes, and the div_clk-domain flops were
+never reset because rst_n started low with no edge. The behavioural ring now waits for known
+codes, and reset starts high and falls.
+
+## Ring-cell fault passed the start-up bench
+A ring_cell with one latch device coupled to its own side still started and reached a 0.688 V
+swing at typical, so the start-up rows did not catch it. The short ring bench measures the
+differential duty cycle of every pair, which moves by 9 to 11 % with that fault and by under
+0.3 % without it.
