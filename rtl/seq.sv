@@ -51,6 +51,8 @@ module seq (
   localparam logic [3:0] SETTLE_CYCLES = 4'd8;
   localparam logic [7:0] STOP_TIMEOUT = 8'd255;
   localparam logic [3:0] INJECT_CYCLES = 4'd4;
+  localparam logic [1:0] BAND_MOVES = 2'd3;
+  localparam logic [5:0] SLOWEST_BAND = 6'd63;
 
   state_t current;
   state_t resume;
@@ -69,6 +71,7 @@ module seq (
   logic armed;
 
   logic [3:0] step;
+  logic [1:0] band_moves;
   logic [5:0] band_found;
   logic [9:0] fine_found;
   logic [9:0] search_fine;
@@ -158,6 +161,7 @@ module seq (
       release_now     <= 1'b0;
       armed           <= 1'b0;
       step            <= '0;
+      band_moves      <= '0;
       band_found      <= '0;
       fine_found      <= '0;
       search_fine     <= 10'd512;
@@ -282,16 +286,17 @@ module seq (
               measuring <= 1'b0;
               if (count >= target) band_found <= band_trial;
               if (step == 0) begin
-                band    <= count >= target ? band_trial : band_found;
-                step    <= 4'd1;
-                current <= BRACKET;
+                band       <= count >= target ? band_trial : band_found;
+                step       <= 4'd1;
+                band_moves <= '0;
+                current    <= BRACKET;
               end else begin
                 step <= step - 4'd1;
               end
             end
           end
 
-          // Check that both fine ends bracket the target
+          // Check that both fine ends bracket the target, top end first
           BRACKET: begin
             if (!measuring) begin
               fine_init    <= step[0] ? 10'd1023 : 10'd0;
@@ -304,15 +309,28 @@ module seq (
               window_start <= settle == 4'd1;
             end else if (window_done && !window_start) begin
               measuring <= 1'b0;
-              if (step[0] ? count < target : count > target) begin
+
+              // A count can read one high or low, so each end must clear the
+              // target by a whole count to be sure the band contains it.
+              if (step[0] ? count > target : count < target) begin
+                if (step[0]) begin
+                  step <= 4'd0;
+                end else begin
+                  step       <= 4'd9;
+                  fine_found <= '0;
+                  current    <= FINE;
+                end
+
+              // Near a band edge the mid-code choice can be one band off, so
+              // step one band towards the target and check again, at most
+              // three times.
+              end else if (band_moves == BAND_MOVES || band == (step[0] ? 6'd0 : SLOWEST_BAND)) begin
                 cal_failed <= 1'b1;
                 current    <= FAIL;
-              end else if (step[0]) begin
-                step <= 4'd0;
               end else begin
-                step       <= 4'd9;
-                fine_found <= '0;
-                current    <= FINE;
+                band       <= step[0] ? band - 6'd1 : band + 6'd1;
+                band_moves <= band_moves + 2'd1;
+                step       <= 4'd1;
               end
             end
           end

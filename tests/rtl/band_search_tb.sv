@@ -159,6 +159,9 @@ module band_search_tb;
       write_register(CONTROL, 16'h0003);
       $display("band_search_tb: ratio %0d started at %0t", ratio, $time);
 
+      // Let a failed earlier ratio leave FAIL first, so that its state is not read as this one's
+      for (cycles = 0; cycles < 16 && dut.state == FAIL_STATE; cycles++) @(posedge ref_clock);
+
       // Wait for the search at the ratio itself. A quarter ratio first locks its fallback,
       // which needs the samplers, so the lock is forced there and released after it.
       done = 1'b0;

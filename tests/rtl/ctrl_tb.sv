@@ -15,6 +15,8 @@ module ctrl_tb;
   localparam real QUARTER_PULL = 0.01;
   localparam int STROBE_DELAY = 200;
   localparam int WAIT_LIMIT = 60000;
+  localparam real EDGE_BAND_STEP = 1.12;
+  localparam int EDGE_BAND = 20;
 
   localparam logic [3:0] CONTROL = 4'h0;
   localparam logic [3:0] RATIO = 4'h1;
@@ -60,6 +62,8 @@ module ctrl_tb;
   bit slips_allowed = 1'b0;
   bit loss_expected = 1'b0;
   real ring_scale = 1.0;
+  real band_range = BAND_SPAN;
+  real fine_step = FINE_LSB;
   real beta_scale = 1.0;
   real supply_step = 0.0;
   int capture = -1;
@@ -81,6 +85,9 @@ module ctrl_tb;
   int bad_selects = 0;
   int first_crossing = -1;
   real lowest_search_hz = 1.0e12;
+  int bracket_band = -1;
+  int first_bracket_band = -1;
+  int bracket_moves = 0;
 
   int passed = 0;
   int failed = 0;
@@ -124,8 +131,8 @@ module ctrl_tb;
 
   // Ring frequency from band and fine
   function automatic real ring_hz(input logic [5:0] band_code, input logic [9:0] fine_code);
-    ring_hz = ring_scale * TOP_HZ * (1.0 + supply_step) * BAND_SPAN ** (-real'(band_code) / 63.0)
-              * (1.0 + FINE_LSB * (real'(fine_code) - 512.0));
+    ring_hz = ring_scale * TOP_HZ * (1.0 + supply_step) * band_range ** (-real'(band_code) / 63.0)
+              * (1.0 + fine_step * (real'(fine_code) - 512.0));
   endfunction
 
   function automatic real phase_now();
@@ -212,6 +219,17 @@ module ctrl_tb;
   always @(band) if (out_sel != 2'b00 || !out_stopped) band_moves_running++;
   always @(posedge inj_gate) if (out_sel != 2'b00 && !preset_used) gate_rises_running++;
   always @(posedge ref_lost) if (!loss_expected) false_losses++;
+
+  // Follow the band through the bracket check
+  always @(posedge ref_clk) begin
+    if (dut.sequencer.current == 3) begin
+      if (bracket_band < 0 && first_bracket_band < 0) first_bracket_band = band;
+      if (bracket_band >= 0 && int'(band) != bracket_band) bracket_moves++;
+      bracket_band = band;
+    end else begin
+      bracket_band = -1;
+    end
+  end
 
   // Register access on the falling edge of the reference
   task automatic write(input logic [3:0] address, input logic [15:0] data);
@@ -610,6 +628,51 @@ module ctrl_tb;
     check(lowest_search_hz < 1.7e9, "slow ring: search never met 1.6 GHz");
     check(out_sel == 2'b01 && locked && !cal_failed, "slow ring: not released in lock");
     check_rules("slow ring");
+
+    // Widely spaced bands with narrow fine ranges, and a target 8.5 % below
+    // the middle of band 20, under its fine range but inside that of band 21
+    band_range = EDGE_BAND_STEP ** 63.0;
+    fine_step = 0.06 / 512.0;
+    ring_scale = 1.0;
+    ring_scale = 3.2e9 / ring_hz(EDGE_BAND, 10'd512) / 0.915;
+    $display("band edge: band %0d from %.3f to %.3f GHz, band %0d from %.3f to %.3f GHz",
+             EDGE_BAND, ring_hz(EDGE_BAND, 10'd0) / 1.0e9, ring_hz(EDGE_BAND, 10'd1023) / 1.0e9,
+             EDGE_BAND + 1, ring_hz(EDGE_BAND + 1, 10'd0) / 1.0e9,
+             ring_hz(EDGE_BAND + 1, 10'd1023) / 1.0e9);
+    check(ring_hz(EDGE_BAND + 1, 10'd512) < 3.2e9 && ring_hz(EDGE_BAND, 10'd0) > 3.2e9
+          && ring_hz(EDGE_BAND + 1, 10'd1023) > 3.2e9, "band edge: bench table misses the case");
+    first_bracket_band = -1;
+    bracket_moves = 0;
+    cold_start(32, "band edge", cycles);
+    $display("  bracket check began in band %0d and moved %0d times", first_bracket_band, bracket_moves);
+    check(first_bracket_band == EDGE_BAND, $sformatf("band edge: mid-code search chose band %0d",
+                                                     first_bracket_band));
+    check(out_sel == 2'b01 && locked && !cal_failed, "band edge: not released in lock");
+    check(band == EDGE_BAND + 1, $sformatf("band edge: locked in band %0d", band));
+    read(SEARCH, search_codes);
+    check(search_codes[15:10] == EDGE_BAND + 1, $sformatf("band edge: search band %0d", search_codes[15:10]));
+    ring_error(400, 32, error);
+    check(error < 1.0e-5 && error > -1.0e-5, $sformatf("band edge: ring off 8 by %.2e", error));
+    check_rules("band edge");
+
+    // Narrower fine ranges leave a gap between bands 20 and 21, and the target in it
+    fine_step = 0.02 / 512.0;
+    ring_scale = 1.0;
+    ring_scale = 3.2e9 / ring_hz(EDGE_BAND, 10'd512) / 0.945;
+    check(ring_hz(EDGE_BAND, 10'd0) > 3.2e9 && ring_hz(EDGE_BAND + 1, 10'd1023) < 3.2e9,
+          "band gap: bench table misses the case");
+    first_bracket_band = -1;
+    bracket_moves = 0;
+    cold_start(32, "band gap", cycles);
+    $display("  bracket check began in band %0d and moved %0d times", first_bracket_band, bracket_moves);
+    check(first_bracket_band == EDGE_BAND && bracket_moves == 3,
+          $sformatf("band gap: began in band %0d, %0d moves", first_bracket_band, bracket_moves));
+    check(cal_failed && out_sel == 2'b00 && !inj_gate && !locked, "band gap: no failure");
+    read(STATUS, data);
+    check(data[11:8] == 4'd9 && data[2], $sformatf("band gap: status %h", data));
+    check_rules("band gap");
+    band_range = BAND_SPAN;
+    fine_step = FINE_LSB;
 
     // A calibration that cannot succeed
     ring_scale = 0.3;

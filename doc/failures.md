@@ -136,3 +136,15 @@ A ring_cell with one latch device coupled to its own side still started and reac
 swing at typical, so the start-up rows did not catch it. The short ring bench measures the
 differential duty cycle of every pair, which moves by 9 to 11 % with that fault and by under
 0.3 % without it.
+
+## Band search chose a band that missed its target at the slow corner
+The sequencer took the slowest band whose mid-code count reached the target and gave up when
+fine codes 0 and 1023 did not bracket it. At ss_0p665v_125c, 39/4 (3.9 GHz) lies between the
+mid code of band 4 (3.890 GHz) and the bottom of band 3 (3.931 GHz), so band 3 was taken and
+the search failed, although band 4 brackets the target. The bracket check now moves one band
+slower when fine code 0 is still above the target and one band faster when fine code 1023 is
+still below it, up to three times before it sets cal_failed. Each end must also pass the target
+by a whole count, because a count can read one high or low. The worst search margin at
+ss_0p665v_125c went from -0.80 % to +1.55 % (bands bench, transistors). The band-search
+testbench also read a failed ratio's state as the next ratio's result for a cycle or two, and
+now waits for the sequencer to leave FAIL after each start.

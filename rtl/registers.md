@@ -42,6 +42,10 @@ With window_shift at 0 the windows are the product's: the band search and the fi
 
 A gain shift of s moves the fine code by 2^s/128 LSB a cycle. The integrator starts each acquisition at start_shift and drops one step at every reversal of the early/late decision, down to track_shift. The reset values give 4 LSB a cycle at the start and 1/8 LSB in tracking. With a per-cycle correction of 0.18 to 0.33 and 0.013 % a fine LSB, they settle a start 0.3 % off (about 23 LSB) within 60 reference cycles. A load of the fine code, or injection turned on, puts the integrator back to start_shift.
 
+## Band search
+
+The band search picks the slowest band whose count at fine code 512 reaches the target. The bracket check then counts at fine codes 1023 and 0, and each must pass the target by at least one count, which is 0.3 to 0.5 % of the target on the product window. When fine code 0 is still above the target, the sequencer moves one band slower (band + 1) and checks again, and when fine code 1023 is still below it, one band faster (band - 1). After three moves, or when the next band would be beyond 0 or 63, it sets cal_failed.
+
 ## Sequencer states
 
 | State | Name | Output | Meaning |
@@ -49,7 +53,7 @@ A gain shift of s moves the fine code by 2^s/128 LSB a cycle. The integrator sta
 | 0 | IDLE | stop | After reset, waiting for start. |
 | 1 | STOP | stop | Waiting for `out_stopped` (255 cycles at most). |
 | 2 | BAND | stop | Band search with injection off. |
-| 3 | BRACKET | stop | Checks that fine codes 0 and 1023 bracket the target. |
+| 3 | BRACKET | stop | Checks that fine codes 0 and 1023 bracket the target, and moves to a neighbouring band when they do not. |
 | 4 | FINE | stop | Fine search with injection off. |
 | 5 | INJECT | stop | Codes settle, then injection and tracking turn on. |
 | 6 | LOCK | stop | Waiting for the lock detector, with a timeout. |
@@ -59,4 +63,4 @@ A gain shift of s moves the fine code by 2^s/128 LSB a cycle. The integrator sta
 
 After a preset the output is released before lock, and the sequencer treats a loss of lock as it would after a normal release only once the lock detector has held. The pull is recorded at that first lock, against the preset fine code.
 
-cal_failed is set when a band search cannot bracket its target, when the clock mux does not acknowledge a stop, and when lock fails twice at a fallback or integer ratio.
+cal_failed is set when no band within three moves of the band search's choice brackets its target, when the clock mux does not acknowledge a stop, and when lock fails twice at a fallback or integer ratio.
