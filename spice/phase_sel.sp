@@ -68,61 +68,49 @@ Cx5 x5 vss {cwire}
 Cg5 g5 vss {cwire}
 
 * drive the replica
-* Same driver as the six, enabled for good, so the strobe follows the pulse over the corners.
+* Same NAND as the six, enabled for good, so that the strobe starts from the same edge as the
+* switch gates and follows them over the corners.
 Nmp_a6 gb6 pulse vdd vdd pmos_lvt nfin=6
 Nmp_b6 gb6 vdd vdd vdd pmos_lvt nfin=6
 Nmn_a6 gb6 pulse x6 vss nmos_lvt nfin=8
 Nmn_b6 x6 vdd vss vss nmos_lvt nfin=8
-Nmp_o6 replica gb6 vdd vdd pmos_lvt nfin=18
-Nmn_o6 replica gb6 vss vss nmos_lvt nfin=12
 Cgb6 gb6 vss {cwire}
 Cx6 x6 vss {cwire}
-Creplica replica vss {cwire}
-
-* load the replica like a switch gate
-* The channel is tied to vss because the block has no ring common-mode node.
-Nmn_dummy vss replica vss vss nmos_lvt nfin=8
 
 * set the strobe latch on the replica edge
-* The resistor puts the strobe edge about 11 ps after the pulse centre at typical, where the
-* measured injection null lies, and tracks the delay resistor in pulse_gen.
-Rset replica set {38k*rscale}
-Nmp_s1 s1 set vdd vdd pmos_lvt nfin=2
-Nmp_s2 set_n hold s1 vdd pmos_lvt nfin=2
-Nmn_s1 set_n set vss vss nmos_lvt nfin=2
-Nmn_s2 set_n hold vss vss nmos_lvt nfin=1
-Nmp_h1 h1 reset vdd vdd pmos_lvt nfin=1
-Nmp_h2 hold set_n h1 vdd pmos_lvt nfin=1
-Nmn_h1 hold reset vss vss nmos_lvt nfin=1
-Nmn_h2 hold set_n vss vss nmos_lvt nfin=1
-
-* drive the sampler clocks
-* six samplers of four fins each
-Nmp_st strobe set_n vdd vdd pmos_lvt nfin=8
-Nmn_st strobe set_n vss vss nmos_lvt nfin=6
+* The strobe is the output of a NAND latch set by gb6, so it rises one stage after the pulse
+* like the switch gates. The sampler decides 12 to 15 ps after its strobe, so the strobe must
+* rise at the front of the pulse for the decision to fall near the middle of the lock region.
+* input devices as large as a switch-gate inverter, so gb6 carries the load of gb0
+Nmp_set strobe gb6 vdd vdd pmos_lvt nfin=18
+Nmn_set strobe gb6 xs vss nmos_lvt nfin=12
+* holds the strobe high once gb6 returns, against leakage only
+Nmp_keep strobe keep vdd vdd pmos_lvt nfin=2
+* the falling strobe edge is not timed, so half the set device
+Nmn_keep xs keep vss vss nmos_lvt nfin=6
+* keep must fall within the narrowest pulse, so its stack has three fins
+Nmp_k1 keep strobe vdd vdd pmos_lvt nfin=1
+Nmp_k2 keep reset_n vdd vdd pmos_lvt nfin=1
+Nmn_k1 keep strobe xk vss nmos_lvt nfin=3
+Nmn_k2 xk reset_n vss vss nmos_lvt nfin=3
 
 * time the strobe high phase
 * Only the rising side of slow goes through the resistor. The falling side is fast, so reset
 * is a short self-timed pulse and the latch is ready again well before the next edge.
-Nmp_r1 r1 set_n vdd vdd pmos_lvt nfin=1
+Nmp_r1 r1 keep vdd vdd pmos_lvt nfin=1
 Rstretch r1 slow {100k*rscale}
-Nmn_r1 slow set_n vss vss nmos_lvt nfin=1
+Nmn_r1 slow keep vss vss nmos_lvt nfin=1
 Cstretch slow vss {10f*cscale}
 * minimum size because the input ramp is slow
-Nmp_r2 slow_n slow vdd vdd pmos_lvt nfin=1
-Nmn_r2 slow_n slow vss vss nmos_lvt nfin=1
-Nmp_r3 reset slow_n vdd vdd pmos_lvt nfin=1
-Nmn_r3 reset slow_n vss vss nmos_lvt nfin=1
+Nmp_r2 reset_n slow vdd vdd pmos_lvt nfin=1
+Nmn_r2 reset_n slow vss vss nmos_lvt nfin=1
 
 * wire loads
-Cset set vss {cwire}
-Cs1 s1 vss {cwire}
-Cset_n set_n vss {cwire}
-Ch1 h1 vss {cwire}
-Chold hold vss {cwire}
+Cxs xs vss {cwire}
+Ckeep keep vss {cwire}
+Cxk xk vss {cwire}
 Cstrobe strobe vss {cwire}
 Cr1 r1 vss {cwire}
 Cslow slow vss {cwire}
-Cslow_n slow_n vss {cwire}
-Creset reset vss {cwire}
+Creset_n reset_n vss {cwire}
 .ends phase_sel

@@ -1,0 +1,437 @@
+"""Ring phase response to one injection pulse"""
+
+import math
+
+import numpy as np
+
+import measure
+from simulator import (BAND_BITS, FINE_BITS, BenchError, code_sources, controls, loads, read_run,
+                       ring_ic, top_instance)
+
+QUARTER = (0, 3)
+FALLBACK = (0,)
+
+# Crossing kinds, numbered as the logic numbers the crossing met: A rising, B rising, A falling,
+# B falling. A is pair 0 (p0 - p6) and B is pair 3 (p3 - p9).
+KINDS = (("v(xtop.xring.p0)", "v(xtop.xring.p6)", "rise"),
+         ("v(xtop.xring.p3)", "v(xtop.xring.p9)", "rise"),
+         ("v(xtop.xring.p0)", "v(xtop.xring.p6)", "fall"),
+         ("v(xtop.xring.p3)", "v(xtop.xring.p9)", "fall"))
+DECIDING_SAMPLER = ("v(samp0)", "v(samp3)", "v(samp0)", "v(samp3)")
+PROBES = ["v(xtop.xring.p0)", "v(xtop.xring.p6)", "v(xtop.xring.p3)", "v(xtop.xring.p9)",
+          "v(xtop.g0)", "v(xtop.strobe)", "v(samp0)", "v(samp3)"]
+
+# Pulse timing
+# The first reference edge only loads inj_gate into pulse_gen's retiming flip-flop. Its pulse
+# lands while the ring is still leaving its .ic state and is not measured.
+LOAD_EDGE = 0.2e-9
+FIRST_EDGE = 4.0e-9
+SPACING = 2.0e-9
+REF_HIGH = 0.6e-9
+EDGE = 20e-12
+
+# Crossing windows around each pulse
+# The ring needs about three cycles after a pulse before its crossings lie on a line again, and
+# a crossing within a guard before the pulse centre is already moved by the pulse edge.
+START_FIT = 2.8e-9
+SETTLE = 1.0e-9
+GUARD = 0.1e-9
+DECISION_READ = 0.5e-9
+
+GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+
+
+def span_of(pairs, period):
+    """Spacing of the crossings that a pulse can meet: T/4 with A and B, T/2 with A alone."""
+    if tuple(pairs) == QUARTER:
+        return period / 4
+    if tuple(pairs) == FALLBACK:
+        return period / 2
+    raise ValueError(f"pairs {pairs!r}: only A alone (0,) or A and B (0, 3) are injected")
+
+
+def kinds_of(pairs):
+    return (0, 1, 2, 3) if tuple(pairs) == QUARTER else (0, 2)
+
+
+def wrap(value, span):
+    """Fold into [-span/2, span/2)."""
+    return (np.asarray(value, dtype=float) + span / 2) % span - span / 2
+
+
+# Waveform measurements
+
+def pulse_centres(t, gate, level):
+    """Centre (midpoint of the 50 % rising and falling crossings of g0) and width of each pulse."""
+    rises = measure.crossings(t, gate, level, "rise")
+    falls = measure.crossings(t, gate, level, "fall")
+    if rises.size == 0:
+        raise ValueError("no pulse on the switch gate")
+    falls = falls[falls > rises[0]]
+    if falls.size != rises.size or np.any(falls < rises) or np.any(falls[:-1] > rises[1:]):
+        raise ValueError(f"switch gate pulses do not pair up ({rises.size} rising, "
+                         f"{falls.size} falling)")
+    return (rises + falls) / 2, falls - rises
+
+
+def segment_groups(crossings, centres, period_guess, start, stop):
+    """Crossings of each kind inside each segment, indexed by ring cycle.
+
+    Segment j runs up to pulse j, and the last one runs to stop. A crossing counts once the ring
+    has settled after the pulse before, and until a guard before the next pulse.
+    """
+    centres = measure._edges("centres", centres)
+    guess = measure._number("period_guess", period_guess)
+    if guess <= 0:
+        raise ValueError("period_guess must be positive")
+    lows = np.concatenate([[start], centres + SETTLE])
+    highs = np.concatenate([centres - GUARD, [stop]])
+    if np.any(highs - lows < 2 * guess):
+        raise ValueError("a segment between pulses is shorter than two ring periods")
+    groups = {}
+    for kind, times in enumerate(crossings):
+        times = np.asarray(times, dtype=float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise ValueError(f"crossings of kind {kind} are not a list of finite times")
+        for segment, (low, high) in enumerate(zip(lows, highs)):
+            inside = times[(times > low) & (times < high)]
+            if inside.size < 2:
+                continue
+            steps = np.diff(inside) / guess
+            if np.any(np.abs(steps - 1) > 0.25):
+                raise ValueError(f"segment {segment}, kind {kind}: crossings are not one "
+                                 "period apart")
+            groups[(segment, kind)] = (np.arange(inside.size, dtype=float), inside)
+    if not groups:
+        raise ValueError("no segment holds two crossings of one kind")
+    return groups, len(lows), len(crossings)
+
+
+def common_lines(groups, segments, kinds):
+    """One period for all groups and, for each segment and kind, one crossing on its line."""
+    numerator = sum(np.sum((n - n.mean()) * (t - t.mean())) for n, t in groups.values())
+    denominator = sum(np.sum((n - n.mean())**2) for n, t in groups.values())
+    if denominator == 0:
+        raise ValueError("too few crossings for a period")
+    period = numerator / denominator
+    lines = np.full((segments, kinds), np.nan)
+    for (segment, kind), (n, t) in groups.items():
+        lines[segment, kind] = t.mean() - period * n.mean()
+    return period, lines
+
+
+def segment_lines(crossings, centres, period_guess, start, stop):
+    """Crossing lines with one period over the whole run."""
+    return common_lines(*segment_groups(crossings, centres, period_guess, start, stop))
+
+
+def local_lines(crossings, centres, period_guess, start, stop):
+    """Crossing lines on both sides of each pulse, with a period fitted to those two segments.
+
+    The ring's period still creeps for ten or more nanoseconds after the .ic start (0.6 ps at
+    the slow corner) while the bias settles, and one period for the whole run would turn that
+    creep into shift errors of several tenths of a ps.
+    """
+    groups, segments, kinds = segment_groups(crossings, centres, period_guess, start, stop)
+    periods, before, after = [], [], []
+    for k in range(segments - 1):
+        pair = {key: value for key, value in groups.items() if key[0] in (k, k + 1)}
+        if not pair:
+            raise ValueError(f"pulse {k}: no crossings on either side")
+        period, lines = common_lines(pair, segments, kinds)
+        periods.append(period)
+        before.append(lines[k])
+        after.append(lines[k + 1])
+    return np.array(periods), np.array(before), np.array(after)
+
+
+def nearest_on_line(anchor, period, instant):
+    """Crossing of a line (anchor + k * period) nearest to an instant."""
+    return anchor + period * np.rint((instant - anchor) / period)
+
+
+def pulse_shifts(before, after, periods, centres):
+    """Shift of the ring at each pulse in ps, positive when the pulse advanced the crossings.
+
+    Returns the mean over the crossing kinds and the spread between them.
+    """
+    before, after = np.asarray(before, dtype=float), np.asarray(after, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    periods = np.broadcast_to(np.asarray(periods, dtype=float), centres.shape)
+    if before.ndim != 2 or before.shape != after.shape or before.shape[0] != centres.size:
+        raise ValueError(f"need lines on both sides of each of {centres.size} pulses")
+    shifts, spreads = [], []
+    for k, centre in enumerate(centres):
+        expected = nearest_on_line(before[k], periods[k], centre)
+        actual = nearest_on_line(after[k], periods[k], expected)
+        moved = (expected - actual)[np.isfinite(expected) & np.isfinite(actual)]
+        if moved.size == 0:
+            raise ValueError(f"pulse {k}: no crossing kind on both sides")
+        shifts.append(moved.mean())
+        spreads.append(np.ptp(moved))
+    return np.array(shifts) * 1e12, np.array(spreads) * 1e12
+
+
+def deciding_crossing(before, periods, centres, kinds):
+    """Undisturbed crossing nearest each pulse centre, its kind and its time after the centre."""
+    before = np.asarray(before, dtype=float)
+    periods = np.broadcast_to(np.asarray(periods, dtype=float), np.shape(centres))
+    offsets, chosen = [], []
+    for k, centre in enumerate(centres):
+        best = None
+        for kind in kinds:
+            if not np.isfinite(before[k, kind]):
+                continue
+            offset = nearest_on_line(before[k, kind], periods[k], centre) - centre
+            if best is None or abs(offset) < abs(best[0]):
+                best = (offset, kind)
+        if best is None:
+            raise ValueError(f"pulse {k}: no line of a deciding pair before it")
+        offsets.append(best[0])
+        chosen.append(best[1])
+    return np.array(offsets) * 1e12, np.array(chosen, dtype=int)
+
+
+def crossed_before_decision(samples, kinds, level):
+    """True where the deciding sampler saw its pair already past the crossing."""
+    samples = np.asarray(samples, dtype=float)
+    kinds = np.asarray(kinds, dtype=int)
+    if samples.shape != kinds.shape:
+        raise ValueError("one sample a pulse is needed")
+    high = samples > level
+    rising = (kinds == 0) | (kinds == 1)
+    return np.where(rising, high, ~high)
+
+
+# Curve analysis
+
+def _points(x, s, span):
+    x = np.asarray(x, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if x.ndim != 1 or x.shape != s.shape:
+        raise ValueError("crossing positions and shifts must be equal-length lists")
+    if x.size < 4:
+        raise ValueError(f"need at least 4 points of the phase response, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(s))):
+        raise ValueError("NaN or infinite point in the phase response")
+    span = measure._number("span", span)
+    if span <= 0:
+        raise ValueError("span must be positive")
+    x = wrap(x, span)
+    order = np.argsort(x)
+    return x[order], s[order], span
+
+
+def shift_at(x, s, span, where):
+    """Shift interpolated on the periodic curve."""
+    x, s, span = _points(x, s, span)
+    return np.interp(wrap(where, span), np.concatenate([[x[-1] - span], x, [x[0] + span]]),
+                     np.concatenate([[s[-1]], s, [s[0]]]))
+
+
+def slope_at(x, s, span, where, count=4, reach=10.0):
+    """Slope of a line fitted to the count points nearest where (beta at that crossing)."""
+    x, s, span = _points(x, s, span)
+    distance = wrap(x - where, span)
+    nearest = np.argsort(np.abs(distance))[:count]
+    if nearest.size < count or np.abs(distance[nearest]).max() > reach:
+        raise ValueError(f"fewer than {count} points within {reach} of {where}")
+    return float(np.polyfit(distance[nearest], s[nearest], 1)[0])
+
+
+def lock_region(x, s, span):
+    """Early and late edges of the rising branch (crossing after pulse centre) and its height.
+
+    The map x' = x - s(x) - e has a stable fixed point while 0 < s' < 2, so the free-running
+    offsets that lock span the rise of s from its lowest to its highest point.
+    """
+    x, s, span = _points(x, s, span)
+    low, high = int(np.argmin(s)), int(np.argmax(s))
+    early, late = x[low], x[high]
+    if late <= early:
+        late += span
+    return float(early), float(late), float(s[high] - s[low])
+
+
+def decision_instant(x, crossed):
+    """Crossing position where the deciding sampler flips, the bracket around it and misfits.
+
+    Decisions read crossed for a crossing before the decision instant, so the flip is the
+    threshold with the fewest decisions on the wrong side.
+    """
+    x = np.asarray(x, dtype=float)
+    crossed = np.asarray(crossed, dtype=bool)
+    if x.ndim != 1 or x.shape != crossed.shape or x.size < 2:
+        raise ValueError("need one decision for each crossing position")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("NaN or infinite crossing position")
+    if crossed.all() or not crossed.any():
+        raise ValueError("the decisions never flip over the positions tried")
+    order = np.argsort(x)
+    x, crossed = x[order], crossed[order]
+    candidates = (x[:-1] + x[1:]) / 2
+    misfits = np.array([np.count_nonzero(crossed & (x > c)) + np.count_nonzero(~crossed & (x < c))
+                        for c in candidates])
+    best = int(np.argmin(misfits))
+    return float(candidates[best]), (float(x[best]), float(x[best + 1])), int(misfits[best])
+
+
+def schedule(first, targets, x, s, span):
+    """Delays beyond whole ring cycles that put each later pulse at its target crossing.
+
+    A pulse delayed by d meets the crossing d earlier, and the pulse before moved it by
+    s(x), so x[k+1] = x[k] - s(x[k]) - d[k]. Delays lie in [0, span).
+    """
+    targets = np.asarray(targets, dtype=float)
+    delays = []
+    position = float(first)
+    for target in targets[1:]:
+        moved = position - float(shift_at(x, s, span, position))
+        delays.append((moved - target) % span)
+        position = float(target)
+    return np.array(delays)
+
+
+# Simulation
+
+def reference_pwl(edges):
+    """Reference source whose ref rises at each listed instant, through the top's inverters."""
+    points = ["0 {vdd}"]
+    for edge in edges:
+        points.append(f"{edge:.6e} {{vdd}} {edge + EDGE:.6e} 0")
+        points.append(f"{edge + REF_HIGH:.6e} 0 {edge + REF_HIGH + EDGE:.6e} {{vdd}}")
+    return "\n".join([
+        "Vsrc src 0 PWL(" + " ".join(points) + ")",
+        "xsrc vss vdd src ref_in INVx1_ASAP7_75t_R",
+        "Cref ref_in vss {cwire}",
+    ])
+
+
+def run_pulses(sim, name, band, fine, pairs, edges):
+    """Ring free running at its codes, one reference pulse at each edge, injection on pairs."""
+    vdd = sim.corner["vdd"]
+    fine_nodes = [f"fine{k}_in" for k in range(FINE_BITS)]
+    stop = edges[-1] + SPACING
+    deck = [sim.preamble(f"phase response {name}"), reference_pwl([LOAD_EDGE, *edges]), loads(),
+            top_instance(fine_nodes)]
+    deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
+    deck += code_sources("fine", fine, FINE_BITS, vdd)
+    deck += controls(vdd, pairs, True)
+    deck += [ring_ic(vdd)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(PROBES),
+               "run", f"wrdata {name}.txt " + " ".join(PROBES), "echo bench_done", "quit",
+               ".endc", ".end", ""]
+
+    # run once more at half the step ceiling if the step collapses
+    # At the fast corner the collapse can first show as a singular-matrix warning on a trim
+    # device, which the runner's own retry does not take for a collapse.
+    for attempt in range(2):
+        tran = f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"
+        try:
+            sim.run(name, "\n".join(deck + [tran] + control))
+            break
+        except BenchError as error:
+            text = str(error).lower()
+            if attempt or not ("singular" in text or "timestep too small" in text):
+                raise
+            sim.max_step /= 2
+            print(f"  {name}: time step collapsed, running again at a "
+                  f"{sim.max_step * 1e12:.1f} ps ceiling", flush=True)
+    return read_run(sim, name, PROBES, stop), stop
+
+
+def measure_run(sim, data, stop, pairs, period_guess, count):
+    """Crossing position, shift and decision of every pulse in one run."""
+    vdd = sim.corner["vdd"]
+    t = data["time"]
+    centres, widths = pulse_centres(t, data["v(xtop.g0)"], vdd / 2)
+    centres, widths = centres[centres > START_FIT], widths[centres > START_FIT]
+    if centres.size != count:
+        raise BenchError(f"{centres.size} pulses on g0, {count} expected")
+
+    # fit the crossing lines
+    crossings = [measure.diff_crossings(t, data[a], data[b], direction)
+                 for a, b, direction in KINDS]
+    period, _ = segment_lines(crossings, centres, period_guess, START_FIT, stop)
+    periods, before, after = local_lines(crossings, centres, period_guess, START_FIT, stop)
+    shifts, spreads = pulse_shifts(before, after, periods, centres)
+    offsets, kinds = deciding_crossing(before, periods, centres, kinds_of(pairs))
+
+    # read the deciding samplers and the strobe
+    samples = np.array([np.interp(centre + DECISION_READ, t, data[DECIDING_SAMPLER[kind]])
+                        for centre, kind in zip(centres, kinds)])
+    crossed = crossed_before_decision(samples, kinds, vdd / 2)
+    strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
+    strobe = np.array([strobes[np.searchsorted(strobes, centre - 50e-12)] - centre
+                       if np.searchsorted(strobes, centre - 50e-12) < strobes.size else np.nan
+                       for centre in centres]) * 1e12
+    return {"period": period, "centres": centres, "width_ps": widths * 1e12, "crossing_ps": offsets,
+            "kind": kinds, "shift_ps": shifts, "spread_ps": spreads, "crossed": crossed,
+            "strobe_ps": strobe}
+
+
+def golden_targets(count, low, high):
+    return low + (high - low) * ((np.arange(count) * GOLDEN) % 1.0)
+
+
+def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, earlier=None):
+    """Phase response of the free-running ring to single pulses on the given pairs.
+
+    Without window the pulses fall at quasi-random ring phases over one crossing spacing. With
+    window (low, high in ps of crossing after pulse centre) and the result of an earlier call at
+    the same codes, they are placed inside the window by predicting the ring's drift from the
+    earlier curve. Returns one entry a pulse and the free-running period.
+    """
+    if points < 4:
+        raise ValueError("at least 4 pulses are needed")
+    # The earlier call's fitted period places the pulses, because the search's short free run
+    # leaves an error that adds up over the run (0.02 % is 10 ps over 24 pulses).
+    period = earlier["period"] if earlier is not None else 1.0 / frequency
+    span = span_of(pairs, period)
+    cycles = round(SPACING / period)
+    name = (f"phase_{'ab' if tuple(pairs) == QUARTER else 'a'}_b{band}_f{fine}"
+            f"{'_dense' if window else ''}")
+    print(f"phase response {name}: {points} pulses, pairs {list(pairs)}", flush=True)
+
+    # place the reference edges
+    if window is None:
+        delays = span * ((np.arange(1, points) * GOLDEN) % 1.0)
+    else:
+        if earlier is None:
+            raise ValueError("a window needs the earlier result to place its pulses")
+        targets = golden_targets(points, window[0], window[1])
+        targets[0] = earlier["crossing_ps"][0]
+        delays = schedule(targets[0], targets, earlier["crossing_ps"], earlier["shift_ps"],
+                          span * 1e12) * 1e-12
+    edges = FIRST_EDGE + np.concatenate([[0.0], np.cumsum(cycles * period + delays)])
+
+    data, stop = run_pulses(sim, name, band, fine, pairs, edges)
+    result = measure_run(sim, data, stop, pairs, period, points)
+    result["name"] = name
+    result["seconds"] = sim.seconds[name]
+    result["span_ps"] = span_of(pairs, result["period"]) * 1e12
+    result["phase_deg"] = -360.0 * result["crossing_ps"] * 1e-12 / result["period"]
+    print(f"phase response {name}: free-running period {result['period'] * 1e12:.3f} ps, "
+          f"{result['seconds']:.0f} s of ngspice", flush=True)
+    return result
+
+
+def merge(first, second):
+    """Pool the pulses of two calls at the same codes and pairs."""
+    merged = dict(first)
+    for key in ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
+                "strobe_ps", "phase_deg"):
+        merged[key] = np.concatenate([first[key], second[key]])
+    merged["period"] = (first["period"] + second["period"]) / 2
+    merged["seconds"] = first["seconds"] + second["seconds"]
+    merged["name"] = first["name"] + "+" + second["name"]
+    return merged
+
+
+def print_table(result):
+    print("pulse kind crossing_ps phase_deg shift_ps spread_ps crossed strobe_ps width_ps")
+    for k in np.argsort(result["crossing_ps"]):
+        print(f"{k:5d} {result['kind'][k]:4d} {result['crossing_ps'][k]:11.2f} "
+              f"{result['phase_deg'][k]:9.1f} {result['shift_ps'][k]:8.3f} "
+              f"{result['spread_ps'][k]:9.3f} {int(result['crossed'][k]):7d} "
+              f"{result['strobe_ps'][k]:9.2f} {result['width_ps'][k]:8.2f}")

@@ -1,0 +1,194 @@
+"""Phase response analysis tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import phase_response as pr  # noqa: E402
+
+PERIOD = 345e-12
+SPAN_PS = PERIOD / 4 * 1e12
+
+
+def ring_crossings(centres, shifts, offsets, stop):
+    """Crossings of each kind for a ring that jumps by shifts[k] (s, advance positive) at centres[k]."""
+    kinds = []
+    for offset in offsets:
+        times = np.arange(offset, stop, PERIOD)
+        for centre, shift in zip(centres, shifts):
+            times = np.where(times > centre, times - shift, times)
+        kinds.append(times)
+    return kinds
+
+
+def quarter_ring(centres, shifts):
+    return ring_crossings(centres, shifts, [10e-12, 10e-12 + PERIOD / 4, 10e-12 + PERIOD / 2,
+                                            10e-12 + 3 * PERIOD / 4], centres[-1] + 2e-9)
+
+
+def test_pulse_centres():
+    t = np.linspace(0, 1e-9, 1001)
+    gate = np.where((t > 200e-12) & (t < 234e-12), 0.7, 0.0)
+    gate += np.where((t > 600e-12) & (t < 630e-12), 0.7, 0.0)
+    centres, widths = pr.pulse_centres(t, gate, 0.35)
+    assert centres == pytest.approx([217e-12, 615e-12], abs=1.1e-12)
+    assert widths == pytest.approx([34e-12, 30e-12], abs=1.1e-12)
+
+
+def test_pulse_centres_unpaired():
+    t = np.linspace(0, 1e-9, 1001)
+    gate = np.where(t > 500e-12, 0.7, 0.0)
+    with pytest.raises(ValueError):
+        pr.pulse_centres(t, gate, 0.35)
+
+
+def test_shifts_sign_and_size():
+    centres = 2.4e-9 + np.arange(4) * 2e-9
+    shifts = np.array([3e-12, -5e-12, 0.5e-12, 12e-12])
+    kinds = quarter_ring(centres, shifts)
+    period, lines = pr.segment_lines(kinds, centres, 340e-12, 1.2e-9, centres[-1] + 2e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    measured, spread = pr.pulse_shifts(lines[:-1], lines[1:], period, centres)
+    assert measured == pytest.approx(shifts * 1e12, abs=1e-6)
+    assert np.all(spread < 1e-6)
+    periods, before, after = pr.local_lines(kinds, centres, 340e-12, 1.2e-9, centres[-1] + 2e-9)
+    assert periods == pytest.approx(np.full(4, PERIOD), rel=1e-9)
+    assert pr.pulse_shifts(before, after, periods, centres)[0] == pytest.approx(shifts * 1e12,
+                                                                                abs=1e-6)
+
+
+def test_shifts_follow_a_creeping_period():
+    centres = 2.4e-9 + np.arange(6) * 2e-9
+    shifts = np.array([3e-12, -5e-12, 0.5e-12, 12e-12, -8e-12, 1e-12])
+    kinds = []
+    for offset in (10e-12, 10e-12 + PERIOD / 2):
+        # period rises by 0.01 ps a cycle, as a few ns after the .ic start
+        count = int(16e-9 / PERIOD)
+        steps = PERIOD + 0.01e-12 * np.arange(count)
+        times = offset + np.concatenate([[0.0], np.cumsum(steps[:-1])])
+        for centre, shift in zip(centres, shifts):
+            times = np.where(times > centre, times - shift, times)
+        kinds.append(times)
+    periods, before, after = pr.local_lines(kinds, centres, PERIOD, 1.2e-9, centres[-1] + 2e-9)
+    local = pr.pulse_shifts(before, after, periods, centres)[0]
+    assert local == pytest.approx(shifts * 1e12, abs=0.1)
+    period, lines = pr.segment_lines(kinds, centres, PERIOD, 1.2e-9, centres[-1] + 2e-9)
+    common = pr.pulse_shifts(lines[:-1], lines[1:], period, centres)[0]
+    assert np.max(np.abs(common - shifts * 1e12)) > 0.1
+
+
+def test_deciding_crossing():
+    centres = 2.4e-9 + np.arange(3) * 2e-9
+    kinds = quarter_ring(centres, np.zeros(3))
+    periods, before, _ = pr.local_lines(kinds, centres, PERIOD, 1.2e-9, centres[-1] + 2e-9)
+    offsets, chosen = pr.deciding_crossing(before, periods, centres, (0, 1, 2, 3))
+    for centre, offset, kind in zip(centres, offsets, chosen):
+        after = kinds[kind][kinds[kind] > centre - PERIOD / 8][0]
+        assert offset == pytest.approx((after - centre) * 1e12, abs=1e-6)
+        assert abs(offset) <= SPAN_PS / 2 + 1e-6
+    offsets, chosen = pr.deciding_crossing(before, periods, centres, (0, 2))
+    assert set(chosen) <= {0, 2}
+
+
+def test_missing_crossing_fails():
+    centres = 2.4e-9 + np.arange(3) * 2e-9
+    kinds = quarter_ring(centres, np.zeros(3))
+    kinds[0] = np.delete(kinds[0], 11)
+    with pytest.raises(ValueError):
+        pr.segment_lines(kinds, centres, PERIOD, 1.2e-9, centres[-1] + 2e-9)
+
+
+def test_garbled_crossings_fail():
+    centres = 2.4e-9 + np.arange(3) * 2e-9
+    kinds = quarter_ring(centres, np.zeros(3))
+    kinds[1] = kinds[1].copy()
+    kinds[1][4] = np.nan
+    with pytest.raises(ValueError):
+        pr.segment_lines(kinds, centres, PERIOD, 1.2e-9, centres[-1] + 2e-9)
+    with pytest.raises(ValueError):
+        pr.pulse_shifts(np.zeros((2, 4)), np.zeros((2, 4)), PERIOD, centres)
+
+
+def sine_curve(count, amplitude=2.0, middle=10.0):
+    x = pr.wrap(np.linspace(0, SPAN_PS, count, endpoint=False), SPAN_PS)
+    return x, amplitude * np.sin(2 * math.pi * (x - middle) / SPAN_PS) - 1.0
+
+
+def test_lock_region_and_beta():
+    x, s = sine_curve(96)
+    early, late, height = pr.lock_region(x, s, SPAN_PS)
+    assert early == pytest.approx(10.0 - SPAN_PS / 4, abs=0.6)
+    assert late == pytest.approx(10.0 + SPAN_PS / 4, abs=0.6)
+    assert height == pytest.approx(4.0, abs=0.01)
+    beta = pr.slope_at(x, s, SPAN_PS, 10.0)
+    assert beta == pytest.approx(2 * math.pi * 2.0 / SPAN_PS, rel=0.02)
+    assert pr.shift_at(x, s, SPAN_PS, 10.0) == pytest.approx(-1.0, abs=0.02)
+
+
+def test_lock_region_wraps():
+    x, s = sine_curve(96, middle=40.0)
+    early, late, height = pr.lock_region(x, s, SPAN_PS)
+    assert late - early == pytest.approx(SPAN_PS / 2, abs=0.6)
+    assert pr.wrap(late, SPAN_PS) == pytest.approx(pr.wrap(40.0 + SPAN_PS / 4, SPAN_PS), abs=0.6)
+
+
+def test_curve_input_fails():
+    x, s = sine_curve(8)
+    with pytest.raises(ValueError):
+        pr.lock_region(x, s[:-1], SPAN_PS)
+    with pytest.raises(ValueError):
+        pr.lock_region(x[:3], s[:3], SPAN_PS)
+    s[2] = np.nan
+    with pytest.raises(ValueError):
+        pr.lock_region(x, s, SPAN_PS)
+    x, s = sine_curve(8)
+    with pytest.raises(ValueError):
+        pr.slope_at(x, s, SPAN_PS, 10.0, reach=5.0)
+
+
+def test_decision_instant():
+    x = np.linspace(-20, 40, 25)
+    crossed = x < 17.0
+    instant, bracket, misfits = pr.decision_instant(x, crossed)
+    assert bracket[0] < 17.0 < bracket[1]
+    assert instant == pytest.approx(17.0, abs=1.3)
+    assert misfits == 0
+    crossed[3] = False
+    assert pr.decision_instant(x, crossed)[2] == 1
+
+
+def test_decision_instant_fails_without_flip():
+    x = np.linspace(-20, 40, 10)
+    with pytest.raises(ValueError):
+        pr.decision_instant(x, np.ones(10, dtype=bool))
+    with pytest.raises(ValueError):
+        pr.decision_instant(x, np.ones(9, dtype=bool))
+
+
+def test_crossed_polarity():
+    samples = np.array([0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0, 0.0])
+    kinds = np.array([0, 1, 2, 3, 0, 1, 2, 3])
+    assert list(pr.crossed_before_decision(samples, kinds, 0.35)) == [True, True, False, False,
+                                                                       False, False, True, True]
+
+
+def test_schedule_reaches_targets():
+    x, s = sine_curve(48)
+    targets = np.array([5.0, 0.0, 12.0, 20.0, -8.0])
+    delays = pr.schedule(targets[0], targets, x, s, SPAN_PS)
+    position = targets[0]
+    for delay, target in zip(delays, targets[1:]):
+        assert 0 <= delay < SPAN_PS
+        position = pr.wrap(position - pr.shift_at(x, s, SPAN_PS, position) - delay, SPAN_PS)
+        assert position == pytest.approx(target, abs=1e-9)
+
+
+def test_span_needs_known_pairs():
+    assert pr.span_of((0, 3), PERIOD) == pytest.approx(PERIOD / 4)
+    assert pr.span_of((0,), PERIOD) == pytest.approx(PERIOD / 2)
+    with pytest.raises(ValueError):
+        pr.span_of((0, 1), PERIOD)

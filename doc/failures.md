@@ -148,3 +148,30 @@ by a whole count, because a count can read one high or low. The worst search mar
 ss_0p665v_125c went from -0.80 % to +1.55 % (bands bench, transistors). The band-search
 testbench also read a failed ratio's state as the next ratio's result for a cycle or two, and
 now waits for the sequencer to leave FAIL after each start.
+
+## Sampler decision past the late edge of the lock region
+The strobe edge was set at the measured injection null, and the StrongARM decides 11.5 ps after
+its strobe at typical and about 15 ps at the slow corner, so track held the deciding crossing at
++28.0 ps after the pulse centre at typical and +32.5 ps at slow. The quarter lock region, measured
+from the phase response of one pulse with A and B fired together, runs from about -23 ps to
++20.6 ps, so the decision lay past its late edge, where the per-cycle correction is negative
+(-0.38 at typical) and the ring drifts off. The replica inverter, its dummy load, the 38 kOhm
+delay and the NOR latch were removed from phase_sel. The strobe is now a NAND latch set by the
+replica's first stage, so it rises one stage after the pulse like the switch gates and follows
+them over the corners. The decision then falls at -2.3 ps (typical), +1.2 ps (slow) and -3.8 ps
+(fast) after the pulse centre, 18 to 21 ps from the nearer edge of the lock region. The region
+itself is 0.6 to 0.75 % of the frequency wide, not the 0.15 to 0.2 % first estimated, which was
+the pull at +28 ps.
+
+## Phase-response runs that never retried
+At the fast corner a phase-response run stopped on a "singular matrix" warning on a pulse_gen
+trim device, and at typical a dense run collapsed at 31.4 ns, but the shared runner retries only
+when its first error line says "timestep too small". The phase-response runs now rerun once at
+half the step ceiling on either failure.
+
+## Period creep after the .ic start
+After its .ic start the ring's period creeps for about 10 ns, so one period fitted over a whole
+phase-response run turned the creep into shift errors of up to 1.5 ps on the first pulse at the
+slow corner. Each pulse's shift now comes from the periods fitted to the two segments around it,
+and the first measured pulse comes at 4 ns. The code search measures during the same creep, so a
+settled ring runs 0.12 % slower than the search reports at the slow corner and 0.04 % at typical.
