@@ -7,7 +7,7 @@ RTL := rtl/crossing_decode.sv rtl/track.sv rtl/fcount.sv rtl/lockdet.sv rtl/refm
 RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
-.PHONY: all kit rtl synth test logic-reset check sim bands plots clean
+.PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners plots clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -68,6 +68,14 @@ sim: kit
 
 bands: kit
 	signoff sim $(CONFIG) bands
+
+# The whole transistor loop at every corner, outside CI (over 30 minutes a corner)
+loop-corners: kit
+	LOOP_FORM=whole signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/loop-corners
+
+# The loop's lock region with dense pulses at every corner, outside CI (30 to 55 minutes a corner)
+injection-corners: kit
+	LOOP_FORM=injection signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/injection-corners
 
 # Datasheet plots from the last whole sign-off run
 plots:

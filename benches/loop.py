@@ -1,13 +1,21 @@
 """Whole transistor loop at 29/4 with the tracking RTL"""
 
+import os
 import subprocess
+import sys
 
 import numpy as np
 
+import injection
 import measure
-from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, bits,
+import phase_response
+from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, Simulator, bits,
                        code_sources, controls, free_frequency, loads, read_run,
                        reference_source, ring_ic, search_codes, top_instance)
+
+sys.path.insert(0, str(ROOT / "model"))
+import deck  # noqa: E402
+import fit  # noqa: E402
 
 # Loop run: quarter ratio 29/4 with A and B injected, settled, then a 40-cycle window
 LOOP_NUM = 29
@@ -17,6 +25,19 @@ SETTLE_CYCLES = 36
 LOOP_WINDOW = 40
 LOOP_CYCLES = SETTLE_CYCLES + LOOP_WINDOW + 2
 START_PHASE_DEG = 150.0
+
+# Two-run form: free runs either side of the preset code, the quarter phase response, the model
+# fitted to them settling from the same start as the transistors, then the transistor run
+# started in lock
+FINE_STEP = 48
+RESPONSE_POINTS = 16
+MODEL_SETTLE = 160
+
+# Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
+# step leaves the decoding pairs inside the sampler offset) and ten cycles after it.
+LOCK_PRE = 6
+STEP_AFTER = 10
+STEP = 20e-12
 
 # Track gains as the register block resets them: 4 LSB a cycle at the start, halving at each
 # sign reversal down to 1/8 LSB a cycle (a shift of s is 2^s/128 LSB).
@@ -43,14 +64,14 @@ def build_logic(sim):
         raise BenchError("iverilog failed: " + result.stdout.strip())
 
 
-def logic_block(vdd, fine_init, ratio, enable_at):
+def logic_block(vdd, fine_init, ratio, enable_at, start_shift=START_SHIFT):
     """Tracking RTL through d_cosim; every code it drives leaves through a dac_bridge."""
     high, low = "logic_high", "logic_low"
 
     def levels(value, width):
         return [high if bit else low for bit in reversed(bits(value, width))]
 
-    inputs = (levels(ratio % 4, 2) + levels(START_SHIFT, 4) + levels(TRACK_SHIFT, 4)
+    inputs = (levels(ratio % 4, 2) + levels(start_shift, 4) + levels(TRACK_SHIFT, 4)
               + levels(fine_init, FINE_BITS) + [f"samp_d{k}" for k in reversed(range(6))])
     fine_out = [f"fine_d{k}" for k in reversed(range(FINE_BITS))]
     fine_in = [f"fine{k}_in" for k in reversed(range(FINE_BITS))]
@@ -81,8 +102,27 @@ def logic_block(vdd, fine_init, ratio, enable_at):
     ])
 
 
-def loop_deck(sim, name, band, fine, delay, pairs, cycles):
-    """The whole transistor loop at 29/4 with the tracking RTL."""
+def reference_steps(delay, cycles, step_cycle, step):
+    """The reference of reference_source, with every edge from step_cycle on moved by step."""
+    high = REF_PERIOD / 2 - 20e-12
+    points = ["0 0"]
+    for k in range(cycles + 1):
+        rise = delay + k * REF_PERIOD + (step if k >= step_cycle else 0.0)
+        points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {{vdd}}",
+                   f"{rise + 20e-12 + high:.6e} {{vdd}}", f"{rise + 40e-12 + high:.6e} 0"]
+    return "\n".join([
+        "Vsrc src 0 PWL(" + " ".join(points) + ")",
+        "xsrc vss vdd src ref_in INVx1_ASAP7_75t_R",
+        "Cref ref_in vss {cwire}",
+    ])
+
+
+def loop_deck(sim, name, band, fine, delay, pairs, cycles, step=None, start_shift=START_SHIFT):
+    """The whole transistor loop at 29/4 with the tracking RTL.
+
+    step, where given, is (reference cycle, seconds): the reference edges from that cycle on
+    come later by that much.
+    """
     vdd = sim.corner["vdd"]
     fine_nodes = [f"fine{k}_in" for k in range(FINE_BITS)]
     stop = delay + cycles * REF_PERIOD
@@ -91,11 +131,11 @@ def loop_deck(sim, name, band, fine, delay, pairs, cycles):
               "v(xtop.xring.p9)", "v(xtop.strobe)", "v(cross1)", "v(cross0)", "v(valid)",
               "v(early)", "v(agree)", "v(miss)"] + [f"v(gear{k})" for k in range(4)] \
         + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
-    deck = [sim.preamble(f"loop {name}"), reference_source(delay), loads(),
-            top_instance(fine_nodes)]
+    reference = reference_source(delay) if step is None else reference_steps(delay, cycles, *step)
+    deck = [sim.preamble(f"loop {name}"), reference, loads(), top_instance(fine_nodes)]
     deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
     deck += controls(vdd, pairs, True)
-    deck += [logic_block(vdd, fine, LOOP_NUM, enable_at)]
+    deck += [logic_block(vdd, fine, LOOP_NUM, enable_at, start_shift)]
     deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
              "run", "rusage totiter", f"wrdata {name}.txt " + " ".join(probes),
@@ -115,8 +155,8 @@ def ring_phase_at(rising, period, instants):
     return np.array(phases)
 
 
-def align_start(sim, band, fine, frequency):
-    """Shift the reference so that the first pulse meets the ring far from A rising."""
+def align_start(sim, band, fine, frequency, target_deg=START_PHASE_DEG):
+    """Shift the reference so that the first strobe meets the ring at target_deg past A rising."""
     delay = 1.0e-9
     data = loop_deck(sim, "loop_align", band, fine, delay, pairs=(), cycles=3)
     t = data["time"]
@@ -129,23 +169,190 @@ def align_start(sim, band, fine, frequency):
         raise BenchError("align run: fewer than two strobes after the first reference edge")
     period = 1 / frequency
     phase = ring_phase_at(rising, period, strobes[:1])[0]
-    shift = ((START_PHASE_DEG - phase) / 360.0 % 1.0) * period
+    shift = ((target_deg - phase) / 360.0 % 1.0) * period
     print(f"align: first strobe at {phase:.0f} deg after A rising, reference delayed "
-          f"{shift * 1e12:.1f} ps for {START_PHASE_DEG:.0f} deg", flush=True)
+          f"{shift * 1e12:.1f} ps for {target_deg:.0f} deg", flush=True)
     return delay + shift
 
 
-def loop_bench(sim):
+def lock_step(sim, band, fine, frequency, decision_delay):
+    """Transistor loop started in lock, then a reference phase step.
+
+    The ring starts at the lock code with A rising at the sampler's decision instant, and
+    track runs at its tracking gain. Returns the output count over whole four-cycle patterns
+    before and after the step, the edge response to the step and the first decisions after it.
+    """
+    target = (-360.0 * decision_delay * frequency) % 360.0
+    delay = align_start(sim, band, fine, frequency, target)
+    cycles = LOCK_PRE + STEP_AFTER + 1
+    data = loop_deck(sim, "lock_step", band, fine, delay, LOOP_PAIRS, cycles,
+                     step=(LOCK_PRE, STEP), start_shift=TRACK_SHIFT)
+    vdd = sim.corner["vdd"]
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > delay]
+    ref_falls = measure.crossings(t, data["v(ref)"], vdd / 2, "fall")
+    ref_falls = ref_falls[ref_falls > ref_edges[0]]
+    out_edges = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
+    if ref_edges.size < cycles or ref_falls.size < LOCK_PRE + 4:
+        raise BenchError(f"lock run: {ref_edges.size} reference edges of {cycles}")
+
+    # count whole patterns before the step and at the end of the run
+    counts = [int(np.sum((out_edges >= ref_edges[first]) & (out_edges < ref_edges[first + 4])))
+              for first in (1, cycles - 5)]
+
+    # take the edge response against the settled pattern of the same phase
+    offsets = measure.edge_before(out_edges, ref_edges) - ref_edges
+    base = offsets[LOCK_PRE - 4:LOCK_PRE]
+    response = np.array([offsets[LOCK_PRE + n] - base[n % 4] for n in range(STEP_AFTER)])
+    if not np.all(np.isfinite(response)):
+        raise BenchError("lock run: a reference edge has no output edge before it")
+
+    # read the decisions that the first pulses after the step give
+    early = sample_at(t, data["v(early)"], ref_falls[LOCK_PRE:LOCK_PRE + 4]) > 0.5
+    valid = sample_at(t, data["v(valid)"], ref_falls[LOCK_PRE:LOCK_PRE + 4]) > 0.5
+    print("lock run, cycles after the step: edge response (ps)")
+    for n, value in enumerate(response):
+        print(f"  {n:2d} {value * 1e12:+8.3f}")
+    print(f"lock run: counts {counts} (29 expected each), decisions after the step "
+          f"{''.join('E' if e else 'L' for e in early)} valid {''.join(str(int(v)) for v in valid)}",
+          flush=True)
+    return {"counts": counts, "response": response, "early": early, "valid": valid}
+
+
+def preset(sim):
     corner = sim.corner["corner"]
     if corner not in PRESETS:
         raise BenchError(f"no preset codes for {corner}; run the codes bench there first")
     band, fine, source = PRESETS[corner]
     print(f"preset codes: band {band}, fine {fine} ({source})", flush=True)
+    return band, fine
+
+
+def whole_loop(sim):
+    """The whole transistor loop from the preset codes, settled, then measured."""
+    band, fine = preset(sim)
     build_logic(sim)
     frequency = free_frequency(sim, band, fine)
     delay = align_start(sim, band, fine, frequency)
     data = loop_deck(sim, "loop", band, fine, delay, LOOP_PAIRS, LOOP_CYCLES)
     report_loop(sim, data, band, fine, delay, frequency)
+
+
+def quarter_table(sim, band, fine):
+    """The model's table at 29/4 from transistor runs at the preset codes."""
+    points = [(code, free_frequency(sim, band, code)) for code in (fine - FINE_STEP, fine + FINE_STEP)]
+    response = phase_response.phase_response(sim, band, fine, phase_response.QUARTER,
+                                             (points[0][1] + points[1][1]) / 2,
+                                             points=RESPONSE_POINTS)
+    phase_response.print_table(response)
+    points.append((fine, 1 / response["period"]))
+    f0, gain, curve = fit.fine_curve(points, fine)
+
+    # place the decision and the lock region on the measured curve
+    x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
+    instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
+    early, late, height = phase_response.lock_region(x, shift, span)
+    period_ps = response["period"] * 1e12
+    series = fit.fourier_fit((-4 * np.asarray(x) / period_ps) % 1.0,
+                             np.asarray(shift) / period_ps)
+    where = (-4 * instant / period_ps) % 1.0
+    beta = float(-4 * fit.fourier_slope(series, where))
+    pull = float(fit.fourier_eval(series, where)) * period_ps
+    figures = {"decision_ps": instant, "bracket_ps": bracket[1] - bracket[0], "misfits": misfits,
+               "early_ps": early, "late_ps": late, "beta": beta,
+               "pull_pct": pull * 1e-12 / REF_PERIOD * 100,
+               "range_pct": height * 1e-12 / REF_PERIOD * 100,
+               "margin_ps": min(instant - early, late - instant),
+               "strobe_ps": float(np.nanmean(response["strobe_ps"]))}
+    print(f"quarter response: decision {instant:+.2f} ps after the pulse centre, lock region "
+          f"{early:+.2f} to {late:+.2f} ps, beta {beta:.3f}, pull {figures['pull_pct']:+.3f} %",
+          flush=True)
+
+    # The model's pulse and strobe share one delay from the reference, which drops out of every
+    # figure of its runs, so a nominal delay stands for the measured one.
+    zero = {"c0": 0.0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
+    table = {
+        "corner": sim.corner["corner"], "vdd": sim.corner["vdd"], "band": band, "fine": fine,
+        "frequency": f0, "f0": f0, "fine_gain": gain, "fine_curve": curve, "band_period": 0.0,
+        "supply_gain": 0.0, "swing": 0.3, "vcm": 0.25, "polarity": [1] * 6,
+        "response_a": zero, "response_ab": series,
+        "curve": {"width_ps": float(np.mean(response["width_ps"]))},
+        "timing": {"pulse_centre": 100e-12, "decision": instant * 1e-12},
+    }
+    return table, figures
+
+
+def model_settle(sim, table, band, fine):
+    """The model settling from the preset code and start phase, then a reference step."""
+    folder = sim.folder / "model"
+    model_sim = Simulator(dict(sim.corner, dir=folder))
+    deck.compile_ring(folder)
+    inject = deck.START + 2 * deck.REF_PERIOD
+    cycles = MODEL_SETTLE + STEP_AFTER + 2
+    run = {"name": "settle", "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
+           "inject_at": inject, "fine_init": fine, "step": (MODEL_SETTLE, STEP),
+           "phase0": deck.phase_zero(table, inject, START_PHASE_DEG / 360.0)}
+    edges, ref_edges, data = deck.run_loop(model_sim, table, run)
+    start = ref_edges[MODEL_SETTLE - LOOP_WINDOW - 1]
+    error = measure.freq_error_ppm(edges, ref_edges[:MODEL_SETTLE], LOOP_NUM, LOOP_DEN,
+                                   LOOP_WINDOW, start)
+    wander = measure.phase_wander_ps(edges, ref_edges[:MODEL_SETTLE], 4, start)
+    code = int(round(float(np.interp(ref_edges[MODEL_SETTLE - 1], data["time"], data["v(fine)"]))))
+    offsets = measure.edge_before(edges, ref_edges) - ref_edges
+    base = offsets[MODEL_SETTLE - 4:MODEL_SETTLE]
+    response = np.array([offsets[MODEL_SETTLE + n] - base[n % 4] for n in range(STEP_AFTER)])
+    print(f"model settling run: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine code "
+          f"{code}, {model_sim.seconds['settle']:.0f} s for {cycles} cycles", flush=True)
+    return {"error": error, "wander": wander, "code": code, "response": response,
+            "cost": model_sim.seconds["settle"] / cycles}
+
+
+def two_run(sim):
+    """Settling run in the model fitted at this corner, then the transistors started in lock."""
+    band, fine = preset(sim)
+    build_logic(sim)
+    table, figures = quarter_table(sim, band, fine)
+    settled = model_settle(sim, table, band, fine)
+    frequency = table["f0"] * (1 + table["fine_gain"] * (settled["code"] - fine))
+    after_strobe = (figures["decision_ps"] - figures["strobe_ps"]) * 1e-12
+    locked = lock_step(sim, band, settled["code"], frequency, after_strobe)
+    counts_error = sum(abs(count - 29) for count in locked["counts"])
+    follow = locked["response"][-1] - locked["response"][0]
+    early_votes = int(np.sum(locked["early"] & locked["valid"]))
+    sign = 1 if follow > 0.1 * STEP and early_votes > 2 else -1
+    mismatch = float(np.max(np.abs(locked["response"] - settled["response"]))) / STEP * 100
+    print("cycle after the step: transistors, model (ps)")
+    for n in range(STEP_AFTER):
+        print(f"  {n:2d} {locked['response'][n] * 1e12:+8.3f} {settled['response'][n] * 1e12:+8.3f}")
+
+    # print the figures, each with its run
+    print("loop_form = 2")
+    print(f"freq_error_ppm = {abs(settled['error']):.3f}")
+    print(f"phase_wander_ps = {settled['wander']:.3f}")
+    print(f"settled_fine = {settled['code']}")
+    print(f"model_s_per_ref_cycle = {settled['cost']:.3f}")
+    print(f"lock_count_error = {counts_error}")
+    print(f"lock_correction_sign = {sign}")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
+    print(f"beta_quarter = {figures['beta']:.4f}")
+    print(f"pull_pct = {figures['pull_pct']:.4f}")
+    print(f"lock_range_pct = {figures['range_pct']:.4f}")
+    print(f"lock_early_ps = {figures['early_ps']:.3f}")
+    print(f"lock_late_ps = {figures['late_ps']:.3f}")
+    print(f"decision_ps = {figures['decision_ps']:.3f}")
+    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}")
+    print(f"decision_margin_ps = {figures['margin_ps']:.3f}")
+    print(f"decision_after_strobe_ps = {after_strobe * 1e12:.3f}")
+    print(f"bench_s = {sum(sim.seconds.values()):.0f}")
+
+
+def loop_bench(sim):
+    form = os.environ.get("LOOP_FORM", "two-run")
+    forms = {"two-run": two_run, "whole": whole_loop, "injection": injection.injection_bench}
+    if form not in forms:
+        raise BenchError(f"LOOP_FORM={form}: not one of {', '.join(forms)}")
+    forms[form](sim)
 
 
 def codes_bench(sim):

@@ -37,6 +37,7 @@ module track (
   logic decided;
   logic last_early;
   logic reversal;
+  logic following;
   logic load_pending;
   logic [WIDTH-1:0] level;
   logic [WIDTH:0] step;
@@ -103,8 +104,11 @@ module track (
     end
   end
 
-  // Shift down one gear at each reversal of the decision
-  assign reversal = decided && seen_early != last_early;
+  // Shift down one gear at each reversal while the crossings follow the prediction
+  // A slipping ring reverses its decisions at the beat, so the gain goes back to the start
+  // gain on a crossing that breaks the prediction, and the ring is caught before it drops.
+  assign reversal  = decided && seen_early != last_early;
+  assign following = match && agree_count >= 8'd3;
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
@@ -117,7 +121,8 @@ module track (
     end else if (seen_valid && !freeze) begin
       decided    <= 1'b1;
       last_early <= seen_early;
-      if (reversal) gear <= gear > track_shift ? gear - 4'd1 : track_shift;
+      if (seeded && !match) gear <= start_shift;
+      else if (reversal && following) gear <= gear > track_shift ? gear - 4'd1 : track_shift;
     end
   end
 

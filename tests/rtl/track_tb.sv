@@ -330,13 +330,19 @@ module track_tb;
     check(gear == 4'(START_SHIFT), $sformatf("load left gear %0d", gear));
     strobe(-OFFSET);
     check(fine == 10'd504 && gear == 4'(START_SHIFT), $sformatf("first step gave %0d in gear %0d", fine, gear));
+    strobe(OFFSET);
+    check(gear == 4'(START_SHIFT), $sformatf("reversal before the crossings follow left gear %0d", gear));
+    for (int cycle = 0; cycle < 4; cycle++) strobe(OFFSET);
+    check(gear == 4'(START_SHIFT), $sformatf("steps without a reversal left gear %0d", gear));
     for (int cycle = 1; cycle < 8; cycle++) begin
-      strobe(cycle % 2 ? OFFSET : -OFFSET);
+      strobe(cycle % 2 ? -OFFSET : OFFSET);
       check(int'(gear) == (START_SHIFT - cycle > TRACK_SHIFT ? START_SHIFT - cycle : TRACK_SHIFT),
             $sformatf("reversal %0d left gear %0d", cycle, gear));
     end
     for (int cycle = 0; cycle < 4; cycle++) strobe(-OFFSET);
     check(gear == 4'(TRACK_SHIFT), "gear moved without a reversal");
+    strobe(90 - OFFSET);
+    check(gear == 4'(START_SHIFT), $sformatf("a slip left gear %0d", gear));
     load_code(500);
     check(gear == 4'(START_SHIFT), $sformatf("reload left gear %0d", gear));
 

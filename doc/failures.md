@@ -175,3 +175,15 @@ phase-response run turned the creep into shift errors of up to 1.5 ps on the fir
 slow corner. Each pulse's shift now comes from the periods fitted to the two segments around it,
 and the first measured pulse comes at 4 ns. The code search measures during the same creep, so a
 settled ring runs 0.12 % slower than the search reports at the slow corner and 0.04 % at typical.
+
+## Gear shift collapsed while the ring slipped
+Injection pulls the quarter ring 0.47 to 0.50 % slow at typical with the crossing at the
+decision instant, and a free-running offset below about 0.1 % is outside the lock region, so a
+loop that starts from the code of its injection-off search slips until track has raised the
+code. The first gear-shifted track dropped one gear at every reversal of the decision, and a
+slipping ring reverses its decisions at the beat. The typical transistor loop dropped to the
+tracking gain within 20 cycles and then slipped for the rest of its 78 cycles (4,874 ppm, fine
+code stuck at 291 to 293), and the model fitted at typical did the same (-3,709 ppm, code 303 of
+the 334 it needs). track now drops a gear only at a reversal that follows four snapshots in a row
+that agree with the prediction, and returns to the start gain on a crossing that breaks the
+prediction. The same model run then settled at code 334 with 0.003 ppm and 0.60 ps of wander.
