@@ -10,10 +10,11 @@ from bands import bands_bench  # noqa: E402
 from injection import injection_bench  # noqa: E402
 from logic import logic_bench  # noqa: E402
 from loop import codes_bench, loop_bench, pilot_bench  # noqa: E402
+from model import model_bench  # noqa: E402
 from sampler_offset import sampler_offset_bench  # noqa: E402
-from simulator import BenchError, Simulator, environment  # noqa: E402
+from simulator import Simulator, environment  # noqa: E402
 
-BENCHES = {"logic": logic_bench, "injection": injection_bench, "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
+BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_bench, "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
            "sampler_offset": sampler_offset_bench}
 
 
@@ -28,7 +29,7 @@ def main(argv):
         corner = environment()
         sim = Simulator(corner)
         BENCHES[argv[1]](sim)
-    except (BenchError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

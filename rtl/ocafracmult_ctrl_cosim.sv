@@ -5,7 +5,7 @@
 //
 // | din   | signal          | dout  | signal              |
 // |-------|-----------------|-------|---------------------|
-// | 31    | ref             | 46:31 | reg_rdata[15:0]     |
+// | 31    | ref             |       |                     |
 // | 30    | div_clk         | 30    | locked              |
 // | 29    | rst_n           | 29    | quarter_failed      |
 // | 28    | reg_sel         | 28    | cal_failed          |
@@ -17,11 +17,14 @@
 // |       |                 | 3:2   | out_sel[1:0]        |
 // |       |                 | 1:0   | pw_trim[1:0]        |
 
+// d_cosim with Icarus passes at most 32 bits a port, so the register read data stays out
+// of this wrapper. Registers are read back in the Icarus testbenches.
+
 `timescale 1ps / 1ps
 
 module ocafracmult_ctrl_cosim (
     input  wire [31:0] din,
-    output wire [46:0] dout
+    output wire [30:0] dout
 );
 
   ocafracmult_ctrl logic_top (
@@ -32,7 +35,7 @@ module ocafracmult_ctrl_cosim (
       .reg_we        (din[27]),
       .reg_addr      (din[26:23]),
       .reg_wdata     (din[22:7]),
-      .reg_rdata     (dout[46:31]),
+      .reg_rdata     (),
       .samp          (din[5:0]),
       .out_stopped   (din[6]),
       .band          (dout[26:21]),

@@ -1,0 +1,482 @@
+#!/usr/bin/env python3
+"""Model bench of ocafracmult"""
+
+import contextlib
+import io
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, REF_HZ, REF_PERIOD,  # noqa: E402
+                       BenchError, Simulator, code_sources, controls, environment,
+                       free_frequency, loads, read_run, ring_ic, top_instance)
+import phase_response  # noqa: E402
+import sampler_offset  # noqa: E402
+import deck  # noqa: E402
+import fit  # noqa: E402
+
+FALLBACK_TARGET = 8 * REF_HZ
+MIDDLE = 2**(FINE_BITS - 1)
+HALF_BAND = 2**(BAND_BITS - 1)
+TOP_BAND = 2**BAND_BITS - 1
+SEARCH_STEPS = 4
+BAND_MOVES = 3
+FINE_PROBE = 256
+SUPPLY_STEP = 0.01
+
+# In-place sampler run. The reference runs at about a quarter of the ring with a ratio that
+# walks the strobe 0.11 ring cycles an edge, so the strobes land at spread phases of every pair.
+SAMPLER_STROBES = 8
+SAMPLER_RATIO = 4.1123
+SAMPLER_SETTLE = 1.0e-9
+SAMPLER_READ = 0.55
+
+# Model runs
+WINDOW = 40
+QUARTER_TARGET = 29 / 4 * REF_HZ
+COLD_PHASES = (0.0, 0.5, 0.25)
+COLD_CYCLES = 600
+TRACK_CYCLES = 300
+DRIFT = 5e-4
+DRIFT_SETTLE = 200
+DRIFT_CYCLES = 400
+STEP_SETTLE = 200
+
+# Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
+# runs (transistors, injection off). A band four steps slower gives the band line that the
+# quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
+# at zero here and measured where holdover needs it.
+PRESETS = {
+    "tt_0p70v_25c": (12, 472, "model bench search at tt_0p70v_25c"),
+    "ss_0p665v_125c": (7, 384, "model bench search at ss_0p665v_125c"),
+    "ff_0p735v_m40c": (25, 483, "model bench search at ff_0p735v_m40c"),
+}
+RESPONSE_POINTS = 14
+BAND_PROBE = 4
+
+# Register writes that start the whole logic from the codes found on transistors, with the
+# lock window an eighth of the product's. With windows that short the logic's own fine search
+# lands about 1 % off (32-cycle counts), outside the lock range, so the start is a preset.
+WINDOW_ADDRESS = 0x4
+WINDOW_SHIFT = 3
+PRESET_ADDRESS = 0x8
+CONTROL_ADDRESS = 0x0
+PRESET_TRACK = 0x6
+
+
+def top_run(sim, name, band, fine, stop, probes, supply=1.0, ref_period=None, strobe=False,
+            delay=1.0e-9):
+    """The analog top free running, injection off, with the strobe on where asked."""
+    vdd = sim.corner["vdd"]
+    period = ref_period or 1 / REF_HZ
+    high = period / 2 - 20e-12
+    fine_nodes = [f"fine{k}_in" for k in range(FINE_BITS)]
+    preamble = sim.preamble(f"model characterisation {name}")
+    if supply != 1.0:
+        preamble = preamble.replace("PWL(0 0 100p {vdd})", f"PWL(0 0 100p {{vdd*{supply}}})")
+    deck = [preamble,
+            f"Vsrc src 0 PULSE(0 {{vdd}} {delay:.6e} 20p 20p {high:.6e} {period:.6e})",
+            "xsrc vss vdd src ref_in INVx1_ASAP7_75t_R", "Cref ref_in vss {cwire}",
+            loads(), top_instance(fine_nodes)]
+    deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
+    deck += code_sources("fine", fine, FINE_BITS, vdd)
+    deck += controls(vdd, (), strobe)
+    deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
+             "run", f"wrdata {name}.txt " + " ".join(probes), "echo bench_done", "quit",
+             ".endc", ".end", ""]
+    sim.run(name, "\n".join(deck))
+    return read_run(sim, name, probes, stop)
+
+
+def supply_frequency(sim, band, fine, supply):
+    """Free-running frequency with the supply scaled."""
+    probes = ["v(xtop.xring.p0)", "v(xtop.xring.p6)"]
+    stop = 0.5e-9 + 6 / FALLBACK_TARGET
+    data = top_run(sim, f"supply_b{band}_f{fine}", band, fine, stop, probes, supply=supply)
+    rising = measure.diff_crossings(data["time"], data[probes[0]], data[probes[1]], "rise")
+    settled = rising[rising > 0.5e-9]
+    if settled.size < 3:
+        raise BenchError("supply run: the ring did not oscillate")
+    frequency = measure.frequency(settled)
+    print(f"  supply x{supply:.3f}: {frequency / 1e9:.5f} GHz", flush=True)
+    return frequency
+
+
+def search(sim, target):
+    """Band from the 1/f line of bands 0 and 32, then fine by secant steps, keeping every point."""
+    print(f"code search for {target / 1e9:.4f} GHz", flush=True)
+    fast = free_frequency(sim, 0, MIDDLE)
+    slow = free_frequency(sim, HALF_BAND, MIDDLE, slowest=1.0e9)
+    slope, intercept = fit.band_period([(0, fast), (HALF_BAND, slow)])
+    band = int(round((1 / target - intercept) / slope))
+    band = min(max(band, 0), TOP_BAND)
+
+    # step the fine code by secants, moving the band when the code runs to an end
+    for _ in range(BAND_MOVES + 1):
+        points = [(MIDDLE, free_frequency(sim, band, MIDDLE))]
+        probe = MIDDLE + (FINE_PROBE if points[0][1] < target else -FINE_PROBE)
+        points.append((probe, free_frequency(sim, band, probe)))
+        for _ in range(SEARCH_STEPS):
+            code = fit.secant_code(points, target, FINE_TOP)
+            if any(code == point[0] for point in points):
+                break
+            points.append((code, free_frequency(sim, band, code)))
+            if abs(points[-1][1] / target - 1) < 1e-4:
+                break
+        code, frequency = min(points, key=lambda point: abs(point[1] - target))
+        if abs(frequency / target - 1) < 1e-3:
+            break
+        step = 1 if frequency > target else -1
+        if not 0 <= band + step <= TOP_BAND:
+            raise BenchError(f"no band reaches {target / 1e9:.4f} GHz")
+        band += step
+    else:
+        raise BenchError(f"code search did not reach {target / 1e9:.4f} GHz")
+    print(f"codes: band {band}, fine {code}, {frequency / 1e9:.5f} GHz", flush=True)
+    return band, code, frequency, points, slope
+
+
+def sampler_in_place(sim, band, fine, frequency):
+    """Polarity and decision instant of every sampler, from strobes on the free-running ring."""
+    vdd = sim.corner["vdd"]
+    period = SAMPLER_RATIO / frequency
+    stop = SAMPLER_SETTLE + (SAMPLER_STROBES + 0.8) * period
+    probes = ["v(ref)", "v(xtop.strobe)"] + [f"v(xtop.xring.p{k})" for k in range(12)] \
+        + [f"v(samp{k})" for k in range(6)]
+    data = top_run(sim, "sampler_in_place", band, fine, stop, probes, ref_period=period,
+                   strobe=True, delay=SAMPLER_SETTLE)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
+    strobes = strobes[(strobes > SAMPLER_SETTLE) & (strobes < stop - SAMPLER_READ * period)]
+    if strobes.size < 8:
+        raise BenchError(f"sampler run: only {strobes.size} strobes")
+    ring_period = 1 / frequency
+    lags, decisions = [], []
+    for k in range(6):
+        rising = measure.diff_crossings(t, data[f"v(xtop.xring.p{k})"],
+                                        data[f"v(xtop.xring.p{k + 6})"], "rise")
+        index = np.searchsorted(rising, strobes) - 1
+        if np.any(index < 0):
+            raise BenchError(f"sampler run: no pair-{k} crossing before the first strobe")
+        lags.append(strobes - rising[index])
+        read = np.interp(strobes + SAMPLER_READ * period, t, data[f"v(samp{k})"])
+        decisions.append((read > vdd / 2).astype(float))
+    result = fit.decision_fit(lags, decisions, ring_period)
+
+    # take the swing as a sine with each pair's slope at its crossings
+    slopes, levels = [], []
+    settled = t > SAMPLER_SETTLE
+    for k in range(6):
+        difference = data[f"v(xtop.xring.p{k})"] - data[f"v(xtop.xring.p{k + 6})"]
+        crossings = measure.crossings(t[settled], difference[settled], 0.0, "rise")
+        gradient = np.gradient(difference, t)
+        slopes.append(np.mean(np.interp(crossings, t, gradient)))
+        middle = (data[f"v(xtop.xring.p{k})"] + data[f"v(xtop.xring.p{k + 6})"]) / 2
+        levels.append(np.mean(middle[settled]))
+    result["swing"] = float(np.mean(slopes) / (2 * math.pi * frequency))
+    result["vcm"] = float(np.mean(levels))
+
+    # time the strobe edge after the reference edge
+    after = [s - ref_edges[ref_edges <= s][-1] for s in strobes if np.any(ref_edges <= s)]
+    result["strobe_delay"] = float(np.mean(after))
+    for k in range(6):
+        print(f"  sampler {k}: polarity {result['polarity'][k]:+d}, "
+              f"{result['errors'][k]} of {result['count'][k]} decisions off", flush=True)
+    print(f"  pair swing {result['swing'] * 1e3:.0f} mV as a sine, common mode "
+          f"{result['vcm'] * 1e3:.0f} mV", flush=True)
+    print(f"  strobe {result['strobe_delay'] * 1e12:.1f} ps after ref, decision "
+          f"{result['delay'] * 1e12:.1f} ps after the strobe "
+          f"(resolved to {result['resolution'] * 1e12:.1f} ps)", flush=True)
+    return result
+
+
+def seeded_offsets(sim):
+    """Offsets of six seeded samplers (seeds 1 to 6), one per pair, in volts."""
+    saved = sampler_offset.OFFSET_SEEDS
+    sampler_offset.OFFSET_SEEDS = 6
+    captured = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(captured):
+            sampler_offset.sampler_offset_bench(sim)
+    except BenchError as error:
+        # The seeded sampler deck loses its time step at the fast corner. Only the drift run
+        # needs these offsets, so it is left out there and said so.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"  seeded sampler run failed ({error}), so the drift run is left out", flush=True)
+        return None
+    finally:
+        sampler_offset.OFFSET_SEEDS = saved
+    found = re.findall(r"^seed (\d+): offset (\S+) mV", captured.getvalue(), re.MULTILINE)
+    if len(found) != 6:
+        raise BenchError(f"seeded sampler run gave {len(found)} of 6 offsets")
+    offsets = [float(value) * 1e-3 for _, value in found]
+    print("  seeded offsets, pairs 0 to 5: "
+          + " ".join(f"{value * 1e3:+.1f}" for value in offsets) + " mV", flush=True)
+    return offsets
+
+
+def fit_response(result, sampler):
+    """Phase response of A alone as a series of twice the ring phase, and the timing."""
+    period_ps = result["period"] * 1e12
+    crossing = np.asarray(result["crossing_ps"], dtype=float)
+    shifts = np.asarray(result["shift_ps"], dtype=float) / period_ps
+    series_a = fit.fourier_fit((-2 * crossing / period_ps) % 1.0, shifts)
+
+    # add A alone at both pairs for A and B together
+    grid = np.arange(48) / 48
+    series_ab = fit.fourier_fit(grid, fit.fourier_eval(series_a, grid / 2)
+                                + fit.fourier_eval(series_a, grid / 2 - 0.5))
+
+    # The in-place run places the decision without a pulse, and the pulse runs bracket it by the
+    # moved crossing with the pulse shorting the pair. Where the two disagree the pulse runs
+    # win, because the deciding pair is always pulsed in the loop.
+    alone = float(np.mean(result["strobe_ps"])) + sampler["delay"] * 1e12
+    crossed = np.asarray(result["crossed"], dtype=bool)
+    if sampler["polarity"][0] < 0:
+        crossed = ~crossed
+    moved = crossing - np.asarray(result["shift_ps"], dtype=float)
+    low = float(np.max(moved[crossed], initial=-np.inf))
+    high = float(np.min(moved[~crossed], initial=np.inf))
+    half = sampler["resolution"] * 1e12 / 2
+    if low < alone + half and alone - half < high:
+        low, high = max(low, alone - half), min(high, alone + half)
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise BenchError(f"the deciding sampler gives no decision instant ({low:+.1f} to "
+                         f"{high:+.1f} ps)")
+    decision = (low + high) / 2
+    bracket = (low, high)
+
+    # Take beta and the pull from the fitted curve, which is smooth where the pulses are sparse.
+    where = (-2 * decision / period_ps) % 1.0
+    beta = float(-2 * fit.fourier_slope(series_a, where))
+    pull = float(fit.fourier_eval(series_a, where) * period_ps)
+    early, late, height = phase_response.lock_region(crossing, result["shift_ps"],
+                                                     result["span_ps"])
+    print(f"  decision {decision:+.1f} ps after the pulse centre ({low:+.1f} to {high:+.1f} ps, "
+          f"{alone:+.1f} ps without a pulse), lock region {early:+.1f} to {late:+.1f} ps, "
+          f"beta there {beta:.2f}", flush=True)
+    return series_a, series_ab, {
+        "decision_ps": decision, "bracket_ps": bracket, "beta": beta, "pull_ps": float(pull),
+        "lock_early_ps": early, "lock_late_ps": late, "lock_height_ps": height,
+        "strobe_ps": float(np.mean(result["strobe_ps"])),
+        "width_ps": float(np.mean(result["width_ps"]))}
+
+
+def characterise(sim):
+    """What the model needs at this corner, measured on transistors."""
+    begin = time.time()
+    corner = sim.corner["corner"]
+    if corner not in PRESETS:
+        raise BenchError(f"no preset codes for {corner}")
+    band, code, source = PRESETS[corner]
+    print(f"preset codes: band {band}, fine {code} ({source})", flush=True)
+    points = [(fine, free_frequency(sim, band, fine))
+              for fine in (code - FINE_PROBE // 4, code, code + FINE_PROBE // 4)]
+    frequency = points[1][1]
+    f0, fine_gain, fine_curve = fit.fine_curve(points, code)
+    slope, _ = fit.band_period([(band, frequency),
+                                (band + BAND_PROBE, free_frequency(sim, band + BAND_PROBE, code))])
+    supply_gain = 0.0
+    sampler = sampler_in_place(sim, band, code, frequency)
+    offsets = seeded_offsets(sim)
+    response = phase_response.phase_response(sim, band, code, phase_response.FALLBACK, frequency,
+                                             points=RESPONSE_POINTS)
+    phase_response.print_table(response)
+    series_a, series_ab, curve = fit_response(response, sampler)
+    seconds = time.time() - begin
+    table = {
+        "corner": sim.corner["corner"], "vdd": sim.corner["vdd"], "band": band, "fine": code,
+        "frequency": frequency, "f0": f0, "fine_gain": fine_gain, "fine_curve": fine_curve,
+        "band_period": slope * f0, "supply_gain": supply_gain, "fine_points": points,
+        "swing": sampler["swing"], "vcm": sampler["vcm"], "polarity": sampler["polarity"],
+        "seeded_offsets": offsets, "response_a": series_a, "response_ab": series_ab,
+        "curve": curve, "sampler": sampler,
+        "timing": {"pulse_centre": sampler["strobe_delay"] - curve["strobe_ps"] * 1e-12,
+                   "decision": curve["decision_ps"] * 1e-12},
+    }
+
+    # print the fitted figures
+    print(f"fine_lsb_ppm = {fine_gain * 1e6:.2f}")
+    print(f"fallback_beta = {curve['beta']:.3f}")
+    print(f"fallback_pull_pct = {100 * curve['pull_ps'] * 1e-12 / REF_PERIOD:.3f}")
+    print(f"decision_after_pulse_ps = {curve['decision_ps']:.2f}")
+    print(f"sampler_polarity_errors = {sum(1 for value in sampler['polarity'] if value < 0)}")
+    print(f"characterisation_s = {seconds:.0f}")
+    return table
+
+
+def model_codes(table, target):
+    """Band and fine code of the model nearest a target, the code kept near mid range."""
+    best = None
+    for band in range(TOP_BAND + 1):
+        scale = target * (1 + table["band_period"] * (band - table["band"])) / table["f0"]
+        code = table["fine"] + (scale - 1) / table["fine_gain"]
+        if 0 <= code <= FINE_TOP and (best is None or abs(code - MIDDLE) < abs(best[1] - MIDDLE)):
+            best = (band, code)
+    if best is None:
+        raise BenchError(f"the model reaches no code for {target / 1e9:.3f} GHz")
+    return best[0], int(round(best[1]))
+
+
+def edge_offsets(edges, ref_edges):
+    """Last ring edge before each reference edge, less that edge, in ps."""
+    return (measure.edge_before(edges, ref_edges) - ref_edges) * 1e12
+
+
+def cold_start(sim, table, phase0, whole):
+    """Start at 8 in fallback from the codes found on transistors, the ring at phase0.
+
+    Returns the frequency error and wander over the last 40 cycles, the capture point and the
+    cycle where the lock detector first held.
+    """
+    name = f"cold_{int(round(phase0 * 100)):02d}"
+    if whole:
+        period = deck.REF_PERIOD
+        codes = (table["band"] << 10) | table["fine"]
+        run = {"name": name, "logic": "ctrl", "cycles": COLD_CYCLES, "phase0": phase0,
+               "writes": [(deck.START + 4 * period, WINDOW_ADDRESS, WINDOW_SHIFT),
+                          (deck.START + 6 * period, PRESET_ADDRESS, codes),
+                          (deck.START + 8 * period, CONTROL_ADDRESS, PRESET_TRACK)]}
+    else:
+        inject = deck.START + 2 * deck.REF_PERIOD
+        run = {"name": name, "logic": "track", "ratio": 32, "cycles": TRACK_CYCLES,
+               "inject_at": inject, "fine_init": table["fine"],
+               "phase0": deck.phase_zero(table, inject, phase0)}
+    edges, ref_edges, data = deck.run_loop(sim, table, run)
+    start = ref_edges[-(WINDOW + 2)]
+    error = measure.freq_error_ppm(edges, ref_edges, 32, 4, WINDOW, start)
+    wander = measure.phase_wander_ps(edges, ref_edges, 4, start)
+    phases = deck.decision_phase(data["time"], data["v(ph)"], table, run["cycles"])
+    capture = int(np.bincount(deck.capture_point(phases[-WINDOW:])).argmax())
+    locked = -1
+    if whole:
+        flags = np.interp(ref_edges, data["time"], data["v(locked)"]) > 0.5
+        locked = int(np.argmax(flags)) if flags.any() else -1
+        if not flags[-1]:
+            print(f"  {name}: the lock detector does not hold at the end of the run", flush=True)
+    seconds = sim.seconds[name]
+    print(f"  {name}: capture {capture}, lock at cycle {locked}, {error:+.2f} ppm, "
+          f"wander {wander:.3f} ps, {seconds:.0f} s for {run['cycles']} cycles", flush=True)
+    return {"error": error, "wander": wander, "capture": capture, "locked": locked,
+            "cost": seconds / run["cycles"]}
+
+
+def quarter_start(table):
+    """Free-running target at 29/4 that the pull of A and B at the decision instant brings back."""
+    theta = -table["timing"]["decision"] * QUARTER_TARGET
+    pull = float(fit.fourier_eval(table["response_ab"], np.array([4 * theta]))[0])
+    return QUARTER_TARGET * (1 - pull / (29 / 4))
+
+
+def quarter_run(sim, table, name, cycles, drift=None, step=None, offsets=None):
+    """Tracking loop at 29/4 from the model's own codes, started 36 degrees off a crossing."""
+    band, code = model_codes(table, quarter_start(table))
+    inject = deck.START + 2 * deck.REF_PERIOD
+    run = {"name": name, "logic": "track", "ratio": 29, "cycles": cycles, "band": band,
+           "inject_at": inject, "fine_init": code,
+           "phase0": deck.phase_zero(table, inject, 0.1), "drift": drift, "step": step,
+           "offsets": offsets}
+    return deck.run_loop(sim, table, run)
+
+
+def drift_run(sim, table):
+    """Edge wander at 29/4 with the seeded offsets and a slow drift of the free-running ring."""
+    period = deck.REF_PERIOD
+    begin = deck.START + DRIFT_SETTLE * period
+    length = DRIFT_CYCLES * period
+    drift = [(0.0, 0.0), (begin, 0.0), (begin + length / 4, DRIFT),
+             (begin + 3 * length / 4, -DRIFT), (begin + length, 0.0)]
+    edges, ref_edges, _ = quarter_run(sim, table, "drift", DRIFT_SETTLE + DRIFT_CYCLES,
+                                      drift=drift, offsets=table["seeded_offsets"])
+    wander = measure.phase_wander_ps(edges, ref_edges, 4, begin)
+    offsets = edge_offsets(edges, ref_edges[ref_edges >= begin])
+    spread = max(np.ptp(offsets[k::4]) for k in range(4))
+    print(f"drift_wander_ps = {wander:.3f}")
+    print(f"drift_edge_pp_ps = {spread:.3f}")
+
+
+def phase_step_response(sim, table, step_ps=20.0, settle=STEP_SETTLE, after=10):
+    """Edge position against the reference for the cycles after a reference phase step.
+
+    The model settles at 29/4 in quarter mode, then every reference edge from cycle settle on
+    comes step_ps later. Returns the positions of the last ring edge before each of the next
+    after reference edges, in ps, relative to the settled position of the same quarter pattern
+    (so 0 before the step, and -step_ps if the ring did not follow at all).
+    """
+    cycles = settle + after + 2
+    edges, ref_edges, _ = quarter_run(sim, table, "step", cycles, step=(settle, step_ps * 1e-12))
+    offsets = edge_offsets(edges, ref_edges)
+    if not np.all(np.isfinite(offsets[settle - 4:settle + after])):
+        raise BenchError("step run: a reference edge has no ring edge before it")
+    base = offsets[settle - 4:settle]
+    return np.array([offsets[settle + n] - base[n % 4] for n in range(after)])
+
+
+def model_runs(sim, table):
+    """Cold starts, drift run, phase step and cost of the behavioural loop."""
+    folder = sim.folder / "model"
+    model_sim = Simulator(dict(sim.corner, dir=folder))
+    deck.compile_ring(folder)
+    whole = (deck.ROOT / "rtl/ocafracmult_ctrl_cosim.sv").is_file()
+    print(f"model runs with {'the whole logic' if whole else 'the tracking logic'}", flush=True)
+
+    # start cold towards both capture points
+    results = []
+    for phase0 in COLD_PHASES:
+        results.append(cold_start(model_sim, table, phase0, whole))
+        if len({result["capture"] for result in results}) == 2 and len(results) >= 2:
+            break
+    captures = sorted({result["capture"] for result in results})
+    print(f"fallback_captures_seen = {len(captures)}")
+    print(f"fallback_freq_error_ppm = {max(abs(result['error']) for result in results):.3f}")
+    print(f"fallback_wander_ps = {max(result['wander'] for result in results):.3f}")
+    print(f"model_s_per_ref_cycle = {max(result['cost'] for result in results):.3f}")
+
+    # drift with the seeded offsets, then step the reference
+    if table["seeded_offsets"] is None:
+        print("drift run left out: no seeded sampler offsets at this corner", flush=True)
+    else:
+        drift_run(model_sim, table)
+    response = phase_step_response(model_sim, table)
+    print("cycle after 20 ps step: edge position, ps")
+    for n, value in enumerate(response):
+        print(f"  {n:2d} {value:+8.3f}")
+
+
+def model_bench(sim):
+    table = characterise(sim)
+    (sim.folder / "model_fit.json").write_text(json.dumps(table, indent=1, default=_plain))
+    model_runs(sim, table)
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"cannot write {type(value).__name__}")
+
+
+def main():
+    try:
+        sim = Simulator(environment())
+        model_bench(sim)
+    except (BenchError, ValueError, deck.ModelError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

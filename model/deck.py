@@ -1,0 +1,401 @@
+"""Behavioural loop deck"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+REF_HZ = 400e6
+REF_PERIOD = 1 / REF_HZ
+FINE_BITS = 10
+BAND_BITS = 6
+
+# Time step ceiling of the model, about 100 points a ring cycle at 3.2 GHz
+MAX_STEP = 3e-12
+START = 1.0e-9
+
+# The model pulse is a trapezoid as wide as the measured pulse and centred where it was. A
+# narrower one would have to run the phase backwards to give a delay longer than itself.
+PULSE_EDGE = 3e-12
+PULSE_WIDTH = 34e-12
+
+# A phase near 1e4 cycles needs a tight relative tolerance to keep the edges within 0.1 ps.
+RELTOL = 1e-9
+
+# Tracking gains as the register block resets them
+START_SHIFT = 9
+TRACK_SHIFT = 4
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def compile_ring(folder):
+    """Compile the Verilog-A ring into the run folder."""
+    result = subprocess.run(["openvaf", str(ROOT / "model/ring_ilo.va"), "-o", "ring_ilo.osdi"],
+                            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    if result.returncode != 0 or not (Path(folder) / "ring_ilo.osdi").is_file():
+        raise ModelError("openvaf failed: " + result.stdout.strip())
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nosdi ring_ilo.osdi\n")
+
+
+# The constant inputs of the tracking RTL are set as parameters of a small wrapper, so that
+# only ref, reset, enable, load and samp cross the bridge.
+TRACK_WRAPPER = """`timescale 1ps / 1ps
+
+module track_model #(
+    parameter int RATIO = 32,
+    parameter int START_GAIN = 9,
+    parameter int TRACK_GAIN = 4,
+    parameter int FINE_INIT = 512
+) (
+    input  wire [9:0]  din,
+    output wire [20:0] dout
+);
+
+  localparam logic [1:0] RATIO_BITS = RATIO % 4;
+  localparam logic [3:0] START_BITS = START_GAIN;
+  localparam logic [3:0] TRACK_BITS = TRACK_GAIN;
+  localparam logic [9:0] FINE_BITS = FINE_INIT;
+
+  track_cosim loop (
+      .din ({din[9:6], RATIO_BITS, START_BITS, TRACK_BITS, FINE_BITS, din[5:0]}),
+      .dout(dout)
+  );
+
+endmodule
+"""
+
+
+def compile_track(folder, name, ratio, fine_init):
+    """Compile the tracking RTL in its wrapper for one run; returns the vvp file name."""
+    wrapper = (ROOT / "rtl/track_cosim.sv").read_text()
+    if "[29:0] din" not in wrapper or "[20:0] dout" not in wrapper:
+        raise ModelError("rtl/track_cosim.sv has another port layout than this deck drives")
+    (Path(folder) / "track_model.sv").write_text(TRACK_WRAPPER)
+    sources = ["track_model.sv", ROOT / "rtl/track_cosim.sv", ROOT / "rtl/track.sv",
+               ROOT / "rtl/crossing_decode.sv"]
+    target = f"{name}.vvp"
+    settings = [f"-Ptrack_model.RATIO={ratio}", f"-Ptrack_model.START_GAIN={START_SHIFT}",
+                f"-Ptrack_model.TRACK_GAIN={TRACK_SHIFT}", f"-Ptrack_model.FINE_INIT={fine_init}"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "track_model", *settings, "-o", target,
+                             *map(str, sources)], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed: " + result.stdout.strip())
+    return target
+
+
+def pulse_width(table):
+    """Width at half height of the model pulse, which is also its area."""
+    return table.get("curve", {}).get("width_ps", PULSE_WIDTH * 1e12) * 1e-12
+
+
+def ring_model(table, phase0):
+    """The .model line of the ring from the fitted table and phase responses."""
+    values = {
+        "f0": table["f0"], "band0": table["band"], "fine0": table["fine"],
+        "vdd0": table["vdd"], "band_period": table["band_period"],
+        "fine_gain": table["fine_gain"], "fine_curve": table["fine_curve"],
+        "supply_gain": table["supply_gain"], "pulse_area": pulse_width(table),
+        "vcm": table["vcm"], "swing": table["swing"], "vhigh": table["vdd"], "phase0": phase0,
+    }
+    for prefix, series in (("a", table["response_a"]), ("q", table["response_ab"])):
+        values[f"{prefix}0"] = series["c0"]
+        for n in range(fit.HARMONICS):
+            values[f"{prefix}c{n + 1}"] = series["cos"][n]
+            values[f"{prefix}s{n + 1}"] = series["sin"][n]
+    fields = " ".join(f"{name}={value:.10g}" for name, value in values.items())
+    return f".model ring ring_ilo {fields}"
+
+
+def pulse_train(name, node, high, first, width, edge, count=None, step=None):
+    """Periodic pulse on the reference grid, or a PWL list when the reference steps."""
+    if step is None:
+        return (f"V{name} {node} 0 PULSE(0 {high} {first:.6e} {edge:.3e} {edge:.3e} "
+                f"{width:.6e} {REF_PERIOD:.6e})")
+    at, size = step
+    points = ["0 0"]
+    for n in range(count):
+        begin = first + n * REF_PERIOD + (size if n >= at else 0.0)
+        points += [f"{begin:.6e} 0", f"{begin + edge:.6e} {high}",
+                   f"{begin + edge + width:.6e} {high}", f"{begin + 2 * edge + width:.6e} 0"]
+    return f"V{name} {node} 0 PWL(" + " ".join(points) + ")"
+
+
+def sampler_lines(table, offsets=None):
+    """Six samplers: the pair's difference less the offset, captured at the decision instant."""
+    polarity = table["polarity"]
+    offsets = offsets if offsets is not None else [0.0] * 6
+    lines = [f"Bs{k} sense{k} 0 V = {polarity[k]} * (V(p{k}) - V(p{k + 6})) - {offsets[k]:.6e}"
+             for k in range(6)]
+
+    # Data leaves its bridge before the strobe does, so each flip-flop takes the sign at the
+    # strobe's own time point, which is a breakpoint of the strobe source.
+    lines += [
+        "asense [sense0 sense1 sense2 sense3 sense4 sense5]",
+        "+ [sense_d0 sense_d1 sense_d2 sense_d3 sense_d4 sense_d5] to_sense",
+        ".model to_sense adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
+        "astrobe [strobe] [strobe_d] to_strobe",
+        ".model to_strobe adc_bridge in_low=0.5 in_high=0.5 rise_delay=2e-12 fall_delay=2e-12",
+    ]
+    lines += [f"aff{k} sense_d{k} strobe_d NULL NULL samp_d{k} NULL capture" for k in range(6)]
+    lines.append(".model capture d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+                 "rise_delay=1e-12 fall_delay=1e-12")
+    return lines
+
+
+def track_lines(vdd, program, enable_at):
+    """Tracking RTL through d_cosim; codes preset, tracking from enable_at."""
+    fine_out = [f"fine_d{k}" for k in reversed(range(FINE_BITS))]
+    samples = [f"samp_d{k}" for k in reversed(range(6))]
+    return [
+        f"Vrst rst_a 0 PWL(0 0 20p 0 40p {vdd})",
+        f"Venable enable_a 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd})",
+        "Vload load_a 0 0",
+        "aref [ref rst_a enable_a load_a] [ref_d rst_d enable_d load_d] to_digital",
+        "alogic [ref_d rst_d enable_d load_d " + " ".join(samples) + "]",
+        "+ [" + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d full_d miss_d"
+        " gear_d3 gear_d2 gear_d1 gear_d0] track_logic",
+        f'.model track_logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12',
+        "aprobe [cross_d1 cross_d0 valid_d miss_d] [cross1 cross0 valid miss] to_analog",
+    ] + code_lines("fine", FINE_BITS)
+
+
+# The deck reads only the part of the whole logic's output that the model uses.
+CTRL_WRAPPER = """`timescale 1ps / 1ps
+
+module ctrl_model (
+    input  wire [31:0] din,
+    output wire [24:0] dout
+);
+
+  wire [30:0] full;
+
+  ocafracmult_ctrl_cosim logic_top (
+      .din (din),
+      .dout(full)
+  );
+
+  assign dout = {full[26:11], full[8], full[5], full[4], full[3:2], full[30:27]};
+
+endmodule
+"""
+
+
+def compile_ctrl(folder):
+    """Compile the whole logic in its wrapper; returns the vvp file name."""
+    (Path(folder) / "ctrl_model.sv").write_text(CTRL_WRAPPER)
+    sources = [path for path in sorted((ROOT / "rtl").glob("*.sv"))
+               if path.name != "track_cosim.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "ctrl_model", "-o", "ctrl_model.vvp",
+                             "ctrl_model.sv", *map(str, sources)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed on the whole logic: " + result.stdout.strip())
+    return "ctrl_model.vvp"
+
+
+def code_lines(name, width):
+    """A code from the logic as one node whose voltage is the code."""
+    digital = [f"{name}_d{k}" for k in reversed(range(width))]
+    analog = [f"{name}_b{k}" for k in reversed(range(width))]
+    return [f"a{name} [" + " ".join(digital) + "] [" + " ".join(analog) + "] to_analog",
+            f"B{name} {name} 0 V = " + " + ".join(f"{2**k}*V({name}_b{k})" for k in range(width))]
+
+
+def register_sources(vdd, writes):
+    """Register writes on the reference edges given, as supply-level PWL sources.
+
+    writes: (reference edge time, address, data). Select and write enable are high for half a
+    reference period around each edge.
+    """
+    names = ["reg_sel", "reg_we"] + [f"reg_addr{k}" for k in reversed(range(4))] \
+        + [f"reg_wdata{k}" for k in reversed(range(16))]
+    levels = {name: [] for name in names}
+    for edge, address, data in writes:
+        begin, end = edge - REF_PERIOD / 4, edge + REF_PERIOD / 4
+        values = {"reg_sel": 1, "reg_we": 1}
+        values.update({f"reg_addr{k}": (address >> k) & 1 for k in range(4)})
+        values.update({f"reg_wdata{k}": (data >> k) & 1 for k in range(16)})
+        for name in names:
+            if values[name]:
+                levels[name] += [f"{begin:.6e} 0", f"{begin + 10e-12:.6e} {vdd}",
+                                 f"{end:.6e} {vdd}", f"{end + 10e-12:.6e} 0"]
+    lines = []
+    for name in names:
+        points = ["0 0"] + levels[name]
+        lines.append(f"V{name} {name}_a 0 PWL(" + " ".join(points) + ")")
+    return names, lines
+
+
+def ctrl_lines(vdd, program, writes):
+    """The whole logic through d_cosim, started by register writes."""
+    names, lines = register_sources(vdd, writes)
+    samples = [f"samp_d{k}" for k in reversed(range(6))]
+    inputs = ["ref_d", "div_d", "rst_d"] + [f"{name}_d" for name in names] + ["stopped_d"] \
+        + samples
+    outputs = [f"band_d{k}" for k in reversed(range(BAND_BITS))] \
+        + [f"fine_d{k}" for k in reversed(range(FINE_BITS))] \
+        + ["en3_d", "en0_d", "gate_d", "sel1_d", "sel0_d", "locked_d", "quarter_failed_d",
+           "cal_failed_d", "ref_lost_d"]
+    analog = ["ref", "div_clk", "rst_a"] + [f"{name}_a" for name in names]
+    digital = ["ref_d", "div_d", "rst_d"] + [f"{name}_d" for name in names]
+    lines += [
+        f"Vrst rst_a 0 PWL(0 0 20p 0 40p {vdd})",
+        "aref [" + " ".join(analog) + "]", "+ [" + " ".join(digital) + "] to_digital",
+        "alogic [" + " ".join(inputs) + "]", "+ [" + " ".join(outputs) + "] ctrl_logic",
+        f'.model ctrl_logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12',
+        # The clock mux acknowledges a stop about a ring cycle after both selects fall.
+        "astop [sel1_d sel0_d] stopped_d mux_stop",
+        ".model mux_stop d_nor rise_delay=300e-12 fall_delay=300e-12 input_load=1e-15",
+        "aflags [en3_d en0_d gate_d locked_d quarter_failed_d cal_failed_d ref_lost_d]",
+        "+ [en3 en0 gate locked quarter_failed cal_failed ref_lost] to_analog",
+    ]
+    lines += code_lines("fine", FINE_BITS) + code_lines("band", BAND_BITS)
+    return lines
+
+
+def loop_deck(table, run):
+    """The behavioural loop with the tracking RTL or the whole logic.
+
+    run: name, cycles, phase0 (ring phase at t = 0, cycles), logic ("track" or "ctrl"),
+    program (its vvp file). For "track": ratio (N of N/4), inject_at (time of the first gated
+    pulse) and fine_init. For "ctrl": writes (register writes). Optional: drift and supply as
+    (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers).
+    """
+    vdd = table["vdd"]
+    cycles = int(run["cycles"])
+    stop = START + cycles * REF_PERIOD
+    step = run.get("step")
+    high = REF_PERIOD / 2 - 20e-12
+    timing = table["timing"]
+    if step is None:
+        reference = (f"Vref ref 0 PULSE(0 {vdd} {START - 10e-12:.6e} 20p 20p {high:.6e} "
+                     f"{REF_PERIOD:.6e})")
+    else:
+        reference = pulse_train("ref", "ref", vdd, START - 10e-12, high, 20e-12, cycles + 1, step)
+    top = pulse_width(table) - PULSE_EDGE
+    pulse_first = START + timing["pulse_centre"] - PULSE_EDGE - top / 2
+    strobe_first = START + timing["pulse_centre"] + timing["decision"]
+    drift = run.get("drift") or [(0.0, 0.0)]
+    supply = run.get("supply") or [(0.0, vdd)]
+    lines = [
+        "* behavioural loop",
+        f".options reltol={RELTOL} method=trap",
+        reference,
+        pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step),
+        pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step),
+        "Binja inj_a 0 V = V(pulse) * V(gate) * V(en0) * (1 - V(en3))",
+        "Binjab inj_ab 0 V = V(pulse) * V(gate) * V(en0) * V(en3)",
+        "Vdrift drift 0 PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in drift) + ")",
+        "Vsupply supply 0 PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in supply) + ")",
+        "Nring inj_a inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
+        "div_clk ring",
+        ring_model(table, run["phase0"]),
+        f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
+        "t_rise=20e-12 t_fall=20e-12",
+    ]
+    lines += sampler_lines(table, run.get("offsets"))
+    probes = ["v(ph)", "v(fine)", "v(band)"]
+    if run["logic"] == "track":
+        inject = run["inject_at"]
+        lines += [f"Vband band 0 {run.get('band', table['band'])}",
+                  f"Vgate gate 0 PWL(0 0 {inject - 50e-12:.6e} 0 {inject - 40e-12:.6e} 1)",
+                  "Ven0 en0 0 1", f"Ven3 en3 0 {1 if run['ratio'] % 2 else 0}"]
+        lines += track_lines(vdd, run["program"], inject + REF_PERIOD)
+        probes += ["v(cross1)", "v(cross0)", "v(valid)", "v(miss)"]
+    else:
+        lines += ["adiv [div_clk] [div_d] to_digital"]
+        lines += ctrl_lines(vdd, run["program"], run["writes"])
+        probes += ["v(gate)", "v(en0)", "v(en3)", "v(locked)", "v(cal_failed)"]
+    # Print 12 digits, because time points 10 fs apart near the strobe merge at the default 8.
+    lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "set numdgt=12", "save " + " ".join(probes), "run",
+              "rusage totiter tranpoints", f"wrdata {run['name']}.txt " + " ".join(probes),
+              "echo bench_done", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), probes, stop
+
+
+def ring_edges(time, phase):
+    """Times where the ring phase passes whole cycles (pair 0 rising, clk at mid-level)."""
+    t = np.asarray(time, dtype=float)
+    x = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise ModelError("ring phase and time must be equal-length lists")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise ModelError("NaN or infinite ring phase")
+    whole = np.floor(x)
+    index = np.flatnonzero(whole[1:] != whole[:-1])
+    if index.size and np.any(whole[index + 1] - whole[index] != 1):
+        raise ModelError("the ring phase stepped back or jumped a cycle between time points")
+    level = whole[index + 1]
+    fraction = (level - x[index]) / (x[index + 1] - x[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def decision_phase(time, phase, table, cycles):
+    """Ring phase at every decision instant of the run."""
+    instants = START + table["timing"]["pulse_centre"] + table["timing"]["decision"] \
+        + REF_PERIOD * np.arange(cycles)
+    instants = instants[instants < time[-1]]
+    return np.interp(instants, time, phase)
+
+
+def capture_point(phase):
+    """Crossing held at the decision instant: 0 for A rising, 2 for A falling."""
+    folded = np.asarray(phase, dtype=float) % 1.0
+    return np.where(np.abs((folded + 0.5) % 1.0 - 0.5) < 0.25, 0, 2)
+
+
+def phase_zero(table, inject_at, start):
+    """Ring phase at t = 0 that puts the first gated pulse at ring phase start (cycles)."""
+    first = START + table["timing"]["pulse_centre"]
+    first += math.ceil((inject_at - first) / REF_PERIOD) * REF_PERIOD
+    return (start - table["f0"] * first) % 1.0
+
+
+def read_waves(path, probes, stop):
+    """Read a wrdata table with numpy, checking its header, its time column and its end."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    with path.open() as stream:
+        names = stream.readline().lower().split()
+    if names[:1] != ["time"] or any(probe.lower() not in names for probe in probes):
+        raise ModelError(f"{path}: header {' '.join(names)} lacks {' '.join(probes)}")
+    values = np.loadtxt(path, skiprows=1, ndmin=2)
+    if values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise ModelError(f"{path}: garbled table")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise ModelError(f"{path}: time is not increasing")
+    if values[-1, 0] < stop * (1 - 1e-6):
+        raise ModelError(f"{path}: the run ended at {values[-1, 0]:.4e} s of {stop:.4e} s")
+    data = {"time": values[:, 0]}
+    data.update({probe: values[:, names.index(probe.lower())] for probe in probes})
+    return data
+
+
+def run_loop(sim, table, run):
+    """Run one loop deck and return its ring edges, reference edges and waveforms."""
+    if run["logic"] == "track":
+        program = compile_track(sim.folder, run["name"], run["ratio"], run["fine_init"])
+    else:
+        program = compile_ctrl(sim.folder)
+    text, probes, stop = loop_deck(table, dict(run, program=program))
+    sim.run(run["name"], text)
+    data = read_waves(Path(sim.folder) / f"{run['name']}.txt", probes, stop)
+    edges = ring_edges(data["time"], data["v(ph)"])
+    ref_edges = START + REF_PERIOD * np.arange(int(run["cycles"]))
+    step = run.get("step")
+    if step is not None:
+        ref_edges[step[0]:] += step[1]
+    return edges, ref_edges, data

@@ -187,3 +187,20 @@ code stuck at 291 to 293), and the model fitted at typical did the same (-3,709 
 the 334 it needs). track now drops a gear only at a reversal that follows four snapshots in a row
 that agree with the prediction, and returns to the start gain on a crossing that breaks the
 prediction. The same model run then settled at code 334 with 0.003 ppm and 0.60 ps of wander.
+
+## Logic outputs wider than d_cosim passes
+The whole logic's cosimulation wrapper first had a 47-bit output vector with the register read
+data, and ngspice stalled on it. The wrapper now leaves the read data out (31 bits), and the
+registers are read back in the Icarus testbenches.
+
+## Model fine search with shortened windows
+With the count windows an eighth of the product's, the logic's own fine search landed at code
+549 against 472 at typical (1 % fast), outside the lock range, and the lock timeout restarted
+the sequence. The model bench therefore starts the logic through its PRESET command with the
+transistor codes.
+
+## Model pulse narrower than its delay
+A model pulse narrower than the measured delay had to run the ring phase backwards to give it.
+The model pulse now takes the measured width, which smooths the response by 7 % on its first
+harmonic. OpenVAF also ignores idt's initial condition after time zero, so the start phase is
+added outside idt, and wrdata needs numdgt=12 to keep time points 10 fs apart.
