@@ -30,12 +30,14 @@ START_PHASE_DEG = 150.0
 # fitted to them settling from the same start as the transistors, then the transistor run
 # started in lock
 FINE_STEP = 48
-RESPONSE_POINTS = 16
+RESPONSE_POINTS = 12
 MODEL_SETTLE = 160
 
 # Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
-# step leaves the decoding pairs inside the sampler offset) and ten cycles after it.
-LOCK_PRE = 6
+# step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The start
+# lands up to about 25 ps from the transistors' own lock point, which takes five cycles to decay
+# below 1 ps, so the pattern before the step is taken from cycles 5 to 8.
+LOCK_PRE = 9
 STEP_AFTER = 10
 STEP = 20e-12
 
@@ -175,6 +177,14 @@ def align_start(sim, band, fine, frequency, target_deg=START_PHASE_DEG):
     return delay + shift
 
 
+def step_response(offsets, first, count, period):
+    """Edge offsets after a step against the settled pattern of the same quarter, folded to
+    within half an output period so that an edge passing the reference edge does not jump."""
+    base = offsets[first - 4:first]
+    response = np.array([offsets[first + n] - base[n % 4] for n in range(count)])
+    return (response + period / 2) % period - period / 2
+
+
 def lock_step(sim, band, fine, frequency, decision_delay):
     """Transistor loop started in lock, then a reference phase step.
 
@@ -203,8 +213,7 @@ def lock_step(sim, band, fine, frequency, decision_delay):
 
     # take the edge response against the settled pattern of the same phase
     offsets = measure.edge_before(out_edges, ref_edges) - ref_edges
-    base = offsets[LOCK_PRE - 4:LOCK_PRE]
-    response = np.array([offsets[LOCK_PRE + n] - base[n % 4] for n in range(STEP_AFTER)])
+    response = step_response(offsets, LOCK_PRE, STEP_AFTER, 1 / frequency)
     if not np.all(np.isfinite(response)):
         raise BenchError("lock run: a reference edge has no output edge before it")
 
@@ -300,8 +309,7 @@ def model_settle(sim, table, band, fine):
     wander = measure.phase_wander_ps(edges, ref_edges[:MODEL_SETTLE], 4, start)
     code = int(round(float(np.interp(ref_edges[MODEL_SETTLE - 1], data["time"], data["v(fine)"]))))
     offsets = measure.edge_before(edges, ref_edges) - ref_edges
-    base = offsets[MODEL_SETTLE - 4:MODEL_SETTLE]
-    response = np.array([offsets[MODEL_SETTLE + n] - base[n % 4] for n in range(STEP_AFTER)])
+    response = step_response(offsets, MODEL_SETTLE, STEP_AFTER, 1 / table["f0"])
     print(f"model settling run: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine code "
           f"{code}, {model_sim.seconds['settle']:.0f} s for {cycles} cycles", flush=True)
     return {"error": error, "wander": wander, "code": code, "response": response,

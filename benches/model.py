@@ -43,11 +43,11 @@ SAMPLER_READ = 0.55
 WINDOW = 40
 QUARTER_TARGET = 29 / 4 * REF_HZ
 COLD_PHASES = (0.0, 0.5, 0.25)
-COLD_CYCLES = 600
+COLD_CYCLES = 450
 TRACK_CYCLES = 300
 DRIFT = 5e-4
-DRIFT_SETTLE = 200
-DRIFT_CYCLES = 400
+DRIFT_SETTLE = 150
+DRIFT_CYCLES = 300
 STEP_SETTLE = 200
 
 # Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
@@ -59,7 +59,7 @@ PRESETS = {
     "ss_0p665v_125c": (7, 384, "model bench search at ss_0p665v_125c"),
     "ff_0p735v_m40c": (25, 483, "model bench search at ff_0p735v_m40c"),
 }
-RESPONSE_POINTS = 14
+RESPONSE_POINTS = 12
 BAND_PROBE = 4
 
 # Register writes that start the whole logic from the codes found on transistors, with the

@@ -37,60 +37,90 @@ Every code from the logic reaches its block through a kit inverter. The tracking
 never-injected pairs 1, 2, 4 and 5, and integrates the deciding pair's early or late into
 `fine[9:0]`.
 
+## Control logic
+
+The logic (rtl/) runs on the reference clock, apart from the frequency counter and the
+reference monitor, which run on `div_clk`. The sequencer searches band and fine code with the
+output stopped and injection off, enables injection, and releases the output once the lock
+detector holds. A quarter ratio first locks its fallback ratio (the half-integer ratio just
+below) and keeps those codes for a return with `quarter_failed` set. The tracking integrator
+acquires at 4 LSB a cycle, drops one gear at each reversal of its decision while the crossings
+follow the prediction, and tracks at 1/8 LSB a cycle. It returns to the start gain when a
+crossing breaks the prediction, because a slipping ring reverses its decisions at the beat.
+The sequencer's states, the band search and the windows are described in rtl/registers.md.
+
+## Registers
+
+Registers are written on the rising edge of `ref` with `reg_sel` and `reg_we` high.
+
+| Address | Name | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | start | write 1 | 0 | Restarts the sequence from the band search with the ratio now in RATIO. Reads as 0. |
+| | | 1 | track | read/write | 1 | Lets the integrator move the fine code. With 0 the code holds while the snapshots are still decoded and checked. |
+| | | 2 | preset | write 1 | 0 | Loads band and fine from PRESET, enables injection for the mode of RATIO and releases the output at once. Reads as 0. |
+| | | 3 | bypass | read/write | 0 | Drives `out_sel` to 2'b10 (reference) whatever the sequencer does. |
+| 0x1 | RATIO | 5:0 | ratio | read/write | 32 | N, for an output of N/4 times the reference. |
+| 0x2 | STATUS | 0 | locked | read | 0 | Lock detector holds. |
+| | | 1 | quarter_failed | read | 0 | Quarter lock timed out and the output runs at N - 1. |
+| | | 2 | cal_failed | read | 0 | The sequence gave up, with the output stopped. |
+| | | 3 | ref_lost | read | 0 | The reference monitor holds the codes. |
+| | | 4 | ratio_error | read | 0 | The last write to RATIO was refused. |
+| | | 5 | released | read | 0 | `out_sel` is 2'b01. |
+| | | 11:8 | state | read | 0 | Sequencer state (see below). |
+| 0x3 | CODES | 15:10 | band | read | 32 | Band code in use. |
+| | | 9:0 | fine | read | 512 | Fine code of the integrator. |
+| 0x4 | WINDOW | 1:0 | window_shift | read/write | 0 | Divides every count window and the lock timeout by 2^window_shift. |
+| 0x5 | GAIN | 3:0 | start_shift | read/write | 9 | Acquisition gain of the integrator. |
+| | | 7:4 | track_shift | read/write | 4 | Tracking gain of the integrator. |
+| 0x6 | TRIM | 1:0 | pw_trim | read/write | 2'b10 | Pulse width trim. |
+| 0x7 | PULL | 15:0 | pull | read | 0 | Injection pull recorded at the last lock, in fine LSB, two's complement. |
+| 0x8 | PRESET | 15:10 | band | read/write | 32 | Band for the preset command. |
+| | | 9:0 | fine | read/write | 512 | Fine code for the preset command. |
+| 0x9 | FALLBACK | 15:10 | band | read | 0 | Band saved from the fallback lock of a quarter ratio. |
+| | | 9:0 | fine | read | 0 | Tracked fine code saved with it. |
+| 0xA | SEARCH | 15:10 | band | read | 32 | Band of the current target. |
+| | | 9:0 | fine | read | 512 | Fine code found by its search with injection off. |
+
+## Benches and the loop's two runs
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| bands | Ring with its pair loads, every band at both fine ends, supply sensitivity, then the sequencer's own band search on that table in Icarus | band_low, band_high, band_overlap, band_search |
+| loop | The two-run form at 29/4 in quarter mode (below) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
+| model | Block characterisation on transistors at 3.2 GHz, then cold starts to 8 in fallback in the model with the whole logic, from both capture points, and a drift run with seeded sampler offsets | model_lock_fallback, model_lock_fallback_wander |
+| logic | Reset test of the whole logic in Icarus | logic_reset |
+| pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
+
+The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
+settled run with a 40-cycle window takes over 30 minutes a corner. The loop bench therefore
+runs the specification's two-run form at every corner. The first run is the model fitted at that
+corner to transistor runs made in the same bench (fine slope, and the phase response of one pulse
+with A and B fired together), which starts from the free-running code 150 degrees past A
+rising, settles for 160 reference cycles, and gives the frequency error and the wander over the
+last 40. The second run is the transistor loop with the tracking RTL, started in lock at the
+model's settled code with A rising at the sampler's decision instant, which shows the output
+count over whole four-cycle patterns and the correction after a 20 ps reference step. The same
+step in the model gives the agreement row. `make loop-corners` runs the whole transistor loop
+at every corner instead, and doc/loop_corners.md records its results.
+
 ## Results
 
-Every figure below comes from the schematic (transistors, pre-layout, kit cells from the kit's
-schematic netlist with estimated wire loads), from the bench named beside it, run on this
-design either with `signoff sim BENCH --corner CORNER` or inside a whole `signoff run` of a clean
-clone. Nothing here comes from the behavioural model, which is not built yet.
-
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest frequency of the slowest band | 0.980 GHz | 0.707 GHz | 1.578 GHz | at most 2.4 GHz | signoff sim bands |
-| Highest frequency of the fastest band | 6.480 GHz | 5.533 GHz | 8.096 GHz | at least 4.0 GHz | signoff sim bands |
-| Smallest band overlap | 44.2 % | 35.7 % | 60.3 % | at least 10 % | signoff sim bands |
-| Smallest fine range | 13.2 % | 12.2 % | 13.0 % | at least 12 % (plan) | signoff sim bands |
-| Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% (plan) | signoff sim bands |
-| Injection pulse width, trim 10 | 33.5 ps | 38.0 ps | 29.4 ps | 25 to 45 ps (plan) | signoff sim pulse |
-| Strobe after pulse centre | 13.8 ps | 17.6 ps | | near the injection null | signoff sim pulse |
-| Ring starts from the latched state and from a supply ramp | yes | yes | yes | must start | signoff sim startup |
-| Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 51.0 mV | run fails | at most 20 mV (plan) | signoff sim sampler_mismatch |
-| Sampler resolves 1 mV | yes | no | run fails | must resolve | signoff sim sampler |
-| Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | signoff sim clk_mux |
-| Tap buffer swing at 4.4 GHz | 103.6 % | 102.7 % | 103.7 % | at least 90 % (plan) | signoff sim tap_buf |
-| Divide-by-8 at 4.4 GHz | counts right | counts right | counts right | must count | signoff sim div8 |
-| Loop frequency error at 29/4, last 40 cycles | 148 ppm | 1,394 ppm | not finished | at most 20 ppm | signoff sim loop |
-| Loop edge wander, four cycles apart | 9.0 ps | 318 ps | not finished | at most 2 ps | signoff sim loop |
-| Snapshot misses in the last 40 cycles | 0 | 4 | not finished | none | signoff sim loop |
-
-The smallest fine range at typical (13.2 %) was taken before the sampler's input pair went back
-to two fins. An empty cell was not run at that corner during design. At typical the loop locks in quarter mode (the
-crossing met steps by one every cycle and every snapshot agrees), but the integrator is still
-walking the fine code through the measuring window, so neither lock row is met yet. The slow
-corner does not lock. `signoff run` runs every bench at every corner,
-and its report (build/signoff/ocafracmult/report.json and spec/table.md) is the record that
-sign-off judges. What is not met stands on the pending list, `signoff/pending`, with its reason.
-
-`doc/plots/tuning.png` (the fine range of every band, bands bench at the fast corner) and
-`doc/plots/lock_tt.png` (edge offset against the reference and the fine code, loop bench at
-typical) are made by `tools/plots.py` from those runs' folders.
-
-Random jitter, spurs, holdover and power are not estimated yet. They need the behavioural model
-and the noise budget, which are the next parts of the work.
+RESULTS_TABLE
 
 ## Set-up and test
 
-The project needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`,
-Icarus Verilog, Yosys and `signoff`, this project's sign-off command. Python packages are
-installed into a local environment:
+The project needs ngspice 45 with the BSIM-CMG OSDI model, OpenVAF, the ASAP7 kit under
+`$PDK_ROOT`, Icarus Verilog, Yosys and `signoff`, this project's sign-off command. Python
+packages are installed into a local environment:
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make check
 ```
 
-`make check` converts the kit cells, builds and tests the tracking RTL, runs the pytest tests
-and then `signoff run signoff/ocafracmult.toml`. The last line that `signoff` prints is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands on the pending list. `make sim` runs the loop bench at the typical corner and prints
-its figures.
+`make check` converts the kit cells, builds and tests the logic, runs the pytest tests and then
+`signoff run signoff/ocafracmult.toml`. The last line that `signoff` prints is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
+pending list, `signoff/pending`, with its reason. `make sim` runs the loop bench at the typical
+corner and prints its figures. `make loop-corners` (the whole transistor loop) and
+`make injection-corners` (the lock region with dense pulses) run at every corner outside CI.

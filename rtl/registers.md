@@ -4,33 +4,7 @@ The register block runs on the reference clock. A write takes effect on the risi
 
 ## Map
 
-| Address | Name | Bits | Field | Access | Reset | Meaning |
-|---|---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | start | write 1 | 0 | Restarts the sequence from the band search with the ratio now in RATIO. Reads as 0. |
-| | | 1 | track | read/write | 1 | Lets the integrator move the fine code. With 0 the code holds while the snapshots are still decoded and checked. |
-| | | 2 | preset | write 1 | 0 | Loads band and fine from PRESET, enables injection for the mode of RATIO and releases the output at once. Reads as 0. |
-| | | 3 | bypass | read/write | 0 | Drives `out_sel` to 2'b10 (reference) whatever the sequencer does. |
-| 0x1 | RATIO | 5:0 | ratio | read/write | 32 | N, for an output of N/4 times the reference. |
-| 0x2 | STATUS | 0 | locked | read | 0 | Lock detector holds. |
-| | | 1 | quarter_failed | read | 0 | Quarter lock timed out and the output runs at N - 1. |
-| | | 2 | cal_failed | read | 0 | The sequence gave up, with the output stopped. |
-| | | 3 | ref_lost | read | 0 | The reference monitor holds the codes. |
-| | | 4 | ratio_error | read | 0 | The last write to RATIO was refused. |
-| | | 5 | released | read | 0 | `out_sel` is 2'b01. |
-| | | 11:8 | state | read | 0 | Sequencer state (see below). |
-| 0x3 | CODES | 15:10 | band | read | 32 | Band code in use. |
-| | | 9:0 | fine | read | 512 | Fine code of the integrator. |
-| 0x4 | WINDOW | 1:0 | window_shift | read/write | 0 | Divides every count window and the lock timeout by 2^window_shift. |
-| 0x5 | GAIN | 3:0 | start_shift | read/write | 9 | Acquisition gain of the integrator. |
-| | | 7:4 | track_shift | read/write | 4 | Tracking gain of the integrator. |
-| 0x6 | TRIM | 1:0 | pw_trim | read/write | 2'b10 | Pulse width trim. |
-| 0x7 | PULL | 15:0 | pull | read | 0 | Injection pull recorded at the last lock, in fine LSB, two's complement. |
-| 0x8 | PRESET | 15:10 | band | read/write | 32 | Band for the preset command. |
-| | | 9:0 | fine | read/write | 512 | Fine code for the preset command. |
-| 0x9 | FALLBACK | 15:10 | band | read | 0 | Band saved from the fallback lock of a quarter ratio. |
-| | | 9:0 | fine | read | 0 | Tracked fine code saved with it. |
-| 0xA | SEARCH | 15:10 | band | read | 32 | Band of the current target. |
-| | | 9:0 | fine | read | 512 | Fine code found by its search with injection off. |
+The register map is the table in the README (section Registers).
 
 ## Ratio
 
