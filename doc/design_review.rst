@@ -99,7 +99,9 @@ First review
      - major
      - The pair-0 sampler with swapped inputs is aimed at model_lock_fallback, whose bench
        characterises every sampler in place.
-     - Not built yet: the model bench and its fault entry.
+     - The model bench and its [[fault]] entry (tests/faults/sampler_polarity.patch). On a
+       patched copy at typical the in-place run read sampler 0 at the wrong polarity, and the
+       model gave 4,944 ppm and 253 ps, so both fallback rows failed.
    * - 10
      - A ratio of 41 or 42 brackets and locks above 4.0 GHz, and a write in the middle of a
        sequence changes the target under it.
@@ -199,16 +201,19 @@ was found in the loop's own waveforms.
      - The correction, the pull and the lock range are measured at every corner, the held code
        drops the pull recorded at lock, and track starts at a gain set from the 1/β lag.
      - The sequencer records the pull and steps it back on a loss. The tracking RTL testbench
-       settles a start 0.3 % off within 60 cycles at β of 0.18 and 0.25. The injection bench
-       measures β, the pull and the lock range. The holdover bench is not built yet.
+       settles a start 0.3 % off within 60 cycles at β of 0.18 and 0.25. The loop bench measures
+       β, the pull and the lock range at every corner: with the decision near the middle of the
+       lock region β is 0.63 at typical and 0.44 at the slow corner, the pull is about -0.5 % and
+       the lock range 0.6 to 0.75 %. The holdover bench is not built yet.
    * - 17
      - A sampler offset moves rising and falling decisions apart, so at quarter and
        half-integer ratios the edge follows drift inside a dead zone of up to ±5 ps.
      - major
      - An offset trim on the A and B samplers, or an offset small enough by design, and a slow
        drift with the measured offsets in the model's wander run.
-     - The model bench's wander run with drift. The sampler offset row stays on the pending
-       list until the sampler with an isolated input is drawn.
+     - The model bench's drift run at 29/4 with the offsets of six seeded samplers (0.53 ps of
+       wander at typical in the model). The sampler offset row stays on the pending list until
+       the sampler with an isolated input is drawn.
    * - 18
      - A reference clock constrained on the wrong port leaves every register unconstrained, so
        the flow's slack rows all pass.
@@ -220,8 +225,8 @@ was found in the loop's own waveforms.
        snapshot is random and model and transistors can take different branches.
      - minor
      - A 20 ps step, and a snapshot outside the table moves nothing and counts as a miss.
-     - The tracking RTL testbench's invalid-snapshot case. The 20 ps step comparison is not
-       built yet.
+     - The tracking RTL testbench's invalid-snapshot case, and the loop bench's 20 ps step on
+       the transistor run started in lock and on the model (model_agreement).
    * - 20
      - The sampler decides 10 to 15 ps after its strobe edge, and the strobe edge sat at the
        injection null, so track held the crossing about 25 ps after the pulse centre, past the
@@ -230,5 +235,7 @@ was found in the loop's own waveforms.
      - critical
      - The sampler's decision instant is measured in place at every corner and placed near the
        middle of the lock region, with a row on its distance from the nearer edge.
-     - The injection bench (lock region and decision instant at every corner) and the loop
-       bench.
+     - The strobe now comes from the replica's first stage. The loop bench measures the lock
+       region and the decision instant in place at every corner, with a row on the margin: at
+       typical the decision falls 3.9 ps before the pulse centre, 20.2 ps from the nearer edge
+       of a region from -24.2 to +20.8 ps. The detailed injection bench runs outside CI.

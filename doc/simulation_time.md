@@ -34,30 +34,29 @@ limit.
 
 ## Budget of the benches
 
-| Bench | Content | Estimate per corner |
-|---|---|---|
-| loop | code search (about 8 free runs of 2.7 to 4.5 ns), alignment run of 3 cycles, whole loop of 56 cycles | pilot estimate 25 to 30 min, measured 30 to 46 min (below) |
-| bands | ring with its pair loads only, two band sweeps of 64 steps and four end runs | 15 min alone, over 30 min with the loops beside it |
-| pulse | pulse_gen and phase_sel over eight reference edges | 1.5 min |
-| sampler | six samplers, delay and 30 seeded offset searches | 2 to 2.5 min |
-| clk_mux | mux and output buffer through a ring, stop, reference and ring sequence | 6 min |
-| div8, tap_buf, startup | short runs of one block | under 1.5 min each |
+The sign-off must end within 60 minutes on 8 cores, and its benches must add up to at most 180
+core-minutes, so that a 2-core machine still ends inside CI's 120 minutes. The whole transistor
+loop cannot fit that: two runs of 78 reference cycles at typical took 2,030 s and 2,090 s (26 to
+27 s a cycle with seven to eight other runs on the machine). The loop bench therefore runs the
+specification's two-run form at every corner, and the whole loop is the make target
+`make loop-corners`.
 
-## Measured loop runs
+| Bench | Content | Measured per corner | Run |
+|---|---|---|---|
+| loop | 2 free runs, quarter phase response (12 pulses), model settling run (172 cycles), alignment run (3 cycles), transistor run started in lock (20 cycles) | 1,107 s at typical with 16 pulses and 17 cycles | signoff sim loop, tt |
+| model | 4 free runs, sampler in place, 6 seeded samplers, fallback phase response (12 pulses), 2 or 3 cold starts of 450 cycles, drift run of 450 cycles, step run | 570 s of characterisation at typical with 14 pulses, about 15 minutes in all | signoff sim model, tt |
+| bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
+| pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks | 0.5 to 3 minutes each | signoff sim |
+| clk_mux | mux and output buffer through a ring, stop, reference and ring sequence | about 6 minutes | signoff sim clk_mux |
+| logic | reset test in Icarus | under a minute, one corner | signoff sim logic |
 
-The runs that followed the pilot put the whole loop over the 20-minute limit of one run. With a
-3 ps ceiling and 56 reference cycles the loop run alone took 22 minutes at typical with three
-other runs on the machine (1,338 s), and 36 minutes at typical and 34 minutes at the slow corner
-with ten runs sharing the eight cores (2,170 s and 2,042 s). At the fast corner the alignment run
-collapsed its time step at 3 ps and ran again at 1.5 ps, which roughly doubles the cost there.
-The code search and the alignment run add 8 to 10 minutes a corner.
+The two planted faults rerun their rows at every corner: the ring-cell fault reruns the ring
+deck (25 s) and the sampler fault reruns the whole model bench. By these figures the benches add
+up to about 190 to 200 core-minutes, over the 180 allowed. The measured total of the clean
+clone's run is below.
 
-The whole transistor loop therefore cannot settle within 20 minutes at any corner on this
-machine, and the fast corner is the longest. The specification's two-run form applies at every
-corner in the next step of the work: the settling run in the model fitted at that corner, and
-ten reference cycles on transistors started in lock through .ic. Until then the loop bench keeps
-the whole-loop run, with 90 minutes allowed, so that CI stays under its 120-minute limit on 8
-cores.
+The model costs 0.10 to 0.17 s of one thread a reference cycle, about 150 times less than the
+whole transistor loop, and almost all of each model bench goes into its transistor
+characterisation. The phase-response runs (about 30 s of one thread a pulse) and the transistor
+run started in lock are the largest items.
 
-The corners and benches run in parallel under `signoff run`, so on 8 cores the whole sign-off
-takes about as long as the slowest loop corner.

@@ -12,6 +12,9 @@ bench at tt_0p70v_25c.
 | 2 | strobe moved to the injection null, 24-fin switch, 16-fin sampler | 17,240 ppm | 173 ps | 21 |
 | 3 | 8-fin switch, sampler with two 16-fin devices in series, start 0.3 % or 0.6 % fast | 12,891 and 9,834 ppm | 225 and 250 ps | 25 and 22 |
 | 4 | sampler back to a two-fin input pair, start 0.3 % fast | 148 ppm | 9.0 ps | 0 |
+| 5 | gear-shifted track, preset free-running code, strobe still at the null | 24,454 ppm | 240 ps | 41 |
+| 6 | strobe from the replica's first stage, gear shift at every reversal | 4,874 ppm | 287 ps | 24 |
+| 7 | gear shift only while the crossings follow the prediction, two-run form | 0.125 ppm | 0.66 ps | |
 
 ## What each attempt showed
 
@@ -31,7 +34,25 @@ whole run. The edge then drifted by about 0.25 ps a cycle (the 148 ppm), and nea
 run, with the ring close to its centre, the lock neared the weak side of the phase response and
 the four-cycle wander grew to 9 ps.
 
-## Next attempt
+In attempt 5 the logic never left reset, because d_cosim passed only 32 of the tracking
+wrapper's 34 input bits, so the fine code sat at mid-scale (whole transistor loop, 78 cycles).
+
+In attempt 6 (whole transistor loop, 78 cycles) the decision instant sat near the middle of the
+lock region, but the ring slipped for the whole run with the fine code at 291 to 293. The
+injection pulls the ring about 0.5 % slow, so the free-running code must rise by about 38 LSB
+before the ring can lock, and the first gear shift dropped a gear at every reversal of the
+decision, which a slipping ring makes at the beat. The gain reached 1/8 LSB a cycle within 20
+cycles.
+
+In attempt 7 track drops a gear only while the crossings follow the prediction and returns to
+the start gain on a slip. The loop bench ran the two-run form at typical: the model fitted in
+the same bench settled at code 332 with 0.125 ppm and 0.66 ps of wander over its last 40
+cycles, and the transistor loop started in lock at that code counted 29 output edges in each
+whole four-cycle pattern and followed a 20 ps reference step with track reading early. The
+figures of attempts 5 and 6 come from the whole transistor loop and those of attempt 7 from
+the model settling run of the loop bench (signoff sim loop at tt_0p70v_25c).
+
+## Before attempt 5
 
 The centre found by the integrator lies about 0.18 % below the start, so the start offset should
 be about 0.1 % and the integrator gain high enough to settle before the window opens. The row is
