@@ -139,8 +139,10 @@ def loop_deck(sim, name, band, fine, delay, pairs, cycles, step=None, start_shif
     deck += controls(vdd, pairs, True)
     deck += [logic_block(vdd, fine, LOOP_NUM, enable_at, start_shift)]
     deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
-             "run", "rusage totiter", f"wrdata {name}.txt " + " ".join(probes),
+    # Print 12 digits, because time points 10 fs apart merge at the default 8 in a long run.
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             "save " + " ".join(probes), "run", "rusage totiter",
+             f"wrdata {name}.txt " + " ".join(probes),
              "echo bench_done", "quit", ".endc", ".end", ""]
     sim.run(name, "\n".join(deck))
     return read_run(sim, name, probes, stop)

@@ -204,3 +204,8 @@ A model pulse narrower than the measured delay had to run the ring phase backwar
 The model pulse now takes the measured width, which smooths the response by 7 % on its first
 harmonic. OpenVAF also ignores idt's initial condition after time zero, so the start phase is
 added outside idt, and wrdata needs numdgt=12 to keep time points 10 fs apart.
+
+## Whole loop read back with repeated time points
+The whole transistor loop at the slow corner wrote time points closer than the eight digits
+that wrdata prints, so its waveform file had a time column that did not increase and the bench
+stopped reading it. The loop decks now print 12 digits, as the model deck already did.
