@@ -237,5 +237,5 @@ was found in the loop's own waveforms.
        middle of the lock region, with a row on its distance from the nearer edge.
      - The strobe now comes from the replica's first stage. The loop bench measures the lock
        region and the decision instant in place at every corner, with a row on the margin: at
-       typical the decision falls 3.9 ps before the pulse centre, 20.2 ps from the nearer edge
+       typical the decision falls 3.8 ps before the pulse centre, 20.3 ps from the nearer edge
        of a region from -24.2 to +20.8 ps. The detailed injection bench runs outside CI.

@@ -14,7 +14,7 @@ bench at tt_0p70v_25c.
 | 4 | sampler back to a two-fin input pair, start 0.3 % fast | 148 ppm | 9.0 ps | 0 |
 | 5 | gear-shifted track, preset free-running code, strobe still at the null | 24,454 ppm | 240 ps | 41 |
 | 6 | strobe from the replica's first stage, gear shift at every reversal | 4,874 ppm | 287 ps | 24 |
-| 7 | gear shift only while the crossings follow the prediction, two-run form | 0.125 ppm | 0.66 ps | |
+| 7 | gear shift only while the crossings follow the prediction, two-run form | 1.12 ppm | 0.66 ps | |
 
 ## What each attempt showed
 
@@ -46,9 +46,10 @@ cycles.
 
 In attempt 7 track drops a gear only while the crossings follow the prediction and returns to
 the start gain on a slip. The loop bench ran the two-run form at typical: the model fitted in
-the same bench settled at code 332 with 0.125 ppm and 0.66 ps of wander over its last 40
-cycles, and the transistor loop started in lock at that code counted 29 output edges in each
-whole four-cycle pattern and followed a 20 ps reference step with track reading early. The
+the same bench settled at code 333 with 1.12 ppm and 0.66 ps of wander over its last 40
+cycles (0.125 ppm and code 332 in an earlier run with 16 phase-response pulses), and the transistor loop started in lock at that code counted 29 output edges in each
+whole four-cycle pattern and followed a 20 ps reference step with track reading early. Its step
+response agreed with the model's within 11.5 % of the step over ten cycles. The
 figures of attempts 5 and 6 come from the whole transistor loop and those of attempt 7 from
 the model settling run of the loop bench (signoff sim loop at tt_0p70v_25c).
 
