@@ -12,7 +12,7 @@ sharing the machine.
 |---|---|---|---|---|---|
 | tt_0p70v_25c | 142 ppm | 45.4 ps | 2 | 295 to 334 | 2,122 s |
 | ss_0p665v_125c | not measured | not measured | | | the bench stopped reading its waveform file |
-| ff_0p735v_m40c | not finished | | | | still running when this record was written |
+| ff_0p735v_m40c | not finished | | | | stopped after about 50 minutes, before its end, to free the machine |
 
 At typical the ring slipped for the first 38 cycles with the code between 287 and 303, because
 the injection pulls it about 0.5 % slow and the free-running code must first rise by about 38 LSB
