@@ -100,8 +100,10 @@ First review
      - The pair-0 sampler with swapped inputs is aimed at model_lock_fallback, whose bench
        characterises every sampler in place.
      - The model bench and its [[fault]] entry (tests/faults/sampler_polarity.patch). On a
-       patched copy at typical the in-place run read sampler 0 at the wrong polarity, and the
-       model gave 4,944 ppm and 253 ps, so both fallback rows failed.
+       patched copy at typical (the model bench before its characterisation was trimmed) the
+       in-place run read sampler 0 at the wrong polarity, and the model gave 4,944 ppm and
+       253 ps, so both fallback rows failed. signoff cannot count the catch while the row has
+       no figure at the fast corner, so the fault stands on the pending list.
    * - 10
      - A ratio of 41 or 42 brackets and locks above 4.0 GHz, and a write in the middle of a
        sequence changes the target under it.

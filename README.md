@@ -105,8 +105,9 @@ at every corner instead, and doc/loop_corners.md records its results.
 
 ## Results
 
-Every figure below comes from a `signoff sim BENCH --corner CORNER` run of this design during
-its development, at the commit that changed the bench or the block last. The Source column
+The loop, model, bands, pulse, ring and logic figures below come from the whole `signoff run` of
+a clean clone of this revision. The others come from `signoff sim BENCH --corner CORNER` runs
+of the unchanged blocks in an earlier revision. The Source column
 says whether a figure comes from the schematic (transistors, pre-layout, kit cells from the
 kit's schematic netlist with estimated wire loads) or from the behavioural model fitted in the
 same bench at that corner. The whole `signoff run` of a clean clone is the record that sign-off
@@ -120,17 +121,17 @@ on the pending list with its reason.
 | Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
 | Worst band-search margin, 24/4 to 40/4 | 3.50 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
 | Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode | 1.12 ppm | 0.24 ppm | 0.19 ppm | at most 20 ppm | model settling run, loop |
-| Edge wander at 29/4, four cycles apart | 0.66 ps | 0.76 ps | 0.51 ps | at most 2 ps | model settling run, loop |
+| Frequency error at 29/4, quarter mode | 1.12 ppm | 3.15 ppm | 0.42 ppm | at most 20 ppm | model settling run, loop |
+| Edge wander at 29/4, four cycles apart | 0.66 ps | 0.78 ps | 0.52 ps | at most 2 ps | model settling run, loop |
 | Output count in lock, error over two four-cycle patterns | 0 | 0 | 1 | 0 | schematic run started in lock, loop |
 | Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles | 11.5 % | 13.0 % | see below | at most 20 % | model and schematic, loop |
-| Quarter β at the decision instant | 0.63 | 0.44 | 0.51 | 0.5 to 0.9 | schematic, loop |
+| Model against transistors, 20 ps step over ten cycles | 11.5 % | 21.5 % | 14.5 % | at most 20 % | model and schematic, loop |
+| Quarter β at the decision instant | 0.63 | 0.45 | 0.60 | 0.5 to 0.9 | schematic, loop |
 | Quarter lock range | 0.73 % | 0.59 % | 0.69 % | at least 0.4 % | schematic, loop |
-| Injection pull at the decision instant | -0.54 % | -0.26 % | -0.51 % | within ±1 % | schematic, loop |
-| Decision instant, distance from the nearer lock-region edge | 20.3 ps | 17.0 ps | 22.1 ps | at least 8 ps | schematic, loop |
-| Frequency error at 8, fallback, after a cold start | 0.80 ppm | 0.48 ppm | no figure | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.53 ps | 0.55 ps | no figure | at most 2 ps | model, model |
+| Injection pull at the decision instant | -0.54 % | -0.30 % | -0.50 % | within ±1 % | schematic, loop |
+| Decision instant, distance from the nearer lock-region edge | 20.3 ps | 18.5 ps | 22.1 ps | at least 8 ps | schematic, loop |
+| Frequency error at 8, fallback, after a cold start | 0.80 ppm | 0.33 ppm | no figure | at most 20 ppm | model, model |
+| Edge wander at 8, fallback | 0.70 ps | 0.78 ps | no figure | at most 2 ps | model, model |
 | Injection pulse width, trim 10 | 33.5 ps | 38.0 ps | 29.4 ps | 25 to 45 ps | schematic, pulse |
 | Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
 | Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 51.0 mV | run fails | at most 20 mV | schematic, sampler_mismatch |
@@ -139,12 +140,11 @@ on the pending list with its reason.
 | Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
 
 The sampler, clock mux, tap buffer, divider and start-up figures were taken before this
-revision and their blocks are unchanged. The loop figures at the slow and fast corners come from
-a run with 16 phase-response pulses and five cycles before the step instead of the 12 and nine
-that the bench now uses. At the fast corner that run's transistor loop counted 28 and 29 output
-edges and its step response did not settle before the step, so the comparison with the model
-is not given. The model bench at the fast corner fitted its fallback phase response badly (see
-the pending list) and printed no lock figure. The loop bench runs the specification's two-run form
+revision and their blocks are unchanged. The loop and model figures come from the clean clone's sign-off run of this revision. At the
+fast corner the transistor run started in lock counted 28 output edges in its first four-cycle
+pattern, because the ring slips once while it settles from its start, and the model bench at
+the fast corner fitted its fallback phase response badly and printed no lock figure (see the
+pending list). The loop bench runs the specification's two-run form
 (see above), so its frequency error and wander come from the model settling run, and its count,
 correction and β from transistors. Random jitter, spurs, holdover, power, the mux bench on
 transistors, the logic bench around the model and the logic's flow are not built yet.

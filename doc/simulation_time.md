@@ -52,8 +52,14 @@ specification's two-run form at every corner, and the whole loop is the make tar
 
 The two planted faults rerun their rows at every corner: the ring-cell fault reruns the ring
 deck (25 s) and the sampler fault reruns the whole model bench. By these figures the benches add
-up to about 190 to 200 core-minutes, over the 180 allowed. The measured total of the clean
-clone's run is below.
+up to about 190 to 200 core-minutes, over the 180 allowed.
+
+A clean clone's `bash .ci/run` with an empty HOME took 50 minutes 56 seconds of wall time on 8
+cores and 211 minutes of user time, so the benches exceed the 180 core-minutes and a 2-core
+machine would need about 105 minutes, close to CI's 120. The spec group ran for 2,007 s and the
+faults for 962 s. At the fast corner the loop bench took 1,926 s and the model bench's phase
+response ran at a 1.5 ps step after a collapse at 3 ps, which makes the fast corner the longest
+item of both benches. This miss stands on the pending list.
 
 The model costs 0.10 to 0.17 s of one thread a reference cycle, about 150 times less than the
 whole transistor loop, and almost all of each model bench goes into its transistor
