@@ -25,12 +25,8 @@ import fit  # noqa: E402
 
 FALLBACK_TARGET = 8 * REF_HZ
 MIDDLE = 2**(FINE_BITS - 1)
-HALF_BAND = 2**(BAND_BITS - 1)
 TOP_BAND = 2**BAND_BITS - 1
-SEARCH_STEPS = 4
-BAND_MOVES = 3
 FINE_PROBE = 256
-SUPPLY_STEP = 0.01
 
 # In-place sampler run. The reference runs at about a quarter of the ring with a ratio that
 # walks the strobe 0.11 ring cycles an edge, so the strobes land at spread phases of every pair.
@@ -95,54 +91,6 @@ def top_run(sim, name, band, fine, stop, probes, supply=1.0, ref_period=None, st
              ".endc", ".end", ""]
     sim.run(name, "\n".join(deck))
     return read_run(sim, name, probes, stop)
-
-
-def supply_frequency(sim, band, fine, supply):
-    """Free-running frequency with the supply scaled."""
-    probes = ["v(xtop.xring.p0)", "v(xtop.xring.p6)"]
-    stop = 0.5e-9 + 6 / FALLBACK_TARGET
-    data = top_run(sim, f"supply_b{band}_f{fine}", band, fine, stop, probes, supply=supply)
-    rising = measure.diff_crossings(data["time"], data[probes[0]], data[probes[1]], "rise")
-    settled = rising[rising > 0.5e-9]
-    if settled.size < 3:
-        raise BenchError("supply run: the ring did not oscillate")
-    frequency = measure.frequency(settled)
-    print(f"  supply x{supply:.3f}: {frequency / 1e9:.5f} GHz", flush=True)
-    return frequency
-
-
-def search(sim, target):
-    """Band from the 1/f line of bands 0 and 32, then fine by secant steps, keeping every point."""
-    print(f"code search for {target / 1e9:.4f} GHz", flush=True)
-    fast = free_frequency(sim, 0, MIDDLE)
-    slow = free_frequency(sim, HALF_BAND, MIDDLE, slowest=1.0e9)
-    slope, intercept = fit.band_period([(0, fast), (HALF_BAND, slow)])
-    band = int(round((1 / target - intercept) / slope))
-    band = min(max(band, 0), TOP_BAND)
-
-    # step the fine code by secants, moving the band when the code runs to an end
-    for _ in range(BAND_MOVES + 1):
-        points = [(MIDDLE, free_frequency(sim, band, MIDDLE))]
-        probe = MIDDLE + (FINE_PROBE if points[0][1] < target else -FINE_PROBE)
-        points.append((probe, free_frequency(sim, band, probe)))
-        for _ in range(SEARCH_STEPS):
-            code = fit.secant_code(points, target, FINE_TOP)
-            if any(code == point[0] for point in points):
-                break
-            points.append((code, free_frequency(sim, band, code)))
-            if abs(points[-1][1] / target - 1) < 1e-4:
-                break
-        code, frequency = min(points, key=lambda point: abs(point[1] - target))
-        if abs(frequency / target - 1) < 1e-3:
-            break
-        step = 1 if frequency > target else -1
-        if not 0 <= band + step <= TOP_BAND:
-            raise BenchError(f"no band reaches {target / 1e9:.4f} GHz")
-        band += step
-    else:
-        raise BenchError(f"code search did not reach {target / 1e9:.4f} GHz")
-    print(f"codes: band {band}, fine {code}, {frequency / 1e9:.5f} GHz", flush=True)
-    return band, code, frequency, points, slope
 
 
 def sampler_in_place(sim, band, fine, frequency):
