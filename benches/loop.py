@@ -31,15 +31,23 @@ START_PHASE_DEG = 150.0
 # started in lock
 FINE_STEP = 48
 RESPONSE_POINTS = 12
-MODEL_SETTLE = 160
+
+# The model settles for 320 cycles before its window. At the slow corner the preset code lies
+# 42 LSB below the lock code, and after 160 cycles the tracking gain was still shifting down
+# (3.9 ps of wander against 0.6 to 0.7 ps after 320).
+MODEL_SETTLE = 320
 
 # Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
 # step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The start
-# lands up to about 25 ps from the transistors' own lock point, which takes five cycles to decay
-# below 1 ps, so the pattern before the step is taken from cycles 5 to 8.
+# lands up to about 27 ps from the transistors' own lock point, which takes five cycles to decay
+# below 1.5 ps, so the pattern before the step is taken from cycles 5 to 8.
+# The output count is read over four reference cycles opening at the edge of the settled
+# pattern that lies farthest from an output edge. At ff the pattern puts an output edge 4 ps
+# after one reference edge, and a window opening there lost that edge while the start settled.
 LOCK_PRE = 9
 STEP_AFTER = 10
 STEP = 20e-12
+SIGN_REACH = 8e-12
 
 # Track gains as the register block resets them: 4 LSB a cycle at the start, halving at each
 # sign reversal down to 1/8 LSB a cycle (a shift of s is 2^s/128 LSB).
@@ -162,15 +170,18 @@ def ring_phase_at(rising, period, instants):
 def align_start(sim, band, fine, frequency, target_deg=START_PHASE_DEG):
     """Shift the reference so that the first strobe meets the ring at target_deg past A rising."""
     delay = 1.0e-9
-    data = loop_deck(sim, "loop_align", band, fine, delay, pairs=(), cycles=3)
+
+    # Run one reference cycle, because only the first strobe after the first edge is read.
+    data = loop_deck(sim, "loop_align", band, fine, delay, pairs=(), cycles=1)
     t = data["time"]
     vdd = sim.corner["vdd"]
     rising = measure.diff_crossings(t, data["v(xtop.xring.p0)"], data["v(xtop.xring.p6)"], "rise")
+
     # skip any strobe that the supply ramp makes before the first reference edge
     strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
     strobes = strobes[strobes > delay]
-    if strobes.size < 2:
-        raise BenchError("align run: fewer than two strobes after the first reference edge")
+    if strobes.size < 1:
+        raise BenchError("align run: no strobe after the first reference edge")
     period = 1 / frequency
     phase = ring_phase_at(rising, period, strobes[:1])[0]
     shift = ((target_deg - phase) / 360.0 % 1.0) * period
@@ -187,6 +198,27 @@ def step_response(offsets, first, count, period):
     return (response + period / 2) % period - period / 2
 
 
+def count_windows(out_edges, ref_edges, settled, last, period):
+    """Output edges over four reference cycles, once near the start and once at the end.
+
+    Both windows open at the phase of the settled pattern (reference edges settled to
+    settled + 3) whose nearest output edge is farthest away, the first at reference edge 1 to 4
+    and the last ending at or before reference edge last. Returns the counts and the opening
+    edges.
+    """
+    offsets = measure.edge_before(out_edges, ref_edges[settled:settled + 4]) \
+        - ref_edges[settled:settled + 4]
+    margins = np.minimum(-offsets, period + offsets)
+    if not np.all(np.isfinite(margins)):
+        raise BenchError("lock run: a settled reference edge has no output edge before it")
+    phase = (settled + int(np.argmax(margins))) % 4
+    first = 1 + (phase - 1) % 4
+    final = last - 4 - (last - 4 - phase) % 4
+    counts = [int(np.sum((out_edges >= ref_edges[k]) & (out_edges < ref_edges[k + 4])))
+              for k in (first, final)]
+    return counts, (first, final)
+
+
 def lock_step(sim, band, fine, frequency, decision_delay):
     """Transistor loop started in lock, then a reference phase step.
 
@@ -196,7 +228,9 @@ def lock_step(sim, band, fine, frequency, decision_delay):
     """
     target = (-360.0 * decision_delay * frequency) % 360.0
     delay = align_start(sim, band, fine, frequency, target)
-    cycles = LOCK_PRE + STEP_AFTER + 1
+
+    # stop after the reference edge that closes the last response cycle
+    cycles = LOCK_PRE + STEP_AFTER
     data = loop_deck(sim, "lock_step", band, fine, delay, LOOP_PAIRS, cycles,
                      step=(LOCK_PRE, STEP), start_shift=TRACK_SHIFT)
     vdd = sim.corner["vdd"]
@@ -206,12 +240,11 @@ def lock_step(sim, band, fine, frequency, decision_delay):
     ref_falls = measure.crossings(t, data["v(ref)"], vdd / 2, "fall")
     ref_falls = ref_falls[ref_falls > ref_edges[0]]
     out_edges = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
-    if ref_edges.size < cycles or ref_falls.size < LOCK_PRE + 4:
+    if ref_edges.size < cycles or ref_falls.size < LOCK_PRE + 5:
         raise BenchError(f"lock run: {ref_edges.size} reference edges of {cycles}")
 
     # count whole patterns before the step and at the end of the run
-    counts = [int(np.sum((out_edges >= ref_edges[first]) & (out_edges < ref_edges[first + 4])))
-              for first in (1, cycles - 5)]
+    counts, windows = count_windows(out_edges, ref_edges, LOCK_PRE - 4, cycles - 1, 1 / frequency)
 
     # take the edge response against the settled pattern of the same phase
     offsets = measure.edge_before(out_edges, ref_edges) - ref_edges
@@ -219,13 +252,17 @@ def lock_step(sim, band, fine, frequency, decision_delay):
     if not np.all(np.isfinite(response)):
         raise BenchError("lock run: a reference edge has no output edge before it")
 
-    # read the decisions that the first pulses after the step give
-    early = sample_at(t, data["v(early)"], ref_falls[LOCK_PRE:LOCK_PRE + 4]) > 0.5
-    valid = sample_at(t, data["v(valid)"], ref_falls[LOCK_PRE:LOCK_PRE + 4]) > 0.5
+    # read the decisions on the first pulses after the step
+    # track registers a decision on the reference edge after its strobe, so the decision on
+    # the pulse of edge LOCK_PRE + n shows after edge LOCK_PRE + n + 1.
+    read = ref_falls[LOCK_PRE + 1:LOCK_PRE + 5]
+    early = sample_at(t, data["v(early)"], read) > 0.5
+    valid = sample_at(t, data["v(valid)"], read) > 0.5
     print("lock run, cycles after the step: edge response (ps)")
     for n, value in enumerate(response):
         print(f"  {n:2d} {value * 1e12:+8.3f}")
-    print(f"lock run: counts {counts} (29 expected each), decisions after the step "
+    print(f"lock run: counts {counts} over cycles {windows[0]} to {windows[0] + 3} and "
+          f"{windows[1]} to {windows[1] + 3} (29 expected each), decisions after the step "
           f"{''.join('E' if e else 'L' for e in early)} valid {''.join(str(int(v)) for v in valid)}",
           flush=True)
     return {"counts": counts, "response": response, "early": early, "valid": valid}
@@ -318,6 +355,20 @@ def model_settle(sim, table, band, fine):
             "cost": model_sim.seconds["settle"] / cycles}
 
 
+def correction_sign(response, early, valid, follow):
+    """+1 when the ring follows the step and every decision made while it is still off reads early.
+
+    Only the decisions made while the ring is more than SIGN_REACH from its new lock point carry
+    a sign. Nearer, the samplers' offsets (about 4 ps at 3 sigma) decide, and the tracking gain
+    moves the code by a fraction of an LSB either way.
+    """
+    count = min(len(early), len(valid), len(response))
+    off = np.flatnonzero(np.abs(np.asarray(response[:count])) > SIGN_REACH)
+    if off.size == 0 or follow <= 0.1 * STEP:
+        return -1
+    return 1 if bool(np.all(np.asarray(early)[off] & np.asarray(valid)[off])) else -1
+
+
 def two_run(sim):
     """Settling run in the model fitted at this corner, then the transistors started in lock."""
     band, fine = preset(sim)
@@ -329,8 +380,7 @@ def two_run(sim):
     locked = lock_step(sim, band, settled["code"], frequency, after_strobe)
     counts_error = sum(abs(count - 29) for count in locked["counts"])
     follow = locked["response"][-1] - locked["response"][0]
-    early_votes = int(np.sum(locked["early"] & locked["valid"]))
-    sign = 1 if follow > 0.1 * STEP and early_votes > 2 else -1
+    sign = correction_sign(locked["response"], locked["early"], locked["valid"], follow)
     mismatch = float(np.max(np.abs(locked["response"] - settled["response"]))) / STEP * 100
     print("cycle after the step: transistors, model (ps)")
     for n in range(STEP_AFTER):

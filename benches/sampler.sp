@@ -8,6 +8,7 @@ Vsigma sigma 0 {vt_sigma_fin}
 * strobe from a kit inverter, shared by six samplers as in the macro
 Vstrobe strobe_n 0 PULSE({vdd} 0 0.98n 20p 20p 1n 2.5n)
 Xstrobe vss vdd strobe_n clk INVx2_ASAP7_75t_R
+Cclk clk vss {cwire}
 
 * common mode and sign, changed 1.2 ns before each strobe
 * strobes rise at 1.0 ns + k x 2.5 ns, cycle 0 presets q low
@@ -50,6 +51,14 @@ Xl3 vss vdd q3 y3 INVx1_ASAP7_75t_R
 Xl4 vss vdd q4 y4 INVx1_ASAP7_75t_R
 Xl5 vss vdd q5 y5 INVx1_ASAP7_75t_R
 Xl6 vss vdd q6 y6 INVx1_ASAP7_75t_R
+* Give every load its wire. At ff and -40 C a bare inverter output kicked past the
+* rail by its input edge stalls the solver, and the run ends in a collapsed time step.
+Cy1 y1 vss {cwire}
+Cy2 y2 vss {cwire}
+Cy3 y3 vss {cwire}
+Cy4 y4 vss {cwire}
+Cy5 y5 vss {cwire}
+Cy6 y6 vss {cwire}
 
 .tran 1p 18.5n 0 2p
 .options method=trap

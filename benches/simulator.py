@@ -17,10 +17,17 @@ FINE_BITS = 10
 FINE_TOP = 2**FINE_BITS - 1
 
 # Transient settings: trap from a supply ramp with a 3 ps ceiling, over 100 steps a ring cycle.
-# The time step can still collapse near a pulse edge (seen at 4 ps at two corners), so a run
-# that fails that way is run once more at half the ceiling, which then holds for the bench.
+# A run whose time step still collapses is run once more at half the ceiling, which then holds
+# for the bench.
 MAX_STEP = 3e-12
 RETRIES = 1
+
+# Capacitance added to every node at the corners that need it. At ff and -40 C Newton stops
+# converging on a kit inverter net whose driver is kicked past the rail by a fast edge, at any
+# step, so runs at a 2 or 3 ps ceiling collapsed. A fifth of a wire load lets them through at
+# 3 ps, and it slows the ring there by about 0.1 %, which the loop takes up in its code.
+NODE_SHUNT = {"ff_0p735v_m40c": 3e-17}
+
 FREE_SETTLE = 0.5e-9
 FREE_PERIODS = 4
 
@@ -57,7 +64,7 @@ class Simulator:
         (self.folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
     def preamble(self, title):
-        return "\n".join([
+        lines = [
             f"* {title}",
             f".include {self.corner['header']}",
             f".include {self.corner['netlist']}",
@@ -65,7 +72,11 @@ class Simulator:
             f".include {ROOT / 'spice/top.sp'}",
             "Vdd vdd 0 PWL(0 0 100p {vdd})",
             "Vss vss 0 0",
-        ])
+        ]
+        shunt = NODE_SHUNT.get(self.corner["corner"])
+        if shunt:
+            lines.append(f".options cshunt={shunt:.0e}")
+        return "\n".join(lines)
 
     def run(self, name, deck):
         """Run one deck, once more at half the time-step ceiling if the step collapses."""
