@@ -16,8 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
 from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, REF_HZ, REF_PERIOD,  # noqa: E402
-                       BenchError, Simulator, code_sources, controls, environment,
-                       free_frequency, loads, read_run, ring_ic, top_instance)
+                       BenchError, Simulator, environment, free_frequency)
 import phase_response  # noqa: E402
 import sampler_offset  # noqa: E402
 import deck  # noqa: E402
@@ -27,13 +26,6 @@ FALLBACK_TARGET = 8 * REF_HZ
 MIDDLE = 2**(FINE_BITS - 1)
 TOP_BAND = 2**BAND_BITS - 1
 FINE_PROBE = 256
-
-# In-place sampler run. The reference runs at about a quarter of the ring with a ratio that
-# walks the strobe 0.11 ring cycles an edge, so the strobes land at spread phases of every pair.
-SAMPLER_STROBES = 8
-SAMPLER_RATIO = 4.1123
-SAMPLER_SETTLE = 1.0e-9
-SAMPLER_READ = 0.55
 
 # Model runs
 WINDOW = 40
@@ -46,6 +38,13 @@ DRIFT_SETTLE = 150
 DRIFT_CYCLES = 300
 STEP_SETTLE = 200
 
+# The 29/4 runs take a 30 ps step ceiling, which moves the drift wander by 0.03 ps and the step
+# response by 0.02 ps at most. The cold starts take 10 ps: against 3 ps the wander moved by
+# 0.003 ps at tt and ff, and the 40-cycle frequency error by 0.002 ppm at ff but 3 ppm at tt,
+# where the window's end edges moved by 0.3 ps.
+QUARTER_STEP = 30e-12
+COLD_STEP = 10e-12
+
 # Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
 # runs (transistors, injection off). A band four steps slower gives the band line that the
 # quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
@@ -56,6 +55,11 @@ PRESETS = {
     "ff_0p735v_m40c": (25, 483, "model bench search at ff_0p735v_m40c"),
 }
 RESPONSE_POINTS = 12
+
+# First pulse 1.55 ns sooner than the phase-response default. At typical this moved the first
+# pulse's shift by 0.23 ps and the other four by 0.06 ps at most, well inside the fit's
+# leave-one-out error of 1.4 ps.
+RESPONSE_LEAD = 2.45e-9
 BAND_PROBE = 4
 
 # Register writes that start the whole logic from the codes found on transistors, with the
@@ -68,83 +72,24 @@ CONTROL_ADDRESS = 0x0
 PRESET_TRACK = 0x6
 
 
-def top_run(sim, name, band, fine, stop, probes, supply=1.0, ref_period=None, strobe=False,
-            delay=1.0e-9):
-    """The analog top free running, injection off, with the strobe on where asked."""
-    vdd = sim.corner["vdd"]
-    period = ref_period or 1 / REF_HZ
-    high = period / 2 - 20e-12
-    fine_nodes = [f"fine{k}_in" for k in range(FINE_BITS)]
-    preamble = sim.preamble(f"model characterisation {name}")
-    if supply != 1.0:
-        preamble = preamble.replace("PWL(0 0 100p {vdd})", f"PWL(0 0 100p {{vdd*{supply}}})")
-    deck = [preamble,
-            f"Vsrc src 0 PULSE(0 {{vdd}} {delay:.6e} 20p 20p {high:.6e} {period:.6e})",
-            "xsrc vss vdd src ref_in INVx1_ASAP7_75t_R", "Cref ref_in vss {cwire}",
-            loads(), top_instance(fine_nodes)]
-    deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
-    deck += code_sources("fine", fine, FINE_BITS, vdd)
-    deck += controls(vdd, (), strobe)
-    deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
-             "run", f"wrdata {name}.txt " + " ".join(probes), "echo bench_done", "quit",
-             ".endc", ".end", ""]
-    sim.run(name, "\n".join(deck))
-    return read_run(sim, name, probes, stop)
-
-
-def sampler_in_place(sim, band, fine, frequency):
-    """Polarity and decision instant of every sampler, from strobes on the free-running ring."""
-    vdd = sim.corner["vdd"]
-    period = SAMPLER_RATIO / frequency
-    stop = SAMPLER_SETTLE + (SAMPLER_STROBES + 0.8) * period
-    probes = ["v(ref)", "v(xtop.strobe)"] + [f"v(xtop.xring.p{k})" for k in range(12)] \
-        + [f"v(samp{k})" for k in range(6)]
-    data = top_run(sim, "sampler_in_place", band, fine, stop, probes, ref_period=period,
-                   strobe=True, delay=SAMPLER_SETTLE)
-    t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
-    strobes = strobes[(strobes > SAMPLER_SETTLE) & (strobes < stop - SAMPLER_READ * period)]
-    if strobes.size < 8:
-        raise BenchError(f"sampler run: only {strobes.size} strobes")
-    ring_period = 1 / frequency
-    lags, decisions = [], []
-    for k in range(6):
-        rising = measure.diff_crossings(t, data[f"v(xtop.xring.p{k})"],
-                                        data[f"v(xtop.xring.p{k + 6})"], "rise")
-        index = np.searchsorted(rising, strobes) - 1
-        if np.any(index < 0):
-            raise BenchError(f"sampler run: no pair-{k} crossing before the first strobe")
-        lags.append(strobes - rising[index])
-        read = np.interp(strobes + SAMPLER_READ * period, t, data[f"v(samp{k})"])
-        decisions.append((read > vdd / 2).astype(float))
-    result = fit.decision_fit(lags, decisions, ring_period)
+def sampler_reading(response):
+    """Polarity of every sampler, the pair swing and the strobe timing, from the pulse runs."""
+    period = response["period"]
+    lags, reads = response["sampler_lags"], response["sampler_reads"]
+    found = fit.decision_fit([lags[:, k] for k in range(6)],
+                             [reads[:, k].astype(float) for k in range(6)], period)
+    result = {"polarity": found["polarity"], "errors": found["errors"]}
 
     # take the swing as a sine with each pair's slope at its crossings
-    slopes, levels = [], []
-    settled = t > SAMPLER_SETTLE
-    for k in range(6):
-        difference = data[f"v(xtop.xring.p{k})"] - data[f"v(xtop.xring.p{k + 6})"]
-        crossings = measure.crossings(t[settled], difference[settled], 0.0, "rise")
-        gradient = np.gradient(difference, t)
-        slopes.append(np.mean(np.interp(crossings, t, gradient)))
-        middle = (data[f"v(xtop.xring.p{k})"] + data[f"v(xtop.xring.p{k + 6})"]) / 2
-        levels.append(np.mean(middle[settled]))
-    result["swing"] = float(np.mean(slopes) / (2 * math.pi * frequency))
-    result["vcm"] = float(np.mean(levels))
-
-    # time the strobe edge after the reference edge
-    after = [s - ref_edges[ref_edges <= s][-1] for s in strobes if np.any(ref_edges <= s)]
-    result["strobe_delay"] = float(np.mean(after))
+    result["swing"] = float(np.mean(response["pair_slopes"]) * period / (2 * math.pi))
+    result["vcm"] = float(np.mean(response["pair_levels"]))
+    result["strobe_delay"] = float(np.mean(response["ref_strobe_ps"])) * 1e-12
     for k in range(6):
         print(f"  sampler {k}: polarity {result['polarity'][k]:+d}, "
-              f"{result['errors'][k]} of {result['count'][k]} decisions off", flush=True)
+              f"{result['errors'][k]} of {lags.shape[0]} decisions off", flush=True)
     print(f"  pair swing {result['swing'] * 1e3:.0f} mV as a sine, common mode "
           f"{result['vcm'] * 1e3:.0f} mV", flush=True)
-    print(f"  strobe {result['strobe_delay'] * 1e12:.1f} ps after ref, decision "
-          f"{result['delay'] * 1e12:.1f} ps after the strobe "
-          f"(resolved to {result['resolution'] * 1e12:.1f} ps)", flush=True)
+    print(f"  strobe {result['strobe_delay'] * 1e12:.1f} ps after ref", flush=True)
     return result
 
 
@@ -174,7 +119,7 @@ def seeded_offsets(sim):
     return offsets
 
 
-def fit_response(result, sampler):
+def fit_response(result, polarity):
     """Phase response of A alone as a series of twice the ring phase, and the timing."""
     period_ps = result["period"] * 1e12
     crossing = np.asarray(result["crossing_ps"], dtype=float)
@@ -186,19 +131,21 @@ def fit_response(result, sampler):
     series_ab = fit.fourier_fit(grid, fit.fourier_eval(series_a, grid / 2)
                                 + fit.fourier_eval(series_a, grid / 2 - 0.5))
 
-    # The in-place run places the decision without a pulse, and the pulse runs bracket it by the
-    # moved crossing with the pulse shorting the pair. Where the two disagree the pulse runs
-    # win, because the deciding pair is always pulsed in the loop.
-    alone = float(np.mean(result["strobe_ps"])) + sampler["delay"] * 1e12
+    # refuse a fit that nearly stops the model's ring during a pulse
+    width = float(np.mean(result["width_ps"])) * 1e-12
+    slowest = [fit.check_rate(series, width, result["period"], name)
+               for series, name in ((series_a, "A alone"), (series_ab, "A and B"))]
+    print(f"  fit of A alone: penalty weight {series_a['weight']:.1e}, leave-one-out error "
+          f"{series_a['loo_error'] * period_ps:.2f} ps, slowest rate in a pulse {slowest[0]:.2f} "
+          f"(A alone) and {slowest[1]:.2f} (A and B)", flush=True)
+
+    # flip the deciding sampler's answers where its polarity is reversed
     crossed = np.asarray(result["crossed"], dtype=bool)
-    if sampler["polarity"][0] < 0:
+    if polarity[0] < 0:
         crossed = ~crossed
     moved = crossing - np.asarray(result["shift_ps"], dtype=float)
     low = float(np.max(moved[crossed], initial=-np.inf))
     high = float(np.min(moved[~crossed], initial=np.inf))
-    half = sampler["resolution"] * 1e12 / 2
-    if low < alone + half and alone - half < high:
-        low, high = max(low, alone - half), min(high, alone + half)
     if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
         raise BenchError(f"the deciding sampler gives no decision instant ({low:+.1f} to "
                          f"{high:+.1f} ps)")
@@ -211,8 +158,8 @@ def fit_response(result, sampler):
     pull = float(fit.fourier_eval(series_a, where) * period_ps)
     early, late, height = phase_response.lock_region(crossing, result["shift_ps"],
                                                      result["span_ps"])
-    print(f"  decision {decision:+.1f} ps after the pulse centre ({low:+.1f} to {high:+.1f} ps, "
-          f"{alone:+.1f} ps without a pulse), lock region {early:+.1f} to {late:+.1f} ps, "
+    print(f"  decision {decision:+.1f} ps after the pulse centre ({low:+.1f} to {high:+.1f} ps), "
+          f"lock region {early:+.1f} to {late:+.1f} ps, "
           f"beta there {beta:.2f}", flush=True)
     return series_a, series_ab, {
         "decision_ps": decision, "bracket_ps": bracket, "beta": beta, "pull_ps": float(pull),
@@ -236,12 +183,12 @@ def characterise(sim):
     slope, _ = fit.band_period([(band, frequency),
                                 (band + BAND_PROBE, free_frequency(sim, band + BAND_PROBE, code))])
     supply_gain = 0.0
-    sampler = sampler_in_place(sim, band, code, frequency)
     offsets = seeded_offsets(sim)
     response = phase_response.phase_response(sim, band, code, phase_response.FALLBACK, frequency,
-                                             points=RESPONSE_POINTS)
+                                             points=RESPONSE_POINTS, lead=RESPONSE_LEAD)
     phase_response.print_table(response)
-    series_a, series_ab, curve = fit_response(response, sampler)
+    sampler = sampler_reading(response)
+    series_a, series_ab, curve = fit_response(response, sampler["polarity"])
     seconds = time.time() - begin
     table = {
         "corner": sim.corner["corner"], "vdd": sim.corner["vdd"], "band": band, "fine": code,
@@ -295,12 +242,13 @@ def cold_start(sim, table, phase0, whole):
         run = {"name": name, "logic": "ctrl", "cycles": COLD_CYCLES, "phase0": phase0,
                "writes": [(deck.START + 4 * period, WINDOW_ADDRESS, WINDOW_SHIFT),
                           (deck.START + 6 * period, PRESET_ADDRESS, codes),
-                          (deck.START + 8 * period, CONTROL_ADDRESS, PRESET_TRACK)]}
+                          (deck.START + 8 * period, CONTROL_ADDRESS, PRESET_TRACK)],
+               "max_step": COLD_STEP}
     else:
         inject = deck.START + 2 * deck.REF_PERIOD
         run = {"name": name, "logic": "track", "ratio": 32, "cycles": TRACK_CYCLES,
                "inject_at": inject, "fine_init": table["fine"],
-               "phase0": deck.phase_zero(table, inject, phase0)}
+               "phase0": deck.phase_zero(table, inject, phase0), "max_step": COLD_STEP}
     edges, ref_edges, data = deck.run_loop(sim, table, run)
     start = ref_edges[-(WINDOW + 2)]
     error = measure.freq_error_ppm(edges, ref_edges, 32, 4, WINDOW, start)
@@ -334,7 +282,7 @@ def quarter_run(sim, table, name, cycles, drift=None, step=None, offsets=None):
     run = {"name": name, "logic": "track", "ratio": 29, "cycles": cycles, "band": band,
            "inject_at": inject, "fine_init": code,
            "phase0": deck.phase_zero(table, inject, 0.1), "drift": drift, "step": step,
-           "offsets": offsets}
+           "offsets": offsets, "max_step": QUARTER_STEP}
     return deck.run_loop(sim, table, run)
 
 

@@ -18,8 +18,10 @@ KINDS = (("v(xtop.xring.p0)", "v(xtop.xring.p6)", "rise"),
          ("v(xtop.xring.p0)", "v(xtop.xring.p6)", "fall"),
          ("v(xtop.xring.p3)", "v(xtop.xring.p9)", "fall"))
 DECIDING_SAMPLER = ("v(samp0)", "v(samp3)", "v(samp0)", "v(samp3)")
-PROBES = ["v(xtop.xring.p0)", "v(xtop.xring.p6)", "v(xtop.xring.p3)", "v(xtop.xring.p9)",
-          "v(xtop.g0)", "v(xtop.strobe)", "v(samp0)", "v(samp3)"]
+PAIRS = [(f"v(xtop.xring.p{k})", f"v(xtop.xring.p{k + 6})") for k in range(6)]
+SAMPLERS = [f"v(samp{k})" for k in range(6)]
+PROBES = ["v(ref)", "v(xtop.g0)", "v(xtop.strobe)", *[node for pair in PAIRS for node in pair],
+          *SAMPLERS]
 
 # Pulse timing
 # The first reference edge only loads inj_gate into pulse_gen's retiming flip-flop. Its pulse
@@ -39,6 +41,15 @@ GUARD = 0.1e-9
 DECISION_READ = 0.5e-9
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+
+# Two-stage placement
+# A second run costs as much as two more pulses in the first, since each run settles from its
+# .ic state before its first pulse. The mean shift of one pulse over a crossing spacing, as a
+# fraction of the spacing, is from the first pulse runs at the three corners. Without it every
+# pulse lands about 8 ps off at the fast corner and the coarse pulses bunch up.
+COARSE = 5
+RUN_COST = 2
+MEAN_PULL = {FALLBACK: -0.045, QUARTER: -0.13}
 
 
 def span_of(pairs, period):
@@ -192,6 +203,52 @@ def deciding_crossing(before, periods, centres, kinds):
     return np.array(offsets) * 1e12, np.array(chosen, dtype=int)
 
 
+def in_windows(times, lows, highs):
+    times = np.asarray(times, dtype=float)
+    inside = np.zeros(times.shape, dtype=bool)
+    for low, high in zip(lows, highs):
+        inside |= (times > low) & (times < high)
+    return inside
+
+
+def quiet_windows(centres, stop, start=START_FIT):
+    """Stretches where the ring has settled from its start and from the pulse before."""
+    centres = np.asarray(centres, dtype=float)
+    return (np.concatenate([[start], centres + SETTLE]),
+            np.concatenate([centres - GUARD, [stop]]))
+
+
+def sampler_reads(t, data, strobes, level):
+    """Time from each pair's last rising crossing to every strobe, and every sampler's answer.
+
+    Returns two arrays of one row a strobe and one column a pair.
+    """
+    lags, answers = [], []
+    for k, (a, b) in enumerate(PAIRS):
+        rising = measure.diff_crossings(t, data[a], data[b], "rise")
+        index = np.searchsorted(rising, strobes) - 1
+        if np.any(index < 0):
+            raise BenchError(f"no pair-{k} crossing before the first strobe")
+        lags.append(strobes - rising[index])
+        answers.append(np.interp(strobes + DECISION_READ, t, data[SAMPLERS[k]]) > level)
+    return np.array(lags).T, np.array(answers).T
+
+
+def pair_levels(t, data, windows):
+    """Mean slope of every pair at its rising crossings and its mean common mode, both settled."""
+    slopes, levels = [], []
+    quiet = in_windows(t, *windows)
+    for k, (a, b) in enumerate(PAIRS):
+        difference = data[a] - data[b]
+        crossings = measure.crossings(t, difference, 0.0, "rise")
+        crossings = crossings[in_windows(crossings, *windows)]
+        if crossings.size == 0:
+            raise BenchError(f"pair {k} has no settled rising crossing")
+        slopes.append(np.mean(np.interp(crossings, t, np.gradient(difference, t))))
+        levels.append(np.mean((data[a] + data[b])[quiet]) / 2)
+    return np.array(slopes), np.array(levels)
+
+
 def crossed_before_decision(samples, kinds, level):
     """True where the deciding sampler saw its pair already past the crossing."""
     samples = np.asarray(samples, dtype=float)
@@ -292,6 +349,46 @@ def schedule(first, targets, x, s, span):
     return np.array(delays)
 
 
+def flip_bracket(x, crossed):
+    """Bracket of the decision flip, either polarity, or None if the decisions never flip."""
+    x = np.asarray(x, dtype=float)
+    crossed = np.asarray(crossed, dtype=bool)
+    if crossed.all() or not crossed.any():
+        return None
+    found = [decision_instant(x, flags) for flags in (crossed, ~crossed)]
+    return min(found, key=lambda item: item[2])[1]
+
+
+def dense_targets(x, s, crossed, span, count):
+    """Crossings for the second run: the decision bracket first, then the widest gaps.
+
+    Half the pulses, rounded down, split the coarse decision bracket evenly. The rest go one at
+    a time into the middle of the widest gap, and a gap on the rising branch counts twice,
+    because beta, the pull and the lock region are read there.
+    """
+    x = wrap(x, span)
+    chosen = []
+    bracket = flip_bracket(x, crossed)
+    if bracket is not None:
+        inside = count // 2
+        low, high = bracket
+        fractions = (np.arange(inside) + 1) / (inside + 1)
+        order = np.argsort(np.abs(fractions - 0.5), kind="stable")
+        chosen = list(low + (high - low) * fractions[order])
+
+    # fill the widest gaps, those on the rising branch weighted twice
+    early, late, _ = lock_region(x, s, span)
+    margin = span / COARSE / 2
+    while len(chosen) < count:
+        placed = np.sort(wrap(np.concatenate([x, chosen]), span))
+        gaps = np.diff(np.concatenate([placed, [placed[0] + span]]))
+        middles = placed + gaps / 2
+        on_branch = (middles - early + margin) % span <= late - early + 2 * margin
+        best = int(np.argmax(gaps * np.where(on_branch, 2.0, 1.0)))
+        chosen.append(float(wrap(middles[best], span)))
+    return np.array(chosen[:count])
+
+
 # Simulation
 
 def reference_pwl(edges):
@@ -340,20 +437,20 @@ def run_pulses(sim, name, band, fine, pairs, edges):
     return read_run(sim, name, PROBES, stop), stop
 
 
-def measure_run(sim, data, stop, pairs, period_guess, count):
+def measure_run(sim, data, stop, pairs, period_guess, count, start=START_FIT):
     """Crossing position, shift and decision of every pulse in one run."""
     vdd = sim.corner["vdd"]
     t = data["time"]
     centres, widths = pulse_centres(t, data["v(xtop.g0)"], vdd / 2)
-    centres, widths = centres[centres > START_FIT], widths[centres > START_FIT]
+    centres, widths = centres[centres > start], widths[centres > start]
     if centres.size != count:
         raise BenchError(f"{centres.size} pulses on g0, {count} expected")
 
     # fit the crossing lines
     crossings = [measure.diff_crossings(t, data[a], data[b], direction)
                  for a, b, direction in KINDS]
-    period, _ = segment_lines(crossings, centres, period_guess, START_FIT, stop)
-    periods, before, after = local_lines(crossings, centres, period_guess, START_FIT, stop)
+    period, _ = segment_lines(crossings, centres, period_guess, start, stop)
+    periods, before, after = local_lines(crossings, centres, period_guess, start, stop)
     shifts, spreads = pulse_shifts(before, after, periods, centres)
     offsets, kinds = deciding_crossing(before, periods, centres, kinds_of(pairs))
 
@@ -365,48 +462,32 @@ def measure_run(sim, data, stop, pairs, period_guess, count):
     strobe = np.array([strobes[np.searchsorted(strobes, centre - 50e-12)] - centre
                        if np.searchsorted(strobes, centre - 50e-12) < strobes.size else np.nan
                        for centre in centres]) * 1e12
+    if not np.all(np.isfinite(strobe)):
+        raise BenchError("a pulse has no strobe edge after it")
+
+    # read all six samplers at every strobe, and the pairs between the pulses
+    edges = centres + strobe * 1e-12
+    lags, answers = sampler_reads(t, data, edges, vdd / 2)
+    slopes, levels = pair_levels(t, data, quiet_windows(centres, stop, start))
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    index = np.searchsorted(ref_edges, edges) - 1
+    if np.any(index < 0):
+        raise BenchError("a strobe edge has no reference edge before it")
     return {"period": period, "centres": centres, "width_ps": widths * 1e12, "crossing_ps": offsets,
             "kind": kinds, "shift_ps": shifts, "spread_ps": spreads, "crossed": crossed,
-            "strobe_ps": strobe}
+            "strobe_ps": strobe, "ref_strobe_ps": (edges - ref_edges[index]) * 1e12,
+            "sampler_lags": lags, "sampler_reads": answers, "pair_slopes": slopes[np.newaxis],
+            "pair_levels": levels[np.newaxis]}
 
 
 def golden_targets(count, low, high):
     return low + (high - low) * ((np.arange(count) * GOLDEN) % 1.0)
 
 
-def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, earlier=None):
-    """Phase response of the free-running ring to single pulses on the given pairs.
-
-    Without window the pulses fall at quasi-random ring phases over one crossing spacing. With
-    window (low, high in ps of crossing after pulse centre) and the result of an earlier call at
-    the same codes, they are placed inside the window by predicting the ring's drift from the
-    earlier curve. Returns one entry a pulse and the free-running period.
-    """
-    if points < 4:
-        raise ValueError("at least 4 pulses are needed")
-    # The earlier call's fitted period places the pulses, because the search's short free run
-    # leaves an error that adds up over the run (0.02 % is 10 ps over 24 pulses).
-    period = earlier["period"] if earlier is not None else 1.0 / frequency
-    span = span_of(pairs, period)
-    cycles = round(SPACING / period)
-    name = (f"phase_{'ab' if tuple(pairs) == QUARTER else 'a'}_b{band}_f{fine}"
-            f"{'_dense' if window else ''}")
-    print(f"phase response {name}: {points} pulses, pairs {list(pairs)}", flush=True)
-
-    # place the reference edges
-    if window is None:
-        delays = span * ((np.arange(1, points) * GOLDEN) % 1.0)
-    else:
-        if earlier is None:
-            raise ValueError("a window needs the earlier result to place its pulses")
-        targets = golden_targets(points, window[0], window[1])
-        targets[0] = earlier["crossing_ps"][0]
-        delays = schedule(targets[0], targets, earlier["crossing_ps"], earlier["shift_ps"],
-                          span * 1e12) * 1e-12
-    edges = FIRST_EDGE + np.concatenate([[0.0], np.cumsum(cycles * period + delays)])
-
+def measured_run(sim, name, band, fine, pairs, period, edges, start=START_FIT):
+    """One run of pulses at the given reference edges, measured from start on."""
     data, stop = run_pulses(sim, name, band, fine, pairs, edges)
-    result = measure_run(sim, data, stop, pairs, period, points)
+    result = measure_run(sim, data, stop, pairs, period, len(edges), start)
     result["name"] = name
     result["seconds"] = sim.seconds[name]
     result["span_ps"] = span_of(pairs, result["period"]) * 1e12
@@ -416,11 +497,78 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
     return result
 
 
+def reference_edges(period, first_delay, delays, first=FIRST_EDGE):
+    cycles = round(SPACING / period)
+    return first + first_delay + np.concatenate([[0.0], np.cumsum(cycles * period + delays)])
+
+
+def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, earlier=None,
+                   lead=FIRST_EDGE):
+    """Phase response of the free-running ring to single pulses on the given pairs.
+
+    Without window the response is measured in two runs that together cost as much as one run
+    of points pulses. A coarse run spreads COARSE pulses evenly over one crossing spacing, and
+    a second run places the rest from the coarse curve, about half of them inside the decision
+    bracket. With window (low, high in ps of crossing after pulse centre) and the result of an
+    earlier call at the same codes, one run places points pulses inside the window. Returns one
+    entry a pulse and the free-running period. Every run starts its first pulse lead after
+    the .ic start and fits crossings from a fixed time before it.
+    """
+    start = lead - (FIRST_EDGE - START_FIT)
+    base = f"phase_{'ab' if tuple(pairs) == QUARTER else 'a'}_b{band}_f{fine}"
+    if window is not None:
+        if earlier is None:
+            raise ValueError("a window needs the earlier result to place its pulses")
+        if points < 4:
+            raise ValueError("at least 4 pulses are needed")
+        # The earlier call's fitted period places the pulses, because the search's short free
+        # run leaves an error that adds up over the run (0.02 % is 10 ps over 24 pulses).
+        period = earlier["period"]
+        span = span_of(pairs, period) * 1e12
+        print(f"phase response {base}_dense: {points} pulses, pairs {list(pairs)}", flush=True)
+        targets = golden_targets(points, window[0], window[1])
+        targets[0] = earlier["crossing_ps"][0]
+        delays = schedule(targets[0], targets, earlier["crossing_ps"], earlier["shift_ps"], span)
+        return measured_run(sim, f"{base}_dense", band, fine, pairs, period,
+                            reference_edges(period, 0.0, delays * 1e-12, lead), start)
+
+    dense = points - COARSE - RUN_COST
+    if dense < 2:
+        raise ValueError(f"a budget of {points} pulses leaves {dense} for the second run, "
+                         f"at least {COARSE + RUN_COST + 2} are needed")
+
+    # spread the coarse pulses evenly, allowing for the mean pull
+    period = 1.0 / frequency
+    span = span_of(pairs, period)
+    step = (span / COARSE - MEAN_PULL[tuple(pairs)] * span) % span
+    print(f"phase response {base}: {COARSE} coarse pulses, pairs {list(pairs)}", flush=True)
+    coarse = measured_run(sim, base, band, fine, pairs, period,
+                          reference_edges(period, 0.0, np.full(COARSE - 1, step), lead), start)
+
+    # place the rest from the coarse curve, starting from the coarse run's first pulse
+    period = coarse["period"]
+    span_ps = span_of(pairs, period) * 1e12
+    x, shift = coarse["crossing_ps"], coarse["shift_ps"]
+    targets = dense_targets(x, shift, coarse["crossed"], span_ps, dense)
+    first_delay = (x[0] - targets[0]) % span_ps
+    delays = schedule(targets[0], targets, x, shift, span_ps)
+    print(f"phase response {base}_targeted: {dense} pulses aimed at "
+          + " ".join(f"{target:+.1f}" for target in targets) + " ps", flush=True)
+    second = measured_run(sim, f"{base}_targeted", band, fine, pairs, period,
+                          reference_edges(period, first_delay * 1e-12, delays * 1e-12, lead),
+                          start)
+    missed = wrap(second["crossing_ps"] - targets, span_ps)
+    print(f"phase response {base}_targeted: pulses landed up to {np.max(np.abs(missed)):.1f} ps "
+          "from their targets", flush=True)
+    return merge(coarse, second)
+
+
 def merge(first, second):
     """Pool the pulses of two calls at the same codes and pairs."""
     merged = dict(first)
     for key in ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
-                "strobe_ps", "phase_deg"):
+                "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads",
+                "pair_slopes", "pair_levels"):
         merged[key] = np.concatenate([first[key], second[key]])
     merged["period"] = (first["period"] + second["period"]) / 2
     merged["seconds"] = first["seconds"] + second["seconds"]

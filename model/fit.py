@@ -6,6 +6,15 @@ import numpy as np
 
 HARMONICS = 8
 
+# In the pulse runs so far the measured shifts slowed the ring to between 0.34 and 0.64 of its
+# free-running rate during a pulse. A fit that dips below a tenth of the rate has left the
+# measured points.
+RATE_FLOOR = 0.1
+
+# Penalty weights tried by fourier_fit, per point and relative to harmonic 1. Zero is plain
+# least squares, tried only where the points outnumber the terms.
+WEIGHTS = (0.0,) + tuple(10.0**k for k in np.arange(-9.0, 0.5, 0.5))
+
 
 def _finite(name, values, minimum=1):
     array = np.asarray(values, dtype=float)
@@ -16,28 +25,65 @@ def _finite(name, values, minimum=1):
     return array
 
 
-def fourier_fit(phases, shifts, harmonics=HARMONICS):
-    """Least-squares Fourier series of a phase response, phases and shifts in ring cycles."""
-    x = _finite("phases", phases, minimum=3)
-    y = _finite("shifts", shifts, minimum=3)
-    if x.size != y.size:
-        raise ValueError(f"{x.size} phases against {y.size} shifts")
-    harmonics = min(int(harmonics), (x.size - 1) // 2)
-    if harmonics < 1:
-        raise ValueError("too few phases for one harmonic")
-    if np.unique(np.round(x % 1.0, 9)).size != x.size:
-        raise ValueError("repeated phase in the phase response")
-
-    # solve for the cosine and sine terms
+def _design(x, harmonics):
     columns = [np.ones_like(x)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(2 * math.pi * n * x), np.sin(2 * math.pi * n * x)]
-    solution = np.linalg.lstsq(np.column_stack(columns), y, rcond=None)[0]
+    return np.column_stack(columns)
+
+
+def _smoothed(design, y, weight, roughness):
+    """Penalised least squares and its leave-one-out residuals."""
+    if weight == 0 and design.shape[0] <= design.shape[1]:
+        return None, math.inf
+    normal = design.T @ design + weight * np.diag(roughness)
+    if np.linalg.cond(normal) > 1e12:
+        return None, math.inf
+    inverse = np.linalg.inv(normal)
+    solution = inverse @ design.T @ y
+    hat = np.einsum("ij,jk,ik->i", design, inverse, design)
+    if np.any(hat > 1 - 1e-9):
+        return solution, math.inf
+    residuals = (y - design @ solution) / (1 - hat)
+    return solution, float(np.sqrt(np.mean(residuals**2)))
+
+
+def fourier_fit(phases, shifts, harmonics=HARMONICS):
+    """Fourier series of a phase response, phases and shifts in ring cycles.
+
+    Every harmonic up to harmonics is kept and damped by a penalty on the curve's mean squared
+    second derivative. The penalty weight is the one of WEIGHTS that leaves the smallest
+    leave-one-out error, so a sparse or clustered set of pulses gives a smooth curve instead of
+    one that swings between them.
+    """
+    x = _finite("phases", phases, minimum=4)
+    y = _finite("shifts", shifts, minimum=4)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} phases against {y.size} shifts")
+    harmonics = min(int(harmonics), HARMONICS)
+    if harmonics < 1:
+        raise ValueError("a series needs at least one harmonic")
+    if np.unique(np.round(x % 1.0, 9)).size != x.size:
+        raise ValueError("repeated phase in the phase response")
+
+    # try each penalty weight, scaled to the number of points
+    design = _design(x, harmonics)
+    roughness = np.concatenate([[0.0], np.repeat(np.arange(1, harmonics + 1)**4.0, 2)])
+    best = None
+    for weight in WEIGHTS:
+        solution, error = _smoothed(design, y, weight * x.size, roughness)
+        if best is None or error < best[1]:
+            best = (solution, error, weight)
+    solution, error, weight = best
+    if solution is None or not math.isfinite(error):
+        raise ValueError("no penalty weight gives a leave-one-out error")
+
     cosines = np.zeros(HARMONICS)
     sines = np.zeros(HARMONICS)
     cosines[:harmonics] = solution[1::2]
     sines[:harmonics] = solution[2::2]
-    return {"c0": float(solution[0]), "cos": cosines, "sin": sines}
+    return {"c0": float(solution[0]), "cos": cosines, "sin": sines, "weight": weight,
+            "loo_error": error}
 
 
 def fourier_eval(series, x):
@@ -56,6 +102,27 @@ def fourier_slope(series, x):
     for n, (a, b) in enumerate(zip(series["cos"], series["sin"]), start=1):
         total = total + 2 * math.pi * n * (b * np.cos(n * w) - a * np.sin(n * w))
     return total
+
+
+def slowest_rate(series, pulse_area, period, points=720):
+    """Lowest ring rate during a pulse, relative to the free-running rate.
+
+    The model adds the shift of one pulse (cycles) as a rate spread over pulse_area (s), so the
+    ring phase runs backwards wherever the series falls below -pulse_area / period.
+    """
+    if pulse_area <= 0 or period <= 0:
+        raise ValueError("pulse area and period must be positive")
+    lowest = float(np.min(fourier_eval(series, np.arange(points) / points)))
+    return 1 + lowest * period / pulse_area
+
+
+def check_rate(series, pulse_area, period, name, floor=RATE_FLOOR):
+    """Fail when the fitted series would slow the ring below floor of its rate in a pulse."""
+    rate = slowest_rate(series, pulse_area, period)
+    if rate < floor:
+        raise ValueError(f"{name}: the fitted phase response slows the ring to {rate:+.2f} of "
+                         f"its rate during a pulse (floor {floor:.2f}), so the fit is not used")
+    return rate
 
 
 def band_period(points):

@@ -46,8 +46,7 @@ def response_result(polarity_flip=False):
 
 
 def test_fit_response_keeps_the_curve_and_its_sign():
-    sampler = {"delay": 11e-12, "resolution": 4e-12, "polarity": [1] * 6}
-    series_a, series_ab, curve = model.fit_response(response_result(), sampler)
+    series_a, series_ab, curve = model.fit_response(response_result(), [1] * 6)
     x = np.array([-40.0, 10.0, 33.0])
     expected = (-5.0 + 4.0 * np.sin(2 * math.pi * 2 * x / PERIOD_PS)) / PERIOD_PS
     assert fit.fourier_eval(series_a, (-2 * x / PERIOD_PS) % 1.0) == pytest.approx(expected,
@@ -59,17 +58,8 @@ def test_fit_response_keeps_the_curve_and_its_sign():
     assert series_ab["c0"] == pytest.approx(2 * series_a["c0"], rel=1e-6)
 
 
-def test_fit_response_prefers_the_pulse_runs_when_they_disagree():
-    sampler = {"delay": -20e-12, "resolution": 4e-12, "polarity": [1] * 6}
-    _, _, curve = model.fit_response(response_result(), sampler)
-    low, high = curve["bracket_ps"]
-    assert low < 24.0 < high
-    assert curve["decision_ps"] == pytest.approx((low + high) / 2)
-
-
 def test_fit_response_reads_a_swapped_sampler_by_its_polarity():
-    sampler = {"delay": 11e-12, "resolution": 4e-12, "polarity": [-1] + [1] * 5}
-    _, _, curve = model.fit_response(response_result(polarity_flip=True), sampler)
+    _, _, curve = model.fit_response(response_result(polarity_flip=True), [-1] + [1] * 5)
     assert curve["bracket_ps"][0] < 24.0 < curve["bracket_ps"][1]
 
 
@@ -78,4 +68,36 @@ def test_fit_response_rejects_a_short_curve():
     for key in ("crossing_ps", "shift_ps", "crossed"):
         result[key] = result[key][:2]
     with pytest.raises(ValueError):
-        model.fit_response(result, {"delay": 11e-12, "resolution": 4e-12, "polarity": [1] * 6})
+        model.fit_response(result, [1] * 6)
+
+
+def test_fit_response_refuses_a_ring_that_runs_backwards():
+    result = response_result()
+    result["shift_ps"] = result["shift_ps"] - 40.0
+    with pytest.raises(ValueError, match="slows the ring"):
+        model.fit_response(result, [1] * 6)
+
+
+def pulse_reads(reversed_sampler=None):
+    """Lags and answers of six samplers at 12 strobes spread over the ring cycle."""
+    period = PERIOD_PS * 1e-12
+    lags = np.array([[((0.37 * n + k / 12) % 1.0) * period for k in range(6)] for n in range(12)])
+    answers = ((lags + 8e-12) % period) < period / 2
+    if reversed_sampler is not None:
+        answers[:, reversed_sampler] = ~answers[:, reversed_sampler]
+    return {"period": period, "sampler_lags": lags, "sampler_reads": answers,
+            "pair_slopes": np.full((2, 6), 2 * math.pi / period * 0.7),
+            "pair_levels": np.full((2, 6), 0.18), "ref_strobe_ps": np.full(12, 42.0)}
+
+
+def test_sampler_reading_from_the_pulse_runs():
+    result = model.sampler_reading(pulse_reads())
+    assert result["polarity"] == [1] * 6
+    assert result["errors"] == [0] * 6
+    assert result["swing"] == pytest.approx(0.7)
+    assert result["vcm"] == pytest.approx(0.18)
+    assert result["strobe_delay"] == pytest.approx(42e-12)
+
+
+def test_sampler_reading_finds_the_swapped_pair():
+    assert model.sampler_reading(pulse_reads(reversed_sampler=0))["polarity"] == [-1] + [1] * 5

@@ -133,3 +133,41 @@ def test_fourier_slope_is_the_derivative():
     expected = -0.02 * 2 * math.pi * np.sin(2 * math.pi * where) \
         + 0.01 * 6 * math.pi * np.cos(6 * math.pi * where)
     assert fit.fourier_slope(series, where) == pytest.approx(expected, rel=1e-9)
+
+
+# Fast-corner pulses of A alone that bunched into three groups (crossing after the pulse
+# centre and shift, ps), with the period and mean pulse width of that run
+BUNCHED = np.array([[-67.06, -8.386], [-49.93, -8.502], [-48.95, -8.558], [-46.73, -8.674],
+                    [-28.11, -10.606], [31.67, 1.267], [31.73, 1.232], [38.25, -3.720],
+                    [41.19, -5.478], [41.79, -5.752], [75.13, -8.360], [77.00, -8.362]])
+BUNCHED_PERIOD_PS = 312.343
+BUNCHED_WIDTH = 29.57e-12
+
+
+def test_fourier_fit_does_not_swing_through_a_gap():
+    x = (-2 * BUNCHED[:, 0] / BUNCHED_PERIOD_PS) % 1.0
+    series = fit.fourier_fit(x, BUNCHED[:, 1] / BUNCHED_PERIOD_PS)
+    fitted = fit.fourier_eval(series, np.arange(400) / 400) * BUNCHED_PERIOD_PS
+    assert fitted.min() > BUNCHED[:, 1].min() - 3.0
+    assert fitted.max() < BUNCHED[:, 1].max() + 3.0
+    assert fit.check_rate(series, BUNCHED_WIDTH, BUNCHED_PERIOD_PS * 1e-12, "bunched") > 0.5
+    assert math.isfinite(series["loo_error"])
+
+
+def test_fourier_fit_needs_four_points():
+    with pytest.raises(ValueError):
+        fit.fourier_fit([0.0, 0.3, 0.6], [0.0, 0.1, 0.2])
+    with pytest.raises(ValueError):
+        fit.fourier_fit([0.0, 0.25, 0.5, 0.75], [0.0, 0.1, 0.0, 0.1], harmonics=0)
+
+
+def test_rate_check_refuses_a_backward_ring():
+    flat = {"c0": -10.0 / 312.5, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
+    assert fit.slowest_rate(flat, 34e-12, PERIOD) == pytest.approx(1 - 10 / 34)
+    assert fit.check_rate(flat, 34e-12, PERIOD, "flat") == pytest.approx(1 - 10 / 34)
+    swinging = dict(flat, cos=np.array([0.0, 0.0, 0.09, 0, 0, 0, 0, 0]))
+    assert fit.slowest_rate(swinging, 34e-12, PERIOD) < 0
+    with pytest.raises(ValueError, match="swinging"):
+        fit.check_rate(swinging, 34e-12, PERIOD, "swinging")
+    with pytest.raises(ValueError):
+        fit.slowest_rate(flat, 0.0, PERIOD)

@@ -192,3 +192,109 @@ def test_span_needs_known_pairs():
     assert pr.span_of((0,), PERIOD) == pytest.approx(PERIOD / 2)
     with pytest.raises(ValueError):
         pr.span_of((0, 1), PERIOD)
+
+
+def test_flip_bracket_either_polarity():
+    x = np.array([-30.0, -12.0, 4.0, 25.0])
+    crossed = x < 0.0
+    assert pr.flip_bracket(x, crossed) == (-12.0, 4.0)
+    assert pr.flip_bracket(x, ~crossed) == (-12.0, 4.0)
+    assert pr.flip_bracket(x, np.ones(4, dtype=bool)) is None
+
+
+def test_coarse_step_allows_for_the_pull():
+    pull = pr.MEAN_PULL[pr.QUARTER] * SPAN_PS
+    step = (SPAN_PS / pr.COARSE - pull) % SPAN_PS
+    positions = [7.0]
+    for _ in range(pr.COARSE - 1):
+        positions.append(float(pr.wrap(positions[-1] - pull - step, SPAN_PS)))
+    gaps = np.diff(np.sort(positions))
+    assert gaps == pytest.approx(np.full(pr.COARSE - 1, SPAN_PS / pr.COARSE))
+
+
+def test_dense_targets_split_the_bracket_first():
+    x, s = sine_curve(4, middle=5.0)
+    crossed = x < 0.0
+    low, high = pr.flip_bracket(x, crossed)
+    targets = pr.dense_targets(x, s, crossed, SPAN_PS, 6)
+    assert targets.size == 6
+    assert np.all((targets[:3] > low) & (targets[:3] < high))
+    assert abs(targets[0] - (low + high) / 2) < (high - low) / 4
+    everything = np.sort(pr.wrap(np.concatenate([x, targets]), SPAN_PS))
+    gaps = np.diff(np.concatenate([everything, [everything[0] + SPAN_PS]]))
+    assert gaps.max() <= SPAN_PS / 4 + 1e-9
+
+
+def test_dense_targets_without_a_flip_fill_gaps():
+    x, s = sine_curve(4)
+    targets = pr.dense_targets(x, s, np.zeros(4, dtype=bool), SPAN_PS, 4)
+    assert np.unique(np.round(targets, 6)).size == 4
+    assert not np.any(np.isin(np.round(targets, 6), np.round(x, 6)))
+
+
+def test_phase_response_needs_a_budget():
+    with pytest.raises(ValueError, match="budget"):
+        pr.phase_response(None, 12, 400, pr.QUARTER, 2.9e9, points=pr.COARSE + pr.RUN_COST + 1)
+
+
+def sine_ring(t, period, amplitude=0.35, middle=0.2):
+    """Six differential pairs 30 degrees apart, pair 0 rising through zero at t = 0."""
+    data = {}
+    for k, (a, b) in enumerate(pr.PAIRS):
+        phase = 2 * math.pi * t / period - math.radians(30.0 * k)
+        data[a] = middle + amplitude / 2 * np.sin(phase)
+        data[b] = middle - amplitude / 2 * np.sin(phase)
+    return data
+
+
+def test_sampler_reads_follow_the_pairs():
+    t = np.linspace(0, 6e-9, 60001)
+    data = sine_ring(t, PERIOD)
+    for k, (a, b) in enumerate(pr.PAIRS):
+        # make each sampler hold its pair's sign, sampler 0 reversed
+        sign = np.sign(np.interp(t - pr.DECISION_READ, t, data[a] - data[b]))
+        data[pr.SAMPLERS[k]] = 0.35 + 0.35 * (-sign if k == 0 else sign)
+    strobes = np.array([2.0e-9, 2.9e-9, 3.7e-9, 4.45e-9])
+    lags, answers = pr.sampler_reads(t, data, strobes, 0.35)
+    assert lags.shape == answers.shape == (4, 6)
+    assert np.all((lags >= 0) & (lags < PERIOD))
+    expected = (lags % PERIOD) < PERIOD / 2
+    assert np.array_equal(answers[:, 1:], expected[:, 1:])
+    assert np.array_equal(answers[:, 0], ~expected[:, 0])
+
+
+def test_pair_levels_give_swing_and_common_mode():
+    t = np.linspace(0, 8e-9, 80001)
+    data = sine_ring(t, PERIOD)
+    centres = np.array([4.0e-9, 6.0e-9])
+
+    # disturb the pairs inside the pulse windows, which the windows must leave out
+    for a, _ in pr.PAIRS:
+        data[a] = np.where((t > centres[0] - 0.05e-9) & (t < centres[0] + 0.8e-9), 0.7, data[a])
+    slopes, levels = pr.pair_levels(t, data, pr.quiet_windows(centres, 8e-9))
+    assert slopes * PERIOD / (2 * math.pi) == pytest.approx(np.full(6, 0.35), rel=1e-3)
+    assert levels == pytest.approx(np.full(6, 0.2), abs=2e-3)
+
+
+def test_merge_keeps_one_row_a_pulse():
+    def run(count):
+        return {"centres": np.arange(count) * 2e-9, "width_ps": np.full(count, 34.0),
+                "crossing_ps": np.zeros(count), "kind": np.zeros(count, dtype=int),
+                "shift_ps": np.zeros(count), "spread_ps": np.zeros(count),
+                "crossed": np.zeros(count, dtype=bool), "strobe_ps": np.zeros(count),
+                "phase_deg": np.zeros(count), "ref_strobe_ps": np.zeros(count),
+                "sampler_lags": np.zeros((count, 6)),
+                "sampler_reads": np.zeros((count, 6), dtype=bool),
+                "pair_slopes": np.ones((1, 6)), "pair_levels": np.ones((1, 6)),
+                "period": PERIOD, "seconds": 1.0, "name": "run"}
+    merged = pr.merge(run(5), run(4))
+    assert merged["sampler_lags"].shape == (9, 6)
+    assert merged["pair_slopes"].shape == (2, 6)
+    assert merged["crossing_ps"].size == 9
+
+
+def test_reference_edges_start_at_the_lead():
+    edges = pr.reference_edges(PERIOD, 0.0, np.full(3, 20e-12), first=2.45e-9)
+    assert edges[0] == pytest.approx(2.45e-9)
+    assert np.diff(edges) == pytest.approx(np.full(3, round(pr.SPACING / PERIOD) * PERIOD + 20e-12))
+    assert pr.reference_edges(PERIOD, 0.0, np.zeros(1))[0] == pytest.approx(pr.FIRST_EDGE)
