@@ -35,6 +35,17 @@ class ModelError(RuntimeError):
     pass
 
 
+# Flags of the whole logic, packed one bit each into one probe of the ctrl runs
+FLAGS = ["gate", "en0", "en3", "locked", "cal_failed", "sel1", "sel0", "quarter_failed",
+         "ref_lost"]
+
+
+def unpack_flags(packed):
+    """Flag levels from the packed probe, rounded to whole numbers first."""
+    whole = np.floor(np.asarray(packed, dtype=float) + 0.5).astype(int)
+    return {flag: ((whole >> k) & 1).astype(float) for k, flag in enumerate(FLAGS)}
+
+
 def compile_ring(folder):
     """Compile the Verilog-A ring into the run folder."""
     result = subprocess.run(["openvaf", str(ROOT / "model/ring_ilo.va"), "-o", "ring_ilo.osdi"],
@@ -202,6 +213,31 @@ def compile_ctrl(folder):
     return "ctrl_model.vvp"
 
 
+def compile_ctrl_library(folder):
+    """Compile the whole logic with Verilator into a d_cosim library; returns its path.
+
+    The library runs in ngspice's own thread. Icarus runs in a thread of its own and trades a pair
+    of wake-ups with ngspice at every accepted time point, which costs about as much processor
+    time as the loop itself.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ctrl_model.v").write_text(CTRL_WRAPPER)
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))
+               if path.name != "track_cosim.sv"]
+    # Take rst_n's low start as a falling edge, as Icarus does, because otherwise Verilator never
+    # runs the asynchronous reset and the registers start at zero.
+    command = ["ngspice", "vlnggen", "--", "-sv", "--x-initial-edge", "--top-module", "ctrl_model",
+               "ctrl_model.v", *sources]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    library = folder / "ctrl_model.so"
+    (folder / "vlnggen.log").write_text(result.stdout)
+    if result.returncode != 0 or not library.is_file():
+        raise ModelError(f"vlnggen failed on the whole logic, see {folder / 'vlnggen.log'}")
+    return str(library.resolve())
+
+
 def code_lines(name, width):
     """A code from the logic as one node whose voltage is the code."""
     digital = [f"{name}_d{k}" for k in reversed(range(width))]
@@ -235,6 +271,13 @@ def register_sources(vdd, writes):
     return names, lines
 
 
+def cosim_model(name, program):
+    """d_cosim model line for an Icarus image, or for a Verilator library (.so)."""
+    if str(program).endswith(".so"):
+        return f'.model {name} d_cosim simulation="{program}" delay=1e-12'
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12'
+
+
 def ctrl_lines(vdd, program, writes):
     """The whole logic through d_cosim, started by register writes."""
     names, lines = register_sources(vdd, writes)
@@ -251,7 +294,7 @@ def ctrl_lines(vdd, program, writes):
         f"Vrst rst_a 0 PWL(0 0 20p 0 40p {vdd})",
         "aref [" + " ".join(analog) + "]", "+ [" + " ".join(digital) + "] to_digital",
         "alogic [" + " ".join(inputs) + "]", "+ [" + " ".join(outputs) + "] ctrl_logic",
-        f'.model ctrl_logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12',
+        cosim_model("ctrl_logic", program),
         # The clock mux acknowledges a stop about a ring cycle after both selects fall.
         "astop [sel1_d sel0_d] stopped_d mux_stop",
         ".model mux_stop d_nor rise_delay=300e-12 fall_delay=300e-12 input_load=1e-15",
@@ -262,13 +305,48 @@ def ctrl_lines(vdd, program, writes):
     return lines
 
 
+def gap_window(gaps, step=None):
+    """PWL points of a level that is 0 while reference cycles are missing, 1 elsewhere.
+
+    Each change falls a fifth of a period before a reference edge, where the reference, the
+    pulse and the strobe are all low.
+    """
+    points = [(0.0, 1.0)]
+    for first, count in sorted(gaps):
+        if count < 1 or first < 1:
+            raise ModelError(f"gap of {count} cycles at cycle {first}")
+        begin = START + (first - 0.2) * REF_PERIOD
+        end = START + (first + count - 0.2) * REF_PERIOD
+        if step is not None:
+            begin += step[1] if first >= step[0] else 0.0
+            end += step[1] if first + count >= step[0] else 0.0
+        if begin <= points[-1][0]:
+            raise ModelError("reference gaps overlap")
+        points += [(begin, 1.0), (begin + 10e-12, 0.0), (end, 0.0), (end + 10e-12, 1.0)]
+    return points
+
+
+def gap_lines(sources, gaps, step=None):
+    """Reference, pulse and strobe sources with whole cycles left out."""
+    window = gap_window(gaps, step)
+    lines = ["Vref_on ref_on 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in window) + ")"]
+    for line in sources:
+        name, node = line.split()[:2]
+        lines.append(line.replace(f"{name} {node} ", f"{name} {node}_free ", 1))
+        lines.append(f"B{node}_gap {node} 0 V = V({node}_free) * V(ref_on)")
+    return lines
+
+
 def loop_deck(table, run):
     """The behavioural loop with the tracking RTL or the whole logic.
 
     run: name, cycles, phase0 (ring phase at t = 0, cycles), logic ("track" or "ctrl"),
     program (its vvp file). For "track": ratio (N of N/4), inject_at (time of the first gated
     pulse) and fine_init. For "ctrl": writes (register writes). Optional: drift and supply as
-    (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers).
+    (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers),
+    max_step (time step ceiling, s), gaps as (first missing reference cycle, count), and for
+    "ctrl" output_select (probes only the phase, the codes as 1024 band + fine, and the flags
+    packed one bit each) and raw (writes the probes as a binary rawfile, name.raw).
     """
     vdd = table["vdd"]
     cycles = int(run["cycles"])
@@ -286,12 +364,18 @@ def loop_deck(table, run):
     strobe_first = START + timing["pulse_centre"] + timing["decision"]
     drift = run.get("drift") or [(0.0, 0.0)]
     supply = run.get("supply") or [(0.0, vdd)]
-    lines = [
-        "* behavioural loop",
-        f".options reltol={RELTOL} method=trap",
+    ceiling = run.get("max_step", MAX_STEP)
+    sources = [
         reference,
         pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step),
         pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step),
+    ]
+    if run.get("gaps"):
+        sources = gap_lines(sources, run["gaps"], step)
+    lines = [
+        "* behavioural loop",
+        f".options reltol={RELTOL} method=trap",
+        *sources,
         "Binja inj_a 0 V = V(pulse) * V(gate) * V(en0) * (1 - V(en3))",
         "Binjab inj_ab 0 V = V(pulse) * V(gate) * V(en0) * V(en3)",
         "Vdrift drift 0 PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in drift) + ")",
@@ -317,8 +401,20 @@ def loop_deck(table, run):
         lines += ["adiv [div_clk] [div_d] to_digital"]
         lines += ctrl_lines(vdd, run["program"], run["writes"])
         probes += ["v(gate)", "v(en0)", "v(en3)", "v(locked)", "v(cal_failed)"]
+        if run.get("output_select"):
+            lines += ["asel [sel1_d sel0_d] [sel1 sel0] to_analog",
+                      "Bcodes codes 0 V = 1024 * V(band) + V(fine)",
+                      "Bflags flags 0 V = " + " + ".join(
+                          f"{2**k}*V({flag})" for k, flag in enumerate(FLAGS))]
+            probes = ["v(ph)", "v(codes)", "v(flags)"]
+    if run["logic"] == "ctrl" and run.get("raw"):
+        lines += [f".tran 1p {stop:.6e} 0 {ceiling:.1e}", ".control", "set filetype=binary",
+                  "save " + " ".join(probes), "run", "rusage totiter tranpoints",
+                  f"write {run['name']}.raw " + " ".join(probes), "echo bench_done", "quit",
+                  ".endc", ".end", ""]
+        return "\n".join(lines), probes, stop
     # Print 12 digits, because time points 10 fs apart near the strobe merge at the default 8.
-    lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".control", "set wr_singlescale",
+    lines += [f".tran 1p {stop:.6e} 0 {ceiling:.1e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "set numdgt=12", "save " + " ".join(probes), "run",
               "rusage totiter tranpoints", f"wrdata {run['name']}.txt " + " ".join(probes),
               "echo bench_done", "quit", ".endc", ".end", ""]
@@ -384,15 +480,58 @@ def read_waves(path, probes, stop):
     return data
 
 
+def read_raw(path, probes, stop):
+    """Read a binary ngspice rawfile of real vectors, checking its names, time and end."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ModelError(f"{path}: not a binary rawfile")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip()
+              for line in header if ":" in line}
+    count, points = int(fields.get("no. variables", 0)), int(fields.get("no. points", 0))
+    start = next((n for n, line in enumerate(header) if line.lower().startswith("variables:")),
+                 None)
+    if start is None or "complex" in fields.get("flags", "").lower() or count < 2:
+        raise ModelError(f"{path}: unexpected rawfile header")
+    names = [line.split()[1].lower() for line in header[start + 1:start + 1 + count]]
+    if names[0] != "time" or any(probe.lower() not in names for probe in probes):
+        raise ModelError(f"{path}: vectors {' '.join(names)} lack {' '.join(probes)}")
+    offset = marker + len(b"Binary:\n")
+    if points < 2 or len(content) - offset != 8 * points * count:
+        raise ModelError(f"{path}: {len(content) - offset} bytes for {points} points of "
+                         f"{count} vectors")
+    body = np.frombuffer(content, dtype="<f8", offset=offset)
+    values = body.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise ModelError(f"{path}: time is not increasing")
+    if values[-1, 0] < stop * (1 - 1e-6):
+        raise ModelError(f"{path}: the run ended at {values[-1, 0]:.4e} s of {stop:.4e} s")
+    data = {"time": values[:, 0].copy()}
+    data.update({probe: values[:, names.index(probe.lower())].copy() for probe in probes})
+    return data
+
+
 def run_loop(sim, table, run):
-    """Run one loop deck and return its ring edges, reference edges and waveforms."""
+    """Run one loop deck and return its ring edges, reference edges and waveforms.
+
+    A ctrl run may name a library from compile_ctrl_library, which then replaces Icarus.
+    """
     if run["logic"] == "track":
         program = compile_track(sim.folder, run["name"], run["ratio"], run["fine_init"])
     else:
-        program = compile_ctrl(sim.folder)
+        program = run.get("library") or compile_ctrl(sim.folder)
     text, probes, stop = loop_deck(table, dict(run, program=program))
     sim.run(run["name"], text)
-    data = read_waves(Path(sim.folder) / f"{run['name']}.txt", probes, stop)
+    if run["logic"] == "ctrl" and run.get("raw"):
+        data = read_raw(Path(sim.folder) / f"{run['name']}.raw", probes, stop)
+    else:
+        data = read_waves(Path(sim.folder) / f"{run['name']}.txt", probes, stop)
     edges = ring_edges(data["time"], data["v(ph)"])
     ref_edges = START + REF_PERIOD * np.arange(int(run["cycles"]))
     step = run.get("step")

@@ -137,12 +137,13 @@ module seq (
 
   // Correct the code by the count error. One count over the long window is
   // 60/N LSB at 0.013 % a step, so a gain of two LSB a count converges at
-  // every ratio, and the gain doubles for each halving of the window.
+  // every ratio, and the gain doubles for each halving of the window. The
+  // shift is widened first, because window_shift + 1 wraps to 0 at shift 3.
   assign refining      = step < 4'd2;
   assign count_error   = $signed({1'b0, target}) - $signed({1'b0, count});
   assign limited_error = count_error > 17'sd255 ? 17'sd255
                        : count_error < -17'sd255 ? -17'sd255 : count_error;
-  assign corrected     = $signed({11'd0, fine_found}) + (21'(limited_error) <<< (window_shift + 2'd1));
+  assign corrected     = $signed({11'd0, fine_found}) + (21'(limited_error) <<< ({1'b0, window_shift} + 3'd1));
   assign refined       = corrected < 0 ? 10'd0 : corrected > 21'sd1023 ? 10'd1023 : corrected[9:0];
 
   assign state          = current;

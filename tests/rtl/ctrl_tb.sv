@@ -395,6 +395,13 @@ module ctrl_tb;
     check($signed(data) >= 10 && $signed(data) <= 32, $sformatf("ratio 29/4: pull %0d", $signed(data)));
     check_rules("ratio 29/4");
 
+    // Cold start to 29/4 with the shortest windows
+    write(WINDOW, 16'd3);
+    cold_start(29, "ratio 29/4, window shift 3", cycles);
+    check_quarter_lock("ratio 29/4, window shift 3");
+    check_rules("ratio 29/4, window shift 3");
+    write(WINDOW, 16'd2);
+
     // The ends of the quarter range
     foreach (quarter_ends[i]) begin
       cold_start(quarter_ends[i], $sformatf("ratio %0d/4", quarter_ends[i]), cycles);

@@ -1,0 +1,680 @@
+"""Logic bench cases"""
+
+import copy
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+TABLE = deck.ROOT / "model/table_tt.json"
+PERIOD = deck.REF_PERIOD
+FINE_TOP = 2**deck.FINE_BITS - 1
+MIDDLE = 2**(deck.FINE_BITS - 1)
+
+# Registers
+CONTROL = 0x0
+RATIO = 0x1
+WINDOW = 0x4
+PRESET = 0x8
+START = 0x3
+PRESET_NOW = 0x6
+
+# The ring phase is an integral of a rate that changes only at the pulse and strobe
+# breakpoints, so these runs take a step ceiling far above the model bench's 3 ps. It stays
+# under half a ring cycle at 4 GHz, because the edges are read from the phase between points.
+MAX_STEP = 100e-12
+
+# Window shift of the short cases and the length of a quarter cold start at each shift. At
+# shift 3 the band search counts over 32 cycles, one count being about one band step, so
+# 25/4 finds its fallback and quarter codes in the same band there and is run at shift 2.
+SHORT_WINDOWS = 3
+QUARTER_CYCLES = {2: 7800, 3: 4200}
+
+# Output and lock rules
+MIN_PULSE = 0.40
+LOCK_PPM = 20.0
+LOCK_WINDOW = 40
+QUARTER_FLAGS = (1, 1)
+FALLBACK_FLAGS = (0, 1)
+
+
+def load_table(path=TABLE):
+    table = json.loads(Path(path).read_text())
+    if "generated" not in table:
+        raise ValueError(f"{path} was not written by model/export_table.py")
+    return table
+
+
+def scaled_table(table, scale):
+    """The table with the ring's frequency scaled at every code."""
+    result = copy.deepcopy(table)
+    result["f0"] = table["f0"] * scale
+    return result
+
+
+def ring_hz(table, band, fine):
+    offset = fine - table["fine"]
+    return table["f0"] * (1 + table["fine_gain"] * offset + table["fine_curve"] * offset**2) \
+        / (1 + table["band_period"] * (band - table["band"]))
+
+
+def codes_for(table, target):
+    """Band and fine code of the model nearest a target, the fine code kept near mid range."""
+    best = None
+    for band in range(2**deck.BAND_BITS):
+        low, high = 0, FINE_TOP
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ring_hz(table, band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        code = low if abs(ring_hz(table, band, low) - target) \
+            <= abs(ring_hz(table, band, high) - target) else high
+        if abs(ring_hz(table, band, code) / target - 1) > 2e-4:
+            continue
+        if best is None or abs(code - MIDDLE) < abs(best[1] - MIDDLE):
+            best = (band, code)
+    if best is None:
+        raise ValueError(f"the model reaches no code for {target / 1e9:.3f} GHz")
+    return best
+
+
+def edge_time(cycle):
+    return deck.START + cycle * PERIOD
+
+
+def writes_for(items, first=4, spacing=2):
+    """Register writes on every second reference edge from the first given."""
+    return [(edge_time(first + spacing * n), address, data)
+            for n, (address, data) in enumerate(items)]
+
+
+def half_edges(time_points, phase):
+    """Output edges from the ring phase: rising at whole cycles, falling at half cycles."""
+    time_points = np.asarray(time_points, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 2 or np.any(np.diff(phase) <= 0):
+        raise ValueError("the ring phase does not rise at every time point")
+    halves = np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1)
+    times = np.interp(halves / 2, phase, time_points)
+    return times, halves % 2 == 0
+
+
+def intervals(time_points, level):
+    """Start and end times of the stretches where a boolean waveform is true."""
+    level = np.asarray(level, dtype=bool)
+    change = np.flatnonzero(level[1:] != level[:-1]) + 1
+    bounds = np.concatenate(([0], change, [level.size]))
+    spans = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if level[begin]:
+            spans.append((time_points[begin],
+                          time_points[end] if end < level.size else math.inf))
+    return spans
+
+
+def output_pulses(edge_times, rising, spans):
+    """Pulse widths on the output of a glitch-free mux that passes the ring in spans.
+
+    The mux starts at the first rising edge inside a span and ends at the first falling edge
+    after it. Returns widths of the high and low pulses, in order.
+    """
+    widths = []
+    for begin, end in spans:
+        inside = np.flatnonzero((edge_times > begin) & (edge_times <= end))
+        first = next((i for i in inside if rising[i]), None)
+        if first is None:
+            continue
+        after = np.flatnonzero((edge_times > end) & ~rising)
+        last = after[0] if after.size else inside[-1]
+        chosen = edge_times[first:last + 1]
+        widths += list(np.diff(chosen))
+    return np.asarray(widths)
+
+
+def settled(values, tolerance=1e-6):
+    """Whole-number levels, each point caught on a bridge ramp given the level before it.
+
+    Two bits ramping together can pass through a whole number, so a level counts only once it
+    has held for two time points.
+    """
+    values = np.asarray(values, dtype=float)
+    whole = np.round(values)
+    good = np.abs(values - whole) < tolerance
+    good[1:] &= np.abs(np.diff(values)) < tolerance
+    good[0] = True
+    index = np.maximum.accumulate(np.where(good, np.arange(values.size), 0))
+    return whole[index]
+
+
+def unpack(codes, flags):
+    """Band, fine and flag waveforms from the packed probes of a ctrl run."""
+    codes = settled(codes)
+    waves = {"v(band)": np.floor(codes / 1024), "v(fine)": codes % 1024}
+    waves.update({f"v({name})": level
+                  for name, level in deck.unpack_flags(settled(flags)).items()})
+    return waves
+
+
+def crossing_at(phase):
+    """Quarter crossing (0 to 3) nearest a ring phase in cycles."""
+    return int(math.floor((phase % 1.0) * 4 + 0.5)) % 4
+
+
+class Record:
+    """Checks of one case, kept as passes and listed misses."""
+
+    def __init__(self, name):
+        self.name = name
+        self.passed = 0
+        self.missed = []
+
+    def check(self, condition, text):
+        if condition:
+            self.passed += 1
+        else:
+            self.missed.append(text)
+            print(f"  FAIL {self.name}: {text}", flush=True)
+        return condition
+
+
+class Waves:
+    """A finished ctrl run, read at reference edges."""
+
+    def __init__(self, data, ring, ref_edges):
+        self.data = data
+        self.time = data["time"]
+        self.ring = ring
+        self.ref_edges = ref_edges
+        self.stop = self.time[-1]
+
+    def at(self, probe, when):
+        return np.interp(when, self.time, self.data[probe])
+
+    def flag(self, probe, when):
+        return self.at(probe, when) > 0.5
+
+    def code(self, name, when):
+        return int(round(float(self.at(f"v({name})", when))))
+
+    def select(self):
+        """Boolean out_sel == 01 at every time point."""
+        return (self.data["v(sel0)"] > 0.5) & (self.data["v(sel1)"] < 0.5)
+
+    def rises(self, probe, threshold=0.5):
+        level = self.data[probe] > threshold
+        index = np.flatnonzero(level[1:] & ~level[:-1]) + 1
+        return self.time[index]
+
+    def falls(self, probe, threshold=0.5):
+        level = self.data[probe] > threshold
+        index = np.flatnonzero(~level[1:] & level[:-1]) + 1
+        return self.time[index]
+
+
+def frequency_error(waves, ratio, window=LOCK_WINDOW):
+    """Ring frequency error against ratio/4 over the last whole window, in ppm."""
+    start = waves.ref_edges[-(window + 2)]
+    return measure.freq_error_ppm(waves.ring, waves.ref_edges, ratio, 4, window, start)
+
+
+def min_pulse(waves, ratio):
+    """Narrowest output pulse as a share of the output period, and the pulse count."""
+    edge_times, rising = half_edges(waves.time, waves.data["v(ph)"])
+    widths = output_pulses(edge_times, rising, intervals(waves.time, waves.select()))
+    if widths.size == 0:
+        return math.inf, 0
+    return float(widths.min() * ratio / 4 * deck.REF_HZ), int(widths.size)
+
+
+def run_case(sim, case, library=None, max_step=MAX_STEP):
+    """Run one case's deck and return its waveforms."""
+    table = case["table"]
+    run = {"name": case["name"], "logic": "ctrl", "cycles": case["cycles"],
+           "phase0": case.get("phase0", 0.0), "writes": case["writes"],
+           "output_select": True, "max_step": max_step, "raw": True}
+    if library is not None:
+        run["library"] = library
+    for key in ("gaps", "supply", "drift"):
+        if case.get(key) is not None:
+            run[key] = case[key]
+    ring, ref_edges, data = deck.run_loop(sim, table, run)
+    return case_waves(data, ring, ref_edges, case.get("gaps"))
+
+
+def read_case(folder, case):
+    """Waveforms of a case run that has already finished in its folder."""
+    probes = ["v(ph)", "v(codes)", "v(flags)"]
+    stop = deck.START + case["cycles"] * PERIOD
+    data = deck.read_raw(Path(folder) / f"{case['name']}.raw", probes, stop)
+    ring = deck.ring_edges(data["time"], data["v(ph)"])
+    ref_edges = deck.START + PERIOD * np.arange(int(case["cycles"]))
+    return case_waves(data, ring, ref_edges, case.get("gaps"))
+
+
+def case_waves(data, ring, ref_edges, gaps):
+    """Unpack the probes and leave the missing reference edges out."""
+    data.update(unpack(data["v(codes)"], data["v(flags)"]))
+    missing = set()
+    for first, count in gaps or []:
+        missing.update(range(first, first + count))
+    keep = [n for n in range(ref_edges.size) if n not in missing]
+    return Waves(data, ring, ref_edges[keep])
+
+
+def timed_case(sim, case, library=None, max_step=MAX_STEP):
+    """Run one case and its checks; returns its record, ngspice seconds and whether it ran."""
+    record = Record(case["name"])
+    print(f"case {case['name']}: {case['about']}", flush=True)
+    begin = time.time()
+    try:
+        waves = run_case(sim, case, library, max_step)
+    except (RuntimeError, ValueError) as error:
+        record.check(False, f"run failed: {error}")
+        return record, time.time() - begin, False
+    seconds = sim.seconds.get(case["name"], time.time() - begin)
+    try:
+        case["check"](waves, record)
+    except (RuntimeError, ValueError, IndexError) as error:
+        record.check(False, f"measure failed: {error}")
+    print(f"  {case['name']}: {record.passed} passed, {len(record.missed)} failed, "
+          f"{seconds:.0f} s for {case['cycles']} cycles", flush=True)
+
+    # Drop the waveforms of a clean case
+    if not record.missed:
+        (Path(sim.folder) / f"{case['name']}.raw").unlink(missing_ok=True)
+    return record, seconds, True
+
+
+# Case helpers
+
+def cycle_of(when):
+    return int(math.floor((when - deck.START) / PERIOD + 0.5))
+
+
+def scaled_response(table, scale, keys=("response_a", "response_ab")):
+    """The table with the phase response of the injections named scaled."""
+    result = copy.deepcopy(table)
+    for key in keys:
+        series = result[key]
+        series["c0"] *= scale
+        series["cos"] = [value * scale for value in series["cos"]]
+        series["sin"] = [value * scale for value in series["sin"]]
+    return result
+
+
+def decision_time(table, cycle):
+    return edge_time(cycle) + table["timing"]["pulse_centre"] + table["timing"]["decision"]
+
+
+# A preset written on edge k changes the band after edge k + 1, the fine code after k + 2 and
+# the injection gate after k + 6, each about 12 ps after its edge through the bridges.
+PRESET_BAND_EDGES = 1
+PRESET_FINE_EDGES = 2
+PRESET_GATE_EDGES = 6
+BRIDGE_DELAY = 12e-12
+
+
+def preset_phase0(table, write_cycle, band, fine, target):
+    """Ring phase at t = 0 that puts the first gated decision of a preset at target cycles."""
+    band_at = edge_time(write_cycle + PRESET_BAND_EDGES) + BRIDGE_DELAY
+    fine_at = edge_time(write_cycle + PRESET_FINE_EDGES) + BRIDGE_DELAY
+    decision = decision_time(table, write_cycle + PRESET_GATE_EDGES)
+    phase = ring_hz(table, 32, MIDDLE) * band_at \
+        + ring_hz(table, band, MIDDLE) * (fine_at - band_at) \
+        + ring_hz(table, band, fine) * (decision - fine_at)
+    return (target - phase) % 1.0
+
+
+def first_gated(waves, table):
+    """Reference cycle and ring phase of the first decision with the gate high."""
+    cycles = np.arange(waves.ref_edges.size)
+    decisions = decision_time(table, cycles)
+    gated = np.flatnonzero(waves.flag("v(gate)", decisions))
+    if gated.size == 0:
+        raise ValueError("the gate never rose")
+    first = int(gated[0])
+    return first, float(waves.at("v(ph)", decisions[first]))
+
+
+def ring_rate(waves, begin, end):
+    """Mean ring frequency between two times, from the phase."""
+    return float((waves.at("v(ph)", end) - waves.at("v(ph)", begin)) / (end - begin))
+
+
+def check_no_runt(waves, record, ratio):
+    share, count = min_pulse(waves, ratio)
+    record.check(count > 0 and share >= MIN_PULSE,
+                 f"narrowest output pulse {share:.1%} of the period over {count} pulses")
+
+
+def check_releases(waves, record, expected=1, preset=False):
+    rises = waves.rises("v(sel0)")
+    record.check(len(rises) == expected, f"{len(rises)} releases, {expected} expected")
+    if not preset:
+        early = [cycle_of(when) for when in rises if not waves.flag("v(locked)", when + 0.5e-9)]
+        record.check(not early, f"released without lock at cycles {early}")
+    record.check(not np.any(waves.data["v(sel1)"] > 0.5), "out_sel[1] set")
+
+
+def check_lock(waves, record, ratio, quarter=None):
+    """Released in lock at the end, mode flags right, frequency within the lock limit."""
+    end = waves.stop
+    quarter = ratio % 2 == 1 if quarter is None else quarter
+    record.check(waves.flag("v(sel0)", end) and waves.flag("v(locked)", end),
+                 "not released in lock at the end")
+    modes = (int(waves.flag("v(en3)", end)), int(waves.flag("v(en0)", end)))
+    wanted = QUARTER_FLAGS if quarter else FALLBACK_FLAGS
+    record.check(modes == wanted, f"inj_en pairs 3 and 0 at {modes}, {wanted} expected")
+    record.check(not waves.flag("v(cal_failed)", end), "cal_failed set")
+    error = frequency_error(waves, ratio)
+    print(f"  {record.name}: ring {error:+.2f} ppm against {ratio}/4 over the last "
+          f"{LOCK_WINDOW} cycles (model)", flush=True)
+    record.check(abs(error) <= LOCK_PPM, f"ring {error:+.2f} ppm against {ratio}/4")
+
+
+def check_never(waves, record, probe, what):
+    record.check(not np.any(waves.data[probe] > 0.5), what)
+
+
+def fallback_band(waves):
+    """Band in use when the fallback lock first held, or None."""
+    for when in waves.rises("v(locked)"):
+        if not waves.flag("v(en3)", when):
+            return waves.code("band", when)
+    return None
+
+
+# Cases
+
+def preset_writes(ratio, codes, window, control=PRESET_NOW):
+    band, fine = codes
+    return writes_for([(RATIO, ratio), (WINDOW, window), (PRESET, (band << 10) | fine),
+                       (CONTROL, control)])
+
+
+def preset_cycle(writes):
+    return cycle_of(writes[-1][0])
+
+
+def capture_case(table, point):
+    ratio = 29
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, 3)
+    target = point / 4 + 0.06
+    phase0 = preset_phase0(table, preset_cycle(writes), *codes, target)
+
+    def check(waves, record):
+        cycle, phase = first_gated(waves, table)
+        print(f"  {record.name}: first gated decision at cycle {cycle}, ring phase "
+              f"{phase % 1:.3f}", flush=True)
+        record.check(crossing_at(phase) == point,
+                     f"injection began at crossing {crossing_at(phase)}")
+        check_lock(waves, record, ratio)
+        check_releases(waves, record, preset=True)
+        check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_no_runt(waves, record, ratio)
+
+    return {"name": f"capture_{point}", "table": table, "cycles": 450, "writes": writes,
+            "phase0": phase0, "check": check,
+            "about": f"preset at 29/4, injection begins at crossing {point}"}
+
+
+def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
+    writes = writes_for([(RATIO, ratio), (WINDOW, windows), (CONTROL, START)])
+
+    def check(waves, record):
+        check_lock(waves, record, ratio)
+        check_releases(waves, record)
+        fallback = fallback_band(waves)
+        quarter = waves.code("band", waves.stop)
+        print(f"  {record.name}: fallback band {fallback}, quarter band {quarter}, fine "
+              f"{waves.code('fine', waves.stop)}", flush=True)
+        record.check(fallback is not None and fallback != quarter,
+                     f"fallback band {fallback} and quarter band {quarter}")
+        check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_no_runt(waves, record, ratio)
+
+    return {"name": f"cold_{ratio}", "table": table, "cycles": QUARTER_CYCLES[windows],
+            "writes": writes, "phase0": phase0, "check": check,
+            "about": f"cold start to {ratio}/4, window_shift {windows}"}
+
+
+def quarter_failure_case(table):
+    ratio = 29
+
+    # Pair A alone still holds 29/4 in the model, because the fine tracking keeps the
+    # frequency and every other pulse meets an A crossing, so the quarter pulses are
+    # taken out altogether instead.
+    dead = scaled_response(table, 0.0, keys=("response_ab",))
+    writes = writes_for([(RATIO, ratio), (WINDOW, SHORT_WINDOWS), (CONTROL, START)])
+
+    def check(waves, record):
+        end = waves.stop
+        record.check(waves.flag("v(quarter_failed)", end), "quarter_failed not set")
+        check_lock(waves, record, ratio - 1, quarter=False)
+        check_releases(waves, record)
+        fallback = fallback_band(waves)
+        record.check(fallback == waves.code("band", end),
+                     f"band {waves.code('band', end)} at the end, fallback band {fallback}")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_no_runt(waves, record, ratio - 1)
+
+    return {"name": "quarter_failure", "table": dead, "cycles": 5300, "writes": writes,
+            "phase0": 0.3, "check": check,
+            "about": "cold start to 29/4 with no quarter injection, return to 28/4"}
+
+
+def reference_loss_case(table):
+    ratio = 29
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, SHORT_WINDOWS)
+    gap, missing = 500, 40
+    div_period = 8 / (ratio / 4 * deck.REF_HZ)
+
+    def check(waves, record):
+        last = edge_time(gap - 1)
+        back = edge_time(gap + missing)
+        record.check(waves.flag("v(locked)", last) and waves.flag("v(sel0)", last),
+                     "not released in lock before the loss")
+        lost = [when for when in waves.rises("v(ref_lost)") if last < when < back]
+        record.check(bool(lost), "loss not flagged")
+        falls = [when for when in waves.falls("v(gate)") if when > last]
+        delay = (falls[0] - last) / div_period if falls else math.inf
+        print(f"  {record.name}: injection off {delay:.1f} div_clk cycles after the last "
+              "reference edge", flush=True)
+        record.check(falls and falls[0] < back and delay <= 10.5,
+                     f"injection off {delay:.1f} div_clk cycles after the last edge")
+        inside = (waves.time > last + PERIOD) & (waves.time < back)
+        record.check(bool(np.all(waves.select()[inside])), "output stopped in holdover")
+        if falls and falls[0] < back - 4e-9:
+            rate = ring_rate(waves, falls[0] + 2e-9, back - 1e-9)
+            error = rate / (ratio / 4 * deck.REF_HZ) - 1
+            print(f"  {record.name}: holdover frequency error {error:+.3%} (model)",
+                  flush=True)
+            record.check(abs(error) <= 1.5e-3, f"holdover off by {error:+.3%}")
+        rises = [when for when in waves.rises("v(gate)") if when > back]
+        stops = [when for when in waves.falls("v(sel0)") if when > last]
+        record.check(bool(rises) and bool(stops) and stops[0] < rises[0] - 1e-9,
+                     "injection back before the output stopped")
+        record.check(not waves.flag("v(ref_lost)", waves.stop), "loss still flagged")
+        check_lock(waves, record, ratio)
+        check_releases(waves, record, expected=2, preset=True)
+        late = [cycle_of(when) for when in waves.rises("v(sel0)")[1:]
+                if not waves.flag("v(locked)", when + 0.5e-9)]
+        record.check(not late, f"released again without lock at cycles {late}")
+        check_no_runt(waves, record, ratio)
+
+    return {"name": "reference_loss", "table": table, "cycles": 2500, "writes": writes,
+            "phase0": 0.0, "gaps": [(gap, missing)], "check": check,
+            "about": "preset at 29/4, reference gone for 40 cycles, then back"}
+
+
+def short_gap_case(table):
+    ratio = 32
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, 2)
+    gap = 500
+
+    # refmon flags a loss after six div_clk samples without a change, which at 8 is six
+    # reference cycles, so five missing cycles stay one short of it.
+    missing = 5
+
+    def check(waves, record):
+        record.check(waves.flag("v(locked)", edge_time(gap - 1)), "not locked before the gap")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        after = (waves.time > edge_time(gap - 1)) & (waves.time < edge_time(gap + missing + 20))
+        record.check(bool(np.all(waves.data["v(gate)"][after] > 0.5)),
+                     "the gate fell in or after the gap (codes held)")
+
+        # The lock window across the gap counts five short, so lock drops at its end and the
+        # sequence starts again, which the reference loss and supply cases follow to relock.
+        falls = [when for when in waves.falls("v(locked)") if when > edge_time(gap)]
+        if falls:
+            stops = [when for when in waves.falls("v(sel0)") if when > falls[0]]
+            delay = (stops[0] - falls[0]) / PERIOD if stops else math.inf
+            print(f"  {record.name}: lock dropped {cycle_of(falls[0]) - gap} cycles after the "
+                  f"gap, output stopped {delay:.1f} cycles later", flush=True)
+            record.check(delay <= 4, f"output stopped {delay:.1f} cycles after the loss")
+        check_releases(waves, record, preset=True)
+        check_no_runt(waves, record, ratio)
+
+    return {"name": "short_gap", "table": table, "cycles": 750, "writes": writes,
+            "phase0": 0.2, "gaps": [(gap, missing)], "check": check,
+            "about": "preset at 8, reference gone for 5 cycles"}
+
+
+def slow_ring_case(table):
+    ratio = 24
+    scale = 1.6e9 / ring_hz(table, 32, MIDDLE)
+    slow = scaled_table(table, scale)
+
+    # This is the bench's one cold start on the product windows (window_shift 0). An integer
+    # ratio is the cheapest there, about 13,500 cycles, where a quarter ratio searches twice.
+    writes = writes_for([(RATIO, ratio), (CONTROL, START)])
+
+    def check(waves, record):
+        gate = waves.rises("v(gate)")
+        end = gate[0] if gate.size else waves.stop
+        times = np.arange(deck.START + 20 * PERIOD, end - 20 * PERIOD, 20 * PERIOD)
+        rates = [ring_rate(waves, begin, begin + 20 * PERIOD) for begin in times]
+        lowest = min(rates) if rates else math.inf
+        print(f"  {record.name}: slowest ring in the search {lowest / 1e9:.3f} GHz (model)",
+              flush=True)
+        record.check(lowest <= 1.65e9, f"search never met 1.6 GHz ({lowest / 1e9:.3f} GHz)")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_lock(waves, record, ratio)
+        check_releases(waves, record)
+        check_no_runt(waves, record, ratio)
+
+    return {"name": "slow_ring", "table": slow, "cycles": 13700, "writes": writes,
+            "phase0": 0.5, "check": check,
+            "about": f"cold start to 24/4 on the product windows, ring scaled by {scale:.3f}"}
+
+
+def supply_step_case(table):
+    ratio = 29
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, SHORT_WINDOWS)
+    step = 500
+    at = edge_time(step) + 0.5 * PERIOD
+    vdd = table["vdd"]
+
+    def check(waves, record):
+        record.check(waves.flag("v(locked)", at), "not locked before the step")
+        falls = [when for when in waves.falls("v(locked)") if when > at]
+        record.check(bool(falls), "lock not lost after the step")
+        if falls:
+            stops = [when for when in waves.falls("v(sel0)") if when > falls[0]]
+            delay = (stops[0] - falls[0]) / PERIOD if stops else math.inf
+            print(f"  {record.name}: lock lost {cycle_of(falls[0]) - step} cycles after the "
+                  f"step, output stopped {delay:.1f} cycles later", flush=True)
+            record.check(delay <= 4, f"output stopped {delay:.1f} cycles after the loss")
+        failed = waves.flag("v(quarter_failed)", waves.stop)
+        check_lock(waves, record, ratio - 1 if failed else ratio, quarter=not failed)
+        check_releases(waves, record, expected=2, preset=True)
+        late = [cycle_of(when) for when in waves.rises("v(sel0)")[1:]
+                if not waves.flag("v(locked)", when + 0.5e-9)]
+        record.check(not late, f"released again without lock at cycles {late}")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_no_runt(waves, record, ratio)
+
+    return {"name": "supply_step", "table": table, "cycles": 4700, "writes": writes,
+            "phase0": 0.0, "supply": [(0.0, vdd), (at, vdd), (at + 1e-9, 1.01 * vdd)],
+            "check": check, "about": "preset at 29/4, supply up 1 % in lock"}
+
+
+def slipping_case(table):
+    ratio = 29
+    weak = scaled_response(table, 0.02)
+    codes = codes_for(weak, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, 3, control=PRESET_NOW & ~0x2)
+    drift = 3e-3
+
+    def check(waves, record):
+        check_never(waves, record, "v(locked)", "lock reported")
+        begin = waves.ref_edges[-201]
+        error = ring_rate(waves, begin, waves.stop) / (ratio / 4 * deck.REF_HZ) - 1
+        print(f"  {record.name}: ring {error:+.3%} off 29/4 (model)", flush=True)
+        record.check(abs(error) >= 1e-3, f"ring does not slip ({error:+.3%})")
+        check_never(waves, record, "v(cal_failed)", "cal_failed set")
+
+    return {"name": "slipping", "table": weak, "cycles": 900, "writes": writes,
+            "phase0": 0.0, "drift": [(0.0, drift)], "check": check,
+            "about": "preset at 29/4, tracking off, ring 0.3 % fast, injection at 2 %"}
+
+
+def ratio_case(table):
+    codes = codes_for(table, 8 * deck.REF_HZ)
+    writes = writes_for([(RATIO, 23), (RATIO, 41), (WINDOW, 3),
+                         (PRESET, (codes[0] << 10) | codes[1]), (CONTROL, PRESET_NOW)])
+
+    def check(waves, record):
+        check_never(waves, record, "v(en3)", "a quarter ratio was taken")
+        check_lock(waves, record, 32)
+        check_no_runt(waves, record, 32)
+
+    return {"name": "ratio_range", "table": table, "cycles": 450, "writes": writes,
+            "phase0": 0.0, "check": check,
+            "about": "ratios 23 and 41 written, then a preset at the ratio kept"}
+
+
+def calibration_failure_case(table):
+    slow = scaled_table(table, 0.3)
+    writes = writes_for([(WINDOW, 3), (CONTROL, START)])
+
+    def check(waves, record):
+        record.check(waves.flag("v(cal_failed)", waves.stop), "cal_failed not set")
+        check_never(waves, record, "v(sel0)", "output released")
+        check_never(waves, record, "v(gate)", "injection enabled")
+        check_never(waves, record, "v(locked)", "lock reported")
+
+    return {"name": "calibration_failure", "table": slow, "cycles": 600, "writes": writes,
+            "phase0": 0.0, "check": check,
+            "about": "cold start to 8 with the ring at 0.3 of its speed"}
+
+
+def all_cases(table):
+    """Every case, the four short quarter captures first and then the longest first.
+
+    A bench run starts no new case after a failed check, so a broken quarter path fails within
+    the first minute of the run.
+    """
+    cases = [capture_case(table, point) for point in range(4)]
+    cases += [slow_ring_case(table), quarter_case(table, 25, 0.1, windows=2),
+              quarter_failure_case(table), supply_step_case(table),
+              quarter_case(table, 29, 0.6), quarter_case(table, 39, 0.35),
+              reference_loss_case(table)]
+    cases += [slipping_case(table), short_gap_case(table), ratio_case(table),
+              calibration_failure_case(table)]
+    return cases

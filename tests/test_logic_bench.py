@@ -1,0 +1,221 @@
+# Logic bench helpers
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import deck  # noqa: E402
+import export_table  # noqa: E402
+import logic_cases  # noqa: E402
+
+PERIOD = deck.REF_PERIOD
+
+
+def small_table():
+    return {"f0": 3.2e9, "band": 12, "fine": 472, "fine_gain": 1.3e-4, "fine_curve": 0.0,
+            "band_period": 0.04}
+
+
+def test_gap_window_drops_whole_cycles():
+    points = deck.gap_window([(10, 5)])
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    begin = deck.START + 9.8 * PERIOD
+    end = deck.START + 14.8 * PERIOD
+    assert points[1] == pytest.approx((begin, 1.0))
+    assert points[2] == pytest.approx((begin + 10e-12, 0.0))
+    assert points[4] == pytest.approx((end + 10e-12, 1.0))
+
+
+def test_gap_window_refuses_overlaps_and_empty_gaps():
+    with pytest.raises(deck.ModelError):
+        deck.gap_window([(10, 5), (12, 2)])
+    with pytest.raises(deck.ModelError):
+        deck.gap_window([(10, 0)])
+
+
+def test_gap_lines_gate_every_source():
+    sources = ["Vref ref 0 PULSE(0 0.7 1n 20p 20p 1.2n 2.5n)",
+               "Vstrobe strobe 0 PULSE(0 1 1n 0.2p 0.2p 100p 2.5n)"]
+    lines = deck.gap_lines(sources, [(3, 2)])
+    assert lines[0].startswith("Vref_on ref_on 0 PWL(")
+    assert "Vref ref_free 0 PULSE" in lines[1]
+    assert lines[2] == "Bref_gap ref 0 V = V(ref_free) * V(ref_on)"
+    assert "Vstrobe strobe_free 0 PULSE" in lines[3]
+
+
+def test_unpack_flags_reads_each_bit():
+    packed = [0, 2**deck.FLAGS.index("locked") + 2**deck.FLAGS.index("sel0")]
+    flags = deck.unpack_flags(packed)
+    assert list(flags["locked"]) == [0, 1]
+    assert list(flags["sel0"]) == [0, 1]
+    assert list(flags["gate"]) == [0, 0]
+
+
+def test_settled_skips_ramps_that_pass_whole_numbers():
+    # a level of 12 met for one point while two bits ramp from 8 to 5
+    values = [8, 8, 7.3, 12, 5.5, 5, 5]
+    assert list(logic_cases.settled(values)) == [8, 8, 8, 8, 8, 8, 5]
+
+
+def test_half_edges_alternate():
+    time_points = np.linspace(0, 1e-9, 101)
+    phase = 3.2e9 * time_points + 0.1
+    times, rising = logic_cases.half_edges(time_points, phase)
+    assert times[0] == pytest.approx(0.4 / 3.2e9)
+    assert not rising[0]
+    assert np.all(rising[1:] != rising[:-1])
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, 1 / 6.4e9))
+
+
+def test_half_edges_refuse_a_phase_that_falls():
+    with pytest.raises(ValueError):
+        logic_cases.half_edges([0, 1, 2], [0.0, 0.6, 0.5])
+
+
+def test_intervals_and_output_pulses():
+    time_points = np.arange(10.0)
+    spans = logic_cases.intervals(time_points, [0, 1, 1, 1, 0, 0, 1, 1, 1, 1])
+    assert spans == [(1.0, 4.0), (6.0, np.inf)]
+
+    # mux passes whole pulses from the first rise in a span to the next fall after it
+    edges = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 6.5, 7.0, 7.2, 7.5, 8.0])
+    rising = np.arange(edges.size) % 2 == 1
+    widths = logic_cases.output_pulses(edges, rising, spans)
+    assert widths == pytest.approx([0.5] * 5 + [0.2, 0.3, 0.5])
+
+
+def test_crossing_at_rounds_to_quarters():
+    assert logic_cases.crossing_at(10.06) == 0
+    assert logic_cases.crossing_at(3.31) == 1
+    assert logic_cases.crossing_at(0.56) == 2
+    assert logic_cases.crossing_at(7.81) == 3
+    assert logic_cases.crossing_at(0.97) == 0
+
+
+def test_codes_for_lands_on_the_target():
+    table = small_table()
+    for target in (2.4e9, 2.9e9, 3.2e9, 4.0e9):
+        band, fine = logic_cases.codes_for(table, target)
+        assert abs(logic_cases.ring_hz(table, band, fine) / target - 1) < 1e-4
+    with pytest.raises(ValueError):
+        logic_cases.codes_for(table, 50e9)
+
+
+def test_preset_phase_lands_on_the_target():
+    table = dict(small_table(), timing={"pulse_centre": 57e-12, "decision": -5e-12})
+    phase0 = logic_cases.preset_phase0(table, 10, 12, 472, 0.31)
+    assert 0 <= phase0 < 1
+    decision = logic_cases.decision_time(table, 16)
+    band_at = logic_cases.edge_time(11) + logic_cases.BRIDGE_DELAY
+    fine_at = logic_cases.edge_time(12) + logic_cases.BRIDGE_DELAY
+    phase = phase0 + logic_cases.ring_hz(table, 32, 512) * band_at \
+        + logic_cases.ring_hz(table, 12, 512) * (fine_at - band_at) \
+        + 3.2e9 * (decision - fine_at)
+    assert phase % 1 == pytest.approx(0.31)
+
+
+def test_writes_fall_on_reference_edges():
+    writes = logic_cases.writes_for([(1, 29), (4, 2)])
+    assert [logic_cases.cycle_of(when) for when, _, _ in writes] == [4, 6]
+    assert [(address, data) for _, address, data in writes] == [(1, 29), (4, 2)]
+
+
+def test_export_table_puts_the_band_line_through_both_ends(tmp_path):
+    fit = dict(small_table(), corner="tt_0p70v_25c", vdd=0.7, frequency=3.2e9,
+               fine_points=[], swing=1.0, vcm=0.2, polarity=[1] * 6, response_a={},
+               response_ab={}, curve={}, timing={}, supply_gain=0.0)
+    source = tmp_path / "model_fit.json"
+    source.write_text(json.dumps(fit))
+    output = tmp_path / "table.json"
+    table = export_table.export(source, "a test run", output)
+    written = json.loads(output.read_text())
+    assert written["generated"]["model_run"] == "a test run"
+    assert str(source) in written["generated"]["command"]
+    assert written["supply_gain"] == export_table.SUPPLY_GAIN
+    low, high = sorted(table["generated"]["band_period_ends"])
+    assert low <= table["band_period"] <= high
+
+
+def test_export_table_refuses_a_partial_fit(tmp_path):
+    source = tmp_path / "model_fit.json"
+    source.write_text(json.dumps({"f0": 3.2e9}))
+    with pytest.raises(ValueError):
+        export_table.export(source, "a test run", tmp_path / "table.json")
+
+
+def test_committed_table_is_generated():
+    table = logic_cases.load_table()
+    assert "export_table.py" in table["generated"]["command"]
+    assert table["corner"] == "tt_0p70v_25c"
+
+
+def write_raw(path, names, rows, flags="real"):
+    header = ["Title: test", "Date: now", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{n}\t{name}\tvoltage" for n, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_read_raw_takes_the_named_vectors(tmp_path):
+    path = tmp_path / "case.raw"
+    write_raw(path, ["time", "v(ph)", "v(flags)"], [[0, 0.5, 0], [1e-9, 3.7, 64], [2e-9, 6.9, 64]])
+    data = deck.read_raw(path, ["v(flags)", "v(ph)"], 2e-9)
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["v(ph)"]) == [0.5, 3.7, 6.9]
+    assert list(data["v(flags)"]) == [0, 64, 64]
+
+
+def test_read_raw_refuses_short_or_partial_runs(tmp_path):
+    path = tmp_path / "case.raw"
+    write_raw(path, ["time", "v(ph)"], [[0, 0.5], [1e-9, 3.7]])
+    with pytest.raises(deck.ModelError):
+        deck.read_raw(path, ["v(ph)"], 2e-9)
+    with pytest.raises(deck.ModelError):
+        deck.read_raw(path, ["v(codes)"], 1e-9)
+    path.write_bytes(path.read_bytes()[:-5])
+    with pytest.raises(deck.ModelError):
+        deck.read_raw(path, ["v(ph)"], 1e-9)
+
+
+def ctrl_run(**options):
+    run = {"name": "case", "logic": "ctrl", "cycles": 20, "phase0": 0.0,
+           "writes": logic_cases.writes_for([(logic_cases.CONTROL, logic_cases.START)]),
+           "output_select": True, "max_step": 100e-12, "program": "ctrl_model.vvp"}
+    run.update(options)
+    return run
+
+
+def test_ctrl_options_change_only_the_logic_model_and_the_output():
+    table = logic_cases.load_table()
+    plain, _, _ = deck.loop_deck(table, ctrl_run())
+    fast, probes, _ = deck.loop_deck(table, ctrl_run(raw=True, program="/run/ctrl_model.so"))
+    assert 'simulation="ivlng" sim_args=["ctrl_model.vvp"]' in plain
+    assert "wrdata case.txt" in plain and "filetype" not in plain
+    assert '.model ctrl_logic d_cosim simulation="/run/ctrl_model.so" delay=1e-12' in fast
+    assert "write case.raw " + " ".join(probes) in fast and "wrdata" not in fast
+    assert circuit(fast) == circuit(plain)
+
+
+def circuit(text):
+    return [line for line in text.split(".tran")[0].splitlines() if "d_cosim" not in line]
+
+
+def test_cold_starts_use_the_short_windows_where_they_can():
+    table = logic_cases.load_table()
+    windows = {}
+    for case in logic_cases.all_cases(table):
+        written = [data for _, address, data in case["writes"] if address == logic_cases.WINDOW]
+        windows[case["name"]] = written[-1] if written else 0
+    assert windows["slow_ring"] == 0
+    assert windows["cold_25"] == 2
+    for name in ("cold_29", "cold_39", "quarter_failure", "supply_step",
+                 "reference_loss"):
+        assert windows[name] == 3
