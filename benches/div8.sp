@@ -22,8 +22,16 @@ Cdiv_clk div_clk 0 {1f*cscale}
 
 .control
 set num_threads=1
+
+* Solver and saved traces
+option klu
+save v(div_clk)
+
+* Run from the supply ramp
 let tstop = 500p + 10*8*tclk_in
+echo "div8 bench: running transient"
 tran 1p $&tstop uic
+echo "div8 bench: measuring"
 
 * Measure five divided periods after start-up
 let half = vdd_level/2

@@ -49,6 +49,11 @@ Cstrobe strobe 0 {cwire}
 
 .control
 set num_threads=1
+
+* Solver and saved traces
+option klu
+save v(vdd) v(g0) v(g3) v(strobe) i(vblk)
+
 echo "pulse bench: running transient"
 run
 

@@ -30,8 +30,9 @@ First review
        N mod 4 must hold on every cycle.
      - The tracking RTL testbench and the control logic's Icarus testbench (a behavioural
        ring written in SystemVerilog) start from each of the four capture points. The loop
-       bench starts the transistor loop 150 degrees past the A rising crossing. The ngspice
-       logic bench around the model is not built yet.
+       bench starts the transistor loop 150 degrees past the A rising crossing. The logic bench
+       around the model starts injection at each of the four crossings (capture_0 to
+       capture_3).
    * - 2
      - Fallback at 28/4 and quarter at 29/4 differ by 3.6 %, four times any lock range, and
        may lie in different bands, so one fine search cannot serve both.
@@ -39,8 +40,9 @@ First review
      - Each ratio gets its own band and fine search with the output stopped and injection
        off. The fallback codes are kept for the return.
      - The control logic's Icarus testbench runs 25/4, 29/4 and 39/4 with fallback and
-       quarter codes in different bands, and a quarter failure with the return to N - 1.
-       The ngspice logic bench around the model is not built yet.
+       quarter codes in different bands, and a quarter failure with the return to N - 1, and
+       so does the logic bench around the model (cold_25, cold_29, cold_39,
+       quarter_failure).
    * - 3
      - A reference that returns after a loss, or a gap shorter than the loss threshold, lets
        pulses reach the ring before the sequencer can stop the output, and one pull of 40
@@ -50,16 +52,17 @@ First review
      - refmon clears inj_gate at once from the div_clk domain, and only the sequencer sets
        it again, after the mux acknowledges stop and a new fine search.
      - The control logic's Icarus testbench covers the loss, the return and a gap of five
-       missing cycles. The mux bench on transistors (row 6 of the specification) and the
-       ngspice logic bench are not built yet.
+       missing cycles, and the logic bench around the model runs a 40-cycle loss and a gap one
+       cycle shorter than the loss threshold (reference_loss, short_gap). The mux bench on
+       transistors (row 6 of the specification) is not built yet.
    * - 4
      - A 5-bit bank with a capacitor ratio of 3 covers neither end of the range over corners,
        and its top step nearly fills the fine range, leaving 3 % overlap.
      - critical
      - A 6-bit bank spanning at least 4.5 at typical, a fine range of at least 12 %, and
        ring cell delay targets set per corner.
-     - The bands bench at all three corners (band_low, band_high, band_overlap). band_search
-       needs the logic's band search and is not built yet.
+     - The bands bench at all three corners (band_low, band_high, band_overlap, and
+       band_search with the logic's own search on the measured table).
    * - 5
      - A bang-bang integrator dithers one fine LSB. With an LSB of 0.05 % and a correction
        of 0.3 the settled edge moves about 3 ps in four cycles, over the 2 ps wander row.
@@ -67,8 +70,8 @@ First review
      - A 10-bit fine DAC with an LSB of at most 0.015 %, a correction of at least 0.5, the
        frequency error taken over at least 40 reference cycles and the wander at the last
        edge before each pulse.
-     - The loop bench rows lock_quarter and lock_quarter_wander. model_agreement and the
-       model's wander row are not built yet.
+     - The loop bench rows lock_quarter, lock_quarter_wander and model_agreement, and the
+       model bench row model_lock_fallback_wander.
    * - 6
      - The quarter lock range at 29/4 is below 1.7 % times the correction. A ring slipping
        by 0.2 to 0.4 % reads within one count on a 256-cycle window, so lock was reported
@@ -77,9 +80,10 @@ First review
      - Quarter correction of at least 0.5 measured with A and B fired together, a lock
        range of at least 0.4 %, final fine steps counted over 4096 cycles, and lock on
        1024-cycle windows with every snapshot agreeing.
-     - lockdet is built, and the control logic's Icarus testbench has a ring slipping at
-       0.3 % that never reports lock. The quarter correction and lock range rows come with the
-       injection bench.
+     - lockdet is built, and the control logic's Icarus testbench and the logic bench around
+       the model (slipping) have a ring slipping at 0.3 % that never reports lock. The loop
+       bench measures the quarter correction and the lock range at every corner
+       (beta_quarter, lock_range_quarter).
    * - 7
      - samp was read on the reference edge that launches the next strobe, racing the
        receiver, strobe and comparator, so the logic could take a stale decision.
@@ -135,7 +139,8 @@ checked with the shortest run that could show it, where the part exists.
      - refmon samples a 3-bit Gray counter clocked by ref and flags a loss only when the
        sampled value has not changed for 6 div_clk cycles.
      - refmon is built to this rule. The control logic's Icarus testbench runs a band search
-       past 1.58 GHz with no false loss. The ngspice logic bench is not built yet.
+       past 1.58 GHz with no false loss, and the logic bench around the model runs a cold start
+       on the product's windows whose search meets a ring at 1.6 GHz (slow_ring).
    * - 12
      - Twelve inverters in one loop have a DC state with alternate nodes high and low, held by
        the main inverters against the latches. No bench started the ring from power-up, so a
@@ -165,8 +170,8 @@ checked with the shortest run that could show it, where the part exists.
        again, relocks, and falls back if quarter mode fails. The supply step in quarter lock
        goes into the logic and mux benches.
      - The sequencer has the exit, and the control logic's Icarus testbench takes it on a
-       2.5 % supply step and on its return. The 1 % step in the ngspice logic bench and in the
-       mux bench is not built yet.
+       2.5 % supply step and on its return. The logic bench around the model takes it on a 1 %
+       step in quarter lock (supply_step). The step in the mux bench is not built yet.
 
 Review of the first loop
 ------------------------
@@ -205,15 +210,16 @@ was found in the loop's own waveforms.
      - The sequencer records the pull and steps it back on a loss. The tracking RTL testbench
        settles a start 0.3 % off within 60 cycles at β of 0.18 and 0.25. The loop bench measures
        β, the pull and the lock range at every corner: with the decision near the middle of the
-       lock region β is 0.63 at typical and 0.44 at the slow corner, the pull is about -0.5 % and
-       the lock range 0.6 to 0.75 %. The holdover bench is not built yet.
+       lock region β is 0.61 at typical, 0.64 at the fast corner and 0.36 to 0.49 at the slow
+       corner (listed), the pull is -0.3 to -0.5 % and the lock range 0.58 to 0.73 %. The
+       holdover bench is not built yet.
    * - 17
      - A sampler offset moves rising and falling decisions apart, so at quarter and
        half-integer ratios the edge follows drift inside a dead zone of up to ±5 ps.
      - major
      - An offset trim on the A and B samplers, or an offset small enough by design, and a slow
        drift with the measured offsets in the model's wander run.
-     - The model bench's drift run at 29/4 with the offsets of six seeded samplers (0.53 ps of
+     - The model bench's drift run at 29/4 with the offsets of six seeded samplers (0.81 ps of
        wander at typical in the model). The sampler offset row stays on the pending list until
        the sampler with an isolated input is drawn.
    * - 18

@@ -196,8 +196,12 @@ registers are read back in the Icarus testbenches.
 ## Model fine search with shortened windows
 With the count windows an eighth of the product's, the logic's own fine search landed at code
 549 against 472 at typical (1 % fast), outside the lock range, and the lock timeout restarted
-the sequence. The model bench therefore starts the logic through its PRESET command with the
-transistor codes.
+the sequence. The cause was in seq: the fine correction shifted the count error by
+window_shift + 1 in two bits, which wraps to 0 at window shift 3, so the long-window correction
+moved 1 LSB a count instead of 16. The sum is now three bits wide, and the control logic
+testbench has a cold start to 29/4 at window shift 3 (released after 3,749 reference cycles).
+The model bench still starts the logic through its PRESET command with the transistor codes,
+because that costs fewer cycles.
 
 ## Model pulse narrower than its delay
 A model pulse narrower than the measured delay had to run the ring phase backwards to give it.
@@ -209,3 +213,84 @@ added outside idt, and wrdata needs numdgt=12 to keep time points 10 fs apart.
 The whole transistor loop at the slow corner wrote time points closer than the eight digits
 that wrdata prints, so its waveform file had a time column that did not increase and the bench
 stopped reading it. The loop decks now print 12 digits, as the model deck already did.
+
+## Bunched phase-response pulses at the fast corner
+Each fallback pulse pulled the ring by about -8.4 ps at the fast corner, which the golden-ratio
+delays did not allow for, so the twelve pulses bunched in three groups and the decision instant
+lay in a 60 ps gap. The least-squares fit swung through the gap (beta -2.74, pull -3.0 %), the
+model's ring ran backwards during a pulse, and the cold start stopped. The response is now
+measured in a coarse run that allows for the mean pull, then a run aimed at the decision bracket
+and the widest gaps, at the same simulated length. The series is fitted with a curvature penalty
+chosen by leave-one-out error, and a fit that slows the ring below a tenth of its rate during a
+pulse is refused.
+
+## Quarter step mismatch at the slow corner
+The 21.5 % step mismatch at the slow corner depended on where the tracking dither stood when the
+step came. Moving the model's decision instant by 0.1 to 0.2 ps changed it by up to 8 points with
+the same fit. With the aimed pulses the figure was 16.4 % (loop bench at the slow corner), and
+moving the decision instant gives 15.4 to 18.4 %.
+
+## Selector bench on the kit's extracted cells
+The clock selector bench took 6 to 6.5 minutes a corner. Its deck instantiates only the kit
+inverter, so the selector's gates and flip-flops come from the kit's extracted netlists (2,674
+equations against 417 with the schematic netlists), at about 12 ms a 1 ps time point. The
+measures took under 6 s. KLU and a short save list cut the run by a quarter to a third with the
+same figures. The divider and pulse benches use KLU too.
+
+## Dead pair B still locks quarter mode in the model
+With pair B's injection removed, the model still held 29/4, because every other pulse meets an A
+crossing and the fine tracking takes up the rest. The logic bench's quarter failure case
+therefore removes the quarter injection altogether.
+
+## Time step collapse at the fast corner
+At ff_0p735v_m40c and -40 C, Newton stopped converging on nets driven by kit inverters whenever a
+fast edge drove the output past the rail, at every step size down to 1e-24 s: the strobe and the
+load-inverter outputs of the sampler bench, div_n and ref_in in the analog top. Gear
+integration, KLU, gmin, itl4, trtol, looser tolerances, other inverter flavours and switching
+off the gate-current and GIDL models did not help, and the same decks at typical and -40 C or at
+fast and 25 C ran clean. The sampler bench now loads its strobe and load-inverter nets with the
+wire load like every other net, and the analog top's decks at the fast corner carry
+`.options cshunt=3e-17` (0.03 fF on every node, a fifth of a wire load). That shunt slows the ring
+by 0.12 % at a fixed code, and 0.01 fF was not enough. The device-level cause is not known.
+
+## Lock count lost at a window boundary
+At the fast corner the transistor run started in lock lands about 24 ps early, and the settled
+pattern puts an output edge 4 ps after the reference edge where the first count window opened,
+so the first window counted 28 while the start settled. Both windows now open at the reference
+edge of the settled pattern that lies farthest from an output edge.
+
+## Correction sign read one decision early
+The loop bench read track's decisions at the reference falls from the step on, but track
+registers a decision on the reference edge after its strobe, so the first decision read was the
+last one before the step. The fourth decision came with the ring 2 to 4 ps from its new lock
+point, inside the samplers' offsets, and read late in one typical run, which turned the sign
+row to -1 with a loop that followed the step. The decisions are now read one edge later, and
+every decision made while the ring is more than 8 ps from its new lock point must read early.
+
+## Model settling run too short at the slow corner
+At the slow corner the preset code lay 42 LSB below the model's lock code, and after 160 cycles
+the tracking gain was still shifting down, so the window caught 3.9 ps of wander. The model now
+settles for 320 cycles before its window (0.6 to 0.7 ps in the same table).
+
+## Icarus cosimulation cost
+d_cosim steps its co-simulator at every accepted time point. With Icarus, vvp runs in a thread of
+its own, so every step costs a pair of thread wake-ups, about a third of a logic-bench run's
+processor time. The logic bench's cases therefore use a Verilator library built once per run
+(`ngspice vlnggen`), which halved the bench's processor time. The reset test stays in Icarus.
+
+## Verilator reset
+rst_n starts low, so Verilator saw no falling edge and never ran the asynchronous reset: the
+registers started at zero and the fine code took another path. The library is built with
+`--x-initial-edge`, which takes the low start as an edge, as Icarus does.
+
+## 25/4 at window shift 3
+At window shift 3 the band search counts over 32 cycles, where one count is about one band step,
+and the fallback and quarter codes of 25/4 both landed in band 20. The 25/4 case of the logic
+bench runs at window shift 2 (bands 20 and 19).
+
+## Phase-response runs above 3 ps
+A 6 ps ceiling made the phase-response deck fail its time step on ref_in at typical, and a 4 ps
+ceiling ran but lengthened the ring period by 0.06 %. The transistor characterisation therefore
+stays at 3 ps, and the model bench saves its time elsewhere: the in-place sampler run is gone,
+because the sampler polarity and the pair swing are read from the phase-response runs, and the
+first pulse comes 2.45 ns after the start instead of 4 ns.

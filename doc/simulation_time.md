@@ -43,26 +43,32 @@ specification's two-run form at every corner, and the whole loop is the make tar
 
 | Bench | Content | Measured per corner | Run |
 |---|---|---|---|
-| loop | 2 free runs, quarter phase response (12 pulses), model settling run (172 cycles), alignment run (3 cycles), transistor run started in lock (20 cycles) | 1,107 s at typical with 16 pulses and 17 cycles | signoff sim loop, tt |
-| model | 4 free runs, sampler in place, 6 seeded samplers, fallback phase response (12 pulses), 2 or 3 cold starts of 450 cycles, drift run of 450 cycles, step run | 570 s of characterisation at typical with 14 pulses, about 15 minutes in all | signoff sim model, tt |
+| loop | 2 free runs, quarter phase response (5 coarse and 5 aimed pulses in two runs), model settling run (332 cycles), alignment run (1 cycle), transistor run started in lock (19 cycles) | 1,184 s at ss; about 1,100 s at tt and ff | signoff sim loop, each corner, this revision |
+| model | 4 free runs, 6 seeded samplers, fallback phase response (5 coarse and 5 aimed pulses, first pulse 2.45 ns after the start, sampler polarity and pair swing read from the same runs), 2 cold starts of 450 cycles at a 10 ps ceiling, drift and step runs at 30 ps | 532 s at ss; 637 s at tt and 853 s at ff before the cold starts moved to 10 ps | signoff sim model, each corner, this revision |
+| logic | reset test in Icarus, then 15 cases of the whole logic, compiled with Verilator, around the model | 14 processor-minutes, 5.5 minutes of wall time at three cases at a time | signoff sim logic |
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
-| pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks | 0.5 to 3 minutes each | signoff sim |
-| clk_mux | mux and output buffer through a ring, stop, reference and ring sequence | about 6 minutes | signoff sim clk_mux |
-| logic | reset test in Icarus | under a minute, one corner | signoff sim logic |
+| clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
+| pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |
 
-The two planted faults rerun their rows at every corner: the ring-cell fault reruns the ring
-deck (25 s) and the sampler fault reruns the whole model bench. By these figures the benches add
-up to about 190 to 200 core-minutes, over the 180 allowed.
+The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
+corner (25 s each), the sampler fault the whole model bench at every corner, and the
+quarter-step fault the logic bench, which starts no case after its first failed check and so
+stops within a minute. By these figures, measured with four to seven other runs on the
+machine, the benches add up to about 185 to 190 core-minutes, still over the 180 allowed. The
+model bench, run six times, is the largest item. This miss stands on the pending list.
 
-A clean clone's `bash .ci/run` with an empty HOME took 50 minutes 56 seconds of wall time on 8
-cores and 211 minutes of user time, so the benches exceed the 180 core-minutes and a 2-core
-machine would need about 105 minutes, close to CI's 120. The spec group ran for 2,007 s and the
-faults for 962 s. At the fast corner the loop bench took 1,926 s and the model bench's phase
-response ran at a 1.5 ps step after a collapse at 3 ps, which makes the fast corner the longest
-item of both benches. This miss stands on the pending list.
+At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
+ceiling with no retry. Side by side with the typical corner, the transistor run started in lock
+took 929 s at ff against 894 s at tt, where the clean clone's run before this revision took
+1,134 s and 575 s. The alignment run now covers one cycle (47 to 63 s against 92 and 181 s).
 
-The model costs 0.10 to 0.17 s of one thread a reference cycle, about 150 times less than the
-whole transistor loop, and almost all of each model bench goes into its transistor
-characterisation. The phase-response runs (about 30 s of one thread a pulse) and the transistor
-run started in lock are the largest items.
+The previous clean clone's `bash .ci/run` with an empty HOME, before the repairs above, took 50
+minutes 56 seconds of wall time on 8 cores and 211 minutes of user time.
+
+The model costs 0.10 to 0.17 s of one thread a reference cycle at its 3 ps ceiling, about 150
+times less than the whole transistor loop, and 0.03 to 0.05 s at the 10 ps of the cold starts.
+The logic bench's runs take a 100 ps ceiling and Verilator, about 0.02 s a reference cycle.
+Almost all of each model bench goes into its transistor characterisation. The phase-response
+runs (about 30 s of one thread a pulse) and the transistor run started in lock are the largest
+items.
 

@@ -1,0 +1,31 @@
+# Quarter correction at the slow corner
+
+The row beta_quarter asks for a quarter correction between 0.5 and 0.9 at every corner: the
+slope of the phase response of one pulse on A and B together, taken at the sampler's decision
+instant. The loop bench measures it on transistors at 29/4 from single pulses fired at the
+free-running ring at the preset codes, and fits the shifts with a Fourier series. It is met at
+typical (0.61) and at the fast corner (0.64) and missed at ss_0p665v_125c.
+
+| Attempt | Change | β at ss | Pull at ss | Run |
+|---|---|---|---|---|
+| 1 | decision instant moved near the middle of the lock region (strobe from the replica's first stage), pulse width trim 10 | 0.45 | -0.30 % | loop bench, clean-clone sign-off of the revision that repaired design review case 20 |
+| 2 | wider pulse, trim 11 | 0.455 | larger than at trim 10 | injection bench at ss, before the repairs of this revision |
+| 3 | pulses aimed at the decision instant and the widest gaps, fitted with a penalised series (a change of the measurement, not of the circuit) | 0.49 and 0.36 | -0.31 and -0.34 % | loop bench at ss, two runs of this revision |
+
+## What the attempts showed
+
+The slow corner's phase response is nowhere steeper than about 0.5 over the lock region, so
+moving the decision instant within it cannot reach the row. A wider pulse adds little slope and
+more pull, because the ring's response to a longer pulse saturates. The slope read from single
+pulses also scatters by about ±0.07 with the positions that the pulses land on, because the
+response has a kink near the decision instant.
+
+The transistor loop itself corrects a little faster than the single pulses suggest. In the run
+started in lock at ss the edge took up a 20 ps reference step as 20.9, 12.1, 5.8 and 3.7 ps in
+successive cycles, a decay of 0.48 to 0.64 a cycle, so the loop's own correction is about 0.45.
+
+Raising the switch's gate drive would raise β at every corner together, and the fast corner
+(0.64) leaves room for about 1.4 times the present strength before it reaches 0.9, while the
+slow corner needs about 1.4 times to reach 0.5. The pulse generator and phase selector are still
+sized for a larger switch than the one in use, so resizing the drivers is the next step, and the
+row stays on the pending list until then.
