@@ -357,12 +357,29 @@ def check_no_runt(waves, record, ratio):
 
 
 def check_releases(waves, record, expected=1, preset=False):
+    """Release count, every release in lock (after the first when the codes are preset)."""
     rises = waves.rises("v(sel0)")
     record.check(len(rises) == expected, f"{len(rises)} releases, {expected} expected")
-    if not preset:
-        early = [cycle_of(when) for when in rises if not waves.flag("v(locked)", when + 0.5e-9)]
-        record.check(not early, f"released without lock at cycles {early}")
+    judged = rises[1:] if preset else rises
+    early = [cycle_of(when) for when in judged if not waves.flag("v(locked)", when + 0.5e-9)]
+    record.check(not early, f"released without lock at cycles {early}")
     record.check(not np.any(waves.data["v(sel1)"] > 0.5), "out_sel[1] set")
+
+
+def check_stop_after_loss(waves, record, origin, what):
+    """The output stops within four reference cycles of the first lock loss after origin.
+
+    Returns whether lock was lost at all.
+    """
+    falls = [when for when in waves.falls("v(locked)") if when > edge_time(origin)]
+    if not falls:
+        return False
+    stops = [when for when in waves.falls("v(sel0)") if when > falls[0]]
+    delay = (stops[0] - falls[0]) / PERIOD if stops else math.inf
+    print(f"  {record.name}: lock dropped {cycle_of(falls[0]) - origin} cycles after the "
+          f"{what}, output stopped {delay:.1f} cycles later", flush=True)
+    record.check(delay <= 4, f"output stopped {delay:.1f} cycles after the loss")
+    return True
 
 
 def check_lock(waves, record, ratio, quarter=None):
@@ -510,9 +527,6 @@ def reference_loss_case(table):
         record.check(not waves.flag("v(ref_lost)", waves.stop), "loss still flagged")
         check_lock(waves, record, ratio)
         check_releases(waves, record, expected=2, preset=True)
-        late = [cycle_of(when) for when in waves.rises("v(sel0)")[1:]
-                if not waves.flag("v(locked)", when + 0.5e-9)]
-        record.check(not late, f"released again without lock at cycles {late}")
         check_no_runt(waves, record, ratio)
 
     return {"name": "reference_loss", "table": table, "cycles": 2500, "writes": writes,
@@ -539,13 +553,7 @@ def short_gap_case(table):
 
         # The lock window across the gap counts five short, so lock drops at its end and the
         # sequence starts again, which the reference loss and supply cases follow to relock.
-        falls = [when for when in waves.falls("v(locked)") if when > edge_time(gap)]
-        if falls:
-            stops = [when for when in waves.falls("v(sel0)") if when > falls[0]]
-            delay = (stops[0] - falls[0]) / PERIOD if stops else math.inf
-            print(f"  {record.name}: lock dropped {cycle_of(falls[0]) - gap} cycles after the "
-                  f"gap, output stopped {delay:.1f} cycles later", flush=True)
-            record.check(delay <= 4, f"output stopped {delay:.1f} cycles after the loss")
+        check_stop_after_loss(waves, record, gap, "gap")
         check_releases(waves, record, preset=True)
         check_no_runt(waves, record, ratio)
 
@@ -592,20 +600,11 @@ def supply_step_case(table):
 
     def check(waves, record):
         record.check(waves.flag("v(locked)", at), "not locked before the step")
-        falls = [when for when in waves.falls("v(locked)") if when > at]
-        record.check(bool(falls), "lock not lost after the step")
-        if falls:
-            stops = [when for when in waves.falls("v(sel0)") if when > falls[0]]
-            delay = (stops[0] - falls[0]) / PERIOD if stops else math.inf
-            print(f"  {record.name}: lock lost {cycle_of(falls[0]) - step} cycles after the "
-                  f"step, output stopped {delay:.1f} cycles later", flush=True)
-            record.check(delay <= 4, f"output stopped {delay:.1f} cycles after the loss")
+        lost = check_stop_after_loss(waves, record, step, "step")
+        record.check(lost, "lock not lost after the step")
         failed = waves.flag("v(quarter_failed)", waves.stop)
         check_lock(waves, record, ratio - 1 if failed else ratio, quarter=not failed)
         check_releases(waves, record, expected=2, preset=True)
-        late = [cycle_of(when) for when in waves.rises("v(sel0)")[1:]
-                if not waves.flag("v(locked)", when + 0.5e-9)]
-        record.check(not late, f"released again without lock at cycles {late}")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         check_no_runt(waves, record, ratio)
 

@@ -101,13 +101,6 @@ def seeded_offsets(sim):
     try:
         with contextlib.redirect_stdout(captured):
             sampler_offset.sampler_offset_bench(sim)
-    except BenchError as error:
-        # The seeded sampler deck loses its time step at the fast corner. Only the drift run
-        # needs these offsets, so it is left out there and said so.
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"  seeded sampler run failed ({error}), so the drift run is left out", flush=True)
-        return None
     finally:
         sampler_offset.OFFSET_SEEDS = saved
     found = re.findall(r"^seed (\d+): offset (\S+) mV", captured.getvalue(), re.MULTILINE)
@@ -340,10 +333,7 @@ def model_runs(sim, table):
     print(f"model_s_per_ref_cycle = {max(result['cost'] for result in results):.3f}")
 
     # drift with the seeded offsets, then step the reference
-    if table["seeded_offsets"] is None:
-        print("drift run left out: no seeded sampler offsets at this corner", flush=True)
-    else:
-        drift_run(model_sim, table)
+    drift_run(model_sim, table)
     response = phase_step_response(model_sim, table)
     print("cycle after 20 ps step: edge position, ps")
     for n, value in enumerate(response):

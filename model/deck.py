@@ -407,17 +407,16 @@ def loop_deck(table, run):
                       "Bflags flags 0 V = " + " + ".join(
                           f"{2**k}*V({flag})" for k, flag in enumerate(FLAGS))]
             probes = ["v(ph)", "v(codes)", "v(flags)"]
-    if run["logic"] == "ctrl" and run.get("raw"):
-        lines += [f".tran 1p {stop:.6e} 0 {ceiling:.1e}", ".control", "set filetype=binary",
-                  "save " + " ".join(probes), "run", "rusage totiter tranpoints",
-                  f"write {run['name']}.raw " + " ".join(probes), "echo bench_done", "quit",
-                  ".endc", ".end", ""]
-        return "\n".join(lines), probes, stop
     # Print 12 digits, because time points 10 fs apart near the strobe merge at the default 8.
-    lines += [f".tran 1p {stop:.6e} 0 {ceiling:.1e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "set numdgt=12", "save " + " ".join(probes), "run",
-              "rusage totiter tranpoints", f"wrdata {run['name']}.txt " + " ".join(probes),
-              "echo bench_done", "quit", ".endc", ".end", ""]
+    if run["logic"] == "ctrl" and run.get("raw"):
+        output = ["set filetype=binary"]
+        write = f"write {run['name']}.raw "
+    else:
+        output = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+        write = f"wrdata {run['name']}.txt "
+    lines += [f".tran 1p {stop:.6e} 0 {ceiling:.1e}", ".control", *output,
+              "save " + " ".join(probes), "run", "rusage totiter tranpoints",
+              write + " ".join(probes), "echo bench_done", "quit", ".endc", ".end", ""]
     return "\n".join(lines), probes, stop
 
 
