@@ -201,13 +201,15 @@ def fine_sweep(sim, fine):
     return line.points
 
 
-def supply_frequency(sim, name, period, vdd_scale, step=None):
-    """Ring frequency at mid band and mid code, and the step it was run at."""
+def supply_frequency(sim, name, period, vdd_scale, step=None, band=2**(BAND_BITS - 1),
+                     fine=MIDDLE):
+    """Ring frequency at one band and fine code (mid band and mid code unless given), and the
+    step it was run at."""
     length = START_TIME + (SETTLE_CYCLES + SUPPLY_CYCLES) * period * LENGTH_MARGIN
-    segment = [(2**(BAND_BITS - 1), length, START_TIME + SETTLE_CYCLES * period)]
+    segment = [(band, length, START_TIME + SETTLE_CYCLES * period)]
     if step is None:
         step = min(period / STEPS_PER_CYCLE / STEP_MARGIN, MAX_STEP)
-    periods, used = sweep(sim, name, MIDDLE, segment, step, vdd_scale)
+    periods, used = sweep(sim, name, fine, segment, step, vdd_scale)
     return 1 / periods[0], used
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bands import bands_bench  # noqa: E402
+from holdover import holdover_bench  # noqa: E402
 from injection import injection_bench  # noqa: E402
 from logic import logic_bench  # noqa: E402
 from loop import codes_bench, loop_bench, pilot_bench  # noqa: E402
@@ -15,7 +16,7 @@ from sampler_offset import sampler_offset_bench  # noqa: E402
 from simulator import Simulator, environment  # noqa: E402
 
 BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_bench, "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
-           "sampler_offset": sampler_offset_bench}
+           "sampler_offset": sampler_offset_bench, "holdover": holdover_bench}
 
 
 def main(argv):

@@ -126,11 +126,15 @@ def ring_model(table, phase0):
     return f".model ring ring_ilo {fields}"
 
 
-def pulse_train(name, node, high, first, width, edge, count=None, step=None):
-    """Periodic pulse on the reference grid, or a PWL list when the reference steps."""
+def pulse_train(name, node, high, first, width, edge, count=None, step=None, last=None):
+    """Periodic pulse on the reference grid, or a PWL list when the reference steps.
+
+    last, where given, ends a periodic train after that many pulses.
+    """
     if step is None:
+        ending = "" if last is None else f" {int(last)}"
         return (f"V{name} {node} 0 PULSE(0 {high} {first:.6e} {edge:.3e} {edge:.3e} "
-                f"{width:.6e} {REF_PERIOD:.6e})")
+                f"{width:.6e} {REF_PERIOD:.6e}{ending})")
     at, size = step
     points = ["0 0"]
     for n in range(count):
@@ -354,9 +358,13 @@ def loop_deck(table, run):
     step = run.get("step")
     high = REF_PERIOD / 2 - 20e-12
     timing = table["timing"]
+
+    # A gap that runs to the end of the run ends the pulse trains where it begins, because
+    # every edge of a train is a breakpoint even while the gap holds it at zero.
+    final = [first for first, count in run.get("gaps") or [] if first + count >= cycles]
+    last = min(final) if final else None
     if step is None:
-        reference = (f"Vref ref 0 PULSE(0 {vdd} {START - 10e-12:.6e} 20p 20p {high:.6e} "
-                     f"{REF_PERIOD:.6e})")
+        reference = pulse_train("ref", "ref", vdd, START - 10e-12, high, 20e-12, last=last)
     else:
         reference = pulse_train("ref", "ref", vdd, START - 10e-12, high, 20e-12, cycles + 1, step)
     top = pulse_width(table) - PULSE_EDGE
@@ -367,8 +375,9 @@ def loop_deck(table, run):
     ceiling = run.get("max_step", MAX_STEP)
     sources = [
         reference,
-        pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step),
-        pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step),
+        pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step, last),
+        pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step,
+                    last),
     ]
     if run.get("gaps"):
         sources = gap_lines(sources, run["gaps"], step)
