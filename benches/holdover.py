@@ -22,7 +22,10 @@ STEPS = (+1, -1)
 SUPPLY_STEP = 0.01
 SUPPLY_RAMP = 1e-9
 
-# Quarter phase response: 5 coarse pulses and 2 aimed ones, the first 2.45 ns after the start
+# Quarter phase response: 5 coarse pulses, then 2 that split the coarse decision bracket in
+# three, the first pulse of each run 2.45 ns after the start. With one of the two aimed into a
+# gap instead, the bracket stayed 14 ps wide and the pull at the fast corner came out 0.11 %
+# short of the loop bench's.
 RESPONSE_POINTS = 9
 RESPONSE_LEAD = 2.45e-9
 
@@ -212,9 +215,9 @@ def read_hold(waves, table, fine, sign):
           f"loss, {held} held (pull {pull_codes:+d} codes) "
           f"{result['held_after'] * 1e9:.1f} ns after the last edge", flush=True)
     print(f"  {name}: largest error {result['error'] * 100:+.3f} %, before the hold "
-          f"{result['unheld'] * 100:+.3f} %, held {result['held'] * 100:+.3f} % (supply "
-          f"{supply * 100:+.3f} %, tracking {tracking * 100:+.3f} %, pull residual "
-          f"{residual * 100:+.3f} %) (model)", flush=True)
+          f"{result['unheld'] * 100:+.3f} % (tracked code {carried * 100:+.3f} % off at the old "
+          f"supply), held {result['held'] * 100:+.3f} % (supply {supply * 100:+.3f} %, tracking "
+          f"{tracking * 100:+.3f} %, pull residual {residual * 100:+.3f} %) (model)", flush=True)
     return result
 
 
@@ -260,8 +263,11 @@ def holdover_bench(sim):
     print(f"beta_quarter = {figures['beta']:.4f}")
     print(f"decision_ps = {figures['decision_ps']:.3f}")
     print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}")
+    print(f"supply_term_up_pct = {up['supply'] * 100:.4f}")
+    print(f"supply_term_down_pct = {down['supply'] * 100:.4f}")
     print(f"tracking_pct = {worst([up['tracking'], down['tracking']]) * 100:.4f}")
     print(f"pull_residual_pct = {up['residual'] * 100:.4f}")
+    print(f"carried_pct = {up['carried'] * 100:.4f}")
     print(f"pull_codes = {up['pull_codes']}")
     print(f"held_after_ns = {max(up['held_after'], down['held_after']) * 1e9:.2f}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")

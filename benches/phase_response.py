@@ -362,15 +362,15 @@ def flip_bracket(x, crossed):
 def dense_targets(x, s, crossed, span, count):
     """Crossings for the second run: the decision bracket first, then the widest gaps.
 
-    Half the pulses, rounded down, split the coarse decision bracket evenly. The rest go one at
-    a time into the middle of the widest gap, and a gap on the rising branch counts twice,
-    because beta, the pull and the lock region are read there.
+    Half the pulses, rounded down but never fewer than two, split the coarse decision bracket
+    evenly. The rest go one at a time into the middle of the widest gap, and a gap on the
+    rising branch counts twice, because beta, the pull and the lock region are read there.
     """
     x = wrap(x, span)
     chosen = []
     bracket = flip_bracket(x, crossed)
     if bracket is not None:
-        inside = count // 2
+        inside = max(count // 2, min(count, 2))
         low, high = bracket
         fractions = (np.arange(inside) + 1) / (inside + 1)
         order = np.argsort(np.abs(fractions - 0.5), kind="stable")

@@ -225,6 +225,15 @@ def test_dense_targets_split_the_bracket_first():
     assert gaps.max() <= SPAN_PS / 4 + 1e-9
 
 
+def test_two_dense_targets_both_split_the_bracket():
+    x, s = sine_curve(4, middle=5.0)
+    crossed = x < 0.0
+    low, high = pr.flip_bracket(x, crossed)
+    targets = pr.dense_targets(x, s, crossed, SPAN_PS, 2)
+    third = (high - low) / 3
+    assert np.sort(targets) == pytest.approx([low + third, low + 2 * third])
+
+
 def test_dense_targets_without_a_flip_fill_gaps():
     x, s = sine_curve(4)
     targets = pr.dense_targets(x, s, np.zeros(4, dtype=bool), SPAN_PS, 4)
