@@ -89,6 +89,7 @@ Registers are written on the rising edge of `ref` with `reg_sel` and `reg_we` hi
 | loop | The two-run form at 29/4 in quarter mode (below) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
 | model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model with the whole logic, from both capture points, and a drift run with seeded sampler offsets | model_lock_fallback, model_lock_fallback_wander |
 | logic | Reset test of the whole logic in Icarus, then 15 cases of the whole logic (Verilator through d_cosim) around the model at typical | logic_reset, logic_bench, logic_cases |
+| holdover | Ring tuning and supply sensitivity at the 29/4 preset and a short quarter phase response on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (below) | holdover |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
@@ -132,6 +133,74 @@ check, and counts every case that it did not start as a failed check, so a faili
 about a minute of CI time instead of fourteen. The short gap ends the lock (see the pending
 list), and the case accepts a relock after it, as the Icarus testbench does.
 
+## Holdover bench
+
+The holdover bench shows how far the output drifts from 29/4 in the 10 µs after the reference
+is lost, with a 1 % supply step at the same instant. It runs at one corner in two parts.
+
+On transistors, at the loop bench's preset codes for 29/4, it runs the ring with its pair loads
+at the preset fine code and 48 codes above it, and at the preset code with the supply scaled by
+1.01 and by 0.99, all at one time step. These give the fine gain and the supply sensitivity for
+each sign of the step. It then measures the quarter phase response on the whole top: five
+coarse pulses, then two pulses that split the coarse decision bracket in three, with the first
+pulse of each run 2.45 ns after the start. That response gives the model its free-running
+frequency at the preset code, the series of A and B fired together, and the decision instant,
+and the pull is read on it as the loop bench reads it.
+
+In the model, the whole logic (Verilator through d_cosim) takes the preset at 29/4 with
+window_shift 3 and locks in quarter mode. From reference cycle 500 on, the reference, the pulse
+and the strobe are gone for good, and the supply moves by +1 % in one run and by -1 % in the
+other, over 1 ns from the instant the reference stops. Each run uses the supply sensitivity
+measured for its own sign. refmon flags the loss about 25 ns after the last reference edge,
+turns injection off and holds the tracked code less the pull recorded at the first lock. The
+bench fails if the model is not in quarter lock (flags, and 20 ppm over the last 40 cycles)
+before the loss, if the loss is not flagged, or if the output leaves the ring.
+
+The error is the largest relative error of the output frequency against 29/4, read over 29
+output periods (one reference period) that slide one edge at a time through the 10 µs from the
+first missing reference edge, and the worse of the two runs. The window is shorter than
+refmon's detection delay, so the cycles before the hold count in full. In those cycles the ring
+still runs at the tracked code, which carries the pull, at the stepped supply. Once the code is
+held, the error is the supply term plus what the held code still carries: the tracking residual
+(the code's movement between the lock and the loss) and the pull residual (the preset code's own
+offset from 29/4).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
+|---|---|---|---|---|---|
+| Largest output frequency error in 10 µs (holdover.error_pct) | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model |
+| Largest error before the hold, +1 % step | +1.024 % | +1.249 % | +2.035 % | | model |
+| Largest error with the code held, worse step | -0.686 % | -1.052 % | -1.681 % | | model |
+| Supply sensitivity at the preset codes, up and down | 0.635, 0.646 %/% | 0.919, 0.946 %/% | 1.571, 1.576 %/% | | schematic |
+| Supply term of the +1 % step | +0.635 % | +0.919 % | +1.571 % | | schematic |
+| Tracked code at the loss against 29/4, old supply | +0.386 % | +0.327 % | +0.456 % | | model |
+| Tracking residual | +0.014 % | 0 | +0.013 % | | model |
+| Pull residual | -0.054 % | -0.107 % | -0.121 % | | model fitted to the schematic |
+| Injection pull at the decision instant (holdover.pull_pct) | -0.373 % | -0.326 % | -0.505 % | | schematic |
+| Pull recorded at lock | 31 LSB | 36 LSB | 42 LSB | | model |
+| Processor time of the bench's tools (holdover.processor_s) | 337 s | 320 s | 348 s | | |
+
+Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` on
+commit 4db1257, run on 2026-12-21 with ten or more other ngspice runs sharing the 8 cores,
+which lengthened every run. The runs of commit 7f3aba2, with the same seven pulses but only one
+of the two aimed ones in the bracket, took 276 s at tt, 266 s at ss and 247 s at ff of one
+thread at a load average of about 10 against 12. The loop bench
+gives a pull of -0.45, -0.34 and -0.53 % at the three corners. With a single pulse in the
+bracket the decision bracket stayed about 14 ps wide and the pull at ff came out at -0.42 %,
+which put the error at 1.966 %, so the second aimed pulse is what makes the fast corner's
+figure trustworthy.
+
+The model takes a 250 ps time-step ceiling. After the loss the ring phase has a constant rate
+between the breakpoints of the supply ramp and of the code change, which trap integrates
+exactly, so the ceiling reaches the figure only through refmon's div_clk samples and through the
+lock before the loss. The typical decks of the runs above, run again at a 25 ps ceiling, gave
+the same error in both runs to 0.00001 %. In an earlier typical run the same check moved the
+error by one fine LSB (0.013 %), because the tracking dither stood one code apart at the loss
+(typical run of commit 7f3aba2).
+
+At ff the row is missed by 0.035 %. The held code keeps the output within 1.7 % there, and the
+miss lies in the 25 ns before the hold (supply term 1.571 % plus the tracked code's 0.456 %).
+doc/attempts/holdover.md records the attempt.
+
 ## Results
 
 The loop, model and logic figures below come from `signoff sim BENCH --corner CORNER` runs of
@@ -169,13 +238,15 @@ its reason.
 | Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 50.9 mV | 48.5 mV | at most 20 mV | schematic, sampler_mismatch |
 | Sampler resolves 1 mV | yes | no | yes | must resolve | schematic, sampler |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
+| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model fitted at the corner, holdover |
 
 The model bench figures at tt and ff come from runs with the cold starts at a 3 ps ceiling; the
 cold starts now run at 10 ps, which moved the typical frequency error to 2.6 ppm and left the
 wander within 0.003 ps in a rerun of the same fitted model. The loop bench runs the
 specification's two-run form (see above), so its frequency error and wander come from the model
-settling run, and its count, correction and β from transistors. Random jitter, spurs, holdover,
-power, the mux bench on transistors and the logic's flow are not built yet.
+settling run, and its count, correction and β from transistors. The holdover bench's budget
+terms are in its own section above. Random jitter, spurs, power, the mux bench on transistors and the
+logic's flow are not built yet.
 
 ## Set-up and test
 

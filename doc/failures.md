@@ -294,3 +294,10 @@ ceiling ran but lengthened the ring period by 0.06 %. The transistor characteris
 stays at 3 ps, and the model bench saves its time elsewhere: the in-place sampler run is gone,
 because the sampler polarity and the pair swing are read from the phase-response runs, and the
 first pulse comes 2.45 ns after the start instead of 4 ns.
+
+## Holdover error at the fast corner
+With the reference removed and the supply raised by 1 % in quarter lock at 29/4, the model
+fitted at ff_0p735v_m40c ran 2.035 % fast for the 25 ns before refmon held the code, against
+2 %. The ring's supply sensitivity at the fast corner (1.57 %/% at the 29/4 codes) and the pull
+that the tracked code still carries add up. The held code alone stays within 1.7 %. No fix is
+made yet, and doc/attempts/holdover.md records the attempt.

@@ -46,6 +46,7 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | loop | 2 free runs, quarter phase response (5 coarse and 5 aimed pulses in two runs), model settling run (332 cycles), alignment run (1 cycle), transistor run started in lock (19 cycles) | 1,184 s at ss; about 1,100 s at tt and ff | signoff sim loop, each corner, this revision |
 | model | 4 free runs, 6 seeded samplers, fallback phase response (5 coarse and 5 aimed pulses, first pulse 2.45 ns after the start, sampler polarity and pair swing read from the same runs), 2 cold starts of 450 cycles at a 10 ps ceiling, drift and step runs at 30 ps | 532 s at ss; 637 s at tt and 853 s at ff before the cold starts moved to 10 ps | signoff sim model, each corner, this revision |
 | logic | reset test in Icarus, then 15 cases of the whole logic, compiled with Verilator, around the model | 14 processor-minutes, 5.5 minutes of wall time at three cases at a time | signoff sim logic |
+| holdover | 4 ring runs at the 29/4 preset (two fine codes, both supplies), quarter phase response (5 coarse and 2 aimed pulses in two runs, first pulse 2.45 ns after the start), Verilator build of the whole logic, 2 model runs of 4,503 cycles at a 250 ps ceiling | 247 to 276 s at a load average of about 10, 320 to 348 s at about 12 | signoff sim holdover, each corner, this revision |
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
 | clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |

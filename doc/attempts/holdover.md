@@ -1,0 +1,42 @@
+# Holdover at the fast corner
+
+The holdover row asks that the output stay within 2 % of its target for 10 µs after the
+reference is lost, with a 1 % supply step at the same instant, in the model. The holdover bench
+fits the model at each corner to transistor runs at the 29/4 preset codes and removes the
+reference after a quarter lock (README, section Holdover bench). Every figure below comes from
+`signoff sim signoff/ocafracmult.toml holdover --corner ff_0p735v_m40c` on 2026-12-21.
+
+| Attempt | Change | Error in 10 µs | Before the hold | With the code held | Pull |
+|---|---|---|---|---|---|
+| 1 | bench as built, commit 4db1257 | 2.035 % | +2.035 % (+1 % step) | -1.681 % (-1 % step) | -0.505 % |
+
+The same bench with one of its two aimed pulses in a gap instead of the decision bracket
+(commit 7f3aba2) gave 1.966 %. Its decision bracket was 14 ps wide and its pull -0.42 %,
+against -0.53 % in the loop bench, so that figure is not counted as a pass.
+
+## Budget terms of attempt 1
+
+| Term | +1 % step | -1 % step |
+|---|---|---|
+| Supply term, sensitivity at band 29, fine 408 times the step | +1.571 % | -1.576 % |
+| Tracked code at the loss against 29/4, old supply (pull still in) | +0.456 % | +0.456 % |
+| Tracking residual, code moved between the lock and the loss | +0.013 % | +0.013 % |
+| Pull residual, preset code against 29/4 | -0.121 % | -0.121 % |
+| Largest error before the hold | +2.035 % | -1.680 % |
+| Largest error with the code held | +1.462 % | -1.681 % |
+
+## Why it falls short
+
+The held code itself keeps the output within 1.7 %. The miss lies in the 25 ns between the last
+reference edge and refmon's hold, when injection has stopped but the ring still runs at the
+tracked code, 42 LSB (0.456 %) above the free-running code for 29/4, and the supply has already
+moved. With a sensitivity of 1.57 %/% at the fast corner the two add up to 2.03 %. The error is
+read over 29 output periods, so any stretch before the hold that is longer than 10 ns shows at
+its full size, and a faster loss detection would have to hold the code within a few reference
+cycles to change that.
+
+The fast corner's supply sensitivity is also over its own row (0.8 %/%). By the same sum, a
+sensitivity of 0.8 %/% would give about 1.26 % before the hold. The pull residual of -0.121 %
+works in favour of the +1 % step here. It is the preset code's offset from 29/4 in the
+phase-response runs (the codes bench read the same code at +0.003 % in its shorter free run),
+and the logic's own fine search would leave a different one.
