@@ -108,3 +108,75 @@ def test_model_frequency_follows_the_fine_tuning():
     expected = 2.9e9 * (1 + 1.4e-4 * 5 + 1e-8 * 25)
     assert holdover.model_frequency(table, 300) == pytest.approx(expected, rel=1e-12)
     assert holdover.model_frequency(table, 295) == pytest.approx(2.9e9, rel=1e-12)
+
+
+# A synthetic hold: the ring on target until the last reference edge, FAST until the held code
+# takes over 25 ns later, then HELD_ERROR off for the rest of the run.
+FAST = 0.02
+HELD_ERROR = 0.006
+LOCK_CODE = 334
+PRESET = 295
+
+
+def ring_edges(bounds, errors):
+    """Edges of a ring that runs each stretch between bounds at its own error."""
+    times, phase = [], 0.0
+    for begin, end, error in zip(bounds[:-1], bounds[1:], errors):
+        rate = TARGET * (1 + error)
+        whole = np.arange(np.ceil(phase), phase + (end - begin) * rate)
+        times.append(begin + (whole - phase) / rate)
+        phase += (end - begin) * rate
+    return np.concatenate(times)
+
+
+def synthetic_waves(locked=True, leaves_ring=False, flagged=True):
+    start, period = holdover.deck.START, holdover.REF_PERIOD
+    last = start + (holdover.LOSS_CYCLE - 1) * period
+    held_at = last + 25e-9
+    stop = start + (holdover.LOSS_CYCLE + 4010) * period
+    ring = ring_edges([start, last, held_at, stop], [0.0, FAST, HELD_ERROR])
+
+    # sample every waveform on a 1 ns grid with each change 0.1 ns wide
+    changes = {"sel0": 30e-9, "en0": 30e-9, "en3": 30e-9, "gate": 30e-9, "locked": 700e-9}
+    time = np.arange(0.0, stop, 1e-9) + 0.37e-9
+    levels = {name: (time > at).astype(float) for name, at in changes.items()}
+    if not locked:
+        levels["locked"][:] = 0.0
+    levels["gate"][time > held_at] = 0.0
+    levels["ref_lost"] = ((time > held_at) & flagged).astype(float)
+    if leaves_ring:
+        levels["sel0"][time > last + 2e-6] = 0.0
+    for name in ("sel1", "quarter_failed", "cal_failed"):
+        levels[name] = np.zeros(time.size)
+    fine = np.where(time > held_at, PRESET, np.where(time > 700e-9, LOCK_CODE, PRESET))
+    data = {"time": time, "v(fine)": fine.astype(float)}
+    data.update({f"v({name})": level for name, level in levels.items()})
+    reference = start + period * np.arange(holdover.LOSS_CYCLE)
+    return holdover.logic_cases.Waves(data, ring, reference)
+
+
+TABLE = {"f0": TARGET * 0.999, "fine": PRESET, "fine_gain": 1.4e-4, "fine_curve": 0.0,
+         "supply_gains": {+1: 0.6, -1: 0.7}}
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_hold_error_is_split_at_the_held_code(sign):
+    print(f"synthetic hold, {sign:+d} % step")
+    result = holdover.read_hold(synthetic_waves(), TABLE, PRESET, sign)
+    assert result["error"] == pytest.approx(FAST, abs=1e-9)
+    assert result["unheld"] == pytest.approx(FAST, abs=1e-9)
+    assert result["held"] == pytest.approx(HELD_ERROR, abs=1e-9)
+    assert result["pull_codes"] == LOCK_CODE - PRESET
+    assert result["supply"] == pytest.approx(TABLE["supply_gains"][sign] * sign * 0.01)
+    assert result["residual"] == pytest.approx(-0.001)
+    assert result["carried"] == pytest.approx(0.999 * (1 + 1.4e-4 * 39) - 1)
+    assert result["held_after"] == pytest.approx(25e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["locked", "leaves_ring", "flagged"])
+def test_hold_without_lock_flag_or_output_fails(fault):
+    print(f"synthetic hold with the fault {fault}")
+    settings = {"locked": True, "leaves_ring": False, "flagged": True}
+    settings[fault] = not settings[fault]
+    with pytest.raises(holdover.BenchError):
+        holdover.read_hold(synthetic_waves(**settings), TABLE, PRESET, +1)
