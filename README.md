@@ -183,11 +183,10 @@ Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner 
 commit 4db1257, run on 2026-12-21 with ten or more other ngspice runs sharing the 8 cores,
 which lengthened every run. The runs of commit 7f3aba2, with the same seven pulses but only one
 of the two aimed ones in the bracket, took 276 s at tt, 266 s at ss and 247 s at ff of one
-thread at a load average of about 10 against 12. The loop bench
-gives a pull of -0.45, -0.34 and -0.53 % at the three corners. With a single pulse in the
-bracket the decision bracket stayed about 14 ps wide and the pull at ff came out at -0.42 %,
-which put the error at 1.966 %, so the second aimed pulse is what makes the fast corner's
-figure trustworthy.
+thread at a load average of about 10 against 12. The loop bench gives a pull of -0.45, -0.34
+and -0.53 % at the three corners. With a single pulse in the bracket the decision bracket
+stayed about 14 ps wide, the pull at ff came out at -0.42 % and the error at 1.966 %, so the
+fast corner's figure rests on the second pulse in the bracket.
 
 The model takes a 250 ps time-step ceiling. After the loss the ring phase has a constant rate
 between the breakpoints of the supply ramp and of the code change, which trap integrates
