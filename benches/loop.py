@@ -296,8 +296,12 @@ def quarter_table(sim, band, fine):
     phase_response.print_table(response)
     points.append((fine, 1 / response["period"]))
     f0, gain, curve = fit.fine_curve(points, fine)
+    series, figures = quarter_fit(response)
+    return quarter_model(sim, band, fine, f0, gain, curve, response, series, figures), figures
 
-    # place the decision and the lock region on the measured curve
+
+def quarter_fit(response):
+    """Series, decision instant, lock region, beta and pull of a quarter phase response."""
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
     early, late, height = phase_response.lock_region(x, shift, span)
@@ -316,19 +320,22 @@ def quarter_table(sim, band, fine):
     print(f"quarter response: decision {instant:+.2f} ps after the pulse centre, lock region "
           f"{early:+.2f} to {late:+.2f} ps, beta {beta:.3f}, pull {figures['pull_pct']:+.3f} %",
           flush=True)
+    return series, figures
 
+
+def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
+    """Model table for quarter mode with the fitted series of A and B together."""
     # The model's pulse and strobe share one delay from the reference, which drops out of every
     # figure of its runs, so a nominal delay stands for the measured one.
     zero = {"c0": 0.0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
-    table = {
+    return {
         "corner": sim.corner["corner"], "vdd": sim.corner["vdd"], "band": band, "fine": fine,
         "frequency": f0, "f0": f0, "fine_gain": gain, "fine_curve": curve, "band_period": 0.0,
         "supply_gain": 0.0, "swing": 0.3, "vcm": 0.25, "polarity": [1] * 6,
         "response_a": zero, "response_ab": series,
         "curve": {"width_ps": float(np.mean(response["width_ps"]))},
-        "timing": {"pulse_centre": 100e-12, "decision": instant * 1e-12},
+        "timing": {"pulse_centre": 100e-12, "decision": figures["decision_ps"] * 1e-12},
     }
-    return table, figures
 
 
 def model_settle(sim, table, band, fine):

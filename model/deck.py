@@ -126,15 +126,19 @@ def ring_model(table, phase0):
     return f".model ring ring_ilo {fields}"
 
 
-def pulse_train(name, node, high, first, width, edge, count=None, step=None):
-    """Periodic pulse on the reference grid, or a PWL list when the reference steps."""
-    if step is None:
+def pulse_train(name, node, high, first, width, edge, count=None, step=None, offsets=None):
+    """Periodic pulse on the reference grid, or a PWL list when the reference steps or pulses
+    move off the grid (offsets, seconds, one for each of the count pulses)."""
+    if step is None and offsets is None:
         return (f"V{name} {node} 0 PULSE(0 {high} {first:.6e} {edge:.3e} {edge:.3e} "
                 f"{width:.6e} {REF_PERIOD:.6e})")
-    at, size = step
+    at, size = step if step is not None else (count, 0.0)
+    if offsets is not None and len(offsets) < count:
+        raise ModelError(f"{len(offsets)} pulse offsets for {count} pulses")
     points = ["0 0"]
     for n in range(count):
         begin = first + n * REF_PERIOD + (size if n >= at else 0.0)
+        begin += offsets[n] if offsets is not None else 0.0
         points += [f"{begin:.6e} 0", f"{begin + edge:.6e} {high}",
                    f"{begin + edge + width:.6e} {high}", f"{begin + 2 * edge + width:.6e} 0"]
     return f"V{name} {node} 0 PWL(" + " ".join(points) + ")"
@@ -344,7 +348,8 @@ def loop_deck(table, run):
     program (its vvp file). For "track": ratio (N of N/4), inject_at (time of the first gated
     pulse) and fine_init. For "ctrl": writes (register writes). Optional: drift and supply as
     (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers),
-    max_step (time step ceiling, s), gaps as (first missing reference cycle, count), and for
+    max_step (time step ceiling, s), gaps as (first missing reference cycle, count),
+    pulse_offsets and strobe_offsets (seconds added to each pulse or strobe, cycle 0 on), and for
     "ctrl" output_select (probes only the phase, the codes as 1024 band + fine, and the flags
     packed one bit each) and raw (writes the probes as a binary rawfile, name.raw).
     """
@@ -367,8 +372,10 @@ def loop_deck(table, run):
     ceiling = run.get("max_step", MAX_STEP)
     sources = [
         reference,
-        pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step),
-        pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step),
+        pulse_train("pulse", "pulse", 1, pulse_first, top, PULSE_EDGE, cycles + 1, step,
+                    run.get("pulse_offsets")),
+        pulse_train("strobe", "strobe", 1, strobe_first, 100e-12, 0.2e-12, cycles + 1, step,
+                    run.get("strobe_offsets")),
     ]
     if run.get("gaps"):
         sources = gap_lines(sources, run["gaps"], step)

@@ -213,3 +213,75 @@ def decision_fit(lags, decisions, period, span=(-10e-12, 40e-12), step=0.25e-12)
             "resolution": float((widest[-1] - widest[0] + 1) * step),
             "polarity": polarities, "errors": errors,
             "count": [lag.size for lag, _ in pairs]}
+
+
+def rate_form_shift(series, width, edge, period, phases, steps=200):
+    """Shift in cycles that the model ring takes from one pulse at each phase (4 theta at the
+    pulse centre, as the series is indexed).
+
+    The model adds series(4 theta) / width to its rate while its trapezoid pulse (area width,
+    edges edge) is high, so the phase it reads moves during the pulse, both with time and with
+    the shift already taken, and the shift it ends with is not series at the centre.
+    """
+    if width <= edge or edge < 0 or period <= 0:
+        raise ValueError("pulse width must exceed its edge, and the period must be positive")
+    phases = np.asarray(phases, dtype=float)
+    frequency = 1 / period
+    top = width - edge
+    begin, end = -top / 2 - edge, top / 2 + edge
+
+    def weight(t):
+        return np.clip(np.minimum(t - begin, end - t) / edge, 0.0, 1.0) if edge else 1.0
+
+    def rate(t, theta):
+        return frequency + weight(t) * fourier_eval(series, 4 * theta) / width
+
+    # integrate the phase across the rise, top and fall in turn (classical Runge-Kutta)
+    theta = phases / 4 + frequency * begin
+    for low, high in ((begin, begin + edge), (begin + edge, end - edge), (end - edge, end)):
+        count = max(1, int(round(steps * (high - low) / (end - begin))))
+        step = (high - low) / count
+        for n in range(count):
+            t = low + n * step
+            k1 = rate(t, theta)
+            k2 = rate(t + step / 2, theta + step / 2 * k1)
+            k3 = rate(t + step / 2, theta + step / 2 * k2)
+            k4 = rate(t + step, theta + step * k3)
+            theta = theta + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return theta - (phases / 4 + frequency * end)
+
+
+def match_rate_form(series, width, edge, period, where, iterations=12):
+    """Series whose rate-form shift matches series in value and slope at ring phase where.
+
+    A constant and a first harmonic through where are added and found by Newton steps, because
+    the loop only visits the neighbourhood of its lock point, where the pull and beta are set.
+    """
+    delta = 2e-3
+
+    def adjusted(offset, amount):
+        result = {"c0": series["c0"] + offset, "cos": np.array(series["cos"], dtype=float),
+                  "sin": np.array(series["sin"], dtype=float)}
+        result["sin"][0] += amount * math.cos(2 * math.pi * where)
+        result["cos"][0] -= amount * math.sin(2 * math.pi * where)
+        return result
+
+    def error(offset, amount):
+        trial = adjusted(offset, amount)
+        values = rate_form_shift(trial, width, edge, period, [where - delta, where, where + delta])
+        value = float(values[1] - fourier_eval(series, where))
+        slope = float((values[2] - values[0]) / (2 * delta) - fourier_slope(series, where))
+        return np.array([value, slope])
+
+    guess = np.zeros(2)
+    for attempt in range(iterations + 1):
+        residual = error(*guess)
+        if abs(residual[0]) < 1e-6 and abs(residual[1]) < 1e-4:
+            return adjusted(*guess)
+        if attempt == iterations:
+            break
+        jacobian = np.column_stack([(error(*(guess + step)) - residual) / 1e-4
+                                    for step in (np.array([1e-4, 0.0]), np.array([0.0, 1e-4]))])
+        guess = guess - np.linalg.solve(jacobian, residual)
+    raise ValueError(f"the rate form does not match the series at phase {where:.3f} "
+                     f"(value off {residual[0]:.2e} cycles, slope off {residual[1]:.2e})")

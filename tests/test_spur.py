@@ -1,0 +1,267 @@
+"""Spur bench measurement tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import spur  # noqa: E402
+import fit  # noqa: E402
+from simulator import BenchError  # noqa: E402
+
+REF = 2.5e-9
+CARRIER = 2.9e9
+SAMPLES_PER_CYCLE = 64
+
+
+def carrier_sidebands(phase, offsets_hz):
+    """Sidebands of a 2.9 GHz carrier whose phase holds each value for a reference cycle, in dBc
+    from an FFT of the carrier itself."""
+    t = np.arange(len(phase) * SAMPLES_PER_CYCLE) * REF / SAMPLES_PER_CYCLE
+    held = np.repeat(np.asarray(phase, dtype=float), SAMPLES_PER_CYCLE)
+    spectrum = np.abs(np.fft.rfft(np.cos(2 * math.pi * CARRIER * t + held)))
+    spacing = 1 / (t.size * REF / SAMPLES_PER_CYCLE)
+    carrier = int(round(CARRIER / spacing))
+    return {offset: 20 * math.log10(spectrum[carrier + int(round(offset / spacing))]
+                                    / spectrum[carrier]) for offset in offsets_hz}
+
+
+def test_alternating_phase_gives_the_square_wave_sideband():
+    print("alternating phase of 10 mrad against the carrier's own spectrum")
+    phase = np.array([0.01, -0.01] * 32)
+    levels = spur.spur_levels(phase)
+    expected = 20 * math.log10(2 * 0.01 / math.pi)
+    assert levels[2] == pytest.approx(expected, abs=0.05)
+    assert levels[2] == pytest.approx(carrier_sidebands(phase, [200e6])[200e6], abs=0.5)
+    assert levels[1] < -200 and levels[3] < -200
+
+
+def test_quarter_pattern_matches_the_carrier_at_every_offset():
+    print("one late cycle in four against the carrier's own spectrum")
+    phase = np.tile([0.0, 0.03, 0.0, 0.0], 16)
+    levels = spur.spur_levels(phase)
+    measured = carrier_sidebands(phase, [100e6, 200e6, 300e6])
+    for m, offset in ((1, 100e6), (2, 200e6), (3, 300e6)):
+        assert levels[m] == pytest.approx(measured[offset], abs=0.5)
+    assert levels[1] > levels[2] > levels[3]
+
+
+def test_double_amplitude_reads_six_db_higher():
+    print("a factor of 2 in phase amplitude")
+    small = spur.spur_levels(np.tile([0.0, 0.01, 0.0, 0.01], 8))
+    large = spur.spur_levels(np.tile([0.0, 0.02, 0.0, 0.02], 8))
+    assert large[2] - small[2] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert small[2] == pytest.approx(20 * math.log10(0.01 / math.pi), abs=0.05)
+
+
+def test_drift_and_offset_leave_the_spur():
+    print("phase ramp and offset under the pattern")
+    pattern = np.tile([0.0, 0.01, 0.0, 0.01], 16)
+    ramp = 0.5 + 1e-3 * np.arange(pattern.size)
+    assert spur.spur_levels(pattern + ramp)[2] == pytest.approx(spur.spur_levels(pattern)[2],
+                                                               abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [[], [0.0] * 7, [0.0, 0.1, 0.0, 0.1, math.nan, 0.0, 0.1, 0.0],
+                                   [0.0] * 10, np.zeros((4, 4)), ["a"] * 8])
+def test_missing_or_garbled_phase_fails(phase):
+    print(f"garbled phase input {phase!r:.40}")
+    with pytest.raises(ValueError):
+        spur.spur_levels(phase)
+
+
+def test_pattern_must_be_whole():
+    with pytest.raises(ValueError):
+        spur.spur_levels(np.zeros(8), pattern=1.5)
+
+
+def ideal_pairs(t, period, departures):
+    """Six sine pairs 30 degrees apart, crossing (rising, falling) moved by departures (s)."""
+    pairs = []
+    for k in range(6):
+        rise, fall = departures[k]
+        # a phase that steps between the two offsets at the pair's peaks gives each crossing
+        # its own departure
+        phase = 2 * math.pi * (t / period - k / 12)
+        near_fall = np.cos(phase) < 0
+        shift = np.where(near_fall, fall, rise) / period * 2 * math.pi
+        difference = np.sin(phase - shift)
+        pairs.append((difference / 2, -difference / 2))
+    return pairs
+
+
+def test_departures_of_a_known_ring():
+    print("ring with pair 3 late on both crossings and pair 5 early when falling")
+    period = 345e-12
+    t = np.arange(0, 6 * period, 0.25e-12) + 20e-12
+    departures = np.zeros((6, 2))
+    departures[3] = (0.8e-12, 0.8e-12)
+    departures[5, 1] = -0.5e-12
+    found = spur.pair_departures(t, ideal_pairs(t, period, departures), 4)
+    assert found == pytest.approx(departures, abs=0.02e-12)
+
+
+def test_departures_keep_their_sign_and_edge():
+    period = 345e-12
+    t = np.arange(0, 6 * period, 0.25e-12) + 20e-12
+    late = np.zeros((6, 2))
+    late[2, 0] = 0.6e-12
+    early = -late
+    assert spur.pair_departures(t, ideal_pairs(t, period, late), 4)[2, 0] > 0.5e-12
+    assert spur.pair_departures(t, ideal_pairs(t, period, early), 4)[2, 0] < -0.5e-12
+    assert abs(spur.pair_departures(t, ideal_pairs(t, period, late), 4)[2, 1]) < 0.02e-12
+
+
+def test_departures_need_every_pair_and_enough_cycles():
+    period = 345e-12
+    t = np.arange(0, 3 * period, 0.25e-12) + 20e-12
+    pairs = ideal_pairs(t, period, np.zeros((6, 2)))
+    with pytest.raises(ValueError):
+        spur.pair_departures(t, pairs, 4)
+    with pytest.raises(ValueError):
+        spur.pair_departures(t, pairs[:5], 2)
+    flat = list(pairs)
+    flat[4] = (np.zeros_like(t), np.zeros_like(t) + 0.1)
+    with pytest.raises(ValueError):
+        spur.pair_departures(t, flat, 2)
+
+
+def gate_pulse(t, rise, fall, vdd=0.7):
+    return vdd / (1 + np.exp(-(t - rise) / 2e-12)) - vdd / (1 + np.exp(-(t - fall) / 2e-12))
+
+
+def test_pulse_edges_of_a_skewed_pair():
+    print("B's pulse 0.4 ps after A's")
+    t = np.arange(0, 0.65e-9, 0.5e-12)
+    data = {"time": t, "v(vdd)": np.full(t.size, 0.7), "v(g0)": gate_pulse(t, 540e-12, 574e-12),
+            "v(g3)": gate_pulse(t, 540.4e-12, 574.4e-12)}
+    edges = spur.pulse_edges(data)
+    assert edges["g0"] == pytest.approx((540e-12, 574e-12), abs=0.01e-12)
+    assert np.mean(edges["g3"]) - np.mean(edges["g0"]) == pytest.approx(0.4e-12, abs=0.01e-12)
+
+
+def test_pulse_edges_fail_without_one_pulse():
+    t = np.arange(0, 0.65e-9, 0.5e-12)
+    double = gate_pulse(t, 400e-12, 430e-12) + gate_pulse(t, 540e-12, 574e-12)
+    data = {"time": t, "v(vdd)": np.full(t.size, 0.7), "v(g0)": double,
+            "v(g3)": gate_pulse(t, 540e-12, 574e-12)}
+    with pytest.raises(BenchError):
+        spur.pulse_edges(data)
+    data["v(g0)"] = np.zeros(t.size)
+    with pytest.raises(BenchError):
+        spur.pulse_edges(data)
+
+
+def test_mismatch_figure_takes_the_larger_in_either_order():
+    print("3 sigma against the worst seed")
+    spread = np.array([0.1, -0.1, 0.1, -0.1, 0.1, -0.1])
+    sigma = 3 * np.std(spread, ddof=1)
+    assert spur.mismatch_figure(spread) == pytest.approx(sigma)
+    outlier = np.concatenate([np.zeros(29), [-2.0]])
+    assert spur.mismatch_figure(outlier) == pytest.approx(max(2.0, 3 * np.std(outlier, ddof=1)))
+    assert spur.mismatch_figure(outlier[::-1]) == spur.mismatch_figure(outlier)
+    assert spur.mismatch_figure(-outlier) == spur.mismatch_figure(outlier)
+
+
+def test_mismatch_figure_refuses_missing_seeds():
+    for values in ([], [0.1, 0.2], [0.1, math.nan, 0.2]):
+        with pytest.raises(BenchError):
+            spur.mismatch_figure(values)
+
+
+def test_devices_are_found_through_nested_cells(tmp_path):
+    print("devices of a block with a nested kit cell")
+    (tmp_path / "cell.sp").write_text(".subckt inv a y vdd vss\nNn1 y a vss vss nmos_lvt nfin=3\n"
+                                      "Np1 y a vdd vdd pmos_lvt nfin=3\n.ends inv\n")
+    (tmp_path / "top.sp").write_text(".include cell.sp\n.subckt block a y vdd vss\n"
+                                     "Nx y a vss vss nmos_lvt nfin=8\nxi a y vdd vss inv\n"
+                                     "Cw y vss 1f\n.ends block\n"
+                                     ".subckt inv a y vdd vss\nNn9 y a vss vss nmos_lvt nfin=1\n"
+                                     ".ends inv\n")
+    devices = spur.block_devices(spur.netlist_subcircuits([tmp_path / "top.sp"]), "block", "xb.")
+    assert devices == [("n.xb.nx", 8), ("n.xb.xi.nn1", 3), ("n.xb.xi.np1", 3)]
+    lines = spur.threshold_shifts(devices, 1, 0.015)
+    assert lines[0].startswith("alter @n.xb.nx[delvtrand] = ")
+    draws = np.random.default_rng(1).standard_normal(3)
+    assert float(lines[1].split("=")[1]) == pytest.approx(0.015 / math.sqrt(3) * draws[1])
+
+
+def test_devices_without_fins_or_block_fail(tmp_path):
+    (tmp_path / "top.sp").write_text(".subckt block a y\nNx y a 0 0 nmos_lvt\n.ends block\n")
+    subcircuits = spur.netlist_subcircuits([tmp_path / "top.sp"])
+    with pytest.raises(BenchError):
+        spur.block_devices(subcircuits, "block", "xb.")
+    with pytest.raises(BenchError):
+        spur.block_devices(subcircuits, "other", "xo.")
+    with pytest.raises(BenchError):
+        spur.netlist_subcircuits([tmp_path / "missing.sp"])
+
+
+def quarter_series(c0=-0.03, cos1=0.02, sin1=0.03):
+    series = {"c0": c0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
+    series["cos"][0], series["sin"][0] = cos1, sin1
+    return series
+
+
+def test_rate_form_keeps_a_constant_shift():
+    print("constant shift through the model's pulse")
+    shift = fit.rate_form_shift(quarter_series(-0.03, 0.0, 0.0), 34e-12, 3e-12, 345e-12,
+                                [0.0, 0.3, 0.7])
+    assert shift == pytest.approx([-0.03] * 3, abs=1e-9)
+
+
+def test_rate_form_averages_a_small_response_over_the_pulse():
+    print("small first harmonic through a rectangular pulse")
+    width, period = 34e-12, 345e-12
+    phases = np.linspace(0, 1, 9, endpoint=False)
+    shift = fit.rate_form_shift(quarter_series(0.0, 1e-5, 0.0), width, 0.0, period, phases)
+    expected = 1e-5 * np.sinc(4 * width / period) * np.cos(2 * math.pi * phases)
+    assert shift == pytest.approx(expected, abs=2e-8)
+
+
+def test_matched_series_gives_the_measured_value_and_slope():
+    print("series matched through the rate form at one phase")
+    series, width, edge, period, where = quarter_series(), 34e-12, 3e-12, 345e-12, 0.1
+    plain = fit.rate_form_shift(series, width, edge, period, [where - 1e-3, where + 1e-3])
+    matched = fit.match_rate_form(series, width, edge, period, where)
+    values = fit.rate_form_shift(matched, width, edge, period, [where - 1e-3, where, where + 1e-3])
+    slope = (values[2] - values[0]) / 2e-3
+    assert values[1] == pytest.approx(fit.fourier_eval(series, where), abs=1e-5)
+    assert slope == pytest.approx(fit.fourier_slope(series, where), rel=1e-3)
+    assert abs((plain[1] - plain[0]) / 2e-3 - fit.fourier_slope(series, where)) > 0.01
+
+
+def test_match_that_cannot_converge_fails():
+    with pytest.raises(ValueError):
+        fit.match_rate_form(quarter_series(), 34e-12, 3e-12, 345e-12, 0.1, iterations=0)
+    with pytest.raises(ValueError):
+        fit.rate_form_shift(quarter_series(), 3e-12, 3e-12, 345e-12, [0.0])
+
+
+def test_errors_fall_on_every_other_cycle_from_the_first_gated():
+    print("B's cycles from the first gated pulse")
+    assert spur.cycle_errors(8, 2, 1.0) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
+    assert spur.cycle_errors(6, 3, -2.0) == [0, 0, 0, 0, -2.0, 0]
+
+
+def test_first_gated_pulse():
+    table = {"timing": {"pulse_centre": 100e-12}}
+    assert spur.first_gated(table, spur.deck.START + 2 * spur.deck.REF_PERIOD) == 2
+    assert spur.first_gated(table, spur.deck.START + 50e-12) == 0
+
+
+def test_null_where_the_response_rises_through_the_level():
+    print("null of a first-harmonic response")
+    period_ps = 345.0
+    series = quarter_series(-0.02, 0.0, -0.01)
+    # shift in ps is period * (c0 + sin1 * sin(2 pi u)) with u = -4 x / period, rising at 0
+    level = -period_ps * 0.02
+    null = spur.response_null(series, period_ps, 0.0, level)
+    assert null == pytest.approx(0.0, abs=0.01)
+    shifted = spur.response_null(series, period_ps, 0.0, level + 0.5 * period_ps * 0.01)
+    assert shifted == pytest.approx(period_ps / 4 * math.asin(0.5) / (2 * math.pi), abs=0.01)
+    with pytest.raises(BenchError):
+        spur.response_null(series, period_ps, 0.0, 10.0)
