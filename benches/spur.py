@@ -314,7 +314,7 @@ def ring_seeds(sim, band, fine):
     for seed in range(SEEDS + 1):
         if seed:
             lines += threshold_shifts(devices, seed, sigma_fin)
-        lines += [f"tran 1p {stop:.4e} 0 {RING_STEP:.1e}",
+        lines += [f"tran 1p {stop:.6e} 0 {RING_STEP:.1e}",
                   f"wrdata ring_s{seed}.txt " + " ".join(PAIR_PROBES), "destroy all"]
     lines += ["echo bench_done", "quit", ".endc", ".end", ""]
     sim.run("ring_seeds", "\n".join(lines))
