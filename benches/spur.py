@@ -458,13 +458,13 @@ def response_null(series, period_ps, near, level):
     return float(zeros[np.argmin(np.abs(zeros - near))])
 
 
-# Quarter response: one run whose first pulse lands where the .ic start puts it, and four
-# pulses aimed around the decision instant
+# Quarter response: one run of five pulses aimed at the decision instant and at both sides of
+# the lock region
 RESPONSE_LEAD = 2.45e-9
-AIM_OFFSETS = (-20.0, -3.0, 3.0, 20.0)
+AIM_OFFSETS = (-20.0, -5.0, 0.0, 5.0, 20.0)
 
-# Aiming data at each corner: the free-running period and the crossing that the first pulse
-# meets at the preset codes, the decision instant, and the quarter response (crossing ps after
+# Aiming data at each corner: the free-running period and the crossing that a first pulse at the
+# lead meets at the preset codes, the decision instant, and the quarter response (crossing ps after
 # the pulse centre, shift ps), all from a ten-pulse run of the loop bench's phase response with
 # the same lead and codes while this bench was written. They only place the pulses, and every
 # figure comes from where the pulses of this bench's own run land.
@@ -485,7 +485,11 @@ AIM = {
 
 
 def quarter_response(sim, band, fine):
-    """The phase response of A and B fired together, five pulses in one run."""
+    """The phase response of A and B fired together, five pulses in one run.
+
+    The ring runs free until the first pulse, so moving that pulse later by a delay meets the
+    crossing that much earlier, and the first pulse is aimed like the rest.
+    """
     corner = sim.corner["corner"]
     if corner not in AIM:
         raise BenchError(f"no aiming data for {corner}")
@@ -493,11 +497,13 @@ def quarter_response(sim, band, fine):
     period = aim["period"] * 1e-12
     x, shift = np.array(aim["curve"]).T
     span = phase_response.span_of(QUARTER_PAIRS, period) * 1e12
-    targets = np.array([aim["first"]] + [aim["decision"] + offset for offset in AIM_OFFSETS])
+    targets = aim["decision"] + np.array(AIM_OFFSETS)
+    first_delay = (aim["first"] - targets[0]) % span
     delays = phase_response.schedule(targets[0], targets, x, shift, span)
-    edges = phase_response.reference_edges(period, 0.0, delays * 1e-12, RESPONSE_LEAD)
+    edges = phase_response.reference_edges(period, first_delay * 1e-12, delays * 1e-12,
+                                           RESPONSE_LEAD)
     start = RESPONSE_LEAD - (phase_response.FIRST_EDGE - phase_response.START_FIT)
-    print(f"quarter response: pulses aimed at " + " ".join(f"{target:+.1f}" for target in targets)
+    print("quarter response: pulses aimed at " + " ".join(f"{target:+.1f}" for target in targets)
           + " ps", flush=True)
     result = phase_response.measured_run(sim, f"phase_ab_b{band}_f{fine}", band, fine,
                                          QUARTER_PAIRS, period, edges, start)

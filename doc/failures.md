@@ -294,3 +294,14 @@ ceiling ran but lengthened the ring period by 0.06 %. The transistor characteris
 stays at 3 ps, and the model bench saves its time elsewhere: the in-place sampler run is gone,
 because the sampler polarity and the pair swing are read from the phase-response runs, and the
 first pulse comes 2.45 ns after the start instead of 4 ns.
+
+## Model pulse smearing the quarter response
+The model adds a pulse's shift to its ring as a rate while its pulse is high, and reads the
+phase response at its own running phase. That phase moves during the 34 ps pulse, both with
+time and with the shift already taken, so the shift the model takes is a smoothed copy of the
+measured response. At typical the model's per-cycle correction at the decision instant came out
+at 0.43 against the measured 0.61, and with 2 ps on B's pulses the model gave a 200 MHz spur of
+-50.1 dBc where the measured β predicts -45.7 dBc. The spur bench therefore adds a constant and
+a first harmonic to the fitted series so that the model's rate form gives the measured shift and
+slope at the decision instant (model/fit.py, match_rate_form). The loop and model benches still
+run the plain series, so their model corrects more slowly than the transistors do.
