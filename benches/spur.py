@@ -539,8 +539,7 @@ def spur_bench(sim):
     period_ps = period * 1e12
     where = (-4 * figures["decision_ps"] / period_ps) % 1.0
     pulse_width = float(np.mean(response["width_ps"])) * 1e-12
-    matched = fit.match_rate_form(series, pulse_width, deck.PULSE_EDGE, period, where)
-    fit.check_rate(matched, pulse_width, period, "matched quarter response", floor=RATE_FLOOR)
+    matched, harmonic = matched_series(series, pulse_width, period, where)
     plain_beta = rate_form_beta(series, pulse_width, period, where)
     model_beta = rate_form_beta(matched, pulse_width, period, where)
     table = loop.quarter_model(sim, band, fine, 1 / period, gain, 0.0, response, matched, figures)
@@ -551,7 +550,8 @@ def spur_bench(sim):
     strobe_offset = figures["decision_ps"] - null
     print(f"quarter response: null {null:+.2f} ps (shift {level:+.2f} ps), decision "
           f"{figures['decision_ps']:+.2f} ps, beta {figures['beta']:.3f}, the model's rate form "
-          f"{plain_beta:.3f} before matching and {model_beta:.3f} after", flush=True)
+          f"{plain_beta:.3f} before matching and {model_beta:.3f} after (harmonic {harmonic})",
+          flush=True)
 
     # run the model with both signs of the pair skew against the pulse skew
     folder = sim.folder / "model"
@@ -585,6 +585,29 @@ def spur_bench(sim):
         print(f"spur_{m * 100}mhz_dbc = {level_dbc:.2f}")
     print(f"spur_dbc = {max(levels.values()):.2f}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
+
+
+def matched_series(series, width, period, where):
+    """The series matched through the model's rate form at where, and the harmonic used.
+
+    Of the first and second harmonics, the one whose match leaves the model ring fastest during
+    a pulse is kept. At the fast corner the first harmonic deepened the response 20 ps from the
+    lock point until the ring's phase stopped there.
+    """
+    found = []
+    for harmonic in (1, 2):
+        try:
+            matched = fit.match_rate_form(series, width, deck.PULSE_EDGE, period, where, harmonic)
+        except ValueError as error:
+            print(f"  harmonic {harmonic}: {error}", flush=True)
+            continue
+        found.append((fit.slowest_rate(matched, width, period), harmonic, matched))
+    if not found:
+        raise BenchError("the model's rate form matches the quarter response with neither "
+                         "harmonic")
+    rate, harmonic, matched = max(found, key=lambda item: item[0])
+    fit.check_rate(matched, width, period, "matched quarter response", floor=RATE_FLOOR)
+    return matched, harmonic
 
 
 def rate_form_beta(series, width, period, where, delta=1e-3):

@@ -251,19 +251,23 @@ def rate_form_shift(series, width, edge, period, phases, steps=200):
     return theta - (phases / 4 + frequency * end)
 
 
-def match_rate_form(series, width, edge, period, where, iterations=12):
+def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12):
     """Series whose rate-form shift matches series in value and slope at ring phase where.
 
-    A constant and a first harmonic through where are added and found by Newton steps, because
-    the loop only visits the neighbourhood of its lock point, where the pull and beta are set.
+    A constant and one harmonic that passes through zero at where are added and found by Newton
+    steps, because the loop only visits the neighbourhood of its lock point, where the pull and
+    beta are set.
     """
+    if int(harmonic) != harmonic or not 1 <= harmonic <= HARMONICS:
+        raise ValueError(f"harmonic {harmonic} is not in 1 to {HARMONICS}")
+    index, angle = int(harmonic) - 1, 2 * math.pi * harmonic * where
     delta = 2e-3
 
     def adjusted(offset, amount):
         result = {"c0": series["c0"] + offset, "cos": np.array(series["cos"], dtype=float),
                   "sin": np.array(series["sin"], dtype=float)}
-        result["sin"][0] += amount * math.cos(2 * math.pi * where)
-        result["cos"][0] -= amount * math.sin(2 * math.pi * where)
+        result["sin"][index] += amount * math.cos(angle)
+        result["cos"][index] -= amount * math.sin(angle)
         return result
 
     def error(offset, amount):

@@ -265,3 +265,16 @@ def test_null_where_the_response_rises_through_the_level():
     assert shifted == pytest.approx(period_ps / 4 * math.asin(0.5) / (2 * math.pi), abs=0.01)
     with pytest.raises(BenchError):
         spur.response_null(series, period_ps, 0.0, 10.0)
+
+
+def test_second_harmonic_match_and_bad_harmonic():
+    print("series matched with the second harmonic")
+    series, width, edge, period, where = quarter_series(), 34e-12, 3e-12, 345e-12, 0.1
+    matched = fit.match_rate_form(series, width, edge, period, where, harmonic=2)
+    values = fit.rate_form_shift(matched, width, edge, period, [where - 1e-3, where, where + 1e-3])
+    assert values[1] == pytest.approx(fit.fourier_eval(series, where), abs=1e-5)
+    assert (values[2] - values[0]) / 2e-3 == pytest.approx(fit.fourier_slope(series, where),
+                                                           rel=1e-3)
+    assert matched["cos"][0] == series["cos"][0] and matched["sin"][0] == series["sin"][0]
+    with pytest.raises(ValueError):
+        fit.match_rate_form(series, width, edge, period, where, harmonic=0)

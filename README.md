@@ -89,6 +89,7 @@ Registers are written on the rising edge of `ref` with `reg_sel` and `reg_we` hi
 | loop | The two-run form at 29/4 in quarter mode (below) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
 | model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model with the whole logic, from both capture points, and a drift run with seeded sampler offsets | model_lock_fallback, model_lock_fallback_wander |
 | logic | Reset test of the whole logic in Icarus, then 15 cases of the whole logic (Verilator through d_cosim) around the model at typical | logic_reset, logic_bench, logic_cases |
+| spur | Pulse path and ring under mismatch on transistors, the quarter phase response, then the model in quarter mode at 29/4 with the measured skews (below) | spur_quarter |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
@@ -174,7 +175,7 @@ The model bench figures at tt and ff come from runs with the cold starts at a 3 
 cold starts now run at 10 ps, which moved the typical frequency error to 2.6 ppm and left the
 wander within 0.003 ps in a rerun of the same fitted model. The loop bench runs the
 specification's two-run form (see above), so its frequency error and wander come from the model
-settling run, and its count, correction and β from transistors. Random jitter, spurs, holdover,
+settling run, and its count, correction and β from transistors. Random jitter, holdover,
 power, the mux bench on transistors and the logic's flow are not built yet.
 
 ## Set-up and test
