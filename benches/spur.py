@@ -389,19 +389,28 @@ def first_gated(table, inject_at):
     return math.ceil((inject_at - first) / deck.REF_PERIOD)
 
 
-def cycle_errors(count, first, error):
+def cycle_errors(count, first, error, crossing):
     """Timing error of each pulse: error on the cycles where B decides, none where A does.
 
-    The first gated pulse meets A rising, and with N mod 4 = 1 every later pulse meets the next
-    crossing (B rising, A falling, B falling), so B decides on every other cycle from first + 1.
+    The first gated pulse meets crossing (0 A rising, 1 B rising, 2 A falling, 3 B falling),
+    and with N mod 4 = 1 every later pulse meets the next one, so B decides on every other cycle.
     """
-    return [error if n >= first and (n - first) % 2 else 0.0 for n in range(count)]
+    return [error if n >= first and (crossing + n - first) % 2 else 0.0 for n in range(count)]
+
+
+def decoded_crossings(data, cycles):
+    """Crossing that the logic decoded for each pulse, -1 where its snapshot was not valid."""
+    read = deck.START + (np.asarray(cycles) + 1) * deck.REF_PERIOD + deck.REF_PERIOD / 4
+    valid = np.interp(read, data["time"], data["v(valid)"]) > 0.5
+    crossing = np.rint(2 * np.interp(read, data["time"], data["v(cross1)"])
+                       + np.interp(read, data["time"], data["v(cross0)"])).astype(int)
+    return np.where(valid, crossing, -1)
 
 
 def model_spur(sim, table, decision_ps, pull, pulse_error, strobe_error, name):
     """The model locked at 29/4 with A and B skewed; returns the spur levels.
 
-    The run starts with A rising at the decision instant and the fine code that the pull
+    The run starts with a crossing at the decision instant and the fine code that the pull
     there (cycles a pulse) brings to the ratio.
     """
     inject = deck.START + 2 * deck.REF_PERIOD
@@ -412,22 +421,32 @@ def model_spur(sim, table, decision_ps, pull, pulse_error, strobe_error, name):
     if not 0 <= code <= FINE_TOP:
         raise BenchError(f"the model needs fine code {code} for {free / 1e9:.5f} GHz")
     start = (-decision_ps * 1e-12 * table["f0"]) % 1.0
-    run = {"name": name, "logic": "track", "ratio": RATIO, "cycles": cycles,
-           "band": table["band"], "inject_at": inject, "fine_init": code,
-           "phase0": deck.phase_zero(table, inject, start), "max_step": MODEL_STEP,
-           "pulse_offsets": cycle_errors(cycles + 1, first, pulse_error),
-           "strobe_offsets": cycle_errors(cycles + 1, first, strobe_error)}
+    run = {"logic": "track", "ratio": RATIO, "band": table["band"], "inject_at": inject,
+           "fine_init": code, "phase0": deck.phase_zero(table, inject, start),
+           "max_step": MODEL_STEP}
+
+    # read the crossing that the first gated pulse meets
+    # The logic starts from code 512 until it loads its initial code, so the start phase does
+    # not fix the crossing. The timing errors only begin after that pulse, so a short run of the
+    # same start meets the same one.
+    _, _, data = deck.run_loop(sim, table, dict(run, name=f"{name}_capture", cycles=first + 4))
+    seen = decoded_crossings(data, [first + 1])[0]
+    if seen < 0:
+        raise BenchError(f"{name}: no valid snapshot on the pulse after the first gated one")
+    crossing = (seen - 1) % 4
+
+    # run with the errors on B's cycles
+    run.update(name=name, cycles=cycles,
+               pulse_offsets=cycle_errors(cycles + 1, first, pulse_error, crossing),
+               strobe_offsets=cycle_errors(cycles + 1, first, strobe_error, crossing))
     edges, ref_edges, data = deck.run_loop(sim, table, run)
 
     # check that B decides on the skewed cycles, every snapshot valid
     window = np.arange(MODEL_SETTLE, MODEL_SETTLE + MODEL_WINDOW)
-    read = deck.START + (window + 1) * deck.REF_PERIOD + deck.REF_PERIOD / 4
-    valid = np.interp(read, data["time"], data["v(valid)"]) > 0.5
-    crossing = np.rint(2 * np.interp(read, data["time"], data["v(cross1)"])
-                       + np.interp(read, data["time"], data["v(cross0)"])).astype(int)
-    if not valid.all():
-        raise BenchError(f"{name}: {np.count_nonzero(~valid)} invalid snapshots in the window")
-    if np.any(crossing % 2 != (window - first) % 2) or np.any(np.diff(crossing) % 4 != 1):
+    found = decoded_crossings(data, window)
+    if np.any(found < 0):
+        raise BenchError(f"{name}: {np.count_nonzero(found < 0)} invalid snapshots in the window")
+    if np.any(found != (crossing + window - first) % 4):
         raise BenchError(f"{name}: the crossings met do not step B, A, B, A with the skewed "
                          "cycles on B")
 

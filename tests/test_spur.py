@@ -243,8 +243,22 @@ def test_match_that_cannot_converge_fails():
 
 def test_errors_fall_on_every_other_cycle_from_the_first_gated():
     print("B's cycles from the first gated pulse")
-    assert spur.cycle_errors(8, 2, 1.0) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
-    assert spur.cycle_errors(6, 3, -2.0) == [0, 0, 0, 0, -2.0, 0]
+    assert spur.cycle_errors(8, 2, 1.0, 0) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
+    assert spur.cycle_errors(8, 2, 1.0, 2) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
+    assert spur.cycle_errors(8, 2, 1.0, 1) == [0, 0, 1.0, 0, 1.0, 0, 1.0, 0]
+    assert spur.cycle_errors(6, 3, -2.0, 3) == [0, 0, 0, -2.0, 0, -2.0]
+
+
+def test_decoded_crossings_read_after_the_next_reference_edge():
+    print("crossing of each pulse from the logic's probes")
+    period = spur.deck.REF_PERIOD
+    t = spur.deck.START + np.arange(0, 8 * period, period / 8)
+    cycle = np.floor((t - spur.deck.START) / period).astype(int)
+    crossing = (cycle + 2) % 4
+    data = {"time": t, "v(valid)": (cycle >= 3).astype(float),
+            "v(cross1)": (crossing // 2).astype(float), "v(cross0)": (crossing % 2).astype(float)}
+    found = spur.decoded_crossings(data, [1, 2, 3, 4])
+    assert list(found) == [-1, 1, 2, 3]
 
 
 def test_first_gated_pulse():
