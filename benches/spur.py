@@ -236,7 +236,8 @@ def ring_settle(sim, band, fine):
     header = [f"* spur bench: ring settling at band {band}, fine {fine}",
               f".include {sim.corner['header']}", f".include {sim.corner['netlist']}",
               *ring_circuit(band, fine, ramp=True), ring_start_ic()]
-    control = [".control", "set filetype=binary", f"tran 1p {RING_SETTLE:.4e} 0 {SETTLE_STEP:.1e} uic",
+    control = [".control", "set filetype=binary",
+               f"tran 1p {RING_SETTLE:.4e} 0 {SETTLE_STEP:.1e} uic",
                "write ring_settle.raw", "let supply = v(vdd)[length(v(vdd)) - 1]",
                *fine_sources(fine + FINE_STEP),
                f"tran 1p {RING_SETTLE:.4e} 0 {SETTLE_STEP:.1e} uic",

@@ -133,9 +133,86 @@ check, and counts every case that it did not start as a failed check, so a faili
 about a minute of CI time instead of fourteen. The short gap ends the lock (see the pending
 list), and the case accepts a relock after it, as the Icarus testbench does.
 
+## Spur bench
+
+In quarter mode the pulse reaches A and B together, and at 29/4 the crossing that it meets
+steps by one each reference cycle (A rising, B rising, A falling, B falling), so B decides on
+every other cycle. Any difference between the timing of A's and B's injection therefore
+alternates the correction, and the output carries a spur at 200 MHz from the carrier. The spur
+bench (`signoff sim signoff/ocafracmult.toml spur --corner CORNER`) measures the two timing
+differences on transistors under mismatch and runs the model with them.
+
+| Part | What it runs | Figures |
+|---|---|---|
+| Pulse path | pulse_gen and phase_sel with A and B enabled and trim 10, driven through kit inverters and loaded by the eight-fin switch gates, one reference pulse for the nominal circuit and for each of 30 seeds | pulse_skew_ps, the skew of B's pulse centre against A's |
+| Ring | The ring with its pair loads at the 29/4 codes, settled once, then the nominal ring and every seed started through .ic from that state and measured over four ring cycles; the same settling run at a fine code 48 higher gives the fine gain | pair_skew_ps, the largest departure of any pair crossing from its 30-degree slot, taken from A rising |
+| Quarter response | The whole top at the 29/4 codes, five pulses in one run, aimed at the decision instant, 5 ps either side of it and 20 ps either side near the ends of the lock region | beta_quarter, decision_ps, null_ps, strobe_offset_ps |
+| Model | The model with the tracking RTL at 29/4, started with a crossing at the decision instant, 200 cycles to settle and 128 measured, once with each sign of the pair skew against the pulse skew | spur_dbc and the spur at each offset |
+
+Every seed shifts the threshold of every device of its block (delvtrand, sigma of
+vt_sigma_fin over the square root of the fin count, NumPy seeds 1 to 30), and each skew figure
+is the larger of 3 sigma and the worst seed. The pair figure takes that statistic for each of
+the eleven crossings after A rising and keeps the largest.
+
+Both skews are put on the cycles where B decides, which puts all of them into the 200 MHz spur.
+The pulse skew moves the pulse alone. The pair skew moves B's crossings against both the pulse
+and the strobe, so in the model's ideal ring it moves both.
+
+The logic starts from code 512 until it loads its initial code, so the start phase does not fix
+the crossing that the first gated pulse meets. A short model run of the same start reads it
+first, and the bench fails unless the crossings that the logic decodes in the measured window
+step by one each cycle from there, with the skewed cycles on B.
+
+The quarter response never reaches zero, because the pair at its peak is shorted too and every
+pulse pulls the ring. The null is therefore taken where the fitted response rises through the
+middle of its measured range, which is where a ring centred in its lock range settles.
+strobe_offset_ps is the decision instant less that null, untrimmed. The model's strobe sits at
+the measured decision instant, so the offset is part of the spur run.
+
+The model adds a pulse's shift to its ring as a rate while the pulse is high, and its phase
+moves during the pulse, so it would take a smoothed copy of the measured response (a per-cycle
+correction of 0.40 against 0.59 at typical, 0.31 against 0.44 at ss and 0.44 against 0.66 at
+ff). The bench adds a constant and one harmonic (the first or the second, whichever leaves the
+model ring faster during a pulse) to the fitted series so that the model gives the measured
+shift and slope at the decision instant, and prints the model's own correction as beta_model.
+The spur is read from the model's phase at every reference edge of the window, held over its
+cycle and folded onto the four-cycle pattern (spur_levels in benches/spur.py). A sideband's
+level is the harmonic's amplitude in radians over two.
+
+The figures below come from `signoff sim signoff/ocafracmult.toml spur` at each corner, run on
+21 December 2026 at commit 4de7630. The spur is the model's, run with skews that the bench
+measures on the schematic. The other figures come from the schematic.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Source |
+|---|---|---|---|---|
+| spur_dbc, largest spur at 100, 200 and 300 MHz (limit -30 dBc) | -45.0 dBc | -49.1 dBc | -43.9 dBc | model |
+| pulse_skew_ps, B's pulse centre against A's | 0.36 ps | 0.47 ps | 0.26 ps | schematic |
+| pair_skew_ps, largest pair departure from its slot | 1.73 ps | 1.61 ps | 1.86 ps | schematic |
+| pair_b_skew_ps, B's crossings alone | 1.37 ps | 1.23 ps | 1.28 ps | schematic |
+| beta_quarter, at the decision instant, and beta_model | 0.59 | 0.44 | 0.66 | schematic, model matched to it |
+| decision_ps, decision instant after the pulse centre | 0.12 ps | 2.81 ps | -2.70 ps | schematic |
+| null_ps | -2.51 ps | -2.74 ps | -1.74 ps | schematic |
+| strobe_offset_ps, decision instant less the null | 2.63 ps | 5.55 ps | -0.95 ps | schematic |
+| pull_pct at the decision instant | -0.42 % | -0.28 % | -0.47 % | schematic |
+| fine_lsb_ppm, ring alone | 137.8 | 121.5 | 134.8 | schematic |
+| pulse_width_difference_ps, B's width less A's | 0.75 ps | 1.03 ps | 0.56 ps | schematic |
+
+Both skews stay inside the budget of 3 ps for the pulse path and 2 ps for the pair spacing, and
+the spur comes almost entirely at 200 MHz. The decision instant is read from the deciding
+sampler's answers on the two pulses either side of it, so it carries up to ±2.5 ps, which is
+most of the strobe offset at ss. The model has one phase response for all four crossings and
+pulses of one width, so the width difference between A and B is printed but not run. In two
+runs at ss, a pulse that met A falling 3.4 ps after the pulse centre shifted the ring by
+6.7 ps, and one that met B rising at 2.8 ps by 7.9 ps, where the slope accounts for 0.2 ps of
+the difference. The model leaves such a difference between crossings out as well.
+
+The bench costs 4.5 minutes of one thread at typical on an idle machine, and 5.0 to 5.6 minutes
+of processor time at ss and ff with ten other runs on the machine. The ring seeds (84 to 142 s)
+and the quarter response (116 to 163 s) take most of it.
+
 ## Results
 
-The loop, model and logic figures below come from `signoff sim BENCH --corner CORNER` runs of
+The loop, model, logic and spur figures below come from `signoff sim BENCH --corner CORNER` runs of
 this revision's benches, one corner at a time. The bands figures come from the whole
 `signoff run` of a clean clone of the previous revision, and the other block figures from
 earlier single-corner runs of unchanged blocks. The Source column says whether a figure comes
@@ -161,6 +238,9 @@ its reason.
 | Quarter lock range | 0.73 % | 0.58 % | 0.71 % | at least 0.4 % | schematic, loop |
 | Injection pull at the decision instant | -0.45 % | -0.34 % | -0.53 % | within ±1 % | schematic, loop |
 | Decision instant, distance from the nearer lock-region edge | 21.9 ps | 24.9 ps | 14.1 ps | at least 8 ps | schematic, loop |
+| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.0 dBc | -49.1 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
+| A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.36 ps | 0.47 ps | 0.26 ps | 3 ps budget | schematic, spur |
+| Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |
 | Frequency error at 8, fallback, after a cold start | 0.39 ppm | 2.90 ppm | 0.46 ppm | at most 20 ppm | model, model |
 | Edge wander at 8, fallback | 0.72 ps | 0.74 ps | 0.70 ps | at most 2 ps | model, model |
 | Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model and logic, logic |

@@ -297,13 +297,13 @@ first pulse comes 2.45 ns after the start instead of 4 ns.
 
 ## Model pulse smearing the quarter response
 The model adds a pulse's shift to its ring as a rate while its pulse is high, and reads the
-phase response at its own running phase. That phase moves during the 34 ps pulse, both with
-time and with the shift already taken, so the shift the model takes is a smoothed copy of the
+phase response at its own running phase. That phase moves during the 34 ps pulse, both with time
+and with the shift already taken, so the shift the model takes is a smoothed copy of the
 measured response. At typical the model's per-cycle correction at the decision instant came out
 at 0.43 against the measured 0.61, and with 2 ps on B's pulses the model gave a 200 MHz spur of
 -50.1 dBc where the measured β predicts -45.7 dBc. The spur bench therefore adds a constant and
 one harmonic to the fitted series so that the model's rate form gives the measured shift and
 slope at the decision instant (model/fit.py, match_rate_form). The first harmonic stopped the
 model ring's phase during a pulse at the fast corner, 20 ps from the lock point, so the bench
-keeps whichever of the first and second harmonics leaves the ring faster. The loop and model benches still
-run the plain series, so their model corrects more slowly than the transistors do.
+keeps whichever of the first and second harmonics leaves the ring faster. The loop and model
+benches still run the plain series, so their model corrects more slowly than the transistors do.

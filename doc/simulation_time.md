@@ -48,6 +48,7 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | logic | reset test in Icarus, then 15 cases of the whole logic, compiled with Verilator, around the model | 14 processor-minutes, 5.5 minutes of wall time at three cases at a time | signoff sim logic |
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
 | clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
+| spur | pulse path for the nominal circuit and 30 seeds (0.65 ns each, KLU), ring settling (two runs of 2.5 ns), nominal ring and 30 seeds over 4.6 cycles at a 6 ps ceiling, quarter response (5 aimed pulses in one run), two model runs of 330 cycles at a 10 ps ceiling | 278 s of ngspice and 4.5 processor-minutes at tt on an idle machine; 351 s and 5.0 processor-minutes at ss, 400 s and 5.6 at ff, with about ten other runs on the machine | signoff sim spur, each corner, this revision |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |
 
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
@@ -55,7 +56,8 @@ corner (25 s each), the sampler fault the whole model bench at every corner, and
 quarter-step fault the logic bench, which starts no case after its first failed check and so
 stops within a minute. By these figures, measured with four to seven other runs on the
 machine, the benches add up to about 185 to 190 core-minutes, still over the 180 allowed. The
-model bench, run six times, is the largest item. This miss stands on the pending list.
+model bench, run six times, is the largest item. This miss stands on the pending list. The spur
+bench adds about 15 core-minutes at the three corners.
 
 At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
 ceiling with no retry. Side by side with the typical corner, the transistor run started in lock
