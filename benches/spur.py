@@ -602,7 +602,7 @@ def spur_bench(sim):
     print(f"null_ps = {null:.3f}")
     print(f"strobe_offset_ps = {strobe_offset:.3f}")
     for m, level_dbc in levels.items():
-        print(f"spur_{m * 100}mhz_dbc = {level_dbc:.2f}")
+        print(f"spur_{round(m * REF_HZ / PATTERN / 1e6)}mhz_dbc = {level_dbc:.2f}")
     print(f"spur_dbc = {max(levels.values()):.2f}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
 
@@ -625,7 +625,7 @@ def matched_series(series, width, period, where):
     if not found:
         raise BenchError("the model's rate form matches the quarter response with neither "
                          "harmonic")
-    rate, harmonic, matched = max(found, key=lambda item: item[0])
+    _, harmonic, matched = max(found, key=lambda item: item[0])
     fit.check_rate(matched, width, period, "matched quarter response", floor=RATE_FLOOR)
     return matched, harmonic
 
