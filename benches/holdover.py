@@ -231,9 +231,8 @@ def holdover_bench(sim):
                                              lead=RESPONSE_LEAD)
     phase_response.print_table(response)
     series, figures = loop.quarter_fit(response)
-    table = loop.quarter_model(sim, band, fine,
-                               (1 / response["period"], tuning["gain"], tuning["curve"]),
-                               response, series, figures)
+    table = loop.quarter_model(sim, band, fine, 1 / response["period"], tuning["gain"],
+                               tuning["curve"], response, series, figures)
     table["supply_gains"] = tuning["sensitivity"]
     print(f"model: {table['f0'] / 1e9:.5f} GHz at fine {fine} on the whole top, "
           f"{(table['f0'] / TARGET - 1) * 100:+.4f} % against 29/4", flush=True)

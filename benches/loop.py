@@ -295,13 +295,13 @@ def quarter_table(sim, band, fine):
                                              points=RESPONSE_POINTS)
     phase_response.print_table(response)
     points.append((fine, 1 / response["period"]))
+    f0, gain, curve = fit.fine_curve(points, fine)
     series, figures = quarter_fit(response)
-    return quarter_model(sim, band, fine, fit.fine_curve(points, fine), response, series,
-                         figures), figures
+    return quarter_model(sim, band, fine, f0, gain, curve, response, series, figures), figures
 
 
 def quarter_fit(response):
-    """Series of a quarter phase response, and the decision, lock region, beta and pull on it."""
+    """Series, decision instant, lock region, beta and pull of a quarter phase response."""
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
     early, late, height = phase_response.lock_region(x, shift, span)
@@ -323,10 +323,8 @@ def quarter_fit(response):
     return series, figures
 
 
-def quarter_model(sim, band, fine, tuning, response, series, figures):
-    """The model's table from the fine tuning (f0, gain, curve) and the quarter series."""
-    f0, gain, curve = tuning
-
+def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
+    """Model table for quarter mode with the fitted series of A and B together."""
     # The model's pulse and strobe share one delay from the reference, which drops out of every
     # figure of its runs, so a nominal delay stands for the measured one.
     zero = {"c0": 0.0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
