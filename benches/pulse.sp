@@ -23,7 +23,10 @@ Xgen ref inj_gate pw0 pw1 pulse vddb 0 pulse_gen
 Xsel pulse vdd 0 0 vdd 0 0 g0 g1 g2 g3 g4 g5 strobe vddb 0 phase_sel
 
 * load with the injection switch gates
-Nsw0 mid g0 mid 0 nmos_lvt nfin=8
+* Switch 0 has 10 mV across it, so the charge it passes gives its conductance over one pulse.
+Vprobe_a probe_a 0 0.255
+Vprobe_b probe_b 0 0.245
+Nsw0 probe_a g0 probe_b 0 nmos_lvt nfin=8
 Nsw1 mid g1 mid 0 nmos_lvt nfin=8
 Nsw2 mid g2 mid 0 nmos_lvt nfin=8
 Nsw3 mid g3 mid 0 nmos_lvt nfin=8
@@ -52,7 +55,7 @@ set num_threads=1
 
 * Solver and saved traces
 option klu
-save v(vdd) v(g0) v(g3) v(strobe) i(vblk)
+save v(vdd) v(g0) v(g3) v(strobe) i(vblk) i(vprobe_a)
 
 echo "pulse bench: running transient"
 run
@@ -76,6 +79,12 @@ let f10 = -1
 let r11 = -1
 let f11 = -1
 let block_current = 1
+let g0_rise_lo = -1
+let g0_rise_hi = -1
+let g0_fall_hi = -1
+let g0_fall_lo = -1
+let probe_on = 0
+let probe_off = 0
 
 * measure the nominal edge (trim 01)
 meas tran g0_rise when v(g0)=$&half rise=1 td=4.5n
@@ -92,6 +101,16 @@ let strobe_offset_ps = (strobe_rise - (g0_rise + g0_fall)/2)*1e12
 let strobe_high_ps = (strobe_fall - strobe_rise)*1e12
 let strobe_low_ps = (strobe_next - strobe_fall)*1e12
 
+* time the nominal gate edges, 10 to 90 %
+let low = 0.1*supply
+let high = 0.9*supply
+meas tran g0_rise_lo when v(g0)=$&low rise=1 td=4.5n
+meas tran g0_rise_hi when v(g0)=$&high rise=1 td=4.5n
+meas tran g0_fall_hi when v(g0)=$&high fall=1 td=4.5n
+meas tran g0_fall_lo when v(g0)=$&low fall=1 td=4.5n
+let gate_rise_ps = (g0_rise_hi - g0_rise_lo)*1e12
+let gate_fall_ps = (g0_fall_lo - g0_fall_hi)*1e12
+
 * measure the other trim codes
 meas tran r00 when v(g0)=$&half rise=1 td=14.5n
 meas tran f00 when v(g0)=$&half fall=1 td=14.5n
@@ -102,6 +121,11 @@ meas tran f11 when v(g0)=$&half fall=1 td=19.5n
 let width_00 = (f00 - r00)*1e12
 let width_10 = (f10 - r10)*1e12
 let width_11 = (f11 - r11)*1e12
+
+* integrate the probe switch over the trim 10 pulse, less its leakage over the same time
+meas tran probe_on integ i(vprobe_a) from=17.0n to=17.6n
+meas tran probe_off integ i(vprobe_a) from=17.6n to=18.2n
+let switch_charge_fc = (probe_off - probe_on)*1e15
 
 * check the gated edges
 meas tran g0_gated_peak max v(g0) from=8.6n to=14.5n
@@ -118,6 +142,8 @@ let meas_failures = (g0_rise lt 0) + (g0_fall lt 0) + (g3_rise lt 0) + (g3_fall 
 let meas_failures = meas_failures + (strobe_rise lt 0) + (strobe_fall lt 0) + (strobe_next lt 0)
 let meas_failures = meas_failures + (r00 lt 0) + (f00 lt 0) + (r10 lt 0) + (f10 lt 0) + (r11 lt 0) + (f11 lt 0)
 let meas_failures = meas_failures + (block_current gt 0)
+let meas_failures = meas_failures + (g0_rise_lo lt 0) + (g0_rise_hi lt 0) + (g0_fall_hi lt 0) + (g0_fall_lo lt 0)
+let meas_failures = meas_failures + (switch_charge_fc le 0)
 
 let pulse_width_min_ps = width_01
 let pulse_width_max_ps = width_01
@@ -134,6 +160,9 @@ echo "pulse_width_00_ps = $&width_00"
 echo "pulse_width_01_ps = $&width_01"
 echo "pulse_width_10_ps = $&width_10"
 echo "pulse_width_11_ps = $&width_11"
+echo "gate_rise_ps = $&gate_rise_ps"
+echo "gate_fall_ps = $&gate_fall_ps"
+echo "switch_charge_fc = $&switch_charge_fc"
 echo "pulse_skew_ps = $&pulse_skew_ps"
 echo "pulse_skew_fall_ps = $&pulse_skew_fall_ps"
 echo "strobe_offset_ps = $&strobe_offset_ps"
