@@ -48,7 +48,8 @@ Nmn_c2 c1 dly_b c2 vss nmos_lvt nfin=3
 Nmn_c3 c2 gate_en vss vss nmos_lvt nfin=3
 
 * drive the seven selector inputs
-* fanout about six into seven NAND inputs of fourteen fins
+* Fanout about 2.5 into seven NAND inputs of ten fins. The stage is kept at 28 fins because a
+* smaller one speeds the stacked falling edge of pulse_n and widens the pulse by 3 to 4 ps.
 Nmp_out pulse pulse_n vdd vdd pmos_lvt nfin=16
 Nmn_out pulse pulse_n vss vss nmos_lvt nfin=12
 
