@@ -151,31 +151,35 @@ its reason.
 | Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
 | Worst band-search margin, 24/4 to 40/4 | 3.50 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
 | Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode | 0.68 ppm | 0.10 ppm | 0.41 ppm | at most 20 ppm | model settling run, loop |
-| Edge wander at 29/4, four cycles apart | 0.66 ps | 0.68 ps | 0.56 ps | at most 2 ps | model settling run, loop |
+| Frequency error at 29/4, quarter mode | 1.26 ppm | 0.21 ppm | 0.41 ppm | at most 20 ppm | model settling run, loop |
+| Edge wander at 29/4, four cycles apart | 0.72 ps | 0.75 ps | 0.56 ps | at most 2 ps | model settling run, loop |
 | Output count in lock, error over two four-cycle patterns | 0 | 0 | 0 | 0 | schematic run started in lock, loop |
 | Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles | 13.4 % | 19.5 % | 13.5 % | at most 20 % | model and schematic, loop |
-| Quarter β at the decision instant | 0.61 | 0.36 | 0.64 | 0.5 to 0.9 | schematic, loop |
-| Quarter lock range | 0.73 % | 0.58 % | 0.71 % | at least 0.4 % | schematic, loop |
-| Injection pull at the decision instant | -0.45 % | -0.34 % | -0.53 % | within ±1 % | schematic, loop |
-| Decision instant, distance from the nearer lock-region edge | 21.9 ps | 24.9 ps | 14.1 ps | at least 8 ps | schematic, loop |
-| Frequency error at 8, fallback, after a cold start | 0.39 ppm | 2.90 ppm | 0.46 ppm | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.72 ps | 0.74 ps | 0.70 ps | at most 2 ps | model, model |
+| Model against transistors, 20 ps step over ten cycles | 18.3 % | 18.7 % | 13.5 % | at most 20 % | model and schematic, loop |
+| Quarter β at the decision instant | 0.57 | 0.49 | 0.64 | 0.5 to 0.9 | schematic, loop |
+| Quarter lock range | 0.73 % | 0.59 % | 0.71 % | at least 0.4 % | schematic, loop |
+| Injection pull at the decision instant | -0.38 % | -0.30 % | -0.53 % | within ±1 % | schematic, loop |
+| Decision instant, distance from the nearer lock-region edge | 21.8 ps | 21.5 ps | 14.1 ps | at least 8 ps | schematic, loop |
+| Frequency error at 8, fallback, after a cold start | 0.39 ppm | 0.34 ppm | 0.46 ppm | at most 20 ppm | model, model |
+| Edge wander at 8, fallback | 0.72 ps | 0.68 ps | 0.70 ps | at most 2 ps | model, model |
 | Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model and logic, logic |
 | Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
-| Injection pulse width, trim 10 | 33.5 ps | 38.0 ps | 29.4 ps | 25 to 45 ps | schematic, pulse |
+| Injection pulse width, trim 10 | 34.2 ps | 38.9 ps | 29.9 ps | 25 to 45 ps | schematic, pulse |
 | Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
 | Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 50.9 mV | 48.5 mV | at most 20 mV | schematic, sampler_mismatch |
 | Sampler resolves 1 mV | yes | no | yes | must resolve | schematic, sampler |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
 
-The model bench figures at tt and ff come from runs with the cold starts at a 3 ps ceiling; the
-cold starts now run at 10 ps, which moved the typical frequency error to 2.6 ppm and left the
-wander within 0.003 ps in a rerun of the same fitted model. The loop bench runs the
-specification's two-run form (see above), so its frequency error and wander come from the model
-settling run, and its count, correction and β from transistors. Random jitter, spurs, holdover,
-power, the mux bench on transistors and the logic's flow are not built yet.
+The selector's gate drivers were resized for the 8-fin switch after the other runs. The loop
+figures at tt and ss, the model figures at ss and the pulse widths come from runs with the
+resized drivers (commit c398a97). The loop figures at ff and the model figures at tt and ff come
+from the drivers before. The model bench figures at tt and ff come from runs with the cold
+starts at a 3 ps ceiling; the cold starts now run at 10 ps, which moved the typical frequency
+error to 2.6 ppm and left the wander within 0.003 ps in a rerun of the same fitted model. The
+loop bench runs the specification's two-run form (see above), so its frequency error and wander
+come from the model settling run, and its count, correction and β from transistors. Random
+jitter, spurs, holdover, power, the mux bench on transistors and the logic's flow are not built
+yet.
 
 ## Set-up and test
 

@@ -66,6 +66,22 @@ then sized at 24 fins, so the drivers were scaled up by three, the replica's dum
 equal to the switch, and the pulse bench now loads the drivers with 24-fin gates. The nominal
 trim became 10, because trim 01 falls to about 24 ps at the fast corner with the faster driver.
 
+The switch later went back to 8 fins, and the drivers stayed three times too large. The selector's
+NAND gates, its output inverters and the strobe replica's set stage are now sized for the 8-fin
+gate (NAND 4p/6n, inverter 8p/6n). The pulse generator's output stage keeps its size, because a
+smaller one widens the pulse by 3 to 4 ps. The pulse bench gave these figures before (commit
+c48eb68) and after (commit c398a97) the change.
+
+| Figure | ss_0p665v_125c | tt_0p70v_25c | ff_0p735v_m40c |
+|---|---|---|---|
+| Width at trim 10 | 38.0 to 38.9 ps | 33.5 to 34.2 ps | 29.4 to 29.9 ps |
+| Gate rise, 10 to 90 % | 4.9 to 5.6 ps | 3.5 to 3.9 ps | 2.8 to 3.1 ps |
+| Charge through the switch with 10 mV across it | 0.222 to 0.222 fC | 0.318 to 0.320 fC | 0.410 to 0.430 fC |
+| Supply power of pulse_gen and phase_sel | 7.07 to 5.87 µW | 6.97 to 5.88 µW | 8.06 to 6.70 µW |
+
+The slower gate edge costs no charge, because the switch conducts only near the top of the gate
+swing and the width at half swing grew a little.
+
 ## Code search ran out of crossings in the slowest band
 The loop bench's code search first measured band 63 for its period line, where the ring runs at
 about 1 GHz and a 2.7 ns run held only two crossings. The line is now taken from bands 0 and 32,
