@@ -2,10 +2,10 @@
 .subckt phase_sel pulse en0 en1 en2 en3 en4 en5 g0 g1 g2 g3 g4 g5 strobe vdd vss
 
 * drive switch gate 0
-Nmp_a0 gb0 pulse vdd vdd pmos_lvt nfin=4  $ fanout about two into the output inverter
-Nmp_b0 gb0 en0 vdd vdd pmos_lvt nfin=4
+Nmp_a0 gb0 pulse vdd vdd pmos_lvt nfin=4  $ fanout about 3.5 into the 14-fin output inverter
+Nmp_b0 gb0 en0 vdd vdd pmos_lvt nfin=4  $ enable sized as the pulse input
 Nmn_a0 gb0 pulse x0 vss nmos_lvt nfin=6  $ series pair, pulse input at the output for speed
-Nmn_b0 x0 en0 vss vss nmos_lvt nfin=6
+Nmn_b0 x0 en0 vss vss nmos_lvt nfin=6  $ enable sized as the pulse input
 Nmp_o0 g0 gb0 vdd vdd pmos_lvt nfin=8  $ fanout about one into the 8-fin switch gate and wire
 Nmn_o0 g0 gb0 vss vss nmos_lvt nfin=6  $ weaker pMOS fins, so 8:6 for matched edges
 Cgb0 gb0 vss {cwire}
