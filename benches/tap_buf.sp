@@ -18,6 +18,7 @@ Cn inn vss {csource*cscale}
 * buffer with the divider and mux load
 Xtap inp inn out vtap vss tap_buf
 Cload out vss {1.5f*cscale}
+Cwire out vss {cwire}
 Xload vss vdd out loadout INVx2_ASAP7_75t_R
 
 .tran 1p 6n 0 2p
