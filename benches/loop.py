@@ -10,8 +10,8 @@ import injection
 import measure
 import phase_response
 from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, Simulator, bits,
-                       code_sources, controls, free_frequency, loads, read_run,
-                       reference_source, ring_ic, search_codes, top_instance)
+                       code_sources, controls, free_frequency, loads, preset_codes,
+                       read_run, reference_source, ring_ic, search_codes, top_instance)
 
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
@@ -55,8 +55,9 @@ START_SHIFT = 9
 TRACK_SHIFT = 4
 
 # Free-running codes for 29/4 at each corner, from `python3 benches/bench.py codes` (the
-# codes bench, transistors, injection off). The loop starts from them, so its first task is
-# to take up the injection pull.
+# codes bench, transistors, injection off) at the corners' own wire load. The loop starts from
+# them, so its first task is to take up the injection pull. A run at another wire load searches
+# its own codes instead.
 PRESETS = {
     "tt_0p70v_25c": (14, 295, "codes bench at tt_0p70v_25c: 2.89964 GHz"),
     "ss_0p665v_125c": (9, 496, "codes bench at ss_0p665v_125c: 2.89973 GHz"),
@@ -269,12 +270,7 @@ def lock_step(sim, band, fine, frequency, decision_delay):
 
 
 def preset(sim):
-    corner = sim.corner["corner"]
-    if corner not in PRESETS:
-        raise BenchError(f"no preset codes for {corner}; run the codes bench there first")
-    band, fine, source = PRESETS[corner]
-    print(f"preset codes: band {band}, fine {fine} ({source})", flush=True)
-    return band, fine
+    return preset_codes(sim, PRESETS, LOOP_NUM / LOOP_DEN * REF_HZ, FINE_STEP)
 
 
 def whole_loop(sim):

@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
 from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, REF_HZ, REF_PERIOD,  # noqa: E402
-                       BenchError, Simulator, environment, free_frequency)
+                       BenchError, Simulator, environment, free_frequency,
+                       preset_codes)
 import phase_response  # noqa: E402
 import sampler_offset  # noqa: E402
 import deck  # noqa: E402
@@ -46,7 +47,8 @@ QUARTER_STEP = 30e-12
 COLD_STEP = 10e-12
 
 # Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
-# runs (transistors, injection off). A band four steps slower gives the band line that the
+# runs (transistors, injection off) at the corners' own wire load. A run at another wire load
+# searches its own codes instead. A band four steps slower gives the band line that the
 # quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
 # at zero here and measured where holdover needs it.
 PRESETS = {
@@ -164,11 +166,7 @@ def fit_response(result, polarity):
 def characterise(sim):
     """What the model needs at this corner, measured on transistors."""
     begin = time.time()
-    corner = sim.corner["corner"]
-    if corner not in PRESETS:
-        raise BenchError(f"no preset codes for {corner}")
-    band, code, source = PRESETS[corner]
-    print(f"preset codes: band {band}, fine {code} ({source})", flush=True)
+    band, code = preset_codes(sim, PRESETS, FALLBACK_TARGET, FINE_PROBE // 4)
     points = [(fine, free_frequency(sim, band, fine))
               for fine in (code - FINE_PROBE // 4, code, code + FINE_PROBE // 4)]
     frequency = points[1][1]

@@ -31,6 +31,9 @@ NODE_SHUNT = {"ff_0p735v_m40c": 3e-17}
 FREE_SETTLE = 0.5e-9
 FREE_PERIODS = 4
 
+# Wire load of every local net when the preset code tables were searched (the corners' cwire)
+PRESET_CWIRE = 0.15e-15
+
 
 class BenchError(RuntimeError):
     pass
@@ -267,3 +270,36 @@ def search_codes(sim, target):
     print(f"codes: band {band}, fine {code}, {frequency / 1e9:.5f} GHz "
           f"({(frequency / target - 1) * 100:+.3f} %)", flush=True)
     return band, code, frequency
+
+
+def preset_codes(sim, presets, target, clearance):
+    """Band and fine code from a preset table, or searched again at another wire load.
+
+    The tables hold codes searched at the corners' own wire load. A run at any other load (the
+    wire-load report doubles it) moves the ring by a few percent, more than the injection holds,
+    so that run searches its own codes and the table stays as it is.
+    """
+    corner = sim.corner["corner"]
+    if corner not in presets:
+        raise BenchError(f"no preset codes for {corner}; run the codes bench there first")
+    band, fine, source = presets[corner]
+    text = os.environ.get("SIGNOFF_CWIRE")
+    if text is None:
+        raise BenchError("missing environment: SIGNOFF_CWIRE")
+    cwire = float(text)
+    if not cwire > 0:
+        raise BenchError(f"SIGNOFF_CWIRE={text}: not a wire load")
+    if math.isclose(cwire, PRESET_CWIRE, rel_tol=1e-6):
+        print(f"preset codes: band {band}, fine {fine} ({source})", flush=True)
+        return band, fine
+
+    # search again at this run's wire load
+    print(f"wire load {cwire:.3g} F, preset codes searched at {PRESET_CWIRE:.3g} F "
+          f"(band {band}, fine {fine}), so the codes are searched again for this run", flush=True)
+    band, fine, frequency = search_codes(sim, target)
+    if not clearance <= fine <= FINE_TOP - clearance:
+        raise BenchError(f"searched fine code {fine} lies within {clearance} of an end of its "
+                         f"band {band}, where the bench's probe codes do not fit")
+    print(f"preset codes: band {band}, fine {fine} (code search in this run at a wire load of "
+          f"{cwire:.3g} F: {frequency / 1e9:.5f} GHz)", flush=True)
+    return band, fine
