@@ -267,6 +267,7 @@ def divider_check(sim, frequency):
     period = 1 / frequency
     stop = 0.5e-9 + DIVIDER_PERIODS * 8 * period
     high = period / 2 - 20e-12
+    ceiling = period / STEPS_PER_CYCLE
     deck = [
         "* divide-by-8 at the search's fastest ring frequency",
         f".include {sim.corner['header']}",
@@ -278,11 +279,23 @@ def divider_check(sim, frequency):
         "xdivider clk div_clk vdd 0 div8",
         "xlogic 0 vdd div_clk logic_in INVx1_ASAP7_75t_R",
         "Cdiv_clk div_clk 0 {1f*cscale}",
-        f".tran 1p {stop:.6e} 0 {period / STEPS_PER_CYCLE:.3e} uic",
+        f".tran 1p {stop:.6e} 0 {ceiling:.3e} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(div_clk)", "run",
         "wrdata search_div8.txt v(div_clk)", "echo bench_done", "quit", ".endc", ".end", "",
     ]
-    sim.run("search_div8", "\n".join(deck))
+
+    # Run once more at half the ceiling where the step collapses. At twice the wire load the
+    # step collapsed on the divider's input at typical.
+    try:
+        sim.run("search_div8", "\n".join(deck))
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"  search_div8: time step collapsed, running again at a "
+              f"{ceiling / 2 * 1e12:.2f} ps ceiling", flush=True)
+        deck = [f".tran 1p {stop:.6e} 0 {ceiling / 2:.3e} uic" if line.startswith(".tran") else line
+                for line in deck]
+        sim.run("search_div8", "\n".join(deck))
     data = read_run(sim, "search_div8", ["v(div_clk)"], stop)
     edges = measure.crossings(data["time"], data["v(div_clk)"], sim.corner["vdd"] / 2, "rise")
 
