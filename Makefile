@@ -7,7 +7,8 @@ RTL := rtl/crossing_decode.sv rtl/track.sv rtl/fcount.sv rtl/lockdet.sv rtl/refm
 RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
-.PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners plots clean
+.PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
+	crossings plots clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -76,6 +77,17 @@ loop-corners: kit
 # The loop's lock region with dense pulses at every corner, outside CI (30 to 55 minutes a corner)
 injection-corners: kit
 	LOOP_FORM=injection signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/injection-corners
+
+# Every bench at every corner at its own and at twice its wire load, into doc/wire_load.md.
+# WIRELOAD_ARGS narrows it, for example --bench pulse --corner tt_0p70v_25c.
+JOBS ?= 2
+wireload: kit
+	$(PYTHON) tools/wireload.py -j $(JOBS) $(WIRELOAD_ARGS)
+
+# The block benches at the crossings of process, temperature, supply and passives,
+# into doc/crossings.md
+crossings: kit
+	$(PYTHON) tools/crossings.py -j $(JOBS) $(CROSSINGS_ARGS)
 
 # Datasheet plots from the last whole sign-off run
 plots:
