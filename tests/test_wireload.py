@@ -149,3 +149,19 @@ def test_short_fault_drops_the_paths():
             "/work/x/search_div8.log); see build/x/command.log")
     assert runs.short_fault(text) == ("search_div8: doAnalyses: TRAN: Timestep too small; "
                                       "time = 1.29384e-08: trouble with node \"clk\"")
+
+
+def test_import_checks_the_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(wireload, "RUNS", tmp_path / "runs")
+    folder = tmp_path / "made"
+    point = folder / "spec" / "pulse" / "tt_0p70v_25c_cwire_3e-16"
+    point.mkdir(parents=True)
+    (point / "run.log").write_text("pulse_width_10_ps = 33.5\n")
+    wireload.import_run("pulse", "tt_0p70v_25c", "2x", folder, None)
+    entry = json.loads((tmp_path / "runs/pulse/tt_0p70v_25c/2x.json").read_text())
+    assert entry["imported"] and entry["commit"] == "not recorded"
+    assert entry["command"].startswith("imported from")
+    with pytest.raises(runs.RunError):
+        wireload.import_run("pulse", "tt_0p70v_25c", "1x", folder, None)
+    with pytest.raises(runs.RunError):
+        wireload.import_run("sampler", "tt_0p70v_25c", "2x", folder, None)

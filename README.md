@@ -195,3 +195,11 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 pending list, `signoff/pending`, with its reason. `make sim` runs the loop bench at the typical
 corner and prints its figures. `make loop-corners` (the whole transistor loop) and
 `make injection-corners` (the lock region with dense pulses) run at every corner outside CI.
+
+Nothing is drawn on ASAP7, so a doubled wire load stands in for layout. `make wireload` runs
+every bench at every corner with its own wire load and with twice it, and writes the margins to
+doc/wire_load.md. `make crossings` runs each block's shortest testbench where process,
+temperature, supply and passives cross, and writes doc/crossings.md. Both run outside CI. You
+can narrow them (`WIRELOAD_ARGS="--bench pulse --corner tt_0p70v_25c"`), and tools/wireload.py
+keeps its runs under build/wireload/, so a later run merges with the earlier ones or takes a
+finished `signoff sim` folder with `--import`.
