@@ -165,3 +165,10 @@ def test_import_checks_the_folder(tmp_path, monkeypatch):
         wireload.import_run("pulse", "tt_0p70v_25c", "1x", folder, None)
     with pytest.raises(runs.RunError):
         wireload.import_run("sampler", "tt_0p70v_25c", "2x", folder, None)
+
+
+def test_commit_names_only_circuit_changes():
+    entry = {"commit": "a" * 40, "dirty": " M benches/tap_buf.sp; M tools/runs.py;"}
+    assert runs.commit_text(entry) == "aaaaaaa with uncommitted benches/tap_buf.sp"
+    assert runs.commit_text({"commit": "b" * 40, "dirty": ["tools/wireload.py"]}) == "bbbbbbb"
+    assert runs.commit_text({}) == "not recorded"

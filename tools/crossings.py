@@ -129,13 +129,15 @@ def report(rows, records):
                     run = f"{numbers[id(full)]} (refused), {run}"
                 unit = f" {row.unit}" if figure and row.unit else ""
                 table.append(f"| {row.name} | {figure}{unit} | {row.limit} | {status} | {run} |")
-                if not status.startswith("pass"):
+                if not status.startswith(("pass", "not run")):
                     missed.append(f"{row.name} at {crossing}: {status}"
                                   + (f", {figure}{unit} against {row.limit}" if figure else ""))
         sections += table + [""]
 
     lines += ["## Rows that do not pass", ""]
-    lines += [f"- {text}" for text in missed] if missed else ["Every row passes at every crossing."]
+    lines += ([f"- {text}" for text in missed] if missed
+              else ["Every row that ran passes at its crossing."])
+    lines += ["", "A row whose run was not made is marked not run in its table."]
     lines += [""] + sections
     lines += ["## Runs", "",
               "| Run | Crossing | Bench | Date (UTC) | Commit | Wall time | Command |",

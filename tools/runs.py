@@ -14,6 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ocafracmult.toml"
 
+# Folders whose files can move a figure
+CIRCUIT_FOLDERS = ("benches", "spice", "signoff", "model", "rtl")
+
 
 class RunError(RuntimeError):
     pass
@@ -147,8 +150,8 @@ def git_state():
     commit = git("rev-parse", "HEAD")
     if not commit:
         raise RunError("no git commit to name the runs by")
-    changed = [line[3:] for line in git("status", "--porcelain", "--", "benches", "spice",
-                                        "signoff", "model", "rtl").splitlines()]
+    changed = [line[3:] for line in git("status", "--porcelain", "--",
+                                        *CIRCUIT_FOLDERS).splitlines()]
     return commit, changed
 
 
@@ -198,6 +201,7 @@ def commit_text(entry):
     short = commit[:7] if re.fullmatch(r"[0-9a-f]{40}", commit) else commit
     dirty = entry.get("dirty") or []
     if isinstance(dirty, str):
-        dirty = [name for name in dirty.split(";") if name]
-    return short + (" with uncommitted " + ", ".join(name.strip().split()[-1] for name in dirty)
-                    if dirty else "")
+        dirty = [name for name in dirty.split(";") if name.strip()]
+    dirty = [name.strip().split()[-1] for name in dirty]
+    dirty = [name for name in dirty if name.split("/")[0] in CIRCUIT_FOLDERS]
+    return short + (" with uncommitted " + ", ".join(dirty) if dirty else "")
