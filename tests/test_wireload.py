@@ -106,7 +106,7 @@ def test_report_names_a_lost_margin(tmp_path, monkeypatch):
     monkeypatch.setattr(wireload, "REPORT", tmp_path / "wire_load.md")
     wireload.report(["tap_buf"], [HIGH], ["tt_0p70v_25c"], records)
     text = (tmp_path / "wire_load.md").read_text()
-    assert "tap_swing at tt_0p70v_25c: -2 % at 2x against 5 at 1x" in text
+    assert "tap_swing at tt_0p70v_25c: margin -2 % at 2x against 5 % at 1x" in text
     assert "| 95 | 5 | 88 | -2 | -7 |" in text
 
 

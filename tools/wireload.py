@@ -151,9 +151,10 @@ def report(benches, rows, corners, records):
                 if found["2x"] is not None and found["2x"] < 0:
                     target = (alone if found["1x"] is None else missed if found["1x"] < 0
                               else turned)
-                    target.append(f"{row.name} at {corner}: {show(found['2x'])} {row.unit} at 2x"
-                                  + (f" against {show(found['1x'])} at 1x" if found["1x"] is not None
-                                     else ""))
+                    unit = f" {row.unit}" if row.unit else ""
+                    target.append(f"{row.name} at {corner}: margin {show(found['2x'])}{unit} at 2x"
+                                  + (f" against {show(found['1x'])}{unit} at 1x"
+                                     if found["1x"] is not None else ""))
         tables += table + [""]
 
     lines += ["# Wire-load margins", "",
