@@ -79,6 +79,8 @@ def result(row, entry):
     """(figure text, status) of a row in one run."""
     if entry is None:
         return "", "not run"
+    if "never uses {" in entry["fault"]:
+        return "", "refused by signoff sim"
     value, why = row_figure(read_values(ROOT / entry["folder"]), row)
     if value is None:
         return "", f"missing ({short_fault(entry['fault']) or why})"
@@ -109,11 +111,11 @@ def report(rows, records):
               "the cells inside it may hold resistors. Such a bench is run with cscale alone, "
               "and its rows say so. Of the cells, only the pulse generator, the phase selector "
               "and the bias hold resistors, so the divider and the clock selector lose nothing "
-              "by it, while the pulse, ring and start-up benches keep their resistors at the "
-              "corner's own value.", ""]
+              "by it, while the ring and start-up benches keep their resistors at the corner's "
+              "own value. The pulse testbench names neither rscale nor cscale, so its passives "
+              "crossings are not run at all.", ""]
 
-    missed = []
-    sections = []
+    missed, refused, sections = [], [], []
     for crossing, corner, at, meaning in CROSSINGS:
         table = [f"## {crossing}", "", f"{meaning} ({corner}, {conditions_text(at)}).", "",
                  "| Row | Figure | Limit | Result | Run |", "|---|---|---|---|---|"]
@@ -129,7 +131,9 @@ def report(rows, records):
                     run = f"{numbers[id(full)]} (refused), {run}"
                 unit = f" {row.unit}" if figure and row.unit else ""
                 table.append(f"| {row.name} | {figure}{unit} | {row.limit} | {status} | {run} |")
-                if not status.startswith(("pass", "not run")):
+                if status.startswith("refused"):
+                    refused.append(f"{row.name} at {crossing}: {short_fault(used['fault'])}")
+                elif not status.startswith(("pass", "not run")):
                     missed.append(f"{row.name} at {crossing}: {status}"
                                   + (f", {figure}{unit} against {row.limit}" if figure else ""))
         sections += table + [""]
@@ -137,6 +141,10 @@ def report(rows, records):
     lines += ["## Rows that do not pass", ""]
     lines += ([f"- {text}" for text in missed] if missed
               else ["Every row that ran passes at its crossing."])
+    if refused:
+        lines += ["", "These rows were not run, because signoff sim refuses the crossing's "
+                  "conditions for their testbench:", ""]
+        lines += [f"- {text}" for text in refused]
     lines += ["", "A row whose run was not made is marked not run in its table."]
     lines += [""] + sections
     lines += ["## Runs", "",
