@@ -294,3 +294,15 @@ ceiling ran but lengthened the ring period by 0.06 %. The transistor characteris
 stays at 3 ps, and the model bench saves its time elsewhere: the in-place sampler run is gone,
 because the sampler polarity and the pair swing are read from the phase-response runs, and the
 first pulse comes 2.45 ns after the start instead of 4 ns.
+
+## Pulse width at twice the wire load
+The pulse width at trim 10 grew from 33.5 to 43.5 ps at typical and from 38.0 to 52.0 ps at the
+slow corner, past the 45 ps limit, when every wire load was doubled, because the delay node
+behind the 26 kΩ resistor carries a wire load of about the size of its gate load. It is not
+fixed in this revision (doc/wire_load.md).
+
+## Sampler hot at low supply with fast transistors or small capacitors
+At 125 °C and 0.665 V with ff transistors, and at ss with capacitors and resistors 20 % low, the
+±1 mV samplers read +1 mV as low after a low decision at common modes 0.15 and 0.25 V, while
+5 and 10 mV inputs and every input at 0.35 V decide right. It is not fixed in this revision
+(doc/crossings.md).
