@@ -172,3 +172,12 @@ def test_commit_names_only_circuit_changes():
     assert runs.commit_text(entry) == "aaaaaaa with uncommitted benches/tap_buf.sp"
     assert runs.commit_text({"commit": "b" * 40, "dirty": ["tools/wireload.py"]}) == "bbbbbbb"
     assert runs.commit_text({}) == "not recorded"
+
+
+def test_report_names_a_shrunk_margin(tmp_path, monkeypatch):
+    records = records_in(tmp_path, monkeypatch, "91")
+    monkeypatch.setattr(wireload, "REPORT", tmp_path / "wire_load.md")
+    wireload.report(["tap_buf"], [HIGH], ["tt_0p70v_25c"], records)
+    text = (tmp_path / "wire_load.md").read_text()
+    assert "tap_swing at tt_0p70v_25c: margin 5 % at 1x and 1 % at 2x" in text
+    assert "No margin that ran at both loads turns negative" in text

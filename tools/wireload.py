@@ -123,7 +123,7 @@ def report(benches, rows, corners, records):
     """doc/wire_load.md from the kept records."""
     numbers = {key: n + 1 for n, key in enumerate(sorted(records, key=lambda key: (
         benches.index(key[0]), corners.index(key[1]), key[2])))}
-    tables, turned, missed, alone, lines = [], [], [], [], []
+    tables, turned, missed, alone, shrunk, lines = [], [], [], [], [], []
     for bench in benches:
         mine = [row for row in rows if row.bench == bench]
         if not mine:
@@ -148,6 +148,11 @@ def report(benches, rows, corners, records):
                     name += " (outside its corners)"
                 table.append(f"| {name} | {source(row)} | {corner} | {row.limit} | "
                              + " | ".join(cells) + f" | {change} | {', '.join(used)} |")
+                if (None not in (found["1x"], found["2x"]) and 0 <= found["2x"] < found["1x"]
+                        and found["1x"] - found["2x"] > found["1x"] / 4):
+                    unit = f" {row.unit}" if row.unit else ""
+                    shrunk.append(f"{row.name} at {corner}: margin {show(found['1x'])}{unit} at 1x "
+                                  f"and {show(found['2x'])}{unit} at 2x")
                 if found["2x"] is not None and found["2x"] < 0:
                     target = (alone if found["1x"] is None else missed if found["1x"] < 0
                               else turned)
@@ -175,6 +180,10 @@ def report(benches, rows, corners, records):
               "table, which name the date, the commit and the command of each. The Source "
               "column says whether the figure comes from the schematic (transistors, "
               "pre-layout) or from the behavioural model fitted in the same bench.", "",
+              "The loop and model benches start from preset codes that were searched at the "
+              "corners' own wire load. A doubled load slows the ring by more than the injection "
+              "can pull, so a run at any other wire load searches its own codes first, and its "
+              "figures belong to those codes.", "",
               "## Margins lost at the doubled wire load", ""]
     if turned:
         lines += ["These margins turn negative at the doubled wire load:", ""]
@@ -188,6 +197,10 @@ def report(benches, rows, corners, records):
         lines += ["These margins are negative at the doubled wire load, where the run at the "
                   "corner's own load is missing:", ""]
         lines += [f"- {text}" for text in alone] + [""]
+    if shrunk:
+        lines += ["These margins still hold at the doubled wire load but lose more than a quarter "
+                  "of their size:", ""]
+        lines += [f"- {text}" for text in shrunk] + [""]
     lines += ["## Margins by bench", ""] + tables
     lines += ["## Runs", "",
               "| Run | Bench | Corner | Wire load | Date (UTC) | Commit | Wall time | Command |",
