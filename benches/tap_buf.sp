@@ -19,6 +19,9 @@ Cn inn vss {csource*cscale}
 Xtap inp inn out vtap vss tap_buf
 Cload out vss {1.5f*cscale}
 Cwire out vss {cwire}
+* The load's output needs its wire too. With the output wire alone the ff run's step
+* collapsed on the input at 0.26 ns.
+Cwire_load loadout vss {cwire}
 Xload vss vdd out loadout INVx2_ASAP7_75t_R
 
 .tran 1p 6n 0 2p
