@@ -306,3 +306,9 @@ At 125 °C and 0.665 V with ff transistors, and at ss with capacitors and resist
 ±1 mV samplers read +1 mV as low after a low decision at common modes 0.15 and 0.25 V, while
 5 and 10 mV inputs and every input at 0.35 V decide right. It is not fixed in this revision
 (doc/crossings.md).
+
+## Time steps at the doubled wire load
+At twice the wire load the band bench's divider check collapsed its time step on the divider's
+input at typical, and the check now runs once more at half the ceiling. With a wire load on the
+tap buffer bench's output alone, the fast corner's run collapsed on the input at 0.26 ns, so the
+load inverter's output carries its wire as well.
