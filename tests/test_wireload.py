@@ -181,3 +181,9 @@ def test_report_names_a_shrunk_margin(tmp_path, monkeypatch):
     text = (tmp_path / "wire_load.md").read_text()
     assert "tap_swing at tt_0p70v_25c: margin 5 % at 1x and 1 % at 2x" in text
     assert "No margin that ran at both loads turns negative" in text
+
+
+def test_bench_errors_read_as_a_failure():
+    assert runs.missing_text("ngspice: error: sampler 2 strobe 1 decided wrong; see x.log",
+                             "") == "fails (error: sampler 2 strobe 1 decided wrong)"
+    assert runs.missing_text("", "not printed") == "missing (not printed)"

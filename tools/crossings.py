@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runs import (ROOT, RunError, commit_text, margin, read_config, read_record,  # noqa: E402
-                  read_values, row_figure, run_sim, short_fault)
+                  missing_text, read_values, row_figure, run_sim, short_fault)
 
 RUNS = ROOT / "build/crossings"
 REPORT = ROOT / "doc/crossings.md"
@@ -83,7 +83,7 @@ def result(row, entry):
         return "", "refused by signoff sim"
     value, why = row_figure(read_values(ROOT / entry["folder"]), row)
     if value is None:
-        return "", f"missing ({short_fault(entry['fault']) or why})"
+        return "", missing_text(entry['fault'], why)
     return f"{value:.4g}", "pass" if margin(row, value) >= 0 else "miss"
 
 

@@ -142,6 +142,13 @@ def short_fault(text):
     return re.sub(r"\s+", " ", text).replace("|", "/").strip()
 
 
+def missing_text(fault, why):
+    """How a row without a figure is shown: a bench that printed its own errors failed."""
+    if re.match(r"ngspice: error: ", fault):
+        return f"fails ({short_fault(fault)[len('ngspice: '):]})"
+    return f"missing ({short_fault(fault) or why})"
+
+
 def git_state():
     """HEAD and the files that differ from it, where the figures could come from."""
     def git(*words):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runs import (ROOT, RunError, commit_text, margin, read_config, read_record,  # noqa: E402
-                  read_values, row_figure, run_sim, short_fault, summary_fault)
+                  missing_text, read_values, row_figure, run_sim, short_fault, summary_fault)
 
 RUNS = ROOT / "build/wireload/runs"
 REPORT = ROOT / "doc/wire_load.md"
@@ -111,7 +111,7 @@ def figure_of(records, row, corner, load):
         return None, None, "not run"
     value, why = row_figure(read_values(ROOT / entry["folder"]), row)
     if value is None:
-        return None, None, f"missing ({short_fault(entry['fault']) or why})"
+        return None, None, missing_text(entry['fault'], why)
     return value, margin(row, value), ""
 
 

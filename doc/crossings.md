@@ -17,9 +17,9 @@ signoff sim refuses rscale for a deck that names no resistor itself, although th
 
 - supply_sensitivity at slow_cold: miss, 1.057 against at most 0.8
 - supply_sensitivity at fast_hot_low: miss, 0.879 against at most 0.8
-- sampler_resolves at fast_hot_low: missing (ngspice: error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more)
+- sampler_resolves at fast_hot_low: fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more)
 - supply_sensitivity at slow_fast_passives: miss, 1.251 against at most 0.8
-- sampler_resolves at slow_fast_passives: missing (ngspice: error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more)
+- sampler_resolves at slow_fast_passives: fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more)
 - supply_sensitivity at fast_slow_passives: miss, 1.672 against at most 0.8
 
 These rows were not run, because signoff sim refuses the crossing's conditions for their testbench:
@@ -73,7 +73,7 @@ Fast transistors and passives at 125 °C and 0.665 V (ff_0p735v_m40c, temp = 125
 | out_duty | 49.45 % | 45 to 55 % | pass | 10 |
 | pulse_width | 28.46 ps | 25 to 45 ps | pass | 11 |
 | pulse_gated | 0.01612 % | at most 10 % | pass | 11 |
-| sampler_resolves |  | at least 1 | missing (ngspice: error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) | 12 |
+| sampler_resolves |  | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) | 12 |
 | ring_start_latched | 1 | at least 1 | pass | 13 |
 | ring_start_ramp | 1 | at least 1 | pass | 13 |
 | div8_toggle | 1 | at least 1 | pass | 14 |
@@ -98,7 +98,7 @@ Slow transistors with resistors and capacitors 20 % low (ss_0p665v_125c, rscale 
 | out_duty | 48.67 % | 45 to 55 % | pass, cscale alone | 18 (refused), 19 |
 | pulse_width |  | 25 to 45 ps | refused by signoff sim | 20 |
 | pulse_gated |  | at most 10 % | refused by signoff sim | 20 |
-| sampler_resolves |  | at least 1 | missing (ngspice: error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) | 21 |
+| sampler_resolves |  | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) | 21 |
 | ring_start_latched | 1 | at least 1 | pass, cscale alone | 22 (refused), 23 |
 | ring_start_ramp | 1 | at least 1 | pass, cscale alone | 22 (refused), 23 |
 | div8_toggle | 1 | at least 1 | pass, cscale alone | 24 (refused), 25 |
