@@ -194,8 +194,8 @@ def report(benches, rows, corners, records):
         lines += ["These rows miss their limit at both loads:", ""]
         lines += [f"- {text}" for text in missed] + [""]
     if alone:
-        lines += ["These margins are negative at the doubled wire load, where the run at the "
-                  "corner's own load is missing:", ""]
+        lines += ["These margins are negative at the doubled wire load, and the corner's own "
+                  "load gave no figure, because its run was not made or failed:", ""]
         lines += [f"- {text}" for text in alone] + [""]
     if shrunk:
         lines += ["These margins still hold at the doubled wire load but lose more than a quarter "

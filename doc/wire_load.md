@@ -22,7 +22,7 @@ These rows miss their limit at both loads:
 - sampler_offset at ss_0p665v_125c: margin -29.11 mV at 2x against -30.94 mV at 1x
 - sampler_offset at ff_0p735v_m40c: margin -28.13 mV at 2x against -28.51 mV at 1x
 
-These margins are negative at the doubled wire load, where the run at the corner's own load is missing:
+These margins are negative at the doubled wire load, and the corner's own load gave no figure, because its run was not made or failed:
 
 - model_agreement at tt_0p70v_25c: margin -0.02 % at 2x
 
