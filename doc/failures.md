@@ -330,3 +330,21 @@ slope at the decision instant (model/fit.py, match_rate_form). The first harmoni
 model ring's phase during a pulse at the fast corner, 20 ps from the lock point, so the bench
 keeps whichever of the first and second harmonics leaves the ring faster. The loop and model
 benches still run the plain series, so their model corrects more slowly than the transistors do.
+
+## Pulse width at twice the wire load
+The pulse width at trim 10 grew from 33.5 to 43.5 ps at typical and from 38.0 to 52.0 ps at the
+slow corner, past the 45 ps limit, when every wire load was doubled, because the delay node
+behind the 26 kΩ resistor carries a wire load of about the size of its gate load. It is not
+fixed in this revision (doc/wire_load.md).
+
+## Sampler hot at low supply with fast transistors or small capacitors
+At 125 °C and 0.665 V with ff transistors, and at ss with capacitors and resistors 20 % low, the
+±1 mV samplers read +1 mV as low after a low decision at common modes 0.15 and 0.25 V, while
+5 and 10 mV inputs and every input at 0.35 V decide right. It is not fixed in this revision
+(doc/crossings.md).
+
+## Time steps at the doubled wire load
+At twice the wire load the band bench's divider check collapsed its time step on the divider's
+input at typical, and the check now runs once more at half the ceiling. With a wire load on the
+tap buffer bench's output alone, the fast corner's run collapsed on the input at 0.26 ns, so the
+load inverter's output carries its wire as well.
