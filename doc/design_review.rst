@@ -160,8 +160,11 @@ checked with the shortest run that could show it, where the part exists.
        11 ps after the centre). A limit on the offset at every corner, and the offset in the
        model's spur run, come with the pulse bench's phase-response runs.
      - The case showed in the first transistor loop, which slipped every 11 to 12 reference
-       cycles (see the design failures). The loop bench now runs with the moved strobe. The
-       offset limit at every corner is not built yet and is listed.
+       cycles (see the design failures). The loop bench now runs with the moved strobe, and its
+       decision_margin row holds the decision instant inside the lock region at every corner.
+       The spur bench measures the strobe's offset from the injection null at every corner
+       (2.6, 5.6 and -1.0 ps at tt, ss and ff, schematic) and runs the model at 29/4 with it,
+       untrimmed, so the offset is judged through spur_quarter. No row limits the offset alone.
    * - 14
      - A 1 % supply step moves the free-running ring by up to 0.8 %, twice the required
        quarter lock range, and the sequencer has no defined exit for a lock lost after release.
@@ -212,7 +215,11 @@ was found in the loop's own waveforms.
        β, the pull and the lock range at every corner: with the decision near the middle of the
        lock region β is 0.61 at typical, 0.64 at the fast corner and 0.36 to 0.49 at the slow
        corner (listed), the pull is -0.3 to -0.5 % and the lock range 0.58 to 0.73 %. The
-       holdover bench is not built yet.
+       holdover bench measures the pull and the supply sensitivity on transistors at every
+       corner and runs the whole logic in the model through a reference loss with a 1 % supply
+       step. It met the row at tt and ss (1.02 and 1.25 %) and missed it at ff (2.035 %), where
+       the ring's supply sensitivity of 1.57 %/% and the pull still in the tracked code add up in
+       the 25 ns before the hold (listed).
    * - 17
      - A sampler offset moves rising and falling decisions apart, so at quarter and
        half-integer ratios the edge follows drift inside a dead zone of up to ±5 ps.
@@ -220,8 +227,11 @@ was found in the loop's own waveforms.
      - An offset trim on the A and B samplers, or an offset small enough by design, and a slow
        drift with the measured offsets in the model's wander run.
      - The model bench's drift run at 29/4 with the offsets of six seeded samplers (0.81 ps of
-       wander at typical in the model). The sampler offset row stays on the pending list until
-       the sampler with an isolated input is drawn.
+       wander at typical in the model). A sampler with a static preamplifier in front of the
+       StrongARM met the offset at block level (12.6, 14.6 and 12.2 mV at tt, ss and ff) with a
+       kick of 0.2 ps on the ring, but the loop at ss then lost the correction after its 20 ps
+       step, so the two-fin sampler stays and the offset row stays on the pending list. No
+       offset trim is built.
    * - 18
      - A reference clock constrained on the wrong port leaves every register unconstrained, so
        the flow's slack rows all pass.

@@ -55,18 +55,20 @@ specification's two-run form at every corner, and the whole loop is the make tar
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
 corner (25 s each), the sampler fault the whole model bench at every corner, and the
 quarter-step fault the logic bench, which starts no case after its first failed check and so
-stops within a minute. By these figures, measured with four to seven other runs on the
-machine, the benches add up to about 185 to 190 core-minutes, still over the 180 allowed. The
-model bench, run six times, is the largest item. This miss stands on the pending list. The spur
-bench adds about 15 core-minutes at the three corners.
+stops within a minute. The model bench, run six times, is the largest item.
+
+The benches' processor time moves by about a third with the machine's load. The last two clean
+clones of the revision before the holdover and spur benches ran the same benches with the same
+figures: `bash .ci/run` took 41 minutes 25 seconds of wall time and 187 processor-minutes in
+one, and 30 minutes 54 seconds and 144 processor-minutes in the other (user and system time of
+the whole script, about a minute of it the logic testbenches and the pytest tests). The holdover
+and spur benches add about 15 core-minutes each over the three corners, so the benches now come
+to about 175 to 220 core-minutes against the 180 allowed. This miss stands on the pending list.
 
 At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
 ceiling with no retry. Side by side with the typical corner, the transistor run started in lock
 took 929 s at ff against 894 s at tt, where the clean clone's run before this revision took
 1,134 s and 575 s. The alignment run now covers one cycle (47 to 63 s against 92 and 181 s).
-
-The previous clean clone's `bash .ci/run` with an empty HOME, before the repairs above, took 50
-minutes 56 seconds of wall time on 8 cores and 211 minutes of user time.
 
 The model costs 0.10 to 0.17 s of one thread a reference cycle at its 3 ps ceiling, about 150
 times less than the whole transistor loop, and 0.03 to 0.05 s at the 10 ps of the cold starts.
