@@ -91,6 +91,7 @@ Registers are written on the rising edge of `ref` with `reg_sel` and `reg_we` hi
 | logic | Reset test of the whole logic in Icarus, then 15 cases of the whole logic (Verilator through d_cosim) around the model at typical | logic_reset, logic_bench, logic_cases |
 | holdover | Ring tuning and supply sensitivity at the 29/4 preset and a short quarter phase response on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (below) | holdover |
 | spur | Pulse path and ring under mismatch on transistors, the quarter phase response, then the model in quarter mode at 29/4 with the measured skews (below) | spur_quarter |
+| kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
@@ -316,6 +317,7 @@ its reason.
 | Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
 | Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 50.9 mV | 48.5 mV | at most 20 mV | schematic, sampler_mismatch |
 | Sampler resolves 1 mV | yes | no | yes | must resolve | schematic, sampler |
+| Ring crossing moved by one strobe edge | 0.56 ps | 0.39 ps | 0.36 ps | at most 1 ps | schematic, kick |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
 | Output frequency error in 10 µs after a reference loss with a 1 % supply step | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model fitted at the corner, holdover |
 

@@ -348,3 +348,51 @@ At twice the wire load the band bench's divider check collapsed its time step on
 input at typical, and the check now runs once more at half the ceiling. With a wire load on the
 tap buffer bench's output alone, the fast corner's run collapsed on the input at 0.26 ns, so the
 load inverter's output carries its wire as well.
+
+## Preamplifier delay moved the sampler's decision instant
+The first sampler with a preamplifier (8 kΩ loads, strobe inverter and tail as before) decided
+on the ring as it was 8 ps earlier at tt_0p70v_25c, because the preamplifier's output pole
+delays the crossing that the StrongARM sees. At the fast corner the decision instant lay only
+14.1 ps from the early edge of the quarter lock region, so that shift would have taken most of the
+decision margin. The strobe inverter inside the sampler now has a weak pull-down and the
+StrongARM a two-fin tail, which turn the tail on later and put the decision instant back within
+a few picoseconds of the two-fin sampler's at every corner.
+
+## Kick testbench strobes at one ring phase
+The first kick testbench strobed every 1.25 ns. With the preamplifier's load the ring ran at
+2.82 GHz, 3.52 periods a strobe, so every strobe met the ring within 36 ps of the same phase of
+a half period and the other phases went untested. The gaps between strobes now grow by 37 ps
+each. The same first version inverted its strobe twice, so the strobe sat high between pulses,
+and its crossing loop ended on a failed measure, which signoff reads as a missing figure. The
+strobe now rests low and the loop stops one and a half half-periods before the end of the run.
+
+## Preamplifier load slowed the ring
+The preamplifier's input devices conduct all the time, so each ring node sees their whole gate
+capacitance, where the StrongARM's input gates were bootstrapped by their floating tail. The
+free-running ring at band 14 and fine 295 fell from 2.906 to 2.801 GHz at tt_0p70v_25c and from
+2.242 to 2.179 GHz at ss_0p665v_125c (kick testbench), and the kept design runs at 2.818 and
+2.188 GHz. The preamplifier sampler's loop runs took preset codes searched again for it with the codes
+bench at tt and ss.
+
+## Sampler decided late in place at typical
+The sampler with a 12 kΩ-loaded preamplifier met every block row, but in the loop bench at
+tt_0p70v_25c its decision instant lay between +5.2 and +13.7 ps after the pulse centre, 5.2 ps
+from the late edge of the quarter lock region, with a quarter β of 0.41. The decision instant
+had been set on a scratch deck whose input sat at 0.25 V, while the ring crosses at 0.17 V. There
+the preamplifier's outputs rose to about 0.30 V, which starved the StrongARM's PMOS inputs. The
+preamplifier now runs from a one-fin tail with 16 kΩ loads, so its outputs sit at 0.17 to 0.26 V
+at the ring's common mode, and decision instants are compared with the input at 0.17 V.
+
+## Slow-corner step response with an early decision instant
+With the preamplifier's one-fin tail and 16 kΩ loads the loop bench met every row at
+tt_0p70v_25c, but at ss_0p665v_125c the decision instant sat at -6.9 ps after the pulse centre,
+8 ps earlier than with the two-fin sampler. After the 20 ps reference step the transistor run
+fell 40 ps on the first cycle and kept a four-cycle pattern of about 17 ps, its first decisions
+read early, early, late, late, and the model missed its response by 118 %. The stepped crossing
+lands near -27 ps, beyond the slow corner's early lock-region edge of -20.4 ps. A one-rvt-fin
+pull-down in the strobe inverter moved the decision instant to -0.8 ps at ss and +0.5 ps at tt,
+but the slow corner's run then moved its edge +5 ps after the step and ran a four-cycle sawtooth
+of about 22 ps, and at tt the model's agreement rose to 20.8 %. The two-fin lvt pull-down was
+restored. The slow corner's step response stays open, with the runs that separate its two
+possible causes listed under the sampler offset attempts, and the product keeps the two-fin
+sampler until it is closed.

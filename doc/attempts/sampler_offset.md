@@ -1,24 +1,35 @@
 # Sampler offset
 
 The sampler is a StrongARM latch with a PMOS input pair, because the ring crosses at a common mode of
-0.15 to 0.35 V. The sampler's offset must be no more than 20 mV at every corner. It is also
-required to resolve 1 mV at every common mode in that range, with a 10 mV decision delay under
-90 ps at ss_0p665v_125c.
+0.15 to 0.35 V. The product's sampler has a two-fin input pair on the ring nodes. Attempts 4 to
+7 put it behind a static PMOS preamplifier, so that the ring pair drives only the
+preamplifier's gates, and are not in the product (see Open at the slow corner). The sampler's offset must be no more than 20 mV at every
+corner. It is also required to resolve 1 mV at every common mode in that range, with a 10 mV
+decision delay under 90 ps at ss_0p665v_125c, and a strobe must move the ring's next crossing by
+at most 1 ps (see Kickback below).
 
 The figures below come from the schematic sampler testbench. It gives every device a random
 threshold shift with 30 fixed seeds and finds each sampler's flip point with a binary search.
 During these attempts the draws came from ngspice's own generator inside the deck. signoff does
 not accept a seed set inside a deck, so the search now runs as the sampler_mismatch command bench
-(`model/bench.py sampler_offset`), which draws each sampler's shifts from NumPy with seeds 1 to 30.
-Those draws differ from the ones below, and the kept design gives 16.1 mV at ss_0p665v_125c there. The offset figure is the larger of 3 sigma and the worst offset seen. Because the
-seeds are fixed, you can compare attempts 1 and 2 directly; attempt 3 changed the device list and so every draw. A sample of 30 still leaves each figure
-uncertain by roughly 13 %, so aim for some margin below the limit.
+(`benches/bench.py sampler_offset`), which draws each sampler's shifts from NumPy with seeds 1 to
+30. Those draws differ from the ones of attempts 1 to 3, and the attempt 3 design gives 16.1 mV at
+ss_0p665v_125c there. The offset figure is the larger of 3 sigma and the worst offset seen.
+Because the seeds are fixed, you can compare attempts 1 and 2 directly. Attempt 3 changed the
+device list and so every draw. A sample of 30 still leaves each figure uncertain by roughly 13 %,
+so aim for some margin below the limit.
 
 | attempt | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
 | 1 | 46.0 mV | 48.8 mV | 46.4 mV |
 | 2 | 16.2 mV | 21.1 mV | 15.5 mV |
 | 3 | 13.9 mV | 16.9 mV | 13.5 mV |
+| 4 | | 16.6 mV | |
+| 5 | 12.3 mV | 14.3 mV | 12.1 mV |
+| 6 | 12.6 mV | 14.6 mV | 12.2 mV |
+
+Attempts 4 to 6 were run on the sampler_mismatch bench with the NumPy draws, so they compare
+with each other but not with attempts 1 to 3.
 
 ## Attempt 1
 
@@ -82,8 +93,139 @@ limit is not out of reach as such. It needs a sampler whose input is isolated fr
 (an input stage or clocked isolation), so that a large input pair does not kick the ring, and
 that is the next attempt.
 
-## Conclusion of attempt 3
+## Attempt 4
 
-The limit is met at every corner without a preamplifier. The smallest margin is at ss, at 16.9 mV
-against 20 mV. The input pair is still the larger source of offset. If you need more margin, you can
-try a third series input device, which adds about another 0.35 fF to each ring node.
+A preamplifier was added in front of the StrongARM inside the sampler block. It is a PMOS pair
+with a two-fin lvt tail whose gate is tied to vss, loaded by two 8 kΩ resistors to vss. Each
+input is two 16-fin slvt devices in series, as in attempt 3, so the preamplifier's own pair gives
+about 3.8 mV sigma. Nothing in the preamplifier switches, so the ring sees a fixed gate load and
+the StrongARM's kickback stops at the preamplifier outputs. Behind it the StrongARM input pair
+became two 8-fin devices in series, with a two-fin tail.
+
+The preamplifier delays the input by about its output time constant, and the first version
+moved the decision instant 8 ps earlier at tt_0p70v_25c. The StrongARM's strobe inverter got a
+one-fin pull-down, which slows the tail turn-on, and the two-fin tail moved the decision instant
+back to within 1 ps of the two-fin sampler's at tt and ff and 4 ps earlier at ss. These decision
+instants were read from a scratch deck outside the benches (ramps through 200 Ω crossing at set
+times around a strobe from a kit x2 inverter), which compares designs but is no bench figure.
+
+At ss_0p665v_125c the offset came out at 16.6 mV (sampler_mismatch, 21 December 2026), met but
+with less margin than the 13 % uncertainty of 30 seeds asks for. The gain of about 2 at ss
+divided the StrongARM's offset too little, and the latch still gave 4 mV of the 5.5 mV sigma.
+
+## Attempt 5
+
+The load resistors went from 8 kΩ to 12 kΩ. This raises the gain to 2.4 at ss, 3.5 at tt and 4.4
+at ff with the input at 0.25 V, and the preamplifier draws 28, 42 and 62 µA at those corners.
+The output pole moves later, so the strobe inverter's pull-down went back to two fins to keep the
+decision instant where it was (1 ps later at tt, 3 ps later at ff and 5 ps earlier at ss than the
+two-fin sampler, on the same scratch deck with the input at 0.25 V).
+
+| figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| offset, larger of 3 sigma and worst of 30 | 12.3 mV | 14.3 mV | 12.1 mV |
+| worst offset of 30 | 9.9 mV | 11.1 mV | 9.1 mV |
+| 10 mV delay, worst common mode | 64.1 ps | 81.4 ps | 57.9 ps |
+| 1 mV delay, worst common mode | 73.1 ps | 96.9 ps | 64.6 ps |
+| 1 mV resolved at 0.15, 0.25 and 0.35 V | yes | yes | yes |
+
+The offsets come from the sampler_mismatch bench and the delays and resolution from the sampler
+bench, on the schematic, run on 21 December 2026. The larger input gates lower the free-running
+ring by 3.6 % at tt_0p70v_25c (band 14, fine 295) against the two-fin sampler, so the loop's
+preset codes were searched again with the codes bench at tt and ss.
+
+Every block row was met, but the loop bench at tt_0p70v_25c placed the decision instant between
++5.2 and +13.7 ps after the pulse centre (+9.5 ps, against -2.3 ps with the two-fin sampler).
+That leaves 5.2 ps to the late edge of the lock region, against the 8 ps that decision_margin
+asks for, and a quarter β of 0.41. The ring crosses at a common mode of 0.17 V, not the 0.25 V of
+the scratch deck, and there the preamplifier's outputs sit near 0.30 V at tt and 0.36 V at ff.
+The StrongARM's PMOS inputs then have little gate drive and decide late. The scratch deck with
+its input at 0.17 V showed the same move (6.9 ps later than the two-fin sampler at tt), and from
+then on the decision instants below come from it at 0.17 V. The slow corner's loop run placed the
+decision at -2.1 ps with 23.5 ps of margin and was stopped once the design changed.
+
+## Attempt 6
+
+The preamplifier's tail went down to one fin and its loads up to 16 kΩ. At the ring's common mode
+of 0.17 V it draws 27 µA at tt, 18 µA at ss and 41 µA at ff, its outputs sit at 0.22, 0.17 and
+0.26 V, and its gain is 3.4, 2.2 and 4.5. On the scratch deck at 0.17 V the decision instant came
+1.2 ps earlier than the two-fin sampler's at tt, 6.8 ps earlier at ss and 2.7 ps later at ff.
+
+The offset at ss_0p665v_125c was 14.6 mV, the sampler resolved 1 mV there with a worst 10 mV
+delay of 77.6 ps, and the kick was 0.20 ps at tt and 0.21 ps at ss (sampler_mismatch, sampler and
+kick benches, 21 December 2026). The loop bench met every row at tt_0p70v_25c: decision instant
+-5.6 ps after the pulse centre with 17.5 ps of margin, quarter β 0.60, lock range 0.68 %, pull
+-0.45 %, count error 0, correction of the right sign and 14.8 % between model and transistors.
+The model bench at tt met model_lock_fallback (1.1 ppm) and its wander (0.71 ps), and the drift run
+with the six seeded offsets gave 0.75 ps of wander.
+
+| figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| offset, larger of 3 sigma and worst of 30 | 12.6 mV | 14.6 mV | 12.2 mV |
+| worst offset of 30 | 9.6 mV | 10.9 mV | 8.9 mV |
+| 10 mV delay, worst common mode | 55.7 ps | 77.6 ps | 43.7 ps |
+| 1 mV delay, worst common mode | 63.9 ps | 91.7 ps | 49.6 ps |
+| 1 mV resolved at 0.15, 0.25 and 0.35 V | yes | yes | yes |
+
+At ss_0p665v_125c the loop bench placed the decision instant at -6.9 ps, 8 ps earlier than the
+two-fin sampler's +1.2 ps, with 13.5 ps of margin, but the transistor run's correction after the
+20 ps reference step had the wrong sign and the step response differed from the model's by 118 %.
+The edge fell 40 ps on the first cycle and then repeated a four-cycle pattern of about 17 ps. The
+step carries the crossing to about -27 ps, beyond the early edge of the slow corner's lock region
+(-20.4 ps), where the quarter β is 0.41 at the decision instant. That is the likely cause, because the
+two-fin sampler's later decision left the stepped crossing inside the region.
+
+## Attempt 7
+
+The strobe inverter's pull-down became one rvt fin, which moved the decision instant about
+4.5 ps later at tt and at ss on the scratch deck, toward the middle of the lock region at both
+corners. Nothing else changed, so no offset or kick run was made. The sampler bench resolved 1 mV
+at every corner, with a worst 10 mV delay of 83.2 ps at ss.
+
+The loop bench (21 December 2026) placed the decision instant at +0.5 ps at tt (16.2 ps of
+margin, β 0.57) and -0.8 ps at ss (19.5 ps of margin, β 0.49). At tt the count and the sign of
+the correction were right, but the model missed the transistors' step response by 20.8 %, just
+over the 20 % allowed. At ss the first decisions after the step read early as they should, but
+the edge moved +5 ps instead of following the step and then ran a four-cycle sawtooth of about
+22 ps, so the correction sign and the model agreement (157 %) were missed again. A later decision
+therefore did not cure the slow corner, and the attempt 6 netlist was restored for the runs
+below.
+
+## Open at the slow corner
+
+With attempts 6 and 7 the transistor run started in lock at ss_0p665v_125c does not follow the
+20 ps step, while with the two-fin sampler it did. The product therefore keeps the two-fin
+sampler, whose loop meets every row that it met before, and the offset and resolution rows stay
+open. Two causes remain open, and a loop run at ss
+separates them. The preset codes at ss moved from band 9 to band 8 with the heavier ring, so the
+lock run now starts in another band, and the preamplifier's delay changes how the deciding
+sampler reads a pair that the pulse is shorting. Run the loop bench at ss once with the two-fin
+sampler at band 8 (fine 394) and once with the kept sampler at band 9 near fine 690.
+
+## Kickback
+
+The kick testbench (benches/kick.sp) runs two copies of the ring with all their pair loads in one
+transient, from the same `.ic`, at band 14 and fine 295. Ring a gets six strobes from two kit x3
+inverters, and ring b carries the same drivers held low. The gaps between strobes grow by 37 ps
+each, so the strobes meet the ring at spread phases. For every strobe edge the bench takes the
+difference between the two rings' pair-0 crossing times on the first crossing at least 50 ps
+after the edge, less the same difference on the last crossing before it. The row sampler_kick
+holds the largest of these at 1 ps or less at every corner.
+
+| sampler | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| two-fin input pair (the product's) | 0.56 ps | 0.39 ps | 0.36 ps |
+| attempt 3 input pair (two 16-fin devices in series, four-fin tail) | 10.6 ps | | |
+| attempt 5 | 0.13 ps | 0.12 ps | 0.14 ps |
+| attempt 6 | 0.20 ps | 0.21 ps | 0.21 ps |
+
+The two-fin sampler kicks mostly on the falling strobe edge, when the tail turns off and the
+latch resets, and the attempt 3 pair kicks by 5 to 10.6 ps on the same edge. With the
+preamplifier the largest kick is a fraction of a picosecond at every corner. The two-fin figures
+come from the kick bench on the product's sampler (`signoff sim signoff/ocafracmult.toml kick`
+at each corner), those of attempts 5 and 6 from the same bench with the preamplifier sampler in
+place, and the attempt 3 figure from the same deck with that sampler swapped in, all on
+21 December 2026, on the schematic. At tt_0p70v_25c the unstrobed ring runs at
+2.906 GHz with the two-fin sampler, 2.801 GHz with attempt 5 and 2.818 GHz with attempt 6. At
+ss_0p665v_125c it runs at 2.242, 2.179 and 2.188 GHz, and at ff_0p735v_m40c the two-fin and attempt 6
+samplers give 4.227 and 4.061 GHz.
