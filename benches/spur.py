@@ -536,10 +536,7 @@ def quarter_response(sim, band, fine):
 
 def spur_bench(sim):
     """Pulse and ring mismatch on transistors, the quarter response, then the model's spur."""
-    band, fine, source = loop.PRESETS.get(sim.corner["corner"], (None, None, None))
-    if band is None:
-        raise BenchError(f"no 29/4 codes for {sim.corner['corner']}")
-    print(f"codes for 29/4: band {band}, fine {fine} ({source})", flush=True)
+    band, fine = loop.preset(sim)
 
     # skew of the pulse path under mismatch
     skews, nominal_skew, widths = pulse_skews(sim)
