@@ -50,6 +50,7 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
 | clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
 | spur | pulse path for the nominal circuit and 30 seeds (0.65 ns each, KLU), ring settling (two runs of 2.5 ns), nominal ring and 30 seeds over 4.6 cycles at a 6 ps ceiling, quarter response (5 aimed pulses in one run), two model runs of 330 cycles at a 10 ps ceiling | 278 s of ngspice and 4.5 processor-minutes at tt on an idle machine; 351 s and 5.0 processor-minutes at ss, 400 s and 5.6 at ff, with about ten other runs on the machine | signoff sim spur, each corner, this revision |
+| kick | two rings with their pair loads from one .ic, one strobed six times, 8 ns | 94 to 151 s with the preamplifier sampler, about 150 s with the two-fin sampler while eight other runs shared the machine | signoff sim kick, each corner, this revision |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |
 
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
@@ -62,8 +63,9 @@ clones of the revision before the holdover and spur benches ran the same benches
 figures: `bash .ci/run` took 41 minutes 25 seconds of wall time and 187 processor-minutes in
 one, and 30 minutes 54 seconds and 144 processor-minutes in the other (user and system time of
 the whole script, about a minute of it the logic testbenches and the pytest tests). The holdover
-and spur benches add about 15 core-minutes each over the three corners, so the benches now come
-to about 175 to 220 core-minutes against the 180 allowed. This miss stands on the pending list.
+and spur benches add about 15 core-minutes each over the three corners and the kick bench about
+6, so the benches now come to about 180 to 225 core-minutes against the 180 allowed. This miss
+stands on the pending list.
 
 At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
 ceiling with no retry. Side by side with the typical corner, the transistor run started in lock

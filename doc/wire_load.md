@@ -12,7 +12,8 @@ The loop and model benches start from preset codes that were searched at the cor
 
 These margins turn negative at the doubled wire load:
 
-- pulse_width at ss_0p665v_125c: margin -7.02 ps at 2x against 6.97 ps at 1x
+- model_agreement at tt_0p70v_25c: margin -0.02 % at 2x against 1.67 % at 1x
+- pulse_width at ss_0p665v_125c: margin -7.79 ps at 2x against 6.07 ps at 1x
 
 These rows miss their limit at both loads:
 
@@ -22,15 +23,11 @@ These rows miss their limit at both loads:
 - sampler_offset at ss_0p665v_125c: margin -29.11 mV at 2x against -30.94 mV at 1x
 - sampler_offset at ff_0p735v_m40c: margin -28.13 mV at 2x against -28.51 mV at 1x
 
-These margins are negative at the doubled wire load, and the corner's own load gave no figure, because its run was not made or failed:
-
-- model_agreement at tt_0p70v_25c: margin -0.02 % at 2x
-
 These margins still hold at the doubled wire load but lose more than a quarter of their size:
 
 - band_search at ss_0p665v_125c: margin 1.55 % at 1x and 0.75 % at 2x
 - band_search at ff_0p735v_m40c: margin 4.71 % at 1x and 3 % at 2x
-- pulse_width at tt_0p70v_25c: margin 8.47 ps at 1x and 1.52 ps at 2x
+- pulse_width at tt_0p70v_25c: margin 9.16 ps at 1x and 0.89 ps at 2x
 
 ## Margins by bench
 
@@ -38,219 +35,246 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_lock_count | schematic | tt_0p70v_25c | at most 0 | not run |  | 0 | 0 |  | 2x: 1 |
-| loop_lock_count | schematic | ss_0p665v_125c | at most 0 | not run |  | not run |  |  |  |
+| loop_lock_count | schematic | tt_0p70v_25c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 1, 2x: 2 |
+| loop_lock_count | schematic | ss_0p665v_125c | at most 0 | 0 | 0 | not run |  |  | 1x: 3 |
 | loop_lock_count | schematic | ff_0p735v_m40c | at most 0 | not run |  | not run |  |  |  |
-| loop_lock_correction | schematic | tt_0p70v_25c | at least 1 | not run |  | 1 | 0 |  | 2x: 1 |
-| loop_lock_correction | schematic | ss_0p665v_125c | at least 1 | not run |  | not run |  |  |  |
+| loop_lock_correction | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 1, 2x: 2 |
+| loop_lock_correction | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | not run |  |  | 1x: 3 |
 | loop_lock_correction | schematic | ff_0p735v_m40c | at least 1 | not run |  | not run |  |  |  |
-| decision_margin | schematic | tt_0p70v_25c | at least 8 ps | not run |  | 18.71 | 10.71 |  | 2x: 1 |
-| decision_margin | schematic | ss_0p665v_125c | at least 8 ps | not run |  | not run |  |  |  |
+| decision_margin | schematic | tt_0p70v_25c | at least 8 ps | 21.83 | 13.83 | 18.71 | 10.71 | -3.12 | 1x: 1, 2x: 2 |
+| decision_margin | schematic | ss_0p665v_125c | at least 8 ps | 21.51 | 13.51 | not run |  |  | 1x: 3 |
 | decision_margin | schematic | ff_0p735v_m40c | at least 8 ps | not run |  | not run |  |  |  |
-| beta_quarter | schematic | tt_0p70v_25c | 0.5 to 0.9 | not run |  | 0.5595 | 0.0595 |  | 2x: 1 |
-| beta_quarter | schematic | ss_0p665v_125c | 0.5 to 0.9 | not run |  | not run |  |  |  |
+| beta_quarter | schematic | tt_0p70v_25c | 0.5 to 0.9 | 0.5722 | 0.0722 | 0.5595 | 0.0595 | -0.0127 | 1x: 1, 2x: 2 |
+| beta_quarter | schematic | ss_0p665v_125c | 0.5 to 0.9 | 0.489 | -0.011 | not run |  |  | 1x: 3 |
 | beta_quarter | schematic | ff_0p735v_m40c | 0.5 to 0.9 | not run |  | not run |  |  |  |
-| lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | not run |  | 0.8035 | 0.4035 |  | 2x: 1 |
-| lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | not run |  | not run |  |  |  |
+| lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | 0.7282 | 0.3282 | 0.8035 | 0.4035 | 0.0753 | 1x: 1, 2x: 2 |
+| lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | 0.5907 | 0.1907 | not run |  |  | 1x: 3 |
 | lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | not run |  | not run |  |  |  |
-| injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | not run |  | -0.5049 | 0.4951 |  | 2x: 1 |
-| injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | not run |  | not run |  |  |  |
+| injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | -0.3756 | 0.6244 | -0.5049 | 0.4951 | -0.1293 | 1x: 1, 2x: 2 |
+| injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | -0.3034 | 0.6966 | not run |  |  | 1x: 3 |
 | injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | not run |  | not run |  |  |  |
-| lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | not run |  | 0.718 | 19.28 |  | 2x: 1 |
-| lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | not run |  | not run |  |  |  |
+| lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | 1.264 | 18.74 | 0.718 | 19.28 | 0.546 | 1x: 1, 2x: 2 |
+| lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | 0.206 | 19.79 | not run |  |  | 1x: 3 |
 | lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | not run |  | not run |  |  |  |
-| lock_quarter_wander_typical | model settling run | tt_0p70v_25c | at most 2 ps | not run |  | 0.71 | 1.29 |  | 2x: 1 |
-| lock_quarter_wander_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 2 ps | not run |  | not run |  |  |  |
+| lock_quarter_wander_typical | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.71 | 1.29 | 0.009 | 1x: 1, 2x: 2 |
+| lock_quarter_wander_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | not run |  |  | 1x: 3 |
 | lock_quarter_wander_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 2 ps | not run |  | not run |  |  |  |
-| lock_quarter | model settling run | tt_0p70v_25c | at most 20 ppm | not run |  | 0.718 | 19.28 |  | 2x: 1 |
-| lock_quarter | model settling run | ss_0p665v_125c | at most 20 ppm | not run |  | not run |  |  |  |
+| lock_quarter | model settling run | tt_0p70v_25c | at most 20 ppm | 1.264 | 18.74 | 0.718 | 19.28 | 0.546 | 1x: 1, 2x: 2 |
+| lock_quarter | model settling run | ss_0p665v_125c | at most 20 ppm | 0.206 | 19.79 | not run |  |  | 1x: 3 |
 | lock_quarter | model settling run | ff_0p735v_m40c | at most 20 ppm | not run |  | not run |  |  |  |
-| lock_quarter_wander | model settling run | tt_0p70v_25c | at most 2 ps | not run |  | 0.71 | 1.29 |  | 2x: 1 |
-| lock_quarter_wander | model settling run | ss_0p665v_125c | at most 2 ps | not run |  | not run |  |  |  |
+| lock_quarter_wander | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.71 | 1.29 | 0.009 | 1x: 1, 2x: 2 |
+| lock_quarter_wander | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | not run |  |  | 1x: 3 |
 | lock_quarter_wander | model settling run | ff_0p735v_m40c | at most 2 ps | not run |  | not run |  |  |  |
-| model_agreement | model and schematic | tt_0p70v_25c | at most 20 % | not run |  | 20.02 | -0.02 |  | 2x: 1 |
-| model_agreement | model and schematic | ss_0p665v_125c | at most 20 % | not run |  | not run |  |  |  |
+| model_agreement | model and schematic | tt_0p70v_25c | at most 20 % | 18.33 | 1.67 | 20.02 | -0.02 | -1.69 | 1x: 1, 2x: 2 |
+| model_agreement | model and schematic | ss_0p665v_125c | at most 20 % | 18.72 | 1.28 | not run |  |  | 1x: 3 |
 | model_agreement | model and schematic | ff_0p735v_m40c | at most 20 % | not run |  | not run |  |  |  |
 
 ### model
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | not run |  | 3.238 | 16.76 |  | 2x: 2 |
-| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | not run |  | not run |  |  |  |
+| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | not run |  | 3.238 | 16.76 |  | 2x: 4 |
+| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.337 | 19.66 | not run |  |  | 1x: 5 |
 | model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | not run |  | not run |  |  |  |
-| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | not run |  | 0.789 | 1.211 |  | 2x: 2 |
-| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | not run |  | not run |  |  |  |
+| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | not run |  | 0.789 | 1.211 |  | 2x: 4 |
+| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | 0.683 | 1.317 | not run |  |  | 1x: 5 |
 | model_lock_fallback_wander | model | ff_0p735v_m40c | at most 2 ps | not run |  | not run |  |  |  |
-| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | not run |  | missing (not printed) |  |  | 2x: 2 |
-| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | not run |  | not run |  |  |  |
+| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | not run |  | missing (not printed) |  |  | 2x: 4 |
+| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
 | jitter_fallback (outside its corners) | model | ff_0p735v_m40c | at most 3 ps | not run |  | not run |  |  |  |
-| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | not run |  | missing (not printed) |  |  | 2x: 2 |
-| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | not run |  | not run |  |  |  |
+| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | not run |  | missing (not printed) |  |  | 2x: 4 |
+| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
 | jitter_quarter (outside its corners) | model | ff_0p735v_m40c | at most 4.5 ps | not run |  | not run |  |  |  |
-| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | not run |  | missing (not printed) |  |  | 2x: 2 |
-| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | not run |  | not run |  |  |  |
+| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | not run |  | missing (not printed) |  |  | 2x: 4 |
+| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
 | jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | not run |  | not run |  |  |  |
 
 ### bands
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | 0.656 | 0.144 | 0.656 | 0.144 | 0 | 1x: 3, 2x: 4 |
-| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | 0.954 | -0.154 | 0.955 | -0.155 | -0.001 | 1x: 5, 2x: 6 |
-| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | 1.586 | -0.786 | 1.579 | -0.779 | 0.007 | 1x: 7, 2x: 8 |
-| search_divider | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 3, 2x: 4 |
-| search_divider | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 5, 2x: 6 |
-| search_divider | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 7, 2x: 8 |
-| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | 0.9796 | 1.42 | 0.9776 | 1.422 | 0.002 | 1x: 3, 2x: 4 |
-| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | 0.7066 | 1.693 | 0.7054 | 1.695 | 0.0012 | 1x: 5, 2x: 6 |
-| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | 1.577 | 0.8229 | 1.571 | 0.8288 | 0.0059 | 1x: 7, 2x: 8 |
-| band_high | schematic | tt_0p70v_25c | at least 4 GHz | 6.46 | 2.46 | 6.193 | 2.193 | -0.2663 | 1x: 3, 2x: 4 |
-| band_high | schematic | ss_0p665v_125c | at least 4 GHz | 5.601 | 1.601 | 5.357 | 1.357 | -0.244 | 1x: 5, 2x: 6 |
-| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | 8.118 | 4.118 | 7.813 | 3.813 | -0.3047 | 1x: 7, 2x: 8 |
-| band_overlap | schematic | tt_0p70v_25c | at least 10 % | 47.17 | 37.17 | 50.54 | 40.54 | 3.37 | 1x: 3, 2x: 4 |
-| band_overlap | schematic | ss_0p665v_125c | at least 10 % | 33.21 | 23.21 | 38.7 | 28.7 | 5.49 | 1x: 5, 2x: 6 |
-| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | 60.56 | 50.56 | 60.24 | 50.24 | -0.32 | 1x: 7, 2x: 8 |
-| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | 3.5 | 3.5 | 2.81 | 2.81 | -0.69 | 1x: 3, 2x: 4 |
-| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | 1.55 | 1.55 | 0.75 | 0.75 | -0.8 | 1x: 5, 2x: 6 |
-| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | 4.71 | 4.71 | 3 | 3 | -1.71 | 1x: 7, 2x: 8 |
+| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | 0.656 | 0.144 | 0.656 | 0.144 | 0 | 1x: 6, 2x: 7 |
+| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | 0.954 | -0.154 | 0.955 | -0.155 | -0.001 | 1x: 8, 2x: 9 |
+| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | 1.586 | -0.786 | 1.579 | -0.779 | 0.007 | 1x: 10, 2x: 11 |
+| search_divider | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 6, 2x: 7 |
+| search_divider | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 8, 2x: 9 |
+| search_divider | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 10, 2x: 11 |
+| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | 0.9796 | 1.42 | 0.9776 | 1.422 | 0.002 | 1x: 6, 2x: 7 |
+| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | 0.7066 | 1.693 | 0.7054 | 1.695 | 0.0012 | 1x: 8, 2x: 9 |
+| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | 1.577 | 0.8229 | 1.571 | 0.8288 | 0.0059 | 1x: 10, 2x: 11 |
+| band_high | schematic | tt_0p70v_25c | at least 4 GHz | 6.46 | 2.46 | 6.193 | 2.193 | -0.2663 | 1x: 6, 2x: 7 |
+| band_high | schematic | ss_0p665v_125c | at least 4 GHz | 5.601 | 1.601 | 5.357 | 1.357 | -0.244 | 1x: 8, 2x: 9 |
+| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | 8.118 | 4.118 | 7.813 | 3.813 | -0.3047 | 1x: 10, 2x: 11 |
+| band_overlap | schematic | tt_0p70v_25c | at least 10 % | 47.17 | 37.17 | 50.54 | 40.54 | 3.37 | 1x: 6, 2x: 7 |
+| band_overlap | schematic | ss_0p665v_125c | at least 10 % | 33.21 | 23.21 | 38.7 | 28.7 | 5.49 | 1x: 8, 2x: 9 |
+| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | 60.56 | 50.56 | 60.24 | 50.24 | -0.32 | 1x: 10, 2x: 11 |
+| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | 3.5 | 3.5 | 2.81 | 2.81 | -0.69 | 1x: 6, 2x: 7 |
+| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | 1.55 | 1.55 | 0.75 | 0.75 | -0.8 | 1x: 8, 2x: 9 |
+| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | 4.71 | 4.71 | 3 | 3 | -1.71 | 1x: 10, 2x: 11 |
+
+### holdover
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| holdover | model | tt_0p70v_25c | at most 2 % | not run |  | not run |  |  |  |
+| holdover | model | ss_0p665v_125c | at most 2 % | not run |  | not run |  |  |  |
+| holdover | model | ff_0p735v_m40c | at most 2 % | not run |  | not run |  |  |  |
+
+### spur
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | not run |  |  |  |
+| spur_quarter | model | ss_0p665v_125c | at most -30 dBc | not run |  | not run |  |  |  |
+| spur_quarter | model | ff_0p735v_m40c | at most -30 dBc | not run |  | not run |  |  |  |
 
 ### pulse
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 33.47 | 8.47 | 43.48 | 1.52 | -6.95 | 1x: 9, 2x: 10 |
-| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.03 | 6.97 | 52.02 | -7.02 | -13.99 | 1x: 11, 2x: 12 |
-| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.42 | 4.42 | 36.51 | 8.49 | 4.07 | 1x: 13, 2x: 14 |
-| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.004593 | 9.995 | 0.004019 | 9.996 | 0.0005737 | 1x: 9, 2x: 10 |
-| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01299 | 9.987 | 0.01263 | 9.987 | 0.0003583 | 1x: 11, 2x: 12 |
-| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.00555 | 9.994 | 0.005164 | 9.995 | 0.0003866 | 1x: 13, 2x: 14 |
+| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 12, 2x: 13 |
+| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 14, 2x: 15 |
+| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 36.51 | 8.49 | 3.57 | 1x: 16, 2x: 17 |
+| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 12, 2x: 13 |
+| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 14, 2x: 15 |
+| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.005164 | 9.995 | 0.002792 | 1x: 16, 2x: 17 |
 
 ### sampler
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 15, 2x: 16 |
-| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 17, 2x: 18 |
-| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 19, 2x: 20 |
+| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 18, 2x: 19 |
+| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 20, 2x: 21 |
+| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 22, 2x: 23 |
 
 ### sampler_mismatch
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 21, 2x: 22 |
-| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 23, 2x: 24 |
-| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 25, 2x: 26 |
+| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 24, 2x: 25 |
+| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 26, 2x: 27 |
+| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 28, 2x: 29 |
 
 ### tap_buf
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 27, 2x: 28 |
-| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 29, 2x: 30 |
-| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 31, 2x: 32 |
-| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 27, 2x: 28 |
-| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 29, 2x: 30 |
-| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 31, 2x: 32 |
+| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 30, 2x: 31 |
+| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 32, 2x: 33 |
+| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 34, 2x: 35 |
+| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 30, 2x: 31 |
+| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 32, 2x: 33 |
+| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 34, 2x: 35 |
 
 ### div8
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 33, 2x: 34 |
-| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 35, 2x: 36 |
-| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 37, 2x: 38 |
+| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 36, 2x: 37 |
+| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 38, 2x: 39 |
+| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 40, 2x: 41 |
 
 ### clk_mux
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 39, 2x: 40 |
-| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 41, 2x: 42 |
-| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 43, 2x: 44 |
-| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 39, 2x: 40 |
-| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 41, 2x: 42 |
-| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 43, 2x: 44 |
-| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 39, 2x: 40 |
-| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 41, 2x: 42 |
-| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 43, 2x: 44 |
+| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 42, 2x: 43 |
+| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 44, 2x: 45 |
+| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 46, 2x: 47 |
+| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 42, 2x: 43 |
+| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 44, 2x: 45 |
+| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 46, 2x: 47 |
+| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 42, 2x: 43 |
+| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 44, 2x: 45 |
+| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 46, 2x: 47 |
 
 ### ring
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 45, 2x: 46 |
-| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 47, 2x: 48 |
-| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 49, 2x: 50 |
+| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 48, 2x: 49 |
+| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 50, 2x: 51 |
+| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 52, 2x: 53 |
 
 ### startup
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 51, 2x: 52 |
-| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 53, 2x: 54 |
-| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 55, 2x: 56 |
-| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 51, 2x: 52 |
-| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 53, 2x: 54 |
-| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 55, 2x: 56 |
+| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 54, 2x: 55 |
+| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
+| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 54, 2x: 55 |
+| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
+| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+
+### kick
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | not run |  | not run |  |  |  |
+| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | not run |  | not run |  |  |  |
+| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | not run |  | not run |  |  |  |
 
 ## Runs
 
 | Run | Bench | Corner | Wire load | Date (UTC) | Commit | Wall time | Command |
 |---|---|---|---|---|---|---|---|
-| 1 | loop | tt_0p70v_25c | 2x | 2026-12-21 10:13 | 99062a8 | 1062 s | `signoff sim signoff/ocafracmult.toml loop --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/tt_0p70v_25c/2x` |
-| 2 | model | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 633 s | `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/tt_0p70v_25c/2x` |
-| 3 | bands | tt_0p70v_25c | 1x | 2026-12-21 09:37 | fdbf730 | 447 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --out build/wireload/runs/bands/tt_0p70v_25c/1x` |
-| 4 | bands | tt_0p70v_25c | 2x | 2026-12-21 10:12 | 99062a8 | 349 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/bands/tt_0p70v_25c/2x` |
-| 5 | bands | ss_0p665v_125c | 1x | 2026-12-21 09:55 | 2799e07 | 420 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --out build/wireload/runs/bands/ss_0p665v_125c/1x` |
-| 6 | bands | ss_0p665v_125c | 2x | 2026-12-21 08:57 | 466763e | 389 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
-| 7 | bands | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 263 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
-| 8 | bands | ff_0p735v_m40c | 2x | 2026-12-21 09:13 | fdbf730 | 417 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
-| 9 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:51 | fdbf730 | 76 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c --out build/wireload/runs/pulse/tt_0p70v_25c/1x` |
-| 10 | pulse | tt_0p70v_25c | 2x | 2026-12-21 08:52 | d94157c | 69 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/pulse/tt_0p70v_25c/2x` |
-| 11 | pulse | ss_0p665v_125c | 1x | 2026-12-21 10:04 | 2799e07 | 50 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c --out build/wireload/runs/pulse/ss_0p665v_125c/1x` |
-| 12 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:10 | 16ebca9 | 54 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ss_0p665v_125c/2x` |
-| 13 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 41 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --out build/wireload/runs/pulse/ff_0p735v_m40c/1x` |
-| 14 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
-| 15 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
-| 16 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
-| 17 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
-| 18 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
-| 19 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
-| 20 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
-| 21 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
-| 22 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
-| 23 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
-| 24 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
-| 25 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
-| 26 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
-| 27 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
-| 28 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
-| 29 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
-| 30 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
-| 31 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
-| 32 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
-| 33 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
-| 34 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
-| 35 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
-| 36 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
-| 37 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
-| 38 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
-| 39 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
-| 40 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
-| 41 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
-| 42 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
-| 43 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
-| 44 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
-| 45 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
-| 46 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
-| 47 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
-| 48 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
-| 49 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
-| 50 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
-| 51 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
-| 52 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
-| 53 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
-| 54 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
-| 55 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
-| 56 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
+| 1 | loop | tt_0p70v_25c | 1x | 2026-12-21 09:43 | c398a97 |  | `imported from build/imported/loop_E_tt_0p70v_25c` |
+| 2 | loop | tt_0p70v_25c | 2x | 2026-12-21 10:13 | 99062a8 | 1062 s | `signoff sim signoff/ocafracmult.toml loop --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/tt_0p70v_25c/2x` |
+| 3 | loop | ss_0p665v_125c | 1x | 2026-12-21 09:41 | c398a97 |  | `imported from build/imported/loop_E_ss_0p665v_125c` |
+| 4 | model | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 633 s | `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/tt_0p70v_25c/2x` |
+| 5 | model | ss_0p665v_125c | 1x | 2026-12-21 09:49 | c398a97 |  | `imported from build/imported/model_E_ss` |
+| 6 | bands | tt_0p70v_25c | 1x | 2026-12-21 09:37 | fdbf730 | 447 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --out build/wireload/runs/bands/tt_0p70v_25c/1x` |
+| 7 | bands | tt_0p70v_25c | 2x | 2026-12-21 10:12 | 99062a8 | 349 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/bands/tt_0p70v_25c/2x` |
+| 8 | bands | ss_0p665v_125c | 1x | 2026-12-21 09:55 | 2799e07 | 420 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --out build/wireload/runs/bands/ss_0p665v_125c/1x` |
+| 9 | bands | ss_0p665v_125c | 2x | 2026-12-21 08:57 | 466763e | 389 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
+| 10 | bands | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 263 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
+| 11 | bands | ff_0p735v_m40c | 2x | 2026-12-21 09:13 | fdbf730 | 417 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
+| 12 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_tt` |
+| 13 | pulse | tt_0p70v_25c | 2x | 2026-12-21 10:15 | c398a97 |  | `imported from build/imported/pb_E_tt_cw2` |
+| 14 | pulse | ss_0p665v_125c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_ss` |
+| 15 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:17 | c398a97 |  | `imported from build/imported/pb_E_ss_cw2` |
+| 16 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 09:18 | c398a97 |  | `imported from build/imported/pb_E_ff` |
+| 17 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
+| 18 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
+| 19 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
+| 20 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
+| 21 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
+| 22 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
+| 23 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
+| 24 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
+| 25 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
+| 26 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
+| 27 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
+| 28 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
+| 29 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
+| 30 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
+| 31 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
+| 32 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
+| 33 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
+| 34 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
+| 35 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
+| 36 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
+| 37 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
+| 38 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
+| 39 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
+| 40 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
+| 41 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
+| 42 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
+| 43 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
+| 44 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
+| 45 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
+| 46 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
+| 47 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
+| 48 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
+| 49 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
+| 50 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
+| 51 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
+| 52 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
+| 53 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
+| 54 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
+| 55 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
+| 56 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
+| 57 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
+| 58 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
+| 59 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
