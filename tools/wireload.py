@@ -219,7 +219,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="wireload.py")
     parser.add_argument("--bench", help="these benches, with commas between them")
     parser.add_argument("--corner", help="these corners, with commas between them")
-    parser.add_argument("--load", default="1x,2x", help="wire loads to run: 1x, 2x or both")
+    parser.add_argument("--load", default="1x,2x", help="wire loads to run, with commas between them")
     parser.add_argument("-j", type=int, default=1, help="signoff sim runs at once")
     parser.add_argument("--import", dest="imports", nargs=4, action="append", default=[],
                         metavar=("BENCH", "CORNER", "LOAD", "FOLDER"),
