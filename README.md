@@ -280,10 +280,11 @@ and the quarter response (116 to 163 s) take most of it.
 
 ## Results
 
-The loop, model, logic and spur figures below come from `signoff sim BENCH --corner CORNER` runs of
-this revision's benches, one corner at a time. The bands figures come from the whole
-`signoff run` of a clean clone of the previous revision, and the other block figures from
-earlier single-corner runs of unchanged blocks. The Source column says whether a figure comes
+The loop, model, logic, holdover, spur and kick figures below come from `signoff sim BENCH
+--corner CORNER` runs of this revision's benches, one corner at a time, and the paragraph under
+the table says which of them came before the selector's drivers were resized. The bands figures
+come from the whole `signoff run` of a clean clone of the previous revision, and the other block
+figures from earlier single-corner runs of unchanged blocks. The Source column says whether a figure comes
 from the schematic (transistors, pre-layout, kit cells from the kit's schematic netlist with
 estimated wire loads) or from the behavioural model fitted in the same bench at that corner.
 The whole `signoff run` of a clean clone is the record that sign-off judges
@@ -322,9 +323,9 @@ its reason.
 | Output frequency error in 10 µs after a reference loss with a 1 % supply step | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model fitted at the corner, holdover |
 
 The selector's gate drivers were resized for the 8-fin switch after the other runs. The loop
-figures at tt and ss, the model figures at ss and the pulse widths come from runs with the
-resized drivers (commit c398a97). The loop figures at ff and the model figures at tt and ff come
-from the drivers before. The model bench figures at tt and ff come from runs with the cold
+figures at tt and ss, the model figures at ss, the pulse widths and the kick figures come from
+runs with the resized drivers (commit c398a97 and later). The loop figures at ff, the model
+figures at tt and ff, and the holdover and spur figures come from the drivers before. The model bench figures at tt and ff come from runs with the cold
 starts at a 3 ps ceiling; the cold starts now run at 10 ps, which moved the typical frequency
 error to 2.6 ppm and left the wander within 0.003 ps in a rerun of the same fitted model. The
 loop bench runs the specification's two-run form (see above), so its frequency error and wander

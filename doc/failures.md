@@ -396,3 +396,25 @@ of about 22 ps, and at tt the model's agreement rose to 20.8 %. The two-fin lvt 
 restored. The slow corner's step response stays open, with the runs that separate its two
 possible causes listed under the sampler offset attempts, and the product keeps the two-fin
 sampler until it is closed.
+
+## Ring frequency following the supply
+The ring moves 0.66 % per % of vdd at tt, 0.95 at ss and 1.59 at ff against 0.8. At ff the
+start-up's pull-ups, gated by vss, hold kick at 0.36 V, so Nst leaks 1.85 µA out of vbp and the
+leak grows with the supply. At ss Nn2 has only 83 mV of drain under the pmos diode and leaves
+saturation. The DAC base's own output conductance adds 0.45 to 0.55 %/% at every corner. A bias
+that stacks each current-setting device under a wide one, lifts Nn2's drain with a slvt follower
+and gates the start-up pull-ups with vn gave 0.386, 0.494 and 0.376 %/% with a 52-fin DAC base,
+and 0.399, 0.534 and 0.376 %/% with a stronger DAC (bands bench). Neither is in the product,
+because both lost loop and model rows (below and in the attempt record on supply sensitivity).
+
+## Model agreement and slow-corner lock with the repaired bias
+With the repaired bias and the 52-fin DAC base the loop bench's step responses differed by 25.2 %
+of the step at tt and 28.7 % at ss (13.4 and 19.5 % with the product's bias). At 29/4 the ring ran
+in a band with less capacitance and the transistor loop corrected faster than the fitted model
+(β 0.71 at tt against 0.61), with an edge jump of about 4 ps every fourth cycle after the step.
+The stronger DAC brought 29/4 back to band 15 at tt, but the jump grew to 13 ps, so the
+transistor correction read as the wrong sign and the agreement fell to 74.4 %. At ss its model
+settling run did not lock (7629 ppm), and in the model bench at ss the aimed pulses landed up to
+13.8 ps from their targets, the fallback decision instant came out at +10.7 ps in a bracket of
++3.2 to +18.2 ps, and the cold starts never locked. The same fitted model locked with the decision
+instant at 9.0 ps or earlier. No fix is made yet, and the product keeps its bias.

@@ -116,7 +116,7 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| holdover | model | tt_0p70v_25c | at most 2 % | not run |  | not run |  |  |  |
+| holdover | model | tt_0p70v_25c | at most 2 % | not run |  | 1.202 | 0.7977 |  | 2x: 12 |
 | holdover | model | ss_0p665v_125c | at most 2 % | not run |  | not run |  |  |  |
 | holdover | model | ff_0p735v_m40c | at most 2 % | not run |  | not run |  |  |  |
 
@@ -124,7 +124,7 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | not run |  |  |  |
+| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | -45.11 | 15.11 |  | 2x: 13 |
 | spur_quarter | model | ss_0p665v_125c | at most -30 dBc | not run |  | not run |  |  |  |
 | spur_quarter | model | ff_0p735v_m40c | at most -30 dBc | not run |  | not run |  |  |  |
 
@@ -132,88 +132,88 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 12, 2x: 13 |
-| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 14, 2x: 15 |
-| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 36.51 | 8.49 | 3.57 | 1x: 16, 2x: 17 |
-| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 12, 2x: 13 |
-| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 14, 2x: 15 |
-| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.005164 | 9.995 | 0.002792 | 1x: 16, 2x: 17 |
+| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 14, 2x: 15 |
+| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 16, 2x: 17 |
+| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 36.51 | 8.49 | 3.57 | 1x: 18, 2x: 19 |
+| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 14, 2x: 15 |
+| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 16, 2x: 17 |
+| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.005164 | 9.995 | 0.002792 | 1x: 18, 2x: 19 |
 
 ### sampler
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 18, 2x: 19 |
-| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 20, 2x: 21 |
-| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 22, 2x: 23 |
+| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 20, 2x: 21 |
+| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 22, 2x: 23 |
+| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 24, 2x: 25 |
 
 ### sampler_mismatch
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 24, 2x: 25 |
-| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 26, 2x: 27 |
-| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 28, 2x: 29 |
+| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 26, 2x: 27 |
+| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 28, 2x: 29 |
+| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 30, 2x: 31 |
 
 ### tap_buf
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 30, 2x: 31 |
-| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 32, 2x: 33 |
-| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 34, 2x: 35 |
-| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 30, 2x: 31 |
-| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 32, 2x: 33 |
-| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 34, 2x: 35 |
+| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 32, 2x: 33 |
+| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 34, 2x: 35 |
+| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 36, 2x: 37 |
+| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 32, 2x: 33 |
+| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 34, 2x: 35 |
+| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 36, 2x: 37 |
 
 ### div8
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 36, 2x: 37 |
-| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 38, 2x: 39 |
-| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 40, 2x: 41 |
+| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 38, 2x: 39 |
+| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 40, 2x: 41 |
+| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 42, 2x: 43 |
 
 ### clk_mux
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 42, 2x: 43 |
-| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 44, 2x: 45 |
-| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 46, 2x: 47 |
-| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 42, 2x: 43 |
-| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 44, 2x: 45 |
-| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 46, 2x: 47 |
-| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 42, 2x: 43 |
-| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 44, 2x: 45 |
-| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 46, 2x: 47 |
+| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 44, 2x: 45 |
+| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 46, 2x: 47 |
+| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 48, 2x: 49 |
+| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 44, 2x: 45 |
+| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 46, 2x: 47 |
+| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 48, 2x: 49 |
+| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 44, 2x: 45 |
+| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 46, 2x: 47 |
+| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 48, 2x: 49 |
 
 ### ring
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 48, 2x: 49 |
-| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 50, 2x: 51 |
-| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 52, 2x: 53 |
+| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 50, 2x: 51 |
+| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 52, 2x: 53 |
+| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 54, 2x: 55 |
 
 ### startup
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 54, 2x: 55 |
-| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
-| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
-| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 54, 2x: 55 |
-| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
-| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
+| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 60, 2x: 61 |
+| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
+| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 60, 2x: 61 |
 
 ### kick
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | not run |  | not run |  |  |  |
-| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | not run |  | not run |  |  |  |
-| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | not run |  | not run |  |  |  |
+| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.561 | 0.439 | 0.557 | 0.443 | 0.004 | 1x: 62, 2x: 63 |
+| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.391 | 0.609 | 0.511 | 0.489 | -0.12 | 1x: 64, 2x: 65 |
+| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.358 | 0.642 | 0.448 | 0.552 | -0.09 | 1x: 66, 2x: 67 |
 
 ## Runs
 
@@ -230,51 +230,59 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | 9 | bands | ss_0p665v_125c | 2x | 2026-12-21 08:57 | 466763e | 389 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
 | 10 | bands | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 263 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
 | 11 | bands | ff_0p735v_m40c | 2x | 2026-12-21 09:13 | fdbf730 | 417 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
-| 12 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_tt` |
-| 13 | pulse | tt_0p70v_25c | 2x | 2026-12-21 10:15 | c398a97 |  | `imported from build/imported/pb_E_tt_cw2` |
-| 14 | pulse | ss_0p665v_125c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_ss` |
-| 15 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:17 | c398a97 |  | `imported from build/imported/pb_E_ss_cw2` |
-| 16 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 09:18 | c398a97 |  | `imported from build/imported/pb_E_ff` |
-| 17 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
-| 18 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
-| 19 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
-| 20 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
-| 21 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
-| 22 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
-| 23 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
-| 24 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
-| 25 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
-| 26 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
-| 27 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
-| 28 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
-| 29 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
-| 30 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
-| 31 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
-| 32 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
-| 33 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
-| 34 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
-| 35 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
-| 36 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
-| 37 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
-| 38 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
-| 39 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
-| 40 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
-| 41 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
-| 42 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
-| 43 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
-| 44 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
-| 45 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
-| 46 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
-| 47 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
-| 48 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
-| 49 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
-| 50 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
-| 51 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
-| 52 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
-| 53 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
-| 54 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
-| 55 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
-| 56 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
-| 57 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
-| 58 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
-| 59 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
+| 12 | holdover | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 351 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/tt_0p70v_25c/2x` |
+| 13 | spur | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 414 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/tt_0p70v_25c/2x` |
+| 14 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_tt` |
+| 15 | pulse | tt_0p70v_25c | 2x | 2026-12-21 10:15 | c398a97 |  | `imported from build/imported/pb_E_tt_cw2` |
+| 16 | pulse | ss_0p665v_125c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_ss` |
+| 17 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:17 | c398a97 |  | `imported from build/imported/pb_E_ss_cw2` |
+| 18 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 09:18 | c398a97 |  | `imported from build/imported/pb_E_ff` |
+| 19 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
+| 20 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
+| 21 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
+| 22 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
+| 23 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
+| 24 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
+| 25 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
+| 26 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
+| 27 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
+| 28 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
+| 29 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
+| 30 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
+| 31 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
+| 32 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
+| 33 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
+| 34 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
+| 35 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
+| 36 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
+| 37 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
+| 38 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
+| 39 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
+| 40 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
+| 41 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
+| 42 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
+| 43 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
+| 44 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
+| 45 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
+| 46 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
+| 47 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
+| 48 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
+| 49 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
+| 50 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
+| 51 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
+| 52 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
+| 53 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
+| 54 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
+| 55 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
+| 56 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
+| 57 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
+| 58 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
+| 59 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
+| 60 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
+| 61 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
+| 62 | kick | tt_0p70v_25c | 1x | 2026-12-21 11:04 | 08a571e | 100 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --out build/wireload/runs/kick/tt_0p70v_25c/1x` |
+| 63 | kick | tt_0p70v_25c | 2x | 2026-12-21 11:05 | 08a571e | 102 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/tt_0p70v_25c/2x` |
+| 64 | kick | ss_0p665v_125c | 1x | 2026-12-21 11:04 | 08a571e | 88 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --out build/wireload/runs/kick/ss_0p665v_125c/1x` |
+| 65 | kick | ss_0p665v_125c | 2x | 2026-12-21 11:07 | 08a571e | 73 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ss_0p665v_125c/2x` |
+| 66 | kick | ff_0p735v_m40c | 1x | 2026-12-21 11:05 | 08a571e | 117 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/kick/ff_0p735v_m40c/1x` |
+| 67 | kick | ff_0p735v_m40c | 2x | 2026-12-21 11:07 | 08a571e | 92 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ff_0p735v_m40c/2x` |
