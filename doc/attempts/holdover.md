@@ -40,3 +40,13 @@ sensitivity of 0.8 %/% would give about 1.26 % before the hold. The pull residua
 works in favour of the +1 % step here. It is the preset code's offset from 29/4 in the
 phase-response runs (the codes bench read the same code at +0.003 % in its shorter free run),
 and the logic's own fine search would leave a different one.
+
+## Attempt 2
+
+The bias was rebuilt so that its branches hold their drains off the supply, with a stronger fine
+DAC (recorded under supply sensitivity as its attempt 2). With it the ring moved 0.376 %/% at the
+fast corner's 29/4 codes, and the holdover bench gave 0.651 % at ff_0p735v_m40c, 0.854 % at
+tt_0p70v_25c and 0.970 % at ss_0p665v_125c (model fitted at each corner, `signoff sim` on
+21 December 2026 of that design). The same design lost the loop bench's correction at tt and its
+quarter lock at ss, so it is not in the product, and the row stays missed at ff with the
+product's bias.
