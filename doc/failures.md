@@ -418,3 +418,14 @@ settling run did not lock (7629 ppm), and in the model bench at ss the aimed pul
 13.8 ps from their targets, the fallback decision instant came out at +10.7 ps in a bracket of
 +3.2 to +18.2 ps, and the cold starts never locked. The same fitted model locked with the decision
 instant at 9.0 ps or earlier. No fix is made yet, and the product keeps its bias.
+
+## Slow corner's model lock at twice the wire load
+At ss_0p665v_125c with every wire load doubled, the loop bench's model settling run at 29/4 did
+not lock (6,171 ppm, decision instant +5.5 ps after the pulse centre, quarter β 0.40) and the model
+bench's cold starts to 8 did not lock either (7,831 ppm, fallback decision instant +9.2 ps, fallback
+β 0.16), so the lock, wander, correction and agreement rows at ss turn negative in the wire-load
+report. Both runs searched their own codes at the doubled load. The typical and fast corners lock
+at 2x. The fallback miss matches the one seen with the stronger DAC, where the same fitted model
+locked with the decision instant at 9.0 ps or earlier and failed at 10.0 ps, so the slow corner's
+lock region leaves the sampler's decision instant little room on its late side. It is not fixed
+in this revision, and the wire-load report (doc/wire_load.md) lists every row that it moves.
