@@ -169,26 +169,23 @@ offset from 29/4).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
-| Largest output frequency error in 10 µs (holdover.error_pct) | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model |
-| Largest error before the hold, +1 % step | +1.024 % | +1.249 % | +2.035 % | | model |
-| Largest error with the code held, worse step | -0.686 % | -1.052 % | -1.681 % | | model |
+| Largest output frequency error in 10 µs (holdover.error_pct) | 0.969 % | 1.236 % | 1.980 % | at most 2 % | model |
+| Largest error with the code held, worse step | -0.714 % | -1.066 % | -1.694 % | | model |
 | Supply sensitivity at the preset codes, up and down | 0.635, 0.646 %/% | 0.919, 0.946 %/% | 1.571, 1.576 %/% | | schematic |
-| Supply term of the +1 % step | +0.635 % | +0.919 % | +1.571 % | | schematic |
-| Tracked code at the loss against 29/4, old supply | +0.386 % | +0.327 % | +0.456 % | | model |
-| Tracking residual | +0.014 % | 0 | +0.013 % | | model |
-| Pull residual | -0.054 % | -0.107 % | -0.121 % | | model fitted to the schematic |
-| Injection pull at the decision instant (holdover.pull_pct) | -0.373 % | -0.326 % | -0.505 % | | schematic |
-| Pull recorded at lock | 31 LSB | 36 LSB | 42 LSB | | model |
-| Processor time of the bench's tools (holdover.processor_s) | 337 s | 320 s | 348 s | | |
+| Tracked code at the loss against 29/4, old supply | +0.331 % | +0.314 % | +0.403 % | | model |
+| Tracking residual | -0.014 % | -0.012 % | 0 | | model |
+| Pull residual | -0.054 % | -0.109 % | -0.121 % | | model fitted to the schematic |
+| Injection pull at the decision instant (holdover.pull_pct) | -0.319 % | -0.334 % | -0.454 % | | schematic |
+| Pull recorded at lock | 29 LSB | 36 LSB | 39 LSB | | model |
+| Processor time of the bench's tools (holdover.processor_s) | 293 s | 289 s | 240 s | | |
 
-Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` on
-commit 4db1257, run on 2026-12-21 with ten or more other ngspice runs sharing the 8 cores,
-which lengthened every run. The runs of commit 7f3aba2, with the same seven pulses but only one
-of the two aimed ones in the bracket, took 276 s at tt, 266 s at ss and 247 s at ff of one
-thread at a load average of about 10 against 12. The loop bench gives a pull of -0.45, -0.34
-and -0.53 % at the three corners. With a single pulse in the bracket the decision bracket
-stayed about 14 ps wide, the pull at ff came out at -0.42 % and the error at 1.966 %, so the
-fast corner's figure rests on the second pulse in the bracket.
+Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this
+revision, with the selector's drivers resized, run on 2026-12-21 with up to four other ngspice
+runs on the 8 cores. The largest error comes in every case from the +1 % step, in the 25 ns
+before the hold, where it is the supply term plus the tracked code's offset. Before the drivers
+were resized the same bench gave 1.024, 1.249 and 2.035 % (commit 4db1257), and with a single
+aimed pulse in the decision bracket the pull at ff came out at -0.42 % and the error at 1.966 %,
+so the fast corner's figure rests on the second pulse in the bracket.
 
 The model takes a 250 ps time-step ceiling. After the loss the ring phase has a constant rate
 between the breakpoints of the supply ramp and of the code change, which trap integrates
@@ -198,9 +195,11 @@ the same error in both runs to 0.00001 %. In an earlier typical run the same che
 error by one fine LSB (0.013 %), because the tracking dither stood one code apart at the loss
 (typical run of commit 7f3aba2).
 
-At ff the row is missed by 0.035 %. The held code keeps the output within 1.7 % there, and the
-miss lies in the 25 ns before the hold (supply term 1.571 % plus the tracked code's 0.456 %).
-doc/attempts/holdover.md records the attempt.
+At ff the row is met by 0.02 %, which leaves no margin. The held code keeps the output within
+1.7 % there, and the largest error lies in the 25 ns before the hold (supply term 1.571 % plus
+the tracked code's 0.403 %). The fast corner's supply sensitivity, over its own row, is the term
+to cut (doc/attempts/holdover.md).
+
 ## Spur bench
 
 In quarter mode the pulse reaches A and B together, and at 29/4 the crossing that it meets
@@ -310,8 +309,8 @@ its reason.
 | Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.0 dBc | -49.1 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
 | A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.36 ps | 0.47 ps | 0.26 ps | 3 ps budget | schematic, spur |
 | Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |
-| Frequency error at 8, fallback, after a cold start | 0.39 ppm | 0.34 ppm | 0.46 ppm | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.72 ps | 0.68 ps | 0.70 ps | at most 2 ps | model, model |
+| Frequency error at 8, fallback, after a cold start | 0.04 ppm | 0.34 ppm | 0.20 ppm | at most 20 ppm | model, model |
+| Edge wander at 8, fallback | 0.83 ps | 0.68 ps | 0.64 ps | at most 2 ps | model, model |
 | Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model and logic, logic |
 | Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
 | Injection pulse width, trim 10 | 34.2 ps | 38.9 ps | 29.9 ps | 25 to 45 ps | schematic, pulse |
@@ -320,16 +319,13 @@ its reason.
 | Sampler resolves 1 mV | yes | no | yes | must resolve | schematic, sampler |
 | Ring crossing moved by one strobe edge | 0.56 ps | 0.39 ps | 0.36 ps | at most 1 ps | schematic, kick |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
-| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 1.024 % | 1.249 % | 2.035 % | at most 2 % | model fitted at the corner, holdover |
+| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 0.969 % | 1.236 % | 1.980 % | at most 2 % | model fitted at the corner, holdover |
 
 The selector's gate drivers were resized for the 8-fin switch after the other runs. The loop
-figures at tt and ss, the model figures at ss, the pulse widths and the kick figures come from
-runs with the resized drivers (commit c398a97 and later). The loop figures at ff, the model
-figures at tt and ff, and the holdover and spur figures come from the drivers before. The model bench figures at tt and ff come from runs with the cold
-starts at a 3 ps ceiling; the cold starts now run at 10 ps, which moved the typical frequency
-error to 2.6 ppm and left the wander within 0.003 ps in a rerun of the same fitted model. The
-loop bench runs the specification's two-run form (see above), so its frequency error and wander
-come from the model settling run, and its count, correction and β from transistors. The holdover
+figures, the model figures, the holdover figures, the pulse widths and the kick figures come from
+runs with the resized drivers (commit c398a97 and later), and the spur figures from the drivers
+before. The loop bench runs the specification's two-run form (see above), so its frequency error
+and wander come from the model settling run, and its count, correction and β from transistors. The holdover
 and spur benches give their terms in their own sections above. Random jitter, power, the mux
 bench on transistors and the logic's flow are not built yet.
 

@@ -315,8 +315,9 @@ first pulse comes 2.45 ns after the start instead of 4 ns.
 With the reference removed and the supply raised by 1 % in quarter lock at 29/4, the model
 fitted at ff_0p735v_m40c ran 2.035 % fast for the 25 ns before refmon held the code, against
 2 %. The ring's supply sensitivity at the fast corner (1.57 %/% at the 29/4 codes) and the pull
-that the tracked code still carries add up. The held code alone stays within 1.7 %. No fix is
-made yet, and doc/attempts/holdover.md records the attempt.
+that the tracked code still carries add up. The held code alone stays within 1.7 %. With the
+selector's drivers resized the pull is smaller and the bench gives 1.980 %, met by 0.02 %, so
+the row now passes with no margin (doc/attempts/holdover.md).
 
 ## Model pulse smearing the quarter response
 The model adds a pulse's shift to its ring as a rate while its pulse is high, and reads the

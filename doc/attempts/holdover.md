@@ -50,3 +50,11 @@ tt_0p70v_25c and 0.970 % at ss_0p665v_125c (model fitted at each corner, `signof
 21 December 2026 of that design). The same design lost the loop bench's correction at tt and its
 quarter lock at ss, so it is not in the product, and the row stays missed at ff with the
 product's bias.
+
+## With the resized drivers
+
+After the selector's drivers were resized for the eight-fin switch, the holdover bench gave
+1.980 % at ff_0p735v_m40c (`signoff sim` on 21 December 2026 of that revision): the pull at the
+decision instant came out at -0.454 % against -0.505 %, the tracked code carried 0.403 % against
+0.456 %, and the supply term stayed at 1.571 %. The row is met there by 0.02 %, which is no
+margin. The supply sensitivity of 1.57 %/% at the fast corner remains the term to cut.
