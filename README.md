@@ -297,15 +297,15 @@ its reason.
 | Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
 | Worst band-search margin, 24/4 to 40/4 | 3.50 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
 | Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode | 1.26 ppm | 0.21 ppm | 0.41 ppm | at most 20 ppm | model settling run, loop |
-| Edge wander at 29/4, four cycles apart | 0.72 ps | 0.75 ps | 0.56 ps | at most 2 ps | model settling run, loop |
+| Frequency error at 29/4, quarter mode | 1.26 ppm | 0.21 ppm | 0.17 ppm | at most 20 ppm | model settling run, loop |
+| Edge wander at 29/4, four cycles apart | 0.72 ps | 0.75 ps | 0.61 ps | at most 2 ps | model settling run, loop |
 | Output count in lock, error over two four-cycle patterns | 0 | 0 | 0 | 0 | schematic run started in lock, loop |
 | Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles | 18.3 % | 18.7 % | 13.5 % | at most 20 % | model and schematic, loop |
-| Quarter β at the decision instant | 0.57 | 0.49 | 0.64 | 0.5 to 0.9 | schematic, loop |
-| Quarter lock range | 0.73 % | 0.59 % | 0.71 % | at least 0.4 % | schematic, loop |
-| Injection pull at the decision instant | -0.38 % | -0.30 % | -0.53 % | within ±1 % | schematic, loop |
-| Decision instant, distance from the nearer lock-region edge | 21.8 ps | 21.5 ps | 14.1 ps | at least 8 ps | schematic, loop |
+| Model against transistors, 20 ps step over ten cycles | 18.3 % | 18.7 % | 18.0 % | at most 20 % | model and schematic, loop |
+| Quarter β at the decision instant | 0.57 | 0.49 | 0.65 | 0.5 to 0.9 | schematic, loop |
+| Quarter lock range | 0.73 % | 0.59 % | 0.69 % | at least 0.4 % | schematic, loop |
+| Injection pull at the decision instant | -0.38 % | -0.30 % | -0.47 % | within ±1 % | schematic, loop |
+| Decision instant, distance from the nearer lock-region edge | 21.8 ps | 21.5 ps | 15.5 ps | at least 8 ps | schematic, loop |
 | Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.0 dBc | -49.1 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
 | A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.36 ps | 0.47 ps | 0.26 ps | 3 ps budget | schematic, spur |
 | Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |

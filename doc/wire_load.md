@@ -47,94 +47,94 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 |---|---|---|---|---|---|---|---|---|---|
 | loop_lock_count | schematic | tt_0p70v_25c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 1, 2x: 2 |
 | loop_lock_count | schematic | ss_0p665v_125c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 3, 2x: 4 |
-| loop_lock_count | schematic | ff_0p735v_m40c | at most 0 | not run |  | 0 | 0 |  | 2x: 5 |
+| loop_lock_count | schematic | ff_0p735v_m40c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 5, 2x: 6 |
 | loop_lock_correction | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 1, 2x: 2 |
 | loop_lock_correction | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | -1 | -2 | -2 | 1x: 3, 2x: 4 |
-| loop_lock_correction | schematic | ff_0p735v_m40c | at least 1 | not run |  | 1 | 0 |  | 2x: 5 |
+| loop_lock_correction | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 5, 2x: 6 |
 | decision_margin | schematic | tt_0p70v_25c | at least 8 ps | 21.83 | 13.83 | 18.71 | 10.71 | -3.12 | 1x: 1, 2x: 2 |
 | decision_margin | schematic | ss_0p665v_125c | at least 8 ps | 21.51 | 13.51 | 17.16 | 9.162 | -4.347 | 1x: 3, 2x: 4 |
-| decision_margin | schematic | ff_0p735v_m40c | at least 8 ps | not run |  | 19.98 | 11.98 |  | 2x: 5 |
+| decision_margin | schematic | ff_0p735v_m40c | at least 8 ps | 15.52 | 7.521 | 19.98 | 11.98 | 4.464 | 1x: 5, 2x: 6 |
 | beta_quarter | schematic | tt_0p70v_25c | 0.5 to 0.9 | 0.5722 | 0.0722 | 0.5595 | 0.0595 | -0.0127 | 1x: 1, 2x: 2 |
 | beta_quarter | schematic | ss_0p665v_125c | 0.5 to 0.9 | 0.489 | -0.011 | 0.3982 | -0.1018 | -0.0908 | 1x: 3, 2x: 4 |
-| beta_quarter | schematic | ff_0p735v_m40c | 0.5 to 0.9 | not run |  | 0.6629 | 0.1629 |  | 2x: 5 |
+| beta_quarter | schematic | ff_0p735v_m40c | 0.5 to 0.9 | 0.6532 | 0.1532 | 0.6629 | 0.1629 | 0.0097 | 1x: 5, 2x: 6 |
 | lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | 0.7282 | 0.3282 | 0.8035 | 0.4035 | 0.0753 | 1x: 1, 2x: 2 |
 | lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | 0.5907 | 0.1907 | 0.678 | 0.278 | 0.0873 | 1x: 3, 2x: 4 |
-| lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | not run |  | 0.7812 | 0.3812 |  | 2x: 5 |
+| lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | 0.6935 | 0.2935 | 0.7812 | 0.3812 | 0.0877 | 1x: 5, 2x: 6 |
 | injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | -0.3756 | 0.6244 | -0.5049 | 0.4951 | -0.1293 | 1x: 1, 2x: 2 |
 | injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | -0.3034 | 0.6966 | -0.3767 | 0.6233 | -0.0733 | 1x: 3, 2x: 4 |
-| injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | not run |  | -0.5944 | 0.4056 |  | 2x: 5 |
+| injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | -0.4661 | 0.5339 | -0.5944 | 0.4056 | -0.1283 | 1x: 5, 2x: 6 |
 | lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | 1.264 | 18.74 | 0.718 | 19.28 | 0.546 | 1x: 1, 2x: 2 |
 | lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | 0.206 | 19.79 | 6171 | -6151 | -6171 | 1x: 3, 2x: 4 |
-| lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | not run |  | 0.778 | 19.22 |  | 2x: 5 |
+| lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | 0.778 | 19.22 | -0.613 | 1x: 5, 2x: 6 |
 | lock_quarter_wander_typical | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.71 | 1.29 | 0.009 | 1x: 1, 2x: 2 |
 | lock_quarter_wander_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | 289.1 | -287.1 | -288.3 | 1x: 3, 2x: 4 |
-| lock_quarter_wander_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 2 ps | not run |  | 0.541 | 1.459 |  | 2x: 5 |
+| lock_quarter_wander_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 2 ps | 0.61 | 1.39 | 0.541 | 1.459 | 0.069 | 1x: 5, 2x: 6 |
 | lock_quarter | model settling run | tt_0p70v_25c | at most 20 ppm | 1.264 | 18.74 | 0.718 | 19.28 | 0.546 | 1x: 1, 2x: 2 |
 | lock_quarter | model settling run | ss_0p665v_125c | at most 20 ppm | 0.206 | 19.79 | 6171 | -6151 | -6171 | 1x: 3, 2x: 4 |
-| lock_quarter | model settling run | ff_0p735v_m40c | at most 20 ppm | not run |  | 0.778 | 19.22 |  | 2x: 5 |
+| lock_quarter | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | 0.778 | 19.22 | -0.613 | 1x: 5, 2x: 6 |
 | lock_quarter_wander | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.71 | 1.29 | 0.009 | 1x: 1, 2x: 2 |
 | lock_quarter_wander | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | 289.1 | -287.1 | -288.3 | 1x: 3, 2x: 4 |
-| lock_quarter_wander | model settling run | ff_0p735v_m40c | at most 2 ps | not run |  | 0.541 | 1.459 |  | 2x: 5 |
+| lock_quarter_wander | model settling run | ff_0p735v_m40c | at most 2 ps | 0.61 | 1.39 | 0.541 | 1.459 | 0.069 | 1x: 5, 2x: 6 |
 | model_agreement | model and schematic | tt_0p70v_25c | at most 20 % | 18.33 | 1.67 | 20.02 | -0.02 | -1.69 | 1x: 1, 2x: 2 |
 | model_agreement | model and schematic | ss_0p665v_125c | at most 20 % | 18.72 | 1.28 | 1479 | -1459 | -1460 | 1x: 3, 2x: 4 |
-| model_agreement | model and schematic | ff_0p735v_m40c | at most 20 % | not run |  | 13.02 | 6.98 |  | 2x: 5 |
+| model_agreement | model and schematic | ff_0p735v_m40c | at most 20 % | 18.03 | 1.97 | 13.02 | 6.98 | 5.01 | 1x: 5, 2x: 6 |
 
 ### model
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | not run |  | 3.238 | 16.76 |  | 2x: 6 |
-| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.337 | 19.66 | 7831 | -7811 | -7830 | 1x: 7, 2x: 8 |
-| model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | not run |  | 1.068 | 18.93 |  | 2x: 9 |
-| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | not run |  | 0.789 | 1.211 |  | 2x: 6 |
-| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | 0.683 | 1.317 | 242.2 | -240.2 | -241.5 | 1x: 7, 2x: 8 |
-| model_lock_fallback_wander | model | ff_0p735v_m40c | at most 2 ps | not run |  | 0.57 | 1.43 |  | 2x: 9 |
-| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | not run |  | missing (not printed) |  |  | 2x: 6 |
-| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
-| jitter_fallback (outside its corners) | model | ff_0p735v_m40c | at most 3 ps | not run |  | missing (not printed) |  |  | 2x: 9 |
-| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | not run |  | missing (not printed) |  |  | 2x: 6 |
-| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
-| jitter_quarter (outside its corners) | model | ff_0p735v_m40c | at most 4.5 ps | not run |  | missing (not printed) |  |  | 2x: 9 |
-| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | not run |  | missing (not printed) |  |  | 2x: 6 |
-| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
-| jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | not run |  | missing (not printed) |  |  | 2x: 9 |
+| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | 0.039 | 19.96 | 3.238 | 16.76 | -3.199 | 1x: 7, 2x: 8 |
+| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.337 | 19.66 | 7831 | -7811 | -7830 | 1x: 9, 2x: 10 |
+| model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | 0.197 | 19.8 | 1.068 | 18.93 | -0.871 | 1x: 11, 2x: 12 |
+| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | 0.829 | 1.171 | 0.789 | 1.211 | 0.04 | 1x: 7, 2x: 8 |
+| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | 0.683 | 1.317 | 242.2 | -240.2 | -241.5 | 1x: 9, 2x: 10 |
+| model_lock_fallback_wander | model | ff_0p735v_m40c | at most 2 ps | 0.635 | 1.365 | 0.57 | 1.43 | 0.065 | 1x: 11, 2x: 12 |
+| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_fallback (outside its corners) | model | ff_0p735v_m40c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_quarter (outside its corners) | model | ff_0p735v_m40c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
 
 ### bands
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | 0.656 | 0.144 | 0.656 | 0.144 | 0 | 1x: 10, 2x: 11 |
-| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | 0.954 | -0.154 | 0.955 | -0.155 | -0.001 | 1x: 12, 2x: 13 |
-| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | 1.586 | -0.786 | 1.579 | -0.779 | 0.007 | 1x: 14, 2x: 15 |
-| search_divider | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 10, 2x: 11 |
-| search_divider | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 12, 2x: 13 |
-| search_divider | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 14, 2x: 15 |
-| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | 0.9796 | 1.42 | 0.9776 | 1.422 | 0.002 | 1x: 10, 2x: 11 |
-| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | 0.7066 | 1.693 | 0.7054 | 1.695 | 0.0012 | 1x: 12, 2x: 13 |
-| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | 1.577 | 0.8229 | 1.571 | 0.8288 | 0.0059 | 1x: 14, 2x: 15 |
-| band_high | schematic | tt_0p70v_25c | at least 4 GHz | 6.46 | 2.46 | 6.193 | 2.193 | -0.2663 | 1x: 10, 2x: 11 |
-| band_high | schematic | ss_0p665v_125c | at least 4 GHz | 5.601 | 1.601 | 5.357 | 1.357 | -0.244 | 1x: 12, 2x: 13 |
-| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | 8.118 | 4.118 | 7.813 | 3.813 | -0.3047 | 1x: 14, 2x: 15 |
-| band_overlap | schematic | tt_0p70v_25c | at least 10 % | 47.17 | 37.17 | 50.54 | 40.54 | 3.37 | 1x: 10, 2x: 11 |
-| band_overlap | schematic | ss_0p665v_125c | at least 10 % | 33.21 | 23.21 | 38.7 | 28.7 | 5.49 | 1x: 12, 2x: 13 |
-| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | 60.56 | 50.56 | 60.24 | 50.24 | -0.32 | 1x: 14, 2x: 15 |
-| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | 3.5 | 3.5 | 2.81 | 2.81 | -0.69 | 1x: 10, 2x: 11 |
-| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | 1.55 | 1.55 | 0.75 | 0.75 | -0.8 | 1x: 12, 2x: 13 |
-| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | 4.71 | 4.71 | 3 | 3 | -1.71 | 1x: 14, 2x: 15 |
+| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | 0.656 | 0.144 | 0.656 | 0.144 | 0 | 1x: 13, 2x: 14 |
+| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | 0.954 | -0.154 | 0.955 | -0.155 | -0.001 | 1x: 15, 2x: 16 |
+| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | 1.586 | -0.786 | 1.579 | -0.779 | 0.007 | 1x: 17, 2x: 18 |
+| search_divider | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 13, 2x: 14 |
+| search_divider | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 15, 2x: 16 |
+| search_divider | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 17, 2x: 18 |
+| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | 0.9796 | 1.42 | 0.9776 | 1.422 | 0.002 | 1x: 13, 2x: 14 |
+| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | 0.7066 | 1.693 | 0.7054 | 1.695 | 0.0012 | 1x: 15, 2x: 16 |
+| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | 1.577 | 0.8229 | 1.571 | 0.8288 | 0.0059 | 1x: 17, 2x: 18 |
+| band_high | schematic | tt_0p70v_25c | at least 4 GHz | 6.46 | 2.46 | 6.193 | 2.193 | -0.2663 | 1x: 13, 2x: 14 |
+| band_high | schematic | ss_0p665v_125c | at least 4 GHz | 5.601 | 1.601 | 5.357 | 1.357 | -0.244 | 1x: 15, 2x: 16 |
+| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | 8.118 | 4.118 | 7.813 | 3.813 | -0.3047 | 1x: 17, 2x: 18 |
+| band_overlap | schematic | tt_0p70v_25c | at least 10 % | 47.17 | 37.17 | 50.54 | 40.54 | 3.37 | 1x: 13, 2x: 14 |
+| band_overlap | schematic | ss_0p665v_125c | at least 10 % | 33.21 | 23.21 | 38.7 | 28.7 | 5.49 | 1x: 15, 2x: 16 |
+| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | 60.56 | 50.56 | 60.24 | 50.24 | -0.32 | 1x: 17, 2x: 18 |
+| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | 3.5 | 3.5 | 2.81 | 2.81 | -0.69 | 1x: 13, 2x: 14 |
+| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | 1.55 | 1.55 | 0.75 | 0.75 | -0.8 | 1x: 15, 2x: 16 |
+| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | 4.71 | 4.71 | 3 | 3 | -1.71 | 1x: 17, 2x: 18 |
 
 ### holdover
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| holdover | model | tt_0p70v_25c | at most 2 % | not run |  | 1.202 | 0.7977 |  | 2x: 16 |
-| holdover | model | ss_0p665v_125c | at most 2 % | not run |  | not run |  |  |  |
-| holdover | model | ff_0p735v_m40c | at most 2 % | not run |  | not run |  |  |  |
+| holdover | model | tt_0p70v_25c | at most 2 % | 0.9686 | 1.031 | 1.202 | 0.7977 | -0.2337 | 1x: 19, 2x: 20 |
+| holdover | model | ss_0p665v_125c | at most 2 % | 1.236 | 0.7642 | not run |  |  | 1x: 21 |
+| holdover | model | ff_0p735v_m40c | at most 2 % | 1.98 | 0.0198 | not run |  |  | 1x: 22 |
 
 ### spur
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | -45.11 | 15.11 |  | 2x: 17 |
+| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | -45.11 | 15.11 |  | 2x: 23 |
 | spur_quarter | model | ss_0p665v_125c | at most -30 dBc | not run |  | not run |  |  |  |
 | spur_quarter | model | ff_0p735v_m40c | at most -30 dBc | not run |  | not run |  |  |  |
 
@@ -142,88 +142,88 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 18, 2x: 19 |
-| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 20, 2x: 21 |
-| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 36.51 | 8.49 | 3.57 | 1x: 22, 2x: 23 |
-| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 18, 2x: 19 |
-| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 20, 2x: 21 |
-| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.005164 | 9.995 | 0.002792 | 1x: 22, 2x: 23 |
+| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 24, 2x: 25 |
+| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 26, 2x: 27 |
+| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 36.51 | 8.49 | 3.57 | 1x: 28, 2x: 29 |
+| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 24, 2x: 25 |
+| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 26, 2x: 27 |
+| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.005164 | 9.995 | 0.002792 | 1x: 28, 2x: 29 |
 
 ### sampler
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 24, 2x: 25 |
-| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 26, 2x: 27 |
-| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 28, 2x: 29 |
+| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 30, 2x: 31 |
+| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | fails (error: sampler 2 strobe 1 decided wrong, error: sampler 2 strobe 1 lost its state in reset and 6 more) |  | 1 | 0 |  | 1x: 32, 2x: 33 |
+| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 34, 2x: 35 |
 
 ### sampler_mismatch
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 30, 2x: 31 |
-| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 32, 2x: 33 |
-| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 34, 2x: 35 |
+| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.83 | -28.83 | 48.27 | -28.27 | 0.555 | 1x: 36, 2x: 37 |
+| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 50.94 | -30.94 | 49.11 | -29.11 | 1.829 | 1x: 38, 2x: 39 |
+| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 48.51 | -28.51 | 48.13 | -28.13 | 0.376 | 1x: 40, 2x: 41 |
 
 ### tap_buf
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 36, 2x: 37 |
-| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 38, 2x: 39 |
-| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 40, 2x: 41 |
-| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 36, 2x: 37 |
-| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 38, 2x: 39 |
-| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 40, 2x: 41 |
+| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 42, 2x: 43 |
+| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 44, 2x: 45 |
+| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 46, 2x: 47 |
+| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 42, 2x: 43 |
+| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 44, 2x: 45 |
+| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 46, 2x: 47 |
 
 ### div8
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 42, 2x: 43 |
-| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 44, 2x: 45 |
-| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 46, 2x: 47 |
+| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 48, 2x: 49 |
+| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 50, 2x: 51 |
+| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 52, 2x: 53 |
 
 ### clk_mux
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 48, 2x: 49 |
-| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 50, 2x: 51 |
-| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 52, 2x: 53 |
-| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 48, 2x: 49 |
-| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 50, 2x: 51 |
-| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 52, 2x: 53 |
-| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 48, 2x: 49 |
-| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 50, 2x: 51 |
-| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 52, 2x: 53 |
+| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 54, 2x: 55 |
+| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 56, 2x: 57 |
+| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 58, 2x: 59 |
+| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 54, 2x: 55 |
+| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 56, 2x: 57 |
+| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 58, 2x: 59 |
+| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 54, 2x: 55 |
+| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 56, 2x: 57 |
+| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 58, 2x: 59 |
 
 ### ring
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 54, 2x: 55 |
-| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 56, 2x: 57 |
-| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 58, 2x: 59 |
+| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 60, 2x: 61 |
+| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 62, 2x: 63 |
+| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 64, 2x: 65 |
 
 ### startup
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 60, 2x: 61 |
-| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 62, 2x: 63 |
-| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 64, 2x: 65 |
-| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 60, 2x: 61 |
-| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 62, 2x: 63 |
-| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 64, 2x: 65 |
+| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 66, 2x: 67 |
+| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 68, 2x: 69 |
+| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 70, 2x: 71 |
+| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 66, 2x: 67 |
+| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 68, 2x: 69 |
+| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 70, 2x: 71 |
 
 ### kick
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.561 | 0.439 | 0.557 | 0.443 | 0.004 | 1x: 66, 2x: 67 |
-| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.391 | 0.609 | 0.511 | 0.489 | -0.12 | 1x: 68, 2x: 69 |
-| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.358 | 0.642 | 0.448 | 0.552 | -0.09 | 1x: 70, 2x: 71 |
+| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.561 | 0.439 | 0.557 | 0.443 | 0.004 | 1x: 72, 2x: 73 |
+| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.391 | 0.609 | 0.511 | 0.489 | -0.12 | 1x: 74, 2x: 75 |
+| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.358 | 0.642 | 0.448 | 0.552 | -0.09 | 1x: 76, 2x: 77 |
 
 ## Runs
 
@@ -233,70 +233,76 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | 2 | loop | tt_0p70v_25c | 2x | 2026-12-21 10:13 | 99062a8 | 1062 s | `signoff sim signoff/ocafracmult.toml loop --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/tt_0p70v_25c/2x` |
 | 3 | loop | ss_0p665v_125c | 1x | 2026-12-21 09:41 | c398a97 |  | `imported from build/imported/loop_E_ss_0p665v_125c` |
 | 4 | loop | ss_0p665v_125c | 2x | 2026-12-21 11:26 | 08a571e | 1118 s | `signoff sim signoff/ocafracmult.toml loop --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/ss_0p665v_125c/2x` |
-| 5 | loop | ff_0p735v_m40c | 2x | 2026-12-21 11:26 | 08a571e | 1247 s | `signoff sim signoff/ocafracmult.toml loop --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/ff_0p735v_m40c/2x` |
-| 6 | model | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 633 s | `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/tt_0p70v_25c/2x` |
-| 7 | model | ss_0p665v_125c | 1x | 2026-12-21 09:49 | c398a97 |  | `imported from build/imported/model_E_ss` |
-| 8 | model | ss_0p665v_125c | 2x | 2026-12-21 11:26 | 08a571e | 678 s | `signoff sim signoff/ocafracmult.toml model --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ss_0p665v_125c/2x` |
-| 9 | model | ff_0p735v_m40c | 2x | 2026-12-21 11:26 | 08a571e | 738 s | `signoff sim signoff/ocafracmult.toml model --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ff_0p735v_m40c/2x` |
-| 10 | bands | tt_0p70v_25c | 1x | 2026-12-21 09:37 | fdbf730 | 447 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --out build/wireload/runs/bands/tt_0p70v_25c/1x` |
-| 11 | bands | tt_0p70v_25c | 2x | 2026-12-21 10:12 | 99062a8 | 349 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/bands/tt_0p70v_25c/2x` |
-| 12 | bands | ss_0p665v_125c | 1x | 2026-12-21 09:55 | 2799e07 | 420 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --out build/wireload/runs/bands/ss_0p665v_125c/1x` |
-| 13 | bands | ss_0p665v_125c | 2x | 2026-12-21 08:57 | 466763e | 389 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
-| 14 | bands | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 263 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
-| 15 | bands | ff_0p735v_m40c | 2x | 2026-12-21 09:13 | fdbf730 | 417 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
-| 16 | holdover | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 351 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/tt_0p70v_25c/2x` |
-| 17 | spur | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 414 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/tt_0p70v_25c/2x` |
-| 18 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_tt` |
-| 19 | pulse | tt_0p70v_25c | 2x | 2026-12-21 10:15 | c398a97 |  | `imported from build/imported/pb_E_tt_cw2` |
-| 20 | pulse | ss_0p665v_125c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_ss` |
-| 21 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:17 | c398a97 |  | `imported from build/imported/pb_E_ss_cw2` |
-| 22 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 09:18 | c398a97 |  | `imported from build/imported/pb_E_ff` |
-| 23 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
-| 24 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
-| 25 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
-| 26 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
-| 27 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
-| 28 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
-| 29 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
-| 30 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
-| 31 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
-| 32 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
-| 33 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
-| 34 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
-| 35 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
-| 36 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
-| 37 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
-| 38 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
-| 39 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
-| 40 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
-| 41 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
-| 42 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
-| 43 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
-| 44 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
-| 45 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
-| 46 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
-| 47 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
-| 48 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
-| 49 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
-| 50 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
-| 51 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
-| 52 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
-| 53 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
-| 54 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
-| 55 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
-| 56 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
-| 57 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
-| 58 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
-| 59 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
-| 60 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
-| 61 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
-| 62 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
-| 63 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
-| 64 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
-| 65 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
-| 66 | kick | tt_0p70v_25c | 1x | 2026-12-21 11:04 | 08a571e | 100 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --out build/wireload/runs/kick/tt_0p70v_25c/1x` |
-| 67 | kick | tt_0p70v_25c | 2x | 2026-12-21 11:05 | 08a571e | 102 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/tt_0p70v_25c/2x` |
-| 68 | kick | ss_0p665v_125c | 1x | 2026-12-21 11:04 | 08a571e | 88 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --out build/wireload/runs/kick/ss_0p665v_125c/1x` |
-| 69 | kick | ss_0p665v_125c | 2x | 2026-12-21 11:07 | 08a571e | 73 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ss_0p665v_125c/2x` |
-| 70 | kick | ff_0p735v_m40c | 1x | 2026-12-21 11:05 | 08a571e | 117 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/kick/ff_0p735v_m40c/1x` |
-| 71 | kick | ff_0p735v_m40c | 2x | 2026-12-21 11:07 | 08a571e | 92 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ff_0p735v_m40c/2x` |
+| 5 | loop | ff_0p735v_m40c | 1x | 2026-12-21 12:04 | not recorded |  | `imported from build/final/loop_ff_0p735v_m40c` |
+| 6 | loop | ff_0p735v_m40c | 2x | 2026-12-21 11:26 | 08a571e | 1247 s | `signoff sim signoff/ocafracmult.toml loop --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/ff_0p735v_m40c/2x` |
+| 7 | model | tt_0p70v_25c | 1x | 2026-12-21 11:54 | not recorded |  | `imported from build/final/model_tt_0p70v_25c` |
+| 8 | model | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 633 s | `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/tt_0p70v_25c/2x` |
+| 9 | model | ss_0p665v_125c | 1x | 2026-12-21 09:49 | c398a97 |  | `imported from build/imported/model_E_ss` |
+| 10 | model | ss_0p665v_125c | 2x | 2026-12-21 11:26 | 08a571e | 678 s | `signoff sim signoff/ocafracmult.toml model --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ss_0p665v_125c/2x` |
+| 11 | model | ff_0p735v_m40c | 1x | 2026-12-21 11:56 | not recorded |  | `imported from build/final/model_ff_0p735v_m40c` |
+| 12 | model | ff_0p735v_m40c | 2x | 2026-12-21 11:26 | 08a571e | 738 s | `signoff sim signoff/ocafracmult.toml model --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ff_0p735v_m40c/2x` |
+| 13 | bands | tt_0p70v_25c | 1x | 2026-12-21 09:37 | fdbf730 | 447 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --out build/wireload/runs/bands/tt_0p70v_25c/1x` |
+| 14 | bands | tt_0p70v_25c | 2x | 2026-12-21 10:12 | 99062a8 | 349 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/bands/tt_0p70v_25c/2x` |
+| 15 | bands | ss_0p665v_125c | 1x | 2026-12-21 09:55 | 2799e07 | 420 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --out build/wireload/runs/bands/ss_0p665v_125c/1x` |
+| 16 | bands | ss_0p665v_125c | 2x | 2026-12-21 08:57 | 466763e | 389 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
+| 17 | bands | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 263 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
+| 18 | bands | ff_0p735v_m40c | 2x | 2026-12-21 09:13 | fdbf730 | 417 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
+| 19 | holdover | tt_0p70v_25c | 1x | 2026-12-21 12:01 | not recorded |  | `imported from build/final/holdover_tt_0p70v_25c` |
+| 20 | holdover | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 351 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/tt_0p70v_25c/2x` |
+| 21 | holdover | ss_0p665v_125c | 1x | 2026-12-21 12:01 | not recorded |  | `imported from build/final/holdover_ss_0p665v_125c` |
+| 22 | holdover | ff_0p735v_m40c | 1x | 2026-12-21 11:52 | not recorded |  | `imported from build/final/holdover_ff_0p735v_m40c` |
+| 23 | spur | tt_0p70v_25c | 2x | 2026-12-21 11:15 | 08a571e | 414 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/tt_0p70v_25c/2x` |
+| 24 | pulse | tt_0p70v_25c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_tt` |
+| 25 | pulse | tt_0p70v_25c | 2x | 2026-12-21 10:15 | c398a97 |  | `imported from build/imported/pb_E_tt_cw2` |
+| 26 | pulse | ss_0p665v_125c | 1x | 2026-12-21 09:16 | c398a97 |  | `imported from build/imported/pb_E_ss` |
+| 27 | pulse | ss_0p665v_125c | 2x | 2026-12-21 09:17 | c398a97 |  | `imported from build/imported/pb_E_ss_cw2` |
+| 28 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 09:18 | c398a97 |  | `imported from build/imported/pb_E_ff` |
+| 29 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 09:31 | fdbf730 | 89 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
+| 30 | sampler | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 30 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --out build/wireload/runs/sampler/tt_0p70v_25c/1x` |
+| 31 | sampler | tt_0p70v_25c | 2x | 2026-12-21 08:53 | d94157c | 54 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
+| 32 | sampler | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 2799e07 | 25 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --out build/wireload/runs/sampler/ss_0p665v_125c/1x` |
+| 33 | sampler | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 22 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
+| 34 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 10:11 | 99062a8 | 16 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --out build/wireload/runs/sampler/ff_0p735v_m40c/1x` |
+| 35 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 09:32 | fdbf730 | 48 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
+| 36 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 09:50 | fdbf730 | 77 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/1x` |
+| 37 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 08:49 | d94157c | 137 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
+| 38 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 91 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/1x` |
+| 39 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 09:08 | 16ebca9 | 86 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
+| 40 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 10:10 | 99062a8 | 66 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/1x` |
+| 41 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 09:28 | fdbf730 | 177 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
+| 42 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 10:18 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
+| 43 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
+| 44 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 10:18 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
+| 45 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
+| 46 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 10:19 | 0c921f2 | 4 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
+| 47 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 10:19 | 0c921f2 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
+| 48 | div8 | tt_0p70v_25c | 1x | 2026-12-21 09:53 | fdbf730 | 54 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
+| 49 | div8 | tt_0p70v_25c | 2x | 2026-12-21 08:54 | d44c13c | 71 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
+| 50 | div8 | ss_0p665v_125c | 1x | 2026-12-21 10:05 | 6b9a430 | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
+| 51 | div8 | ss_0p665v_125c | 2x | 2026-12-21 09:11 | 16ebca9 | 42 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
+| 52 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 33 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
+| 53 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 09:33 | fdbf730 | 106 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
+| 54 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 09:45 | fdbf730 | 323 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
+| 55 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 08:45 | 932bcab with uncommitted benches/tap_buf.sp | 247 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
+| 56 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 10:02 | 2799e07 | 265 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
+| 57 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 09:03 | 466763e | 313 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
+| 58 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 10:07 | 99062a8 | 167 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
+| 59 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 09:20 | fdbf730 | 486 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
+| 60 | ring | tt_0p70v_25c | 1x | 2026-12-21 09:55 | 2799e07 | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
+| 61 | ring | tt_0p70v_25c | 2x | 2026-12-21 08:56 | 466763e | 31 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
+| 62 | ring | ss_0p665v_125c | 1x | 2026-12-21 10:07 | 99062a8 | 20 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
+| 63 | ring | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 23 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
+| 64 | ring | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 22 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
+| 65 | ring | ff_0p735v_m40c | 2x | 2026-12-21 09:36 | fdbf730 | 42 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
+| 66 | startup | tt_0p70v_25c | 1x | 2026-12-21 09:54 | 2799e07 | 52 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
+| 67 | startup | tt_0p70v_25c | 2x | 2026-12-21 08:55 | 466763e | 41 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c --at cwire=0.3e-15 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
+| 68 | startup | ss_0p665v_125c | 1x | 2026-12-21 10:06 | 99062a8 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
+| 69 | startup | ss_0p665v_125c | 2x | 2026-12-21 09:12 | 16ebca9 | 37 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c --at cwire=0.3e-15 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
+| 70 | startup | ff_0p735v_m40c | 1x | 2026-12-21 10:12 | 99062a8 | 38 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
+| 71 | startup | ff_0p735v_m40c | 2x | 2026-12-21 09:35 | fdbf730 | 92 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c --at cwire=0.3e-15 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
+| 72 | kick | tt_0p70v_25c | 1x | 2026-12-21 11:04 | 08a571e | 100 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --out build/wireload/runs/kick/tt_0p70v_25c/1x` |
+| 73 | kick | tt_0p70v_25c | 2x | 2026-12-21 11:05 | 08a571e | 102 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/tt_0p70v_25c/2x` |
+| 74 | kick | ss_0p665v_125c | 1x | 2026-12-21 11:04 | 08a571e | 88 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --out build/wireload/runs/kick/ss_0p665v_125c/1x` |
+| 75 | kick | ss_0p665v_125c | 2x | 2026-12-21 11:07 | 08a571e | 73 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ss_0p665v_125c/2x` |
+| 76 | kick | ff_0p735v_m40c | 1x | 2026-12-21 11:05 | 08a571e | 117 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/kick/ff_0p735v_m40c/1x` |
+| 77 | kick | ff_0p735v_m40c | 2x | 2026-12-21 11:07 | 08a571e | 92 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ff_0p735v_m40c/2x` |
