@@ -64,7 +64,11 @@ figures: `bash .ci/run` took 41 minutes 25 seconds of wall time and 187 processo
 one, and 30 minutes 54 seconds and 144 processor-minutes in the other (user and system time of
 the whole script, about a minute of it the logic testbenches and the pytest tests). The holdover
 and spur benches add about 15 core-minutes each over the three corners and the kick bench about
-6, so the benches now come to about 180 to 225 core-minutes against the 180 allowed. This miss
+6. The clean clone of the revision with all three took 49 minutes 26 seconds of wall time on 8
+cores and 228 processor-minutes (223.6 user and 4.3 system) for the whole `bash .ci/run` with an
+empty HOME. The spec checks took 1,673 s of wall time and the three faults another 1,170 s after
+them, most of it the model bench rerun under the sampler fault. That is over the 180
+core-minutes allowed, and on a 2-core machine it would come near CI's 120 minutes. This miss
 stands on the pending list.
 
 At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
