@@ -1,12 +1,10 @@
 """Sampler offset over fixed seeds"""
 
-import math
-import os
 import re
-from pathlib import Path
 
 import numpy as np
 
+from mismatch import block_devices, mismatch_figure, netlist_subcircuits, threshold_shifts, vt_sigma
 from simulator import ROOT, BenchError
 
 
@@ -14,31 +12,10 @@ OFFSET_SEEDS = 30
 OFFSET_STEPS = 9
 
 
-def sampler_devices(netlist):
-    """Device names and fin counts of the sampler subcircuit."""
-    devices, inside = [], False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", "sampler"]:
-            inside = True
-        elif inside and fields and fields[0].lower().startswith(".ends"):
-            break
-        elif inside and fields and fields[0][0] in "Nn":
-            fins = [field for field in fields if field.lower().startswith("nfin=")]
-            if not fins:
-                raise BenchError(f"sampler device {fields[0]} has no nfin")
-            devices.append((fields[0].lower(), int(fins[0].split("=")[1])))
-    if not devices:
-        raise BenchError("no sampler subcircuit in the netlist")
-    return devices
-
-
 def sampler_offset_bench(sim):
     """Offset of 30 seeded samplers, six a run, by a binary search on the input trim."""
-    sigma_fin = float(os.environ.get("SIGNOFF_VT_SIGMA_FIN", "nan"))
-    if not math.isfinite(sigma_fin):
-        raise BenchError("SIGNOFF_VT_SIGMA_FIN is not set")
-    devices = sampler_devices(sim.corner["netlist"])
+    sigma_fin = vt_sigma()
+    subcircuits = netlist_subcircuits([sim.corner["netlist"]])
     circuit = (ROOT / "benches/sampler.sp").read_text().split(".control")[0].splitlines()[1:]
     offsets = []
     for run in range(OFFSET_SEEDS // 6):
@@ -49,11 +26,8 @@ def sampler_offset_bench(sim):
 
         # draw every device's threshold offset from its sampler's seed
         for slot in range(1, 7):
-            seed = 6 * run + slot
-            draws = np.random.default_rng(seed).standard_normal(len(devices))
-            for (name, fins), draw in zip(devices, draws):
-                lines.append(f"alter @n.xs{slot}.{name}[delvtrand] = "
-                             f"{sigma_fin / math.sqrt(fins) * draw:.6e}")
+            devices = block_devices(subcircuits, "sampler", f"xs{slot}.")
+            lines += threshold_shifts(devices, 6 * run + slot, sigma_fin)
         lines += ["stop when time > 1.7e-9", "tran 1p 14.5e-9 0 2p",
                   "let vhalf = v(vdd)[0]/2"]
         lines += [f"let trim{slot} = 0" for slot in range(1, 7)]
@@ -78,8 +52,7 @@ def sampler_offset_bench(sim):
 
     # print the figures
     values = np.array(offsets)
-    three_sigma = 3 * values.std(ddof=1)
     print(f"sampler_offset_mean_mv = {values.mean():.3f}")
     print(f"sampler_offset_sigma_mv = {values.std(ddof=1):.3f}")
     print(f"sampler_offset_max_mv = {np.abs(values).max():.3f}")
-    print(f"sampler_offset_3sigma_mv = {max(three_sigma, np.abs(values).max()):.3f}")
+    print(f"sampler_offset_3sigma_mv = {mismatch_figure(values):.3f}")

@@ -1,7 +1,6 @@
 """Quarter-mode spur bench"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,76 +8,13 @@ import numpy as np
 
 import measure
 import phase_response
+from mismatch import block_devices, mismatch_figure, netlist_subcircuits, seed_runs, vt_sigma
 from simulator import FINE_TOP, REF_HZ, ROOT, BenchError, Simulator, read_run
 
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
-
-
-def netlist_subcircuits(paths, found=None, seen=None):
-    """Device and instance lines of every subcircuit in the files, .include lines read in place.
-
-    The first definition of a name is kept, as ngspice does.
-    """
-    found = {} if found is None else found
-    seen = set() if seen is None else seen
-    for path in map(Path, paths):
-        path = path.resolve()
-        if path in seen:
-            continue
-        seen.add(path)
-        if not path.is_file():
-            raise BenchError(f"{path}: netlist not found")
-        name, body = None, []
-        for raw in path.read_text().splitlines():
-            fields = raw.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".include" and len(fields) > 1:
-                netlist_subcircuits([path.parent / fields[1].strip("\"'")], found, seen)
-            elif keyword == ".subckt":
-                name, body = fields[1].lower(), []
-            elif keyword.startswith(".ends") and name is not None:
-                found.setdefault(name, body)
-                name = None
-            elif name is not None:
-                body.append(fields)
-    return found
-
-
-def block_devices(subcircuits, name, prefix):
-    """Every transistor under one subcircuit instance as (ngspice name, fin count).
-
-    prefix is the instance path with a trailing dot (xsel.), or empty for the deck's own
-    devices, and nested cells are followed.
-    """
-    if name.lower() not in subcircuits:
-        raise BenchError(f"subcircuit {name} is not in the netlist")
-    devices = []
-    for fields in subcircuits[name.lower()]:
-        kind = fields[0][0].lower()
-        if kind == "n":
-            fins = [field for field in fields if field.lower().startswith("nfin=")]
-            if not fins:
-                raise BenchError(f"{name}: device {fields[0]} has no nfin")
-            device = fields[0].lower()
-            devices.append((f"n.{prefix}{device}" if prefix else device,
-                            int(float(fins[0].split("=")[1]))))
-        elif kind == "x":
-            cell = next((field for field in reversed(fields[1:]) if "=" not in field), None)
-            if cell is not None and cell.lower() in subcircuits:
-                devices += block_devices(subcircuits, cell, f"{prefix}{fields[0].lower()}.")
-    return devices
-
-
-def threshold_shifts(devices, seed, sigma_fin):
-    """alter lines that give every device its seeded threshold shift (sigma over root fins)."""
-    draws = np.random.default_rng(seed).standard_normal(len(devices))
-    return [f"alter @{name}[delvtrand] = {sigma_fin / math.sqrt(fins) * draw:.6e}"
-            for (name, fins), draw in zip(devices, draws)]
 
 
 # Pulse path under mismatch: quarter mode, nominal trim 10, one reference pulse a seed
@@ -142,11 +78,8 @@ def pulse_skews(sim):
              f".include {sim.corner['netlist']}", *pulse_circuit(vdd), ".control",
              "option klu", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(PULSE_PROBES)]
-    for seed in range(SEEDS + 1):
-        if seed:
-            lines += threshold_shifts(devices, seed, sigma_fin)
-        lines += [f"tran 1p {PULSE_STOP:.4e} 0 {PULSE_STEP:.1e}",
-                  f"wrdata pulse_s{seed}.txt " + " ".join(PULSE_PROBES), "destroy all"]
+    lines += seed_runs(devices, SEEDS, sigma_fin, f"tran 1p {PULSE_STOP:.4e} 0 {PULSE_STEP:.1e}",
+                       "pulse", PULSE_PROBES)
     lines += ["echo bench_done", "quit", ".endc", ".end", ""]
     sim.run("pulse_seeds", "\n".join(lines))
 
@@ -162,21 +95,6 @@ def pulse_skews(sim):
         print(f"  pulse {label}: B - A {skews[-1]:+.3f} ps, widths {widths[-1][0]:.2f} and "
               f"{widths[-1][1]:.2f} ps", flush=True)
     return np.array(skews[1:]), skews[0], np.array(widths[1:])
-
-
-def vt_sigma():
-    sigma_fin = float(os.environ.get("SIGNOFF_VT_SIGMA_FIN", "nan"))
-    if not math.isfinite(sigma_fin) or sigma_fin <= 0:
-        raise BenchError("SIGNOFF_VT_SIGMA_FIN is not set")
-    return sigma_fin
-
-
-def mismatch_figure(values):
-    """Larger of 3 sigma over the seeds and the worst seed, for signed values (one per seed)."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
-        raise BenchError("need one finite value for each of at least three seeds")
-    return max(3 * float(np.std(values, ddof=1)), float(np.max(np.abs(values))))
 
 
 # Ring under mismatch: the ring with its pair loads at the 29/4 codes, one nominal settling run,
@@ -312,11 +230,8 @@ def ring_seeds(sim, band, fine):
              *ring_circuit(band, fine, ramp=False), start, ".control", "set wr_singlescale",
              "set wr_vecnames", "save " + " ".join(PAIR_PROBES)]
     sigma_fin = vt_sigma()
-    for seed in range(SEEDS + 1):
-        if seed:
-            lines += threshold_shifts(devices, seed, sigma_fin)
-        lines += [f"tran 1p {stop:.6e} 0 {RING_STEP:.1e}",
-                  f"wrdata ring_s{seed}.txt " + " ".join(PAIR_PROBES), "destroy all"]
+    lines += seed_runs(devices, SEEDS, sigma_fin, f"tran 1p {stop:.6e} 0 {RING_STEP:.1e}", "ring",
+                       PAIR_PROBES)
     lines += ["echo bench_done", "quit", ".endc", ".end", ""]
     sim.run("ring_seeds", "\n".join(lines))
 

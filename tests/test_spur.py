@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
 import spur  # noqa: E402
 import fit  # noqa: E402
 from simulator import BenchError  # noqa: E402
@@ -159,17 +160,17 @@ def test_mismatch_figure_takes_the_larger_in_either_order():
     print("3 sigma against the worst seed")
     spread = np.array([0.1, -0.1, 0.1, -0.1, 0.1, -0.1])
     sigma = 3 * np.std(spread, ddof=1)
-    assert spur.mismatch_figure(spread) == pytest.approx(sigma)
+    assert mismatch.mismatch_figure(spread) == pytest.approx(sigma)
     outlier = np.concatenate([np.zeros(29), [-2.0]])
-    assert spur.mismatch_figure(outlier) == pytest.approx(max(2.0, 3 * np.std(outlier, ddof=1)))
-    assert spur.mismatch_figure(outlier[::-1]) == spur.mismatch_figure(outlier)
-    assert spur.mismatch_figure(-outlier) == spur.mismatch_figure(outlier)
+    assert mismatch.mismatch_figure(outlier) == pytest.approx(max(2.0, 3 * np.std(outlier, ddof=1)))
+    assert mismatch.mismatch_figure(outlier[::-1]) == mismatch.mismatch_figure(outlier)
+    assert mismatch.mismatch_figure(-outlier) == mismatch.mismatch_figure(outlier)
 
 
 def test_mismatch_figure_refuses_missing_seeds():
     for values in ([], [0.1, 0.2], [0.1, math.nan, 0.2]):
         with pytest.raises(BenchError):
-            spur.mismatch_figure(values)
+            mismatch.mismatch_figure(values)
 
 
 def test_devices_are_found_through_nested_cells(tmp_path):
@@ -181,9 +182,9 @@ def test_devices_are_found_through_nested_cells(tmp_path):
                                      "Cw y vss 1f\n.ends block\n"
                                      ".subckt inv a y vdd vss\nNn9 y a vss vss nmos_lvt nfin=1\n"
                                      ".ends inv\n")
-    devices = spur.block_devices(spur.netlist_subcircuits([tmp_path / "top.sp"]), "block", "xb.")
+    devices = mismatch.block_devices(mismatch.netlist_subcircuits([tmp_path / "top.sp"]), "block", "xb.")
     assert devices == [("n.xb.nx", 8), ("n.xb.xi.nn1", 3), ("n.xb.xi.np1", 3)]
-    lines = spur.threshold_shifts(devices, 1, 0.015)
+    lines = mismatch.threshold_shifts(devices, 1, 0.015)
     assert lines[0].startswith("alter @n.xb.nx[delvtrand] = ")
     draws = np.random.default_rng(1).standard_normal(3)
     assert float(lines[1].split("=")[1]) == pytest.approx(0.015 / math.sqrt(3) * draws[1])
@@ -191,13 +192,13 @@ def test_devices_are_found_through_nested_cells(tmp_path):
 
 def test_devices_without_fins_or_block_fail(tmp_path):
     (tmp_path / "top.sp").write_text(".subckt block a y\nNx y a 0 0 nmos_lvt\n.ends block\n")
-    subcircuits = spur.netlist_subcircuits([tmp_path / "top.sp"])
+    subcircuits = mismatch.netlist_subcircuits([tmp_path / "top.sp"])
     with pytest.raises(BenchError):
-        spur.block_devices(subcircuits, "block", "xb.")
+        mismatch.block_devices(subcircuits, "block", "xb.")
     with pytest.raises(BenchError):
-        spur.block_devices(subcircuits, "other", "xo.")
+        mismatch.block_devices(subcircuits, "other", "xo.")
     with pytest.raises(BenchError):
-        spur.netlist_subcircuits([tmp_path / "missing.sp"])
+        mismatch.netlist_subcircuits([tmp_path / "missing.sp"])
 
 
 def quarter_series(c0=-0.03, cos1=0.02, sin1=0.03):

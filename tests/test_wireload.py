@@ -101,20 +101,22 @@ def test_garbled_figure_is_missing_never_a_pass(tmp_path, monkeypatch):
     assert wireload.figure_of(records, HIGH, "ss_0p665v_125c", "1x")[2] == "not run"
 
 
-def test_report_names_a_lost_margin(tmp_path, monkeypatch):
-    records = records_in(tmp_path, monkeypatch, "88")
+def report_text(tmp_path, monkeypatch, swing):
+    """The report written for one tap_buf row whose 2x run printed swing."""
+    records = records_in(tmp_path, monkeypatch, swing)
     monkeypatch.setattr(wireload, "REPORT", tmp_path / "wire_load.md")
     wireload.report(["tap_buf"], [HIGH], ["tt_0p70v_25c"], records)
-    text = (tmp_path / "wire_load.md").read_text()
+    return (tmp_path / "wire_load.md").read_text()
+
+
+def test_report_names_a_lost_margin(tmp_path, monkeypatch):
+    text = report_text(tmp_path, monkeypatch, "88")
     assert "tap_swing at tt_0p70v_25c: margin -2 % at 2x against 5 % at 1x" in text
     assert "| 95 | 5 | 88 | -2 | -7 |" in text
 
 
 def test_report_keeps_a_missing_figure_out_of_the_passes(tmp_path, monkeypatch):
-    records = records_in(tmp_path, monkeypatch, "")
-    monkeypatch.setattr(wireload, "REPORT", tmp_path / "wire_load.md")
-    wireload.report(["tap_buf"], [HIGH], ["tt_0p70v_25c"], records)
-    text = (tmp_path / "wire_load.md").read_text()
+    text = report_text(tmp_path, monkeypatch, "")
     assert "missing (no number)" in text
     assert "| 95 | 5 | missing (no number) |  |  |" in text
 
@@ -175,10 +177,7 @@ def test_commit_names_only_circuit_changes():
 
 
 def test_report_names_a_shrunk_margin(tmp_path, monkeypatch):
-    records = records_in(tmp_path, monkeypatch, "91")
-    monkeypatch.setattr(wireload, "REPORT", tmp_path / "wire_load.md")
-    wireload.report(["tap_buf"], [HIGH], ["tt_0p70v_25c"], records)
-    text = (tmp_path / "wire_load.md").read_text()
+    text = report_text(tmp_path, monkeypatch, "91")
     assert "tap_swing at tt_0p70v_25c: margin 5 % at 1x and 1 % at 2x" in text
     assert "No margin that ran at both loads turns negative" in text
 
