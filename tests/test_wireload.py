@@ -154,7 +154,7 @@ def test_short_fault_drops_the_paths():
 
 
 def test_import_checks_the_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(wireload, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(wireload, "RECORDS", tmp_path / "runs")
     folder = tmp_path / "made"
     point = folder / "spec" / "pulse" / "tt_0p70v_25c_cwire_3e-16"
     point.mkdir(parents=True)
@@ -162,6 +162,7 @@ def test_import_checks_the_folder(tmp_path, monkeypatch):
     wireload.import_run("pulse", "tt_0p70v_25c", "2x", folder, None)
     entry = json.loads((tmp_path / "runs/pulse/tt_0p70v_25c/2x.json").read_text())
     assert entry["imported"] and entry["commit"] == "not recorded"
+    assert entry["values"] == {}
     assert entry["command"].startswith("imported from")
     with pytest.raises(runs.RunError):
         wireload.import_run("pulse", "tt_0p70v_25c", "1x", folder, None)
@@ -186,3 +187,31 @@ def test_bench_errors_read_as_a_failure():
     assert runs.missing_text("ngspice: error: sampler 2 strobe 1 decided wrong; see x.log",
                              "") == "fails (error: sampler 2 strobe 1 decided wrong)"
     assert runs.missing_text("", "not printed") == "missing (not printed)"
+
+
+def test_kept_figures_stand_without_the_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    entry = {"bench": "tap_buf", "corner": "tt_0p70v_25c", "folder": "gone",
+             "values": {"tap_swing": [103.5], "tap_duty": [None]}}
+    assert runs.row_figure(runs.run_values(entry), HIGH) == (pytest.approx(103.5), "")
+    duty = runs.Row("tap_duty", "tap_buf", "tap_duty_pct", min=45, max=55)
+    assert runs.row_figure(runs.run_values(entry), duty) == (None, "no number")
+    write_values(tmp_path / "gone", ["tap_swing,tt_0p70v_25c,80,%,schematic"])
+    assert runs.row_figure(runs.run_values(entry), HIGH)[0] == pytest.approx(103.5)
+    del entry["values"]
+    assert runs.row_figure(runs.run_values(entry), HIGH)[0] == pytest.approx(80)
+
+
+def test_garbled_kept_figures_fail():
+    entry = {"bench": "tap_buf", "corner": "tt_0p70v_25c", "folder": "gone",
+             "values": {"tap_swing": ["x"]}}
+    assert runs.row_figure(runs.run_values(entry), HIGH) == (None, "no number")
+    entry["values"] = [103.5]
+    with pytest.raises(runs.RunError):
+        runs.run_values(entry)
+
+
+def test_record_keeps_its_figures(tmp_path):
+    path = tmp_path / "doc" / "pulse" / "1x.json"
+    runs.write_record(path, {"bench": "pulse", "corner": "tt_0p70v_25c", "values": {"a": [1.0]}})
+    assert json.loads(path.read_text())["values"] == {"a": [1.0]}

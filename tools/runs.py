@@ -111,6 +111,17 @@ def read_values(folder):
     return found
 
 
+def run_values(entry):
+    """Row values of a run: those kept in its record, or else those of its folder."""
+    if "values" in entry:
+        values = entry["values"]
+        if not isinstance(values, dict):
+            raise RunError(f"{entry.get('bench')} at {entry.get('corner')}: the record's values "
+                           "are not a table of rows")
+        return {name: [number(value) for value in found] for name, found in values.items()}
+    return read_values(ROOT / entry["folder"])
+
+
 def row_figure(values, row):
     """The one value of a row in a run, or None with the reason."""
     numbers = values.get(row.name)
@@ -184,9 +195,18 @@ def run_sim(bench, corner, at, out, record, **fields):
     entry = dict(fields, bench=bench, corner=corner, command=" ".join(command), started=started,
                  seconds=round(seconds), exit=result.returncode, commit=commit, dirty=changed,
                  folder=str(out.relative_to(ROOT)), stdout=str(stdout.relative_to(ROOT)),
-                 imported=False, fault=summary_fault(result.stdout, bench))
-    Path(record).write_text(json.dumps(entry, indent=1) + "\n")
+                 imported=False, fault=summary_fault(result.stdout, bench),
+                 values=read_values(out))
+    write_record(record, entry)
     return entry
+
+
+def write_record(path, entry):
+    """A run's record, kept with its figures so that a report can be written again without
+    the run's folder."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(entry, indent=1) + "\n")
 
 
 def read_record(path):
