@@ -43,15 +43,31 @@ Cdecp decp vss {cwire}
 Nmresetdn decn clkb vss vss nmos_lvt nfin=1
 Nmresetdp decp clkb vss vss nmos_lvt nfin=1
 
-* NOR set-reset latch, holds q while both outputs are reset low
-Nmpq1 qmid decn vdd vdd pmos_lvt nfin=3
-Nmpq2 q qb qmid vdd pmos_lvt nfin=3
-Nmnq1 q decn vss vss nmos_lvt nfin=2
-Nmnq2 q qb vss vss nmos_lvt nfin=2
-Nmpqb1 qbmid decp vdd vdd pmos_lvt nfin=3
-Nmpqb2 qb q qbmid vdd pmos_lvt nfin=3
-Nmnqb1 qb decp vss vss nmos_lvt nfin=2
-Nmnqb2 qb q vss vss nmos_lvt nfin=2
+* output inverters
+* Each StrongARM output drives only its own inverter, so both see the same load whatever the
+* latch holds. A NOR latch on decn and decp loaded the held side and repeated its last answer
+* for a 1 mV input at ss.
+* Two p fins to one n put the threshold near 0.36 V, above the 0.33 V that both outputs reach
+* together at ss before the rvt pair parts them, so only the winner's inverter switches.
+Nmpbufn decnb decn vdd vdd pmos_lvt nfin=2
+Nmnbufn decnb decn vss vss nmos_lvt nfin=1
+Nmpbufp decpb decp vdd vdd pmos_lvt nfin=2
+Nmnbufp decpb decp vss vss nmos_lvt nfin=1
+Cdecnb decnb vss {cwire}
+Cdecpb decpb vss {cwire}
+
+* NAND set-reset latch, holds q while both inverted outputs are high
+* decpb low sets q. Two-fin pull-ups drive q into the logic's input as the NOR did.
+Nmpq1 q decpb vdd vdd pmos_lvt nfin=2
+Nmpq2 q qb vdd vdd pmos_lvt nfin=2
+Nmpqb1 qb decnb vdd vdd pmos_lvt nfin=2
+Nmpqb2 qb q vdd vdd pmos_lvt nfin=2
+* Two-fin series pull-downs. The feedback input, which switches last, sits next to the output,
+* so its source has already been pulled to vss by the input below it.
+Nmnq2 q qb qmid vss nmos_lvt nfin=2
+Nmnq1 qmid decpb vss vss nmos_lvt nfin=2
+Nmnqb2 qb q qbmid vss nmos_lvt nfin=2
+Nmnqb1 qbmid decnb vss vss nmos_lvt nfin=2
 Cqmid qmid vss {cwire}
 Cqbmid qbmid vss {cwire}
 Cqb qb vss {cwire}
