@@ -341,8 +341,9 @@ fixed in this revision (doc/wire_load.md).
 ## Sampler hot at low supply with fast transistors or small capacitors
 At 125 °C and 0.665 V with ff transistors, and at ss with capacitors and resistors 20 % low, the
 ±1 mV samplers read +1 mV as low after a low decision at common modes 0.15 and 0.25 V, while
-5 and 10 mV inputs and every input at 0.35 V decide right. It is not fixed in this revision
-(doc/crossings.md).
+5 and 10 mV inputs and every input at 0.35 V decide right. The cause was the latch memory
+described under Sampler latch repeating its last answer, and the buffered latch resolves at both
+crossings.
 
 ## Time steps at the doubled wire load
 At twice the wire load the band bench's divider check collapsed its time step on the divider's
@@ -430,3 +431,21 @@ at 2x. The fallback miss matches the one seen with the stronger DAC, where the s
 locked with the decision instant at 9.0 ps or earlier and failed at 10.0 ps, so the slow corner's
 lock region leaves the sampler's decision instant little room on its late side. It is not fixed
 in this revision, and the wire-load report (doc/wire_load.md) lists every row that it moves.
+
+## Sampler latch repeating its last answer
+The sampler missed 1 mV at ss_0p665v_125c as well as at the two crossings under Sampler hot at
+low supply with fast transistors or small capacitors. Every +1 mV input that followed a low
+decision read low at common modes of 0.15 and 0.25 V, while a low input after a high decision
+resolved. The NOR set-reset latch hung directly on the StrongARM outputs decn and decp. Both
+outputs rise together to about 0.34 V and stay within 0.1 V of each other for 30 to 50 ps before
+the rvt pair parts them. In that time the held-high qb falls from 0.665 to 0.50 V through
+Nmnqb1, whose gate is decp, while q, held low, does not move. Only decp sees a swinging drain on
+its gate, so the latch favoured its last answer. In lock the deciding sampler sees a few
+millivolts at every strobe, so the memory acted at the loop's operating point.
+
+Each StrongARM output now drives one inverter of two p fins and one n fin, and a NAND set-reset
+latch behind the inverters holds q while both inverted outputs are high. The inverters switch
+near 0.36 V, above the common rise, so only the winning side's inverter moves. The sampler then
+resolves ±1 mV at every corner and at all four crossings, and its worst 10 mV delay to q at
+ss_0p665v_125c rises from 95 to 105 ps, well inside the half reference period before the
+capture.

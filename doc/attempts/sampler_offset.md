@@ -195,12 +195,93 @@ below.
 
 With attempts 6 and 7 the transistor run started in lock at ss_0p665v_125c does not follow the
 20 ps step, while with the two-fin sampler it did. The product therefore keeps the two-fin
-sampler, whose loop meets every row that it met before, and the offset and resolution rows stay
-open. Two causes remain open, and a loop run at ss
-separates them. The preset codes at ss moved from band 9 to band 8 with the heavier ring, so the
-lock run now starts in another band, and the preamplifier's delay changes how the deciding
+sampler, whose loop meets every row that it met before, and the offset row stays open. The
+resolution row is met since the latch was buffered (see Resolution with a buffered latch). Two
+causes of the slow corner's step response remain open, and a loop run at ss separates them. The
+preset codes at ss moved from band 9 to band 8 with the heavier ring, so the lock run now starts
+in another band, and the preamplifier's delay changes how the deciding
 sampler reads a pair that the pulse is shorting. Run the loop bench at ss once with the two-fin
 sampler at band 8 (fine 394) and once with the kept sampler at band 9 near fine 690.
+
+## Resolution with a buffered latch
+
+The two-fin sampler with its NOR set-reset latch on decn and decp repeated its last decision for a
+1 mV input at ss_0p665v_125c. The sampler bench at commit 9ee7743 counted eight errors there, all
+on a ±1 mV sampler at common modes of 0.15 and 0.25 V, and the same happened at two crossings.
+The cause is described under Sampler latch repeating its last answer in the design failures. Each
+StrongARM output now drives one inverter of two p fins and one n fin, and a NAND set-reset latch
+behind the two inverters holds q while both inverted outputs are high, so the held state loads
+neither output. The input pair, the tail, the strobe inverter, the ports and the polarity of q
+are as before.
+
+A scratch deck built from the slow corner's sampler bench deck read the internal nodes of the
++1 mV sampler. With the NOR latch, at the strobes that failed, both outputs rose together to
+0.34 V and qb fell from 0.665 to 0.50 V. With the buffered latch both outputs rise together to
+0.31 to 0.34 V, the inverters switch at 0.358 V at ss (0.355 to 0.373 V at the corners, from a DC
+sweep), and the losing side's inverter output stays above 0.58 V. These figures compare the two
+latches but are no bench figures.
+
+| figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| 1 mV resolved at 0.15, 0.25 and 0.35 V, NOR latch | yes | no, 8 errors | yes |
+| 1 mV resolved at 0.15, 0.25 and 0.35 V, buffered latch | yes | yes | yes |
+| 10 mV delay at 0.15, 0.25 and 0.35 V, NOR latch | 46.6, 51.9, 67.6 ps | 67.2, 74.2, 95.0 ps | 34.5, 38.0, 48.8 ps |
+| 10 mV delay at 0.15, 0.25 and 0.35 V, buffered latch | 51.8, 56.5, 72.4 ps | 74.9, 82.2, 104.8 ps | 38.3, 41.4, 51.7 ps |
+| 1 mV delay at 0.15, 0.25 and 0.35 V, NOR latch | 58.6, 65.3, 84.4 ps | failed at 0.15 and 0.25 V, 133.6 ps at 0.35 V | 41.0, 45.4, 58.3 ps |
+| 1 mV delay at 0.15, 0.25 and 0.35 V, buffered latch | 59.5, 65.0, 83.7 ps | 87.9, 97.0, 125.0 ps | 43.6, 47.0, 58.8 ps |
+| offset, larger of 3 sigma and worst of 30, buffered latch | 48.2 mV | 50.0 mV | 48.0 mV |
+| worst offset of 30, buffered latch | 43.9 mV | 43.4 mV | 43.9 mV |
+| strobe kick, buffered latch | 0.56 ps | 0.39 ps | 0.36 ps |
+
+The 10 mV delay at 0.25 V (sampler_delay_ps) stays under the 90 ps asked for at ss, while at
+0.35 V it is 104.8 ps, against 95.0 ps with the NOR latch. The offset stays open. The new devices
+change the order of the seeded draws, so these offsets do not compare draw by draw with the
+48.8, 50.9 and 48.5 mV of the NOR latch.
+
+At the four crossings the sampler bench resolved 1 mV with no error.
+
+| crossing | conditions | resolved | worst 10 mV delay | worst 1 mV delay |
+|---|---|---|---|---|
+| slow_cold | ss_0p665v_125c at -40 °C | yes | 98.1 ps | 110.3 ps |
+| fast_hot_low | ff_0p735v_m40c at 125 °C and 0.665 V | yes | 76.7 ps | 91.9 ps |
+| slow_fast_passives | ss_0p665v_125c, rscale and cscale 0.8 | yes | 104.8 ps | 125.0 ps |
+| fast_slow_passives | ff_0p735v_m40c, rscale and cscale 1.2 | yes | 51.8 ps | 58.9 ps |
+
+The loop bench gave the same decision margins as with the NOR latch (21.8, 21.5 and 15.5 ps),
+and every loop and model row came within a few hundredths of the product's figures, except the
+model's agreement at ss and ff and the frequency error of the slow corner's settling run, which
+moved but stay inside their limits.
+
+| figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | limit |
+|---|---|---|---|---|
+| decision instant after the pulse centre | +2.05 ps | +1.34 ps | -3.20 ps | |
+| decision margin | 21.8 ps | 21.5 ps | 15.5 ps | at least 8 ps |
+| quarter β at the decision instant | 0.572 | 0.489 | 0.653 | 0.5 to 0.9 |
+| quarter lock range | 0.73 % | 0.59 % | 0.69 % | at least 0.4 % |
+| injection pull | -0.38 % | -0.30 % | -0.47 % | within ±1 % |
+| output count error in lock | 0 | 0 | 0 | 0 |
+| correction after the 20 ps step | right sign | right sign | right sign | right sign |
+| model against transistors (model_agreement) | 18.34 % | 19.02 % | 18.36 % | at most 20 % |
+| cycle after the step that sets it, transistors and model | 8, -2.88 and +0.79 ps | 2, -5.62 and -9.42 ps | 2, -3.17 and -6.84 ps | |
+| frequency error at 29/4, model settling run | 1.27 ppm | 0.97 ppm | 0.17 ppm | at most 20 ppm |
+| edge wander at 29/4, model settling run | 0.72 ps | 0.75 ps | 0.61 ps | at most 2 ps |
+| frequency error at 8, fallback (model_lock_fallback) | 0.04 ppm | 0.34 ppm | 0.22 ppm | at most 20 ppm |
+| edge wander at 8, fallback | 0.83 ps | 0.68 ps | 0.63 ps | at most 2 ps |
+| drift run wander with seeded offsets | 0.85 ps | 0.85 ps | 0.73 ps | |
+
+With the NOR latch the model's agreement was 18.3, 18.7 and 18.0 % and the slow corner's
+settling run gave 0.21 ppm. The quarter β at ss stays short of 0.5, as before.
+
+Every figure in this section, apart from the scratch deck's, comes from
+`signoff sim signoff/ocafracmult.toml BENCH --corner CORNER --out build/sampler/BENCH-CORNER` for
+the sampler, sampler_mismatch, kick, loop and model benches at each corner, and from
+`python3 tools/crossings.py --bench sampler -j 3` for the crossings, all at commit 5273b96 on
+21 December 2026, on the schematic, with up to three runs at once. The NOR latch figures come
+from the sampler bench at commit 9ee7743 on the same day. One run took 25 to 32 s for the
+sampler bench, 81 to 86 s for sampler_mismatch, 84 to 110 s for kick, 23 to 25 s for each
+crossing, 14 to 16 minutes for the loop and about 7 minutes for the model bench. The whole
+transistor loop (`make loop-corners`), the holdover, spur and wire-load runs, the other benches
+at the crossings and the whole `signoff run` were not run with the buffered latch.
 
 ## Kickback
 
@@ -214,7 +295,8 @@ holds the largest of these at 1 ps or less at every corner.
 
 | sampler | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| two-fin input pair (the product's) | 0.56 ps | 0.39 ps | 0.36 ps |
+| two-fin input pair, NOR latch | 0.56 ps | 0.39 ps | 0.36 ps |
+| two-fin input pair, buffered latch (the product's) | 0.56 ps | 0.39 ps | 0.36 ps |
 | attempt 3 input pair (two 16-fin devices in series, four-fin tail) | 10.6 ps | | |
 | attempt 5 | 0.13 ps | 0.12 ps | 0.14 ps |
 | attempt 6 | 0.20 ps | 0.21 ps | 0.21 ps |
@@ -225,7 +307,9 @@ preamplifier the largest kick is a fraction of a picosecond at every corner. The
 come from the kick bench on the product's sampler (`signoff sim signoff/ocafracmult.toml kick`
 at each corner), those of attempts 5 and 6 from the same bench with the preamplifier sampler in
 place, and the attempt 3 figure from the same deck with that sampler swapped in, all on
-21 December 2026, on the schematic. At tt_0p70v_25c the unstrobed ring runs at
+21 December 2026, on the schematic. The buffered latch's figures come from the same bench at
+commit 5273b96, and its unstrobed ring runs at the two-fin sampler's frequencies to the last
+digit given below. At tt_0p70v_25c the unstrobed ring runs at
 2.906 GHz with the two-fin sampler, 2.801 GHz with attempt 5 and 2.818 GHz with attempt 6. At
 ss_0p665v_125c it runs at 2.242, 2.179 and 2.188 GHz, and at ff_0p735v_m40c the two-fin and attempt 6
 samplers give 4.227 and 4.061 GHz.
