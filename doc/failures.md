@@ -449,3 +449,13 @@ near 0.36 V, above the common rise, so only the winning side's inverter moves. T
 resolves ±1 mV at every corner and at all four crossings, and its worst 10 mV delay to q at
 ss_0p665v_125c rises from 95 to 105 ps, well inside the half reference period before the
 capture.
+
+## Holdover at the fast corner at twice the wire load
+With every wire load doubled, the holdover bench at ff_0p735v_m40c gave an error of 2.043 %
+against the 2 % limit, where the corner's own load gives 1.980 %. The largest error still comes
+in the 25 ns before the hold after the +1 % step. The supply term hardly moves (1.575 against
+1.571 %), but the tracked code at the loss carries 0.461 % against 0.403 %, because the doubled
+load puts the decision instant 4 ps later in a wider bracket and the injection pull that the code
+carries grows with it. The fast corner's supply sensitivity of 1.58 %/% leaves only 0.42 % for
+the carried code, so the repair is the supply sensitivity, whose third attempt is recorded in
+doc/attempts/supply_sensitivity.md. It is not fixed in this revision.

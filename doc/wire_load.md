@@ -12,10 +12,32 @@ The loop and model benches start from preset codes that were searched at the cor
 
 These margins turn negative at the doubled wire load:
 
+- loop_lock_correction at ss_0p665v_125c: margin -2 at 2x against 0 at 1x
+- lock_quarter_typical at ss_0p665v_125c: margin -4780 ppm at 2x against 19.03 ppm at 1x
+- lock_quarter_wander_typical at ss_0p665v_125c: margin -299.4 ps at 2x against 1.255 ps at 1x
+- lock_quarter at ss_0p665v_125c: margin -4780 ppm at 2x against 19.03 ppm at 1x
+- lock_quarter_wander at ss_0p665v_125c: margin -299.4 ps at 2x against 1.255 ps at 1x
+- model_agreement at ss_0p665v_125c: margin -452.7 % at 2x against 0.98 % at 1x
+- model_lock_fallback at ss_0p665v_125c: margin -7771 ppm at 2x against 19.66 ppm at 1x
+- model_lock_fallback_wander at ss_0p665v_125c: margin -240.1 ps at 2x against 1.317 ps at 1x
+- holdover at ff_0p735v_m40c: margin -0.0432 % at 2x against 0.0198 % at 1x
 - pulse_width at ss_0p665v_125c: margin -7.79 ps at 2x against 6.07 ps at 1x
+
+These rows miss their limit at both loads:
+
+- beta_quarter at ss_0p665v_125c: margin -0.1018 at 2x against -0.0112 at 1x
+- supply_sensitivity at ss_0p665v_125c: margin -0.155 at 2x against -0.154 at 1x
+- supply_sensitivity at ff_0p735v_m40c: margin -0.779 at 2x against -0.778 at 1x
+- sampler_offset at tt_0p70v_25c: margin -27.72 mV at 2x against -28.21 mV at 1x
+- sampler_offset at ss_0p665v_125c: margin -28.75 mV at 2x against -29.95 mV at 1x
+- sampler_offset at ff_0p735v_m40c: margin -27.65 mV at 2x against -27.99 mV at 1x
 
 These margins still hold at the doubled wire load but lose more than a quarter of their size:
 
+- decision_margin at ss_0p665v_125c: margin 13.51 ps at 1x and 9.162 ps at 2x
+- beta_quarter at tt_0p70v_25c: margin 0.0723 at 1x and 0.0298 at 2x
+- band_search at ss_0p665v_125c: margin 1.55 % at 1x and 0.75 % at 2x
+- band_search at ff_0p735v_m40c: margin 4.71 % at 1x and 3 % at 2x
 - pulse_width at tt_0p70v_25c: margin 9.16 ps at 1x and 0.89 ps at 2x
 
 ## Margins by bench
@@ -24,226 +46,271 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_lock_count | schematic | tt_0p70v_25c | at most 0 | 0 | 0 | not run |  |  | 1x: 1 |
-| loop_lock_count | schematic | ss_0p665v_125c | at most 0 | 0 | 0 | not run |  |  | 1x: 2 |
-| loop_lock_count | schematic | ff_0p735v_m40c | at most 0 | 0 | 0 | not run |  |  | 1x: 3 |
-| loop_lock_correction | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | not run |  |  | 1x: 1 |
-| loop_lock_correction | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | not run |  |  | 1x: 2 |
-| loop_lock_correction | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | not run |  |  | 1x: 3 |
-| decision_margin | schematic | tt_0p70v_25c | at least 8 ps | 21.83 | 13.83 | not run |  |  | 1x: 1 |
-| decision_margin | schematic | ss_0p665v_125c | at least 8 ps | 21.51 | 13.51 | not run |  |  | 1x: 2 |
-| decision_margin | schematic | ff_0p735v_m40c | at least 8 ps | 15.52 | 7.522 | not run |  |  | 1x: 3 |
-| beta_quarter | schematic | tt_0p70v_25c | 0.5 to 0.9 | 0.5723 | 0.0723 | not run |  |  | 1x: 1 |
-| beta_quarter | schematic | ss_0p665v_125c | 0.5 to 0.9 | 0.4888 | -0.0112 | not run |  |  | 1x: 2 |
-| beta_quarter | schematic | ff_0p735v_m40c | 0.5 to 0.9 | 0.6533 | 0.1533 | not run |  |  | 1x: 3 |
-| lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | 0.7282 | 0.3282 | not run |  |  | 1x: 1 |
-| lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | 0.5907 | 0.1907 | not run |  |  | 1x: 2 |
-| lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | 0.6935 | 0.2935 | not run |  |  | 1x: 3 |
-| injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | -0.3756 | 0.6244 | not run |  |  | 1x: 1 |
-| injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | -0.3037 | 0.6963 | not run |  |  | 1x: 2 |
-| injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | -0.4661 | 0.5339 | not run |  |  | 1x: 3 |
-| lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | 1.265 | 18.73 | not run |  |  | 1x: 1 |
-| lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | 0.972 | 19.03 | not run |  |  | 1x: 2 |
-| lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | not run |  |  | 1x: 3 |
-| lock_quarter_wander_typical | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | not run |  |  | 1x: 1 |
-| lock_quarter_wander_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | not run |  |  | 1x: 2 |
-| lock_quarter_wander_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 2 ps | 0.611 | 1.389 | not run |  |  | 1x: 3 |
-| lock_quarter | model settling run | tt_0p70v_25c | at most 20 ppm | 1.265 | 18.73 | not run |  |  | 1x: 1 |
-| lock_quarter | model settling run | ss_0p665v_125c | at most 20 ppm | 0.972 | 19.03 | not run |  |  | 1x: 2 |
-| lock_quarter | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | not run |  |  | 1x: 3 |
-| lock_quarter_wander | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | not run |  |  | 1x: 1 |
-| lock_quarter_wander | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | not run |  |  | 1x: 2 |
-| lock_quarter_wander | model settling run | ff_0p735v_m40c | at most 2 ps | 0.611 | 1.389 | not run |  |  | 1x: 3 |
-| model_agreement | model and schematic | tt_0p70v_25c | at most 20 % | 18.34 | 1.66 | not run |  |  | 1x: 1 |
-| model_agreement | model and schematic | ss_0p665v_125c | at most 20 % | 19.02 | 0.98 | not run |  |  | 1x: 2 |
-| model_agreement | model and schematic | ff_0p735v_m40c | at most 20 % | 18.36 | 1.64 | not run |  |  | 1x: 3 |
+| loop_lock_count | schematic | tt_0p70v_25c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 1, 2x: 2 |
+| loop_lock_count | schematic | ss_0p665v_125c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 3, 2x: 4 |
+| loop_lock_count | schematic | ff_0p735v_m40c | at most 0 | 0 | 0 | 0 | 0 | 0 | 1x: 5, 2x: 6 |
+| loop_lock_correction | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 1, 2x: 2 |
+| loop_lock_correction | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | -1 | -2 | -2 | 1x: 3, 2x: 4 |
+| loop_lock_correction | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 5, 2x: 6 |
+| decision_margin | schematic | tt_0p70v_25c | at least 8 ps | 21.83 | 13.83 | 20.44 | 12.44 | -1.385 | 1x: 1, 2x: 2 |
+| decision_margin | schematic | ss_0p665v_125c | at least 8 ps | 21.51 | 13.51 | 17.16 | 9.162 | -4.352 | 1x: 3, 2x: 4 |
+| decision_margin | schematic | ff_0p735v_m40c | at least 8 ps | 15.52 | 7.522 | 19.98 | 11.98 | 4.462 | 1x: 5, 2x: 6 |
+| beta_quarter | schematic | tt_0p70v_25c | 0.5 to 0.9 | 0.5723 | 0.0723 | 0.5298 | 0.0298 | -0.0425 | 1x: 1, 2x: 2 |
+| beta_quarter | schematic | ss_0p665v_125c | 0.5 to 0.9 | 0.4888 | -0.0112 | 0.3982 | -0.1018 | -0.0906 | 1x: 3, 2x: 4 |
+| beta_quarter | schematic | ff_0p735v_m40c | 0.5 to 0.9 | 0.6533 | 0.1533 | 0.6629 | 0.1629 | 0.0096 | 1x: 5, 2x: 6 |
+| lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | 0.7282 | 0.3282 | 0.7991 | 0.3991 | 0.0709 | 1x: 1, 2x: 2 |
+| lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | 0.5907 | 0.1907 | 0.6779 | 0.2779 | 0.0872 | 1x: 3, 2x: 4 |
+| lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | 0.6935 | 0.2935 | 0.7812 | 0.3812 | 0.0877 | 1x: 5, 2x: 6 |
+| injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | -0.3756 | 0.6244 | -0.479 | 0.521 | -0.1034 | 1x: 1, 2x: 2 |
+| injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | -0.3037 | 0.6963 | -0.377 | 0.623 | -0.0733 | 1x: 3, 2x: 4 |
+| injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | -0.4661 | 0.5339 | -0.5944 | 0.4056 | -0.1283 | 1x: 5, 2x: 6 |
+| lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | 1.265 | 18.73 | 0.793 | 19.21 | 0.472 | 1x: 1, 2x: 2 |
+| lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | 0.972 | 19.03 | 4800 | -4780 | -4799 | 1x: 3, 2x: 4 |
+| lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | 0.778 | 19.22 | -0.613 | 1x: 5, 2x: 6 |
+| lock_quarter_wander_typical | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.628 | 1.372 | 0.091 | 1x: 1, 2x: 2 |
+| lock_quarter_wander_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | 301.4 | -299.4 | -300.7 | 1x: 3, 2x: 4 |
+| lock_quarter_wander_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 2 ps | 0.611 | 1.389 | 0.541 | 1.459 | 0.07 | 1x: 5, 2x: 6 |
+| lock_quarter | model settling run | tt_0p70v_25c | at most 20 ppm | 1.265 | 18.73 | 0.793 | 19.21 | 0.472 | 1x: 1, 2x: 2 |
+| lock_quarter | model settling run | ss_0p665v_125c | at most 20 ppm | 0.972 | 19.03 | 4800 | -4780 | -4799 | 1x: 3, 2x: 4 |
+| lock_quarter | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | 0.778 | 19.22 | -0.613 | 1x: 5, 2x: 6 |
+| lock_quarter_wander | model settling run | tt_0p70v_25c | at most 2 ps | 0.719 | 1.281 | 0.628 | 1.372 | 0.091 | 1x: 1, 2x: 2 |
+| lock_quarter_wander | model settling run | ss_0p665v_125c | at most 2 ps | 0.745 | 1.255 | 301.4 | -299.4 | -300.7 | 1x: 3, 2x: 4 |
+| lock_quarter_wander | model settling run | ff_0p735v_m40c | at most 2 ps | 0.611 | 1.389 | 0.541 | 1.459 | 0.07 | 1x: 5, 2x: 6 |
+| model_agreement | model and schematic | tt_0p70v_25c | at most 20 % | 18.34 | 1.66 | 16.03 | 3.97 | 2.31 | 1x: 1, 2x: 2 |
+| model_agreement | model and schematic | ss_0p665v_125c | at most 20 % | 19.02 | 0.98 | 472.7 | -452.7 | -453.7 | 1x: 3, 2x: 4 |
+| model_agreement | model and schematic | ff_0p735v_m40c | at most 20 % | 18.36 | 1.64 | 12.89 | 7.11 | 5.47 | 1x: 5, 2x: 6 |
 
 ### model
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | 0.04 | 19.96 | not run |  |  | 1x: 4 |
-| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.336 | 19.66 | not run |  |  | 1x: 5 |
-| model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | 0.218 | 19.78 | not run |  |  | 1x: 6 |
-| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | 0.829 | 1.171 | not run |  |  | 1x: 4 |
-| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | 0.683 | 1.317 | not run |  |  | 1x: 5 |
-| model_lock_fallback_wander | model | ff_0p735v_m40c | at most 2 ps | 0.633 | 1.367 | not run |  |  | 1x: 6 |
-| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | missing (not printed) |  | not run |  |  | 1x: 4 |
-| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
-| jitter_fallback (outside its corners) | model | ff_0p735v_m40c | at most 3 ps | missing (not printed) |  | not run |  |  | 1x: 6 |
-| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | missing (not printed) |  | not run |  |  | 1x: 4 |
-| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
-| jitter_quarter (outside its corners) | model | ff_0p735v_m40c | at most 4.5 ps | missing (not printed) |  | not run |  |  | 1x: 6 |
-| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | missing (not printed) |  | not run |  |  | 1x: 4 |
-| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | not run |  |  | 1x: 5 |
-| jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | missing (not printed) |  | not run |  |  | 1x: 6 |
+| model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | 0.04 | 19.96 | 1.383 | 18.62 | -1.343 | 1x: 7, 2x: 8 |
+| model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.336 | 19.66 | 7791 | -7771 | -7791 | 1x: 9, 2x: 10 |
+| model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | 0.218 | 19.78 | 2.167 | 17.83 | -1.949 | 1x: 11, 2x: 12 |
+| model_lock_fallback_wander | model | tt_0p70v_25c | at most 2 ps | 0.829 | 1.171 | 0.781 | 1.219 | 0.048 | 1x: 7, 2x: 8 |
+| model_lock_fallback_wander | model | ss_0p665v_125c | at most 2 ps | 0.683 | 1.317 | 242.1 | -240.1 | -241.4 | 1x: 9, 2x: 10 |
+| model_lock_fallback_wander | model | ff_0p735v_m40c | at most 2 ps | 0.633 | 1.367 | 0.679 | 1.321 | -0.046 | 1x: 11, 2x: 12 |
+| jitter_fallback | model | tt_0p70v_25c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_fallback (outside its corners) | model | ss_0p665v_125c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_fallback (outside its corners) | model | ff_0p735v_m40c | at most 3 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_quarter | model | tt_0p70v_25c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_quarter (outside its corners) | model | ss_0p665v_125c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_quarter (outside its corners) | model | ff_0p735v_m40c | at most 4.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
 
 ### bands
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | not run |  | not run |  |  |  |
-| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | not run |  | not run |  |  |  |
-| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | not run |  | not run |  |  |  |
-| search_divider | schematic | tt_0p70v_25c | at least 1 | not run |  | not run |  |  |  |
-| search_divider | schematic | ss_0p665v_125c | at least 1 | not run |  | not run |  |  |  |
-| search_divider | schematic | ff_0p735v_m40c | at least 1 | not run |  | not run |  |  |  |
-| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | not run |  | not run |  |  |  |
-| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | not run |  | not run |  |  |  |
-| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | not run |  | not run |  |  |  |
-| band_high | schematic | tt_0p70v_25c | at least 4 GHz | not run |  | not run |  |  |  |
-| band_high | schematic | ss_0p665v_125c | at least 4 GHz | not run |  | not run |  |  |  |
-| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | not run |  | not run |  |  |  |
-| band_overlap | schematic | tt_0p70v_25c | at least 10 % | not run |  | not run |  |  |  |
-| band_overlap | schematic | ss_0p665v_125c | at least 10 % | not run |  | not run |  |  |  |
-| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | not run |  | not run |  |  |  |
-| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | not run |  | not run |  |  |  |
-| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | not run |  | not run |  |  |  |
-| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | not run |  | not run |  |  |  |
+| supply_sensitivity | schematic | tt_0p70v_25c | at most 0.8 | 0.656 | 0.144 | 0.656 | 0.144 | 0 | 1x: 13, 2x: 14 |
+| supply_sensitivity | schematic | ss_0p665v_125c | at most 0.8 | 0.954 | -0.154 | 0.955 | -0.155 | -0.001 | 1x: 15, 2x: 16 |
+| supply_sensitivity | schematic | ff_0p735v_m40c | at most 0.8 | 1.578 | -0.778 | 1.579 | -0.779 | -0.001 | 1x: 17, 2x: 18 |
+| search_divider | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 13, 2x: 14 |
+| search_divider | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 15, 2x: 16 |
+| search_divider | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 17, 2x: 18 |
+| band_low | schematic | tt_0p70v_25c | at most 2.4 GHz | 0.9796 | 1.42 | 0.9776 | 1.422 | 0.002 | 1x: 13, 2x: 14 |
+| band_low | schematic | ss_0p665v_125c | at most 2.4 GHz | 0.7066 | 1.693 | 0.7054 | 1.695 | 0.0012 | 1x: 15, 2x: 16 |
+| band_low | schematic | ff_0p735v_m40c | at most 2.4 GHz | 1.577 | 0.8229 | 1.573 | 0.8267 | 0.0038 | 1x: 17, 2x: 18 |
+| band_high | schematic | tt_0p70v_25c | at least 4 GHz | 6.46 | 2.46 | 6.193 | 2.193 | -0.2663 | 1x: 13, 2x: 14 |
+| band_high | schematic | ss_0p665v_125c | at least 4 GHz | 5.601 | 1.601 | 5.357 | 1.357 | -0.244 | 1x: 15, 2x: 16 |
+| band_high | schematic | ff_0p735v_m40c | at least 4 GHz | 8.118 | 4.118 | 7.813 | 3.813 | -0.3047 | 1x: 17, 2x: 18 |
+| band_overlap | schematic | tt_0p70v_25c | at least 10 % | 47.17 | 37.17 | 50.54 | 40.54 | 3.37 | 1x: 13, 2x: 14 |
+| band_overlap | schematic | ss_0p665v_125c | at least 10 % | 33.21 | 23.21 | 38.7 | 28.7 | 5.49 | 1x: 15, 2x: 16 |
+| band_overlap | schematic | ff_0p735v_m40c | at least 10 % | 60.56 | 50.56 | 60.24 | 50.24 | -0.32 | 1x: 17, 2x: 18 |
+| band_search | schematic table, logic's search | tt_0p70v_25c | at least 0 % | 2.67 | 2.67 | 2.81 | 2.81 | 0.14 | 1x: 13, 2x: 14 |
+| band_search | schematic table, logic's search | ss_0p665v_125c | at least 0 % | 1.55 | 1.55 | 0.75 | 0.75 | -0.8 | 1x: 15, 2x: 16 |
+| band_search | schematic table, logic's search | ff_0p735v_m40c | at least 0 % | 4.71 | 4.71 | 3 | 3 | -1.71 | 1x: 17, 2x: 18 |
 
 ### holdover
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| holdover | model | tt_0p70v_25c | at most 2 % | not run |  | not run |  |  |  |
-| holdover | model | ss_0p665v_125c | at most 2 % | not run |  | not run |  |  |  |
-| holdover | model | ff_0p735v_m40c | at most 2 % | not run |  | not run |  |  |  |
+| holdover | model | tt_0p70v_25c | at most 2 % | 0.9686 | 1.031 | 1.202 | 0.7977 | -0.2337 | 1x: 19, 2x: 20 |
+| holdover | model | ss_0p665v_125c | at most 2 % | 1.248 | 0.7518 | 1.352 | 0.6479 | -0.1039 | 1x: 21, 2x: 22 |
+| holdover | model | ff_0p735v_m40c | at most 2 % | 1.98 | 0.0198 | 2.043 | -0.0432 | -0.063 | 1x: 23, 2x: 24 |
 
 ### spur
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | not run |  | not run |  |  |  |
-| spur_quarter | model | ss_0p665v_125c | at most -30 dBc | not run |  | not run |  |  |  |
-| spur_quarter | model | ff_0p735v_m40c | at most -30 dBc | not run |  | not run |  |  |  |
+| spur_quarter | model | tt_0p70v_25c | at most -30 dBc | -45.08 | 15.08 | -43.52 | 13.52 | -1.56 | 1x: 25, 2x: 26 |
+| spur_quarter | model | ss_0p665v_125c | at most -30 dBc | -49.48 | 19.48 | -48.87 | 18.87 | -0.61 | 1x: 27, 2x: 28 |
+| spur_quarter | model | ff_0p735v_m40c | at most -30 dBc | -43.59 | 13.59 | -42.8 | 12.8 | -0.79 | 1x: 29, 2x: 30 |
 
 ### pulse
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 7, 2x: 8 |
-| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 9, 2x: 10 |
-| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 37.06 | 7.94 | 3.02 | 1x: 11, 2x: 12 |
-| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 7, 2x: 8 |
-| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 9, 2x: 10 |
-| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.006447 | 9.994 | 0.001508 | 1x: 11, 2x: 12 |
+| pulse_width | schematic | tt_0p70v_25c | 25 to 45 ps | 34.16 | 9.16 | 44.11 | 0.89 | -8.27 | 1x: 31, 2x: 32 |
+| pulse_width | schematic | ss_0p665v_125c | 25 to 45 ps | 38.93 | 6.07 | 52.79 | -7.79 | -13.86 | 1x: 33, 2x: 34 |
+| pulse_width | schematic | ff_0p735v_m40c | 25 to 45 ps | 29.92 | 4.92 | 37.06 | 7.94 | 3.02 | 1x: 35, 2x: 36 |
+| pulse_gated | schematic | tt_0p70v_25c | at most 10 % | 0.005877 | 9.994 | 0.004723 | 9.995 | 0.001154 | 1x: 31, 2x: 32 |
+| pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 33, 2x: 34 |
+| pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.006447 | 9.994 | 0.001508 | 1x: 35, 2x: 36 |
 
 ### sampler
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | not run |  |  | 1x: 13 |
-| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | not run |  |  | 1x: 14 |
-| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | not run |  |  | 1x: 15 |
+| sampler_resolves | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 37, 2x: 38 |
+| sampler_resolves | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 39, 2x: 40 |
+| sampler_resolves | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 41, 2x: 42 |
 
 ### sampler_mismatch
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.21 | -28.21 | not run |  |  | 1x: 16 |
-| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 49.95 | -29.95 | not run |  |  | 1x: 17 |
-| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 47.99 | -27.99 | not run |  |  | 1x: 18 |
+| sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.21 | -28.21 | 47.72 | -27.72 | 0.491 | 1x: 43, 2x: 44 |
+| sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 49.95 | -29.95 | 48.75 | -28.75 | 1.202 | 1x: 45, 2x: 46 |
+| sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 47.99 | -27.99 | 47.65 | -27.65 | 0.343 | 1x: 47, 2x: 48 |
 
 ### tap_buf
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 19, 2x: 20 |
-| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 21, 2x: 22 |
-| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 23, 2x: 24 |
-| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 19, 2x: 20 |
-| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 21, 2x: 22 |
-| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 23, 2x: 24 |
+| tap_swing | schematic | tt_0p70v_25c | at least 90 % | 103.5 | 13.47 | 102.8 | 12.84 | -0.629 | 1x: 49, 2x: 50 |
+| tap_swing | schematic | ss_0p665v_125c | at least 90 % | 102.6 | 12.59 | 102.2 | 12.16 | -0.434 | 1x: 51, 2x: 52 |
+| tap_swing | schematic | ff_0p735v_m40c | at least 90 % | 103.5 | 13.55 | 103.3 | 13.29 | -0.263 | 1x: 53, 2x: 54 |
+| tap_duty | schematic | tt_0p70v_25c | 45 to 55 % | 50.95 | 4.052 | 51.11 | 3.886 | -0.1659 | 1x: 49, 2x: 50 |
+| tap_duty | schematic | ss_0p665v_125c | 45 to 55 % | 50.85 | 4.15 | 51.31 | 3.693 | -0.4572 | 1x: 51, 2x: 52 |
+| tap_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 51.12 | 3.883 | 51.21 | 3.79 | -0.0929 | 1x: 53, 2x: 54 |
 
 ### div8
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 25, 2x: 26 |
-| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 27, 2x: 28 |
-| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 29, 2x: 30 |
+| div8_toggle | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 55, 2x: 56 |
+| div8_toggle | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 57, 2x: 58 |
+| div8_toggle | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 59, 2x: 60 |
 
 ### clk_mux
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 31, 2x: 32 |
-| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 33, 2x: 34 |
-| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 35, 2x: 36 |
-| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 31, 2x: 32 |
-| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 33, 2x: 34 |
-| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 35, 2x: 36 |
-| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 31, 2x: 32 |
-| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 33, 2x: 34 |
-| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 35, 2x: 36 |
+| mux_switch_pulse | schematic | tt_0p70v_25c | at least 40 % | 49.19 | 9.192 | 49.19 | 9.19 | -0.0016 | 1x: 61, 2x: 62 |
+| mux_switch_pulse | schematic | ss_0p665v_125c | at least 40 % | 47.88 | 7.88 | 47.86 | 7.86 | -0.02 | 1x: 63, 2x: 64 |
+| mux_switch_pulse | schematic | ff_0p735v_m40c | at least 40 % | 49.72 | 9.72 | 49.72 | 9.72 | 0 | 1x: 65, 2x: 66 |
+| mux_stop_ack | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 61, 2x: 62 |
+| mux_stop_ack | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 63, 2x: 64 |
+| mux_stop_ack | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 65, 2x: 66 |
+| out_duty | schematic | tt_0p70v_25c | 45 to 55 % | 49.23 | 4.233 | 49.23 | 4.228 | -0.0044 | 1x: 61, 2x: 62 |
+| out_duty | schematic | ss_0p665v_125c | 45 to 55 % | 47.94 | 2.937 | 47.92 | 2.918 | -0.0188 | 1x: 63, 2x: 64 |
+| out_duty | schematic | ff_0p735v_m40c | 45 to 55 % | 49.75 | 4.746 | 49.75 | 4.747 | 0.0005 | 1x: 65, 2x: 66 |
 
 ### ring
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | not run |  | not run |  |  |  |
-| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | not run |  | not run |  |  |  |
-| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | not run |  | not run |  |  |  |
+| ring_pair_duty | schematic | tt_0p70v_25c | at most 5 % | 0.08897 | 4.911 | 0.08803 | 4.912 | 0.00094 | 1x: 67, 2x: 68 |
+| ring_pair_duty | schematic | ss_0p665v_125c | at most 5 % | 0.06562 | 4.934 | 0.13 | 4.87 | -0.06442 | 1x: 69, 2x: 70 |
+| ring_pair_duty | schematic | ff_0p735v_m40c | at most 5 % | 0.2755 | 4.725 | 0.4076 | 4.592 | -0.1321 | 1x: 71, 2x: 72 |
 
 ### startup
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | not run |  | not run |  |  |  |
-| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | not run |  | not run |  |  |  |
-| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | not run |  | not run |  |  |  |
-| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | not run |  | not run |  |  |  |
-| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | not run |  | not run |  |  |  |
-| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | not run |  | not run |  |  |  |
+| ring_start_latched | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 73, 2x: 74 |
+| ring_start_latched | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 75, 2x: 76 |
+| ring_start_latched | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 77, 2x: 78 |
+| ring_start_ramp | schematic | tt_0p70v_25c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 73, 2x: 74 |
+| ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 75, 2x: 76 |
+| ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 77, 2x: 78 |
 
 ### kick
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.558 | 0.442 | not run |  |  | 1x: 37 |
-| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.389 | 0.611 | not run |  |  | 1x: 38 |
-| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.357 | 0.643 | not run |  |  | 1x: 39 |
+| sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.558 | 0.442 | 0.555 | 0.445 | 0.003 | 1x: 79, 2x: 80 |
+| sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.389 | 0.611 | 0.509 | 0.491 | -0.12 | 1x: 81, 2x: 82 |
+| sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.357 | 0.643 | 0.448 | 0.552 | -0.091 | 1x: 83, 2x: 84 |
 
 ## Runs
 
 | Run | Bench | Corner | Wire load | Date (UTC) | Commit | Wall time | Command |
 |---|---|---|---|---|---|---|---|
 | 1 | loop | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/loop-tt_0p70v_25c` |
-| 2 | loop | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/loop-ss_0p665v_125c` |
-| 3 | loop | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/loop-ff_0p735v_m40c` |
-| 4 | model | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-tt_0p70v_25c` |
-| 5 | model | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-ss_0p665v_125c` |
-| 6 | model | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-ff_0p735v_m40c` |
-| 7 | pulse | tt_0p70v_25c | 1x | 2026-12-21 14:55 | 9ee7743 | 47 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c -j 1 --out build/wireload/runs/pulse/tt_0p70v_25c/1x` |
-| 8 | pulse | tt_0p70v_25c | 2x | 2026-12-21 15:02 | 9ee7743 | 41 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/tt_0p70v_25c/2x` |
-| 9 | pulse | ss_0p665v_125c | 1x | 2026-12-21 14:58 | 9ee7743 | 49 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --out build/wireload/runs/pulse/ss_0p665v_125c/1x` |
-| 10 | pulse | ss_0p665v_125c | 2x | 2026-12-21 15:04 | 9ee7743 | 46 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/ss_0p665v_125c/2x` |
-| 11 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 44 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/pulse/ff_0p735v_m40c/1x` |
-| 12 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 15:07 | 9ee7743 | 48 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
-| 13 | sampler | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-tt_0p70v_25c` |
-| 14 | sampler | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-ss_0p665v_125c` |
-| 15 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-ff_0p735v_m40c` |
-| 16 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-tt_0p70v_25c` |
-| 17 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-ss_0p665v_125c` |
-| 18 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-ff_0p735v_m40c` |
-| 19 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 14:56 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
-| 20 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 15:03 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
-| 21 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 14:59 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
-| 22 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 15:05 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
-| 23 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
-| 24 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 15:08 | 9ee7743 | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
-| 25 | div8 | tt_0p70v_25c | 1x | 2026-12-21 14:56 | 9ee7743 | 45 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c -j 1 --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
-| 26 | div8 | tt_0p70v_25c | 2x | 2026-12-21 15:03 | 9ee7743 | 40 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
-| 27 | div8 | ss_0p665v_125c | 1x | 2026-12-21 14:59 | 9ee7743 | 41 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
-| 28 | div8 | ss_0p665v_125c | 2x | 2026-12-21 15:05 | 9ee7743 | 30 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
-| 29 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 28 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
-| 30 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 15:08 | 9ee7743 | 36 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
-| 31 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 14:55 | 9ee7743 | 186 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c -j 1 --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
-| 32 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 15:01 | 9ee7743 | 176 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
-| 33 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 14:57 | 9ee7743 | 180 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
-| 34 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 15:04 | 9ee7743 | 176 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
-| 35 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 169 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
-| 36 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 15:05 | 9ee7743 | 160 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
-| 37 | kick | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-tt_0p70v_25c` |
-| 38 | kick | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-ss_0p665v_125c` |
-| 39 | kick | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-ff_0p735v_m40c` |
+| 2 | loop | tt_0p70v_25c | 2x | 2026-12-21 15:31 | 91cd4f3 | 1209 s | `signoff sim signoff/ocafracmult.toml loop --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/tt_0p70v_25c/2x` |
+| 3 | loop | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/loop-ss_0p665v_125c` |
+| 4 | loop | ss_0p665v_125c | 2x | 2026-12-21 15:46 | 080c9fe | 1163 s | `signoff sim signoff/ocafracmult.toml loop --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/ss_0p665v_125c/2x` |
+| 5 | loop | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/loop-ff_0p735v_m40c` |
+| 6 | loop | ff_0p735v_m40c | 2x | 2026-12-21 16:05 | 080c9fe | 990 s | `signoff sim signoff/ocafracmult.toml loop --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/loop/ff_0p735v_m40c/2x` |
+| 7 | model | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-tt_0p70v_25c` |
+| 8 | model | tt_0p70v_25c | 2x | 2026-12-21 15:31 | 91cd4f3 | 606 s | `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/tt_0p70v_25c/2x` |
+| 9 | model | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-ss_0p665v_125c` |
+| 10 | model | ss_0p665v_125c | 2x | 2026-12-21 15:52 | 080c9fe | 596 s | `signoff sim signoff/ocafracmult.toml model --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ss_0p665v_125c/2x` |
+| 11 | model | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/model-ff_0p735v_m40c` |
+| 12 | model | ff_0p735v_m40c | 2x | 2026-12-21 16:06 | 080c9fe | 529 s | `signoff sim signoff/ocafracmult.toml model --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/model/ff_0p735v_m40c/2x` |
+| 13 | bands | tt_0p70v_25c | 1x | 2026-12-21 15:32 | 91cd4f3 | 311 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c -j 1 --out build/wireload/runs/bands/tt_0p70v_25c/1x` |
+| 14 | bands | tt_0p70v_25c | 2x | 2026-12-21 15:49 | 080c9fe | 403 s | `signoff sim signoff/ocafracmult.toml bands --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/bands/tt_0p70v_25c/2x` |
+| 15 | bands | ss_0p665v_125c | 1x | 2026-12-21 15:36 | 080c9fe | 426 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --out build/wireload/runs/bands/ss_0p665v_125c/1x` |
+| 16 | bands | ss_0p665v_125c | 2x | 2026-12-21 15:57 | 080c9fe | 423 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
+| 17 | bands | ff_0p735v_m40c | 1x | 2026-12-21 15:43 | 080c9fe | 415 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
+| 18 | bands | ff_0p735v_m40c | 2x | 2026-12-21 16:06 | 080c9fe | 327 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
+| 19 | holdover | tt_0p70v_25c | 1x | 2026-12-21 15:32 | 91cd4f3 | 248 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --out build/wireload/runs/holdover/tt_0p70v_25c/1x` |
+| 20 | holdover | tt_0p70v_25c | 2x | 2026-12-21 15:50 | 080c9fe | 469 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/tt_0p70v_25c/2x` |
+| 21 | holdover | ss_0p665v_125c | 1x | 2026-12-21 15:37 | 080c9fe | 288 s | `signoff sim signoff/ocafracmult.toml holdover --corner ss_0p665v_125c -j 1 --out build/wireload/runs/holdover/ss_0p665v_125c/1x` |
+| 22 | holdover | ss_0p665v_125c | 2x | 2026-12-21 15:57 | 080c9fe | 492 s | `signoff sim signoff/ocafracmult.toml holdover --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/ss_0p665v_125c/2x` |
+| 23 | holdover | ff_0p735v_m40c | 1x | 2026-12-21 15:43 | 080c9fe | 298 s | `signoff sim signoff/ocafracmult.toml holdover --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/holdover/ff_0p735v_m40c/1x` |
+| 24 | holdover | ff_0p735v_m40c | 2x | 2026-12-21 16:06 | 080c9fe | 398 s | `signoff sim signoff/ocafracmult.toml holdover --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/ff_0p735v_m40c/2x` |
+| 25 | spur | tt_0p70v_25c | 1x | 2026-12-21 15:32 | 91cd4f3 | 291 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --out build/wireload/runs/spur/tt_0p70v_25c/1x` |
+| 26 | spur | tt_0p70v_25c | 2x | 2026-12-21 15:50 | 080c9fe | 509 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/tt_0p70v_25c/2x` |
+| 27 | spur | ss_0p665v_125c | 1x | 2026-12-21 15:37 | 080c9fe | 369 s | `signoff sim signoff/ocafracmult.toml spur --corner ss_0p665v_125c -j 1 --out build/wireload/runs/spur/ss_0p665v_125c/1x` |
+| 28 | spur | ss_0p665v_125c | 2x | 2026-12-21 15:58 | 080c9fe | 557 s | `signoff sim signoff/ocafracmult.toml spur --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/ss_0p665v_125c/2x` |
+| 29 | spur | ff_0p735v_m40c | 1x | 2026-12-21 15:43 | 080c9fe | 372 s | `signoff sim signoff/ocafracmult.toml spur --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/spur/ff_0p735v_m40c/1x` |
+| 30 | spur | ff_0p735v_m40c | 2x | 2026-12-21 16:07 | 080c9fe | 452 s | `signoff sim signoff/ocafracmult.toml spur --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/ff_0p735v_m40c/2x` |
+| 31 | pulse | tt_0p70v_25c | 1x | 2026-12-21 14:55 | 9ee7743 | 47 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c -j 1 --out build/wireload/runs/pulse/tt_0p70v_25c/1x` |
+| 32 | pulse | tt_0p70v_25c | 2x | 2026-12-21 15:02 | 9ee7743 | 41 s | `signoff sim signoff/ocafracmult.toml pulse --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/tt_0p70v_25c/2x` |
+| 33 | pulse | ss_0p665v_125c | 1x | 2026-12-21 14:58 | 9ee7743 | 49 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --out build/wireload/runs/pulse/ss_0p665v_125c/1x` |
+| 34 | pulse | ss_0p665v_125c | 2x | 2026-12-21 15:04 | 9ee7743 | 46 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/ss_0p665v_125c/2x` |
+| 35 | pulse | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 44 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/pulse/ff_0p735v_m40c/1x` |
+| 36 | pulse | ff_0p735v_m40c | 2x | 2026-12-21 15:07 | 9ee7743 | 48 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/pulse/ff_0p735v_m40c/2x` |
+| 37 | sampler | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-tt_0p70v_25c` |
+| 38 | sampler | tt_0p70v_25c | 2x | 2026-12-21 15:42 | 080c9fe | 28 s | `signoff sim signoff/ocafracmult.toml sampler --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler/tt_0p70v_25c/2x` |
+| 39 | sampler | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-ss_0p665v_125c` |
+| 40 | sampler | ss_0p665v_125c | 2x | 2026-12-21 16:02 | 080c9fe | 37 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler/ss_0p665v_125c/2x` |
+| 41 | sampler | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler-ff_0p735v_m40c` |
+| 42 | sampler | ff_0p735v_m40c | 2x | 2026-12-21 16:15 | 1090756 | 23 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler/ff_0p735v_m40c/2x` |
+| 43 | sampler_mismatch | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-tt_0p70v_25c` |
+| 44 | sampler_mismatch | tt_0p70v_25c | 2x | 2026-12-21 15:44 | 080c9fe | 126 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler_mismatch/tt_0p70v_25c/2x` |
+| 45 | sampler_mismatch | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-ss_0p665v_125c` |
+| 46 | sampler_mismatch | ss_0p665v_125c | 2x | 2026-12-21 16:04 | 080c9fe | 107 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler_mismatch/ss_0p665v_125c/2x` |
+| 47 | sampler_mismatch | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/sampler_mismatch-ff_0p735v_m40c` |
+| 48 | sampler_mismatch | ff_0p735v_m40c | 2x | 2026-12-21 16:17 | 1090756 | 70 s | `signoff sim signoff/ocafracmult.toml sampler_mismatch --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/sampler_mismatch/ff_0p735v_m40c/2x` |
+| 49 | tap_buf | tt_0p70v_25c | 1x | 2026-12-21 14:56 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --out build/wireload/runs/tap_buf/tt_0p70v_25c/1x` |
+| 50 | tap_buf | tt_0p70v_25c | 2x | 2026-12-21 15:03 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/tt_0p70v_25c/2x` |
+| 51 | tap_buf | ss_0p665v_125c | 1x | 2026-12-21 14:59 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --out build/wireload/runs/tap_buf/ss_0p665v_125c/1x` |
+| 52 | tap_buf | ss_0p665v_125c | 2x | 2026-12-21 15:05 | 9ee7743 | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ss_0p665v_125c/2x` |
+| 53 | tap_buf | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/1x` |
+| 54 | tap_buf | ff_0p735v_m40c | 2x | 2026-12-21 15:08 | 9ee7743 | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/tap_buf/ff_0p735v_m40c/2x` |
+| 55 | div8 | tt_0p70v_25c | 1x | 2026-12-21 14:56 | 9ee7743 | 45 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c -j 1 --out build/wireload/runs/div8/tt_0p70v_25c/1x` |
+| 56 | div8 | tt_0p70v_25c | 2x | 2026-12-21 15:03 | 9ee7743 | 40 s | `signoff sim signoff/ocafracmult.toml div8 --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/tt_0p70v_25c/2x` |
+| 57 | div8 | ss_0p665v_125c | 1x | 2026-12-21 14:59 | 9ee7743 | 41 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --out build/wireload/runs/div8/ss_0p665v_125c/1x` |
+| 58 | div8 | ss_0p665v_125c | 2x | 2026-12-21 15:05 | 9ee7743 | 30 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/ss_0p665v_125c/2x` |
+| 59 | div8 | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 28 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/div8/ff_0p735v_m40c/1x` |
+| 60 | div8 | ff_0p735v_m40c | 2x | 2026-12-21 15:08 | 9ee7743 | 36 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/div8/ff_0p735v_m40c/2x` |
+| 61 | clk_mux | tt_0p70v_25c | 1x | 2026-12-21 14:55 | 9ee7743 | 186 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c -j 1 --out build/wireload/runs/clk_mux/tt_0p70v_25c/1x` |
+| 62 | clk_mux | tt_0p70v_25c | 2x | 2026-12-21 15:01 | 9ee7743 | 176 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/tt_0p70v_25c/2x` |
+| 63 | clk_mux | ss_0p665v_125c | 1x | 2026-12-21 14:57 | 9ee7743 | 180 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --out build/wireload/runs/clk_mux/ss_0p665v_125c/1x` |
+| 64 | clk_mux | ss_0p665v_125c | 2x | 2026-12-21 15:04 | 9ee7743 | 176 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/ss_0p665v_125c/2x` |
+| 65 | clk_mux | ff_0p735v_m40c | 1x | 2026-12-21 15:00 | 9ee7743 | 169 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/1x` |
+| 66 | clk_mux | ff_0p735v_m40c | 2x | 2026-12-21 15:05 | 9ee7743 | 160 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/clk_mux/ff_0p735v_m40c/2x` |
+| 67 | ring | tt_0p70v_25c | 1x | 2026-12-21 15:36 | 080c9fe | 27 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c -j 1 --out build/wireload/runs/ring/tt_0p70v_25c/1x` |
+| 68 | ring | tt_0p70v_25c | 2x | 2026-12-21 15:56 | 080c9fe | 30 s | `signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/ring/tt_0p70v_25c/2x` |
+| 69 | ring | ss_0p665v_125c | 1x | 2026-12-21 15:41 | 080c9fe | 29 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --out build/wireload/runs/ring/ss_0p665v_125c/1x` |
+| 70 | ring | ss_0p665v_125c | 2x | 2026-12-21 16:04 | 080c9fe | 38 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/ring/ss_0p665v_125c/2x` |
+| 71 | ring | ff_0p735v_m40c | 1x | 2026-12-21 15:48 | 080c9fe | 39 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/ring/ff_0p735v_m40c/1x` |
+| 72 | ring | ff_0p735v_m40c | 2x | 2026-12-21 16:11 | 080c9fe | 27 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/ring/ff_0p735v_m40c/2x` |
+| 73 | startup | tt_0p70v_25c | 1x | 2026-12-21 15:36 | 080c9fe | 35 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c -j 1 --out build/wireload/runs/startup/tt_0p70v_25c/1x` |
+| 74 | startup | tt_0p70v_25c | 2x | 2026-12-21 15:56 | 080c9fe | 48 s | `signoff sim signoff/ocafracmult.toml startup --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/startup/tt_0p70v_25c/2x` |
+| 75 | startup | ss_0p665v_125c | 1x | 2026-12-21 15:42 | 080c9fe | 46 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --out build/wireload/runs/startup/ss_0p665v_125c/1x` |
+| 76 | startup | ss_0p665v_125c | 2x | 2026-12-21 16:05 | 080c9fe | 43 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/startup/ss_0p665v_125c/2x` |
+| 77 | startup | ff_0p735v_m40c | 1x | 2026-12-21 15:48 | 080c9fe | 49 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/startup/ff_0p735v_m40c/1x` |
+| 78 | startup | ff_0p735v_m40c | 2x | 2026-12-21 16:12 | 080c9fe | 51 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/startup/ff_0p735v_m40c/2x` |
+| 79 | kick | tt_0p70v_25c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-tt_0p70v_25c` |
+| 80 | kick | tt_0p70v_25c | 2x | 2026-12-21 15:42 | 080c9fe | 115 s | `signoff sim signoff/ocafracmult.toml kick --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/tt_0p70v_25c/2x` |
+| 81 | kick | ss_0p665v_125c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-ss_0p665v_125c` |
+| 82 | kick | ss_0p665v_125c | 2x | 2026-12-21 16:02 | 080c9fe | 127 s | `signoff sim signoff/ocafracmult.toml kick --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ss_0p665v_125c/2x` |
+| 83 | kick | ff_0p735v_m40c | 1x | 2026-12-21 15:31 | 5273b96 |  | `imported from build/wireload/imported/kick-ff_0p735v_m40c` |
+| 84 | kick | ff_0p735v_m40c | 2x | 2026-12-21 16:15 | 1090756 | 85 s | `signoff sim signoff/ocafracmult.toml kick --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/kick/ff_0p735v_m40c/2x` |
