@@ -169,21 +169,23 @@ offset from 29/4).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
-| Largest output frequency error in 10 µs (holdover.error_pct) | 0.969 % | 1.236 % | 1.980 % | at most 2 % | model |
-| Largest error with the code held, worse step | -0.714 % | -1.066 % | -1.694 % | | model |
+| Largest output frequency error in 10 µs (holdover.error_pct) | 0.969 % | 1.248 % | 1.980 % | at most 2 % | model |
+| Largest error with the code held, worse step | -0.714 % | -1.042 % | -1.694 % | | model |
 | Supply sensitivity at the preset codes, up and down | 0.635, 0.646 %/% | 0.919, 0.946 %/% | 1.571, 1.576 %/% | | schematic |
-| Tracked code at the loss against 29/4, old supply | +0.331 % | +0.314 % | +0.403 % | | model |
-| Tracking residual | -0.014 % | -0.012 % | 0 | | model |
+| Tracked code at the loss against 29/4, old supply | +0.331 % | +0.326 % | +0.403 % | | model |
+| Tracking residual | -0.014 % | +0.012 % | 0 | | model |
 | Pull residual | -0.054 % | -0.109 % | -0.121 % | | model fitted to the schematic |
 | Injection pull at the decision instant (holdover.pull_pct) | -0.319 % | -0.334 % | -0.454 % | | schematic |
-| Pull recorded at lock | 29 LSB | 36 LSB | 39 LSB | | model |
-| Processor time of the bench's tools (holdover.processor_s) | 293 s | 289 s | 240 s | | |
+| Pull recorded at lock | 29 LSB | 35 LSB | 39 LSB | | model |
+| Processor time of the bench's tools (holdover.processor_s) | 221 s | 246 s | 253 s | | |
 
-Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this
-revision, with the selector's drivers resized, run on 2026-12-21 with up to four other ngspice
-runs on the 8 cores. The largest error comes in every case from the +1 % step, in the 25 ns
-before the hold, where it is the supply term plus the tracked code's offset. Before the drivers
-were resized the same bench gave 1.024, 1.249 and 2.035 % (commit 4db1257), and with a single
+Every figure comes from the holdover runs at the corners' own wire load in doc/wire_load.md
+(`signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this revision, with the
+buffered sampler latch, run on 2026-12-21 with up to seven other ngspice runs on the 8 cores).
+The largest error comes in every case from the +1 % step, in the 25 ns
+before the hold, where it is the supply term plus the tracked code's offset. Before the buffered
+latch the same bench gave 0.969, 1.236 and 1.980 %, and before the drivers were resized 1.024,
+1.249 and 2.035 % (commit 4db1257), and with a single
 aimed pulse in the decision bracket the pull at ff came out at -0.42 % and the error at 1.966 %,
 so the fast corner's figure rests on the second pulse in the bracket.
 
@@ -246,23 +248,24 @@ The spur is read from the model's phase at every reference edge of the window, h
 cycle and folded onto the four-cycle pattern (spur_levels in benches/spur.py). A sideband's
 level is the harmonic's amplitude in radians over two.
 
-The figures below come from `signoff sim signoff/ocafracmult.toml spur` at each corner, run on
-21 December 2026 at commit 4de7630. The spur is the model's, run with skews that the bench
+The figures below come from the spur runs at the corners' own wire load in doc/wire_load.md
+(`signoff sim signoff/ocafracmult.toml spur` at each corner of this revision, with the resized
+selector drivers and the buffered sampler latch, run on 21 December 2026). The spur is the model's, run with skews that the bench
 measures on the schematic. The other figures come from the schematic.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Source |
 |---|---|---|---|---|
-| spur_dbc, largest spur at 100, 200 and 300 MHz (limit -30 dBc) | -45.0 dBc | -49.1 dBc | -43.9 dBc | model |
-| pulse_skew_ps, B's pulse centre against A's | 0.36 ps | 0.47 ps | 0.26 ps | schematic |
+| spur_dbc, largest spur at 100, 200 and 300 MHz (limit -30 dBc) | -45.1 dBc | -49.5 dBc | -43.6 dBc | model |
+| pulse_skew_ps, B's pulse centre against A's | 0.38 ps | 0.51 ps | 0.30 ps | schematic |
 | pair_skew_ps, largest pair departure from its slot | 1.73 ps | 1.61 ps | 1.86 ps | schematic |
 | pair_b_skew_ps, B's crossings alone | 1.37 ps | 1.23 ps | 1.28 ps | schematic |
-| beta_quarter, at the decision instant, and beta_model | 0.59 | 0.44 | 0.66 | schematic, model matched to it |
-| decision_ps, decision instant after the pulse centre | 0.12 ps | 2.81 ps | -2.70 ps | schematic |
-| null_ps | -2.51 ps | -2.74 ps | -1.74 ps | schematic |
-| strobe_offset_ps, decision instant less the null | 2.63 ps | 5.55 ps | -0.95 ps | schematic |
-| pull_pct at the decision instant | -0.42 % | -0.28 % | -0.47 % | schematic |
+| beta_quarter, at the decision instant, and beta_model | 0.59 | 0.42 | 0.66 | schematic, model matched to it |
+| decision_ps, decision instant after the pulse centre | 1.10 ps | 4.41 ps | -1.90 ps | schematic |
+| null_ps | -2.29 ps | -1.76 ps | -1.92 ps | schematic |
+| strobe_offset_ps, decision instant less the null | 3.38 ps | 6.17 ps | 0.02 ps | schematic |
+| pull_pct at the decision instant | -0.40 % | -0.25 % | -0.43 % | schematic |
 | fine_lsb_ppm, ring alone | 137.8 | 121.5 | 134.8 | schematic |
-| pulse_width_difference_ps, B's width less A's | 0.75 ps | 1.03 ps | 0.56 ps | schematic |
+| pulse_width_difference_ps, B's width less A's | 0.81 ps | 1.07 ps | 0.57 ps | schematic |
 
 Both skews stay inside the budget of 3 ps for the pulse path and 2 ps for the pair spacing, and
 the spur comes almost entirely at 200 MHz. The decision instant is read from the deciding
@@ -279,11 +282,13 @@ and the quarter response (116 to 163 s) take most of it.
 
 ## Results
 
-The loop, model, logic, holdover, spur and kick figures below come from `signoff sim BENCH
---corner CORNER` runs of this revision's benches, one corner at a time, and the paragraph under
-the table says which of them came before the selector's drivers were resized. The bands figures
-come from the whole `signoff run` of a clean clone of the previous revision, and the other block
-figures from earlier single-corner runs of unchanged blocks. The Source column says whether a figure comes
+Every figure below except the logic bench's comes from the runs at the corners' own wire load
+(1x) in doc/wire_load.md, made with `signoff sim BENCH --corner CORNER` on this revision's
+circuits (the buffered sampler latch and the resized selector drivers) on 21 December 2026.
+The loop, model, sampler, kick and sampler offset runs were made on the branch commit of the
+buffered latch (5273b96), whose circuits and benches are those of this revision, and the
+report imports them. The logic bench's figures come from the whole `signoff run` of a clean
+clone of the previous revision. The Source column says whether a figure comes
 from the schematic (transistors, pre-layout, kit cells from the kit's schematic netlist with
 estimated wire loads) or from the behavioural model fitted in the same bench at that corner.
 The whole `signoff run` of a clean clone is the record that sign-off judges
@@ -295,36 +300,33 @@ its reason.
 | Lowest frequency of the slowest band | 0.980 GHz | 0.707 GHz | 1.577 GHz | at most 2.4 GHz | schematic, bands |
 | Highest frequency of the fastest band | 6.460 GHz | 5.601 GHz | 8.118 GHz | at least 4.0 GHz | schematic, bands |
 | Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
-| Worst band-search margin, 24/4 to 40/4 | 3.50 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
-| Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.59 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode | 1.26 ppm | 0.21 ppm | 0.17 ppm | at most 20 ppm | model settling run, loop |
+| Worst band-search margin, 24/4 to 40/4 | 2.67 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
+| Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.58 %/% | at most 0.8 %/% | schematic, bands |
+| Frequency error at 29/4, quarter mode | 1.27 ppm | 0.97 ppm | 0.17 ppm | at most 20 ppm | model settling run, loop |
 | Edge wander at 29/4, four cycles apart | 0.72 ps | 0.75 ps | 0.61 ps | at most 2 ps | model settling run, loop |
 | Output count in lock, error over two four-cycle patterns | 0 | 0 | 0 | 0 | schematic run started in lock, loop |
 | Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles | 18.3 % | 18.7 % | 18.0 % | at most 20 % | model and schematic, loop |
+| Model against transistors, 20 ps step over ten cycles | 18.3 % | 19.0 % | 18.4 % | at most 20 % | model and schematic, loop |
 | Quarter β at the decision instant | 0.57 | 0.49 | 0.65 | 0.5 to 0.9 | schematic, loop |
 | Quarter lock range | 0.73 % | 0.59 % | 0.69 % | at least 0.4 % | schematic, loop |
 | Injection pull at the decision instant | -0.38 % | -0.30 % | -0.47 % | within ±1 % | schematic, loop |
 | Decision instant, distance from the nearer lock-region edge | 21.8 ps | 21.5 ps | 15.5 ps | at least 8 ps | schematic, loop |
-| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.0 dBc | -49.1 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
-| A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.36 ps | 0.47 ps | 0.26 ps | 3 ps budget | schematic, spur |
+| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.1 dBc | -49.5 dBc | -43.6 dBc | at most -30 dBc | model with skews from the schematic, spur |
+| A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.38 ps | 0.51 ps | 0.30 ps | 3 ps budget | schematic, spur |
 | Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |
-| Frequency error at 8, fallback, after a cold start | 0.04 ppm | 0.34 ppm | 0.20 ppm | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.83 ps | 0.68 ps | 0.64 ps | at most 2 ps | model, model |
+| Frequency error at 8, fallback, after a cold start | 0.04 ppm | 0.34 ppm | 0.22 ppm | at most 20 ppm | model, model |
+| Edge wander at 8, fallback | 0.83 ps | 0.68 ps | 0.63 ps | at most 2 ps | model, model |
 | Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model and logic, logic |
 | Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
 | Injection pulse width, trim 10 | 34.2 ps | 38.9 ps | 29.9 ps | 25 to 45 ps | schematic, pulse |
 | Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
-| Sampler offset, 3 sigma of 30 seeds | 48.8 mV | 50.9 mV | 48.5 mV | at most 20 mV | schematic, sampler_mismatch |
-| Sampler resolves 1 mV | yes | no | yes | must resolve | schematic, sampler |
+| Sampler offset, 3 sigma of 30 seeds | 48.2 mV | 50.0 mV | 48.0 mV | at most 20 mV | schematic, sampler_mismatch |
+| Sampler resolves 1 mV | yes | yes | yes | must resolve | schematic, sampler |
 | Ring crossing moved by one strobe edge | 0.56 ps | 0.39 ps | 0.36 ps | at most 1 ps | schematic, kick |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
-| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 0.969 % | 1.236 % | 1.980 % | at most 2 % | model fitted at the corner, holdover |
+| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 0.969 % | 1.248 % | 1.980 % | at most 2 % | model fitted at the corner, holdover |
 
-The selector's gate drivers were resized for the 8-fin switch after the other runs. The loop
-figures, the model figures, the holdover figures, the pulse widths and the kick figures come from
-runs with the resized drivers (commit c398a97 and later), and the spur figures from the drivers
-before. The loop bench runs the specification's two-run form (see above), so its frequency error
+The loop bench runs the specification's two-run form (see above), so its frequency error
 and wander come from the model settling run, and its count, correction and β from transistors. The holdover
 and spur benches give their terms in their own sections above. Random jitter, power, the mux
 bench on transistors and the logic's flow are not built yet.
@@ -350,8 +352,10 @@ corner and prints its figures. `make loop-corners` (the whole transistor loop) a
 
 Nothing is drawn on ASAP7, so a doubled wire load stands in for layout. `make wireload` runs
 every bench at every corner with its own wire load and with twice it, and writes the margins to
-doc/wire_load.md. `make crossings` runs each block's shortest testbench where process,
+doc/wire_load.md. At twice the load the slow corner's model loses its quarter and fallback
+lock, the slow corner's pulse is 52.8 ps wide and the fast corner's holdover error is 2.04 %,
+and doc/failures.md gives the cause of each. `make crossings` runs each block's shortest testbench where process,
 temperature, supply and passives cross, and writes doc/crossings.md. Both run outside CI. You
 can narrow them (`WIRELOAD_ARGS="--bench pulse --corner tt_0p70v_25c"`), and tools/wireload.py
-keeps its runs under build/wireload/, so a later run merges with the earlier ones or takes a
-finished `signoff sim` folder with `--import`.
+keeps each run's record with its figures under doc/records/, so a later run of a few benches
+merges with the earlier ones. It can also take a finished `signoff sim` folder with `--import`.
