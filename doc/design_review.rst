@@ -258,3 +258,50 @@ was found in the loop's own waveforms.
        region and the decision instant in place at every corner, with a row on the margin: at
        typical the decision falls 3.8 ps before the pulse centre, 20.3 ps from the nearer edge
        of a region from -24.2 to +20.8 ps. The detailed injection bench runs outside CI.
+
+Review of the margins work
+--------------------------
+
+After the wire-load and crossing runs, the netlists were read again and each block was simulated
+alone at the corners and crossings. This review's findings are numbered 21 to 33. The table
+holds those whose part is built or attempted in this revision. Cases 21 and 24 to 33 are not
+entered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The sampler's NOR latch hung on the StrongARM outputs decn and decp. Both outputs rise
+       together for about 30 ps, and the held-high qb, falling through its pull-down, loads only
+       decp, so at ss every +1 mV input after a low decision read low. In lock the deciding
+       sampler sees a few millivolts, so the detector had memory at its operating point.
+     - major
+     - Each StrongARM output drives a small inverter (two p fins, one n fin), and a NAND latch
+       behind the inverters holds q, so the held state loads neither output. The input pair,
+       tail and strobe inverter are unchanged.
+     - sampler_resolves at every corner (sampler bench, which alternates the input's sign from
+       strobe to strobe) and at all four crossings (doc/crossings.md). The loop bench gives the
+       decision margin with the new latch: 21.8, 21.5 and 15.5 ps at tt, ss and ff, as before
+       (doc/wire_load.md, 1x runs).
+   * - 23
+     - The ring's feed follows the supply. The start-up pull-ups, gated by vss, leak 1.85 µA out
+       of vbp at ff, Nn2 has 83 mV of drain at ss, and the one-device DAC base carries 90 % of
+       the ring current with a gds/ID near 1 per volt, so the DAC current moves 1.10 to 2.27 % per
+       % of vdd. The bias that fixed the first two causes was dropped for a model agreement of 25
+       to 29 %, which came from the model's weak correction and from a 20 to 33 % cut in ring
+       current that moved 29/4 to another band.
+     - major
+     - A start-up released once the bias is up, every current-setting device with headroom at ss,
+       the DAC base held off its drain voltage, each corner's ring current kept, and the model's
+       series matched to its rate form.
+     - Not in the product. The third recorded attempt removed all three causes with the ring
+       current within 8 % and met supply_sensitivity on the bands bench (0.201, 0.382 and
+       0.205 %/% at tt, ss and ff), but the loop bench at ss missed model_agreement (34.7 %), so
+       the product keeps its bias and the row stays on the pending list
+       (doc/attempts/supply_sensitivity.md). The model's matched series is not built yet.
