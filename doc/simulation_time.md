@@ -66,10 +66,17 @@ the whole script, about a minute of it the logic testbenches and the pytest test
 and spur benches add about 15 core-minutes each over the three corners and the kick bench about
 6. The clean clone of the revision with all three took 49 minutes 26 seconds of wall time on 8
 cores and 228 processor-minutes (223.6 user and 4.3 system) for the whole `bash .ci/run` with an
-empty HOME. The spec checks took 1,673 s of wall time and the three faults another 1,170 s after
-them, most of it the model bench rerun under the sampler fault. That is over the 180
-core-minutes allowed, and on a 2-core machine it would come near CI's 120 minutes. This miss
-stands on the pending list.
+empty HOME, while helper runs loaded the machine. The spec checks took 1,673 s of wall time and
+the three faults another 1,170 s after them, most of it the model bench rerun under the sampler
+fault.
+
+The clean clone of this revision (commit 582ada8, with the buffered sampler latch) ran `bash
+.ci/run` with an empty HOME on an otherwise idle 8-core machine in 33 minutes 10 seconds of wall
+time and 159.6 processor-minutes (156.2 user and 3.4 system) for the whole script, on
+21 December 2026. The spec checks took 1,065 s of wall time and the faults 860 s. That is within
+the 180 core-minutes by about 11 %, and on a 2-core machine the benches alone need at least 80
+minutes of CI's 120. The same benches on a loaded machine took 228 processor-minutes above, so
+the margin holds only on an idle machine, and any bench added to CI must be budgeted against it.
 
 At the fast corner the top decks carry a 0.03 fF shunt on every node and run at the 3 ps
 ceiling with no retry. Side by side with the typical corner, the transistor run started in lock
