@@ -1,9 +1,34 @@
 * Fine current DAC
 .subckt fine_dac vring fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 vbp vdd vss
 
+* base reference
+* The base takes its gate from a copy of the bias current in a low-density rvt diode. A slvt
+* base on that gate gives more current at ff and less at ss, as the ring needs, and vbase
+* sits 0.4 V up, where the sinks below it have room.
+Nbra bra vbp vdd vdd pmos_lvt nfin=1 $ one bit 5 unit of the bias current
+Nbrb brb vbp bra vdd pmos_lvt nfin=1 $ one bit 5 unit of the bias current
+Nbrq brb vbp vbn vdd pmos_slvt nfin=4 $ holds brb above vbp, as Nq does in the bias
+Nbn1 vbn vbn vss vss nmos_lvt nfin=2 $ diode for the two sinks below
+Nbn2a vbase vbn bn2 vss nmos_lvt nfin=16 $ wide upper device for output resistance
+Nbn2b bn2 vbn vss vss nmos_lvt nfin=4 $ twice the copy, so vbase settles within 1 ns
+Nbd vbase vbase vdd vdd pmos_rvt nfin=16 $ low density sets the corner spread of the base
+Nvcsa vcas vbn vcs vss nmos_lvt nfin=16 $ wide upper device for output resistance
+Nvcsb vcs vbn vss vss nmos_lvt nfin=4 $ twice the copy, so vcas settles within 1 ns
+Ncd vcas vcas vdd vdd pmos_lvt nfin=2 $ vcas one lvt drop below vdd, which tracks the supply
+Cbra bra vss {cwire}
+Cbrb brb vss {cwire}
+Cvbn vbn vss {cwire}
+Cbn2 bn2 vss {cwire}
+Cvbase vbase vss {cwire}
+Cvcs vcs vss {cwire}
+Cvcas vcas vss {cwire}
+
 * base current
-* A single slvt device keeps the fine share larger at the hot corner, where the ring gains least from current.
-Nbase vring vbp vdd vdd pmos_slvt nfin=45
+* The cascode holds the base drain at a fixed drop from vdd, so the base no longer sees
+* vdd - vring grow with the supply. It leaves the base 0.13 V and itself 0.18 V at ss.
+Nbase x vbase vdd vdd pmos_slvt nfin=245 $ mid-code current within 6 % of the old base at every corner
+Ncas vring vcas x vdd pmos_slvt nfin=400 $ wide, so its gate drop stays small
+Cx x vss {cwire}
 
 * low segment bias
 * The diode runs at a lower drain voltage than the bit sources, so 41 fins give 1/32 of an upper unit.
