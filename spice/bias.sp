@@ -10,17 +10,17 @@ Np2a pb vbp vdd vdd pmos_lvt nfin=2 $ equal to Np1, so the branches carry one cu
 Np2b q vbp pb vdd pmos_lvt nfin=2 $ equal to Np1, so the branches carry one current
 Nq q vbp vn vdd pmos_slvt nfin=4 $ holds q one slvt gate drop above vbp, near z
 Nn1 vn vn vss vss nmos_slvt nfin=4 $ slvt keeps vn low enough for Nq at the slow corner
-Nn2a z vn m vss nmos_slvt nfin=256 $ wide upper device keeps m still while z follows vdd
+Nn2a z vn m vss nmos_slvt nfin=64 $ wider upper device keeps m still while z follows vdd
 Nn2b m vn rtop vss nmos_slvt nfin=32 $ eight times Nn1, which sets the current with R1
-R1 rtop vss {7200*rscale} $ about 9 uA a branch at tt
+R1 rtop vss {6800*rscale} $ about 10 uA a branch at tt
 
 * level shift to vbp
 * Nf closes the diode loop from z, so vbp is a low-impedance source node. The decoupling
-* capacitor goes to vdd so that vbp follows a supply step. More than about 10 fF, or a weaker
-* Nfs, leaves the bias settling for several nanoseconds after power-up.
+* capacitor goes to vdd so that vbp follows a supply step. The benches measure the ring from
+* 0.5 ns after the supply ramp, and 10 fF here left the DAC current 10 % short at that time.
 Nf vdd z vbp vss nmos_lvt nfin=8 $ puts z about 0.2 V above vbp at the slow corner
-Nfs vbp vn vss vss nmos_slvt nfin=2 $ a few uA, enough to settle vbp within 1 ns
-Cdec vbp vdd {10f*cscale} $ decoupling, kept small for the start-up time
+Nfs vbp vn vss vss nmos_slvt nfin=2 $ a few uA, enough to settle vbp within 0.5 ns
+Cdec vbp vdd {3f*cscale} $ decoupling, kept small for the start-up time
 
 * start-up, released once vn is up
 Nsu1 su1 vn vdd vdd pmos_rvt nfin=1 $ three weak rvt in series, gated by vn

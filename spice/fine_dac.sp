@@ -9,12 +9,12 @@ Nbra bra vbp vdd vdd pmos_lvt nfin=1 $ one bit 5 unit of the bias current
 Nbrb brb vbp bra vdd pmos_lvt nfin=1 $ one bit 5 unit of the bias current
 Nbrq brb vbp vbn vdd pmos_slvt nfin=4 $ holds brb above vbp, as Nq does in the bias
 Nbn1 vbn vbn vss vss nmos_lvt nfin=2 $ diode for the two sinks below
-Nbn2a vbase vbn bn2 vss nmos_lvt nfin=16 $ wide upper device for output resistance
-Nbn2b bn2 vbn vss vss nmos_lvt nfin=4 $ twice the copy, so vbase settles within 1 ns
-Nbd vbase vbase vdd vdd pmos_rvt nfin=16 $ low density sets the corner spread of the base
-Nvcsa vcas vbn vcs vss nmos_lvt nfin=16 $ wide upper device for output resistance
-Nvcsb vcs vbn vss vss nmos_lvt nfin=4 $ twice the copy, so vcas settles within 1 ns
-Ncd vcas vcas vdd vdd pmos_lvt nfin=2 $ vcas one lvt drop below vdd, which tracks the supply
+Nbn2a vbase vbn bn2 vss nmos_lvt nfin=64 $ wide upper device for output resistance
+Nbn2b bn2 vbn vss vss nmos_lvt nfin=16 $ eight times the copy, so vbase settles within 0.5 ns
+Nbd vbase vbase vdd vdd pmos_rvt nfin=64 $ low density sets the corner spread of the base
+Nvcsa vcas vbn vcs vss nmos_lvt nfin=64 $ wide upper device for output resistance
+Nvcsb vcs vbn vss vss nmos_lvt nfin=16 $ eight times the copy, so vcas settles within 0.5 ns
+Ncd vcas vcas vdd vdd pmos_lvt nfin=8 $ vcas one lvt drop below vdd, which tracks the supply
 Cbra bra vss {cwire}
 Cbrb brb vss {cwire}
 Cvbn vbn vss {cwire}
