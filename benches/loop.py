@@ -59,8 +59,8 @@ TRACK_SHIFT = 4
 # them, so its first task is to take up the injection pull. A run at another wire load searches
 # its own codes instead.
 PRESETS = {
-    "tt_0p70v_25c": (16, 569, "codes bench at tt_0p70v_25c: 2.90013 GHz"),
-    "ss_0p665v_125c": (9, 350, "codes bench at ss_0p665v_125c: 2.90044 GHz"),
+    "tt_0p70v_25c": (15, 462, "codes bench at tt_0p70v_25c: 2.89991 GHz"),
+    "ss_0p665v_125c": (9, 561, "codes bench at ss_0p665v_125c: 2.90002 GHz"),
     "ff_0p735v_m40c": (28, 523, "codes bench at ff_0p735v_m40c: 2.90003 GHz"),
 }
 
