@@ -61,7 +61,7 @@ TRACK_SHIFT = 4
 PRESETS = {
     "tt_0p70v_25c": (15, 462, "codes bench at tt_0p70v_25c: 2.89991 GHz"),
     "ss_0p665v_125c": (9, 561, "codes bench at ss_0p665v_125c: 2.90002 GHz"),
-    "ff_0p735v_m40c": (28, 523, "codes bench at ff_0p735v_m40c: 2.90003 GHz"),
+    "ff_0p735v_m40c": (27, 513, "codes bench at ff_0p735v_m40c: 2.89996 GHz"),
 }
 
 

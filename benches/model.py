@@ -52,9 +52,9 @@ COLD_STEP = 10e-12
 # quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
 # at zero here and measured where holdover needs it.
 PRESETS = {
-    "tt_0p70v_25c": (13, 444, "code search at tt_0p70v_25c: 3.20022 GHz"),
-    "ss_0p665v_125c": (7, 246, "code search at ss_0p665v_125c: 3.19941 GHz"),
-    "ff_0p735v_m40c": (23, 337, "code search at ff_0p735v_m40c: 3.19978 GHz"),
+    "tt_0p70v_25c": (12, 381, "code search at tt_0p70v_25c: 3.20008 GHz"),
+    "ss_0p665v_125c": (7, 444, "code search at ss_0p665v_125c: 3.20040 GHz"),
+    "ff_0p735v_m40c": (22, 336, "code search at ff_0p735v_m40c: 3.19990 GHz"),
 }
 RESPONSE_POINTS = 12
 

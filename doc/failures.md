@@ -430,3 +430,28 @@ at 2x. The fallback miss matches the one seen with the stronger DAC, where the s
 locked with the decision instant at 9.0 ps or earlier and failed at 10.0 ps, so the slow corner's
 lock region leaves the sampler's decision instant little room on its late side. It is not fixed
 in this revision, and the wire-load report (doc/wire_load.md) lists every row that it moves.
+
+## Bias settling held back by the vbp capacitor
+The first bias of the third supply attempt shifted Nn2's drain above vbp with a pmos diode from
+Np1's drain down to vbp, over a sink of about 0.1 µA. With a capacitor from vbp to vdd (1 pF,
+then 10 fF) vbp could move only as fast as that sink or the diode's small current allowed, and
+at ss it still sat at 0.30 V, against 0.16 V settled, 3.5 ns after the supply ramp. vbp is now
+the source of an nmos follower driven from Np1's drain, over a sink of a few microamperes.
+
+## DAC current still settling when the loop bench measures it
+The loop and model benches take free-running frequencies from 0.5 ns after the supply ramp. With
+10 fF on vbp, a 256-fin upper Nn2 and twice the copy current in the base's gate diodes, the
+DAC current of the third supply attempt was still 4, 10 and 6 % short at that time (the previous
+revision's was within 3 %). The loop bench at ss then gave a correction of the wrong sign and a
+step mismatch of 160 %, with the edge jumping by 26 ps every fourth cycle. The capacitor is now
+3 fF, the upper Nn2 64 fins, and the diodes carry eight times the copy current, so the current
+is within 4 % at 0.5 ns and within 0.2 % at 0.75 ns. The loop bench then gives the right sign at
+ss and an agreement of 18 % at tt, but ss still misses the agreement at 34.7 %, with the edge
+jumping by 3 to 6 ps every fourth cycle (Supply sensitivity of the ring, section Attempt 3).
+
+## Fine range at the fast corner below its first target
+Without the start-up leak the bias current at ff is no larger than at tt, so the bits (which copy
+it) carry less there while the base keeps its current, and the smallest fine range at
+ff_0p735v_m40c is 10.5 % of f in the bands bench against the block's first target of 12 %. The
+band overlap stays above 50 % and the search margin at 3.11 %, so no row moves. It is not fixed
+in this revision.

@@ -11,11 +11,14 @@ the small rise of vring itself.
 | before | constant-gm bias with its pmos diode straight on Nn2, start-up pull-up gated by vss | 0.66 | 0.95 | 1.59 | bands bench, whole sign-off of the previous revision |
 | 1 | bias with stacked pmos and nmos, a follower between the diode and Nn2, start-up pull-up gated by vn, DAC base at 52 fins | 0.386 | 0.494 | 0.376 | bands bench, `signoff sim` at each corner, commit 03ca24e (ff with the divider fix) |
 | 2 | attempt 1 with a 66-fin DAC base, the upper DAC units (sources and switches of bits 5 to 9) and the low segment's reference at twice their fins | 0.399 | 0.534 | 0.376 | bands bench, `signoff sim` at each corner, commit 8ee4a97 |
+| 3 | bias with a follower-driven vbp and cascoded pmos branches, start-up gated by vn, cascoded DAC base with its own rvt-diode gate | 0.201 | 0.382 | 0.205 | bands bench, `signoff sim` at each corner, commit 3038bc6 |
 
-Neither attempt is in the product's netlists, so the bias and the DAC stay as they were. Attempt 2
-meets the row at every corner, and the holdover row at ff with it, but the loop bench at tt and
-ss and the model bench at ss then miss rows that the product meets (see Attempt 2 below), and
-attempt 1 misses model_agreement at tt and ss.
+Attempts 1 and 2 never reached the product's netlists. Attempt 2 meets the row at every corner,
+and the holdover row at ff with it, but the loop bench at tt and ss and the model bench at ss
+then miss rows that the product meets (see Attempt 2 below), and attempt 1 misses
+model_agreement at tt and ss. Attempt 3 is in this revision's netlists. It meets the row at
+every corner with the ring current within 8 % of the previous revision's, and its one loop miss
+beyond the previous revision's is model_agreement at ss (see Attempt 3 below).
 
 ## Where the supply dependence came from
 
@@ -221,3 +224,181 @@ exit, but with 0.4 %/% at tt the lock now holds through the step, so that case f
 checks (8 failed checks with 9 cases run, in 209 s). With the case changed to accept a held lock
 (a change that is not in the product's bench), the bench on commit 3f6c3a6 passes with 0 failed checks and 15 cases run (206 s, three cases at a
 time).
+
+## Attempt 3
+
+Attempt 3 keeps the DAC's binary bits and both port lists as they are, and changes the bias and
+the DAC base so that no device that sets the ring current sees a drain voltage that moves with
+the supply. Its first netlists (commit 1563e8b) went through every bench named below. A
+settling fix followed (commit 3038bc6), and only part of the benches were run again on it, as
+each section says. The netlists in this revision are those of commit 3038bc6.
+
+### Bias
+
+The pmos diode no longer sits on Nn2. Np1's drain (z) drives the gate of an 8-fin lvt source
+follower (Nf) whose source is vbp, and a 2-fin slvt sink on vn (Nfs) draws a few microamperes
+from vbp. Nn2 therefore works from z, about one nmos threshold above vbp, and in the first
+netlists kept 0.28 V at ss (83 mV before), while vbp stays a low-impedance node. Np2 gets a 4-fin slvt cascode
+(Nq) with its gate on vbp, which holds its drain near z, so the two pmos branches see the same
+drain voltage and neither moves with the supply. Nn1 and Nn2 are slvt, which keeps vn low enough
+for Nq at ss, and Nn2 is a 64-fin device over a 32-fin one. The start-up pull-ups take their
+gates from vn and Nsx is a 4-fin slvt device, so once the bias runs kick sits at 12 to 23 mV.
+In the first netlists Nst then leaked 0.6, 8 and 0.04 nA at tt, ss and ff (DC, vring held),
+where it leaked 1.85 µA at ff before. vbp carries 3 fF to vdd, scaled by cscale.
+
+### DAC base
+
+The base no longer takes its gate from vbp. A one-unit copy of the bias current (Nbra and Nbrb,
+with a slvt cascode Nbrq on vbp like Nq) feeds an nmos diode, and two stacked sinks draw eight
+times that current through a 64-fin rvt diode (vbase, about 0.41 V) and through an 8-fin lvt
+diode (vcas, one lvt gate drop below vdd). The base is 245 slvt fins on vbase, under a 400-fin
+slvt cascode on vcas. The cascode holds the base's drain at a fixed drop from vdd, so the base no
+longer sees vdd - vring grow with the supply. In the first netlists the base kept 0.14 V and
+the cascode 0.17 V at ss. The low-density rvt diode gives the slvt base more current at ff and
+less at ss, which the old base got partly from the start-up leak, so the ring current stays
+within 8 % of the previous revision's at every corner. The bias and the DAC have 15 more devices than before.
+
+### Settling
+
+The loop and model benches measure free-running frequencies from 0.5 ns after the supply ramp.
+With the first netlists (10 fF on vbp, a 256-fin upper Nn2, twice the copy current in the base
+diodes) the DAC current with vring held was still 4, 10 and 6 % short at tt, ss and ff then,
+against 1.2 % over, 2.6 % short and on value for the previous revision. The second netlists are
+2.3, 3.9 and 1.3 % short at 0.5 ns and within 0.2 % at 0.75 ns (stand-alone supply ramps, vring
+held at its ring value).
+
+### Stand-alone figures
+
+These come from short ngspice decks (not project benches) run on 2026-12-21: the ring with its
+pair loads at band 32 and mid code, from a supply ramp at vdd and at 1.01 vdd, both at a 4 ps
+step, with the DAC current averaged into vring over the measured cycles.
+
+| Quantity | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| DAC current into vring, previous revision | 0.805 mA | 0.670 mA | 1.133 mA |
+| DAC current into vring, commit 1563e8b | 0.853 mA | 0.692 mA | 1.086 mA |
+| DAC current into vring, commit 3038bc6 | 0.820 mA | 0.663 mA | 1.051 mA |
+| Ring frequency, previous revision | 1.776 GHz | 1.312 GHz | 2.745 GHz |
+| Ring frequency, commit 1563e8b | 1.853 GHz | 1.342 GHz | 2.658 GHz |
+| Ring frequency, commit 3038bc6 | 1.799 GHz | 1.303 GHz | 2.593 GHz |
+| DAC current, %/% of vdd, previous revision | 0.90 | 1.39 | 2.11 |
+| DAC current, %/% of vdd, commit 1563e8b | 0.26 | 0.60 | 0.25 |
+| DAC current, %/% of vdd, commit 3038bc6 | 0.28 | 0.56 | 0.28 |
+| Ring frequency, %/% of vdd, previous revision | 0.66 | 0.94 | 1.59 |
+| Ring frequency, %/% of vdd, commit 1563e8b | 0.19 | 0.40 | 0.18 |
+| Ring frequency, %/% of vdd, commit 3038bc6 | 0.20 | 0.37 | 0.21 |
+
+The slow corner keeps most of what is left. There vbp sits at 0.16 to 0.17 V, and the copy of
+the bias current and the bit 9 unit still see their drain voltages move.
+
+The same decks at the four crossings of the crossings report give the figures below for the
+first netlists. They were not run on the second. The previous revision's figures agree with
+that report to within 0.01.
+
+| Crossing | Previous revision | Commit 1563e8b |
+|---|---|---|
+| slow_cold | 1.056 | 0.188 |
+| fast_hot_low | 0.887 | 0.333 |
+| slow_fast_passives | 1.255 | 0.787 |
+| fast_slow_passives | 1.673 | 0.190 |
+
+At slow_fast_passives the bias current rises by about half and vbp falls to 0.06 V, so that
+crossing sits at the limit. At fast_slow_passives the DAC current is 24 % below the previous
+revision's (0.835 against 1.094 mA), so the band coverage at that crossing needs checking.
+
+### Bands
+
+Every figure below comes from `signoff sim signoff/ocafracmult.toml bands --corner CORNER` on
+2026-12-21, three runs at a time. The previous revision's figures are those of its results table.
+
+| Row | tt | ss | ff | Previous revision | Limit |
+|---|---|---|---|---|---|
+| supply_sensitivity, commit 3038bc6 | 0.201 | 0.382 | 0.205 | 0.66, 0.95, 1.59 | at most 0.8 |
+| supply_sensitivity, commit 1563e8b | 0.187 | 0.407 | 0.181 | | |
+| band_low, commit 3038bc6 | 0.995 GHz | 0.696 GHz | 1.510 GHz | 0.980, 0.707, 1.577 GHz | at most 2.4 GHz |
+| band_low, commit 1563e8b | 1.024 GHz | 0.717 GHz | 1.546 GHz | | |
+| band_high, commit 3038bc6 | 6.526 GHz | 5.606 GHz | 7.636 GHz | 6.460, 5.601, 8.118 GHz | at least 4.0 GHz |
+| band_high, commit 1563e8b | 6.706 GHz | 5.751 GHz | 7.813 GHz | | |
+| band_overlap, commit 3038bc6 | 45.7 % | 40.0 % | 50.6 % | 47.2, 33.2, 60.6 % | at least 10 % |
+| band_overlap, commit 1563e8b | 46.8 % | 40.1 % | 51.4 % | | |
+| band_search, commit 3038bc6 | 2.15 % | 0.72 % | 3.11 % | 3.50, 1.55, 4.71 % | at least 0 |
+| band_search, commit 1563e8b | 1.96 % | 0.41 % | 3.65 % | | |
+| search_divider, both | 1 | 1 | 1 | 1, 1, 1 | 1 |
+
+The runs on commit 3038bc6 took 367, 248 and 387 s, and those on commit 1563e8b 360, 353 and
+386 s. The smallest fine range on commit 3038bc6 is 12.8, 14.1 and 10.5 % of f, so ff falls short
+of the block's first target of 12 % (Design failures, section Fine range at the fast corner below its first target). The band search margin at ss is
+the smallest that any revision has had.
+
+### Preset codes
+
+`search_codes` (the code search that the codes bench runs, transistors, injection off) was run
+with the header of each bands run on commit 1563e8b and its cell file, into which the second
+netlists' bias and fine_dac were copied for the searches on commit 3038bc6. Each search took
+130 to 190 s. The loop bench on commit c317e29 used the tt and ss codes below, and this
+revision's preset tables hold the codes of commit 3038bc6.
+
+| Target | tt | ss | ff |
+|---|---|---|---|
+| 29/4, commit 3038bc6 (loop presets) | band 15, fine 462, 2.89991 GHz | band 9, fine 561, 2.90002 GHz | band 27, fine 513, 2.89996 GHz |
+| 3.2 GHz, commit 3038bc6 (model presets) | band 12, fine 381, 3.20008 GHz | band 7, fine 444, 3.20040 GHz | band 22, fine 336, 3.19990 GHz |
+| 29/4, commit 1563e8b | band 16, fine 569, 2.90013 GHz | band 9, fine 350, 2.90044 GHz | band 28, fine 523, 2.90003 GHz |
+| 3.2 GHz, commit 1563e8b | band 13, fine 444, 3.20022 GHz | band 7, fine 246, 3.19941 GHz | band 23, fine 337, 3.19978 GHz |
+
+The previous revision's loop presets were bands 14, 9 and 29, and its model presets bands 12, 7
+and 25. The kick bench runs band 14, fine 295 at every corner, which was the typical 29/4 point
+of the previous revision. It was neither changed nor run.
+
+### Loop, model, holdover and start-up
+
+The loop bench was run on the first netlists at every corner (presets of commit 975e3ea), and
+on the second netlists at tt and ss (commit c317e29). The model, holdover and start-up benches
+were run on the first netlists only (commit 975e3ea). All are `signoff sim` runs of 2026-12-21.
+
+| Row | tt | ss | ff | Previous revision | Source |
+|---|---|---|---|---|---|
+| lock_quarter, commit c317e29 | 0.269 ppm | 1.437 ppm | | 1.26, 0.21, 0.17 ppm | model settling run |
+| lock_quarter, commit 975e3ea | 0.224 ppm | 0.890 ppm | 0.312 ppm | | model settling run |
+| lock_quarter_wander, commit c317e29 | 0.567 ps | 0.715 ps | | 0.72, 0.75, 0.61 ps | model settling run |
+| lock_quarter_wander, commit 975e3ea | 0.576 ps | 0.893 ps | 0.351 ps | | model settling run |
+| loop_lock_count, commit c317e29 | 0 | 0 | | 0, 0, 0 | schematic |
+| loop_lock_count, commit 975e3ea | 0 | 0 | 0 | | schematic |
+| loop_lock_correction, commit c317e29 | 1 | 1 | | 1, 1, 1 | schematic |
+| loop_lock_correction, commit 975e3ea | 1 | -1, missed | 1 | | schematic |
+| model_agreement, commit c317e29 | 17.95 % | 34.7 %, missed | | 18.3, 18.7, 18.0 % | model and schematic |
+| model_agreement, commit 975e3ea | 35.2 %, missed | 159.5 %, missed | 14.7 % | | model and schematic |
+| decision_margin, commit c317e29 | 24.1 ps | 17.0 ps | | 21.8, 21.5, 15.5 ps | schematic |
+| decision_margin, commit 975e3ea | 20.0 ps | 20.5 ps | 21.3 ps | | schematic |
+| beta_quarter, commit c317e29 | 0.582 | 0.377, missed | | 0.57, 0.49, 0.65 | schematic |
+| beta_quarter, commit 975e3ea | 0.561 | 0.454, missed | 0.644 | | schematic |
+| lock_range_quarter, commit c317e29 | 0.661 % | 0.584 % | | 0.73, 0.59, 0.69 % | schematic |
+| lock_range_quarter, commit 975e3ea | 0.657 % | 0.553 % | 0.741 % | | schematic |
+| injection_pull, commit c317e29 | -0.416 % | -0.369 % | | -0.38, -0.30, -0.47 % | schematic |
+| injection_pull, commit 975e3ea | -0.456 % | -0.304 % | -0.429 % | | schematic |
+| model_lock_fallback, commit 975e3ea | 0.749 ppm | 0.131 ppm | 0.603 ppm | 0.04, 0.34, 0.20 ppm | model |
+| model_lock_fallback_wander, commit 975e3ea | 0.768 ps | 0.846 ps | 0.565 ps | 0.83, 0.68, 0.64 ps | model |
+| holdover error_pct, commit 975e3ea | | | 0.490 % | 0.969, 1.236, 1.980 % | model fitted at the corner |
+| ring_start_latched and ring_start_ramp, commit 975e3ea | 1 | 1 | 1 | | schematic |
+
+The loop bench took 814 and 775 s on commit c317e29 (tt, ss), and 1006, 939 and 1025 s on commit
+975e3ea. The model bench took 425, 416 and 438 s, and the holdover bench 233 s. The model bench's
+jitter rows are not measured, as in the previous revision. At ff the holdover bench measured
+0.183 %/% at the 29/4 preset and a pull of -0.28 %.
+
+On the first netlists the transistor run at ss started away from its lock point. Its edge drifted
+by a few picoseconds a cycle and jumped by 26 ps every fourth cycle, so the correction read as
+the wrong sign, and at tt a jump of about 5 ps every fourth cycle took the agreement to 35 %.
+Both followed from the DAC current still rising when the bench measured its free-running
+frequencies (see Settling). With the second netlists the tt run follows the model to 18 % and
+shows no jump. At ss the correction has the right sign, but the edge still jumps by 3 to 6 ps at
+the fourth and eighth cycles after the step, and the agreement is 34.7 %. Quarter β at ss is
+0.377, below the previous revision's 0.49, which already missed the row.
+
+With a sensitivity of 0.38 %/% at ss and a quarter lock range of 0.58 %, a 1 % supply step now
+leaves about 0.2 % for the re-centre error and one tracking step at ss, and more at tt and ff.
+
+### Not run
+
+The model and holdover benches were not run on the second netlists, the loop bench not at ff on
+them, the holdover bench not at tt and ss, the logic bench not with a table refitted to
+attempt 3, and neither the crossings report nor the wire-load report.
