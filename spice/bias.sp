@@ -12,7 +12,7 @@ Nq q vbp vn vdd pmos_slvt nfin=4 $ holds q one slvt gate drop above vbp, near z
 Nn1 vn vn vss vss nmos_slvt nfin=4 $ slvt keeps vn low enough for Nq at the slow corner
 Nn2a z vn m vss nmos_slvt nfin=64 $ wider upper device keeps m still while z follows vdd
 Nn2b m vn rtop vss nmos_slvt nfin=32 $ eight times Nn1, which sets the current with R1
-R1 rtop vss {6800*rscale} $ about 10 uA a branch at tt
+R1 rtop vss {6800*rscale} $ about 9 uA a branch at tt
 
 * level shift to vbp
 * Nf closes the diode loop from z, so vbp is a low-impedance source node. The decoupling
