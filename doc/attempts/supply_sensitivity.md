@@ -233,8 +233,8 @@ Attempt 3 keeps the DAC's binary bits and both port lists as they are, and chang
 the DAC base so that no device that sets the ring current sees a drain voltage that moves with
 the supply. Its first netlists (commit 1563e8b) went through every bench named below. A
 settling fix followed (commit 3038bc6), and only part of the benches were run again on it, as
-each section says. The netlists of the attempt are those of commit 3038bc6, on a branch that
-the product did not take.
+each section says. The netlists of the attempt are those of commit 3038bc6, which the history
+keeps through a merge that took none of its files.
 
 ### Bias
 
