@@ -57,7 +57,7 @@ Cdecnb decnb vss {cwire}
 Cdecpb decpb vss {cwire}
 
 * NAND set-reset latch, holds q while both inverted outputs are high
-* decpb low sets q. Two-fin pull-ups drive q into the logic's input as the NOR did.
+* decpb low sets q. Single two-fin pull-ups give about the drive of the NOR's stacked three-fin pair.
 Nmpq1 q decpb vdd vdd pmos_lvt nfin=2
 Nmpq2 q qb vdd vdd pmos_lvt nfin=2
 Nmpqb1 qb decnb vdd vdd pmos_lvt nfin=2

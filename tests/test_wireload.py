@@ -88,6 +88,7 @@ def records_in(tmp_path, monkeypatch, value_2x):
         folder = tmp_path / load
         write_values(folder, [f"tap_swing,tt_0p70v_25c,{value},%,schematic"])
         found["tap_buf", "tt_0p70v_25c", load] = {"folder": str(folder), "fault": "",
+                                                  "values": runs.read_values(folder),
                                                   "command": "signoff sim", "started": "",
                                                   "commit": "0" * 40, "seconds": 1}
     return found
@@ -199,7 +200,8 @@ def test_kept_figures_stand_without_the_folder(tmp_path, monkeypatch):
     write_values(tmp_path / "gone", ["tap_swing,tt_0p70v_25c,80,%,schematic"])
     assert runs.row_figure(runs.run_values(entry), HIGH)[0] == pytest.approx(103.5)
     del entry["values"]
-    assert runs.row_figure(runs.run_values(entry), HIGH)[0] == pytest.approx(80)
+    with pytest.raises(runs.RunError):
+        runs.run_values(entry)
 
 
 def test_garbled_kept_figures_fail():
@@ -207,6 +209,9 @@ def test_garbled_kept_figures_fail():
              "values": {"tap_swing": ["x"]}}
     assert runs.row_figure(runs.run_values(entry), HIGH) == (None, "no number")
     entry["values"] = [103.5]
+    with pytest.raises(runs.RunError):
+        runs.run_values(entry)
+    entry["values"] = {"tap_swing": 103.5}
     with pytest.raises(runs.RunError):
         runs.run_values(entry)
 

@@ -44,8 +44,7 @@ def run_path(crossing, bench, partial=False):
 
 
 def record_path(crossing, bench, partial=False):
-    return RECORDS / crossing / f"{bench}_capacitors.json" if partial else \
-        RECORDS / crossing / f"{bench}.json"
+    return RECORDS / crossing / (f"{bench}_capacitors.json" if partial else f"{bench}.json")
 
 
 def run_one(crossing, corner, at, bench):

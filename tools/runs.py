@@ -112,14 +112,13 @@ def read_values(folder):
 
 
 def run_values(entry):
-    """Row values of a run: those kept in its record, or else those of its folder."""
-    if "values" in entry:
-        values = entry["values"]
-        if not isinstance(values, dict):
-            raise RunError(f"{entry.get('bench')} at {entry.get('corner')}: the record's values "
-                           "are not a table of rows")
-        return {name: [number(value) for value in found] for name, found in values.items()}
-    return read_values(ROOT / entry["folder"])
+    """Row values kept in a run's record."""
+    values = entry.get("values")
+    if not isinstance(values, dict) or not all(isinstance(found, list)
+                                               for found in values.values()):
+        raise RunError(f"{entry.get('bench')} at {entry.get('corner')}: the record keeps no "
+                       "table of row values")
+    return {name: [number(value) for value in found] for name, found in values.items()}
 
 
 def row_figure(values, row):
