@@ -454,11 +454,14 @@ capture.
 With every wire load doubled, the holdover bench at ff_0p735v_m40c gave an error of 2.043 %
 against the 2 % limit, where the corner's own load gives 1.980 %. The largest error still comes
 in the 25 ns before the hold after the +1 % step. The supply term hardly moves (1.575 against
-1.571 %), but the tracked code at the loss carries 0.461 % against 0.403 %, because the doubled
-load puts the decision instant 4 ps later in a wider bracket and the injection pull that the code
-carries grows with it. The fast corner's supply sensitivity of 1.58 %/% leaves only 0.42 % for
-the carried code, so the repair is the supply sensitivity, whose third attempt is recorded in
-doc/attempts/supply_sensitivity.md. It is not fixed in this revision.
+1.571 %), but the tracked code at the loss lies 0.461 % above 29/4 against 0.403 %. The tracked
+code is the free-running code plus the injection pull, 34 codes at 2x and 39 at 1x. At 1x the
+preset code runs 0.12 % slow of 29/4 in the model, which takes that much off the tracked code's
+offset, while the 2x run searches its own code, which lands within 0.004 % of 29/4. The fast
+corner's supply sensitivity of 1.58 %/% leaves only 0.42 % for the tracked code's offset, so the
+figure rests on where the searched code happens to land, and the repair is the supply
+sensitivity, whose third attempt is recorded in doc/attempts/supply_sensitivity.md. It is not
+fixed in this revision.
 
 ## Bias settling held back by the vbp capacitor
 The first bias of the third supply attempt shifted Nn2's drain above vbp with a pmos diode from
