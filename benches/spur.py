@@ -294,11 +294,6 @@ MODEL_WINDOW = 128
 # spur moved by 0.04 dB against a run at 3 ps.
 MODEL_STEP = 10e-12
 
-# The matched series slows the model ring further during a pulse than the measured one does, so
-# its floor is lower than the fit's own. Above zero the ring phase still only moves forwards.
-RATE_FLOOR = 0.02
-
-
 def first_gated(table, inject_at):
     """Index of the first pulse that the injection gate lets through."""
     first = deck.START + table["timing"]["pulse_centre"]
@@ -471,9 +466,12 @@ def spur_bench(sim):
     period_ps = period * 1e12
     where = (-4 * figures["decision_ps"] / period_ps) % 1.0
     pulse_width = float(np.mean(response["width_ps"])) * 1e-12
-    matched, harmonic = matched_series(series, pulse_width, period, where)
-    plain_beta = rate_form_beta(series, pulse_width, period, where)
-    model_beta = rate_form_beta(matched, pulse_width, period, where)
+    try:
+        matched, harmonic = fit.matched_series(series, pulse_width, deck.PULSE_EDGE, period, where)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    plain_beta = fit.rate_form_beta(series, pulse_width, deck.PULSE_EDGE, period, where)
+    model_beta = fit.rate_form_beta(matched, pulse_width, deck.PULSE_EDGE, period, where)
     table = loop.quarter_model(sim, band, fine, 1 / period, gain, 0.0, response, matched, figures)
 
     # place the null midway up the rising branch
@@ -517,33 +515,3 @@ def spur_bench(sim):
         print(f"spur_{round(m * REF_HZ / PATTERN / 1e6)}mhz_dbc = {level_dbc:.2f}")
     print(f"spur_dbc = {max(levels.values()):.2f}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
-
-
-def matched_series(series, width, period, where):
-    """The series matched through the model's rate form at where, and the harmonic used.
-
-    Of the first and second harmonics, the one whose match leaves the model ring fastest during
-    a pulse is kept. At the fast corner the first harmonic deepened the response 20 ps from the
-    lock point until the ring's phase stopped there.
-    """
-    found = []
-    for harmonic in (1, 2):
-        try:
-            matched = fit.match_rate_form(series, width, deck.PULSE_EDGE, period, where, harmonic)
-        except ValueError as error:
-            print(f"  harmonic {harmonic}: {error}", flush=True)
-            continue
-        found.append((fit.slowest_rate(matched, width, period), harmonic, matched))
-    if not found:
-        raise BenchError("the model's rate form matches the quarter response with neither "
-                         "harmonic")
-    _, harmonic, matched = max(found, key=lambda item: item[0])
-    fit.check_rate(matched, width, period, "matched quarter response", floor=RATE_FLOOR)
-    return matched, harmonic
-
-
-def rate_form_beta(series, width, period, where, delta=1e-3):
-    """Per-cycle correction that the model's rate form gives at ring phase where."""
-    values = fit.rate_form_shift(series, width, deck.PULSE_EDGE, period,
-                                 [where - delta, where + delta])
-    return float(-4 * (values[1] - values[0]) / (2 * delta))

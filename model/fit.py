@@ -11,6 +11,15 @@ HARMONICS = 8
 # measured points.
 RATE_FLOOR = 0.1
 
+# The series matched to the model's rate form slows the model ring further during a pulse than
+# the measured one does, so its floor is lower than the fit's own. Above zero the ring phase
+# still only moves forwards.
+MATCHED_FLOOR = 0.02
+
+# Ring phase multiples at which the model indexes its series: a pulse on A alone repeats every
+# half cycle and one on A and B together every quarter.
+ORDERS = (2, 4)
+
 # Penalty weights tried by fourier_fit, per point and relative to harmonic 1. Zero is plain
 # least squares, tried only where the points outnumber the terms.
 WEIGHTS = (0.0,) + tuple(10.0**k for k in np.arange(-9.0, 0.5, 0.5))
@@ -215,16 +224,18 @@ def decision_fit(lags, decisions, period, span=(-10e-12, 40e-12), step=0.25e-12)
             "count": [lag.size for lag, _ in pairs]}
 
 
-def rate_form_shift(series, width, edge, period, phases, steps=200):
-    """Shift in cycles that the model ring takes from one pulse at each phase (4 theta at the
-    pulse centre, as the series is indexed).
+def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
+    """Shift in cycles that the model ring takes from one pulse at each phase (order times theta
+    at the pulse centre, as the series is indexed: 4 for A and B together, 2 for A alone).
 
-    The model adds series(4 theta) / width to its rate while its trapezoid pulse (area width,
+    The model adds series(order theta) / width to its rate while its trapezoid pulse (area width,
     edges edge) is high, so the phase it reads moves during the pulse, both with time and with
     the shift already taken, and the shift it ends with is not series at the centre.
     """
     if width <= edge or edge < 0 or period <= 0:
         raise ValueError("pulse width must exceed its edge, and the period must be positive")
+    if order not in ORDERS:
+        raise ValueError(f"order {order} is not one of {ORDERS}")
     phases = np.asarray(phases, dtype=float)
     frequency = 1 / period
     top = width - edge
@@ -234,10 +245,10 @@ def rate_form_shift(series, width, edge, period, phases, steps=200):
         return np.clip(np.minimum(t - begin, end - t) / edge, 0.0, 1.0) if edge else 1.0
 
     def rate(t, theta):
-        return frequency + weight(t) * fourier_eval(series, 4 * theta) / width
+        return frequency + weight(t) * fourier_eval(series, order * theta) / width
 
     # integrate the phase across the rise, top and fall in turn (classical Runge-Kutta)
-    theta = phases / 4 + frequency * begin
+    theta = phases / order + frequency * begin
     for low, high in ((begin, begin + edge), (begin + edge, end - edge), (end - edge, end)):
         count = max(1, int(round(steps * (high - low) / (end - begin))))
         step = (high - low) / count
@@ -248,10 +259,10 @@ def rate_form_shift(series, width, edge, period, phases, steps=200):
             k3 = rate(t + step / 2, theta + step / 2 * k2)
             k4 = rate(t + step, theta + step * k3)
             theta = theta + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return theta - (phases / 4 + frequency * end)
+    return theta - (phases / order + frequency * end)
 
 
-def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12):
+def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12, order=4):
     """Series whose rate-form shift matches series in value and slope at ring phase where.
 
     A constant and one harmonic that passes through zero at where are added and found by Newton
@@ -272,7 +283,8 @@ def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=1
 
     def error(offset, amount):
         trial = adjusted(offset, amount)
-        values = rate_form_shift(trial, width, edge, period, [where - delta, where, where + delta])
+        values = rate_form_shift(trial, width, edge, period, [where - delta, where, where + delta],
+                                 order=order)
         value = float(values[1] - fourier_eval(series, where))
         slope = float((values[2] - values[0]) / (2 * delta) - fourier_slope(series, where))
         return np.array([value, slope])
@@ -289,3 +301,35 @@ def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=1
         guess = guess - np.linalg.solve(jacobian, residual)
     raise ValueError(f"the rate form does not match the series at phase {where:.3f} "
                      f"(value off {residual[0]:.2e} cycles, slope off {residual[1]:.2e})")
+
+
+def rate_form_beta(series, width, edge, period, where, order=4, delta=1e-3):
+    """Per-cycle correction that the model's rate form gives at ring phase where (order times
+    theta): the fall of its shift per unit of ring phase."""
+    values = rate_form_shift(series, width, edge, period, [where - delta, where + delta],
+                             order=order)
+    return float(-order * (values[1] - values[0]) / (2 * delta))
+
+
+def matched_series(series, width, edge, period, where, order=4, floor=MATCHED_FLOOR):
+    """The series matched through the model's rate form at where, and the harmonic used.
+
+    Of the first and second harmonics, the one whose match leaves the model ring fastest during
+    a pulse is kept. At the fast corner the first harmonic deepened the quarter response 20 ps
+    from the lock point until the ring's phase stopped there. Raises ValueError when neither
+    matches or the match slows the ring below floor of its rate.
+    """
+    found, errors = [], []
+    for harmonic in (1, 2):
+        try:
+            matched = match_rate_form(series, width, edge, period, where, harmonic, order=order)
+        except ValueError as error:
+            errors.append(f"harmonic {harmonic}: {error}")
+            continue
+        found.append((slowest_rate(matched, width, period), harmonic, matched))
+    if not found:
+        raise ValueError("the model's rate form matches the phase response with neither "
+                         "harmonic (" + "; ".join(errors) + ")")
+    _, harmonic, matched = max(found, key=lambda item: item[0])
+    check_rate(matched, width, period, "matched phase response", floor=floor)
+    return matched, harmonic

@@ -293,3 +293,24 @@ def test_second_harmonic_match_and_bad_harmonic():
     assert matched["cos"][0] == series["cos"][0] and matched["sin"][0] == series["sin"][0]
     with pytest.raises(ValueError):
         fit.match_rate_form(series, width, edge, period, where, harmonic=0)
+
+
+def test_alone_order_matches_at_twice_the_ring_phase():
+    print("A alone: the series indexed at twice the ring phase, matched there")
+    series, width, edge, period, where = quarter_series(), 34e-12, 3e-12, 345e-12, 0.3
+    small = quarter_series(0.0, 1e-5, 0.0)
+    phases = np.linspace(0, 1, 9, endpoint=False)
+    shift = fit.rate_form_shift(small, width, 0.0, period, phases, order=2)
+    assert shift == pytest.approx(1e-5 * np.sinc(2 * width / period) * np.cos(2 * math.pi * phases),
+                                  abs=2e-8)
+    matched, harmonic = fit.matched_series(series, width, edge, period, where, order=2)
+    values = fit.rate_form_shift(matched, width, edge, period, [where - 1e-3, where, where + 1e-3],
+                                 order=2)
+    assert harmonic in (1, 2)
+    assert values[1] == pytest.approx(fit.fourier_eval(series, where), abs=1e-5)
+    assert (values[2] - values[0]) / 2e-3 == pytest.approx(fit.fourier_slope(series, where),
+                                                           rel=1e-3)
+    assert fit.rate_form_beta(matched, width, edge, period, where, order=2) == pytest.approx(
+        -2 * fit.fourier_slope(series, where), rel=1e-3)
+    with pytest.raises(ValueError):
+        fit.rate_form_shift(series, width, edge, period, [0.0], order=3)
