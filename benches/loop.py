@@ -39,13 +39,16 @@ MODEL_SETTLE = 320
 
 # Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
 # step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The start
-# lands up to about 27 ps from the transistors' own lock point, which takes five cycles to decay
-# below 1.5 ps, so the pattern before the step is taken from cycles 5 to 8.
+# lands up to about 27 ps from the transistors' own lock point, and with nine cycles before the
+# step the last pattern still moved by 3 to 6 ps against the one before it at tt, so the run
+# settles for 13 and the bench fails unless its last two patterns before the step agree
+# within SETTLED_PS and one tracking step's dither (a fine step over beta, in time).
 # The output count is read over four reference cycles opening at the edge of the settled
 # pattern that lies farthest from an output edge. At ff the pattern puts an output edge 4 ps
 # after one reference edge, and a window opening there lost that edge while the start settled.
-LOCK_PRE = 9
+LOCK_PRE = 13
 STEP_AFTER = 10
+SETTLED_PS = 0.5
 STEP = 20e-12
 SIGN_REACH = 8e-12
 
@@ -220,7 +223,36 @@ def count_windows(out_edges, ref_edges, settled, last, period):
     return counts, (first, final)
 
 
-def lock_step(sim, band, fine, frequency, decision_delay):
+def pattern_drift(offsets, first, period):
+    """Largest difference between the two four-cycle patterns before edge first, and the
+    cycle of the later pattern where it lies (edges folded to within half a period)."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or first < 8 or first > values.size:
+        raise ValueError(f"need eight settled cycles before edge {first}")
+    moved = (values[first - 4:first] - values[first - 8:first - 4] + period / 2) % period \
+        - period / 2
+    if not np.all(np.isfinite(moved)):
+        raise ValueError("a settled reference edge has no output edge before it")
+    worst = int(np.argmax(np.abs(moved)))
+    return float(moved[worst]), first - 4 + worst
+
+
+def step_mismatch(transistors, model, step=STEP):
+    """Largest difference of two step responses as a share of the step in %, and its cycle."""
+    measured = np.asarray(transistors, dtype=float)
+    predicted = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or measured.size < 2:
+        raise ValueError("two step responses of the same length, at least 2 cycles, are needed")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("NaN or infinite value in a step response")
+    if not step > 0:
+        raise ValueError("the step must be positive")
+    difference = np.abs(measured - predicted)
+    cycle = int(np.argmax(difference))
+    return float(difference[cycle] / step * 100), cycle
+
+
+def lock_step(sim, band, fine, frequency, decision_delay, settled_ps):
     """Transistor loop started in lock, then a reference phase step.
 
     The ring starts at the lock code with A rising at the sampler's decision instant, and
@@ -247,8 +279,17 @@ def lock_step(sim, band, fine, frequency, decision_delay):
     # count whole patterns before the step and at the end of the run
     counts, windows = count_windows(out_edges, ref_edges, LOCK_PRE - 4, cycles - 1, 1 / frequency)
 
-    # take the edge response against the settled pattern of the same phase
+    # check that the base pattern has settled
     offsets = measure.edge_before(out_edges, ref_edges) - ref_edges
+    drift, drift_cycle = pattern_drift(offsets, LOCK_PRE, 1 / frequency)
+    print(f"lock run: the last pattern before the step moved by up to {drift * 1e12:+.3f} ps "
+          f"(cycle {drift_cycle}) against the one before it, {settled_ps * 1e12:.3f} ps allowed",
+          flush=True)
+    if abs(drift) > settled_ps:
+        raise BenchError(f"lock run: not settled after {LOCK_PRE} cycles (the pattern moved by "
+                         f"{drift * 1e12:+.3f} ps at cycle {drift_cycle})")
+
+    # take the edge response against the settled pattern of the same phase
     response = step_response(offsets, LOCK_PRE, STEP_AFTER, 1 / frequency)
     if not np.all(np.isfinite(response)):
         raise BenchError("lock run: a reference edge has no output edge before it")
@@ -266,7 +307,8 @@ def lock_step(sim, band, fine, frequency, decision_delay):
           f"{windows[1]} to {windows[1] + 3} (29 expected each), decisions after the step "
           f"{''.join('E' if e else 'L' for e in early)} valid {''.join(str(int(v)) for v in valid)}",
           flush=True)
-    return {"counts": counts, "response": response, "early": early, "valid": valid}
+    return {"counts": counts, "response": response, "early": early, "valid": valid,
+            "drift": drift, "drift_cycle": drift_cycle}
 
 
 def preset(sim):
@@ -297,30 +339,89 @@ def quarter_table(sim, band, fine):
 
 
 def quarter_fit(response):
-    """Series, decision instant, lock region, beta and pull of a quarter phase response."""
+    """Series, decision instant, lock region, beta and pull of a quarter phase response.
+
+    beta, the pull and the decision margin are read at the middle of the decision bracket and
+    at both of its ends, because the pulses fix the flip only to within the bracket.
+    """
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
     early, late, height = phase_response.lock_region(x, shift, span)
     period_ps = response["period"] * 1e12
     series = fit.fourier_fit((-4 * np.asarray(x) / period_ps) % 1.0,
                              np.asarray(shift) / period_ps)
-    where = (-4 * instant / period_ps) % 1.0
-    beta = float(-4 * fit.fourier_slope(series, where))
-    pull = float(fit.fourier_eval(series, where)) * period_ps
-    figures = {"decision_ps": instant, "bracket_ps": bracket[1] - bracket[0], "misfits": misfits,
-               "early_ps": early, "late_ps": late, "beta": beta,
-               "pull_pct": pull * 1e-12 / REF_PERIOD * 100,
-               "range_pct": height * 1e-12 / REF_PERIOD * 100,
-               "margin_ps": min(instant - early, late - instant),
-               "strobe_ps": float(np.nanmean(response["strobe_ps"]))}
-    print(f"quarter response: decision {instant:+.2f} ps after the pulse centre, lock region "
-          f"{early:+.2f} to {late:+.2f} ps, beta {beta:.3f}, pull {figures['pull_pct']:+.3f} %",
-          flush=True)
+
+    def at(where_ps):
+        where = (-4 * where_ps / period_ps) % 1.0
+        pull = float(fit.fourier_eval(series, where)) * period_ps
+        return {"decision_ps": float(where_ps),
+                "beta": float(-4 * fit.fourier_slope(series, where)),
+                "pull_pct": pull * 1e-12 / REF_PERIOD * 100,
+                "margin_ps": min(where_ps - early, late - where_ps)}
+
+    figures = dict(at(instant), bracket_ps=bracket[1] - bracket[0], misfits=misfits,
+                   early_ps=early, late_ps=late, range_pct=height * 1e-12 / REF_PERIOD * 100,
+                   strobe_ps=float(np.nanmean(response["strobe_ps"])),
+                   ends=[at(bracket[0]), at(bracket[1])])
+    print(f"quarter response: decision {instant:+.2f} ps after the pulse centre "
+          f"(bracket {bracket[0]:+.2f} to {bracket[1]:+.2f} ps), lock region {early:+.2f} to "
+          f"{late:+.2f} ps, range {figures['range_pct']:.3f} %", flush=True)
+    for name, end in zip(("early", "late"), figures["ends"]):
+        print(f"  {name} end {end['decision_ps']:+.2f} ps: beta {end['beta']:.3f}, pull "
+              f"{end['pull_pct']:+.3f} %, decision margin {end['margin_ps']:.2f} ps", flush=True)
     return series, figures
 
 
+# The loop rows bound beta on both sides (0.5 to 0.9), so the worse end is the one farther
+# from the middle of that band.
+BETA_MIDDLE = 0.7
+
+
+def worse_end(ends):
+    """Figures of the decision bracket's ends, each taken at the end where it is worse."""
+    if len(ends) != 2:
+        raise ValueError(f"{len(ends)} bracket ends, 2 expected")
+    return {"beta": max((end["beta"] for end in ends), key=lambda b: abs(b - BETA_MIDDLE)),
+            "pull_pct": max((end["pull_pct"] for end in ends), key=abs),
+            "margin_ps": min(end["margin_ps"] for end in ends)}
+
+
+def model_series(series, response, where_ps):
+    """The quarter series matched to the model's rate form at a decision instant (ps)."""
+    period = response["period"]
+    where = (-4 * where_ps / (period * 1e12)) % 1.0
+    width = float(np.mean(response["width_ps"])) * 1e-12
+    try:
+        matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where)
+    after = fit.rate_form_beta(matched, width, deck.PULSE_EDGE, period, where)
+    print(f"  model at {where_ps:+.2f} ps: rate-form beta {before:.3f} from the plain fit, "
+          f"{after:.3f} matched (harmonic {harmonic})", flush=True)
+    return matched
+
+
+def quarter_table(sim, band, fine):
+    """The model's tables at 29/4, one at each end of the decision bracket, from transistor
+    runs at the preset codes."""
+    points = [(code, free_frequency(sim, band, code)) for code in (fine - FINE_STEP, fine + FINE_STEP)]
+    response = phase_response.phase_response(sim, band, fine, phase_response.QUARTER,
+                                             (points[0][1] + points[1][1]) / 2,
+                                             points=RESPONSE_POINTS)
+    phase_response.print_table(response)
+    points.append((fine, 1 / response["period"]))
+    f0, gain, curve = fit.fine_curve(points, fine)
+    series, figures = quarter_fit(response)
+    tables = [quarter_model(sim, band, fine, f0, gain, curve, response,
+                            model_series(series, response, end["decision_ps"]), end)
+              for end in figures["ends"]]
+    return tables, figures
+
+
 def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
-    """Model table for quarter mode with the fitted series of A and B together."""
+    """Model table for quarter mode with the series of A and B together, deciding at
+    figures["decision_ps"]."""
     # The model's pulse and strobe share one delay from the reference, which drops out of every
     # figure of its runs, so a nominal delay stands for the measured one.
     zero = {"c0": 0.0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
@@ -334,14 +435,15 @@ def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
     }
 
 
-def model_settle(sim, table, band, fine):
+def model_settle(sim, table, band, fine, name="settle"):
     """The model settling from the preset code and start phase, then a reference step."""
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
-    deck.compile_ring(folder)
+    if not (folder / "ring_ilo.osdi").is_file():
+        deck.compile_ring(folder)
     inject = deck.START + 2 * deck.REF_PERIOD
     cycles = MODEL_SETTLE + STEP_AFTER + 2
-    run = {"name": "settle", "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
+    run = {"name": name, "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
            "inject_at": inject, "fine_init": fine, "step": (MODEL_SETTLE, STEP),
            "phase0": deck.phase_zero(table, inject, START_PHASE_DEG / 360.0)}
     edges, ref_edges, data = deck.run_loop(model_sim, table, run)
@@ -352,10 +454,10 @@ def model_settle(sim, table, band, fine):
     code = int(round(float(np.interp(ref_edges[MODEL_SETTLE - 1], data["time"], data["v(fine)"]))))
     offsets = measure.edge_before(edges, ref_edges) - ref_edges
     response = step_response(offsets, MODEL_SETTLE, STEP_AFTER, 1 / table["f0"])
-    print(f"model settling run: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine code "
-          f"{code}, {model_sim.seconds['settle']:.0f} s for {cycles} cycles", flush=True)
+    print(f"model settling run {name}: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine "
+          f"code {code}, {model_sim.seconds[name]:.0f} s for {cycles} cycles", flush=True)
     return {"error": error, "wander": wander, "code": code, "response": response,
-            "cost": model_sim.seconds["settle"] / cycles}
+            "cost": model_sim.seconds[name] / cycles}
 
 
 def correction_sign(response, early, valid, follow):
@@ -373,40 +475,76 @@ def correction_sign(response, early, valid, follow):
 
 
 def two_run(sim):
-    """Settling run in the model fitted at this corner, then the transistors started in lock."""
+    """Settling runs in the model fitted at this corner, one at each end of the decision
+    bracket, then the transistors started in lock."""
     band, fine = preset(sim)
     build_logic(sim)
-    table, figures = quarter_table(sim, band, fine)
-    settled = model_settle(sim, table, band, fine)
-    frequency = table["f0"] * (1 + table["fine_gain"] * (settled["code"] - fine))
+    tables, figures = quarter_table(sim, band, fine)
+    names = ("settle_early", "settle_late")
+    settled = [model_settle(sim, table, band, fine, name) for table, name in zip(tables, names)]
+
+    # start the transistors between the two settled codes, the ring at the bracket's middle
+    code = int(round(np.mean([run["code"] for run in settled])))
+    gain = tables[0]["fine_gain"]
+    frequency = tables[0]["f0"] * (1 + gain * (code - fine))
     after_strobe = (figures["decision_ps"] - figures["strobe_ps"]) * 1e-12
-    locked = lock_step(sim, band, settled["code"], frequency, after_strobe)
+    beta = min(end["beta"] for end in figures["ends"])
+    allowed = SETTLED_PS * 1e-12 + REF_PERIOD * abs(gain) / beta
+    locked = lock_step(sim, band, code, frequency, after_strobe, allowed)
+
+    # judge the lock against the model at each end
     counts_error = sum(abs(count - 29) for count in locked["counts"])
     follow = locked["response"][-1] - locked["response"][0]
     sign = correction_sign(locked["response"], locked["early"], locked["valid"], follow)
-    mismatch = float(np.max(np.abs(locked["response"] - settled["response"]))) / STEP * 100
-    print("cycle after the step: transistors, model (ps)")
+    mismatches = [step_mismatch(locked["response"], run["response"]) for run in settled]
+    print("cycle after the step: transistors, model at the early end, model at the late end (ps)")
     for n in range(STEP_AFTER):
-        print(f"  {n:2d} {locked['response'][n] * 1e12:+8.3f} {settled['response'][n] * 1e12:+8.3f}")
+        print(f"  {n:2d} {locked['response'][n] * 1e12:+8.3f} "
+              f"{settled[0]['response'][n] * 1e12:+8.3f} {settled[1]['response'][n] * 1e12:+8.3f}")
+    for name, (pct, cycle) in zip(("early", "late"), mismatches):
+        print(f"step mismatch against the model at the {name} end: {pct:.2f} % at cycle {cycle}")
+    side = int(np.argmax([pct for pct, _ in mismatches]))
+    lock = int(np.argmax([abs(run["error"]) for run in settled]))
+    wander = int(np.argmax([run["wander"] for run in settled]))
+    worse = worse_end(figures["ends"])
+    ends = ("early", "late")
+    model_run = "model settling run at the {} end of the decision bracket"
+    fitted = "quarter phase response on transistors"
 
     # print the figures, each with its run
     print("loop_form = 2")
-    print(f"freq_error_ppm = {abs(settled['error']):.3f}")
-    print(f"phase_wander_ps = {settled['wander']:.3f}")
-    print(f"settled_fine = {settled['code']}")
-    print(f"model_s_per_ref_cycle = {settled['cost']:.3f}")
-    print(f"lock_count_error = {counts_error}")
-    print(f"lock_correction_sign = {sign}")
-    print(f"step_mismatch_pct = {mismatch:.2f}")
-    print(f"beta_quarter = {figures['beta']:.4f}")
-    print(f"pull_pct = {figures['pull_pct']:.4f}")
-    print(f"lock_range_pct = {figures['range_pct']:.4f}")
-    print(f"lock_early_ps = {figures['early_ps']:.3f}")
-    print(f"lock_late_ps = {figures['late_ps']:.3f}")
-    print(f"decision_ps = {figures['decision_ps']:.3f}")
-    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}")
-    print(f"decision_margin_ps = {figures['margin_ps']:.3f}")
-    print(f"decision_after_strobe_ps = {after_strobe * 1e12:.3f}")
+    print(f"freq_error_ppm = {abs(settled[lock]['error']):.3f}   {model_run.format(ends[lock])}")
+    print(f"freq_error_early_ppm = {abs(settled[0]['error']):.3f}   {model_run.format('early')}")
+    print(f"freq_error_late_ppm = {abs(settled[1]['error']):.3f}   {model_run.format('late')}")
+    print(f"phase_wander_ps = {settled[wander]['wander']:.3f}   {model_run.format(ends[wander])}")
+    print(f"settled_fine_early = {settled[0]['code']}   {model_run.format('early')}")
+    print(f"settled_fine_late = {settled[1]['code']}   {model_run.format('late')}")
+    print(f"model_s_per_ref_cycle = {max(run['cost'] for run in settled):.3f}   model settling runs")
+    print(f"fine_start = {code}   transistor run started in lock")
+    print(f"base_drift_ps = {locked['drift'] * 1e12:.3f}   transistor run started in lock, "
+          f"cycle {locked['drift_cycle']}")
+    print(f"lock_count_error = {counts_error}   transistor run started in lock")
+    print(f"lock_correction_sign = {sign}   transistor run started in lock")
+    print(f"step_mismatch_pct = {mismatches[side][0]:.2f}   transistor run started in lock "
+          f"against the {model_run.format(ends[side])}, cycle {mismatches[side][1]}")
+    print(f"step_mismatch_early_pct = {mismatches[0][0]:.2f}   against the {model_run.format('early')}")
+    print(f"step_mismatch_late_pct = {mismatches[1][0]:.2f}   against the {model_run.format('late')}")
+    print(f"beta_quarter = {worse['beta']:.4f}   {fitted}, worse end of the decision bracket")
+    print(f"pull_pct = {worse['pull_pct']:.4f}   {fitted}, worse end of the decision bracket")
+    print(f"decision_margin_ps = {worse['margin_ps']:.3f}   {fitted}, worse end of the decision "
+          "bracket")
+    for name, end in zip(ends, figures["ends"]):
+        print(f"beta_quarter_{name} = {end['beta']:.4f}   {fitted}, {name} end")
+        print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {fitted}, {name} end")
+        print(f"decision_margin_{name}_ps = {end['margin_ps']:.3f}   {fitted}, {name} end")
+        print(f"decision_{name}_ps = {end['decision_ps']:.3f}   {fitted}, {name} end")
+    print(f"beta_quarter_middle = {figures['beta']:.4f}   {fitted}, middle of the bracket")
+    print(f"lock_range_pct = {figures['range_pct']:.4f}   {fitted}, the same at both ends")
+    print(f"lock_early_ps = {figures['early_ps']:.3f}   {fitted}")
+    print(f"lock_late_ps = {figures['late_ps']:.3f}   {fitted}")
+    print(f"decision_ps = {figures['decision_ps']:.3f}   {fitted}, middle of the bracket")
+    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}   {fitted}")
+    print(f"decision_after_strobe_ps = {after_strobe * 1e12:.3f}   {fitted}")
     print(f"bench_s = {sum(sim.seconds.values()):.0f}")
 
 

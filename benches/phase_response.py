@@ -44,12 +44,14 @@ GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
 
 # Two-stage placement
 # A second run costs as much as two more pulses in the first, since each run settles from its
-# .ic state before its first pulse. The mean shift of one pulse over a crossing spacing, as a
-# fraction of the spacing, is from the first pulse runs at the three corners. Without it every
-# pulse lands about 8 ps off at the fast corner and the coarse pulses bunch up.
+# .ic state before its first pulse. Each pulse also moves the ring by its own shift, which is not
+# known before the coarse run. Delays of 0.4 of a crossing spacing leave no gap wider than a
+# third of it among five pulses for any mean shift between -0.2 and 0 of the spacing (the
+# quarter and fallback responses lie inside that), where a fifth bunches them at a mean shift
+# near -0.2.
 COARSE = 5
+COARSE_STEP = 0.4
 RUN_COST = 2
-MEAN_PULL = {FALLBACK: -0.045, QUARTER: -0.13}
 
 
 def span_of(pairs, period):
@@ -362,15 +364,15 @@ def flip_bracket(x, crossed):
 def dense_targets(x, s, crossed, span, count):
     """Crossings for the second run: the decision bracket first, then the widest gaps.
 
-    Half the pulses, rounded down but never fewer than two, split the coarse decision bracket
-    evenly. The rest go one at a time into the middle of the widest gap, and a gap on the
+    Half the pulses, rounded up and never fewer than two, split the coarse decision bracket
+    evenly, so that the bracket comes down to about the accuracy with which pulses land. The rest go one at a time into the middle of the widest gap, and a gap on the
     rising branch counts twice, because beta, the pull and the lock region are read there.
     """
     x = wrap(x, span)
     chosen = []
     bracket = flip_bracket(x, crossed)
     if bracket is not None:
-        inside = max(count // 2, min(count, 2))
+        inside = max((count + 1) // 2, min(count, 2))
         low, high = bracket
         fractions = (np.arange(inside) + 1) / (inside + 1)
         order = np.argsort(np.abs(fractions - 0.5), kind="stable")
@@ -537,10 +539,10 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
         raise ValueError(f"a budget of {points} pulses leaves {dense} for the second run, "
                          f"at least {COARSE + RUN_COST + 2} are needed")
 
-    # spread the coarse pulses evenly, allowing for the mean pull
+    # spread the coarse pulses over the crossing spacing
     period = 1.0 / frequency
     span = span_of(pairs, period)
-    step = (span / COARSE - MEAN_PULL[tuple(pairs)] * span) % span
+    step = COARSE_STEP * span
     print(f"phase response {base}: {COARSE} coarse pulses, pairs {list(pairs)}", flush=True)
     coarse = measured_run(sim, base, band, fine, pairs, period,
                           reference_edges(period, 0.0, np.full(COARSE - 1, step), lead), start)

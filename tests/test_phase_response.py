@@ -202,14 +202,17 @@ def test_flip_bracket_either_polarity():
     assert pr.flip_bracket(x, np.ones(4, dtype=bool)) is None
 
 
-def test_coarse_step_allows_for_the_pull():
-    pull = pr.MEAN_PULL[pr.QUARTER] * SPAN_PS
-    step = (SPAN_PS / pr.COARSE - pull) % SPAN_PS
-    positions = [7.0]
-    for _ in range(pr.COARSE - 1):
-        positions.append(float(pr.wrap(positions[-1] - pull - step, SPAN_PS)))
-    gaps = np.diff(np.sort(positions))
-    assert gaps == pytest.approx(np.full(pr.COARSE - 1, SPAN_PS / pr.COARSE))
+def test_coarse_step_spreads_the_pulses_for_any_mean_shift():
+    print("five coarse pulses at mean shifts from -0.2 to 0 of the spacing")
+    step = pr.COARSE_STEP * SPAN_PS
+    for fraction in np.linspace(-0.2, 0.0, 21):
+        pull = fraction * SPAN_PS
+        positions = [7.0]
+        for _ in range(pr.COARSE - 1):
+            positions.append(float(pr.wrap(positions[-1] - pull - step, SPAN_PS)))
+        placed = np.sort(pr.wrap(positions, SPAN_PS))
+        gaps = np.diff(np.concatenate([placed, [placed[0] + SPAN_PS]]))
+        assert gaps.max() <= SPAN_PS / 3 + 1e-9, fraction
 
 
 def test_dense_targets_split_the_bracket_first():
