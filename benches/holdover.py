@@ -24,8 +24,7 @@ SUPPLY_RAMP = 1e-9
 
 # Quarter phase response: 5 coarse pulses, then 2 that split the coarse decision bracket in
 # three, the first pulse of each run 2.45 ns after the start. With one of the two aimed into a
-# gap instead, the bracket stayed 14 ps wide and the pull at the fast corner came out 0.11 %
-# short of the loop bench's.
+# gap instead, the bracket stayed 14 ps wide.
 RESPONSE_POINTS = 9
 RESPONSE_LEAD = 2.45e-9
 
@@ -126,7 +125,7 @@ def model_frequency(table, code):
     return table["f0"] * (1 + table["fine_gain"] * offset + table["fine_curve"] * offset**2)
 
 
-def hold_run(model_sim, table, band, fine, sign, library):
+def hold_run(model_sim, table, band, fine, sign, library, end=""):
     """The whole logic preset at 29/4, then the reference removed and the supply stepped."""
     vdd = table["vdd"]
     writes = logic_cases.preset_writes(RATIO, (band, fine), WINDOW_SHIFT)
@@ -139,7 +138,7 @@ def hold_run(model_sim, table, band, fine, sign, library):
     # step the supply where the gap begins, while ref, pulse and strobe are low
     begin = deck.gap_window(gaps)[1][0]
     stepped = vdd * (1 + sign * SUPPLY_STEP)
-    run = {"name": f"hold_{'up' if sign > 0 else 'down'}", "logic": "ctrl", "cycles": cycles,
+    run = {"name": f"hold_{'up' if sign > 0 else 'down'}{end}", "logic": "ctrl", "cycles": cycles,
            "phase0": phase0, "writes": writes, "gaps": gaps, "library": library,
            "supply": [(0.0, vdd), (begin, vdd), (begin + SUPPLY_RAMP, stepped)],
            "max_step": MAX_STEP, "output_select": True, "raw": True}
@@ -231,44 +230,61 @@ def holdover_bench(sim):
                                              lead=RESPONSE_LEAD)
     phase_response.print_table(response)
     series, figures = loop.quarter_fit(response)
-    table = loop.quarter_model(sim, band, fine, 1 / response["period"], tuning["gain"],
-                               tuning["curve"], response, series, figures)
-    table["supply_gains"] = tuning["sensitivity"]
-    print(f"model: {table['f0'] / 1e9:.5f} GHz at fine {fine} on the whole top, "
-          f"{(table['f0'] / TARGET - 1) * 100:+.4f} % against 29/4", flush=True)
 
-    # model runs with the whole logic, one for each sign of the step
+    # model runs with the whole logic at each end of the decision bracket, each sign of the step
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
     print("  vlnggen ctrl_model ...", flush=True)
     library = deck.compile_ctrl_library(folder / "logic")
     deck.compile_ring(folder)
-    results = {}
-    for sign in STEPS:
-        waves = hold_run(model_sim, table, band, fine, sign, library)
-        results[sign] = read_hold(waves, table, fine, sign)
+    ends = {}
+    for name, end in zip(("early", "late"), figures["ends"]):
+        series_end = loop.model_series(series, response, end["decision_ps"])
+        table = loop.quarter_model(sim, band, fine, 1 / response["period"], tuning["gain"],
+                                   tuning["curve"], response, series_end, end)
+        table["supply_gains"] = tuning["sensitivity"]
+        print(f"model at the {name} end ({end['decision_ps']:+.2f} ps): {table['f0'] / 1e9:.5f} "
+              f"GHz at fine {fine} on the whole top, {(table['f0'] / TARGET - 1) * 100:+.4f} % "
+              "against 29/4", flush=True)
+        ends[name] = {}
+        for sign in STEPS:
+            waves = hold_run(model_sim, table, band, fine, sign, library, f"_{name}")
+            ends[name][sign] = read_hold(waves, table, fine, sign)
+
+    # keep the end with the larger error
+    def largest(runs):
+        return abs(worst([runs[+1]["error"], runs[-1]["error"]]))
+
+    worse = max(ends, key=lambda name: largest(ends[name]))
+    up, down = ends[worse][+1], ends[worse][-1]
+    run = f"model at the {worse} end of the decision bracket"
 
     # print the figures, each with its run
-    up, down = results[+1], results[-1]
-    print(f"error_pct = {abs(worst([up['error'], down['error']])) * 100:.4f}")
-    print(f"error_up_pct = {up['error'] * 100:.4f}")
-    print(f"error_down_pct = {down['error'] * 100:.4f}")
-    print(f"held_error_pct = {abs(worst([up['held'], down['held']])) * 100:.4f}")
-    print(f"unheld_error_pct = {abs(worst([up['unheld'], down['unheld']])) * 100:.4f}")
-    print(f"supply_sens = {max(abs(value) for value in tuning['sensitivity'].values()):.4f}")
-    print(f"supply_sens_up = {tuning['sensitivity'][+1]:.4f}")
-    print(f"supply_sens_down = {tuning['sensitivity'][-1]:.4f}")
-    print(f"pull_pct = {figures['pull_pct']:.4f}")
-    print(f"beta_quarter = {figures['beta']:.4f}")
-    print(f"decision_ps = {figures['decision_ps']:.3f}")
-    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}")
-    print(f"supply_term_up_pct = {up['supply'] * 100:.4f}")
-    print(f"supply_term_down_pct = {down['supply'] * 100:.4f}")
-    print(f"tracking_pct = {worst([up['tracking'], down['tracking']]) * 100:.4f}")
-    print(f"pull_residual_pct = {up['residual'] * 100:.4f}")
-    print(f"carried_pct = {up['carried'] * 100:.4f}")
-    print(f"pull_codes = {up['pull_codes']}")
-    print(f"held_after_ns = {max(up['held_after'], down['held_after']) * 1e9:.2f}")
+    print(f"error_pct = {largest(ends[worse]) * 100:.4f}   {run}")
+    for name in ends:
+        print(f"error_{name}_pct = {largest(ends[name]) * 100:.4f}   model at the {name} end")
+    print(f"error_up_pct = {up['error'] * 100:.4f}   {run}")
+    print(f"error_down_pct = {down['error'] * 100:.4f}   {run}")
+    print(f"held_error_pct = {abs(worst([up['held'], down['held']])) * 100:.4f}   {run}")
+    print(f"unheld_error_pct = {abs(worst([up['unheld'], down['unheld']])) * 100:.4f}   {run}")
+    ring = "ring runs on transistors at the preset codes"
+    print(f"supply_sens = {max(abs(value) for value in tuning['sensitivity'].values()):.4f}   "
+          f"{ring}")
+    print(f"supply_sens_up = {tuning['sensitivity'][+1]:.4f}   {ring}")
+    print(f"supply_sens_down = {tuning['sensitivity'][-1]:.4f}   {ring}")
+    fitted = "quarter phase response on transistors"
+    for name, end in zip(("early", "late"), figures["ends"]):
+        print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {fitted}, {name} end")
+        print(f"beta_quarter_{name} = {end['beta']:.4f}   {fitted}, {name} end")
+        print(f"decision_{name}_ps = {end['decision_ps']:.3f}   {fitted}, {name} end")
+    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}   {fitted}")
+    print(f"supply_term_up_pct = {up['supply'] * 100:.4f}   {run}")
+    print(f"supply_term_down_pct = {down['supply'] * 100:.4f}   {run}")
+    print(f"tracking_pct = {worst([up['tracking'], down['tracking']]) * 100:.4f}   {run}")
+    print(f"pull_residual_pct = {up['residual'] * 100:.4f}   {run}")
+    print(f"carried_pct = {up['carried'] * 100:.4f}   {run}")
+    print(f"pull_codes = {up['pull_codes']}   {run}")
+    print(f"held_after_ns = {max(up['held_after'], down['held_after']) * 1e9:.2f}   {run}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"processor_s = {usage.ru_utime + usage.ru_stime:.0f}")
