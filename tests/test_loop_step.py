@@ -116,3 +116,126 @@ def test_correction_sign_needs_the_ring_to_follow():
     assert loop.correction_sign(stuck, early, early, stuck[-1] - stuck[0]) == -1
     quick = np.array([-21.0, -1.0, -0.5, 0.0]) * 1e-12
     assert loop.correction_sign(quick, early, early, quick[-1] - quick[0]) == 1
+
+
+# Quarter response of known shape: s(x) = PULL + HALF * sin(8 pi x / T), x the crossing after the
+# pulse centre, so beta = ds/dx, the lock region runs from -T/16 to +T/16 and is 2 HALF high.
+QUARTER_PULL_PS = -8.0
+HALF_PS = 8.24
+PERIOD_PS = 345.0
+SPAN_PS = PERIOD_PS / 4
+GRID = 32
+STEP_PS = SPAN_PS / GRID
+
+
+def known_response(below, count=GRID):
+    """Response on a regular grid whose decisions flip between grid points below and below + 1."""
+    x = -SPAN_PS / 2 + STEP_PS * np.arange(count)
+    shift = QUARTER_PULL_PS + HALF_PS * np.sin(8 * np.pi * x / PERIOD_PS)
+    return {"crossing_ps": x, "shift_ps": shift, "span_ps": SPAN_PS,
+            "crossed": x <= x[below] + 1e-9, "period": PERIOD_PS * 1e-12,
+            "strobe_ps": np.full(count, -20.0), "width_ps": np.full(count, 34.0)}
+
+
+def expected_at(x):
+    angle = 8 * np.pi * x / PERIOD_PS
+    return {"beta": HALF_PS * 8 * np.pi / PERIOD_PS * np.cos(angle),
+            "pull_pct": (QUARTER_PULL_PS + HALF_PS * np.sin(angle)) / 2500.0 * 100,
+            "margin_ps": min(x + PERIOD_PS / 16, PERIOD_PS / 16 - x)}
+
+
+def test_quarter_fit_reads_slope_pull_and_height_at_both_ends():
+    print("quarter fit of a sine response flipping between 0 and one grid step")
+    response = known_response(GRID // 2)
+    _, figures = loop.quarter_fit(response)
+    assert figures["decision_ps"] == pytest.approx(STEP_PS / 2)
+    assert figures["bracket_ps"] == pytest.approx(STEP_PS)
+    assert figures["early_ps"] == pytest.approx(-PERIOD_PS / 16)
+    assert figures["late_ps"] == pytest.approx(PERIOD_PS / 16)
+    assert figures["range_pct"] == pytest.approx(2 * HALF_PS / 2500.0 * 100)
+    for end, where in zip(figures["ends"], (0.0, STEP_PS)):
+        expected = expected_at(where)
+        assert end["decision_ps"] == pytest.approx(where, abs=1e-9)
+        assert end["beta"] == pytest.approx(expected["beta"], rel=1e-4)
+        assert end["pull_pct"] == pytest.approx(expected["pull_pct"], rel=1e-4)
+        assert end["margin_ps"] == pytest.approx(expected["margin_ps"])
+    assert figures["beta"] == pytest.approx(expected_at(STEP_PS / 2)["beta"], rel=1e-4)
+
+
+def test_decision_margin_is_the_nearer_edge_in_both_orders():
+    print("decision margins nearer the early and then the late edge")
+    for below, nearer in ((11, "early"), (GRID - 13, "late")):
+        response = known_response(below)
+        _, figures = loop.quarter_fit(response)
+        x = response["crossing_ps"]
+        low, high = x[below], x[below + 1]
+        if nearer == "early":
+            expected = low + PERIOD_PS / 16
+        else:
+            expected = PERIOD_PS / 16 - high
+        assert figures["early_ps"] < low < high < figures["late_ps"]
+        assert loop.worse_end(figures["ends"])["margin_ps"] == pytest.approx(expected)
+
+
+def test_worse_end_takes_each_figure_where_it_is_worse():
+    ends = [{"beta": 0.506, "pull_pct": -0.242, "margin_ps": 20.0},
+            {"beta": 0.385, "pull_pct": -0.373, "margin_ps": 14.0}]
+    for order in (ends, ends[::-1]):
+        worse = loop.worse_end(order)
+        assert worse == {"beta": 0.385, "pull_pct": -0.373, "margin_ps": 14.0}
+    fast = [{"beta": 0.62, "pull_pct": 0.1, "margin_ps": 9.0},
+            {"beta": 0.95, "pull_pct": -0.05, "margin_ps": 12.0}]
+    assert loop.worse_end(fast) == {"beta": 0.95, "pull_pct": 0.1, "margin_ps": 9.0}
+    with pytest.raises(ValueError):
+        loop.worse_end(ends[:1])
+
+
+def test_quarter_fit_refuses_bad_responses():
+    print("NaN, short and unequal responses")
+    nan = known_response(GRID // 2)
+    nan["shift_ps"] = nan["shift_ps"].copy()
+    nan["shift_ps"][3] = np.nan
+    short = known_response(1, count=3)
+    unequal_shift = known_response(GRID // 2)
+    unequal_shift["shift_ps"] = unequal_shift["shift_ps"][:-1]
+    unequal_crossed = known_response(GRID // 2)
+    unequal_crossed["crossed"] = unequal_crossed["crossed"][:-1]
+    nan_position = known_response(GRID // 2)
+    nan_position["crossing_ps"] = nan_position["crossing_ps"].copy()
+    nan_position["crossing_ps"][0] = np.nan
+    for response in (nan, short, unequal_shift, unequal_crossed, nan_position):
+        with pytest.raises(ValueError):
+            loop.quarter_fit(response)
+
+
+def test_step_mismatch_is_the_largest_difference_over_the_step():
+    print("step mismatch of two known responses")
+    measured = np.array([-20.0, -8.0, -3.0, -1.0]) * 1e-12
+    model = np.array([-19.0, -10.0, -3.5, -1.0]) * 1e-12
+    assert loop.step_mismatch(measured, model) == (pytest.approx(10.0), 1)
+    assert loop.step_mismatch(model, measured) == (pytest.approx(10.0), 1)
+    assert loop.step_mismatch(measured, model, step=10e-12)[0] == pytest.approx(20.0)
+
+
+def test_step_mismatch_refuses_bad_responses():
+    good = np.array([-20.0, -8.0, -3.0]) * 1e-12
+    for measured, model in ((good, good[:2]), (good[:1], good[:1]),
+                            (np.array([np.nan, 0.0, 0.0]), good), (good, np.array([0.0, np.inf, 0.0]))):
+        with pytest.raises(ValueError):
+            loop.step_mismatch(measured, model)
+    with pytest.raises(ValueError):
+        loop.step_mismatch(good, good, step=0.0)
+
+
+def test_pattern_drift_finds_the_largest_move_and_its_cycle():
+    print("base pattern still moving by 0.3 ps at its third cycle")
+    offsets = np.tile(PATTERN, 4)
+    offsets[10] += 0.3e-12
+    drift, cycle = loop.pattern_drift(offsets, 12, PERIOD)
+    assert drift == pytest.approx(0.3e-12)
+    assert cycle == 10
+    wrapped = np.tile(PATTERN, 4)
+    wrapped[9] += PERIOD - 0.2e-12
+    assert loop.pattern_drift(wrapped, 12, PERIOD)[0] == pytest.approx(-0.2e-12)
+    with pytest.raises(ValueError):
+        loop.pattern_drift(offsets, 7, PERIOD)
