@@ -247,21 +247,40 @@ def run_search(folder, table, window=0):
                                            int(fields["fine"]), words[-1] == "failed")
         elif words and words[0] == "search_f_max_hz":
             fastest = float(words[-1])
-    if sorted(found) != list(range(FIRST_RATIO, LAST_RATIO + 1)) or fastest is None:
-        raise BenchError(f"band search gave no codes for some targets (see {log})")
+    if fastest is None:
+        raise BenchError(f"band search printed no fastest ring frequency (see {log})")
     return found, fastest
 
 
 def search_margins(table, found):
-    """Margin of every search to the nearer end of its chosen band, in % of its target."""
+    """Margin of every search to the nearer end of its chosen band, in % of its ratio's target."""
     ends = {band: (low, high) for band, low, high in table}
     rows = []
     for ratio, (searched, band, fine, failed) in sorted(found.items()):
-        target = searched / 4 * REF_HZ
+        target = ratio / 4 * REF_HZ
         low, high = ends[band]
-        rows.append((ratio, band, fine, low, high, min(target - low, high - target) / target * 100,
-                     failed))
+        rows.append((ratio, searched, band, fine, low, high,
+                     min(target - low, high - target) / target * 100, failed))
     return rows
+
+
+def check_searches(found):
+    """Raise unless every target from FIRST_RATIO to LAST_RATIO has its own search, which must
+    have run at that ratio and not failed."""
+    problems = []
+    for ratio in range(FIRST_RATIO, LAST_RATIO + 1):
+        if ratio not in found:
+            problems.append(f"{ratio}/4 has no search")
+            continue
+        searched, _, _, failed = found[ratio]
+        if searched != ratio:
+            problems.append(f"{ratio}/4 was searched at {searched}/4")
+        if failed:
+            problems.append(f"{ratio}/4 search failed")
+    for ratio in sorted(set(found) - set(range(FIRST_RATIO, LAST_RATIO + 1))):
+        problems.append(f"{ratio}/4 is not a target")
+    if problems:
+        raise BenchError("band search: " + ", ".join(problems))
 
 
 def divider_check(sim, frequency):
@@ -346,10 +365,15 @@ def bands_bench(sim):
     found, fastest = run_search(sim.folder, table)
     rows = search_margins(table, found)
     print("ratio/4  band  fine  fine range (GHz)  margin")
-    for ratio, band, fine, f_bottom, f_top, margin, failed in rows:
+    for ratio, searched, band, fine, f_bottom, f_top, margin, failed in rows:
+        notes = f"  searched at {searched}/4" if searched != ratio else ""
+        notes += "  search failed" if failed else ""
         print(f"  {ratio}/4  band {band}  fine {fine}  {f_bottom / 1e9:.4f} to {f_top / 1e9:.4f}  "
-              f"{margin:+.2f} %" + ("  search failed" if failed else ""))
+              f"{margin:+.2f} %{notes}")
+
+    # every target searched at its own ratio
+    check_searches(found)
     divider = divider_check(sim, fastest)
-    print(f"search_margin_pct = {min(row[5] for row in rows):.2f}")
+    print(f"search_margin_pct = {min(row[6] for row in rows):.2f}")
     print(f"search_f_max_ghz = {fastest / 1e9:.4f}")
     print(f"search_div8_ok = {divider}")

@@ -2,7 +2,7 @@
 
 import math
 import pathlib
-import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -64,8 +64,80 @@ def test_search_margins():
     table = [(0, 3.0e9, 3.4e9), (1, 2.8e9, 3.2e9)]
     rows = bands.search_margins(table, {32: (32, 1, 512, False), 31: (31, 0, 100, False)})
     assert [row[0] for row in rows] == [31, 32]
-    assert rows[0][5] == pytest.approx((3.1e9 - 3.0e9) / 3.1e9 * 100)
-    assert rows[1][5] == pytest.approx((3.2e9 - 3.2e9) / 3.2e9 * 100)
+    assert rows[0][6] == pytest.approx((3.1e9 - 3.0e9) / 3.1e9 * 100)
+    assert rows[1][6] == pytest.approx((3.2e9 - 3.2e9) / 3.2e9 * 100)
+
+
+def test_search_margins_own_target():
+    table = [(0, 2.7e9, 3.1e9)]
+    (row,) = bands.search_margins(table, {29: (28, 0, 300, False)})
+    assert row[1] == 28
+    assert row[6] == pytest.approx((2.9e9 - 2.7e9) / 2.9e9 * 100)
+
+
+def every_search():
+    return {ratio: (ratio, 10, 500, False) for ratio in range(bands.FIRST_RATIO,
+                                                              bands.LAST_RATIO + 1)}
+
+
+def test_check_searches():
+    bands.check_searches(every_search())
+
+
+def test_check_searches_failed():
+    found = every_search()
+    found[31] = (31, 10, 500, True)
+    with pytest.raises(bands.BenchError, match="31/4 search failed"):
+        bands.check_searches(found)
+
+
+def test_check_searches_other_ratio():
+    found = every_search()
+    found[29] = (28, 12, 200, False)
+    with pytest.raises(bands.BenchError, match="29/4 was searched at 28/4"):
+        bands.check_searches(found)
+
+
+def test_check_searches_missing_target():
+    found = every_search()
+    del found[35]
+    with pytest.raises(bands.BenchError, match="35/4 has no search"):
+        bands.check_searches(found)
+
+
+def test_check_searches_extra_ratio():
+    found = every_search()
+    found[41] = (41, 0, 900, False)
+    with pytest.raises(bands.BenchError, match="41/4 is not a target"):
+        bands.check_searches(found)
+
+
+def test_failed_search_from_testbench(tmp_path, monkeypatch):
+    lines = []
+    for ratio in range(bands.FIRST_RATIO, bands.LAST_RATIO + 1):
+        if ratio == 31:
+            lines.append("search ratio=31 searched=31 band=14 fine=1023 failed")
+        elif ratio == 33:
+            lines.append("search ratio=33 timeout state=3")
+        else:
+            lines.append(f"search ratio={ratio} searched={ratio} band=10 fine=500")
+    lines += ["search_f_max_hz = 4.100000e+09", "VCD info: $finish called"]
+
+    # stand in for iverilog and vvp with the testbench's own report lines
+    def run(command, **_):
+        print(f"  stand-in for {command[0]}")
+        return subprocess.CompletedProcess(command, 0, stdout="\n".join(lines) + "\n")
+
+    monkeypatch.setattr(bands.subprocess, "run", run)
+    table = [(band, 2.0e9, 3.0e9) for band in range(64)]
+    found, fastest = bands.run_search(tmp_path, table)
+    assert fastest == pytest.approx(4.1e9)
+    assert found[31] == (31, 14, 1023, True)
+    assert 33 not in found
+    with pytest.raises(bands.BenchError) as error:
+        bands.check_searches(found)
+    assert "31/4 search failed" in str(error.value)
+    assert "33/4 has no search" in str(error.value)
 
 
 def synthetic_table():
@@ -77,7 +149,6 @@ def synthetic_table():
     return table
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_logic_search(tmp_path):
     table = synthetic_table()
     found, fastest = bands.run_search(tmp_path, table, window=1)
@@ -92,3 +163,16 @@ def test_logic_search(tmp_path):
         frequency = low + (high - low) * fine / bands.FINE_TOP
         assert frequency == pytest.approx(target, rel=3e-3), f"ratio {ratio}"
     assert fastest >= max(row[2] for row in table if row[0] == found[bands.LAST_RATIO][1])
+
+
+def test_logic_search_gap(tmp_path):
+    table = []
+    for band, low, high in synthetic_table():
+        if 2.95e9 < (low + high) / 2 < 3.3e9:
+            low, high = 1.2 * low, 1.2 * high
+        table.append((band, low, high))
+    found, _ = bands.run_search(tmp_path, table, window=1)
+    print(f"  search at 31/4: {found[31]}")
+    assert found[31][3]
+    with pytest.raises(bands.BenchError, match="31/4 search failed"):
+        bands.check_searches(found)
