@@ -103,11 +103,12 @@ First review
      - major
      - The pair-0 sampler with swapped inputs is aimed at model_lock_fallback, whose bench
        characterises every sampler in place.
-     - The model bench and its [[fault]] entry (tests/faults/sampler_polarity.patch). On a
-       patched copy at typical (the model bench before its characterisation was trimmed) the
-       in-place run read sampler 0 at the wrong polarity, and the model gave 4,944 ppm and
-       253 ps, so both fallback rows failed. signoff cannot count the catch while the row has
-       no figure at the fast corner, so the fault stands on the pending list.
+     - The [[fault]] entry in signoff/ocafracmult.toml applies
+       tests/faults/sampler_polarity.patch and reruns the model bench at every corner, where
+       model_lock_fallback must fail. The model bench now gives that row a figure at every
+       corner, so the fault is no longer on the pending list. On a patched copy at typical (the
+       model bench before its characterisation was trimmed) sampler 0 was read at the wrong
+       polarity, and the model gave 4,944 ppm and 253 ps, so both fallback rows failed.
    * - 10
      - A ratio of 41 or 42 brackets and locks above 4.0 GHz, and a write in the middle of a
        sequence changes the target under it.
@@ -262,10 +263,16 @@ was found in the loop's own waveforms.
 Review of the margins work
 --------------------------
 
-After the wire-load and crossing runs, the netlists were read again and each block was simulated
-alone at the corners and crossings. This review's findings are numbered 21 to 33. The table
-holds those whose part is built or attempted in this revision. Cases 21 and 24 to 33 are not
-entered yet.
+This review came after the logic, the model and the corners had landed, while the margins work
+was under way. The landed netlists were read with short DC and transient runs of single blocks,
+and the code behind the judged figures was read and changed on a copy. Cases 31 to 33 come from
+a further reading of the changed plan. The figures in the failing cases come from those runs on
+copies, from a clean clone's ``bash .ci/run`` of commit 8530dea, or from hand calculation where
+the case says so.
+
+Cases 24 to 29 ask that every judged figure stand on a run of its own bench, and that the tests
+catch a slip of a factor of two or of a sign in the code behind it. Where you change a bench
+named below, rerun its rows at every corner before you rely on the figure.
 
 .. list-table::
    :header-rows: 1
@@ -276,32 +283,163 @@ entered yet.
      - Severity
      - Fix
      - Covered by
+   * - 21
+     - The 10-bit binary fine DAC of one-fin units steps backwards under the specified mismatch.
+       In DC with vring at 0.40 V and 30 seeds at tt, the DNL at code 512 is 19.3 LSB at one
+       sigma and -59 LSB at the worst seed, and the steps at codes 512, 256 and 32 go backwards
+       in 19, 23 and 21 of the 30 seeds. At ss the carries into code 32 step back by 4 LSB with
+       no mismatch at all. The bang-bang tracker dithers across such a step, and the edge then
+       wanders by about 11 ps at a one-sigma carry, or the ring slips.
+     - critical
+     - Two unary segments of equal cells, monotonic by construction. The search sets a coarse
+       count, and track drives a thermometer-coded tracking segment.
+     - Not built yet. The dac bench at every corner (smallest and largest tracking step,
+       tracking range and re-centre jump) comes with the monotonic tracking DAC, and both are
+       on the pending list (monotonic-dac). The product still has the binary DAC.
    * - 22
      - The sampler's NOR latch hung on the StrongARM outputs decn and decp. Both outputs rise
        together for about 30 ps, and the held-high qb, falling through its pull-down, loads only
        decp, so at ss every +1 mV input after a low decision read low. In lock the deciding
        sampler sees a few millivolts, so the detector had memory at its operating point.
      - major
-     - Each StrongARM output drives a small inverter (two p fins, one n fin), and a NAND latch
-       behind the inverters holds q, so the held state loads neither output. The input pair,
-       tail and strobe inverter are unchanged.
-     - sampler_resolves at every corner (sampler bench, which alternates the input's sign from
-       strobe to strobe) and at all four crossings (doc/crossings.md). The loop bench gives the
-       decision margin with the new latch: 21.8, 21.5 and 15.5 ps at tt, ss and ff, as before
-       (doc/wire_load.md, 1x runs).
+     - Each StrongARM output drives a small inverter (two p fins, one n fin), and a NAND
+       set-reset latch behind the inverters holds q, so the held state loads neither output. The
+       input pair, tail and strobe inverter are unchanged. A copy with this latch resolved
+       ±1 mV at ss in 87 to 125 ps.
+     - Built in spice/sampler.sp. sampler_resolves is met at every corner (sampler bench, which
+       alternates the input's sign from strobe to strobe) and at all four crossings
+       (doc/crossings.md). With the new latch, sampler_kick gives 0.558, 0.389 and 0.357 ps at
+       tt, ss and ff, and the loop bench's decision_margin gives 21.8, 21.5 and 15.5 ps, as
+       before (kick and loop benches on the schematic, 1x runs in doc/wire_load.md).
    * - 23
      - The ring's feed follows the supply. The start-up pull-ups, gated by vss, leak 1.85 µA out
        of vbp at ff, Nn2 has 83 mV of drain at ss, and the one-device DAC base carries 90 % of
        the ring current with a gds/ID near 1 per volt, so the DAC current moves 1.10 to 2.27 % per
-       % of vdd. The bias that fixed the first two causes was dropped for a model agreement of 25
-       to 29 %, which came from the model's weak correction and from a 20 to 33 % cut in ring
-       current that moved 29/4 to another band.
+       % of vdd. The bias that fixed the first two causes (0.39 to 0.53 %/%) was dropped for a
+       model agreement of 25 to 29 %, which came from the model's weak correction and from a 20
+       to 33 % cut in ring current that moved 29/4 to another band.
      - major
      - A start-up released once the bias is up, every current-setting device with headroom at ss,
        the DAC base held off its drain voltage, each corner's ring current kept, and the model's
-       series matched to its rate form.
-     - Not in the product. The third recorded attempt removed all three causes with the ring
-       current within 8 % and met supply_sensitivity on the bands bench (0.201, 0.382 and
-       0.205 %/% at tt, ss and ff), but the loop bench at ss missed model_agreement (34.7 %), so
-       the product keeps its bias and the row stays on the pending list
-       (doc/attempts/supply_sensitivity.md). The model's matched series is not built yet.
+       series matched to its rate form (case 26).
+     - Not built yet. The supply-insensitive feed is the repair, and supply_sensitivity (bands
+       bench, every corner and crossing) stays on the pending list after three recorded attempts
+       (doc/attempts/supply_sensitivity.md). The third attempt removed all three causes with the
+       ring current within 8 % and met the row on the bands bench (0.201, 0.382 and 0.205 %/% at
+       tt, ss and ff, schematic, commit 3038bc6), but the loop bench at ss then missed
+       model_agreement (34.7 %), so the product keeps its bias. The holdover row depends on the
+       same feed and is met at ff by 0.02 % (holdover bench, model, 1x run in doc/wire_load.md).
+   * - 24
+     - Several judged figures had no test. On a copy, halving quarter_fit's β factor, flipping
+       the sign of the pull, doubling the lock range, taking max for min in the decision margin
+       or halving the step mismatch each left all 197 tests passing.
+     - major
+     - The step mismatch becomes a function of its own. Tests feed responses of known slope,
+       pull and height, unequal margins in both orders, and bad inputs that must raise.
+     - tests/test_loop_step.py, with quarter_fit and the step mismatch run against responses of
+       known slope, pull and height, in the pytest run of ``make test``.
+
+       STATUS TO CONFIRM
+   * - 25
+     - β, the pull and the decision margin were read at the middle of a 6 to 12 ps decision
+       bracket, across which β at ss runs from 0.506 to 0.385 and the pull from -0.373 to
+       -0.242 %. The coarse pulses were spaced by a mean pull typed in from earlier runs. A rule
+       that narrows the bracket until the figures agree within a tenth of their margin cannot end
+       where the margin is zero (β at ss), and pulses land only within about 3 ps of their
+       targets.
+     - major
+     - A coarse run and an aimed run, a bracket no narrower than the landing accuracy, both ends
+       printed, and each row judged at its worse end. The coarse spacing comes from the bench's
+       own first pulses.
+     - The loop bench prints β, the pull and the decision margin at both ends of the bracket and
+       judges beta_quarter, injection_pull and decision_margin at the worse end, at every corner.
+       The holdover bench runs its model at both ends.
+
+       STATUS TO CONFIRM
+   * - 26
+     - model_agreement did not compare like with like. At tt the transistor base pattern had not
+       settled, and its response at cycles 0, 4 and 8 sat 3 ps low and set the 18.33 %. At ss
+       and ff the model took the plain fitted series, which corrects by 0.38, 0.31 and 0.43 a
+       cycle against the transistors' 0.57, 0.49 and 0.65. A settled test of 0.5 ps alone is
+       tighter than the tracking dither (0.48 to 0.77 ps).
+     - major
+     - Every model run takes the series matched to the rate form, and the base must settle
+       within 0.5 ps plus T_ref·step/β before the step.
+     - The loop bench's model_agreement at every corner, where step_mismatch is taken on a
+       settled base and the model runs with the matched series.
+
+       STATUS TO CONFIRM
+   * - 27
+     - The logic bench ran against model/table_tt.json, fitted before the selector's drivers were
+       resized (a decision instant of 5.66 ps against 9.26 ps in the same CI run, β of 0.474
+       against 0.393), with band ends typed in from an older commit.
+     - major
+     - The logic bench measures its own table on transistors at typical in the same run.
+     - The logic bench rows (logic_bench, logic_cases), with the table measured in the logic
+       bench's own run.
+
+       STATUS TO CONFIRM
+   * - 28
+     - band_search ignored each search's failed flag and scored a search that ran at another
+       ratio against that ratio's target. A table with 31/4 marked failed gave a margin of 0.0,
+       which passed.
+     - moderate
+     - Every target from 2.4 to 4.0 GHz in 100 MHz steps (24/4 to 40/4) must have its own search
+       at its own ratio. A failed search, a search at another ratio, or a target with no search
+       fails the bench with no figure, and every margin is taken against its ratio's own target.
+     - Built in this revision. The bands bench (band_search) at every corner still prints the
+       table of margins and then fails on any such search. tests/test_bands.py covers each way
+       to fail (test_check_searches_failed, test_check_searches_other_ratio,
+       test_check_searches_missing_target), the testbench's own report lines
+       (test_failed_search_from_testbench), and a table with no band at 3.1 GHz, on which the
+       logic's search itself fails (test_logic_search_gap).
+   * - 29
+     - The model bench's cold start to 8 was a preset start through the registers, because at
+       window shift 3 the logic's fine search lands about 1 % off.
+     - moderate
+     - The cold starts run the sequencer's own search from reset, on windows that land inside
+       the lock range.
+     - The model bench's model_lock_fallback at every corner, with cold starts from reset that
+       run the sequencer's own search.
+
+       STATUS TO CONFIRM
+   * - 30
+     - The injection is weakest at ss (β of 0.489 at the 1x wire load and 0.40 at 2x), and the
+       pulse width grows by 10 to 14 ps at 2x, so the slow corner's model locks fail at 2x. The
+       lvt switch gives 0.64 mS at ss, where an slvt switch of the same size gives 0.81 mS.
+     - medium
+     - An slvt switch sized on the loop bench, and a pulse width set by an explicit timing
+       capacitor several times the node's load.
+     - Not built yet. This waits until the whole specification is built, and beta_quarter stays
+       on the pending list after its recorded attempts (doc/attempts/beta_quarter_slow.md). The
+       wire-load report (doc/wire_load.md) shows the slow corner's misses at 2x.
+   * - 31
+     - With a binary coarse segment, a re-centre across its major carry moves the ring by one
+       step plus 0.25 % of f at one sigma (0.74 % at 3 sigma), against a quarter lock range of
+       0.54 % at ss. The ring slips, and where it holds, the tracking code can ping-pong across
+       the carry. A re-centre fired by a supply step's transient adds to the step.
+     - critical
+     - A unary coarse segment, a re-centre jump at the worst seed of at most a third of the
+       corner's lock range, and a re-centre only while track runs at its tracking gain.
+     - Not built yet. The dac bench row on the re-centre jump, the model's drift run across a
+       re-centre and the logic bench's re-centre cases come with the monotonic tracking DAC
+       (monotonic-dac on the pending list).
+   * - 32
+     - ±1 % in steps of 0.015 % needs at least 134 unary cells, and 250 to 320 with one-fin
+       cells near weak inversion. At four devices a cell the loop's 700 devices double, the loop
+       bench passes 30 minutes a corner, and CI nears 370 core-minutes.
+     - critical
+     - A tracking span of ±0.6 % and several coarse cells, gate-switched cells, at most about
+       200 more devices in the whole loop, and the pilot run again before the benches are sized.
+       Runs that do not fit move to make targets.
+     - Not built yet. The device count, the pilot run and the CI time (doc/simulation_time.md)
+       are checked when the monotonic tracking DAC is built (monotonic-dac on the pending list).
+   * - 33
+     - With the repaired bias, a 1 % supply step holds quarter lock at tt and ff (0.39 % against a
+       lock range of 0.70 to 0.81 %) and sits on the edge at ss (0.53 % against 0.54 %), so
+       logic and mux cases that expect the lost-lock exit fail or decide by dither.
+     - major
+     - A supply-step case passes either with the lock held and no miss, or with the lost-lock
+       exit, an acknowledged stop and a relock with no runt. The model forces each outcome once.
+     - Not built yet. It comes with the supply-insensitive feed of case 23. Until then the logic
+       bench's supply_step case accepts only the lost-lock exit, and the mux bench is not built.
