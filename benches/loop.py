@@ -439,8 +439,7 @@ def model_settle(sim, table, band, fine, name="settle"):
     """The model settling from the preset code and start phase, then a reference step."""
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
-    if not (folder / "ring_ilo.osdi").is_file():
-        deck.compile_ring(folder)
+    deck.compile_ring(folder)
     inject = deck.START + 2 * deck.REF_PERIOD
     cycles = MODEL_SETTLE + STEP_AFTER + 2
     run = {"name": name, "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
