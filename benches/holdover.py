@@ -22,10 +22,10 @@ STEPS = (+1, -1)
 SUPPLY_STEP = 0.01
 SUPPLY_RAMP = 1e-9
 
-# Quarter phase response: 5 coarse pulses, then 2 that split the coarse decision bracket in
-# three, the first pulse of each run 2.45 ns after the start. With one of the two aimed into a
-# gap instead, the bracket stayed 14 ps wide.
-RESPONSE_POINTS = 9
+# Quarter phase response: 5 coarse pulses, then 3 that split the coarse decision bracket in
+# four, the first pulse of each run 2.45 ns after the start. With two, the bracket at ff stayed
+# 9 ps wide.
+RESPONSE_POINTS = 10
 RESPONSE_LEAD = 2.45e-9
 
 # Model runs: a preset at 29/4 with the lock window an eighth of the product's, the reference

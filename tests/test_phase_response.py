@@ -310,3 +310,13 @@ def test_reference_edges_start_at_the_lead():
     assert edges[0] == pytest.approx(2.45e-9)
     assert np.diff(edges) == pytest.approx(np.full(3, round(pr.SPACING / PERIOD) * PERIOD + 20e-12))
     assert pr.reference_edges(PERIOD, 0.0, np.zeros(1))[0] == pytest.approx(pr.FIRST_EDGE)
+
+
+def test_three_dense_targets_all_split_the_bracket():
+    print("three aimed pulses inside a coarse bracket")
+    x, s = sine_curve(4, middle=5.0)
+    crossed = x < 0.0
+    low, high = pr.flip_bracket(x, crossed)
+    targets = pr.dense_targets(x, s, crossed, SPAN_PS, 3)
+    quarter = (high - low) / 4
+    assert np.sort(targets) == pytest.approx([low + quarter, low + 2 * quarter, low + 3 * quarter])
