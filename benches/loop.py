@@ -39,14 +39,14 @@ MODEL_SETTLE = 320
 
 # Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
 # step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The start
-# lands up to about 27 ps from the transistors' own lock point, and with nine cycles before the
-# step the last pattern still moved by 3 to 6 ps against the one before it at tt, so the run
-# settles for 13 and the bench fails unless its last two patterns before the step agree
-# within SETTLED_PS and one tracking step's dither (a fine step over beta, in time).
+# lands 20 to 30 ps from the transistors' own lock point, where the phase response is flat, and
+# at tt the pattern still moved by 2.5 ps at cycle 9 and by 1.5 ps at cycle 10. The run
+# therefore settles for 15 cycles, and the bench fails unless its last two patterns before the
+# step agree within SETTLED_PS and one tracking step's dither (a fine step over beta, in time).
 # The output count is read over four reference cycles opening at the edge of the settled
 # pattern that lies farthest from an output edge. At ff the pattern puts an output edge 4 ps
 # after one reference edge, and a window opening there lost that edge while the start settled.
-LOCK_PRE = 13
+LOCK_PRE = 15
 STEP_AFTER = 10
 SETTLED_PS = 0.5
 STEP = 20e-12
@@ -391,8 +391,11 @@ def model_series(series, response, where_ps):
     period = response["period"]
     where = (-4 * where_ps / (period * 1e12)) % 1.0
     width = float(np.mean(response["width_ps"])) * 1e-12
+    phases = (-4 * np.asarray(response["crossing_ps"]) / (period * 1e12)) % 1.0
+    shifts = np.asarray(response["shift_ps"]) / (period * 1e12)
     try:
-        matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where)
+        matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
+                                               phases, shifts)
     except ValueError as error:
         raise BenchError(str(error)) from error
     before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where)
@@ -435,15 +438,35 @@ def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
     }
 
 
-def model_settle(sim, table, band, fine, name="settle"):
-    """The model settling from the preset code and start phase, then a reference step."""
+def pulled_code(table, pull_pct):
+    """Fine code whose free-running frequency the pull (in % of the reference period) brings
+    to 29/4, on the table's fine curve."""
+    target = LOOP_NUM / LOOP_DEN * REF_HZ * (1 - pull_pct / 100) / table["f0"] - 1
+    gain, curve = table["fine_gain"], table["fine_curve"]
+    offset = target / gain
+    for _ in range(8):
+        offset -= (gain * offset + curve * offset**2 - target) / (gain + 2 * curve * offset)
+    return int(round(table["fine"] + offset))
+
+
+def model_settle(sim, table, band, fine, name="settle", pull_pct=None):
+    """The model settling from a preset code and the start phase, then a reference step.
+
+    The series is matched to the transistors only near the decision instant, and far from it
+    the match can bend the curve enough to stop the model taking up the pull (at ss the late
+    end's match held the code at the free-running preset for the whole run). The run therefore
+    starts at the code that the pull at the decision instant brings to 29/4, as the model
+    bench's quarter runs do, and settles from the start phase's error.
+    """
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
     deck.compile_ring(folder)
     inject = deck.START + 2 * deck.REF_PERIOD
     cycles = MODEL_SETTLE + STEP_AFTER + 2
+    start = fine if pull_pct is None else pulled_code(table, pull_pct)
+    print(f"model settling run {name}: starts at fine {start}", flush=True)
     run = {"name": name, "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
-           "inject_at": inject, "fine_init": fine, "step": (MODEL_SETTLE, STEP),
+           "inject_at": inject, "fine_init": start, "step": (MODEL_SETTLE, STEP),
            "phase0": deck.phase_zero(table, inject, START_PHASE_DEG / 360.0)}
     edges, ref_edges, data = deck.run_loop(model_sim, table, run)
     start = ref_edges[MODEL_SETTLE - LOOP_WINDOW - 1]
@@ -480,7 +503,8 @@ def two_run(sim):
     build_logic(sim)
     tables, figures = quarter_table(sim, band, fine)
     names = ("settle_early", "settle_late")
-    settled = [model_settle(sim, table, band, fine, name) for table, name in zip(tables, names)]
+    settled = [model_settle(sim, table, band, fine, name, end["pull_pct"])
+               for table, name, end in zip(tables, names, figures["ends"])]
 
     # start the transistors between the two settled codes, the ring at the bracket's middle
     code = int(round(np.mean([run["code"] for run in settled])))

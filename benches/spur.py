@@ -467,7 +467,10 @@ def spur_bench(sim):
     where = (-4 * figures["decision_ps"] / period_ps) % 1.0
     pulse_width = float(np.mean(response["width_ps"])) * 1e-12
     try:
-        matched, harmonic = fit.matched_series(series, pulse_width, deck.PULSE_EDGE, period, where)
+        matched, harmonic = fit.matched_series(
+            series, pulse_width, deck.PULSE_EDGE, period, where,
+            (-4 * np.asarray(response["crossing_ps"]) / period_ps) % 1.0,
+            np.asarray(response["shift_ps"]) / period_ps)
     except ValueError as error:
         raise BenchError(str(error)) from error
     plain_beta = fit.rate_form_beta(series, pulse_width, deck.PULSE_EDGE, period, where)

@@ -311,14 +311,21 @@ def rate_form_beta(series, width, edge, period, where, order=4, delta=1e-3):
     return float(-order * (values[1] - values[0]) / (2 * delta))
 
 
-def matched_series(series, width, edge, period, where, order=4, floor=MATCHED_FLOOR):
+def matched_series(series, width, edge, period, where, phases, shifts, order=4,
+                   floor=MATCHED_FLOOR):
     """The series matched through the model's rate form at where, and the harmonic used.
 
-    Of the first and second harmonics, the one whose match leaves the model ring fastest during
-    a pulse is kept. At the fast corner the first harmonic deepened the quarter response 20 ps
-    from the lock point until the ring's phase stopped there. Raises ValueError when neither
-    matches or the match slows the ring below floor of its rate.
+    Of the first and second harmonics, the one whose rate-form shifts lie nearest the measured
+    shifts (phases and shifts in cycles, as the series is indexed) is kept. Matching at one
+    point can bend the curve far from it: at the fast corner the first harmonic once deepened
+    the quarter response 20 ps from the lock point until the ring's phase stopped there, and at
+    the slow corner the second flattened it until the model never acquired. Raises ValueError
+    when neither matches or the match slows the ring below floor of its rate.
     """
+    phases = _finite("phases", phases, minimum=4)
+    shifts = _finite("shifts", shifts, minimum=4)
+    if phases.size != shifts.size:
+        raise ValueError(f"{phases.size} phases against {shifts.size} shifts")
     found, errors = [], []
     for harmonic in (1, 2):
         try:
@@ -326,10 +333,13 @@ def matched_series(series, width, edge, period, where, order=4, floor=MATCHED_FL
         except ValueError as error:
             errors.append(f"harmonic {harmonic}: {error}")
             continue
-        found.append((slowest_rate(matched, width, period), harmonic, matched))
+        if slowest_rate(matched, width, period) < floor:
+            errors.append(f"harmonic {harmonic}: slows the ring below {floor:.2f} of its rate")
+            continue
+        moved = rate_form_shift(matched, width, edge, period, phases, order=order)
+        found.append((float(np.sqrt(np.mean((moved - shifts)**2))), harmonic, matched))
     if not found:
         raise ValueError("the model's rate form matches the phase response with neither "
                          "harmonic (" + "; ".join(errors) + ")")
-    _, harmonic, matched = max(found, key=lambda item: item[0])
-    check_rate(matched, width, period, "matched phase response", floor=floor)
+    _, harmonic, matched = min(found, key=lambda item: item[0])
     return matched, harmonic

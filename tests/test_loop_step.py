@@ -239,3 +239,14 @@ def test_pattern_drift_finds_the_largest_move_and_its_cycle():
     assert loop.pattern_drift(wrapped, 12, PERIOD)[0] == pytest.approx(-0.2e-12)
     with pytest.raises(ValueError):
         loop.pattern_drift(offsets, 7, PERIOD)
+
+
+def test_pulled_code_lands_where_the_pull_brings_the_ring_to_29_4():
+    print("start code that the pull brings to 29/4 on a curved fine line")
+    table = {"f0": 2.9e9, "fine": 400, "fine_gain": 1.3e-4, "fine_curve": -1e-8}
+    code = loop.pulled_code(table, -0.3)
+    offset = code - 400
+    frequency = 2.9e9 * (1 + 1.3e-4 * offset - 1e-8 * offset**2)
+    assert frequency * (1 - 0.3 / 100) == pytest.approx(2.9e9, rel=1.3e-4)
+    assert code > 400
+    assert loop.pulled_code(table, 0.0) == 400

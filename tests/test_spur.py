@@ -299,11 +299,14 @@ def test_alone_order_matches_at_twice_the_ring_phase():
     print("A alone: the series indexed at twice the ring phase, matched there")
     series, width, edge, period, where = quarter_series(), 34e-12, 3e-12, 345e-12, 0.3
     small = quarter_series(0.0, 1e-5, 0.0)
-    phases = np.linspace(0, 1, 9, endpoint=False)
-    shift = fit.rate_form_shift(small, width, 0.0, period, phases, order=2)
-    assert shift == pytest.approx(1e-5 * np.sinc(2 * width / period) * np.cos(2 * math.pi * phases),
+    grid = np.linspace(0, 1, 9, endpoint=False)
+    shift = fit.rate_form_shift(small, width, 0.0, period, grid, order=2)
+    assert shift == pytest.approx(1e-5 * np.sinc(2 * width / period) * np.cos(2 * math.pi * grid),
                                   abs=2e-8)
-    matched, harmonic = fit.matched_series(series, width, edge, period, where, order=2)
+    phases = np.linspace(0, 1, 12, endpoint=False)
+    measured = fit.fourier_eval(series, phases)
+    matched, harmonic = fit.matched_series(series, width, edge, period, where, phases, measured,
+                                           order=2)
     values = fit.rate_form_shift(matched, width, edge, period, [where - 1e-3, where, where + 1e-3],
                                  order=2)
     assert harmonic in (1, 2)
@@ -314,3 +317,23 @@ def test_alone_order_matches_at_twice_the_ring_phase():
         -2 * fit.fourier_slope(series, where), rel=1e-3)
     with pytest.raises(ValueError):
         fit.rate_form_shift(series, width, edge, period, [0.0], order=3)
+
+
+def test_matched_series_keeps_the_harmonic_nearest_the_measured_shifts():
+    print("of the two matches, the one whose shifts lie nearer the measured points")
+    series = quarter_series(-0.03, 0.0, 0.03)
+    series["sin"][1] = 0.004
+    width, edge, period, where = 34e-12, 3e-12, 345e-12, 0.15
+    phases = np.linspace(0, 1, 10, endpoint=False)
+    measured = fit.fourier_eval(series, phases)
+    matched, harmonic = fit.matched_series(series, width, edge, period, where, phases, measured)
+    distances = {}
+    for trial in (1, 2):
+        candidate = fit.match_rate_form(series, width, edge, period, where, trial)
+        moved = fit.rate_form_shift(candidate, width, edge, period, phases)
+        distances[trial] = np.sqrt(np.mean((moved - measured)**2))
+    assert harmonic == min(distances, key=distances.get)
+    with pytest.raises(ValueError):
+        fit.matched_series(series, width, edge, period, where, phases[:3], measured[:3])
+    with pytest.raises(ValueError):
+        fit.matched_series(series, width, edge, period, where, phases, measured[:-1])
