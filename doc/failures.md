@@ -488,3 +488,26 @@ it) carry less there while the base keeps its current, and the smallest fine ran
 ff_0p735v_m40c is 10.5 % of f in the bands bench against the block's first target of 12 %. The
 band overlap stays above 50 % and the search margin at 3.11 %, so no row moves. It is not fixed
 in that attempt, which the product does not carry.
+
+## Model that never took up the pull after matching
+With the quarter series matched to the model's rate form at the late end of the decision
+bracket, the loop bench's settling run at ss_0p665v_125c held the fine code at the free-running
+preset (496) for all 332 cycles and ended 4,558 ppm off, and at ff_0p735v_m40c 7,671 ppm off,
+while the early end locked at both corners. The match adds a constant and one harmonic that are
+exact only at the decision instant. Of the two harmonics the bench kept the one that left the
+ring fastest during a pulse, which at ss was the second, and that flattened the curve from -29
+to -14 ps after the pulse centre to within 1 ps, so a ring slipping through it gave track as
+many early as late decisions and the code dithered by 4 LSB about the preset. The match is now
+the harmonic whose rate-form shifts lie nearest the measured points, and the settling run
+starts at the code that the pull at the decision instant brings to 29/4, so the model is used
+near the lock point where it is matched.
+
+## Transistor run's base pattern still moving at the step
+The base pattern of the transistor run started in lock was taken from cycles 5 to 8. At
+tt_0p70v_25c it still moved by 2.5 ps at cycle 9 and 1.5 ps at cycle 10 against the pattern four
+cycles earlier, because the start lands 20 to 30 ps from the lock point on a flat part of the
+phase response, and in the clean clone before this revision the response after the step sat 3
+ps below the model's at every cycle. The run now settles for 15 cycles, and the bench fails
+unless the last two patterns before the step agree within 0.5 ps and one tracking step's dither.
+At ss the same check found a run started between a locked and an unlocked model's codes (513
+against 528) drifting by up to 13 ps, which the start above removed.
