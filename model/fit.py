@@ -262,8 +262,10 @@ def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
     return theta - (phases / order + frequency * end)
 
 
-def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12, order=4):
-    """Series whose rate-form shift matches series in value and slope at ring phase where.
+def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12, order=4,
+                    reference=None):
+    """Series whose rate-form shift matches reference (series itself by default) in value and
+    slope at ring phase where.
 
     A constant and one harmonic that passes through zero at where are added and found by Newton
     steps, because the loop only visits the neighbourhood of its lock point, where the pull and
@@ -273,6 +275,7 @@ def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=1
         raise ValueError(f"harmonic {harmonic} is not in 1 to {HARMONICS}")
     index, angle = int(harmonic) - 1, 2 * math.pi * harmonic * where
     delta = 2e-3
+    target = series if reference is None else reference
 
     def adjusted(offset, amount):
         result = {"c0": series["c0"] + offset, "cos": np.array(series["cos"], dtype=float),
@@ -285,8 +288,8 @@ def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=1
         trial = adjusted(offset, amount)
         values = rate_form_shift(trial, width, edge, period, [where - delta, where, where + delta],
                                  order=order)
-        value = float(values[1] - fourier_eval(series, where))
-        slope = float((values[2] - values[0]) / (2 * delta) - fourier_slope(series, where))
+        value = float(values[1] - fourier_eval(target, where))
+        slope = float((values[2] - values[0]) / (2 * delta) - fourier_slope(target, where))
         return np.array([value, slope])
 
     guess = np.zeros(2)
@@ -311,25 +314,87 @@ def rate_form_beta(series, width, edge, period, where, order=4, delta=1e-3):
     return float(-order * (values[1] - values[0]) / (2 * delta))
 
 
-def matched_series(series, width, edge, period, where, phases, shifts, order=4,
-                   floor=MATCHED_FLOOR):
-    """The series matched through the model's rate form at where, and the harmonic used.
+def _packed(series):
+    return np.concatenate([[series["c0"]], series["cos"], series["sin"]])
 
-    Of the first and second harmonics, the one whose rate-form shifts lie nearest the measured
-    shifts (phases and shifts in cycles, as the series is indexed) is kept. Matching at one
-    point can bend the curve far from it: at the fast corner the first harmonic once deepened
-    the quarter response 20 ps from the lock point until the ring's phase stopped there, and at
-    the slow corner the second flattened it until the model never acquired. Raises ValueError
-    when neither matches or the match slows the ring below floor of its rate.
+
+def _unpacked(values):
+    return {"c0": float(values[0]), "cos": np.array(values[1:HARMONICS + 1]),
+            "sin": np.array(values[HARMONICS + 1:])}
+
+
+def rate_form_fit(series, width, edge, period, phases, shifts, order=4, iterations=40):
+    """Series whose rate-form shifts fit the measured shifts, starting from their plain fit.
+
+    The model spreads each pulse's shift over the pulse as a rate, which smooths the curve and,
+    on the quarter responses, cut the per-cycle correction from 0.57 to 0.38 at typical. The
+    series is found by damped Gauss-Newton steps with the plain fit's own curvature penalty.
+    Raises ValueError when the steps do not settle.
     """
     phases = _finite("phases", phases, minimum=4)
     shifts = _finite("shifts", shifts, minimum=4)
     if phases.size != shifts.size:
         raise ValueError(f"{phases.size} phases against {shifts.size} shifts")
+    weight = float(series.get("weight", 0.0)) * phases.size
+    roughness = np.concatenate([[0.0], np.arange(1, HARMONICS + 1)**4.0,
+                                np.arange(1, HARMONICS + 1)**4.0])
+
+    def residual(values):
+        return rate_form_shift(_unpacked(values), width, edge, period, phases, order=order) \
+            - shifts
+
+    def cost(values, errors):
+        return float(errors @ errors + weight * np.sum(roughness * values**2))
+
+    values = _packed(series)
+    errors = residual(values)
+    damping = 1e-6
+    step = np.full(values.size, np.inf)
+    for _ in range(iterations):
+        jacobian = np.empty((phases.size, values.size))
+        for k in range(values.size):
+            trial = values.copy()
+            trial[k] += 1e-5
+            jacobian[:, k] = (residual(trial) - errors) / 1e-5
+        normal = jacobian.T @ jacobian + weight * np.diag(roughness)
+        gradient = jacobian.T @ errors + weight * roughness * values
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            trial = values - step
+            trial_errors = residual(trial)
+            if cost(trial, trial_errors) <= cost(values, errors) or damping > 1e6:
+                break
+            damping *= 10
+        values, errors = trial, trial_errors
+        damping = max(damping / 10, 1e-9)
+        if np.max(np.abs(step)) < 1e-8:
+            return _unpacked(values)
+    raise ValueError(f"the rate-form fit did not settle in {iterations} steps "
+                     f"(last step {np.max(np.abs(step)):.1e} cycles)")
+
+
+def matched_series(series, width, edge, period, where, phases, shifts, order=4,
+                   floor=MATCHED_FLOOR):
+    """The model's series for a measured phase response, matched at where, and the harmonic
+    used to match it.
+
+    The series is first fitted so that its rate-form shifts lie on the measured points
+    (rate_form_fit), then matched in value and slope at where (match_rate_form). Of the first
+    and second harmonics, the one whose rate-form shifts then lie nearest the measured points is
+    kept, because matching at one point bends the curve elsewhere (at ss a match of the plain
+    fit flattened the quarter response until the model never acquired). Raises ValueError when
+    neither matches or the match slows the ring below floor of its rate.
+    """
+    phases = _finite("phases", phases, minimum=4)
+    shifts = _finite("shifts", shifts, minimum=4)
+    if phases.size != shifts.size:
+        raise ValueError(f"{phases.size} phases against {shifts.size} shifts")
+    fitted = rate_form_fit(series, width, edge, period, phases, shifts, order=order)
     found, errors = [], []
     for harmonic in (1, 2):
         try:
-            matched = match_rate_form(series, width, edge, period, where, harmonic, order=order)
+            matched = match_rate_form(fitted, width, edge, period, where, harmonic, order=order,
+                                      reference=series)
         except ValueError as error:
             errors.append(f"harmonic {harmonic}: {error}")
             continue

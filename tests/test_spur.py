@@ -337,3 +337,24 @@ def test_matched_series_keeps_the_harmonic_nearest_the_measured_shifts():
         fit.matched_series(series, width, edge, period, where, phases[:3], measured[:3])
     with pytest.raises(ValueError):
         fit.matched_series(series, width, edge, period, where, phases, measured[:-1])
+
+
+def test_rate_form_fit_puts_the_model_shifts_on_the_measured_points():
+    print("series whose rate form reproduces shifts made by a known series")
+    width, edge, period = 34e-12, 3e-12, 345e-12
+    truth = quarter_series(-0.03, 0.01, 0.035)
+    truth["sin"][1] = 0.006
+    phases = np.linspace(0, 1, 12, endpoint=False) + 0.013
+    measured = fit.rate_form_shift(truth, width, edge, period, phases)
+    plain = fit.fourier_fit(phases, measured)
+    before = fit.rate_form_shift(plain, width, edge, period, phases)
+    fitted = fit.rate_form_fit(plain, width, edge, period, phases, measured)
+    after = fit.rate_form_shift(fitted, width, edge, period, phases)
+    assert np.max(np.abs(before - measured)) > 1e-3
+    assert after == pytest.approx(measured, abs=2e-4)
+    with pytest.raises(ValueError):
+        fit.rate_form_fit(plain, width, edge, period, phases, measured[:-1])
+    with pytest.raises(ValueError):
+        fit.rate_form_fit(plain, width, edge, period, phases[:3], measured[:3])
+    with pytest.raises(ValueError):
+        fit.rate_form_fit(plain, width, edge, period, phases, measured, iterations=0)
