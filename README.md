@@ -96,15 +96,29 @@ Registers are written on the rising edge of `ref` with `reg_sel` and `reg_we` hi
 
 The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
 settled run with a 40-cycle window takes over 30 minutes a corner. The loop bench therefore
-runs the specification's two-run form at every corner. The first run is the model fitted at that
-corner to transistor runs made in the same bench (fine slope, and the phase response of one pulse
-with A and B fired together), which starts from the free-running code 150 degrees past A
-rising, settles for 320 reference cycles, and gives the frequency error and the wander over the
-last 40. The second run is the transistor loop with the tracking RTL, started in lock at the
-model's settled code with A rising at the sampler's decision instant, which shows the output
-count over whole four-cycle patterns and the correction after a 20 ps reference step. The same
-step in the model gives the agreement row. `make loop-corners` runs the whole transistor loop
-at every corner instead, and doc/loop_corners.md records its results.
+runs the specification's two-run form at every corner.
+
+The bench first measures, on transistors at the preset codes, the fine slope and the phase
+response of one pulse with A and B fired together: five coarse pulses spread over a crossing
+spacing, then five aimed pulses, four of them splitting the coarse decision bracket. The
+decision instant is known only to within the final bracket (4 to 11 ps wide), so β, the pull and
+the decision margin are read at both of its ends, and each row is judged at the end where it is
+worse. The lock range is the height of the response and is the same at both ends.
+
+The first run is the model at each end of the bracket. Its series is fitted so that the model's
+own rate form (the shift spread over the pulse) reproduces the measured shifts, then matched in
+value and slope at that end's decision instant. Without that, the model's correction was 0.38,
+0.31 and 0.43 against the transistors' 0.57, 0.49 and 0.65. Each model run starts at the code
+that the pull at its decision instant brings to 29/4, 150 degrees past A rising, settles for
+320 reference cycles, and gives the frequency error and the wander over the last 40, then takes
+a 20 ps reference step. The second run is the transistor loop with the tracking RTL, started at
+the mean of the two settled codes with A rising at the middle of the bracket. It settles for 15
+cycles, and the bench fails unless its last two four-cycle patterns before the step agree
+within 0.5 ps plus one tracking step's dither. The run then takes the same 20 ps step, which
+gives the output count over whole four-cycle patterns, the correction's sign, and, against the
+model at each end, the agreement row (the worse end's). Every figure that the bench prints
+names the run that made it. `make loop-corners` runs the whole transistor loop at every corner
+instead, and doc/loop_corners.md records its results.
 
 ## Logic bench
 
