@@ -18,6 +18,7 @@ import measure  # noqa: E402
 from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, REF_HZ, REF_PERIOD,  # noqa: E402
                        BenchError, Simulator, environment, free_frequency,
                        preset_codes)
+import logic_cases  # noqa: E402
 import phase_response  # noqa: E402
 import sampler_offset  # noqa: E402
 import deck  # noqa: E402
@@ -31,20 +32,14 @@ FINE_PROBE = 256
 # Model runs
 WINDOW = 40
 QUARTER_TARGET = 29 / 4 * REF_HZ
-COLD_PHASES = (0.0, 0.5, 0.25)
-COLD_CYCLES = 450
-TRACK_CYCLES = 300
 DRIFT = 5e-4
 DRIFT_SETTLE = 150
 DRIFT_CYCLES = 300
 STEP_SETTLE = 200
 
 # The 29/4 runs take a 30 ps step ceiling, which moves the drift wander by 0.03 ps and the step
-# response by 0.02 ps at most. The cold starts take 10 ps: against 3 ps the wander moved by
-# 0.003 ps at tt and ff, and the 40-cycle frequency error by 0.002 ppm at ff but 3 ppm at tt,
-# where the window's end edges moved by 0.3 ps.
+# response by 0.02 ps at most.
 QUARTER_STEP = 30e-12
-COLD_STEP = 10e-12
 
 # Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
 # runs (transistors, injection off) at the corners' own wire load. A run at another wire load
@@ -64,14 +59,21 @@ RESPONSE_POINTS = 12
 RESPONSE_LEAD = 2.45e-9
 BAND_PROBE = 4
 
-# Register writes that start the whole logic from the codes found on transistors, with the
-# lock window an eighth of the product's. With windows that short the logic's own fine search
-# lands about 1 % off (32-cycle counts), outside the lock range, so the start is a preset.
-WINDOW_ADDRESS = 0x4
-WINDOW_SHIFT = 3
-PRESET_ADDRESS = 0x8
-CONTROL_ADDRESS = 0x0
-PRESET_TRACK = 0x6
+# Cold starts run the sequencer's own band and fine search from reset at window shift 2, with
+# the windows a quarter of the product's, then inject and lock. The last fine windows there
+# count over 1,024 cycles, so one count is 0.1 % of the frequency, inside the 0.14 to 0.16 % that
+# the lock range reaches on the slow side at the corners. At shift 3 a count is 0.2 %. The search
+# ends about 3,280 cycles after the start and the lock detector holds about 260 cycles later.
+# Each band move of the bracket check adds about 150 cycles.
+COLD_PHASES = (0.0, 0.5, 0.25)
+COLD_WINDOW_SHIFT = 2
+COLD_CYCLES = 3700
+
+# In a trial cold start at typical, ceilings of 10, 30 and 100 ps gave the same figures, and 3 ps
+# moved the 40-cycle frequency error from -3.36 to +0.71 ppm and the wander from 0.705 to
+# 0.657 ps at three times the cost. The tracking dithers the edges by about 0.7 ps, which is
+# 7 ppm over the window, so the figure follows any small change of the edges' path.
+COLD_STEP = 30e-12
 
 
 def sampler_reading(response):
@@ -115,7 +117,8 @@ def seeded_offsets(sim):
 
 
 def fit_response(result, polarity):
-    """Phase response of A alone as a series of twice the ring phase, and the timing."""
+    """Phase response of A alone as a series of twice the ring phase, the timing, and the
+    series the model takes, matched through its rate form at the decision instant."""
     period_ps = result["period"] * 1e12
     crossing = np.asarray(result["crossing_ps"], dtype=float)
     shifts = np.asarray(result["shift_ps"], dtype=float) / period_ps
@@ -156,11 +159,33 @@ def fit_response(result, polarity):
     print(f"  decision {decision:+.1f} ps after the pulse centre ({low:+.1f} to {high:+.1f} ps), "
           f"lock region {early:+.1f} to {late:+.1f} ps, "
           f"beta there {beta:.2f}", flush=True)
-    return series_a, series_ab, {
+
+    # match both series through the model's rate form at the decision instant
+    matched = {}
+    for name, series, order in (("A alone", series_a, 2), ("A and B", series_ab, 4)):
+        at = (-order * decision / period_ps) % 1.0
+        try:
+            found, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE,
+                                                 result["period"], at, order=order)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from error
+        before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, result["period"], at,
+                                    order=order)
+        after = fit.rate_form_beta(found, width, deck.PULSE_EDGE, result["period"], at,
+                                   order=order)
+        print(f"  {name}: the model's rate form gives beta {before:.3f} before matching and "
+              f"{after:.3f} after (harmonic {harmonic})", flush=True)
+        matched[name] = (found, before, after)
+    shifts_ps = np.asarray(result["shift_ps"], dtype=float)
+    return matched["A alone"][0], matched["A and B"][0], {
         "decision_ps": decision, "bracket_ps": bracket, "beta": beta, "pull_ps": float(pull),
         "lock_early_ps": early, "lock_late_ps": late, "lock_height_ps": height,
+        "shift_low_ps": float(np.min(shifts_ps)), "shift_high_ps": float(np.max(shifts_ps)),
         "strobe_ps": float(np.mean(result["strobe_ps"])),
-        "width_ps": float(np.mean(result["width_ps"]))}
+        "width_ps": float(np.mean(result["width_ps"])),
+        "fit_a": series_a, "fit_ab": series_ab,
+        "model_beta_a": (matched["A alone"][1], matched["A alone"][2]),
+        "model_beta_ab": (matched["A and B"][1], matched["A and B"][2])}
 
 
 def characterise(sim):
@@ -197,6 +222,10 @@ def characterise(sim):
     print(f"fallback_beta = {curve['beta']:.3f}")
     print(f"fallback_pull_pct = {100 * curve['pull_ps'] * 1e-12 / REF_PERIOD:.3f}")
     print(f"decision_after_pulse_ps = {curve['decision_ps']:.2f}")
+    print(f"model_beta_fallback_plain = {curve['model_beta_a'][0]:.3f}")
+    print(f"model_beta_fallback = {curve['model_beta_a'][1]:.3f}")
+    print(f"model_beta_quarter_plain = {curve['model_beta_ab'][0]:.3f}")
+    print(f"model_beta_quarter = {curve['model_beta_ab'][1]:.3f}")
     print(f"sampler_polarity_errors = {sum(1 for value in sampler['polarity'] if value < 0)}")
     print(f"characterisation_s = {seconds:.0f}")
     return table
@@ -220,43 +249,86 @@ def edge_offsets(edges, ref_edges):
     return (measure.edge_before(edges, ref_edges) - ref_edges) * 1e12
 
 
-def cold_start(sim, table, phase0, whole):
-    """Start at 8 in fallback from the codes found on transistors, the ring at phase0.
+def cold_run(phase0, library):
+    """The whole logic from reset, started by a write of the window shift and then of start."""
+    writes = logic_cases.writes_for([(logic_cases.WINDOW, COLD_WINDOW_SHIFT),
+                                     (logic_cases.CONTROL, logic_cases.START)])
+    return {"name": f"cold_{int(round(phase0 * 100)):02d}", "logic": "ctrl",
+            "cycles": COLD_CYCLES, "phase0": phase0, "writes": writes, "library": library,
+            "output_select": True, "raw": True, "max_step": COLD_STEP}
 
-    Returns the frequency error and wander over the last 40 cycles, the capture point and the
-    cycle where the lock detector first held.
+
+def cold_start(sim, table, phase0, library):
+    """Start at 8 in fallback from reset, the ring at phase0, through the sequencer's own search.
+
+    Returns the searched codes, the frequency error and wander over the last 40 cycles, the
+    capture point and the cycle where the lock detector first held.
     """
-    name = f"cold_{int(round(phase0 * 100)):02d}"
-    if whole:
-        period = deck.REF_PERIOD
-        codes = (table["band"] << 10) | table["fine"]
-        run = {"name": name, "logic": "ctrl", "cycles": COLD_CYCLES, "phase0": phase0,
-               "writes": [(deck.START + 4 * period, WINDOW_ADDRESS, WINDOW_SHIFT),
-                          (deck.START + 6 * period, PRESET_ADDRESS, codes),
-                          (deck.START + 8 * period, CONTROL_ADDRESS, PRESET_TRACK)],
-               "max_step": COLD_STEP}
-    else:
-        inject = deck.START + 2 * deck.REF_PERIOD
-        run = {"name": name, "logic": "track", "ratio": 32, "cycles": TRACK_CYCLES,
-               "inject_at": inject, "fine_init": table["fine"],
-               "phase0": deck.phase_zero(table, inject, phase0), "max_step": COLD_STEP}
+    run = cold_run(phase0, library)
+    name = run["name"]
     edges, ref_edges, data = deck.run_loop(sim, table, run)
+    waves = logic_cases.case_waves(data, edges, ref_edges, None)
+
+    # codes of the search, read just before injection turns on
+    if np.any(waves.data["v(cal_failed)"] > 0.5):
+        raise BenchError(f"{name}: the search set cal_failed")
+    gate = waves.rises("v(gate)")
+    if gate.size == 0:
+        raise BenchError(f"{name}: injection never turned on in {COLD_CYCLES} cycles")
+    codes = (waves.code("band", gate[0] - 1e-9), waves.code("fine", gate[0] - 1e-9))
+
+    # lock figures over the last cycles
     start = ref_edges[-(WINDOW + 2)]
     error = measure.freq_error_ppm(edges, ref_edges, 32, 4, WINDOW, start)
     wander = measure.phase_wander_ps(edges, ref_edges, 4, start)
     phases = deck.decision_phase(data["time"], data["v(ph)"], table, run["cycles"])
     capture = int(np.bincount(deck.capture_point(phases[-WINDOW:])).argmax())
-    locked = -1
-    if whole:
-        flags = np.interp(ref_edges, data["time"], data["v(locked)"]) > 0.5
-        locked = int(np.argmax(flags)) if flags.any() else -1
-        if not flags[-1]:
-            print(f"  {name}: the lock detector does not hold at the end of the run", flush=True)
+    flags = waves.flag("v(locked)", ref_edges)
+    locked = int(np.argmax(flags)) if flags.any() else -1
+    if not flags[-1]:
+        print(f"  {name}: the lock detector does not hold at the end of the run", flush=True)
     seconds = sim.seconds[name]
-    print(f"  {name}: capture {capture}, lock at cycle {locked}, {error:+.2f} ppm, "
-          f"wander {wander:.3f} ps, {seconds:.0f} s for {run['cycles']} cycles", flush=True)
-    return {"error": error, "wander": wander, "capture": capture, "locked": locked,
-            "cost": seconds / run["cycles"]}
+    print(f"  {name}: search found band {codes[0]}, fine {codes[1]}, injection at cycle "
+          f"{logic_cases.cycle_of(gate[0])}, capture {capture}, lock at cycle {locked}, "
+          f"{error:+.2f} ppm, wander {wander:.3f} ps, {seconds:.0f} s for {run['cycles']} cycles",
+          flush=True)
+    return {"codes": codes, "error": error, "wander": wander, "capture": capture,
+            "locked": locked, "cost": seconds / run["cycles"]}
+
+
+def lock_range(table):
+    """Free-running offsets from 8 x 400 MHz that injection on A alone holds, from the lowest
+    and highest measured shift."""
+    curve = table["curve"]
+    return (-curve["shift_high_ps"] * 1e-12 / REF_PERIOD,
+            -curve["shift_low_ps"] * 1e-12 / REF_PERIOD)
+
+
+def searched_offset(sim, table, band, fine):
+    """Free-running offset of searched codes from 8 x 400 MHz.
+
+    Inside the characterised band and fine span the model's own tuning holds. Elsewhere the
+    model extrapolates its band line and fine curve, so the codes are run on transistors.
+    """
+    measured = [code for code, _ in table["fine_points"]]
+    if band == table["band"] and min(measured) <= fine <= max(measured):
+        return logic_cases.ring_hz(table, band, fine) / FALLBACK_TARGET - 1, "model"
+    print(f"  band {band}, fine {fine} lies outside the characterised span, so it is run on "
+          "transistors", flush=True)
+    return free_frequency(sim, band, fine) / FALLBACK_TARGET - 1, "transistors"
+
+
+def search_margins(sim, table, results):
+    """Margin of every searched code pair inside the lock range, in % of 8 x 400 MHz."""
+    low, high = lock_range(table)
+    margins = {}
+    for codes in sorted({result["codes"] for result in results}):
+        offset, source = searched_offset(sim, table, *codes)
+        margins[codes] = min(offset - low, high - offset) * 100
+        print(f"  band {codes[0]}, fine {codes[1]}: {offset * 100:+.3f} % from 8 x 400 MHz "
+              f"({source}), lock range {low * 100:+.3f} to {high * 100:+.3f} %, margin "
+              f"{margins[codes]:+.3f} %", flush=True)
+    return margins
 
 
 def quarter_start(table):
@@ -315,19 +387,23 @@ def model_runs(sim, table):
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
     deck.compile_ring(folder)
-    whole = (deck.ROOT / "rtl/ocafracmult_ctrl_cosim.sv").is_file()
-    print(f"model runs with {'the whole logic' if whole else 'the tracking logic'}", flush=True)
+    print("  vlnggen ctrl_model ...", flush=True)
+    library = deck.compile_ctrl_library(folder / "logic")
 
     # start cold towards both capture points
     results = []
     for phase0 in COLD_PHASES:
-        results.append(cold_start(model_sim, table, phase0, whole))
-        if len({result["capture"] for result in results}) == 2 and len(results) >= 2:
+        results.append(cold_start(model_sim, table, phase0, library))
+        if len({result["capture"] for result in results}) == 2:
             break
+    margins = search_margins(sim, table, results)
     captures = sorted({result["capture"] for result in results})
     print(f"fallback_captures_seen = {len(captures)}")
     print(f"fallback_freq_error_ppm = {max(abs(result['error']) for result in results):.3f}")
     print(f"fallback_wander_ps = {max(result['wander'] for result in results):.3f}")
+    cycles = [result["locked"] for result in results]
+    print(f"fallback_lock_cycle = {max(cycles) if min(cycles) >= 0 else -1}")
+    print(f"cold_search_margin_pct = {min(margins.values()):.3f}")
     print(f"model_s_per_ref_cycle = {max(result['cost'] for result in results):.3f}")
 
     # drift with the seeded offsets, then step the reference
@@ -336,15 +412,16 @@ def model_runs(sim, table):
     print("cycle after 20 ps step: edge position, ps")
     for n, value in enumerate(response):
         print(f"  {n:2d} {value:+8.3f}")
+    print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
 
 
 def model_bench(sim):
     table = characterise(sim)
-    (sim.folder / "model_fit.json").write_text(json.dumps(table, indent=1, default=_plain))
+    (sim.folder / "model_fit.json").write_text(json.dumps(table, indent=1, default=json_value))
     model_runs(sim, table)
 
 
-def _plain(value):
+def json_value(value):
     if isinstance(value, np.ndarray):
         return value.tolist()
     if isinstance(value, np.generic):

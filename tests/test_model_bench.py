@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import deck  # noqa: E402
 import fit  # noqa: E402
 
 PERIOD_PS = 312.5
@@ -46,16 +47,43 @@ def response_result(polarity_flip=False):
 
 
 def test_fit_response_keeps_the_curve_and_its_sign():
-    series_a, series_ab, curve = model.fit_response(response_result(), [1] * 6)
+    print("plain fit of A alone against the known curve")
+    _, _, curve = model.fit_response(response_result(), [1] * 6)
+    series_a, series_ab = curve["fit_a"], curve["fit_ab"]
     x = np.array([-40.0, 10.0, 33.0])
     expected = (-5.0 + 4.0 * np.sin(2 * math.pi * 2 * x / PERIOD_PS)) / PERIOD_PS
     assert fit.fourier_eval(series_a, (-2 * x / PERIOD_PS) % 1.0) == pytest.approx(expected,
                                                                                    abs=2e-4)
     assert curve["decision_ps"] == pytest.approx(24.0, abs=2.0)
     assert curve["bracket_ps"][0] < 24.0 < curve["bracket_ps"][1]
+    assert curve["shift_low_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert curve["shift_high_ps"] == pytest.approx(-1.0, abs=0.1)
 
     # A and B together carry twice the mean shift of A alone
     assert series_ab["c0"] == pytest.approx(2 * series_a["c0"], rel=1e-6)
+
+
+def test_fit_response_matches_the_model_at_the_decision_instant():
+    print("series the model takes, through its rate form at the decision instant")
+    result = response_result()
+    matched_a, matched_ab, curve = model.fit_response(result, [1] * 6)
+    width = 34e-12
+    period = PERIOD_PS * 1e-12
+    for matched, plain, order, betas in ((matched_a, curve["fit_a"], 2, curve["model_beta_a"]),
+                                         (matched_ab, curve["fit_ab"], 4,
+                                          curve["model_beta_ab"])):
+        where = (-order * curve["decision_ps"] / PERIOD_PS) % 1.0
+        shift = fit.rate_form_shift(matched, width, deck.PULSE_EDGE, period, [where],
+                                    order=order)
+        assert shift[0] == pytest.approx(float(fit.fourier_eval(plain, where)), abs=1e-5)
+        measured = -order * float(fit.fourier_slope(plain, where))
+        assert betas[1] == pytest.approx(measured, abs=2e-3)
+        assert betas[0] == pytest.approx(fit.rate_form_beta(plain, width, deck.PULSE_EDGE,
+                                                            period, where, order=order))
+
+    # the measured beta stays the plain fit's
+    where = (-2 * curve["decision_ps"] / PERIOD_PS) % 1.0
+    assert curve["beta"] == pytest.approx(-2 * float(fit.fourier_slope(curve["fit_a"], where)))
 
 
 def test_fit_response_reads_a_swapped_sampler_by_its_polarity():
@@ -101,3 +129,36 @@ def test_sampler_reading_from_the_pulse_runs():
 
 def test_sampler_reading_finds_the_swapped_pair():
     assert model.sampler_reading(pulse_reads(reversed_sampler=0))["polarity"] == [-1] + [1] * 5
+
+
+def fitted_table():
+    result = dict(table(), fine_curve=0.0, fine_points=[[405, 0.0], [469, 0.0], [533, 0.0]])
+    result["curve"] = {"shift_low_ps": -12.0, "shift_high_ps": 3.0}
+    return result
+
+
+def test_lock_range_takes_the_measured_shifts():
+    print("lock range of A alone from the lowest and highest shift")
+    low, high = model.lock_range(fitted_table())
+    assert low == pytest.approx(-3.0 / 2500)
+    assert high == pytest.approx(12.0 / 2500)
+
+
+def test_searched_codes_inside_the_characterised_span_use_the_model():
+    print("searched codes inside the measured fine span")
+    offset, source = model.searched_offset(None, fitted_table(), 12, 500)
+    assert source == "model"
+    assert offset == pytest.approx(1.3e-4 * 31, rel=1e-9)
+    margins = model.search_margins(None, fitted_table(), [{"codes": (12, 469)},
+                                                          {"codes": (12, 469)}])
+    assert list(margins) == [(12, 469)]
+    assert margins[(12, 469)] == pytest.approx(3.0 / 2500 * 100)
+
+
+def test_cold_run_searches_from_reset():
+    print("cold start: window shift, then start, and no preset")
+    run = model.cold_run(0.5, "ctrl_model.so")
+    written = [(address, data) for _, address, data in run["writes"]]
+    assert written == [(0x4, 2), (0x0, 0x3)]
+    assert run["name"] == "cold_50"
+    assert run["logic"] == "ctrl" and run["library"] == "ctrl_model.so"
