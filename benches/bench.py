@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command benches of ocafracmult"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -16,7 +15,8 @@ from sampler_offset import sampler_offset_bench  # noqa: E402
 from simulator import Simulator, environment  # noqa: E402
 from spur import spur_bench  # noqa: E402
 
-BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_bench, "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
+BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_bench,
+           "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
            "sampler_offset": sampler_offset_bench, "holdover": holdover_bench,
            "spur": spur_bench}
 
@@ -26,9 +26,6 @@ def main(argv):
         print("usage: bench.py " + "|".join(BENCHES), file=sys.stderr)
         return 2
     try:
-        if argv[1] == "logic":
-            logic_bench(Path(os.environ.get("SIGNOFF_DIR", ".")))
-            return 0
         corner = environment()
         sim = Simulator(corner)
         BENCHES[argv[1]](sim)

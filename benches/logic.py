@@ -1,22 +1,32 @@
 """Logic bench"""
 
+import json
 import re
 import resource
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simulator import ROOT, BenchError, Simulator
+from simulator import BAND_BITS, FINE_TOP, ROOT, BenchError, Simulator, free_frequency
 
+import bands
 import logic_cases
+import model
 import deck
 
 RTL = ["crossing_decode", "track", "fcount", "lockdet", "refmon", "regs", "seq", "ocafracmult_ctrl"]
 
 # Cases run side by side, each ngspice on one thread
 WORKERS = 3
+
+# Band ends of the model's band line, each at the fine end that reaches furthest. The slowest
+# end runs near 1 GHz at typical, so its free run is sized for 0.8 GHz.
+BAND_ENDS = ((0, FINE_TOP), (2**BAND_BITS - 1, 0))
+SLOWEST_END = 0.8e9
+SUPPLY_STEP = 0.01
 
 
 def run_icarus(folder, name, sources):
@@ -51,6 +61,77 @@ def reset_test(folder):
         raise BenchError(f"ctrl_reset_tb: {failed} checks failed")
 
 
+def band_line(table, ends):
+    """Mean relative period step a band of the model's 1/f line through both band ends.
+
+    ends: (band, fine code, frequency). Returns the mean and the step from each end.
+    """
+    slopes = []
+    for band, code, frequency in ends:
+        offset = code - table["fine"]
+        scale = 1 + table["fine_gain"] * offset + table["fine_curve"] * offset**2
+        slopes.append((table["f0"] * scale / frequency - 1) / (band - table["band"]))
+    return sum(slopes) / len(slopes), slopes
+
+
+def supply_gain(sim, band, fine, frequency):
+    """Relative frequency change per relative change of vdd at the table's codes, on the ring
+    with its pair loads as the bands bench measures it.
+
+    The runs at vdd and 1 % either side all take one time step, so that the step's own
+    frequency error cancels, and a collapse in any of them reruns them all at the smaller step.
+    """
+    runs = (("supply_mid", 1.0), ("supply_up", 1 + SUPPLY_STEP),
+            ("supply_down", 1 - SUPPLY_STEP))
+    step = None
+    for _ in range(2):
+        found, steps = {}, set()
+        for name, scale in runs:
+            found[name], used = bands.supply_frequency(sim, name, 1 / frequency, scale, step,
+                                                       band, fine)
+            steps.add(used)
+            step = min(steps)
+        if len(steps) == 1:
+            break
+    else:
+        raise BenchError("the supply runs ended at different time steps")
+    gain = (found["supply_up"] - found["supply_down"]) / found["supply_mid"] / (2 * SUPPLY_STEP)
+    print(f"  supply: {found['supply_mid'] / 1e9:.5f} GHz at vdd, {found['supply_up'] / 1e9:.5f} "
+          f"and {found['supply_down'] / 1e9:.5f} GHz at 1 % up and down, {step * 1e12:.2f} ps "
+          "step", flush=True)
+    return gain
+
+
+def logic_table(sim):
+    """The model's table at this corner, measured on transistors in this run."""
+    begin = time.time()
+    table = model.characterise(sim)
+    near = table["band_period"]
+
+    # band line through the band ends, and the supply gain
+    ends = [(band, code, free_frequency(sim, band, code, slowest=SLOWEST_END))
+            for band, code in BAND_ENDS]
+    table["band_period"], slopes = band_line(table, ends)
+    table["supply_gain"] = supply_gain(sim, table["band"], table["fine"], table["f0"])
+    (Path(sim.folder) / "logic_table.json").write_text(
+        json.dumps(table, indent=1, default=model.json_value))
+
+    # print the table's figures
+    print(f"band line: {near:.5f} a band from bands {table['band']} and "
+          f"{table['band'] + model.BAND_PROBE}, {slopes[0]:.5f} to band {ends[0][0]} and "
+          f"{slopes[1]:.5f} to band {ends[1][0]}", flush=True)
+    print(f"table_f0_ghz = {table['f0'] / 1e9:.5f}")
+    print(f"table_band = {table['band']}")
+    print(f"table_fine = {table['fine']}")
+    print(f"f_band_fast_ghz = {ends[0][2] / 1e9:.4f}")
+    print(f"f_band_slow_ghz = {ends[1][2] / 1e9:.4f}")
+    print(f"band_period = {table['band_period']:.5f}")
+    print(f"band_period_near = {near:.5f}")
+    print(f"supply_gain = {table['supply_gain']:.3f}")
+    print(f"table_s = {time.time() - begin:.0f}")
+    return table
+
+
 def case_folder(folder, case, shared):
     """A run folder of its own for one case, with the ring model copied into it."""
     path = Path(folder) / "model" / case["name"]
@@ -60,10 +141,8 @@ def case_folder(folder, case, shared):
     return sim
 
 
-def model_cases(folder, names=None):
+def model_cases(folder, table, names=None):
     """Every case of the whole logic around the model; returns the failed checks."""
-    table = logic_cases.load_table()
-    print(f"model table: {table['generated']['model_run']}", flush=True)
     cases = [case for case in logic_cases.all_cases(table)
              if names is None or case["name"] in names]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -117,9 +196,12 @@ def model_cases(folder, names=None):
     return failed
 
 
-def logic_bench(folder):
-    reset_test(folder)
-    model_cases(folder)
+def logic_bench(sim):
+    reset_test(sim.folder)
+    table = logic_table(sim)
+    model_cases(sim.folder, table)
     usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"processor time of the bench's own Python: {usage.ru_utime + usage.ru_stime:.0f} s",
           flush=True)
+    print(f"processor_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.0f}")

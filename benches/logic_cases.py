@@ -1,7 +1,6 @@
 """Logic bench cases"""
 
 import copy
-import json
 import math
 import sys
 import time
@@ -13,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import deck  # noqa: E402
 import measure  # noqa: E402
 
-TABLE = deck.ROOT / "model/table_tt.json"
 PERIOD = deck.REF_PERIOD
 FINE_TOP = 2**deck.FINE_BITS - 1
 MIDDLE = 2**(deck.FINE_BITS - 1)
@@ -43,13 +41,6 @@ LOCK_PPM = 20.0
 LOCK_WINDOW = 40
 QUARTER_FLAGS = (1, 1)
 FALLBACK_FLAGS = (0, 1)
-
-
-def load_table(path=TABLE):
-    table = json.loads(Path(path).read_text())
-    if "generated" not in table:
-        raise ValueError(f"{path} was not written by model/export_table.py")
-    return table
 
 
 def scaled_table(table, scale):

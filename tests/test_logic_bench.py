@@ -1,6 +1,5 @@
 # Logic bench helpers
 
-import json
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
-import export_table  # noqa: E402
+import logic  # noqa: E402
 import logic_cases  # noqa: E402
 
 PERIOD = deck.REF_PERIOD
@@ -20,6 +19,18 @@ PERIOD = deck.REF_PERIOD
 def small_table():
     return {"f0": 3.2e9, "band": 12, "fine": 472, "fine_gain": 1.3e-4, "fine_curve": 0.0,
             "band_period": 0.04}
+
+
+def series(c0=0.0, first=0.0):
+    return {"c0": c0, "cos": [0.0] * 8, "sin": [first] + [0.0] * 7}
+
+
+def model_table():
+    """A table with every key the cases and the deck read, shaped as the bench measures it."""
+    return dict(small_table(), vdd=0.7, supply_gain=0.66, swing=1.4, vcm=0.18,
+                polarity=[1] * 6, response_a=series(0.002, -0.01),
+                response_ab=series(0.004, -0.02), curve={"width_ps": 34.0},
+                timing={"pulse_centre": 55e-12, "decision": 9e-12})
 
 
 def test_gap_window_drops_whole_cycles():
@@ -127,33 +138,19 @@ def test_writes_fall_on_reference_edges():
     assert [(address, data) for _, address, data in writes] == [(1, 29), (4, 2)]
 
 
-def test_export_table_puts_the_band_line_through_both_ends(tmp_path):
-    fit = dict(small_table(), corner="tt_0p70v_25c", vdd=0.7, frequency=3.2e9,
-               fine_points=[], swing=1.0, vcm=0.2, polarity=[1] * 6, response_a={},
-               response_ab={}, curve={}, timing={}, supply_gain=0.0)
-    source = tmp_path / "model_fit.json"
-    source.write_text(json.dumps(fit))
-    output = tmp_path / "table.json"
-    table = export_table.export(source, "a test run", output)
-    written = json.loads(output.read_text())
-    assert written["generated"]["model_run"] == "a test run"
-    assert str(source) in written["generated"]["command"]
-    assert written["supply_gain"] == export_table.SUPPLY_GAIN
-    low, high = sorted(table["generated"]["band_period_ends"])
-    assert low <= table["band_period"] <= high
+def test_band_line_passes_between_both_ends():
+    print("band line of the model through the fastest and slowest band")
+    table = dict(small_table(), fine_curve=-1e-8)
+    fast = 3.2e9 * (1 + 1.3e-4 * 551 - 1e-8 * 551**2) / (1 - 0.039 * 12)
+    slow = 3.2e9 * (1 - 1.3e-4 * 472 - 1e-8 * 472**2) / (1 + 0.041 * 51)
+    slope, slopes = logic.band_line(table, [(0, 1023, fast), (63, 0, slow)])
+    assert slopes == pytest.approx([0.039, 0.041])
+    assert slope == pytest.approx(0.040)
 
 
-def test_export_table_refuses_a_partial_fit(tmp_path):
-    source = tmp_path / "model_fit.json"
-    source.write_text(json.dumps({"f0": 3.2e9}))
-    with pytest.raises(ValueError):
-        export_table.export(source, "a test run", tmp_path / "table.json")
-
-
-def test_committed_table_is_generated():
-    table = logic_cases.load_table()
-    assert "export_table.py" in table["generated"]["command"]
-    assert table["corner"] == "tt_0p70v_25c"
+def test_band_ends_reach_furthest():
+    print("band ends at the fine code that reaches furthest")
+    assert logic.BAND_ENDS == ((0, 1023), (63, 0))
 
 
 def write_raw(path, names, rows, flags="real"):
@@ -194,7 +191,7 @@ def ctrl_run(**options):
 
 
 def test_ctrl_options_change_only_the_logic_model_and_the_output():
-    table = logic_cases.load_table()
+    table = model_table()
     plain, _, _ = deck.loop_deck(table, ctrl_run())
     fast, probes, _ = deck.loop_deck(table, ctrl_run(raw=True, program="/run/ctrl_model.so"))
     assert 'simulation="ivlng" sim_args=["ctrl_model.vvp"]' in plain
@@ -209,7 +206,7 @@ def circuit(text):
 
 
 def test_cold_starts_use_the_short_windows_where_they_can():
-    table = logic_cases.load_table()
+    table = model_table()
     windows = {}
     for case in logic_cases.all_cases(table):
         written = [data for _, address, data in case["writes"] if address == logic_cases.WINDOW]

@@ -127,7 +127,9 @@ def test_config_rows_come_from_both_files():
     names = {row.name for row in rows}
     assert {"tap_swing", "band_low", "lock_quarter"} <= names
     assert corners == ["tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"]
-    assert "logic" not in wireload.corner_benches(benches)
+    chosen = wireload.corner_benches(benches, rows, corners)
+    assert "logic" not in chosen
+    assert {"model", "loop", "pulse", "ring"} <= set(chosen)
     band_low = next(row for row in rows if row.name == "band_low")
     assert (band_low.bench, band_low.quantity, band_low.max, band_low.min) == ("bands", "f_low_ghz", 2.4, None)
 

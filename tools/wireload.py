@@ -36,9 +36,14 @@ def source(row):
     return "model" if row.bench == "model" or "(model" in row.about else "schematic"
 
 
-def corner_benches(benches):
-    """Benches that run at the corners, in the configuration's order."""
-    return [bench["name"] for bench in benches if "no_corners" not in bench]
+def corner_benches(benches, rows, corners):
+    """Benches with a row judged at every corner, in the configuration's order.
+
+    A bench whose rows all name fewer corners (the logic bench, judged at typical) is left out.
+    """
+    everywhere = {row.bench for row in rows if not row.corners or set(corners) <= set(row.corners)}
+    return [bench["name"] for bench in benches
+            if "no_corners" not in bench and bench["name"] in everywhere]
 
 
 def record_path(bench, corner, load):
@@ -234,7 +239,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     benches, rows, corners = read_config()
-    benches = corner_benches(benches)
+    benches = corner_benches(benches, rows, corners)
     chosen = args.bench.split(",") if args.bench else benches
     where = args.corner.split(",") if args.corner else corners
     loads = args.load.split(",")
