@@ -44,8 +44,8 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | Bench | Content | Measured per corner | Run |
 |---|---|---|---|
 | loop | 2 free runs, quarter phase response (5 coarse and 5 aimed pulses in two runs), model settling run (332 cycles), alignment run (1 cycle), transistor run started in lock (19 cycles) | 1,184 s at ss; about 1,100 s at tt and ff | signoff sim loop, each corner, this revision |
-| model | 4 free runs, 6 seeded samplers, fallback phase response (5 coarse and 5 aimed pulses, first pulse 2.45 ns after the start, sampler polarity and pair swing read from the same runs), 2 cold starts of 450 cycles at a 10 ps ceiling, drift and step runs at 30 ps | 532 s at ss; 637 s at tt and 853 s at ff before the cold starts moved to 10 ps | signoff sim model, each corner, this revision |
-| logic | reset test in Icarus, then 15 cases of the whole logic, compiled with Verilator, around the model | 14 processor-minutes, 5.5 minutes of wall time at three cases at a time | signoff sim logic |
+| model | 4 free runs, 6 seeded samplers, fallback phase response (5 coarse and 5 aimed pulses, first pulse 2.45 ns after the start, sampler polarity and pair swing read from the same runs), Verilator build of the whole logic, 2 cold starts of 3,700 cycles through the sequencer's own search at window shift 2 at a 30 ps ceiling, drift and step runs at 30 ps | 7.5 to 8.0 minutes of wall time and 448 to 482 processor-seconds, of which 427 to 464 s of ngspice and about 90 s the cold starts, with the three corners side by side | signoff sim model, each corner, commit bba9320 |
+| logic | reset test in Icarus, the model bench's characterisation at typical, free runs of bands 0 and 63 at their fine ends, 3 supply runs of the ring, then 15 cases of the whole logic, compiled with Verilator, around the model | 9.3 minutes of wall time and 14.3 processor-minutes, of which 6.5 minutes of wall time the table (4.9 the characterisation) and 455 processor-seconds the cases at three at a time | signoff sim logic, commit bba9320 |
 | holdover | 4 ring runs at the 29/4 preset (two fine codes, both supplies), quarter phase response (5 coarse and 2 aimed pulses in two runs, first pulse 2.45 ns after the start), Verilator build of the whole logic, 2 model runs of 4,503 cycles at a 250 ps ceiling | 247 to 276 s at a load average of about 10, 320 to 348 s at about 12 | signoff sim holdover, each corner, this revision |
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
 | clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
@@ -55,8 +55,10 @@ specification's two-run form at every corner, and the whole loop is the make tar
 
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
 corner (25 s each), the sampler fault the whole model bench at every corner, and the
-quarter-step fault the logic bench, which starts no case after its first failed check and so
-stops within a minute. The model bench, run six times, is the largest item.
+quarter-step fault the logic bench, which measures its table first and then starts no case
+after its first failed check. Under that fault the logic bench took 7.1 processor-minutes, and
+the model bench at typical under the sampler fault took 7.5. The model bench, run six times, is
+the largest item.
 
 The benches' processor time moves by about a third with the machine's load. The last two clean
 clones of the revision before the holdover and spur benches ran the same benches with the same
@@ -84,7 +86,8 @@ took 929 s at ff against 894 s at tt, where the clean clone's run before this re
 1,134 s and 575 s. The alignment run now covers one cycle (47 to 63 s against 92 and 181 s).
 
 The model costs 0.10 to 0.17 s of one thread a reference cycle at its 3 ps ceiling, about 150
-times less than the whole transistor loop, and 0.03 to 0.05 s at the 10 ps of the cold starts.
+times less than the whole transistor loop, and 0.013 s with the whole logic through Verilator at
+the 30 ps of the cold starts.
 The logic bench's runs take a 100 ps ceiling and Verilator, about 0.02 s a reference cycle.
 Almost all of each model bench goes into its transistor characterisation. The phase-response
 runs (about 30 s of one thread a pulse) and the transistor run started in lock are the largest
