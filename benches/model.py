@@ -126,8 +126,9 @@ def fit_response(result, polarity):
 
     # add A alone at both pairs for A and B together
     grid = np.arange(48) / 48
-    series_ab = fit.fourier_fit(grid, fit.fourier_eval(series_a, grid / 2)
-                                + fit.fourier_eval(series_a, grid / 2 - 0.5))
+    together = fit.fourier_eval(series_a, grid / 2) + fit.fourier_eval(series_a, grid / 2 - 0.5)
+    series_ab = fit.fourier_fit(grid, together)
+    points = {"A alone": ((-2 * crossing / period_ps) % 1.0, shifts), "A and B": (grid, together)}
 
     # refuse a fit that nearly stops the model's ring during a pulse
     width = float(np.mean(result["width_ps"])) * 1e-12
@@ -166,7 +167,8 @@ def fit_response(result, polarity):
         at = (-order * decision / period_ps) % 1.0
         try:
             found, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE,
-                                                 result["period"], at, order=order)
+                                                 result["period"], at, *points[name],
+                                                 order=order)
         except ValueError as error:
             raise BenchError(f"{name}: {error}") from error
         before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, result["period"], at,
