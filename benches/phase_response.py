@@ -364,16 +364,17 @@ def flip_bracket(x, crossed):
 def dense_targets(x, s, crossed, span, count):
     """Crossings for the second run: the decision bracket first, then the widest gaps.
 
-    All but one of the pulses, and never fewer than three where there are three, split the
+    Half the pulses, rounded up and never fewer than three where there are three, split the
     coarse decision bracket evenly, so that the bracket comes down to about the accuracy with
-    which pulses land (3 ps). With three of five the typical bracket stayed 10.6 ps wide. The rest go one at a time into the middle of the widest gap, and a gap on the
+    which pulses land (3 ps). With four of five the later pulses landed up to 6 ps off at ff
+    and 16 ps off in the fallback response at ss, so the bracket came out wider. The rest go one at a time into the middle of the widest gap, and a gap on the
     rising branch counts twice, because beta, the pull and the lock region are read there.
     """
     x = wrap(x, span)
     chosen = []
     bracket = flip_bracket(x, crossed)
     if bracket is not None:
-        inside = max(count - 1, min(count, 3))
+        inside = max((count + 1) // 2, min(count, 3))
         low, high = bracket
         fractions = (np.arange(inside) + 1) / (inside + 1)
         order = np.argsort(np.abs(fractions - 0.5), kind="stable")
