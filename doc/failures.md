@@ -511,3 +511,21 @@ ps below the model's at every cycle. The run now settles for 15 cycles, and the 
 unless the last two patterns before the step agree within 0.5 ps and one tracking step's dither.
 At ss the same check found a run started between a locked and an unlocked model's codes (513
 against 528) drifting by up to 13 ps, which the start above removed.
+
+## Matched model that overshot the step's first cycle
+With the series matched at the decision instant alone, the loop bench at ff_0p735v_m40c gave a
+step mismatch of 29.4 % (early end) and 22.7 % (late end) at the first cycle after the 20 ps
+step, where the transistors corrected by 0.42 and the model by 0.71. The step moves the crossing
+20 ps away from the decision instant, and there the match had bent the curve by up to 7 ps
+from the measured points. The series is now first fitted so that the model's rate form puts its
+shifts on the measured points (within 0.05 to 1.4 ps rms at the three corners), then matched at
+the decision instant, and the same run gave 14.5 % at ff, 15.3 % at tt and 7.4 % at ss.
+
+## Aimed pulses landing far from their targets
+Each aimed pulse is placed from the coarse run's curve, so the error of that curve at one
+pulse moves every later pulse. With four of the five aimed pulses inside the coarse decision
+bracket, the later ones landed up to 6 ps off in the loop bench at ff, where the bracket came
+out 12.1 ps wide and the late end's decision margin 8.9 ps, and up to 16 ps off in the model
+bench's fallback response at ss, whose decision instant then sat near the top of the curve
+(β 0.21) and whose model cold starts did not lock. Three of the five are aimed into the bracket
+again, which gave brackets of 10.7, 4.7 and 4.3 ps at tt, ss and ff in the loop bench.
