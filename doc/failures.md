@@ -526,6 +526,6 @@ Each aimed pulse is placed from the coarse run's curve, so the error of that cur
 pulse moves every later pulse. With four of the five aimed pulses inside the coarse decision
 bracket, the later ones landed up to 6 ps off in the loop bench at ff, where the bracket came
 out 12.1 ps wide and the late end's decision margin 8.9 ps, and up to 16 ps off in the model
-bench's fallback response at ss, whose decision instant then sat near the top of the curve
-(β 0.21) and whose model cold starts did not lock. Three of the five are aimed into the bracket
+bench's fallback response at ss, where the decision bracket came out 14 ps wide with β 0.21 at
+its middle, and both model cold starts ended 7,570 ppm off. Three of the five are aimed into the bracket
 again, which gave brackets of 10.7, 4.7 and 4.3 ps at tt, ss and ff in the loop bench.
