@@ -309,8 +309,9 @@ named below, rerun its rows at every corner before you rely on the figure.
      - Built in spice/sampler.sp. sampler_resolves is met at every corner (sampler bench, which
        alternates the input's sign from strobe to strobe) and at all four crossings
        (doc/crossings.md). With the new latch, sampler_kick gives 0.558, 0.389 and 0.357 ps at
-       tt, ss and ff, and the loop bench's decision_margin gives 21.8, 21.5 and 15.5 ps, as
-       before (kick and loop benches on the schematic, 1x runs in doc/wire_load.md).
+       tt, ss and ff, and the loop bench's decision_margin gave 21.8, 21.5 and 15.5 ps at the
+       bracket's middle (kick and loop benches on the schematic, 1x runs in doc/wire_load.md),
+       and 15.4, 15.7 and 16.4 ps at the worse end of the bracket in this revision's loop runs.
    * - 23
      - The ring's feed follows the supply. The start-up pull-ups, gated by vss, leak 1.85 µA out
        of vbp at ff, Nn2 has 83 mV of drain at ss, and the one-device DAC base carries 90 % of
@@ -328,7 +329,8 @@ named below, rerun its rows at every corner before you rely on the figure.
        ring current within 8 % and met the row on the bands bench (0.201, 0.382 and 0.205 %/% at
        tt, ss and ff, schematic, commit 3038bc6), but the loop bench at ss then missed
        model_agreement (34.7 %), so the product keeps its bias. The holdover row depends on the
-       same feed and is met at ff by 0.02 % (holdover bench, model, 1x run in doc/wire_load.md).
+       same feed, and judged at the worse end of the decision bracket it misses at ff (2.184 %,
+       holdover bench, model, this revision).
    * - 24
      - Several judged figures had no test. On a copy, halving quarter_fit's β factor, flipping
        the sign of the pull, doubling the lock range, taking max for min in the decision margin
@@ -336,10 +338,11 @@ named below, rerun its rows at every corner before you rely on the figure.
      - major
      - The step mismatch becomes a function of its own. Tests feed responses of known slope,
        pull and height, unequal margins in both orders, and bad inputs that must raise.
-     - tests/test_loop_step.py, with quarter_fit and the step mismatch run against responses of
-       known slope, pull and height, in the pytest run of ``make test``.
-
-       STATUS TO CONFIRM
+     - Built in this revision. tests/test_loop_step.py runs quarter_fit on a sine response of
+       known slope, pull and height at both bracket ends, the decision margin with the nearer
+       edge on either side, the worse end, the step mismatch (now loop.step_mismatch) against
+       known responses, and NaN, short and unequal inputs that must raise. On a copy, each of
+       the five slips above now fails one of these tests.
    * - 25
      - β, the pull and the decision margin were read at the middle of a 6 to 12 ps decision
        bracket, across which β at ss runs from 0.506 to 0.385 and the pull from -0.373 to
@@ -351,11 +354,16 @@ named below, rerun its rows at every corner before you rely on the figure.
      - A coarse run and an aimed run, a bracket no narrower than the landing accuracy, both ends
        printed, and each row judged at its worse end. The coarse spacing comes from the bench's
        own first pulses.
-     - The loop bench prints β, the pull and the decision margin at both ends of the bracket and
-       judges beta_quarter, injection_pull and decision_margin at the worse end, at every corner.
-       The holdover bench runs its model at both ends.
-
-       STATUS TO CONFIRM
+     - Built in this revision. The loop bench prints β, the pull and the decision margin at both
+       ends of the bracket and judges beta_quarter, injection_pull and decision_margin at the
+       worse end, at every corner. The holdover bench runs its model at both ends and keeps the
+       worse. The coarse pulses are not spaced from a measured pull: they are placed 0.4 of a
+       crossing spacing apart, which leaves no gap wider than a third of the spacing for any
+       mean pull from -0.2 to 0 of it, and the aimed run is scheduled from the coarse run's own
+       pulses. Judged this way, beta_quarter at tt (0.469 at the late end) and holdover at ff
+       (2.184 % at the early end, 2.007 % at the late end) are found out and stand on the
+       pending list with both figures (loop and holdover benches, schematic and model,
+       ``signoff sim`` of this revision).
    * - 26
      - model_agreement did not compare like with like. At tt the transistor base pattern had not
        settled, and its response at cycles 0, 4 and 8 sat 3 ps low and set the 18.33 %. At ss
@@ -365,20 +373,26 @@ named below, rerun its rows at every corner before you rely on the figure.
      - major
      - Every model run takes the series matched to the rate form, and the base must settle
        within 0.5 ps plus T_ref·step/β before the step.
-     - The loop bench's model_agreement at every corner, where step_mismatch is taken on a
-       settled base and the model runs with the matched series.
-
-       STATUS TO CONFIRM
+     - Built in this revision. The loop bench's model_agreement at every corner: the model's
+       series is first fitted so that its rate form reproduces the measured shifts, then matched
+       at the decision instant, at each end of the bracket, and the transistor run settles for
+       15 cycles and fails unless its last two patterns agree within the settled limit. In this
+       revision's loop runs the agreement was 15.3 % (cycle 1), 7.4 % (cycle 2) and 14.5 %
+       (cycle 0) at tt, ss and ff at the worse end, with the base settled to 0.46, 0.55 and
+       0.50 ps (schematic and model).
    * - 27
      - The logic bench ran against model/table_tt.json, fitted before the selector's drivers were
        resized (a decision instant of 5.66 ps against 9.26 ps in the same CI run, β of 0.474
        against 0.393), with band ends typed in from an older commit.
      - major
      - The logic bench measures its own table on transistors at typical in the same run.
-     - The logic bench rows (logic_bench, logic_cases), with the table measured in the logic
-       bench's own run.
-
-       STATUS TO CONFIRM
+     - Built in this revision. The logic bench is a command bench with every block in its cell
+       list, run at typical, and measures its table in its own run: the model bench's
+       characterisation, band 0 at fine 1023 and band 63 at fine 0, and the supply gain from
+       ±1 % runs. model/table_tt.json and its generator are gone. In this revision's run the
+       table gave a decision instant of 6.49 ps, β 0.464 and a pull of -0.018 %, band ends of
+       6.4424 and 0.9804 GHz and a supply gain of 0.641, and all 15 cases passed (logic_bench,
+       logic_cases, model fitted to the schematic).
    * - 28
      - band_search ignored each search's failed flag and scored a search that ran at another
        ratio against that ratio's target. A table with 31/4 marked failed gave a margin of 0.0,
@@ -399,10 +413,12 @@ named below, rerun its rows at every corner before you rely on the figure.
      - moderate
      - The cold starts run the sequencer's own search from reset, on windows that land inside
        the lock range.
-     - The model bench's model_lock_fallback at every corner, with cold starts from reset that
-       run the sequencer's own search.
-
-       STATUS TO CONFIRM
+     - Built in this revision. The model bench's model_lock_fallback at every corner, with cold
+       starts from reset that run the sequencer's own band and fine search at window shift 2,
+       and the project row model_search_lands, which requires the searched codes to lie inside
+       the model's fallback lock range. In this revision's model runs both cold starts locked at
+       every corner (0.90, 0.37 and 0.68 ppm at tt, ss and ff, model), with search margins of
+       0.080, 0.119 and 0.182 %.
    * - 30
      - The injection is weakest at ss (β of 0.489 at the 1x wire load and 0.40 at 2x), and the
        pulse width grows by 10 to 14 ps at 2x, so the slow corner's model locks fail at 2x. The

@@ -529,3 +529,12 @@ out 12.1 ps wide and the late end's decision margin 8.9 ps, and up to 16 ps off 
 bench's fallback response at ss, where the decision bracket came out 14 ps wide with β 0.21 at
 its middle, and both model cold starts ended 7,570 ppm off. Three of the five are aimed into the bracket
 again, which gave brackets of 10.7, 4.7 and 4.3 ps at tt, ss and ff in the loop bench.
+
+## Quarter cold start at 39/4 on the logic bench's own table
+The first logic bench run on a table measured in its own run, with the series matched at the
+decision instant alone, missed cold_39: the decision instant (9.25 ps after the pulse centre)
+put the 39/4 lock point at the late edge of the model's lock region for A and B, where its
+rate-form β was 0.17, and the searched and tracked code stayed 0.06 to 0.17 % short of what the
+injection holds, so the case timed out to quarter_failed. With the series fitted so that its
+rate form lies on the measured points, and the aimed pulses placed as above, the same bench
+gave a decision instant of 6.49 ps and β 0.464, and every case passed.
