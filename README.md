@@ -107,8 +107,9 @@ worse. The lock range is the height of the response and is the same at both ends
 
 The first run is the model at each end of the bracket. Its series is fitted so that the model's
 own rate form (the shift spread over the pulse) reproduces the measured shifts, then matched in
-value and slope at that end's decision instant. Without that, the model's correction was 0.38,
-0.31 and 0.43 against the transistors' 0.57, 0.49 and 0.65. Each model run starts at the code
+value and slope at that end's decision instant. Fitted plainly, the series gave the model a
+correction of 0.41, 0.31 and 0.44 at the early ends at tt, ss and ff, against the transistors'
+0.62, 0.52 and 0.65 (this revision's loop runs). Each model run starts at the code
 that the pull at its decision instant brings to 29/4, 150 degrees past A rising, settles for
 320 reference cycles, and gives the frequency error and the wander over the last 40, then takes
 a 20 ps reference step. The second run is the transistor loop with the tracking RTL, started at
@@ -159,10 +160,11 @@ On transistors, at the loop bench's preset codes for 29/4, it runs the ring with
 at the preset fine code and 48 codes above it, and at the preset code with the supply scaled by
 1.01 and by 0.99, all at one time step. These give the fine gain and the supply sensitivity for
 each sign of the step. It then measures the quarter phase response on the whole top: five
-coarse pulses, then two pulses that split the coarse decision bracket in three, with the first
+coarse pulses, then three pulses that split the coarse decision bracket in four, with the first
 pulse of each run 2.45 ns after the start. That response gives the model its free-running
-frequency at the preset code, the series of A and B fired together, and the decision instant,
-and the pull is read on it as the loop bench reads it.
+frequency at the preset code, the series of A and B fired together (fitted to the model's rate
+form and matched at the decision instant, as in the loop bench), and the decision bracket. The
+model runs at both ends of the bracket, and the bench keeps the end with the larger error.
 
 In the model, the whole logic (Verilator through d_cosim) takes the preset at 29/4 with
 window_shift 3 and locks in quarter mode. From reference cycle 500 on, the reference, the pulse
@@ -184,38 +186,35 @@ offset from 29/4).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
-| Largest output frequency error in 10 µs (holdover.error_pct) | 0.969 % | 1.248 % | 1.980 % | at most 2 % | model |
-| Largest error with the code held, worse step | -0.714 % | -1.042 % | -1.694 % | | model |
+| Largest output frequency error in 10 µs, worse end (holdover.error_pct) | 1.132 % | 1.349 % | 2.184 % | at most 2 % | model |
+| The same at the other end of the bracket | 1.063 % | 1.154 % | 2.007 % | | model |
+| Worse end of the decision bracket | early, -0.84 ps | early, -2.84 ps | early, -6.79 ps | | schematic |
+| Decision bracket width | 3.8 ps | 11.0 ps | 6.9 ps | | schematic |
+| Largest error with the code held, worse step | -0.703 % | -1.063 % | -1.695 % | | model |
 | Supply sensitivity at the preset codes, up and down | 0.635, 0.646 %/% | 0.919, 0.946 %/% | 1.571, 1.576 %/% | | schematic |
-| Tracked code at the loss against 29/4, old supply | +0.331 % | +0.326 % | +0.403 % | | model |
-| Tracking residual | -0.014 % | +0.012 % | 0 | | model |
-| Pull residual | -0.054 % | -0.109 % | -0.121 % | | model fitted to the schematic |
-| Injection pull at the decision instant (holdover.pull_pct) | -0.319 % | -0.334 % | -0.454 % | | schematic |
-| Pull recorded at lock | 29 LSB | 35 LSB | 39 LSB | | model |
-| Processor time of the bench's tools (holdover.processor_s) | 221 s | 246 s | 253 s | | |
+| Tracked code at the loss against 29/4, old supply | +0.493 % | +0.426 % | +0.603 % | | model |
+| Pull residual | -0.057 % | -0.118 % | -0.121 % | | model fitted to the schematic |
+| Injection pull at the early and late ends | -0.443, -0.355 % | -0.394, -0.220 % | -0.558, -0.382 % | | schematic |
+| Pull recorded at lock | 40 LSB | 45 LSB | 54 LSB | | model |
+| Processor time of the bench's tools (holdover.processor_s) | 265 s | 209 s | 260 s | | |
 
-Every figure comes from the holdover runs at the corners' own wire load in doc/wire_load.md
-(`signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this revision, with the
-buffered sampler latch, run on 2026-12-21 with up to seven other ngspice runs on the 8 cores).
-The largest error comes in every case from the +1 % step, in the 25 ns
-before the hold, where it is the supply term plus the tracked code's offset. Before the buffered
-latch the same bench gave 0.969, 1.236 and 1.980 %, and before the drivers were resized 1.024,
-1.249 and 2.035 % (commit 4db1257), and with a single
-aimed pulse in the decision bracket the pull at ff came out at -0.42 % and the error at 1.966 %,
-so the fast corner's figure rests on the second pulse in the bracket.
+Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this
+revision, run on 21 December 2026 with up to seven other ngspice runs on the 8 cores. The
+largest error comes in every case from the +1 % step, in the 25 ns before the hold, where it is
+the supply term plus the tracked code's offset, and the tracked code carries the pull at the
+decision instant. At the early end of the bracket the pull is largest, so that end sets the
+figure at every corner. At ff the row is missed at both ends (2.184 and 2.007 %) and stands on
+the pending list. The previous revision's bench, with the plain fitted series read at the
+bracket's middle, gave 0.969, 1.248 and 1.980 % on the same circuits. The fast corner's supply sensitivity is the term to cut
+(doc/attempts/holdover.md), and the supply-insensitive feed is not built yet.
 
 The model takes a 250 ps time-step ceiling. After the loss the ring phase has a constant rate
 between the breakpoints of the supply ramp and of the code change, which trap integrates
 exactly, so the ceiling reaches the figure only through refmon's div_clk samples and through the
-lock before the loss. The typical decks of the runs above, run again at a 25 ps ceiling, gave
-the same error in both runs to 0.00001 %. In an earlier typical run the same check moved the
-error by one fine LSB (0.013 %), because the tracking dither stood one code apart at the loss
-(typical run of commit 7f3aba2).
-
-At ff the row is met by 0.02 %, which leaves no margin. The held code keeps the output within
-1.7 % there, and the largest error lies in the 25 ns before the hold (supply term 1.571 % plus
-the tracked code's 0.403 %). The fast corner's supply sensitivity, over its own row, is the term
-to cut (doc/attempts/holdover.md).
+lock before the loss. The typical decks of an earlier revision, run again at a 25 ps ceiling,
+gave the same error in both runs to 0.00001 %, and in an earlier typical run the same check
+moved the error by one fine LSB (0.013 %), because the tracking dither stood one code apart at
+the loss (typical run of commit 7f3aba2).
 
 ## Spur bench
 
@@ -297,13 +296,12 @@ and the quarter response (116 to 163 s) take most of it.
 
 ## Results
 
-Every figure below except the logic bench's comes from the runs at the corners' own wire load
-(1x) in doc/wire_load.md, made with `signoff sim BENCH --corner CORNER` on this revision's
-circuits (the buffered sampler latch and the resized selector drivers) on 21 December 2026.
-The loop, model, sampler, kick and sampler offset runs were made on the branch commit of the
-buffered latch (5273b96), whose circuits and benches are those of this revision, and the
-report imports them. The logic bench's figures come from the whole `signoff run` of a clean
-clone of the previous revision. The Source column says whether a figure comes
+The loop, model, logic, holdover and spur figures below come from `signoff sim BENCH --corner
+CORNER` of this revision's benches, run on 21 December 2026. Every other figure comes from the
+runs at the corners' own wire load (1x) in doc/wire_load.md, made on the same circuits (the
+buffered sampler latch and the resized selector drivers) with the previous revision's benches.
+The wire-load report still holds the previous benches' loop, model, holdover and spur figures
+and has not been run again with this revision's. The Source column says whether a figure comes
 from the schematic (transistors, pre-layout, kit cells from the kit's schematic netlist with
 estimated wire loads) or from the behavioural model fitted in the same bench at that corner.
 The whole `signoff run` of a clean clone is the record that sign-off judges
@@ -317,21 +315,22 @@ its reason.
 | Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
 | Worst band-search margin, 24/4 to 40/4 | 2.67 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
 | Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.58 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode | 1.27 ppm | 0.97 ppm | 0.17 ppm | at most 20 ppm | model settling run, loop |
-| Edge wander at 29/4, four cycles apart | 0.72 ps | 0.75 ps | 0.61 ps | at most 2 ps | model settling run, loop |
+| Frequency error at 29/4, quarter mode, worse end | 1.03 ppm | 0.81 ppm | 0.55 ppm | at most 20 ppm | model settling run, loop |
+| Edge wander at 29/4, four cycles apart, worse end | 0.59 ps | 0.58 ps | 0.48 ps | at most 2 ps | model settling run, loop |
 | Output count in lock, error over two four-cycle patterns | 0 | 0 | 0 | 0 | schematic run started in lock, loop |
 | Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles | 18.3 % | 19.0 % | 18.4 % | at most 20 % | model and schematic, loop |
-| Quarter β at the decision instant | 0.57 | 0.49 | 0.65 | 0.5 to 0.9 | schematic, loop |
-| Quarter lock range | 0.73 % | 0.59 % | 0.69 % | at least 0.4 % | schematic, loop |
-| Injection pull at the decision instant | -0.38 % | -0.30 % | -0.47 % | within ±1 % | schematic, loop |
-| Decision instant, distance from the nearer lock-region edge | 21.8 ps | 21.5 ps | 15.5 ps | at least 8 ps | schematic, loop |
-| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.1 dBc | -49.5 dBc | -43.6 dBc | at most -30 dBc | model with skews from the schematic, spur |
+| Model against transistors, 20 ps step over ten cycles, worse end | 15.3 % (cycle 1) | 7.4 % (cycle 2) | 14.5 % (cycle 0) | at most 20 % | model and schematic, loop |
+| Quarter β at the worse end of the decision bracket (other end) | 0.469 (0.617) | 0.418 (0.518) | 0.635 (0.645) | 0.5 to 0.9 | schematic, loop |
+| Quarter lock range | 0.73 % | 0.58 % | 0.70 % | at least 0.4 % | schematic, loop |
+| Injection pull at the worse end of the decision bracket | -0.48 % | -0.30 % | -0.54 % | within ±1 % | schematic, loop |
+| Decision instant, distance from the nearer lock-region edge, worse end | 15.4 ps | 15.7 ps | 16.4 ps | at least 8 ps | schematic, loop |
+| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.5 dBc | -48.7 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
 | A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.38 ps | 0.51 ps | 0.30 ps | 3 ps budget | schematic, spur |
 | Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |
-| Frequency error at 8, fallback, after a cold start | 0.04 ppm | 0.34 ppm | 0.22 ppm | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.83 ps | 0.68 ps | 0.63 ps | at most 2 ps | model, model |
-| Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model and logic, logic |
+| Frequency error at 8, fallback, after a cold start that searches | 0.90 ppm | 0.37 ppm | 0.68 ppm | at most 20 ppm | model, model |
+| Edge wander at 8, fallback | 0.56 ps | 0.63 ps | 0.50 ps | at most 2 ps | model, model |
+| Searched fine code's margin inside the fallback lock range | 0.080 % | 0.119 % | 0.182 % | at least 0 | model, model |
+| Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model fitted in the same run, and logic, logic |
 | Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
 | Injection pulse width, trim 10 | 34.2 ps | 38.9 ps | 29.9 ps | 25 to 45 ps | schematic, pulse |
 | Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
@@ -339,10 +338,13 @@ its reason.
 | Sampler resolves 1 mV | yes | yes | yes | must resolve | schematic, sampler |
 | Ring crossing moved by one strobe edge | 0.56 ps | 0.39 ps | 0.36 ps | at most 1 ps | schematic, kick |
 | Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
-| Output frequency error in 10 µs after a reference loss with a 1 % supply step | 0.969 % | 1.248 % | 1.980 % | at most 2 % | model fitted at the corner, holdover |
+| Output frequency error in 10 µs after a reference loss with a 1 % supply step, worse end | 1.132 % | 1.349 % | 2.184 % | at most 2 % | model fitted at the corner, holdover |
 
 The loop bench runs the specification's two-run form (see above), so its frequency error
-and wander come from the model settling run, and its count, correction and β from transistors. The holdover
+and wander come from the model settling run, and its count, correction and β from transistors.
+Where a figure depends on the decision instant, it is given at the worse end of the decision
+bracket, as the rows judge it. beta_quarter at tt and ss and holdover at ff are missed there and
+stand on the pending list. The holdover
 and spur benches give their terms in their own sections above. Random jitter, power, the mux
 bench on transistors and the logic's flow are not built yet.
 
