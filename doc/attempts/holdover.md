@@ -58,3 +58,15 @@ After the selector's drivers were resized for the eight-fin switch, the holdover
 decision instant came out at -0.454 % against -0.505 %, the tracked code carried 0.403 % against
 0.456 %, and the supply term stayed at 1.571 %. The row is met there by 0.02 %, which is no
 margin. The supply sensitivity of 1.57 %/% at the fast corner remains the term to cut.
+
+## Judged at both ends of the decision bracket
+
+The decision instant is known only to within the bracket of the aimed pulses (3.8 to 11.0 ps
+wide in this bench), and the pull at the decision instant moves by up to 0.18 % across it. The
+holdover bench now runs its model at both ends, with the series fitted to the model's rate form
+and matched at each end, and keeps the worse. On the same circuits it gave 1.132, 1.349 and
+2.184 % at tt, ss and ff at the early end, and 1.063, 1.154 and 2.007 % at the late end
+(`signoff sim` of this revision on 21 December 2026). At ff both ends miss, because the tracked
+code carries 0.603 % of pull at the early end and 0.429 % at the late end, on top of the supply
+term of 1.571 %. The row was never met with margin. It stays on the pending list until the
+supply-insensitive feed is built.
