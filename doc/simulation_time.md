@@ -43,10 +43,10 @@ specification's two-run form at every corner, and the whole loop is the make tar
 
 | Bench | Content | Measured per corner | Run |
 |---|---|---|---|
-| loop | 2 free runs, quarter phase response (5 coarse and 5 aimed pulses in two runs), model settling run (332 cycles), alignment run (1 cycle), transistor run started in lock (19 cycles) | 1,184 s at ss; about 1,100 s at tt and ff | signoff sim loop, each corner, this revision |
+| loop | 2 free runs, quarter phase response (5 coarse and 5 aimed pulses in two runs), two model settling runs (332 cycles, one at each end of the decision bracket, each series fitted to the model's rate form), alignment run (1 cycle), transistor run started in lock (25 cycles) | 10.2 minutes a corner on average in the clean clone below (30.5 minutes for the three); 745 to 924 s each in `signoff sim` with about seven other runs on the machine | clean clone of this revision, and signoff sim loop, each corner |
 | model | 4 free runs, 6 seeded samplers, fallback phase response (5 coarse and 5 aimed pulses, first pulse 2.45 ns after the start, sampler polarity and pair swing read from the same runs), Verilator build of the whole logic, 2 cold starts of 3,700 cycles through the sequencer's own search at window shift 2 at a 30 ps ceiling, drift and step runs at 30 ps | 7.5 to 8.0 minutes of wall time and 448 to 482 processor-seconds, of which 427 to 464 s of ngspice and about 90 s the cold starts, with the three corners side by side | signoff sim model, each corner, commit bba9320 |
 | logic | reset test in Icarus, the model bench's characterisation at typical, free runs of bands 0 and 63 at their fine ends, 3 supply runs of the ring, then 15 cases of the whole logic, compiled with Verilator, around the model | 9.3 minutes of wall time and 14.3 processor-minutes, of which 6.5 minutes of wall time the table (4.9 the characterisation) and 455 processor-seconds the cases at three at a time | signoff sim logic, commit bba9320 |
-| holdover | 4 ring runs at the 29/4 preset (two fine codes, both supplies), quarter phase response (5 coarse and 2 aimed pulses in two runs, first pulse 2.45 ns after the start), Verilator build of the whole logic, 2 model runs of 4,503 cycles at a 250 ps ceiling | 247 to 276 s at a load average of about 10, 320 to 348 s at about 12 | signoff sim holdover, each corner, this revision |
+| holdover | 4 ring runs at the 29/4 preset (two fine codes, both supplies), quarter phase response (5 coarse and 3 aimed pulses in two runs, first pulse 2.45 ns after the start), Verilator build of the whole logic, 4 model runs of 4,503 cycles at a 250 ps ceiling (both steps at both ends of the decision bracket) | 3.0 minutes a corner on average in the clean clone below (8.9 minutes for the three) | clean clone of this revision |
 | bands | 64 bands at both fine ends in period-sized groups, supply runs, band search in Icarus | 5.3 to 6.2 minutes | signoff sim bands, all corners |
 | clk_mux | mux and output buffer through a ring, stop, reference and ring sequence, selector kit cells from the kit's extracted netlists (2,674 equations), KLU | 244 to 288 s | signoff sim clk_mux, all corners |
 | spur | pulse path for the nominal circuit and 30 seeds (0.65 ns each, KLU), ring settling (two runs of 2.5 ns), nominal ring and 30 seeds over 4.6 cycles at a 6 ps ceiling, quarter response (5 aimed pulses in one run), two model runs of 330 cycles at a 10 ps ceiling | 278 s of ngspice and 4.5 processor-minutes at tt on an idle machine; 351 s and 5.0 processor-minutes at ss, 400 s and 5.6 at ff, with about ten other runs on the machine | signoff sim spur, each corner, this revision |
@@ -72,7 +72,36 @@ empty HOME, while helper runs loaded the machine. The spec checks took 1,673 s o
 the three faults another 1,170 s after them, most of it the model bench rerun under the sampler
 fault.
 
-The clean clone of this revision (commit 582ada8, with the buffered sampler latch) ran `bash
+A clean clone of this revision (commit 114fc88, with the loop and holdover judged at both ends
+of the decision bracket, the logic bench's own table and the model's searching cold starts) ran
+`bash .ci/run` with an empty HOME and a read-only copy of the shared documents beside it, on an
+otherwise idle 8-core machine, in 25 minutes 15 seconds of wall time and 121.3 processor-minutes
+(118.6 user and 2.7 system) for the whole script, on 21 December 2026. The spec checks took
+906 s of wall time and the faults 529 s, and the last line was SIGNOFF OPEN. The time of every
+bench run, from its command file to its log in that run's folder (`python3 tools/benchtime.py
+build/signoff/ocafracmult`), added up by bench over the corners, is below. Every run takes one
+ngspice thread at a time, except the logic bench's cases, three at a time, so its processor
+time is up to three times its minutes here (the bench prints it as processor_s).
+
+| Part | Bench | Minutes |
+|---|---|---|
+| spec | loop | 30.5 |
+| spec | model | 16.9 |
+| spec | bands | 11.2 |
+| spec | holdover | 8.9 |
+| spec | spur | 8.8 |
+| spec | logic | 6.4 |
+| spec | clk_mux | 5.1 |
+| spec | kick | 2.9 |
+| spec | sampler_mismatch | 2.8 |
+| spec | pulse, div8, startup, ring, sampler, tap_buf | 5.1 |
+| faults | sampler_polarity (model at every corner) | 13.3 |
+| faults | quarter_step (logic) | 4.1 |
+| faults | ring_latch_own_side (ring) | 0.6 |
+| all | | 116.4 |
+
+That leaves about a third of the 180 core-minutes on an idle machine. The revision before it
+(commit 582ada8, with the buffered sampler latch) ran `bash
 .ci/run` with an empty HOME on an otherwise idle 8-core machine in 33 minutes 10 seconds of wall
 time and 159.6 processor-minutes (156.2 user and 3.4 system) for the whole script, on
 21 December 2026. The spec checks took 1,065 s of wall time and the faults 860 s. That is within
