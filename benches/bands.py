@@ -213,6 +213,24 @@ def supply_frequency(sim, name, period, vdd_scale, step=None, band=2**(BAND_BITS
     return 1 / periods[0], used
 
 
+def one_step_frequencies(sim, runs, period, band):
+    """Ring frequency of each (name, fine code, supply scale) run, every run at one time step.
+
+    The step's own frequency error then cancels in their ratios. A run whose step collapses
+    ends at a smaller one, and all of them run again at it.
+    """
+    step = None
+    for _ in range(2):
+        found, steps = {}, set()
+        for name, fine, scale in runs:
+            found[name], used = supply_frequency(sim, name, period, scale, step, band, fine)
+            steps.add(used)
+            step = min(steps)
+        if len(steps) == 1:
+            return found, step
+    raise BenchError("the ring runs ended at different time steps")
+
+
 def run_search(folder, table, window=0):
     """Run the logic's band and fine search on a band table for every ratio."""
     folder = Path(folder)

@@ -88,24 +88,13 @@ def ring_tuning(sim, band, fine):
     The fine step is upwards because the quarter pull is negative at every corner, so the
     tracked code lies above the preset.
 
-    Every run takes one time step, so that the step's own frequency error cancels in the
-    ratios, and a collapse in any run reruns them all at the smaller step.
+    Every run takes one time step (bands.one_step_frequencies).
     """
     period = 1 / TARGET
     runs = [("tune_mid", fine, 1.0), ("tune_high", fine + loop.FINE_STEP, 1.0),
             ("supply_up", fine, 1 + SUPPLY_STEP),
             ("supply_down", fine, 1 - SUPPLY_STEP)]
-    step = None
-    for _ in range(2):
-        found, steps = {}, set()
-        for name, code, scale in runs:
-            found[name], used = bands.supply_frequency(sim, name, period, scale, step, band, code)
-            steps.add(used)
-            step = min(steps)
-        if len(steps) == 1:
-            break
-    else:
-        raise BenchError("the ring runs ended at different time steps")
+    found, step = bands.one_step_frequencies(sim, runs, period, band)
 
     nominal = found["tune_mid"]
     vdd = sim.corner["vdd"]
@@ -237,9 +226,10 @@ def holdover_bench(sim):
     print("  vlnggen ctrl_model ...", flush=True)
     library = deck.compile_ctrl_library(folder / "logic")
     deck.compile_ring(folder)
+    fitted = loop.rate_form_series(series, response)
     ends = {}
     for name, end in zip(("early", "late"), figures["ends"]):
-        series_end = loop.model_series(series, response, end["decision_ps"])
+        series_end = loop.model_series(series, fitted, response, end["decision_ps"])
         table = loop.quarter_model(sim, band, fine, 1 / response["period"], tuning["gain"],
                                    tuning["curve"], response, series_end, end)
         table["supply_gains"] = tuning["sensitivity"]
@@ -272,12 +262,12 @@ def holdover_bench(sim):
           f"{ring}")
     print(f"supply_sens_up = {tuning['sensitivity'][+1]:.4f}   {ring}")
     print(f"supply_sens_down = {tuning['sensitivity'][-1]:.4f}   {ring}")
-    fitted = "quarter phase response on transistors"
+    measured = "quarter phase response on transistors"
     for name, end in zip(("early", "late"), figures["ends"]):
-        print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {fitted}, {name} end")
-        print(f"beta_quarter_{name} = {end['beta']:.4f}   {fitted}, {name} end")
-        print(f"decision_{name}_ps = {end['decision_ps']:.3f}   {fitted}, {name} end")
-    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}   {fitted}")
+        print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {measured}, {name} end")
+        print(f"beta_quarter_{name} = {end['beta']:.4f}   {measured}, {name} end")
+        print(f"decision_{name}_ps = {end['decision_ps']:.3f}   {measured}, {name} end")
+    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}   {measured}")
     print(f"supply_term_up_pct = {up['supply'] * 100:.4f}   {run}")
     print(f"supply_term_down_pct = {down['supply'] * 100:.4f}   {run}")
     print(f"tracking_pct = {worst([up['tracking'], down['tracking']]) * 100:.4f}   {run}")

@@ -78,23 +78,11 @@ def supply_gain(sim, band, fine, frequency):
     """Relative frequency change per relative change of vdd at the table's codes, on the ring
     with its pair loads as the bands bench measures it.
 
-    The runs at vdd and 1 % either side all take one time step, so that the step's own
-    frequency error cancels, and a collapse in any of them reruns them all at the smaller step.
+    The runs at vdd and 1 % either side all take one time step (bands.one_step_frequencies).
     """
-    runs = (("supply_mid", 1.0), ("supply_up", 1 + SUPPLY_STEP),
-            ("supply_down", 1 - SUPPLY_STEP))
-    step = None
-    for _ in range(2):
-        found, steps = {}, set()
-        for name, scale in runs:
-            found[name], used = bands.supply_frequency(sim, name, 1 / frequency, scale, step,
-                                                       band, fine)
-            steps.add(used)
-            step = min(steps)
-        if len(steps) == 1:
-            break
-    else:
-        raise BenchError("the supply runs ended at different time steps")
+    runs = (("supply_mid", fine, 1.0), ("supply_up", fine, 1 + SUPPLY_STEP),
+            ("supply_down", fine, 1 - SUPPLY_STEP))
+    found, step = bands.one_step_frequencies(sim, runs, 1 / frequency, band)
     gain = (found["supply_up"] - found["supply_down"]) / found["supply_mid"] / (2 * SUPPLY_STEP)
     print(f"  supply: {found['supply_mid'] / 1e9:.5f} GHz at vdd, {found['supply_up'] / 1e9:.5f} "
           f"and {found['supply_down'] / 1e9:.5f} GHz at 1 % up and down, {step * 1e12:.2f} ps "

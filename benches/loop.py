@@ -325,19 +325,6 @@ def whole_loop(sim):
     report_loop(sim, data, band, fine, delay, frequency)
 
 
-def quarter_table(sim, band, fine):
-    """The model's table at 29/4 from transistor runs at the preset codes."""
-    points = [(code, free_frequency(sim, band, code)) for code in (fine - FINE_STEP, fine + FINE_STEP)]
-    response = phase_response.phase_response(sim, band, fine, phase_response.QUARTER,
-                                             (points[0][1] + points[1][1]) / 2,
-                                             points=RESPONSE_POINTS)
-    phase_response.print_table(response)
-    points.append((fine, 1 / response["period"]))
-    f0, gain, curve = fit.fine_curve(points, fine)
-    series, figures = quarter_fit(response)
-    return quarter_model(sim, band, fine, f0, gain, curve, response, series, figures), figures
-
-
 def quarter_fit(response):
     """Series, decision instant, lock region, beta and pull of a quarter phase response.
 
@@ -386,16 +373,32 @@ def worse_end(ends):
             "margin_ps": min(end["margin_ps"] for end in ends)}
 
 
-def model_series(series, response, where_ps):
-    """The quarter series matched to the model's rate form at a decision instant (ps)."""
+def response_points(response):
+    """Ring phases (4 theta) and shifts in cycles of a quarter phase response."""
+    period_ps = response["period"] * 1e12
+    return ((-4 * np.asarray(response["crossing_ps"]) / period_ps) % 1.0,
+            np.asarray(response["shift_ps"]) / period_ps)
+
+
+def rate_form_series(series, response):
+    """The quarter series whose model rate form lies on the measured shifts."""
+    width = float(np.mean(response["width_ps"])) * 1e-12
+    try:
+        return fit.rate_form_fit(series, width, deck.PULSE_EDGE, response["period"],
+                                 *response_points(response))
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+
+
+def model_series(series, fitted, response, where_ps):
+    """The quarter series matched to the model's rate form at a decision instant (ps), from
+    the plain fit and its rate-form fit."""
     period = response["period"]
     where = (-4 * where_ps / (period * 1e12)) % 1.0
     width = float(np.mean(response["width_ps"])) * 1e-12
-    phases = (-4 * np.asarray(response["crossing_ps"]) / (period * 1e12)) % 1.0
-    shifts = np.asarray(response["shift_ps"]) / (period * 1e12)
     try:
         matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
-                                               phases, shifts)
+                                               *response_points(response), fitted=fitted)
     except ValueError as error:
         raise BenchError(str(error)) from error
     before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where)
@@ -416,8 +419,9 @@ def quarter_table(sim, band, fine):
     points.append((fine, 1 / response["period"]))
     f0, gain, curve = fit.fine_curve(points, fine)
     series, figures = quarter_fit(response)
+    fitted = rate_form_series(series, response)
     tables = [quarter_model(sim, band, fine, f0, gain, curve, response,
-                            model_series(series, response, end["decision_ps"]), end)
+                            model_series(series, fitted, response, end["decision_ps"]), end)
               for end in figures["ends"]]
     return tables, figures
 
@@ -449,7 +453,15 @@ def pulled_code(table, pull_pct):
     return int(round(table["fine"] + offset))
 
 
-def model_settle(sim, table, band, fine, name="settle", pull_pct=None):
+def model_simulator(sim):
+    """Simulator for the model runs, in the model folder with the ring compiled there."""
+    folder = sim.folder / "model"
+    model_sim = Simulator(dict(sim.corner, dir=folder))
+    deck.compile_ring(folder)
+    return model_sim
+
+
+def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None):
     """The model settling from a preset code and the start phase, then a reference step.
 
     The series is matched to the transistors only near the decision instant, and far from it
@@ -458,9 +470,6 @@ def model_settle(sim, table, band, fine, name="settle", pull_pct=None):
     starts at the code that the pull at the decision instant brings to 29/4, as the model
     bench's quarter runs do, and settles from the start phase's error.
     """
-    folder = sim.folder / "model"
-    model_sim = Simulator(dict(sim.corner, dir=folder))
-    deck.compile_ring(folder)
     inject = deck.START + 2 * deck.REF_PERIOD
     cycles = MODEL_SETTLE + STEP_AFTER + 2
     start = fine if pull_pct is None else pulled_code(table, pull_pct)
@@ -503,7 +512,8 @@ def two_run(sim):
     build_logic(sim)
     tables, figures = quarter_table(sim, band, fine)
     names = ("settle_early", "settle_late")
-    settled = [model_settle(sim, table, band, fine, name, end["pull_pct"])
+    model_sim = model_simulator(sim)
+    settled = [model_settle(model_sim, table, band, fine, name, end["pull_pct"])
                for table, name, end in zip(tables, names, figures["ends"])]
 
     # start the transistors between the two settled codes, the ring at the bracket's middle

@@ -374,12 +374,13 @@ def rate_form_fit(series, width, edge, period, phases, shifts, order=4, iteratio
 
 
 def matched_series(series, width, edge, period, where, phases, shifts, order=4,
-                   floor=MATCHED_FLOOR):
+                   floor=MATCHED_FLOOR, fitted=None):
     """The model's series for a measured phase response, matched at where, and the harmonic
     used to match it.
 
     The series is first fitted so that its rate-form shifts lie on the measured points
-    (rate_form_fit), then matched in value and slope at where (match_rate_form). Of the first
+    (rate_form_fit, unless fitted gives that series already), then matched in value and slope
+    at where (match_rate_form). Of the first
     and second harmonics, the one whose rate-form shifts then lie nearest the measured points is
     kept, because matching at one point bends the curve elsewhere (at ss a match of the plain
     fit flattened the quarter response until the model never acquired). Raises ValueError when
@@ -389,7 +390,8 @@ def matched_series(series, width, edge, period, where, phases, shifts, order=4,
     shifts = _finite("shifts", shifts, minimum=4)
     if phases.size != shifts.size:
         raise ValueError(f"{phases.size} phases against {shifts.size} shifts")
-    fitted = rate_form_fit(series, width, edge, period, phases, shifts, order=order)
+    if fitted is None:
+        fitted = rate_form_fit(series, width, edge, period, phases, shifts, order=order)
     found, errors = [], []
     for harmonic in (1, 2):
         try:

@@ -176,3 +176,29 @@ def test_logic_search_gap(tmp_path):
     assert found[31][3]
     with pytest.raises(bands.BenchError, match="31/4 search failed"):
         bands.check_searches(found)
+
+
+def test_one_step_frequencies_rerun_all_at_a_collapsed_step(monkeypatch):
+    print("one run collapses to a smaller step, and every run goes again at it")
+    calls = []
+
+    def fake(sim, name, period, scale, step=None, band=0, fine=0):
+        used = 1e-12 if name == "up" and step != 1e-12 else (step or 3e-12)
+        calls.append((name, used))
+        return 1e9 * scale + fine, used
+
+    monkeypatch.setattr(bands, "supply_frequency", fake)
+    runs = [("mid", 10, 1.0), ("up", 10, 1.01)]
+    found, step = bands.one_step_frequencies(None, runs, 1e-9, 5)
+    assert step == 1e-12
+    assert found == {"mid": 1e9 + 10, "up": 1.01e9 + 10}
+    assert calls[-2:] == [("mid", 1e-12), ("up", 1e-12)]
+
+
+def test_one_step_frequencies_fail_when_steps_never_agree(monkeypatch):
+    steps = iter([3e-12, 2e-12, 1e-12, 0.5e-12])
+    monkeypatch.setattr(bands, "supply_frequency",
+                        lambda sim, name, period, scale, step=None, band=0, fine=0:
+                        (1e9, next(steps)))
+    with pytest.raises(bands.BenchError, match="different time steps"):
+        bands.one_step_frequencies(None, [("mid", 0, 1.0), ("up", 0, 1.01)], 1e-9, 5)
