@@ -42,3 +42,13 @@ Raising the switch's strength would raise β at every corner together, and the f
 slow corner needs about 1.4 times to reach 0.5. With the drivers now sized for the switch in use,
 that strength can only come from the switch itself (more fins, or a lower threshold), with the
 pull at the fast corner (-0.53 % before the resize) watched against its 1 % limit.
+
+## Judged at both ends of the decision bracket
+
+This is a change of measurement, not an attempt. The loop bench now reads β at both ends of
+the decision bracket and judges the row at the worse end. On the same circuits it gave 0.617
+and 0.469 at tt (bracket -2.19 to +8.46 ps), 0.518 and 0.418 at ss (+1.89 to +6.60 ps) and
+0.645 and 0.635 at ff (-6.14 to -1.88 ps), early end first (loop bench, quarter phase response
+on the schematic, clean clone of this revision). The typical corner is therefore found out as
+well, by the width of its bracket, and the row stays pending until the injection at the slow
+corner is strengthened.
