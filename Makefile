@@ -1,13 +1,18 @@
 # ocafracmult build, tests and sign-off
 
-PYTHON ?= python3
 CONFIG := signoff/ocafracmult.toml
 RTL := rtl/crossing_decode.sv rtl/track.sv rtl/fcount.sv rtl/lockdet.sv rtl/refmon.sv rtl/regs.sv \
 	rtl/seq.sv rtl/ocafracmult_ctrl.sv
 RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
-.PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
+# Python environment of the benches and tools, made on first use. signoff starts the command
+# benches as python3, so the environment leads the path.
+VENV := $(BUILD)/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
 	crossings plots clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
@@ -16,10 +21,18 @@ KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP
 
 all: kit rtl
 
+# Make the Python environment
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Convert the kit cells the blocks use from the kit's schematic netlist
 kit: $(BUILD)/kit/stamp
 
-$(BUILD)/kit/stamp: tools/kitcells.py
+$(BUILD)/kit/stamp: tools/kitcells.py $(VENV)/stamp
 	$(PYTHON) tools/kitcells.py $(BUILD)/kit $(KIT_CELLS)
 	touch $@
 
@@ -51,7 +64,7 @@ $(BUILD)/rtl/ctrl_synth.log: $(RTL)
 	TMPDIR=/tmp yosys -q -l $@ -p "read_slang --top ocafracmult_ctrl $(RTL); synth -top ocafracmult_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o $(BUILD)/rtl/ctrl_synth_stat.txt stat"
 
 # Run the logic testbenches and the measurement tests
-test: rtl
+test: rtl venv
 	for bench in $(RTL_TESTS); do vvp -n $(BUILD)/rtl/$$bench.vvp || exit 1; done
 	$(PYTHON) -m pytest -q tests
 
@@ -90,7 +103,7 @@ crossings: kit
 	$(PYTHON) tools/crossings.py -j $(JOBS) $(CROSSINGS_ARGS)
 
 # Datasheet plots from the last whole sign-off run
-plots:
+plots: venv
 	$(PYTHON) tools/plots.py
 
 clean:
