@@ -1,0 +1,208 @@
+# Benches
+
+Each bench is a plain ngspice deck or a command (benches/bench.py) that reads the corner from
+signoff, simulates what it needs at that corner and prints its figures. This guide gives what
+the longer command benches run and how their figures are read. The results at every corner are
+in the datasheet.
+
+## Loop bench and its two runs
+
+The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
+settled run with a 40-cycle window takes over 30 minutes a corner. The loop bench therefore
+runs the specification's two-run form at every corner.
+
+The bench first measures, on transistors at the preset codes, the fine slope and the phase
+response of one pulse with A and B fired together: five coarse pulses spread over a crossing
+spacing, then five aimed pulses, four of them splitting the coarse decision bracket. The
+decision instant is known only to within the final bracket (4 to 11 ps wide), so β, the pull and
+the decision margin are read at both of its ends, and each row is judged at the end where it is
+worse. The lock range is the height of the response and is the same at both ends.
+
+The first run is the model at each end of the bracket. Its series is fitted so that the model's
+own rate form (the shift spread over the pulse) reproduces the measured shifts, then matched in
+value and slope at that end's decision instant. Fitted plainly, the series gave the model a
+correction of 0.41, 0.31 and 0.44 at the early ends at tt, ss and ff, against the transistors'
+0.62, 0.52 and 0.65 (this revision's loop runs). Each model run starts at the code
+that the pull at its decision instant brings to 29/4, 150 degrees past A rising, settles for
+320 reference cycles, and gives the frequency error and the wander over the last 40, then takes
+a 20 ps reference step. The second run is the transistor loop with the tracking RTL, started at
+the mean of the two settled codes with A rising at the middle of the bracket. It settles for 15
+cycles, and the bench fails unless its last two four-cycle patterns before the step agree
+within 0.5 ps plus one tracking step's dither. The run then takes the same 20 ps step, which
+gives the output count over whole four-cycle patterns, the correction's sign, and, against the
+model at each end, the agreement row (the worse end's). Every figure that the bench prints
+names the run that made it. `make loop-corners` runs the whole transistor loop at every corner
+instead, and doc/loop_corners.md records its results.
+
+## Logic bench
+
+The logic bench closes the whole control logic's loops around the model at the typical corner.
+It first measures the model's table on transistors in the same run: the model bench's
+characterisation at 3.2 GHz, band 0 at fine code 1023 and band 63 at fine code 0 for the band
+line, and the ring at the supply scaled by 1.01 and 0.99 for the supply gain. The logic is then
+compiled once with Verilator into a d_cosim library, and each case is one ngspice run of the
+model with its own register writes and checks. Every case that releases the output also checks that
+it was released in lock, with the right injection mode and no failure flag, that the ring lies
+within 20 ppm of its ratio over the last 40 reference cycles, and that no output pulse is under
+40 % of its period.
+
+| Case | What it shows |
+|---|---|
+| capture_0 to capture_3 | Injection started at each of the four crossings, quarter lock at 29/4 |
+| cold_25, cold_29, cold_39 | Cold starts with shortened windows, fallback and quarter codes in different bands |
+| slow_ring | Cold start to 24/4 on the product's own windows, with a ring scaled so that its band search meets 1.6 GHz |
+| quarter_failure | Quarter injection removed, return to 28/4 in fallback with no runt |
+| reference_loss | Reference stopped for 40 cycles, injection off within 10.5 div_clk cycles, codes held within 0.15 %, output stopped before the relock |
+| short_gap | Gap one cycle shorter than the loss threshold, no loss flagged |
+| supply_step | 1 % supply step in quarter lock, lost-lock exit and relock |
+| slipping | Ring 0.3 % off with tracking off, lock never reported |
+| ratio_range | Ratios 23 and 41 refused |
+| calibration_failure | Ring too slow for any band, cal_failed with the output stopped |
+
+The bench prints logic.failed_checks and logic.cases_run. It starts no new case after a failed
+check, and counts every case that it did not start as a failed check, so a failing logic costs
+about a minute of CI time instead of fourteen. The short gap ends the lock (see the pending
+list), and the case accepts a relock after it, as the Icarus testbench does.
+
+## Holdover bench
+
+The holdover bench shows how far the output drifts from 29/4 in the 10 µs after the reference
+is lost, with a 1 % supply step at the same instant. It runs at one corner in two parts.
+
+On transistors, at the loop bench's preset codes for 29/4, it runs the ring with its pair loads
+at the preset fine code and 48 codes above it, and at the preset code with the supply scaled by
+1.01 and by 0.99, all at one time step. These give the fine gain and the supply sensitivity for
+each sign of the step. It then measures the quarter phase response on the whole top: five
+coarse pulses, then three pulses that split the coarse decision bracket in four, with the first
+pulse of each run 2.45 ns after the start. That response gives the model its free-running
+frequency at the preset code, the series of A and B fired together (fitted to the model's rate
+form and matched at the decision instant, as in the loop bench), and the decision bracket. The
+model runs at both ends of the bracket, and the bench keeps the end with the larger error.
+
+In the model, the whole logic (Verilator through d_cosim) takes the preset at 29/4 with
+window_shift 3 and locks in quarter mode. From reference cycle 500 on, the reference, the pulse
+and the strobe are gone for good, and the supply moves by +1 % in one run and by -1 % in the
+other, over 1 ns from the instant the reference stops. Each run uses the supply sensitivity
+measured for its own sign. refmon flags the loss about 25 ns after the last reference edge,
+turns injection off and holds the tracked code less the pull recorded at the first lock. The
+bench fails if the model is not in quarter lock (flags, and 20 ppm over the last 40 cycles)
+before the loss, if the loss is not flagged, or if the output leaves the ring.
+
+The error is the largest relative error of the output frequency against 29/4, read over 29
+output periods (one reference period) that slide one edge at a time through the 10 µs from the
+first missing reference edge, and the worse of the two runs. The window is shorter than
+refmon's detection delay, so the cycles before the hold count in full. In those cycles the ring
+still runs at the tracked code, which carries the pull, at the stepped supply. Once the code is
+held, the error is the supply term plus what the held code still carries: the tracking residual
+(the code's movement between the lock and the loss) and the pull residual (the preset code's own
+offset from 29/4).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
+|---|---|---|---|---|---|
+| Largest output frequency error in 10 µs, worse end (holdover.error_pct) | 1.132 % | 1.349 % | 2.184 % | at most 2 % | model |
+| The same at the other end of the bracket | 1.063 % | 1.154 % | 2.007 % | | model |
+| Worse end of the decision bracket | early, -0.84 ps | early, -2.84 ps | early, -6.79 ps | | schematic |
+| Decision bracket width | 3.8 ps | 11.0 ps | 6.9 ps | | schematic |
+| Largest error with the code held, worse step | -0.703 % | -1.063 % | -1.695 % | | model |
+| Supply sensitivity at the preset codes, up and down | 0.635, 0.646 %/% | 0.919, 0.946 %/% | 1.571, 1.576 %/% | | schematic |
+| Tracked code at the loss against 29/4, old supply | +0.493 % | +0.426 % | +0.603 % | | model |
+| Pull residual | -0.057 % | -0.118 % | -0.121 % | | model fitted to the schematic |
+| Injection pull at the early and late ends | -0.443, -0.355 % | -0.394, -0.220 % | -0.558, -0.382 % | | schematic |
+| Pull recorded at lock | 40 LSB | 45 LSB | 54 LSB | | model |
+| Processor time of the bench's tools (holdover.processor_s) | 265 s | 209 s | 260 s | | |
+
+Every figure comes from `signoff sim signoff/ocafracmult.toml holdover --corner CORNER` of this
+revision, run on 21 December 2026 with up to seven other ngspice runs on the 8 cores. The
+largest error comes in every case from the +1 % step, in the 25 ns before the hold, where it is
+the supply term plus the tracked code's offset, and the tracked code carries the pull at the
+decision instant. At the early end of the bracket the pull is largest, so that end sets the
+figure at every corner. At ff the row is missed at both ends (2.184 and 2.007 %) and stands on
+the pending list. The previous revision's bench, with the plain fitted series read at the
+bracket's middle, gave 0.969, 1.248 and 1.980 % on the same circuits. The fast corner's supply sensitivity is the term to cut
+(doc/attempts/holdover.md), and the supply-insensitive feed is not built yet.
+
+The model takes a 250 ps time-step ceiling. After the loss the ring phase has a constant rate
+between the breakpoints of the supply ramp and of the code change, which trap integrates
+exactly, so the ceiling reaches the figure only through refmon's div_clk samples and through the
+lock before the loss. The typical decks of an earlier revision, run again at a 25 ps ceiling,
+gave the same error in both runs to 0.00001 %, and in an earlier typical run the same check
+moved the error by one fine LSB (0.013 %), because the tracking dither stood one code apart at
+the loss (typical run of commit 7f3aba2).
+
+## Spur bench
+
+In quarter mode the pulse reaches A and B together, and at 29/4 the crossing that it meets
+steps by one each reference cycle (A rising, B rising, A falling, B falling), so B decides on
+every other cycle. Any difference between the timing of A's and B's injection therefore
+alternates the correction, and the output carries a spur at 200 MHz from the carrier. The spur
+bench (`signoff sim signoff/ocafracmult.toml spur --corner CORNER`) measures the two timing
+differences on transistors under mismatch and runs the model with them.
+
+| Part | What it runs | Figures |
+|---|---|---|
+| Pulse path | pulse_gen and phase_sel with A and B enabled and trim 10, driven through kit inverters and loaded by the eight-fin switch gates, one reference pulse for the nominal circuit and for each of 30 seeds | pulse_skew_ps, the skew of B's pulse centre against A's |
+| Ring | The ring with its pair loads at the 29/4 codes, settled once, then the nominal ring and every seed started through .ic from that state and measured over four ring cycles; the same settling run at a fine code 48 higher gives the fine gain | pair_skew_ps, the largest departure of any pair crossing from its 30-degree slot, taken from A rising |
+| Quarter response | The whole top at the 29/4 codes, five pulses in one run, aimed at the decision instant, 5 ps either side of it and 20 ps either side near the ends of the lock region | beta_quarter, decision_ps, null_ps, strobe_offset_ps |
+| Model | The model with the tracking RTL at 29/4, started with a crossing at the decision instant, 200 cycles to settle and 128 measured, once with each sign of the pair skew against the pulse skew | spur_dbc and the spur at each offset |
+
+Every seed shifts the threshold of every device of its block (delvtrand, sigma of
+vt_sigma_fin over the square root of the fin count, NumPy seeds 1 to 30), and each skew figure
+is the larger of 3 sigma and the worst seed. The pair figure takes that statistic for each of
+the eleven crossings after A rising and keeps the largest.
+
+Both skews are put on the cycles where B decides, which puts all of them into the 200 MHz spur.
+The pulse skew moves the pulse alone. The pair skew moves B's crossings against both the pulse
+and the strobe, so in the model's ideal ring it moves both.
+
+The logic starts from code 512 until it loads its initial code, so the start phase does not fix
+the crossing that the first gated pulse meets. A short model run of the same start reads it
+first, and the bench fails unless the crossings that the logic decodes in the measured window
+step by one each cycle from there, with the skewed cycles on B.
+
+The quarter response never reaches zero, because the pair at its peak is shorted too and every
+pulse pulls the ring. The null is therefore taken where the fitted response rises through the
+middle of its measured range, which is where a ring centred in its lock range settles.
+strobe_offset_ps is the decision instant less that null, untrimmed. The model's strobe sits at
+the measured decision instant, so the offset is part of the spur run.
+
+The model adds a pulse's shift to its ring as a rate while the pulse is high, and its phase
+moves during the pulse, so it would take a smoothed copy of the measured response (a per-cycle
+correction of 0.40 against 0.59 at typical, 0.31 against 0.44 at ss and 0.44 against 0.66 at
+ff). The bench adds a constant and one harmonic (the first or the second, whichever leaves the
+model ring faster during a pulse) to the fitted series so that the model gives the measured
+shift and slope at the decision instant, and prints the model's own correction as beta_model.
+The spur is read from the model's phase at every reference edge of the window, held over its
+cycle and folded onto the four-cycle pattern (spur_levels in benches/spur.py). A sideband's
+level is the harmonic's amplitude in radians over two.
+
+The figures below come from the spur runs at the corners' own wire load in doc/wire_load.md
+(`signoff sim signoff/ocafracmult.toml spur` at each corner of this revision, with the resized
+selector drivers and the buffered sampler latch, run on 21 December 2026). The spur is the model's, run with skews that the bench
+measures on the schematic. The other figures come from the schematic.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Source |
+|---|---|---|---|---|
+| spur_dbc, largest spur at 100, 200 and 300 MHz (limit -30 dBc) | -45.1 dBc | -49.5 dBc | -43.6 dBc | model |
+| pulse_skew_ps, B's pulse centre against A's | 0.38 ps | 0.51 ps | 0.30 ps | schematic |
+| pair_skew_ps, largest pair departure from its slot | 1.73 ps | 1.61 ps | 1.86 ps | schematic |
+| pair_b_skew_ps, B's crossings alone | 1.37 ps | 1.23 ps | 1.28 ps | schematic |
+| beta_quarter, at the decision instant, and beta_model | 0.59 | 0.42 | 0.66 | schematic, model matched to it |
+| decision_ps, decision instant after the pulse centre | 1.10 ps | 4.41 ps | -1.90 ps | schematic |
+| null_ps | -2.29 ps | -1.76 ps | -1.92 ps | schematic |
+| strobe_offset_ps, decision instant less the null | 3.38 ps | 6.17 ps | 0.02 ps | schematic |
+| pull_pct at the decision instant | -0.40 % | -0.25 % | -0.43 % | schematic |
+| fine_lsb_ppm, ring alone | 137.8 | 121.5 | 134.8 | schematic |
+| pulse_width_difference_ps, B's width less A's | 0.81 ps | 1.07 ps | 0.57 ps | schematic |
+
+Both skews stay inside the budget of 3 ps for the pulse path and 2 ps for the pair spacing, and
+the spur comes almost entirely at 200 MHz. The decision instant is read from the deciding
+sampler's answers on the two pulses either side of it, so it carries up to ±2.5 ps, which is
+most of the strobe offset at ss. The model has one phase response for all four crossings and
+pulses of one width, so the width difference between A and B is printed but not run. In two
+runs at ss, a pulse that met A falling 3.4 ps after the pulse centre shifted the ring by
+6.7 ps, and one that met B rising at 2.8 ps by 7.9 ps, where the slope accounts for 0.2 ps of
+the difference. The model leaves such a difference between crossings out as well.
+
+The bench costs 4.5 minutes of one thread at typical on an idle machine, and 5.0 to 5.6 minutes
+of processor time at ss and ff with ten other runs on the machine. The ring seeds (84 to 142 s)
+and the quarter response (116 to 163 s) take most of it.
