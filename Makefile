@@ -8,7 +8,7 @@ RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
 .PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
-	crossings plots clean
+	crossings plots power clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -69,6 +69,10 @@ sim: kit
 
 bands: kit
 	signoff sim $(CONFIG) bands
+
+# Supply power of the analog top locked at 10, split by block, at the typical corner
+power: kit
+	signoff sim $(CONFIG) power --corner tt_0p70v_25c
 
 # The whole transistor loop at every corner, outside CI (over 30 minutes a corner)
 loop-corners: kit

@@ -538,3 +538,13 @@ rate-form β was 0.17, and the searched and tracked code stayed 0.06 to 0.17 % s
 injection holds, so the case timed out to quarter_failed. With the series fitted so that its
 rate form lies on the measured points, and the aimed pulses placed as above, the same bench
 gave a decision instant of 6.49 ps and β 0.464, and every case passed.
+
+## Power window opened before the fallback lock had settled
+The first power run averaged over reference cycles 2 to 11. Every cycle held 10 output edges,
+but the output edge still moved by 7 to 12 ps a cycle against the reference, which reads as
+-1,765 ppm over the window. The tracking logic drives fine code 512 until its reset synchroniser
+loads the searched code (433) two reference edges in, so the ring runs about 1 % fast before the
+first pulses and meets them about 40 ps from the point where the injection holds it, and the
+fallback injection at 10 closes that error by only about a third a cycle. The window now opens
+after ten cycles, where the edge moves by at most 0.22 ps a cycle (-36 ppm over the window).
+The power figures moved by less than 0.1 % between the two windows.
