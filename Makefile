@@ -8,7 +8,7 @@ RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
 .PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
-	crossings plots clean
+	crossings plots clean flow
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -88,6 +88,10 @@ wireload: kit
 # into doc/crossings.md
 crossings: kit
 	$(PYTHON) tools/crossings.py -j $(JOBS) $(CROSSINGS_ARGS)
+
+# The kit's stock OpenROAD flow on the logic, timed at its slow and fast corners
+flow:
+	bash flow/run.sh
 
 # Datasheet plots from the last whole sign-off run
 plots:
