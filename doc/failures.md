@@ -538,3 +538,12 @@ rate-form β was 0.17, and the searched and tracked code stayed 0.06 to 0.17 % s
 injection holds, so the case timed out to quarter_failed. With the series fitted so that its
 rate form lies on the measured points, and the aimed pulses placed as above, the same bench
 gave a decision instant of 6.49 ps and β 0.464, and every case passed.
+
+## Logic flow constraints
+The first constraints left the clock mux acknowledge (out_stopped) as a full false path into its
+synchroniser, and check_setup then listed the synchroniser's first register as an unconstrained
+endpoint, which the flow_unconstrained row counts. The acknowledge is now bounded to that
+register by one div_clk period with no hold check, as the other crossings are. In the same draft
+the status outputs had a 1000 ps output delay on ref while ref_lost, which leaves on div_clk,
+was bounded by one div_clk period (985 ps), so its required time was negative before any logic.
+The status outputs now have a 500 ps budget.
