@@ -148,7 +148,7 @@ def main(argv):
         print(f"hold_slack_{corner}_ns = {values[f'hold_slack_{corner}_ns']:.4f}")
     print(f"unconstrained_endpoints = {values['unconstrained_endpoints']}")
     print(f"logic_power_mw = {values['logic_power_mw']:.4f} typical Liberty, ref 400 MHz, "
-          f"div_clk 500 MHz")
+          f"div_clk 500 MHz, inputs 0.1 and samp 0.5 toggles a ref cycle")
     return 0
 
 

@@ -38,8 +38,11 @@ if {$::env(FLOW_CORNER) eq "typical"} {
   # Run ref at 400 MHz and the ring at 4.0 GHz
   create_clock -name div_clk -period 2000 [get_ports div_clk]
   set_propagated_clock [all_clocks]
-  set_power_activity -input -activity 0.1 -duty 0.5
-  set_power_activity -input_ports [get_ports {samp[*]}] -activity 0.5 -duty 0.5
+
+  # Toggle every input on one ref cycle in ten, and the samplers on every other cycle
+  set_power_activity -input -activity 0.1 -duty 0.5 -clock [get_clocks ref]
+  set_power_activity -input_ports [get_ports {samp[*]}] -activity 0.5 -duty 0.5 \
+    -clock [get_clocks ref]
   capture power { report_power }
 } else {
   capture setup { report_worst_slack -max -digits 2 }
