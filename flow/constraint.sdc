@@ -66,6 +66,7 @@ set_false_path -from [get_ports rst_n]
 # Every crossing is bounded by one div_clk period and has no hold check. The Gray counts of fcount
 # and refmon, the single-bit handshakes of refmon and seq and the clock mux acknowledge enter
 # two-register synchronisers, and the bound keeps the skew between Gray bits under one sample.
+# Synthesis merges the hold synchroniser of seq with the equal one of regs (lost_chain).
 set bound 985
 set from_div [get_pins {counter.gray_meta*/D registers.lost_chain*/D}]
 set to_div [get_pins {monitor.gray_meta*/D monitor.request_meta*/D monitor.ack_meta*/D}]
