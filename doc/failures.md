@@ -548,3 +548,12 @@ first pulses and meets them about 40 ps from the point where the injection holds
 fallback injection at 10 closes that error by only about a third a cycle. The window now opens
 after ten cycles, where the edge moves by at most 0.22 ps a cycle (-36 ppm over the window).
 The power figures moved by less than 0.1 % between the two windows.
+
+## Logic flow constraints
+The first constraints left the clock mux acknowledge (out_stopped) as a full false path into its
+synchroniser, and check_setup then listed the synchroniser's first register as an unconstrained
+endpoint, which the flow_unconstrained row counts. The acknowledge is now bounded to that
+register by one div_clk period with no hold check, as the other crossings are. In the same draft
+the status outputs had a 1000 ps output delay on ref while ref_lost, which leaves on div_clk,
+was bounded by one div_clk period (985 ps), so its required time was negative before any logic.
+The status outputs now have a 500 ps budget.
