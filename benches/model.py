@@ -23,6 +23,7 @@ import phase_response  # noqa: E402
 import sampler_offset  # noqa: E402
 import deck  # noqa: E402
 import fit  # noqa: E402
+import noise  # noqa: E402
 
 FALLBACK_TARGET = 8 * REF_HZ
 MIDDLE = 2**(FINE_BITS - 1)
@@ -68,6 +69,9 @@ BAND_PROBE = 4
 COLD_PHASES = (0.0, 0.5, 0.25)
 COLD_WINDOW_SHIFT = 2
 COLD_CYCLES = 3700
+
+# The random jitter rows are judged at typical alone, so the noise budget runs there only.
+NOISE_CORNERS = ("tt_0p70v_25c",)
 
 # In a trial cold start at typical, ceilings of 10, 30 and 100 ps gave the same figures, and 3 ps
 # moved the 40-cycle frequency error from -3.36 to +0.71 ppm and the wander from 0.705 to
@@ -154,6 +158,7 @@ def fit_response(result, polarity):
     # Take beta and the pull from the fitted curve, which is smooth where the pulses are sparse.
     where = (-2 * decision / period_ps) % 1.0
     beta = float(-2 * fit.fourier_slope(series_a, where))
+    beta_ab = float(-4 * fit.fourier_slope(series_ab, (-4 * decision / period_ps) % 1.0))
     pull = float(fit.fourier_eval(series_a, where) * period_ps)
     early, late, height = phase_response.lock_region(crossing, result["shift_ps"],
                                                      result["span_ps"])
@@ -180,7 +185,8 @@ def fit_response(result, polarity):
         matched[name] = (found, before, after)
     shifts_ps = np.asarray(result["shift_ps"], dtype=float)
     return matched["A alone"][0], matched["A and B"][0], {
-        "decision_ps": decision, "bracket_ps": bracket, "beta": beta, "pull_ps": float(pull),
+        "decision_ps": decision, "bracket_ps": bracket, "beta": beta, "beta_ab": beta_ab,
+        "pull_ps": float(pull),
         "lock_early_ps": early, "lock_late_ps": late, "lock_height_ps": height,
         "shift_low_ps": float(np.min(shifts_ps)), "shift_high_ps": float(np.max(shifts_ps)),
         "strobe_ps": float(np.mean(result["strobe_ps"])),
@@ -417,9 +423,39 @@ def model_runs(sim, table):
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")
 
 
+def noise_budget(sim, table):
+    """Random jitter estimate of both modes from ISF kicks and .noise, on this bench's table."""
+    curve = table["curve"]
+    modes = [noise.Mode("fallback", FALLBACK_TARGET, 8, curve["beta"],
+                        "fallback_beta, transistor phase response of A alone"),
+             noise.Mode("quarter", QUARTER_TARGET, 29 / 4, curve["beta_ab"],
+                        "transistor phase response of A alone added at both pairs, as "
+                        "model_beta_quarter is matched to")]
+    codes = {"fallback": (table["band"], table["fine"], table["frequency"]),
+             "quarter": (*model_codes(table, QUARTER_TARGET), None)}
+    print(f"noise budget: fallback at band {codes['fallback'][0]}, fine {codes['fallback'][1]}; "
+          f"quarter at band {codes['quarter'][0]}, fine {codes['quarter'][1]} (this bench's "
+          "tuning table)", flush=True)
+    print(f"noise_beta_quarter = {curve['beta_ab']:.3f}", flush=True)
+
+    def factory(name):
+        return Simulator(dict(sim.corner, dir=sim.folder / f"noise_{name}"))
+
+    results, seconds, wall = noise.budget(factory, modes, codes)
+    noise.write_json(sim.folder / "noise_budget.json", results, modes)
+    noise.report(results, modes)
+    print(f"noise_s = {seconds:.0f} (ngspice, {wall:.0f} s of wall time on {noise.WORKERS} "
+          "threads)")
+
+
 def model_bench(sim):
     table = characterise(sim)
     (sim.folder / "model_fit.json").write_text(json.dumps(table, indent=1, default=json_value))
+    if sim.corner["corner"] in NOISE_CORNERS:
+        noise_budget(sim, table)
+    else:
+        print(f"noise budget: not run at {sim.corner['corner']} (the jitter rows are judged at "
+              "typical only)")
     model_runs(sim, table)
 
 
@@ -435,7 +471,7 @@ def main():
     try:
         sim = Simulator(environment())
         model_bench(sim)
-    except (BenchError, ValueError, deck.ModelError) as error:
+    except (BenchError, ValueError, deck.ModelError, noise.NoiseError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from the bench runs"""
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+
+MODEL_TT = ROOT / "build/signoff/ocafracmult/spec/model/tt_0p70v_25c"
 
 
 def band_table(log):
@@ -72,7 +75,45 @@ def lock_plot(folder, out):
     print(f"plots: wrote {out}")
 
 
+def phase_noise_plot(folder, out):
+    """SSB phase noise by source in quarter mode, with the fallback total, from the model bench's
+    noise budget."""
+    path = Path(folder) / "noise_budget.json"
+    if not path.is_file():
+        raise SystemExit(f"plots: no noise budget in {folder}; run the model bench at "
+                         "tt_0p70v_25c first")
+    modes = json.loads(path.read_text())["modes"]
+    if set(modes) != {"fallback", "quarter"}:
+        raise SystemExit(f"plots: {path} holds modes {sorted(modes)}, not fallback and quarter")
+    labels = {"ring": "ring devices", "dac": "DAC and bias", "buffers": "tap and output buffers",
+              "injection": "injection path", "reference": "reference"}
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    quarter = modes["quarter"]
+    fallback = modes["fallback"]
+    offset = np.array(quarter["offset_hz"])
+    axes.semilogx(offset, quarter["ssb_dbc_hz"]["total"], color="0.6", linewidth=4,
+                  label=f"quarter total, {quarter['sigma_ps']['total']:.2f} ps")
+    axes.semilogx(fallback["offset_hz"], fallback["ssb_dbc_hz"]["total"], color="k",
+                  linestyle="--", label=f"fallback total, {fallback['sigma_ps']['total']:.2f} ps")
+    for source, label in labels.items():
+        axes.semilogx(offset, quarter["ssb_dbc_hz"][source], linewidth=1.2,
+                      label=f"{label}, {quarter['sigma_ps'][source]:.2f} ps")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    axes.set_title(f"Phase noise at {quarter['f0_hz'] / 1e9:.2f} GHz, quarter mode (estimate, "
+                   "model bench at tt, tools/plots.py)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
 def main(argv):
+    if argv[1:2] == ["phase-noise"]:
+        model = Path(argv[2]) if len(argv) > 2 else MODEL_TT
+        phase_noise_plot(model, ROOT / "doc/plots/phase_noise.png")
+        return
     bands = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/ocafracmult/spec/bands"
     loop = Path(argv[2]) if len(argv) > 2 else ROOT / "build/signoff/ocafracmult/spec/loop/tt_0p70v_25c"
     logs = [(corner, bands / corner / "command.log")
@@ -82,6 +123,7 @@ def main(argv):
         raise SystemExit(f"plots: no finished bands run under {bands}; run make check first")
     tuning_plot(logs, ROOT / "doc/plots/tuning.png")
     lock_plot(loop, ROOT / "doc/plots/lock_tt.png")
+    phase_noise_plot(MODEL_TT, ROOT / "doc/plots/phase_noise.png")
 
 
 if __name__ == "__main__":

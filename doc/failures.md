@@ -538,3 +538,6 @@ rate-form β was 0.17, and the searched and tracked code stayed 0.06 to 0.17 % s
 injection holds, so the case timed out to quarter_failed. With the series fitted so that its
 rate form lies on the measured points, and the aimed pulses placed as above, the same bench
 gave a decision instant of 6.49 ps and β 0.464, and every case passed.
+
+## Random jitter in fallback set by the bias noise
+The first noise budget (model/noise.py) at typical estimated 3.77 ps rms in fallback against 3.0 ps and 3.80 ps in quarter mode, with the DAC and bias term at 3.74 ps against a budgeted 0.5 ps. The bias devices give 3.73 ps of it: vbp carries no decoupling, so the beta multiplier's noise reaches vring through the DAC's base device and upper units at their width ratio, white to well above the 30 MHz corner of the injection's high-pass. A decoupling capacitor on vbp with a corner well below 1 MHz is the repair, and leaves about 0.6 ps in total on the same run's figures. It belongs with the supply-insensitive feed, which also decouples vbp, and is not built here. An earlier version of the budget read the DAC and bias noise at the carrier frequency, where vbp's own roll-off has already cut it, and gave 1.45 ps. The noise near DC is now read at each offset.
