@@ -21,7 +21,7 @@ The tracking integrator (about 1 MHz) sits at the lower edge of the band and is 
 
 ## Results
 
-The figures below come from the model (ISF kicks and .noise on the schematic) in `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c` on this revision. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
+The figures below come from the model (ISF kicks and .noise on the schematic) in `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c` at commit b994652. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
 
 | Source | Fallback, 3.2 GHz | Budget | Quarter, 2.9 GHz | Budget |
 |---|---|---|---|---|
