@@ -288,7 +288,7 @@ def spice_lines(path):
     return lines
 
 
-def subckt_devices(name, path=None):
+def subckt_devices(name):
     """Transistors of one project subcircuit and its project subinstances: name, drain, source.
 
     Nets are the subcircuit's own port names, or path-qualified for internal nets.
@@ -901,7 +901,7 @@ def mode_budget(sim, mode, codes, log):
             bias_psd += term
 
     # buffers and the injection path as edge timing
-    tap_psd, tap_found, tap_slews = tap_terms(sim, mode, band, fine, voltages[0], data, df, f0)
+    tap_psd, _, tap_slews = tap_terms(sim, mode, band, fine, voltages[0], data, df, f0)
     edges = edge_terms(sim, mode, f0, df)
     out_psd = edges["out_buf"][0]
     inj_psd = edges["injection"][0]
