@@ -4,17 +4,14 @@
 * beta multiplier
 * Stacked pmos match the DAC units and raise output resistance.
 * Wide nmos stay near weak inversion, which leaves Nn2 drain headroom at low vdd.
-* The DAC mirrors vbp into vring, so the branch runs at a ninth of the ring current to keep
-* the bias noise that it copies below the ring's own. At an 11 uA branch (a 70x mirror) that
-* noise set 3.7 ps of the fallback jitter.
-Np1a pa vbp vdd vdd pmos_lvt nfin=16
-Np1b vbp vbp pa vdd pmos_lvt nfin=16
-Np2a pb vbp vdd vdd pmos_lvt nfin=16
-Np2b vn vbp pb vdd pmos_lvt nfin=16
-Nn1 vn vn vss vss nmos_lvt nfin=32
-Nn2 vbp vn rtop vss nmos_lvt nfin=256
-* about 88 uA a branch at tt, eight times the first cut at the same vbp
-R1 rtop vss {875*rscale}
+Np1a pa vbp vdd vdd pmos_lvt nfin=2
+Np1b vbp vbp pa vdd pmos_lvt nfin=2
+Np2a pb vbp vdd vdd pmos_lvt nfin=2
+Np2b vn vbp pb vdd pmos_lvt nfin=2
+Nn1 vn vn vss vss nmos_lvt nfin=4
+Nn2 vbp vn rtop vss nmos_lvt nfin=32
+* about 11 uA a branch at tt
+R1 rtop vss {7000*rscale}
 
 * start-up
 * The long rvt pull-up stays well below the detector current once vn is up.

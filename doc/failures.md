@@ -560,15 +560,3 @@ The status outputs now have a 500 ps budget.
 
 ## Random jitter in fallback set by the bias noise
 The first noise budget (model/noise.py) at typical estimated 3.77 ps rms in fallback against 3.0 ps and 3.80 ps in quarter mode, with the DAC and bias term at 3.74 ps against a budgeted 0.5 ps. The bias devices give 3.73 ps of it: vbp carries no decoupling, so the beta multiplier's noise reaches vring through the DAC's base device and upper units at their width ratio, white to well above the 30 MHz corner of the injection's high-pass. A decoupling capacitor on vbp with a corner well below 1 MHz is the repair, and leaves about 0.6 ps in total on the same run's figures. It belongs with the supply-insensitive feed, which also decouples vbp, and is not built here. An earlier version of the budget read the DAC and bias noise at the carrier frequency, where vbp's own roll-off has already cut it, and gave 1.45 ps. The noise near DC is now read at each offset.
-
-## Fallback jitter set by the bias branch's noise
-The first noise budget gave 3.77 ps in fallback at tt against 3.0 ps (model bench, estimate from
-sensitivities and device noise), of which 3.73 ps came from the bias devices. The bias ran its
-branches at 11 µA, and the DAC base and upper units mirror vbp into vring with a gain of about
-70, so the branch's current noise reached the ring's supply current seventy times over, and it
-lies above the injection's high-pass corner of about 30 MHz, where the injection removes little.
-Every bias device was widened eightfold and the resistor cut to an eighth, which keeps vbp and
-the ring current and cuts the mirror gain to about 9. The same bench then gave 1.37 ps in
-fallback and 1.36 ps in quarter mode, with 1.25 ps left from the bias. The start-up leak out of
-vbp at ff (1.85 µA) is now a smaller share of the branch, so the fast corner's ring runs about
-3 % slower at the same codes, and the loop's preset codes were searched again at every corner.
