@@ -323,15 +323,19 @@ def _unpacked(values):
             "sin": np.array(values[HARMONICS + 1:])}
 
 
-def rate_form_fit(series, width, edge, period, phases, shifts, order=4, iterations=200):
+def rate_form_fit(series, width, edge, period, phases, shifts, order=4, iterations=200,
+                  tolerance=3e-4):
     """Series whose rate-form shifts fit the measured shifts, starting from their plain fit.
 
     The model spreads each pulse's shift over the pulse as a rate, which smooths the curve and,
     on the quarter responses, cut the per-cycle correction from 0.57 to 0.38 at typical. The
     series is found by damped Gauss-Newton steps with the plain fit's own curvature penalty.
-    The steps have settled when the largest is under 1e-8 cycles, or when a step under 1e-5
-    cycles lowers the cost by less than a part in 1e9, which is where the curvature penalty
-    leaves a shallow valley. Raises ValueError when the steps do not settle.
+    The fit is done when every rate-form shift lies within tolerance (in cycles, 0.1 ps at
+    3 GHz) of its measured point, far inside the pulses' landing accuracy. Without a curvature
+    penalty the highest harmonics, which the pulse averages away, are barely fixed, and the
+    steps then crawl for hundreds of iterations below that. Otherwise the steps have settled
+    when the largest is under 1e-8 cycles, or when a step under 1e-5 cycles lowers the cost by
+    less than a part in 1e9. Raises ValueError when the steps do not settle.
     """
     phases = _finite("phases", phases, minimum=4)
     shifts = _finite("shifts", shifts, minimum=4)
@@ -371,7 +375,7 @@ def rate_form_fit(series, width, edge, period, phases, shifts, order=4, iteratio
         values, errors = trial, trial_errors
         damping = max(damping / 10, 1e-9)
         largest = np.max(np.abs(step))
-        if largest < 1e-8 or (largest < 1e-5
+        if np.max(np.abs(errors)) < tolerance or largest < 1e-8 or (largest < 1e-5
                               and before - cost(values, errors) <= 1e-9 * before):
             return _unpacked(values)
     raise ValueError(f"the rate-form fit did not settle in {iterations} steps "

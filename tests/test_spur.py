@@ -358,3 +358,22 @@ def test_rate_form_fit_puts_the_model_shifts_on_the_measured_points():
         fit.rate_form_fit(plain, width, edge, period, phases[:3], measured[:3])
     with pytest.raises(ValueError):
         fit.rate_form_fit(plain, width, edge, period, phases, measured, iterations=0)
+
+
+def test_rate_form_fit_ends_on_a_dense_grid_without_a_penalty():
+    print("A and B from a measured A-alone response: the fit stops within its tolerance")
+    crossing = np.array([-68.17, -58.76, -25.10, -17.68, -11.81, 8.80, 15.29, 35.24, 39.86,
+                         50.38])
+    shift = np.array([-9.194, -9.250, -12.450, -11.533, -9.493, 0.573, 2.989, -1.659, -4.881,
+                      -8.275])
+    period_ps, width = 312.575, 34.8e-12
+    series_a = fit.fourier_fit((-2 * crossing / period_ps) % 1.0, shift / period_ps)
+    grid = np.arange(48) / 48
+    together = fit.fourier_eval(series_a, grid / 2) + fit.fourier_eval(series_a, grid / 2 - 0.5)
+    series_ab = fit.fourier_fit(grid, together)
+    fitted = fit.rate_form_fit(series_ab, width, 3e-12, period_ps * 1e-12, grid, together,
+                               order=4)
+    after = fit.rate_form_shift(fitted, width, 3e-12, period_ps * 1e-12, grid, order=4)
+    assert np.max(np.abs(after - together)) < 3e-4
+    assert np.max(np.abs(fit.rate_form_shift(series_ab, width, 3e-12, period_ps * 1e-12, grid,
+                                             order=4) - together)) > 3e-3
