@@ -4,14 +4,18 @@
 * beta multiplier
 * Stacked pmos match the DAC units and raise output resistance.
 * Wide nmos stay near weak inversion, which leaves Nn2 drain headroom at low vdd.
-Np1a pa vbp vdd vdd pmos_lvt nfin=2
-Np1b vbp vbp pa vdd pmos_lvt nfin=2
-Np2a pb vbp vdd vdd pmos_lvt nfin=2
-Np2b vn vbp pb vdd pmos_lvt nfin=2
-Nn1 vn vn vss vss nmos_lvt nfin=4
-Nn2 vbp vn rtop vss nmos_lvt nfin=32
-* about 11 uA a branch at tt
-R1 rtop vss {7000*rscale}
+* The DAC copies vbp into vring, so the bias noise reaches the ring at the mirror gain. Twice
+* the first cut's branch current at the same vbp cut its share of the fallback jitter from 3.7
+* to 2.5 ps. Eight times stiffened vbp too far, and the quarter response at ss lost a third of
+* its slope.
+Np1a pa vbp vdd vdd pmos_lvt nfin=4
+Np1b vbp vbp pa vdd pmos_lvt nfin=4
+Np2a pb vbp vdd vdd pmos_lvt nfin=4
+Np2b vn vbp pb vdd pmos_lvt nfin=4
+Nn1 vn vn vss vss nmos_lvt nfin=8
+Nn2 vbp vn rtop vss nmos_lvt nfin=64
+* about 22 uA a branch at tt
+R1 rtop vss {3500*rscale}
 
 * start-up
 * The long rvt pull-up stays well below the detector current once vn is up.

@@ -559,4 +559,4 @@ was bounded by one div_clk period (985 ps), so its required time was negative be
 The status outputs now have a 500 ps budget.
 
 ## Random jitter in fallback set by the bias noise
-The first noise budget (model/noise.py) at typical estimated 3.77 ps rms in fallback against 3.0 ps and 3.80 ps in quarter mode, with the DAC and bias term at 3.74 ps against a budgeted 0.5 ps. The bias devices give 3.73 ps of it: vbp carries no decoupling, so the beta multiplier's noise reaches vring through the DAC's base device and upper units at their width ratio, white to well above the 30 MHz corner of the injection's high-pass. A decoupling capacitor on vbp with a corner well below 1 MHz is the repair, and leaves about 0.6 ps in total on the same run's figures. It belongs with the supply-insensitive feed, which also decouples vbp, and is not built here. An earlier version of the budget read the DAC and bias noise at the carrier frequency, where vbp's own roll-off has already cut it, and gave 1.45 ps. The noise near DC is now read at each offset.
+The first noise budget (model/noise.py) at typical estimated 3.77 ps rms in fallback against 3.0 ps and 3.80 ps in quarter mode, with the DAC and bias term at 3.74 ps against a budgeted 0.5 ps. The bias devices give 3.73 ps of it: vbp carries no decoupling, so the beta multiplier's noise reaches vring through the DAC's base device and upper units at their width ratio, white to well above the 30 MHz corner of the injection's high-pass. An earlier version of the budget read the DAC and bias noise at the carrier frequency, where vbp's own roll-off has already cut it, and gave 1.45 ps. The noise near DC is now read at each offset. The bias now runs its branches at twice the current at the same vbp, which gave 2.57 ps in fallback (doc/attempts/jitter_fallback.md). Eight times the current gave 1.37 ps but cost the fast corner's model agreement and the slow corner's quarter slope. A decoupling capacitor on vbp, with the start-up that it needs, is the larger repair and belongs with the supply-insensitive feed.

@@ -50,3 +50,15 @@ likely cause is the coupling of the injection's disturbance of vring into the ri
 through the DAC's gate-drain capacitance, which a vbp eight times stiffer no longer lets through.
 No separate run has checked that. model_agreement is a row once met, so the attempt was not
 kept.
+
+## Attempt 2: the bias at twice its current
+
+A branch current of twice the first cut's (every beta-multiplier device twice as wide, the
+resistor halved) leaves vbp half as stiff as attempt 1 made it. The model bench at typical gave
+2.566 ps in fallback and 2.560 ps in quarter mode (estimate from sensitivities and device noise),
+with 2.50 ps from the bias devices, so the row is met by 0.43 ps. The codes bench gave the preset
+codes band 14, fine 298 at tt, band 9, fine 499 at ss and band 29, fine 519 at ff. At those codes
+the loop bench at ff gave a model agreement of 9.4 % (worse end) and a quarter β of 0.630, the
+holdover bench at ff 2.070 % with a supply sensitivity of 1.502 %/%, and the model bench at ss a
+drift-run wander of 0.67 ps. This attempt is the product's bias. A decoupled vbp remains the
+larger repair and comes with the supply-insensitive feed.
