@@ -560,6 +560,8 @@ def slow_ring_case(table):
 
     # This is the bench's one cold start on the product windows (window_shift 0). An integer
     # ratio is the cheapest there, about 13,500 cycles, where a quarter ratio searches twice.
+    # Each band move of the bracket check adds two 256-cycle counts, and one move put the
+    # release beyond 13,700 cycles, so the run leaves room for three.
     writes = writes_for([(RATIO, ratio), (CONTROL, START)])
 
     def check(waves, record):
@@ -576,7 +578,7 @@ def slow_ring_case(table):
         check_releases(waves, record)
         check_no_runt(waves, record, ratio)
 
-    return {"name": "slow_ring", "table": slow, "cycles": 13700, "writes": writes,
+    return {"name": "slow_ring", "table": slow, "cycles": 15500, "writes": writes,
             "phase0": 0.5, "check": check,
             "about": f"cold start to 24/4 on the product windows, ring scaled by {scale:.3f}"}
 

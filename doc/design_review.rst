@@ -90,7 +90,9 @@ First review
      - major
      - samp is captured on the falling edge of ref, half a period after the strobe.
      - The tracking RTL captures samp on the falling edge, and runs so in the transistor loop.
-       The flow's input delays from the sampler bench are not built yet.
+       The flow's constraints give samp its input delays from the strobe path and the
+       sampler's decision delay at the slow and fast corners (64 to 177 ps after ref), and the
+       routed logic meets them (flow bench, flow_setup_slow and flow_hold_fast).
    * - 8
      - The loop bench could take 21 to 35 minutes a corner, over the bench time-out.
      - major
@@ -239,7 +241,9 @@ was found in the loop's own waveforms.
        the flow's slack rows all pass.
      - major
      - The flow script prints the unconstrained endpoints as a row that must be zero.
-     - Not built yet: the flow script and its fault.
+     - The flow bench counts check_setup's findings at both corners (flow_unconstrained, 0 on
+       the routed logic), and the planted fault ref_clock_port.patch, which constrains the
+       reference clock on reg_sel, fails that row while every slack row still passes.
    * - 19
      - A 30 ps phase step leaves the decoding pairs within 1.3 ps of their own crossings, so the
        snapshot is random and model and transistors can take different branches.
