@@ -8,7 +8,7 @@ RTL_TESTS := track_tb ctrl_reset_tb ctrl_tb
 BUILD := build
 
 .PHONY: all kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
-	crossings plots clean
+	crossings plots mux-long clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -77,6 +77,11 @@ loop-corners: kit
 # The loop's lock region with dense pulses at every corner, outside CI (30 to 55 minutes a corner)
 injection-corners: kit
 	LOOP_FORM=injection signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/injection-corners
+
+# The mux bench's long form at every corner, outside CI: about 20 reference cycles around each
+# event and returns at three phases, one corner at a time with three transistor runs side by side
+mux-long: kit
+	MUX_FORM=long signoff sim $(CONFIG) mux -j 1 --out $(BUILD)/mux-long
 
 # Every bench at every corner at its own and at twice its wire load, into doc/wire_load.md.
 # WIRELOAD_ARGS narrows it, for example --bench pulse --corner tt_0p70v_25c.

@@ -11,6 +11,7 @@ from injection import injection_bench  # noqa: E402
 from logic import logic_bench  # noqa: E402
 from loop import codes_bench, loop_bench, pilot_bench  # noqa: E402
 from model import model_bench  # noqa: E402
+from mux import mux_bench  # noqa: E402
 from sampler_offset import sampler_offset_bench  # noqa: E402
 from simulator import Simulator, environment  # noqa: E402
 from spur import spur_bench  # noqa: E402
@@ -18,7 +19,7 @@ from spur import spur_bench  # noqa: E402
 BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_bench,
            "loop": loop_bench, "codes": codes_bench, "pilot": pilot_bench, "bands": bands_bench,
            "sampler_offset": sampler_offset_bench, "holdover": holdover_bench,
-           "spur": spur_bench}
+           "spur": spur_bench, "mux": mux_bench}
 
 
 def main(argv):
