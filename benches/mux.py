@@ -51,8 +51,8 @@ SUPPLY_STEP = 0.01
 SUPPLY_RAMP = 1e-9
 
 # Bench forms: reference cycles watched after each event, and the chains run side by side.
-# The CI form returns once at each corner, at a phase of the output period of its own, and the
-# long form returns at three phases at every corner.
+# The reference returns from the short gap and from the loss at a share of the output period
+# of its own at each corner in the CI form, and at three shares at every corner in the long form.
 FORMS = {
     "ci": {"release": 1, "supply": 1, "gap": 1, "switch": 1, "loss": 4, "returns": 1,
            "workers": 1},
@@ -63,7 +63,8 @@ FORMS = {
 CORNER_PHASE = {"tt_0p70v_25c": 0.0, "ss_0p665v_125c": 0.35, "ff_0p735v_m40c": 0.7}
 
 PROBES = ["v(ref)", "v(clk_out)", "v(xtop.sel0)", "v(xtop.sel1)", "v(stopped)",
-          "v(xtop.inj_gate)", "v(xtop.en3)", "v(ref_lost)", "v(locked)", "v(vdd)"] \
+          "v(xtop.inj_gate)", "v(xtop.en3)", "v(ref_lost)", "v(locked)", "v(vdd)",
+          "v(xtop.xring.p0)", "v(xtop.xring.p6)", "v(xtop.strobe)"] \
     + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
 
 # The top takes every static control as its complement, so the wrapper inverts them.
@@ -222,7 +223,8 @@ class Chain:
         self.shift += phase * output_period(self.ratio)
         back = self.at(self.slot)
         if missing < LOSS_GAP:
-            self.event("short_gap", "short_gap", last, after, back=back, missing=missing)
+            self.event(f"short_gap_{phase:.2f}", "short_gap", last, after, back=back,
+                       missing=missing)
             return
         self.events.append({"name": "loss", "kind": "loss", "begin": last, "back": back,
                             "end": back, "ratio": self.ratio, "missing": missing})
@@ -238,14 +240,15 @@ class Chain:
 
 def chain_plan(name, delay, form, codes, phase):
     """Release at 29/4, supply step, short gap, stop, release at the fallback codes (the
-    quarter-to-fallback switch), then a reference loss and its return."""
+    quarter-to-fallback switch), then a reference loss and its return. The reference comes
+    back from the short gap and from the loss with its edges moved by phase output periods."""
     chain = Chain(name, delay, codes)
     if form.get("pilot"):
         chain.release(QUARTER, form["release"], "release")
         return chain.check()
     chain.release(QUARTER, form["release"], "release", prepare=FALLBACK)
     chain.supply_step(form["supply"])
-    chain.gap(SHORT_GAP, form["gap"])
+    chain.gap(SHORT_GAP, form["gap"], phase)
     chain.stop()
     chain.release(FALLBACK, form["switch"], "switch")
     chain.gap(LOSS_GAP, form["loss"], phase)
@@ -398,15 +401,22 @@ def start_delay(sim, band, fine):
         reset, _, _ = free_crossings(sim, "phase_reset", 32, 512, stop)
     middle, _, _ = free_crossings(sim, "phase_band", band, 512, stop)
     preset, rises, strobes = free_crossings(sim, "phase_preset", band, fine, stop)
+
+    # The free run's source starts falling at 1 ns plus its high time, and ref follows it
+    # through the kit inverter and the receiver.
+    source_fall = 1.0e-9 + REF_PERIOD / 2
+    rises = rises[rises > source_fall]
     strobes = strobes[strobes > rises[0]] if strobes is not None and rises.size else []
     if len(strobes) == 0:
         raise BenchError("phase_preset: no strobe after a reference edge")
+    lag = rises[0] - source_fall
     after_edge = strobes[0] - rises[rises < strobes[0]][-1]
     period_reset = 1 / measure.frequency(reset)
     f_middle, f_preset = measure.frequency(middle), measure.frequency(preset)
 
-    # phase at the first gated strobe for a reference delay of 1 ns
-    delay = 1.0e-9
+    # Find the phase at the first gated strobe for a reference delay of 1 ns. The gate reaches
+    # the pulse generator before the release edge's own pulse, so that edge strobes first.
+    delay = 1.0e-9 + lag
     control = FIRST_WRITE + 2
     band_at = delay + (control + PRESET_BAND_EDGES) * REF_PERIOD + BRIDGE_DELAY
     fine_at = delay + (control + PRESET_FINE_EDGES) * REF_PERIOD + BRIDGE_DELAY
@@ -415,14 +425,10 @@ def start_delay(sim, band, fine):
         + f_preset * (strobe_at - fine_at)
     target = -DECISION_DELAY * f_preset
     shift = ((target - phase) % 1.0) * period_reset
-    print(f"start phase: strobe {after_edge * 1e12:.1f} ps after ref, reference delayed "
-          f"{shift * 1e12:.1f} ps more for pair A at the decision instant", flush=True)
-    return delay + shift
-
-
-def fallback_codes(sim):
-    band, fine, frequency = search_codes(sim, FALLBACK / 4 * REF_HZ)
-    return band, fine
+    print(f"start phase: ref {lag * 1e12:.1f} ps after its source, strobe "
+          f"{after_edge * 1e12:.1f} ps after ref, reference delayed {shift * 1e12:.1f} ps more "
+          "for pair A at the decision instant", flush=True)
+    return 1.0e-9 + shift
 
 
 # Event checks
@@ -527,6 +533,21 @@ CHECKS = {"release": check_release, "supply": check_supply, "short_gap": check_s
           "stop": check_stop, "loss": check_loss, "return": check_stop}
 
 
+def start_phase(run, release):
+    """Ring phase past pair A rising at the first strobe after a release, against the decision
+    instant, in degrees."""
+    rising = measure.diff_crossings(run.t, run.data["v(xtop.xring.p0)"],
+                                    run.data["v(xtop.xring.p6)"], "rise")
+    strobes = run.edges("v(xtop.strobe)", "rise", release, release + 2 * REF_PERIOD)
+    before = rising[rising < strobes[0]] if strobes.size else rising[:0]
+    if before.size < 2:
+        raise BenchError("no strobe after the release, or no ring crossing before it")
+    period = before[-1] - before[-2]
+    phase = 360.0 * ((strobes[0] - before[-1]) / period % 1.0)
+    target = -360.0 * DECISION_DELAY / period
+    return (phase - target + 180.0) % 360.0 - 180.0
+
+
 def judge(sim, chain, data):
     """Pulse minima and event checks of one chain; returns per-event results and the
     narrowest pulse from the first preset on."""
@@ -554,6 +575,11 @@ def judge(sim, chain, data):
         print(f"  {chain.name} {event['name']}: {'seen' if seen else 'NOT SEEN'}, {text}; "
               f"narrowest of {count} pulses {share:.2f} % at {start * 1e9:.3f} ns", flush=True)
         results.append(dict(event, share=share, seen=seen, count=count))
+    first = chain.events[0]
+    offset = start_phase(run, first["release"])
+    print(f"  {chain.name}: pair A {offset:+.1f} degrees from the decision instant at the first "
+          "gated strobe", flush=True)
+    results[0]["start_deg"] = offset
     worst = int(np.argmin(shares))
     print(f"  {chain.name}: narrowest of {starts.size} output pulses {shares[worst]:.2f} % at "
           f"{starts[worst] * 1e9:.3f} ns", flush=True)
@@ -608,6 +634,9 @@ def mux_bench(sim):
     for result in results:
         print(f"min_pulse_{result['name'].replace('.', 'p')}_pct = {result['share']:.3f}   "
               f"{run_name}, {result['name']} window")
+    offsets = [result["start_deg"] for result in results if "start_deg" in result]
+    print(f"start_phase_deg = {max(offsets, key=abs):.1f}   {run_name}, pair A against the "
+          "decision instant at the first gated strobe, largest over the runs")
     print(f"events_seen = {seen}   of {len(results)} planned, {run_name}")
     print(f"events_planned = {len(results)}")
     print(f"chain_ref_cycles = {cycles:.1f}")

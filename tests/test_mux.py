@@ -135,7 +135,7 @@ def test_ci_chain_schedule():
     codes = {29: (14, 295), 28: (15, 600)}
     chain = mux.chain_plan("chain", 1e-9, mux.FORMS["ci"], codes, 0.35)
     names = [event["name"] for event in chain.events]
-    assert names == ["release", "supply_step", "short_gap", "stop", "switch", "loss",
+    assert names == ["release", "supply_step", "short_gap_0.35", "stop", "switch", "loss",
                      "return_0.35"]
     slots = sorted(chain.edges)
     gaps = [b - a - 1 for a, b in zip(slots[:-1], slots[1:]) if b - a > 1]
@@ -151,9 +151,31 @@ def test_ci_chain_schedule():
     assert [data for _, data in controls] == [mux.PRESET_NOW, mux.START, mux.PRESET_NOW]
     assert controls[2][0] - controls[1][0] == 2
 
+    # the short gap comes back moved by the phase at 29/4
+    short = chain.events[2]
+    assert short["back"] - short["begin"] == pytest.approx(
+        (mux.SHORT_GAP + 1) * mux.REF_PERIOD + 0.35 * PERIOD_29, abs=1e-15)
+
     # the ratio in use changes at the second preset, and the return moves by its phase
     assert [ratio for _, ratio in chain.segments] == [29, 28]
     back = chain.events[-1]["begin"]
     last = max(s for s in slots if chain.edges[s] < back)
     assert back - chain.edges[last] == pytest.approx(
         (mux.LOSS_GAP + 1) * mux.REF_PERIOD + 0.35 * PERIOD_28, abs=1e-15)
+
+
+def test_start_phase_against_the_decision_instant():
+    print("checking the ring phase read at the first gated strobe")
+    frequency = 29 / 4 * 400e6
+    t = np.arange(0, 6e-9, 1e-12)
+    phase = 2 * np.pi * frequency * (t - 0.1e-9)
+    strobe_at = 0.1e-9 + 8.25 / frequency
+    data = {"time": t, "v(xtop.xring.p0)": 0.35 + 0.3 * np.sin(phase),
+            "v(xtop.xring.p6)": 0.35 - 0.3 * np.sin(phase),
+            "v(xtop.strobe)": np.where((t > strobe_at) & (t < strobe_at + 50e-12), 0.7, 0.0)}
+    run = mux.Run(data, 0.7)
+    offset = mux.start_phase(run, 2.9e-9)
+    expected = 90.0 + 360.0 * mux.DECISION_DELAY * frequency
+    assert offset == pytest.approx(expected, abs=0.5)
+    with pytest.raises(mux.BenchError):
+        mux.start_phase(run, 5.5e-9)
