@@ -624,7 +624,8 @@ def mux_bench(sim):
         results += chain_results
         worst = min(worst, chain_worst)
     chain_seconds = sum(worker.seconds[chain.name] for worker, chain in zip(sims, chains))
-    setup_seconds = sum(sum(worker.seconds.values()) for worker in sims) - chain_seconds
+    every = [sim] + [worker for worker in sims if worker is not sim]
+    setup_seconds = sum(sum(worker.seconds.values()) for worker in every) - chain_seconds
     cycles = sum((max(chain.edges.values()) - chain.delay) / REF_PERIOD for chain in chains)
     seen = sum(result["seen"] for result in results)
 
