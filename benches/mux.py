@@ -176,6 +176,7 @@ class Chain:
         self.advance(after + 1)
         self.events.append(dict(extra, name=name, kind=kind, begin=begin,
                                 end=self.at(self.slot), ratio=self.ratio))
+        self.events[-1].setdefault("label", name)
 
     def release(self, ratio, after, name, prepare=None):
         """Preset at the ratio's codes, which releases the output six edges later.
@@ -224,11 +225,11 @@ class Chain:
         back = self.at(self.slot)
         if missing < LOSS_GAP:
             self.event(f"short_gap_{phase:.2f}", "short_gap", last, after, back=back,
-                       missing=missing)
+                       missing=missing, label="short_gap")
             return
-        self.events.append({"name": "loss", "kind": "loss", "begin": last, "back": back,
-                            "end": back, "ratio": self.ratio, "missing": missing})
-        self.event(f"return_{phase:.2f}", "return", back, after, phase=phase)
+        self.events.append({"name": "loss", "label": "loss", "kind": "loss", "begin": last,
+                            "back": back, "end": back, "ratio": self.ratio, "missing": missing})
+        self.event(f"return_{phase:.2f}", "return", back, after, phase=phase, label="return")
 
     def check(self):
         slots = [slot for slot, _, _ in self.writes]
@@ -632,9 +633,12 @@ def mux_bench(sim):
     # print the figures
     run_name = "transistor run" + ("s" if len(chains) > 1 else "") + " with the whole logic"
     print(f"min_pulse_pct = {worst:.3f}   {run_name}, every clk_out pulse from the first preset")
-    for result in results:
-        print(f"min_pulse_{result['name'].replace('.', 'p')}_pct = {result['share']:.3f}   "
-              f"{run_name}, {result['name']} window")
+    labels = list(dict.fromkeys(result["label"] for result in results))
+    for label in labels:
+        chosen = [result for result in results if result["label"] == label]
+        worst_event = min(chosen, key=lambda result: result["share"])
+        print(f"min_pulse_{label}_pct = {worst_event['share']:.3f}   {run_name}, smallest of "
+              f"{len(chosen)} {worst_event['name']} window{'s' if len(chosen) > 1 else ''}")
     offsets = [result["start_deg"] for result in results if "start_deg" in result]
     print(f"start_phase_deg = {max(offsets, key=abs):.1f}   {run_name}, pair A against the "
           "decision instant at the first gated strobe, largest over the runs")

@@ -179,3 +179,15 @@ def test_start_phase_against_the_decision_instant():
     assert offset == pytest.approx(expected, abs=0.5)
     with pytest.raises(mux.BenchError):
         mux.start_phase(run, 5.5e-9)
+
+
+def test_long_form_labels_repeat_across_chains():
+    codes = {29: (14, 295), 28: (15, 600)}
+    chains = mux.plans(mux.FORMS["long"], 1e-9, codes, "tt_0p70v_25c")
+    assert len(chains) == 3
+    labels = [[event["label"] for event in chain.events] for chain in chains]
+    assert all(row == labels[0] for row in labels)
+    assert labels[0] == ["release", "supply_step", "short_gap", "stop", "switch", "loss",
+                         "return"]
+    phases = [chain.events[-1]["phase"] for chain in chains]
+    assert phases == pytest.approx([0.0, 1 / 3, 2 / 3])
