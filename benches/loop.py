@@ -590,8 +590,11 @@ def loop_bench(sim):
 
 
 def codes_bench(sim):
-    """Free-running codes for 29/4 at this corner, for the loop's preset table."""
-    target = LOOP_NUM / LOOP_DEN * REF_HZ
+    """Free-running codes for 29/4 at this corner, or for CODES_RATIO/4, for the preset tables."""
+    text = os.environ.get("CODES_RATIO", str(LOOP_NUM))
+    if not text.isdigit() or not 24 <= int(text) <= 40:
+        raise BenchError(f"CODES_RATIO={text}: not a ratio of 24 to 40")
+    target = int(text) / LOOP_DEN * REF_HZ
     band, fine, frequency = search_codes(sim, target)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")

@@ -13,13 +13,21 @@ import numpy as np
 import measure
 from loop import PRESETS
 from simulator import (FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, Simulator, free_run,
-                       loads, preset_codes, ring_ic, search_codes, top_instance)
+                       loads, preset_codes, ring_ic, top_instance)
 
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
 
 QUARTER = 29
 FALLBACK = 28
+
+# Free-running codes for 28/4, from `CODES_RATIO=28 python3 benches/bench.py codes` at the
+# corners' own wire load, as the loop's table for 29/4
+FALLBACK_PRESETS = {
+    "tt_0p70v_25c": (15, 292, "codes bench at tt_0p70v_25c: 2.79965 GHz"),
+    "ss_0p665v_125c": (9, 233, "codes bench at ss_0p665v_125c: 2.79983 GHz"),
+    "ff_0p735v_m40c": (30, 416, "codes bench at ff_0p735v_m40c: 2.80007 GHz"),
+}
 
 # Registers and their command words
 CONTROL = 0x0
@@ -596,7 +604,8 @@ def mux_bench(sim):
 
     # codes at this corner
     codes = {QUARTER: preset_codes(sim, PRESETS, QUARTER / 4 * REF_HZ, 0)}
-    band, fine, _ = (0, 0, 0) if form.get("pilot") else search_codes(sim, FALLBACK / 4 * REF_HZ)
+    band, fine = (0, 0) if form.get("pilot") else preset_codes(sim, FALLBACK_PRESETS,
+                                                               FALLBACK / 4 * REF_HZ, 0)
     codes[FALLBACK] = (band, fine)
     print(f"codes: {QUARTER}/4 band {codes[QUARTER][0]} fine {codes[QUARTER][1]}, "
           f"{FALLBACK}/4 band {band} fine {fine}", flush=True)

@@ -8,8 +8,8 @@ import numpy as np
 import measure
 from loop import TRACK_SHIFT, align_start, build_logic, logic_block
 from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, code_sources,
-                       controls, loads, read_run, reference_source, ring_ic,
-                       search_codes, top_instance)
+                       controls, free_frequency, loads, preset_codes, read_run,
+                       reference_source, ring_ic, top_instance)
 
 # Fallback at 10, pair A alone. The tracking logic drives midscale for the first two reference
 # cycles, until its reset synchroniser loads the initial code, so the ring meets the first pulses
@@ -17,6 +17,10 @@ from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchErro
 # cycle, so the window opens after ten cycles.
 RATIO = 10
 PAIRS = (0,)
+
+# Free-running codes for 40/4 at the typical corner, where power is judged, from
+# `CODES_RATIO=40 python3 benches/bench.py codes` at the corner's own wire load
+PRESETS = {"tt_0p70v_25c": (7, 435, "codes bench at tt_0p70v_25c: 3.99985 GHz")}
 SETTLE_CYCLES = 10
 AVERAGE_CYCLES = 8
 
@@ -264,8 +268,11 @@ def power_bench(sim):
     vdd = sim.corner["vdd"]
     target = RATIO * REF_HZ
 
-    # find the free-running codes with injection off
-    band, fine, frequency = search_codes(sim, target)
+    # free-running codes with injection off
+    band, fine = preset_codes(sim, PRESETS, target, 0)
+    frequency = free_frequency(sim, band, fine)
+    print(f"free-running at {frequency / 1e9:.5f} GHz, {(frequency / target - 1) * 100:+.3f} % "
+          "from 40/4", flush=True)
 
     # start with A rising at the strobe, which sits at the injection null
     build_logic(sim)
