@@ -48,8 +48,9 @@ option klu
 save v(root) v(out) v(sel0) v(sel1) v(stopped) v(xmux.ring_en) v(xmux.ref_en) i(vbuf)
 
 * Run the selection sequence
+* A 2 ps ceiling keeps ten points on every 20 ps edge at half the run time of 1 ps.
 echo "clk_mux bench: running transient"
-tran 1p $&t_end_in uic
+tran 2p $&t_end_in uic
 echo "clk_mux bench: measuring"
 
 let half = vdd_level/2

@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-1}
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 
 # Start from an empty work folder

@@ -52,6 +52,10 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | spur | pulse path for the nominal circuit and 30 seeds (0.65 ns each, KLU), ring settling (two runs of 2.5 ns), nominal ring and 30 seeds over 4.6 cycles at a 6 ps ceiling, quarter response (5 aimed pulses in one run), two model runs of 330 cycles at a 10 ps ceiling | 278 s of ngspice and 4.5 processor-minutes at tt on an idle machine; 351 s and 5.0 processor-minutes at ss, 400 s and 5.6 at ff, with about ten other runs on the machine | signoff sim spur, each corner, this revision |
 | kick | two rings with their pair loads from one .ic, one strobed six times, 8 ns | 94 to 151 s with the preamplifier sampler, about 150 s with the two-fin sampler while eight other runs shared the machine | signoff sim kick, each corner, this revision |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |
+| mux | code check at the 29/4 and 28/4 presets, three free runs for the start phase, then one chained transient of the whole analog top with the whole logic through d_cosim (47 reference cycles: release, supply step, short gap, stop, fallback release, loss, return) | 9.2 to 10.1 minutes of one thread a corner (454 to 508 s the chain, 9.7 to 10.8 s a reference cycle), before the 28/4 codes came from a preset table and saved about 90 s of it | signoff sim mux, each corner |
+| power | free run at the 40/4 preset, alignment run, the split top locked at 10 for 18 reference cycles | 342 s of ngspice at tt with the code search that the preset table now replaces (91 s of it) | signoff sim power, tt |
+| flow | the kit's stock OpenROAD flow on the logic up to routing, then timing at the slow and fast corners and power at typical, one thread | 10.8 minutes of wall time and 10.8 processor-minutes (7.0 minutes of wall time and 11 processor-minutes on two threads); detailed routing takes about 80 % | bash flow/run.sh |
+| model, noise part | two kicked ring transients (124 to 136 s each) and two sets of 16 .noise operating points (31 to 33 s each), at tt alone, on two threads | 365 s of ngspice, 184 s of wall time | signoff sim model, tt |
 
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
 corner (25 s each), the sampler fault the whole model bench at every corner, and the
