@@ -60,10 +60,13 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 |---|---|---|
 | bands | Ring with its pair loads, every band at both fine ends, supply sensitivity, then the sequencer's own band search on that table in Icarus | band_low, band_high, band_overlap, band_search |
 | loop | The two-run form at 29/4 in quarter mode (doc/benches.md) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
-| model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model from reset, through the sequencer's own band and fine search at window shift 2, from both capture points, and a drift run with seeded sampler offsets | model_lock_fallback, model_lock_fallback_wander, model_search_lands |
+| model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model from reset, through the sequencer's own band and fine search at window shift 2, from both capture points, and a drift run with seeded sampler offsets, and at typical the random-jitter estimate from ISF kicks and .noise (doc/noise_budget.md) | model_lock_fallback, model_lock_fallback_wander, model_search_lands, jitter rows |
 | logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends and the supply gain on transistors, then 15 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
 | holdover | Ring tuning and supply sensitivity at the 29/4 preset and a short quarter phase response on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (doc/benches.md) | holdover |
 | spur | Pulse path and ring under mismatch on transistors, the quarter phase response, then the model in quarter mode at 29/4 with the measured skews (doc/benches.md) | spur_quarter |
+| mux | The whole analog top with the whole logic through d_cosim on transistors, one chained run of 47 reference cycles through a release at 29/4, a 1 % supply step, a short gap, a stop, a release at the 28/4 fallback codes, a reference loss and the return (doc/benches.md) | mux_min_pulse, mux_events_seen |
+| power | The whole analog top locked at 10 in fallback on transistors at typical, each block on its own supply branch, averaged over eight whole reference cycles | power_analog, power_shares, power_lock_count |
+| flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
 | kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
@@ -138,9 +141,11 @@ make check    # the logic's tests, the pytest tests and the whole sign-off
 `make check` converts the kit cells, builds and tests the logic, runs the pytest tests and then
 `signoff run signoff/ocafracmult.toml`. The last line that `signoff` prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
-pending list, `signoff/pending`, with its reason. `make sim` runs the loop bench at the typical
-corner and prints its figures. `make loop-corners` (the whole transistor loop) and
-`make injection-corners` (the lock region with dense pulses) run at every corner outside CI.
+pending list, `signoff/pending`, with its reason. `make flow` runs the logic's flow into
+build/flow and `make power` the power bench. `make loop-corners` (the whole transistor loop),
+`make injection-corners` (the lock region with dense pulses) and `make mux-long` (the mux bench
+with three return phases and longer windows) run at every corner outside CI, and
+doc/simulation_time.md records their results.
 
 Nothing is drawn on ASAP7, so a doubled wire load stands in for layout. `make wireload` runs
 every bench at every corner with its own wire load and with twice it, and writes the margins to

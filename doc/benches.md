@@ -206,3 +206,75 @@ the difference. The model leaves such a difference between crossings out as well
 The bench costs 4.5 minutes of one thread at typical on an idle machine, and 5.0 to 5.6 minutes
 of processor time at ss and ff with ten other runs on the machine. The ring seeds (84 to 142 s)
 and the quarter response (116 to 163 s) take most of it.
+
+## Mux bench
+
+The mux bench (`signoff sim signoff/ocafracmult.toml mux --corner CORNER`) shows on transistors
+that the output never carries a pulse narrower than 40 % of its period while the mode changes
+or the reference fails. The deck is the whole analog top (spice/top.sp) with the whole control
+logic through d_cosim in Icarus. The reference enters through a kit inverter, and every code,
+enable, gate, output select and trim leaves its bridge through the top's kit inverters, as in
+the loop bench. The ring starts from .ic at the 29/4 preset codes, with pair A rising at the
+decision instant at the first gated strobe (three free runs predict the reference delay, and
+the run reports where it landed). The 28/4 fallback codes come from a preset table of the
+codes bench in the same way.
+
+One chained transient of 47 reference cycles runs every event through the register block. The
+sequence is a preset release at 29/4, a 1 % supply step in quarter mode, a gap of five missing
+reference edges (one short of the monitor's threshold), a stop (CONTROL start), a preset release
+at the fallback codes, a loss of twelve edges and the reference's return. The returning edges
+after the gap and after the loss are shifted by 0, 0.35 and 0.7 of the output period at tt, ss
+and ff. The bench measures every high and low pulse of clk_out against the period of the ratio
+in use, prints the narrowest as mux.min_pulse_pct and the narrowest of each event, and counts
+the events whose mux transition was seen as planned (mux.events_seen). Each event is seen when
+the output is released with the right pairs and rate, keeps running through the step and the
+gap, is acknowledged stopped and held low, or when the monitor clears the injection gate and
+holds the fine code.
+
+The lock detector needs 128 cycles even at window shift 3, so a run this short never reports
+lock, and the supply step always shows the outcome where the output keeps running. The stop
+through the sequencer is the same mux transition as the lost-lock exit (RUN to STOP, out_sel
+to stop). The logic bench takes the lost-lock exit on the same step around the model.
+
+`make mux-long` runs three chains a corner, 104 cycles each, with 10 to 20 cycles after every
+event and the returns at 0, 1/3 and 2/3 of the output period. Its results are in
+doc/simulation_time.md.
+
+## Power bench
+
+The power bench (`make power`) runs the whole analog top on transistors at typical, locked at
+10 in fallback (pair A alone, 4.0 GHz), with the tracking logic through d_cosim at its tracking
+gain. It starts in lock through .ic at the 40/4 preset codes, settles for ten reference cycles
+and averages the supply power over the next eight. A run-time copy of the top and ring netlists
+puts every block's vdd on a branch of its own, fed from vdd through a 0 V source, and the bench
+checks that the branches add up to the total and that every reference cycle of the window
+carries ten output edges. The reference's source inverter, the logic and its bridges are
+outside the IP's analog blocks and outside the figure.
+
+## Logic flow
+
+flow/run.sh runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) on
+ocafracmult_ctrl with the constraints in flow/constraint.sdc: synthesis through read_slang at
+the slow corner, floorplan, placement, clock tree, repair at the slow and fast corners together
+after the tree, and routing. The routed block is then opened once for each corner with that
+corner's Liberty alone and parasitics from the kit's extraction rules, and timed with a 5 %
+early and late derate. Power is estimated at the typical Liberty for 4.0 GHz operation (ref at
+400 MHz, div_clk at 500 MHz), vectorless, with the inputs toggling once in ten reference
+cycles and the sampler outputs every other cycle. The script runs on one thread, and
+`make flow` runs it outside sign-off into build/flow.
+
+| Constraint | Value | Where it comes from |
+|---|---|---|
+| ref | 2,500 ps | the 400 MHz reference |
+| div_clk | 985 ps | band 0 at the top fine code at ff (8.118 GHz) over 8, the fastest that the band search can set |
+| samp input delay | 64 to 177 ps after ref, captured on its falling edge | ref to strobe (31.8 ps at ff, 51.4 ps at ss) plus the sampler's decision delay (33.1 ps at ff with 10 mV, 125.0 ps at ss with 1 mV) |
+| reg_* inputs, reg_rdata | 50 to 1,000 ps on ref | budget |
+| status and analog control outputs | 0 to 500 ps | budget |
+| uncertainty | 25 ps setup, 10 ps hold | |
+| derate | 0.95 early, 1.05 late | |
+
+Every crossing between ref and div_clk either enters a two-register synchroniser (the Gray
+counts of fcount and refmon, the handshakes of refmon and seq, out_stopped) or carries a word
+that is static when it is captured (the monitor's held fine code and the code loaded into the
+sequencer), and each is bounded by one div_clk period with no hold check. The kit's Liberty
+corners are not the project's (SS is 0.63 V at 100 °C and FF 0.77 V at 0 °C).

@@ -126,3 +126,23 @@ Almost all of each model bench goes into its transistor characterisation. The ph
 runs (about 30 s of one thread a pulse) and the transistor run started in lock are the largest
 items.
 
+
+## Mux bench, long form
+
+`make mux-long` runs the mux bench's long form: three chains a corner side by side, 104
+reference cycles each, with 10 cycles after each release and the return, 15 after the short gap
+and 20 after the supply step, and the returns at 0, 1/3 and 2/3 of the output period. It ran
+once on the first cut of the bias (11 µA branches), before the bias was doubled:
+
+| Corner | Narrowest pulse | Events seen | Wall time | Processor time |
+|---|---|---|---|---|
+| tt_0p70v_25c | 47.558 % | 21 of 21 | 1,154 s | 3,261 s |
+| ss_0p665v_125c | 47.081 % | 21 of 21 | 1,183 s | 3,147 s |
+| ff_0p735v_m40c | not printed | | | |
+
+At ff the chain with the return at phase 0 collapsed its time step at 178.8 ns at the 3 ps
+ceiling, and its retry at 1.5 ps would have taken about 37 minutes more, so the run was stopped
+and the bench printed no figure there. The two other chains at ff finished in about 1,100 s
+each. Judged from their stored waveforms with the bench's own measurement outside a bench run,
+they gave 14 of 14 events and a narrowest pulse of 46.02 % (at the end of the loss in the 1/3
+chain). The long form has not been run on the doubled bias.
