@@ -53,8 +53,10 @@ First review
        it again, after the mux acknowledges stop and a new fine search.
      - The control logic's Icarus testbench covers the loss, the return and a gap of five
        missing cycles, and the logic bench around the model runs a 40-cycle loss and a gap one
-       cycle shorter than the loss threshold (reference_loss, short_gap). The mux bench on
-       transistors (row 6 of the specification) is not built yet.
+       cycle shorter than the loss threshold (reference_loss, short_gap). The mux bench runs a
+       gap one edge short of the threshold, a loss of twelve edges and the return at a phase
+       of its own at each corner on transistors, with the whole logic through d_cosim, and
+       finds no pulse under 40 % of the period (mux_min_pulse).
    * - 4
      - A 5-bit bank with a capacitor ratio of 3 covers neither end of the range over corners,
        and its top step nearly fills the fine range, leaving 3 % overlap.
@@ -177,7 +179,10 @@ checked with the shortest run that could show it, where the part exists.
        goes into the logic and mux benches.
      - The sequencer has the exit, and the control logic's Icarus testbench takes it on a
        2.5 % supply step and on its return. The logic bench around the model takes it on a 1 %
-       step in quarter lock (supply_step). The step in the mux bench is not built yet.
+       step in quarter lock (supply_step). The mux bench takes the same step on transistors in
+       quarter mode, where its run ends before the lock detector could report a lost lock, so
+       it shows the output running through the step with no runt, and its stop through the
+       sequencer is the mux transition of the lost-lock exit.
 
 Review of the first loop
 ------------------------
@@ -204,7 +209,11 @@ was found in the loop's own waveforms.
      - The whole sequences run in the model. On transistors the mux bench runs about 20
        reference cycles around each stop, release, mode switch, loss, short gap, return and
        supply step, each from .ic with codes and output select set through the registers.
-     - Not built yet: the mux bench (mux_min_pulse).
+     - The mux bench (mux_min_pulse, mux_events_seen) runs one chain of 47 reference cycles a
+       corner through a preset release, a supply step, a short gap, a stop, a release at the
+       fallback codes, a loss and the return, at about 10 minutes of one thread a corner.
+       ``make mux-long`` runs three chains of 104 cycles with 10 to 20 cycles after each
+       event and three return phases.
    * - 16
      - The measured quarter correction is about 0.18, not 0.5. The lock range is then 0.31 %,
        a start 0.3 % off needs 44 to 52 cycles, a 1 % supply step unlocks quarter mode, and a
@@ -462,4 +471,5 @@ named below, rerun its rows at every corner before you rely on the figure.
      - A supply-step case passes either with the lock held and no miss, or with the lost-lock
        exit, an acknowledged stop and a relock with no runt. The model forces each outcome once.
      - Not built yet. It comes with the supply-insensitive feed of case 23. Until then the logic
-       bench's supply_step case accepts only the lost-lock exit, and the mux bench is not built.
+       bench's supply_step case accepts only the lost-lock exit, and the mux bench's step shows
+       only the held output, because its run is shorter than a lock window.

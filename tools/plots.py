@@ -51,9 +51,10 @@ def tuning_plot(logs, out):
 
 
 def lock_plot(folder, out):
-    """Edge offset against the reference, four cycles apart, and the fine code."""
+    """Edge offset against the reference, four cycles apart, and the fine code, from the loop
+    bench's transistor run started in lock."""
     probes = ["v(ref)", "v(clk_out)"] + [f"v(fine{k}_in)" for k in range(10)]
-    data = measure.read_wrdata(str(Path(folder) / "loop.txt"), probes)
+    data = measure.read_wrdata(str(Path(folder) / "lock_step.txt"), probes)
     t = data["time"]
     vdd = float(np.median(data["v(ref)"][data["v(ref)"] > np.max(data["v(ref)"]) / 2]))
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -69,7 +70,8 @@ def lock_plot(folder, out):
     lower.step(cycles, code, where="post")
     lower.set_ylabel("fine code")
     lower.set_xlabel("reference cycle")
-    upper.set_title("Lock at 29/4, typical corner (schematic, loop bench)", fontsize=10)
+    upper.set_title("Quarter lock at 29/4 and a 20 ps reference step, typical corner\n"
+                    "(schematic, loop bench's run started in lock)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     print(f"plots: wrote {out}")

@@ -72,57 +72,28 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 
 ## Results
 
-The loop, model, logic, holdover and spur figures below come from `signoff sim BENCH --corner
-CORNER` of this revision's benches, run on 21 December 2026. Every other figure comes from the
-runs at the corners' own wire load (1x) in doc/wire_load.md, made on the same circuits (the
-buffered sampler latch and the resized selector drivers) with the previous revision's benches.
-The wire-load report still holds the previous benches' loop, model, holdover and spur figures
-and has not been run again with this revision's. The Source column says whether a figure comes
-from the schematic (transistors, pre-layout, kit cells from the kit's schematic netlist with
-estimated wire loads) or from the behavioural model fitted in the same bench at that corner.
-The whole `signoff run` of a clean clone is the record that sign-off judges
-(build/signoff/ocafracmult/report.json), and every unmet figure stands on the pending list with
-its reason.
+The datasheet (doc/datasheet.md) gives every row at every corner with its margin, the margin at
+twice the wire load and the source of each figure, from the whole `signoff run` of a clean clone
+of commit 6d4c2a4 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
+specification from that run:
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source, bench |
+| Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band | 0.980 GHz | 0.707 GHz | 1.577 GHz | at most 2.4 GHz | schematic, bands |
-| Highest frequency of the fastest band | 6.460 GHz | 5.601 GHz | 8.118 GHz | at least 4.0 GHz | schematic, bands |
-| Smallest band overlap | 47.2 % | 33.2 % | 60.6 % | at least 10 % | schematic, bands |
-| Worst band-search margin, 24/4 to 40/4 | 2.67 % | 1.55 % | 4.71 % | at least 0 | schematic table, logic's search, bands |
-| Supply sensitivity, mid band | 0.66 %/% | 0.95 %/% | 1.58 %/% | at most 0.8 %/% | schematic, bands |
-| Frequency error at 29/4, quarter mode, worse end | 1.03 ppm | 0.81 ppm | 0.55 ppm | at most 20 ppm | model settling run, loop |
-| Edge wander at 29/4, four cycles apart, worse end | 0.59 ps | 0.58 ps | 0.48 ps | at most 2 ps | model settling run, loop |
-| Output count in lock, error over two four-cycle patterns | 0 | 0 | 0 | 0 | schematic run started in lock, loop |
-| Correction after a 20 ps reference step | right sign | right sign | right sign | right sign | schematic run started in lock, loop |
-| Model against transistors, 20 ps step over ten cycles, worse end | 15.3 % (cycle 1) | 7.4 % (cycle 2) | 14.5 % (cycle 0) | at most 20 % | model and schematic, loop |
-| Quarter β at the worse end of the decision bracket (other end) | 0.469 (0.617) | 0.418 (0.518) | 0.635 (0.645) | 0.5 to 0.9 | schematic, loop |
-| Quarter lock range | 0.73 % | 0.58 % | 0.70 % | at least 0.4 % | schematic, loop |
-| Injection pull at the worse end of the decision bracket | -0.48 % | -0.30 % | -0.54 % | within ±1 % | schematic, loop |
-| Decision instant, distance from the nearer lock-region edge, worse end | 15.4 ps | 15.7 ps | 16.4 ps | at least 8 ps | schematic, loop |
-| Largest spur at 29/4, quarter mode, 100 to 300 MHz | -45.5 dBc | -48.7 dBc | -43.9 dBc | at most -30 dBc | model with skews from the schematic, spur |
-| A-to-B pulse skew, larger of 3 sigma and the worst of 30 seeds | 0.38 ps | 0.51 ps | 0.30 ps | 3 ps budget | schematic, spur |
-| Ring pair spacing, larger of 3 sigma and the worst of 30 seeds | 1.73 ps | 1.61 ps | 1.86 ps | 2 ps budget | schematic, spur |
-| Frequency error at 8, fallback, after a cold start that searches | 0.90 ppm | 0.37 ppm | 0.68 ppm | at most 20 ppm | model, model |
-| Edge wander at 8, fallback | 0.56 ps | 0.63 ps | 0.50 ps | at most 2 ps | model, model |
-| Searched fine code's margin inside the fallback lock range | 0.080 % | 0.119 % | 0.182 % | at least 0 | model, model |
-| Logic bench failed checks, cases run | 0, 15 | | | 0, at least 6 | model fitted in the same run, and logic, logic |
-| Reset test, unknown outputs | 0 | | | 0 | Icarus, logic |
-| Injection pulse width, trim 10 | 34.2 ps | 38.9 ps | 29.9 ps | 25 to 45 ps | schematic, pulse |
-| Ring pair duty error, band 32 | 0.09 % | 0.07 % | 0.28 % | at most 5 % | schematic, ring |
-| Sampler offset, 3 sigma of 30 seeds | 48.2 mV | 50.0 mV | 48.0 mV | at most 20 mV | schematic, sampler_mismatch |
-| Sampler resolves 1 mV | yes | yes | yes | must resolve | schematic, sampler |
-| Ring crossing moved by one strobe edge | 0.56 ps | 0.39 ps | 0.36 ps | at most 1 ps | schematic, kick |
-| Clock mux narrowest pulse, mux alone | 49.2 % | 47.9 % | 49.7 % | at least 40 % | schematic, clk_mux |
-| Output frequency error in 10 µs after a reference loss with a 1 % supply step, worse end | 1.132 % | 1.349 % | 2.184 % | at most 2 % | model fitted at the corner, holdover |
+| Band coverage, lowest and highest frequency | 0.98, 6.46 GHz | 0.71, 5.60 GHz | 1.56, 8.02 GHz | 2.4 to 4.0 GHz covered | schematic |
+| Quarter lock at 29/4, frequency error and wander | 0.61 ppm, 0.52 ps | 1.22 ppm, 0.63 ps | 0.51 ppm, 0.45 ps | 20 ppm, 2 ps | model settling run of the two-run form |
+| Quarter lock at 29/4, count and correction | 0, right sign | 0, right sign | 0, right sign | 0, right sign | schematic run started in lock |
+| Fallback lock at 8 after a cold start | 0.74 ppm | 1.00 ppm | 0.57 ppm | 20 ppm | model |
+| Model against transistors, 20 ps step | 19.6 % | 8.5 % | 9.4 % | 20 % | model and schematic |
+| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 2.57, 2.56 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise |
+| Largest spur in quarter mode | -45.3 dBc | -50.5 dBc | -46.7 dBc | -30 dBc | model with skews from the schematic |
+| Narrowest output pulse in a mode switch or reference loss | 48.6 % | 48.2 % | 47.9 % | 40 % | schematic |
+| Holdover error over 10 µs with a 1 % supply step | 1.15 % | 1.27 % | 2.07 % | 2 % | model |
+| Power at 4.0 GHz, analog and logic | 0.93, 0.94 mW | | | 14 mW in total | schematic, and routed logic |
 
-The loop bench runs the specification's two-run form (see above), so its frequency error
-and wander come from the model settling run, and its count, correction and β from transistors.
-Where a figure depends on the decision instant, it is given at the worse end of the decision
-bracket, as the rows judge it. beta_quarter at tt and ss and holdover at ff are missed there and
-stand on the pending list. The holdover
-and spur benches give their terms in their own sections above. Random jitter, power, the mux
-bench on transistors and the logic's flow are not built yet.
+The fast corner's holdover error, the quarter β at ss, the supply sensitivity at ss and ff and
+the sampler offset are missed and stand on the pending list with their reasons and recorded
+attempts. The loop bench runs the specification's two-run form, so its frequency error and
+wander come from the model settling run, and its count, correction and β from transistors.
 
 ## Set-up and test
 
@@ -149,7 +120,8 @@ doc/simulation_time.md records their results.
 
 Nothing is drawn on ASAP7, so a doubled wire load stands in for layout. `make wireload` runs
 every bench at every corner with its own wire load and with twice it, and writes the margins to
-doc/wire_load.md. At twice the load the slow corner's model loses its quarter and fallback
+doc/wire_load.md. Its runs were made before the bias branch was doubled and have not been
+repeated since. At twice the load the slow corner's model loses its quarter and fallback
 lock, the slow corner's pulse is 52.8 ps wide and the fast corner's holdover error is 2.04 %,
 and doc/failures.md gives the cause of each. `make crossings` runs each block's shortest testbench where process,
 temperature, supply and passives cross, and writes doc/crossings.md. Both run outside CI. You

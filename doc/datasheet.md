@@ -96,6 +96,74 @@ sequencer's states, the band search and the windows are described in rtl/registe
 Leave WINDOW, GAIN and PRESET at their reset values in the product. They exist so that
 testbenches can run a sequence faster and start from known codes.
 
+## Power
+
+Locked at 10 in fallback (4.0 GHz from 400 MHz, pair A injected) at tt_0p70v_25c, the analog
+top draws 0.928 mW from vdd, averaged over eight whole reference cycles of a schematic run of the
+whole top with the tracking logic at its tracking gain (power bench). The routed logic adds an
+estimated 0.943 mW (flow bench, typical Liberty, vectorless, ref at 400 MHz and div_clk at
+500 MHz), so the total is 1.87 mW against the specification's 14 mW.
+
+| Block | Power at 4.0 GHz, typical | Plan's budget |
+|---|---|---|
+| Ring with its fine DAC and bias | 0.602 mW | 4.0 mW |
+| Six tap buffers | 0.182 mW | 0.8 mW |
+| Clock mux and output buffer into 50 fF | 0.130 mW | 0.6 mW |
+| Divider | 0.006 mW | 0.4 mW |
+| Pulse generator, selector and reference receiver | 0.006 mW | 0.6 mW |
+| Samplers with the logic's input inverters | 0.003 mW | 0.1 mW |
+| Control logic (flow, estimate) | 0.943 mW | 0.5 mW |
+
+The figures are pre-layout with estimated wire loads, so extracted wiring will add to the buffer
+and ring shares. The logic's estimate is about twice its budget, and the total still leaves
+over 12 mW of the limit.
+
+## Random jitter
+
+Integrated from 1 to 200 MHz at typical, the random jitter is estimated at 2.57 ps rms in
+fallback at 3.2 GHz (limit 3.0 ps) and 2.56 ps rms in quarter mode at 2.9 GHz (limit 4.5 ps,
+stretch 4.0 ps). This is an estimate from sensitivities and device noise, made by the model
+bench: the ring's impulse sensitivity comes from charge kicks in a transistor transient, the
+device noise from .noise at 16 bias points of the cycle, and the injection's measured per-cycle
+correction (0.52 for A alone, 0.56 for A and B) shapes the ring noise. No transient run shows
+random jitter, because ngspice devices are silent in transient. doc/noise_budget.md gives the
+method.
+
+| Source | Fallback, 3.2 GHz | Quarter, 2.9 GHz | Plan's budget, fallback |
+|---|---|---|---|
+| Ring devices | 0.45 ps | 0.41 ps | 1.8 ps |
+| DAC and bias | 2.51 ps | 2.51 ps | 0.5 ps |
+| Tap and output buffers | 0.12 ps | 0.12 ps | 0.3 ps |
+| Injection path | 0.17 ps | 0.17 ps | 0.5 ps |
+| Reference (-150 dBc/Hz at 400 MHz, times N) | 0.15 ps | 0.16 ps | 0.2 ps |
+| Total | 2.57 ps | 2.56 ps | 2.0 ps |
+
+The bias noise that the DAC copies from vbp into the ring's supply sets the figure (2.50 ps of
+the DAC and bias term). The bias branch runs at twice its first current for this reason
+(doc/attempts/jitter_fallback.md), and a decoupled vbp is the larger repair.
+
+## Output switching
+
+clk_out changes source only between whole cycles, and it is held low while the output is
+stopped. On the schematic of the whole analog top with the whole control logic, the mux bench
+runs a preset release at 29/4, a 1 % supply step in quarter mode, a reference gap one edge
+short of the loss threshold, a stop, a release at the 28/4 fallback codes, a reference loss and
+the reference's return. The narrowest clk_out pulse was 48.6 % of the output period at tt,
+48.2 % at ss and 47.9 % at ff, against 40 %. When the reference is lost, the monitor clears the
+injection within about 11 reference periods and the output runs on at the held codes. When it
+returns, no pulse reaches the ring before the sequencer stops the output.
+
+## Control logic implementation
+
+The control logic (ocafracmult_ctrl) goes through the kit's stock OpenROAD flow on the ASAP7
+RVT cells by one script (flow/run.sh, `make flow`). The routed block has about 3,850 cells on a
+37 µm square, routes with no violation, and is timed one corner at a time with a 5 % derate:
+38 ps of setup and 45 ps of hold slack at the kit's slow corner, 308 ps and 21 ps at its fast
+corner, with no unconstrained endpoint. ref is constrained at 2.5 ns and div_clk at 985 ps, the
+fastest ring frequency that band search can set (8.118 GHz at ff) over 8. The sampler outputs
+arrive 64 to 177 ps after the rising edge of ref and are captured on its falling edge. The
+constraints are described in doc/benches.md.
+
 ## Results
 
 Every row of the specification and of the project at every corner follows, with its worst
@@ -106,10 +174,77 @@ pre-layout, with the kit cells from the kit's schematic netlists and estimated w
 model is the behavioural loop fitted in the same bench at the same corner. Nothing of the
 clock multiplier is drawn on ASAP7, so there is no extracted figure, and the doubled wire load
 stands in for layout. A margin at 2x shows as not run where the wire-load report has no run of
-that row's bench. A row that is open stands on the pending list (signoff/pending) with its
-reason, and only a run whose last line is SIGNOFF PASS is signed off.
+that row's bench. The wire-load runs were made before the bias branch was doubled (see
+Random jitter) and have not been repeated since, so the 2x column belongs to the first cut of the
+bias. A row that is open stands on the pending list (signoff/pending) with its reason, and only
+a run whose last line is SIGNOFF PASS is signed off. model_agreement at typical is met by
+0.36 %, at the early end of a decision bracket 8.6 ps wide.
 
 <!-- results table: generated by tools/datasheet.py, do not edit by hand -->
+
+Figures from the whole `signoff run` of a clean clone of commit 6d4c2a4 (`bash .ci/run` with an empty HOME, 22 December 2026), whose last line was SIGNOFF OPEN.
+
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Worst margin | Worst margin at 2x wire load | Source | State |
+|---|---|---|---|---|---|---|---|---|
+| band_low | at most 2.4 GHz | 0.9796 | 0.7066 | 1.556 | 0.8443 GHz | 0.8267 | schematic, bands | met |
+| band_high | at least 4 GHz | 6.459 | 5.601 | 8.017 | 1.601 GHz | 1.357 | schematic, bands | met |
+| band_overlap | at least 10 % | 47.14 | 33.24 | 60.28 | 23.24 % | 28.7 | schematic, bands | met |
+| band_search | at least 0 % | 2.68 | 1.53 | 4.37 | 1.53 % | 0.75 | schematic table, logic's search, bands | met |
+| lock_quarter_typical | at most 20 ppm | 0.612 |  |  | 19.39 ppm | 19.21 | model settling run, loop | met |
+| lock_quarter_wander_typical | at most 2 ps | 0.518 |  |  | 1.482 ps | 1.372 | model settling run, loop | met |
+| lock_quarter | at most 20 ppm | 0.612 | 1.216 | 0.51 | 18.78 ppm | -4780 | model settling run, loop | met |
+| lock_quarter_wander | at most 2 ps | 0.518 | 0.63 | 0.445 | 1.37 ps | -299.4 | model settling run, loop | met |
+| model_lock_fallback | at most 20 ppm | 0.743 | 0.999 | 0.566 | 19 ppm | -7771 | model, model | met |
+| model_lock_fallback_wander | at most 2 ps | 0.53 | 0.599 | 0.518 | 1.401 ps | -240.1 | model, model | met |
+| model_agreement | at most 20 % | 19.64 | 8.54 | 9.44 | 0.36 % | -452.7 | model and schematic, loop | met |
+| jitter_fallback | at most 3 ps | 2.566 |  |  | 0.434 ps | not run | estimate from sensitivities and device noise, model | met |
+| jitter_quarter | at most 4.5 ps | 2.56 |  |  | 1.94 ps | not run | estimate from sensitivities and device noise, model | met |
+| jitter_quarter_stretch | at most 4 ps | 2.56 |  |  | 1.44 ps | not run | estimate from sensitivities and device noise, model | stretch, gates nothing |
+| spur_quarter | at most -30 dBc | -45.29 | -50.47 | -46.72 | 15.29 dBc | 12.8 | model, spur | met |
+| mux_min_pulse | at least 40 % | 48.55 | 48.22 | 47.88 | 7.88 % | not run | schematic, mux | met |
+| holdover | at most 2 % | 1.153 | 1.27 | 2.07 | -0.0701 % | -0.0432 | model, holdover | open, on the pending list |
+| power_analog | at most 14 mW | 0.9283 |  |  | 13.07 mW | not run | schematic, power | met |
+| power_logic | at most 14 mW | 0.943 |  |  | 13.06 mW | not run | routed logic, flow | met |
+| logic_bench | at most 0 | 0 |  |  | 0 | not run | model fitted in the same run, logic | met |
+| logic_cases | at least 6 | 15 |  |  | 9 | not run | model fitted in the same run, logic | met |
+| logic_reset | at most 0 | 0 |  |  | 0 | not run | Icarus, logic | met |
+| flow_route | at most 0 | 0 |  |  | 0 | not run | routed logic, flow | met |
+| flow_setup_slow | at least 0 ns | 0.038 |  |  | 0.038 ns | not run | routed logic, flow | met |
+| flow_hold_slow | at least 0 ns | 0.0453 |  |  | 0.0453 ns | not run | routed logic, flow | met |
+| flow_setup_fast | at least 0 ns | 0.3075 |  |  | 0.3075 ns | not run | routed logic, flow | met |
+| flow_hold_fast | at least 0 ns | 0.0205 |  |  | 0.0205 ns | not run | routed logic, flow | met |
+| pulse_width | 25 to 45 ps | 34.16 | 38.93 | 29.92 | 4.92 ps | -7.79 | schematic, pulse | met |
+| pulse_gated | at most 10 % | 0.005877 | 0.01274 | 0.007955 | 9.987 % | 9.988 | schematic, pulse | met |
+| sampler_offset | at most 20 mV | 48.21 | 49.95 | 47.99 | -29.95 mV | -28.75 | schematic, sampler_mismatch | open, on the pending list |
+| sampler_resolves | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, sampler | met |
+| tap_swing | at least 90 % | 103.5 | 102.6 | 103.5 | 12.59 % | 12.16 | schematic, tap_buf | met |
+| tap_duty | 45 to 55 % | 50.95 | 50.85 | 51.12 | 3.883 % | 3.693 | schematic, tap_buf | met |
+| div8_toggle | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, div8 | met |
+| mux_switch_pulse | at least 40 % | 49.2 | 47.88 | 49.69 | 7.879 % | 7.86 | schematic, clk_mux | met |
+| mux_stop_ack | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, clk_mux | met |
+| out_duty | 45 to 55 % | 49.23 | 47.94 | 49.71 | 2.936 % | 2.918 | schematic, clk_mux | met |
+| supply_sensitivity | at most 0.8 | 0.652 | 0.955 | 1.504 | -0.704 | -0.779 | schematic, bands | open, on the pending list |
+| ring_start_latched | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, startup | met |
+| ring_start_ramp | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, startup | met |
+| search_divider | at least 1 | 1 | 1 | 1 | 0 | 0 | schematic, bands | met |
+| sampler_kick | at most 1 ps | 0.543 | 0.394 | 0.511 | 0.457 ps | 0.445 | schematic, kick | met |
+| ring_pair_duty | at most 5 % | 0.08897 | 0.06562 | 0.4076 | 4.592 % | 4.592 | schematic, ring | met |
+| model_search_lands | at least 0 % | 0.136 | 0.147 | 0.114 | 0.114 % | not run | model, model | met |
+| loop_lock_count | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic, loop | met |
+| loop_lock_correction | at least 1 | 1 | 1 | 1 | 0 | -2 | schematic, loop | met |
+| decision_margin | at least 8 ps | 12.72 | 14.66 | 15.82 | 4.719 ps | 9.162 | schematic, loop | met |
+| beta_quarter | 0.5 to 0.9 | 0.5745 | 0.4117 | 0.6297 | -0.0883 | -0.1018 | schematic, loop | open, on the pending list |
+| lock_range_quarter | at least 0.4 % | 0.7284 | 0.5825 | 0.6968 | 0.1825 % | 0.2779 | schematic, loop | met |
+| injection_pull | -1 to 1 % | -0.6437 | -0.2933 | -0.5109 | 0.3563 % | 0.4056 | schematic, loop | met |
+| power_shares | at most 1 % | 5.98e-14 |  |  | 1 % | not run | schematic, power | met |
+| power_lock_count | at most 0 | 0 |  |  | 0 | not run | schematic, power | met |
+| flow_unconstrained | at most 0 | 0 |  |  | 0 | not run | routed logic, flow | met |
+| mux_events_seen | at least 7 | 7 | 7 | 7 | 0 | not run | schematic, mux | met |
+
+Goals, as the run's report gives them:
+
+- total_power_mw: pass, 1.8713 (at most 14)
+
 <!-- end of results table -->
 
 ## Plots
@@ -119,6 +254,10 @@ the results table. The tuning curves give the fine range of every band at each c
 bands bench (schematic).
 
 ![Fine range of every band](plots/tuning.png)
+
+The phase noise by source is the model bench's estimate at typical, in both modes.
+
+![Phase noise by source](plots/phase_noise.png)
 
 The lock transient is the loop bench's transistor run at typical (schematic, the whole
 analog top with the tracking RTL), started in quarter lock at 29/4, with the 20 ps reference

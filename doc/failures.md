@@ -560,3 +560,19 @@ The status outputs now have a 500 ps budget.
 
 ## Random jitter in fallback set by the bias noise
 The first noise budget (model/noise.py) at typical estimated 3.77 ps rms in fallback against 3.0 ps and 3.80 ps in quarter mode, with the DAC and bias term at 3.74 ps against a budgeted 0.5 ps. The bias devices give 3.73 ps of it: vbp carries no decoupling, so the beta multiplier's noise reaches vring through the DAC's base device and upper units at their width ratio, white to well above the 30 MHz corner of the injection's high-pass. An earlier version of the budget read the DAC and bias noise at the carrier frequency, where vbp's own roll-off has already cut it, and gave 1.45 ps. The noise near DC is now read at each offset. The bias now runs its branches at twice the current at the same vbp, which gave 2.57 ps in fallback (doc/attempts/jitter_fallback.md). Eight times the current gave 1.37 ps but cost the fast corner's model agreement and the slow corner's quarter slope. A decoupling capacitor on vbp, with the start-up that it needs, is the larger repair and belongs with the supply-insensitive feed.
+
+## Rate-form fit that crawled on a dense grid
+With the bias branch at three and four times its current, the model bench at tt stopped with
+"the rate-form fit did not settle" on the A-and-B series. That series is fitted on 48 points
+without a curvature penalty, and the pulse averages its highest harmonics away, so they are
+barely fixed and the damped Gauss-Newton steps crawled (each rejected once, then taken at
+1e-4 damping, lowering the cost by 1 to 3 %) with the largest shift already within 0.1 ps of
+its point. The fit now ends once every rate-form shift lies within 3e-4 cycles (0.1 ps at
+3 GHz) of its point, and the failing case is a test (tests/test_spur.py).
+
+## Cold start on the product windows ran out of cycles
+With the doubled bias branch the logic bench's slow_ring case failed with no release. Its band
+search moved once in the bracket check (band 16 to 20 to 17), which adds two 256-cycle counts,
+and the last 4096-cycle fine count ended at cycle 12,499, so the 1,024-cycle lock window could
+not close before the run's 13,700 cycles. The case now runs 15,500 cycles, room for three band
+moves, and its checks are unchanged.

@@ -21,20 +21,33 @@ The tracking integrator (about 1 MHz) sits at the lower edge of the band and is 
 
 ## Results
 
-The figures below come from the model (ISF kicks and .noise on the schematic) in `signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c` at commit b994652. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
+The figures below come from the model (ISF kicks and .noise on the schematic) in the model bench
+at tt_0p70v_25c of the clean clone's `signoff run` of the revision with the doubled bias branch,
+with β of 0.524 for A alone and 0.560 for A and B from the same run. They are rms over 1 to
+200 MHz, in ps, against the budgeted terms.
 
 | Source | Fallback, 3.2 GHz | Budget | Quarter, 2.9 GHz | Budget |
 |---|---|---|---|---|
-| Ring devices | 0.37 | 1.8 | 0.43 | 2.5 |
-| DAC and bias | 3.74 | 0.5 | 3.77 | |
-| Tap and output buffers | 0.12 | 0.3 | 0.13 | |
-| Injection path | 0.15 | 0.5 | 0.15 | |
-| Reference | 0.14 | 0.2 | 0.14 | |
-| Total | 3.77 | 2.0 | 3.80 | 2.7 |
+| Ring devices | 0.45 | 1.8 | 0.41 | 2.5 |
+| DAC and bias | 2.51 | 0.5 | 2.51 | |
+| Tap and output buffers | 0.12 | 0.3 | 0.12 | |
+| Injection path | 0.17 | 0.5 | 0.17 | |
+| Reference | 0.15 | 0.2 | 0.16 | |
+| Total | 2.57 | 2.0 | 2.56 | 2.7 |
 
-The fallback total misses its 3.0 ps limit, and the quarter total meets 4.5 ps and the 4.0 ps stretch. The DAC and bias term sets both. Of its 3.74 ps, 3.73 ps is the noise of the bias devices, which the DAC's base device and upper units mirror from vbp at their width ratio, and the DAC's own devices give 0.31 ps. That noise is white to well above the 30 MHz corner of the injection's high-pass, so the injection removes little of it. A vbp held by a decoupling capacitor, with its corner well below 1 MHz, would leave about 0.6 ps in total. Without the injection's shaping, the ring devices alone give 1.5 ps and the DAC and bias 17 ps over the band.
+Both totals meet their limits (3.0 ps in fallback, 4.5 ps in quarter mode and the 4.0 ps
+stretch), and the DAC and bias term sets both. Of its 2.51 ps, 2.50 ps is the noise of the bias
+devices, which the DAC's base device and upper units mirror from vbp, and the DAC's own devices
+give 0.29 ps. That noise is white to well above the 30 MHz corner of the injection's high-pass,
+so the injection removes little of it. With the first cut of the bias (11 µA branches) the same
+bench gave 3.77 ps in fallback, 3.73 ps of it from the bias (doc/attempts/jitter_fallback.md),
+and the bias now runs its branches at twice that current. A vbp held by a decoupling capacitor,
+with its corner well below 1 MHz, would leave about 0.6 ps in total.
 
-The kicks were linear within 4 % (2 fC against 1 fC at the same phase). The ISF of p0 runs from -0.53e13 to 2.35e13 rad/C with a mean of 0.82e13 rad/C, so flicker near the carrier is weighted strongly, and the ISF of vring is flat at 1.67e13 rad/C, which is the ring's frequency gain of about 2.7 GHz/mA.
+In the same run the kicks were linear within 6 % (2 fC against 1 fC at the same phase, in both
+modes). At 3.2 GHz the ISF of p0 ran from -1.02e13 to 2.33e13 rad/C with a mean of 0.70e13 rad/C,
+so flicker near the carrier is weighted strongly, and the ISF of vring was flat at 1.65e13 rad/C,
+which is the ring's frequency gain of about 2.6 GHz/mA.
 
 ## Plot
 

@@ -146,3 +146,42 @@ and the bench printed no figure there. The two other chains at ff finished in ab
 each. Judged from their stored waveforms with the bench's own measurement outside a bench run,
 they gave 14 of 14 events and a narrowest pulse of 46.02 % (at the end of the loss in the 1/3
 chain). The long form has not been run on the doubled bias.
+
+## Clean clone with the mux, power and flow benches
+
+A clean clone of commit 6d4c2a4 (the mux, power and flow benches, the noise budget and the
+doubled bias branch) ran `bash .ci/run` with an empty HOME and a read-only copy of the shared
+documents beside it, on an otherwise idle 8-core machine, in 37 minutes 11 seconds of wall time
+and 165.7 processor-minutes (161.5 user and 4.2 system) for the whole script, on 22 December
+2026. The last line was SIGNOFF OPEN. The time of every bench run (`python3 tools/benchtime.py
+build/signoff/ocafracmult`), added up by bench over the corners, is below. Every run takes one
+thread, except the noise part of the model bench at tt (two ngspice runs at a time for about
+3.4 minutes, under the clean run and again under the sampler fault) and the logic bench's
+cases (three at a time), so their processor time is above their minutes here.
+
+| Part | Bench | Minutes |
+|---|---|---|
+| spec | mux | 26.0 |
+| spec | loop | 24.2 |
+| spec | model | 17.1 |
+| spec | flow | 11.3 |
+| spec | bands | 8.0 |
+| spec | spur | 7.7 |
+| spec | holdover | 6.7 |
+| spec | logic | 5.7 |
+| spec | power | 4.0 |
+| spec | kick | 2.7 |
+| spec | clk_mux | 2.4 |
+| spec | sampler_mismatch | 2.4 |
+| spec | pulse, div8, startup, ring, sampler, tap_buf | 4.5 |
+| faults | sampler_polarity (model at every corner) | 16.1 |
+| faults | ref_clock_port (flow) | 16.0 |
+| faults | quarter_step (logic) | 3.7 |
+| faults | ring_latch_own_side (ring) | 0.6 |
+| all | | 159.1 |
+
+The whole script's 165.7 processor-minutes include the noise part's second thread and the
+logic cases, and the tests. That is within the 180 core-minutes by about 8 %, so a 2-core
+machine needs about 85 minutes of CI's 120 for the benches. The flow runs on one thread, where
+it took 10.8 minutes on an idle machine and 11.3 and 16.0 minutes here. The spec checks took
+1,184 s of wall time and the faults 962 s after them.
