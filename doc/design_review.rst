@@ -229,10 +229,10 @@ was found in the loop's own waveforms.
        corner (listed), the pull is -0.3 to -0.5 % and the lock range 0.58 to 0.73 %. The
        holdover bench measures the pull and the supply sensitivity on transistors at every
        corner and runs the whole logic in the model through a reference loss with a 1 % supply
-       step. With the selector's drivers resized it meets the row at ff with 1.980 %, 0.02 %
-       inside the limit, because the ring's supply sensitivity of 1.57 %/% and the pull still
-       in the tracked code add up in the 25 ns before the hold. The supply sensitivity, over its
-       own row there, is what would restore the margin.
+       step, at both ends of the decision bracket. At ff it misses the row with 2.070 % at the
+       early end (holdover, listed), because the ring's supply sensitivity of 1.50 %/% and the
+       pull still in the tracked code add up in the 25 ns before the hold. The supply
+       sensitivity, over its own row there, is what would restore the margin.
    * - 17
      - A sampler offset moves rising and falling decisions apart, so at quarter and
        half-integer ratios the edge follows drift inside a dead zone of up to ±5 ps.
