@@ -70,3 +70,14 @@ and matched at each end, and keeps the worse. On the same circuits it gave 1.132
 code carries 0.603 % of pull at the early end and 0.429 % at the late end, on top of the supply
 term of 1.571 %. The row was never met with margin. It stays on the pending list until the
 supply-insensitive feed is built.
+
+## With the doubled bias branch
+
+The bias branch now runs at twice its first current, for the random jitter
+(doc/attempts/jitter_fallback.md). That cut the start-up leak's share of the branch at ff and the fast
+corner's supply sensitivity from 1.571 to 1.499 %/% for a +1 % step. The clean clone's
+`signoff run` of commit 6d4c2a4 gave 1.153, 1.270 and 2.070 % at tt, ss and ff at the early
+end, and 1.871 % at ff at the late end, with 0.562 % of pull carried in the tracked code there.
+An eightfold branch gave 1.741 % at ff with a supply sensitivity of 1.202 %/%, but it cost the
+fast corner's model agreement (doc/attempts/jitter_fallback.md), so the row stays on the
+pending list until the supply-insensitive feed is built.
