@@ -3,7 +3,9 @@
 Each bench is a plain ngspice deck or a command (benches/bench.py) that reads the corner from
 signoff, simulates what it needs at that corner and prints its figures. This guide gives what
 the longer command benches run and how their figures are read. The results at every corner are
-in the datasheet.
+in the datasheet. The tables of the loop, holdover and spur sections come from runs made on the
+first cut of the bias, before its branch current was doubled, and show how each bench reads its
+figures, while the datasheet has the clean clone's figures on the product's circuits.
 
 ## Loop bench and its two runs
 
