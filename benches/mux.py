@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure
+from logic_cases import (CONTROL, PRESET, PRESET_BAND_EDGES, PRESET_FINE_EDGES, PRESET_GATE_EDGES,
+                         PRESET_NOW, RATIO, START, WINDOW)
 from loop import PRESETS
 from simulator import (FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, Simulator, free_run,
                        loads, preset_codes, ring_ic, top_instance)
@@ -29,20 +31,11 @@ FALLBACK_PRESETS = {
     "ff_0p735v_m40c": (30, 416, "codes bench at ff_0p735v_m40c: 2.80007 GHz"),
 }
 
-# Registers and their command words
-CONTROL = 0x0
-RATIO = 0x1
-WINDOW = 0x4
-PRESET = 0x8
-PRESET_NOW = 0x6
-START = 0x3
 WINDOW_SHIFT = 3
 
 # A preset written on edge k takes the band after edge k + 1, the fine code after k + 2, and
-# turns injection on and releases the output after edge k + 6.
-PRESET_BAND_EDGES = 1
-PRESET_FINE_EDGES = 2
-PRESET_RELEASE_EDGES = 6
+# turns injection on and releases the output after edge k + 6 (the logic bench's counts).
+PRESET_RELEASE_EDGES = PRESET_GATE_EDGES
 FIRST_WRITE = 2
 BRIDGE_DELAY = 30e-12
 

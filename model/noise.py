@@ -493,18 +493,23 @@ def ring_deck(sim, title, band, fine, ramp=True):
     return lines
 
 
+def ring_transient(sim, name, lines, probes, stop, step):
+    """Run a ring deck from its .ic with trap at the given ceiling and read its probes."""
+    lines = lines + [ring_ic(sim.corner["vdd"]).replace("xtop.xring", "xring"),
+                     ".options method=trap", f".tran 1p {stop:.6e} 0 {step:.3e} uic",
+                     ".control", "set wr_singlescale", "set wr_vecnames",
+                     "save " + " ".join(probes), "run", f"wrdata {name}.txt " + " ".join(probes),
+                     "echo bench_done", "quit", ".endc", ".end", ""]
+    sim.run(name, "\n".join(lines))
+    return read_run(sim, name, probes, stop)
+
+
 def free_period(sim, mode, band, fine, guess):
     """Period of the free-running ring at the codes, which places the kicks."""
     name = f"free_{mode.name}"
     probes = ["v(xring.p0)", "v(xring.p6)"]
     lines = ring_deck(sim, f"free-running ring {mode.name}", band, fine)
-    lines += [ring_ic(sim.corner["vdd"]).replace("xtop.xring", "xring"), ".options method=trap",
-              f".tran 1p {FREE_STOP:.6e} 0 {guess / STEPS_PER_CYCLE:.3e} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
-              "run", f"wrdata {name}.txt " + " ".join(probes), "echo bench_done", "quit",
-              ".endc", ".end", ""]
-    sim.run(name, "\n".join(lines))
-    data = read_run(sim, name, probes, FREE_STOP)
+    data = ring_transient(sim, name, lines, probes, FREE_STOP, guess / STEPS_PER_CYCLE)
     rising = measure.diff_crossings(data["time"], data["v(xring.p0)"], data["v(xring.p6)"], "rise")
     settled = rising[rising > FREE_SETTLE]
     if settled.size < 3:
@@ -526,15 +531,9 @@ def kicked_run(sim, mode, band, fine, period_guess):
         lines.append(f"Ikick_{node} 0 xring.{node} PWL(" + " ".join(points) + ")")
     probes = [f"v(xring.p{k})" for k in range(NODES)] + [
         "v(xring.vring)", "v(xring.xt0.amp)", "v(xring.xt0.mid)", "v(tap0)"]
-    step = period_guess / STEPS_PER_CYCLE
-    name = f"kicks_{mode.name}"
-    lines += [ring_ic(sim.corner["vdd"]).replace("xtop.xring", "xring"), ".options method=trap",
-              f".tran 1p {stop:.6e} 0 {step:.3e} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
-              "run", f"wrdata {name}.txt " + " ".join(probes), "echo bench_done", "quit",
-              ".endc", ".end", ""]
-    sim.run(name, "\n".join(lines))
-    return read_run(sim, name, probes, stop), plan, stop
+    data = ring_transient(sim, f"kicks_{mode.name}", lines, probes, stop,
+                          period_guess / STEPS_PER_CYCLE)
+    return data, plan, stop
 
 
 def isf(data, plan, stop, period_guess, log):
