@@ -74,7 +74,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its margin, the margin at
 twice the wire load and the source of each figure, from the whole `signoff run` of a clean clone
-of commit 6d4c2a4 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
+of commit 8d67f43 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
 specification from that run:
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |

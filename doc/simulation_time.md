@@ -185,3 +185,10 @@ logic cases, and the tests. That is within the 180 core-minutes by about 8 %, so
 machine needs about 85 minutes of CI's 120 for the benches. The flow runs on one thread, where
 it took 10.8 minutes on an idle machine and 11.3 and 16.0 minutes here. The spec checks took
 1,184 s of wall time and the faults 962 s after them.
+
+A clean clone of commit 8d67f43 (the same benches, with the mux bench's register map and the
+noise budget's ring transient shared with existing code) ran `bash .ci/run` the same way in
+35 minutes 53 seconds of wall time and 161.3 processor-minutes (157.2 user and 4.0 system), on
+22 December 2026. Its bench runs added up to 155.1 minutes, the spec checks took 1,129 s and
+the faults 943 s, every row printed the same value as in the run of 6d4c2a4, and the last line
+was SIGNOFF OPEN.
