@@ -506,6 +506,22 @@ def reference_edges(period, first_delay, delays, first=FIRST_EDGE):
     return first + first_delay + np.concatenate([[0.0], np.cumsum(cycles * period + delays)])
 
 
+def run_name(pairs, band, fine):
+    return f"phase_{'ab' if tuple(pairs) == QUARTER else 'a'}_b{band}_f{fine}"
+
+
+def coarse_run(sim, band, fine, pairs, frequency, lead=FIRST_EDGE):
+    """One run of COARSE pulses spread evenly over one crossing spacing, the first pulse lead
+    after the .ic start."""
+    start = lead - (FIRST_EDGE - START_FIT)
+    base = run_name(pairs, band, fine)
+    period = 1.0 / frequency
+    step = COARSE_STEP * span_of(pairs, period)
+    print(f"phase response {base}: {COARSE} coarse pulses, pairs {list(pairs)}", flush=True)
+    return measured_run(sim, base, band, fine, pairs, period,
+                        reference_edges(period, 0.0, np.full(COARSE - 1, step), lead), start)
+
+
 def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, earlier=None,
                    lead=FIRST_EDGE):
     """Phase response of the free-running ring to single pulses on the given pairs.
@@ -519,7 +535,7 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
     the .ic start and fits crossings from a fixed time before it.
     """
     start = lead - (FIRST_EDGE - START_FIT)
-    base = f"phase_{'ab' if tuple(pairs) == QUARTER else 'a'}_b{band}_f{fine}"
+    base = run_name(pairs, band, fine)
     if window is not None:
         if earlier is None:
             raise ValueError("a window needs the earlier result to place its pulses")
@@ -542,12 +558,7 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
                          f"at least {COARSE + RUN_COST + 2} are needed")
 
     # spread the coarse pulses over the crossing spacing
-    period = 1.0 / frequency
-    span = span_of(pairs, period)
-    step = COARSE_STEP * span
-    print(f"phase response {base}: {COARSE} coarse pulses, pairs {list(pairs)}", flush=True)
-    coarse = measured_run(sim, base, band, fine, pairs, period,
-                          reference_edges(period, 0.0, np.full(COARSE - 1, step), lead), start)
+    coarse = coarse_run(sim, band, fine, pairs, frequency, lead)
 
     # place the rest from the coarse curve, starting from the coarse run's first pulse
     period = coarse["period"]

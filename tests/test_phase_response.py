@@ -320,3 +320,22 @@ def test_three_dense_targets_all_split_the_bracket():
     targets = pr.dense_targets(x, s, crossed, SPAN_PS, 3)
     quarter = (high - low) / 4
     assert np.sort(targets) == pytest.approx([low + quarter, low + 2 * quarter, low + 3 * quarter])
+
+
+def test_coarse_run_spreads_its_pulses_from_the_lead(monkeypatch):
+    print("coarse run: five pulses 0.4 of the crossing spacing apart beyond whole cycles")
+    seen = {}
+
+    def measured_run(sim, name, band, fine, pairs, period, edges, start):
+        seen.update(name=name, pairs=pairs, period=period, edges=edges, start=start)
+        return {"name": name}
+
+    monkeypatch.setattr(pr, "measured_run", measured_run)
+    pr.coarse_run(None, 12, 472, pr.FALLBACK, 3.2e9, lead=2.45e-9)
+    period = 1 / 3.2e9
+    whole = round(pr.SPACING / period) * period
+    assert seen["name"] == "phase_a_b12_f472"
+    assert seen["edges"].size == pr.COARSE
+    assert seen["edges"][0] == pytest.approx(2.45e-9)
+    assert np.diff(seen["edges"]) == pytest.approx(np.full(4, whole + 0.4 * period / 2))
+    assert seen["start"] == pytest.approx(2.45e-9 - (pr.FIRST_EDGE - pr.START_FIT))
