@@ -61,6 +61,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | bands | Ring with its pair loads, every band at both fine ends, supply sensitivity, then the sequencer's own band search on that table in Icarus | band_low, band_high, band_overlap, band_search |
 | loop | The two-run form at 29/4 in quarter mode (doc/benches.md) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
 | model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model from reset, through the sequencer's own band and fine search at window shift 2, from both capture points, and a drift run with seeded sampler offsets, and at typical the random-jitter estimate from ISF kicks and .noise (doc/noise_budget.md) | model_lock_fallback, model_lock_fallback_wander, model_search_lands, jitter rows |
+| fallback_lock | One phase-response run of A alone with five coarse pulses and one free run on transistors at the model bench's 3.2 GHz preset codes, then the model fitted to them started in lock at 8 in fallback with the tracking RTL for 242 reference cycles (Benches, section Fallback lock bench). The planted sampler fault is aimed at its row | model_lock_preset |
 | logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends and the supply gain on transistors, then 15 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
 | holdover | Ring tuning and supply sensitivity at the 29/4 preset and a short quarter phase response on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (doc/benches.md) | holdover |
 | spur | Pulse path and ring under mismatch on transistors, the quarter phase response, then the model in quarter mode at 29/4 with the measured skews (doc/benches.md) | spur_quarter |

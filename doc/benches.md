@@ -66,6 +66,60 @@ check, and counts every case that it did not start as a failed check, so a faili
 about a minute of CI time instead of fourteen. The short gap ends the lock (see the pending
 list), and the case accepts a relock after it, as the Icarus testbench does.
 
+## Fallback lock bench
+
+The fallback lock bench (`signoff sim signoff/ocafracmult.toml fallback_lock --corner CORNER`)
+locks the model at 8 in fallback after a much shorter characterisation than the model bench's,
+and the row model_lock_preset is judged on it. The planted sampler fault (the pair-0 sampler
+with its inputs swapped) is aimed at that row, so the fault reruns this bench at every corner
+instead of the whole model bench.
+
+The bench makes two transistor runs of the whole top at the model bench's preset codes for
+3.2 GHz. The first is one phase-response run of A alone with the five coarse pulses of the
+phase-response measurement, the first pulse 2.45 ns after the start. Its fitted period gives the
+free-running frequency at the preset code, and its pulses and strobes give the samplers'
+polarity, the pair swing and common mode, the strobe timing, the decision instant and the
+shifts from which the model's series are fitted and matched, all read as in the model bench.
+The second is a free run at a fine code 64 above the preset, which gives the fine slope against
+the first. The band is held at the preset, so the model needs no band line.
+
+The model then runs with the tracking RTL at 8 for 242 reference cycles at a 30 ps time-step
+ceiling, with injection from the third cycle. It starts in lock, at the fine code whose
+free-running frequency the pull of A alone at the decision instant brings to 8 × 400 MHz and
+with A's crossing at the decision instant at the first gated pulse. Two measured facts make
+that start necessary. The preset code at ff runs 1.5 % slow of 3.2 GHz on this revision, far
+outside the lock range, and at ff the fit to five pulses leaves the model too small a lock
+range to pull in from 36 degrees off a crossing (in a trial run it slipped throughout).
+Acquisition through the sequencer's own search is shown by the model bench's cold starts.
+freq_error_ppm is the magnitude of the error against 8 × 400 MHz over the last 40 reference
+cycles, and wander_ps is the edge wander over the same cycles, compared four cycles apart.
+
+With five pulses the decision bracket is 24 to 43 ps wide, so the decision instant, β and the
+pull are coarser than the model bench's. That is enough for this row and for the sampler fault,
+which the phase run reads as a reversed polarity on sampler 0, so that the model's tracking
+corrects the wrong way and the ring slips.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Source |
+|---|---|---|---|---|
+| freq_error_ppm, the row model_lock_preset (at most 20 ppm) | 2.255 | 2.830 | 0.991 | model |
+| wander_ps | 0.722 | 1.051 | 0.013 | model |
+| freq_error_ppm and wander_ps with the sampler fault | 15,909, 167.4 | 11,672, 213.0 | 10,712, 205.9 | model |
+| preset_offset_pct, the preset code against 3.2 GHz | -0.023 % | -0.043 % | -1.524 % | schematic |
+| start_fine, with the preset code | 490 (472) | 399 (384) | 615 (483) | model |
+| fine_lsb_ppm | 133.55 | 142.81 | 132.93 | schematic |
+| decision_after_pulse_ps, with the bracket width | 14.87, 43.22 | 13.63, 42.26 | 8.73, 23.81 | schematic |
+| fallback_beta | 0.179 | 0.140 | 0.065 | schematic |
+| bench_s, ngspice time (phase run, free run, model) | 157 s (114, 35, 8) | 166 s (131, 28, 8) | 151 s (108, 35, 8) | |
+| Wall time of `signoff sim` | 180 s | 185 s | 173 s | |
+| bench_s and wall time with the sampler fault | 164 s, 182 s | 178 s, 194 s | 191 s, 207 s | |
+
+Every figure comes from `signoff sim signoff/ocafracmult.toml fallback_lock --corner CORNER` of
+this revision, two corners side by side while other simulations kept the machine's load near
+12 on its 8 cores. The fault figures come from the same command on a copy with
+tests/faults/sampler_polarity.patch applied. The phase run takes most of the bench's time. The
+simulation time notes give the model bench 427 to 464 s of ngspice a corner on an earlier
+revision, so this bench costs about a third of it, but the two were not run side by side.
+
 ## Holdover bench
 
 The holdover bench shows how far the output drifts from 29/4 in the 10 µs after the reference
