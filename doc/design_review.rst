@@ -105,14 +105,15 @@ First review
      - A sampler fault aimed at holdover would not be caught, because that bench has no
        sampler and reversed tracking stays under the 2 % row.
      - major
-     - The pair-0 sampler with swapped inputs is aimed at model_lock_fallback, whose bench
-       characterises every sampler in place.
+     - The pair-0 sampler with swapped inputs is aimed at model_lock_preset, whose bench
+       reads every sampler's polarity in place from its phase run.
      - The [[fault]] entry in signoff/ocafracmult.toml applies
-       tests/faults/sampler_polarity.patch and reruns the model bench at every corner, where
-       model_lock_fallback must fail. The model bench now gives that row a figure at every
-       corner, so the fault is no longer on the pending list. On a patched copy at typical (the
-       model bench before its characterisation was trimmed) sampler 0 was read at the wrong
-       polarity, and the model gave 4,944 ppm and 253 ps, so both fallback rows failed.
+       tests/faults/sampler_polarity.patch and reruns the fallback lock bench at every corner,
+       where model_lock_preset must fail. On patched copies sampler 0 was read at the wrong
+       polarity at every corner, and the model gave 15,909, 11,672 and 10,712 ppm at tt, ss
+       and ff against 2.3, 2.8 and 1.0 ppm on the clean circuit. The fault was first aimed at
+       model_lock_fallback on the model bench, where a patched copy at typical (the model bench
+       before its characterisation was trimmed) gave 4,944 ppm and 253 ps.
    * - 10
      - A ratio of 41 or 42 brackets and locks above 4.0 GHz, and a write in the middle of a
        sequence changes the target under it.

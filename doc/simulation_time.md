@@ -56,13 +56,16 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | power | free run at the 40/4 preset, alignment run, the split top locked at 10 for 18 reference cycles | 342 s of ngspice at tt with the code search that the preset table now replaces (91 s of it) | signoff sim power, tt |
 | flow | the kit's stock OpenROAD flow on the logic up to routing, then timing at the slow and fast corners and power at typical, one thread | 10.8 minutes of wall time and 10.8 processor-minutes (7.0 minutes of wall time and 11 processor-minutes on two threads); detailed routing takes about 80 % | bash flow/run.sh |
 | model, noise part | two kicked ring transients (124 to 136 s each) and two sets of 16 .noise operating points (31 to 33 s each), at tt alone, on two threads | 365 s of ngspice, 184 s of wall time | signoff sim model, tt |
+| fallback_lock | phase-response run of A alone with 5 coarse pulses (first pulse 2.45 ns after the start), one free run, 242 model cycles with the tracking RTL at a 30 ps ceiling | 151 to 166 s of ngspice and 173 to 185 s of wall time, two corners side by side with other runs on the machine (164 to 191 s and 182 to 207 s with the sampler fault) | signoff sim fallback_lock, each corner, with and without the fault |
 
 The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
 corner (25 s each), the sampler fault the whole model bench at every corner, and the
 quarter-step fault the logic bench, which measures its table first and then starts no case
 after its first failed check. Under that fault the logic bench took 7.1 processor-minutes, and
 the model bench at typical under the sampler fault took 7.5. The model bench, run six times, is
-the largest item.
+the largest item. The sampler fault has since been aimed at model_lock_preset, so it reruns the
+fallback lock bench at every corner instead, and the clean-clone totals below were all measured
+before that change.
 
 The benches' processor time moves by about a third with the machine's load. The last two clean
 clones of the revision before the holdover and spur benches ran the same benches with the same
