@@ -40,3 +40,23 @@ def test_missing_log_or_empty_tree_fails(tmp_path):
     (folder / "run.log.cmd").write_text("ngspice\n")
     with pytest.raises(ValueError):
         benchtime.run_times(tmp_path)
+
+
+def test_slowest_run_of_each_bench(tmp_path):
+    print("slowest corner of each bench, unequal times in both orders")
+    run(tmp_path, "spec/loop/tt", 300)
+    run(tmp_path, "spec/loop/ss", 900)
+    run(tmp_path, "spec/mux/tt", 700)
+    run(tmp_path, "spec/mux/ss", 200)
+    slowest = benchtime.slowest_runs(tmp_path)
+    assert slowest == {("spec", "loop"): pytest.approx(900.0),
+                       ("spec", "mux"): pytest.approx(700.0)}
+
+
+def test_reference_multiples_are_printed(tmp_path, capsys):
+    print("a 600 s run against a 30 s reference reads 20")
+    run(tmp_path, "spec/loop/tt", 600)
+    assert benchtime.main([str(tmp_path), "--reference", "30"]) == 0
+    assert "| spec | loop | 10.0 | 10.0 | 20 |" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        benchtime.main([str(tmp_path), "--reference", "0"])
