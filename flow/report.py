@@ -132,9 +132,26 @@ def figures(work):
     return result
 
 
+def constraint_figures(work):
+    """Findings of check_setup on the synthesised logic, the larger count of both corners."""
+    work = Path(work)
+    counts = [unconstrained(sections(read(work / f"timing/{corner}.rpt")))
+              for corner in ("slow", "fast")]
+    return {"unconstrained_endpoints": max(counts)}
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--constraints":
+        try:
+            values = constraint_figures(argv[2])
+        except ReportError as error:
+            print(f"flow report: {error}", file=sys.stderr)
+            return 1
+        print(f"unconstrained_endpoints = {values['unconstrained_endpoints']}   check_setup on "
+              "the synthesised logic, larger count of the slow and fast corners")
+        return 0
     if len(argv) != 2:
-        print("usage: report.py WORK", file=sys.stderr)
+        print("usage: report.py [--constraints] WORK", file=sys.stderr)
         return 2
     try:
         values = figures(argv[1])

@@ -4,7 +4,12 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
-cores=${FLOW_CORES:-1}
+cores=${FLOW_CORES:-2}
+mode=${1:-route}
+case $mode in
+  route|constraints) ;;
+  *) echo "usage: run.sh [route|constraints]" >&2; exit 2 ;;
+esac
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 
 # Start from an empty work folder
@@ -18,18 +23,11 @@ sources=""
 for file in $rtl; do sources="$sources $root/$file"; done
 echo "flow: sources$sources"
 
-# Synthesise, place, build the tree and route
 start=$(date +%s)
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" FLOW_RTL="${sources# }" FLOW_SDC="$root/flow/constraint.sdc"
       FLOW_DIR="$root/flow" NUM_CORES="$cores")
-echo "flow: running the stock flow up to routing in $work"
-"${orfs[@]}" route > "$work/flow.log" 2>&1 || {
-  tail -30 "$work/flow.log"
-  echo "flow: the stock flow failed, see $work/flow.log" >&2
-  exit 1
-}
-echo "flow: routed in $(( $(date +%s) - start )) s"
+results=$work/results/asap7/ocafracmult_ctrl/base
 
 # Read the library lists of the platform
 libraries() {
@@ -38,10 +36,43 @@ libraries() {
 slow=$(libraries WC_NLDM_LIB_FILES)
 fast=$(libraries BC_NLDM_LIB_FILES)
 typical=$(libraries TC_NLDM_LIB_FILES)
+
+# Check the constraints on the synthesised logic alone, at both timing corners
+if [ "$mode" = constraints ]; then
+  echo "flow: synthesising in $work"
+  "${orfs[@]}" synth > "$work/flow.log" 2>&1 || {
+    tail -30 "$work/flow.log"
+    echo "flow: synthesis failed, see $work/flow.log" >&2
+    exit 1
+  }
+  for corner in slow fast; do
+    echo "flow: constraint check at the $corner corner"
+    FLOW_ODB=$results/1_synth.odb FLOW_SDC=$root/flow/constraint.sdc FLOW_LIBS=${!corner} \
+      FLOW_REPORT=$work/timing/$corner.rpt \
+      openroad -no_init -no_splash -threads 1 -exit "$root/flow/constraints.tcl" \
+      > "$work/timing/$corner.log" 2>&1 || {
+        tail -20 "$work/timing/$corner.log"
+        echo "flow: constraint check at the $corner corner failed" >&2
+        exit 1
+      }
+  done
+  echo "flow: done in $(( $(date +%s) - start )) s"
+  python3 "$root/flow/report.py" --constraints "$work"
+  exit
+fi
+
+# Synthesise, place, build the tree and route
+echo "flow: running the stock flow up to routing in $work"
+"${orfs[@]}" route > "$work/flow.log" 2>&1 || {
+  tail -30 "$work/flow.log"
+  echo "flow: the stock flow failed, see $work/flow.log" >&2
+  exit 1
+}
+echo "flow: routed in $(( $(date +%s) - start )) s"
+
 rules=$("${orfs[@]}" --eval 'flow-rules: ; @echo $(RCX_RULES)' flow-rules)
 
 # Time the routed design one corner at a time, then estimate its power at typical
-results=$work/results/asap7/ocafracmult_ctrl/base
 for corner in slow fast typical; do
   echo "flow: timing at the $corner corner"
   FLOW_ODB=$results/5_route.odb FLOW_SDC=$root/flow/constraint.sdc FLOW_RULES=$rules \

@@ -97,3 +97,25 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "hold_slack_slow_ns = -0.0453" in lines
     assert "unconstrained_endpoints = 3" in lines
     assert report.main(["report.py", str(tmp_path / "nothing")]) == 1
+
+
+def test_constraint_check_takes_the_larger_count(tmp_path):
+    print("constraint check: check_setup counts of 3 and 0 in both orders")
+    assert report.constraint_figures(work_folder(tmp_path / "a", typical=None, route=None)) \
+        == {"unconstrained_endpoints": 3}
+    assert report.constraint_figures(work_folder(tmp_path / "b", slow="fast.rpt",
+                                                 fast="slow.rpt", typical=None, route=None)) \
+        == {"unconstrained_endpoints": 3}
+
+
+def test_constraint_check_fails_on_a_missing_or_garbled_report(tmp_path):
+    print("constraint check: no fast report, then an unread check_setup line")
+    with pytest.raises(report.ReportError):
+        report.constraint_figures(work_folder(tmp_path / "a", fast=None, typical=None,
+                                              route=None))
+    folder = work_folder(tmp_path / "b", typical=None, route=None)
+    shutil.copy(edited(tmp_path, "slow.rpt", "Warning: There is 1 unconstrained endpoint.",
+                       "Warning: unconstrained endpoints"), folder / "timing/slow.rpt")
+    with pytest.raises(report.ReportError):
+        report.constraint_figures(folder)
+    assert report.main(["report.py", "--constraints", str(tmp_path / "nothing")]) == 1
