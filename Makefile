@@ -72,9 +72,16 @@ test: rtl venv
 logic-reset: $(BUILD)/rtl/ctrl_reset_tb.vvp
 	vvp -n $<
 
-# Everything CI runs: build, tests, then the whole sign-off
-check: kit test
-	signoff run $(CONFIG)
+# Everything CI runs: build, then the tests beside the whole sign-off. The tests take one core
+# for three to five minutes, so they run while the sign-off's first benches start, and their
+# log is printed once both have ended. Either failing fails the target.
+check: kit rtl venv
+	$(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG); verdict=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "== tests"; cat $(BUILD)/test.log; \
+	if [ $$tested -ne 0 ]; then echo "check: the tests failed"; exit 1; fi; \
+	exit $$verdict
 
 # The loop at the typical corner, printing its figures
 sim: kit
