@@ -399,10 +399,17 @@ def start_delay(sim, band, fine):
     """
     stop = 2.5e-9
     reset = searched_rises(sim, 32, 512)
+    runs = [("phase_band", band, 512), ("phase_preset", band, fine)]
     if reset is None:
-        reset, _, _ = free_crossings(sim, "phase_reset", 32, 512, stop)
-    middle, _, _ = free_crossings(sim, "phase_band", band, 512, stop)
-    preset, rises, strobes = free_crossings(sim, "phase_preset", band, fine, stop)
+        runs.insert(0, ("phase_reset", 32, 512))
+
+    # Run the free runs side by side, because they are independent and the chain waits for them.
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        found = list(pool.map(lambda run: free_crossings(sim, run[0], run[1], run[2], stop), runs))
+    if reset is None:
+        reset = found.pop(0)[0]
+    middle, _, _ = found[0]
+    preset, rises, strobes = found[1]
 
     # The free run's source starts falling at 1 ns plus its high time, and ref follows it
     # through the kit inverter and the receiver.
