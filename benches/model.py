@@ -8,6 +8,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -200,12 +201,16 @@ def characterise(sim):
     """What the model needs at this corner, measured on transistors."""
     begin = time.time()
     band, code = preset_codes(sim, PRESETS, FALLBACK_TARGET, FINE_PROBE // 4)
-    points = [(fine, free_frequency(sim, band, fine))
-              for fine in (code - FINE_PROBE // 4, code, code + FINE_PROBE // 4)]
+
+    # Run the four free runs side by side, because they are independent.
+    codes = [(band, fine) for fine in (code - FINE_PROBE // 4, code, code + FINE_PROBE // 4)]
+    codes.append((band + BAND_PROBE, code))
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        found = list(pool.map(lambda pair: free_frequency(sim, *pair), codes))
+    points = [(fine, frequency) for (_, fine), frequency in zip(codes[:3], found[:3])]
     frequency = points[1][1]
     f0, fine_gain, fine_curve = fit.fine_curve(points, code)
-    slope, _ = fit.band_period([(band, frequency),
-                                (band + BAND_PROBE, free_frequency(sim, band + BAND_PROBE, code))])
+    slope, _ = fit.band_period([(band, frequency), (band + BAND_PROBE, found[3])])
     supply_gain = 0.0
     offsets = seeded_offsets(sim)
     response = phase_response.phase_response(sim, band, code, phase_response.FALLBACK, frequency,

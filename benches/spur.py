@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -448,19 +449,26 @@ def spur_bench(sim):
     """Pulse and ring mismatch on transistors, the quarter response, then the model's spur."""
     band, fine = loop.preset(sim)
 
+    # Run the pulse path, the ring seeds and the quarter response side by side, because none
+    # needs another's result and each is one ngspice run of one thread.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pulses = pool.submit(pulse_skews, sim)
+        seeds = pool.submit(ring_seeds, sim, band, fine)
+        quarter = pool.submit(quarter_response, sim, band, fine)
+        (skews, nominal_skew, widths), (departures, nominal_departures, gain) = \
+            pulses.result(), seeds.result()
+        response = quarter.result()
+
     # skew of the pulse path under mismatch
-    skews, nominal_skew, widths = pulse_skews(sim)
     pulse_skew = mismatch_figure(skews)
 
     # pair spacing under mismatch
-    departures, nominal_departures, gain = ring_seeds(sim, band, fine)
     pair_figures = np.array([[mismatch_figure(departures[:, k, column]) for column in range(2)]
                              for k in range(6)])
     pair_figures[0, 0] = 0.0
     pair_skew = float(np.max(pair_figures))
 
     # quarter response, fitted, and the model's series matched to it at the decision instant
-    response = quarter_response(sim, band, fine)
     series, figures = loop.quarter_fit(response)
     period = response["period"]
     period_ps = period * 1e12
