@@ -68,6 +68,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | mux | The whole analog top with the whole logic through d_cosim on transistors, one chained run of 47 reference cycles through a release at 29/4, a 1 % supply step, a short gap, a stop, a release at the 28/4 fallback codes, a reference loss and the return (doc/benches.md) | mux_min_pulse, mux_events_seen |
 | power | The whole analog top locked at 10 in fallback on transistors at typical, each block on its own supply branch, averaged over eight whole reference cycles | power_analog, power_shares, power_lock_count |
 | flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
+| constraints | The kit's stock synthesis of the logic (`flow/run.sh constraints`), then check_setup on the synthesised netlist with the flow's constraints at the kit's slow and fast corners. The planted wrong-port clock fault is aimed at its row | synth_unconstrained |
 | kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
 | pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
@@ -110,9 +111,10 @@ make sim      # the loop bench at the typical corner, printing its figures
 make check    # the logic's tests, the pytest tests and the whole sign-off
 ```
 
-`make check` converts the kit cells, builds and tests the logic, runs the pytest tests and then
-`signoff run signoff/ocafracmult.toml`. The last line that `signoff` prints is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
+`make check` converts the kit cells, builds the logic, and then runs the logic's tests and the
+pytest tests beside `signoff run signoff/ocafracmult.toml`, printing the tests' log once both
+have ended. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands on the
 pending list, `signoff/pending`, with its reason. `make flow` runs the logic's flow into
 build/flow and `make power` the power bench. `make loop-corners` (the whole transistor loop),
 `make injection-corners` (the lock region with dense pulses) and `make mux-long` (the mux bench
