@@ -34,6 +34,8 @@ def source(row):
         return SOURCES[figure]
     if row.bench == "flow":
         return "routed logic"
+    if row.bench == "constraints":
+        return "synthesised logic"
     return wireload.source(row)
 
 
