@@ -474,3 +474,124 @@ named below, rerun its rows at every corner before you rely on the figure.
      - Not built yet. It comes with the supply-insensitive feed of case 23. Until then the logic
        bench's supply_step case accepts only the lost-lock exit, and the mux bench's step shows
        only the held output, because its run is shorter than a lock window.
+
+Review after the flow, power, jitter and mux bench
+--------------------------------------------------
+
+This review came after the flow, power, jitter and mux benches had landed. A clean clone of
+commit d25f7b9 ran ``bash .ci/run`` with an empty HOME on an idle 8-core Xeon at 2.0 GHz, its
+transistor waveforms were read, loops at ratios that no bench names were run on copies, and the
+changed plan was read once more (cases 38 to 42). The figures in the failing cases come from
+those runs, or from hand calculation where the case says so. The runs named under "Covered by"
+are recorded in doc/simulation_time.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - On the 8-core Xeon at 2.0 GHz the spec checks took 3,424 s, each mux chain 26 to 30
+       minutes, and the flow bench on one thread ran past its default 30-minute time-out, so
+       every flow row, power_logic and the power goal ended in errors and the wrong-port clock
+       fault could catch nothing. The run ended SIGNOFF FAIL after 92 minutes and 417
+       processor-minutes.
+     - critical
+     - Every bench has a time-out of its own of at least three times its slowest recorded
+       time and at most 90 minutes after signoff's patience; the flow runs on two threads; the
+       sampler fault is aimed at a short bench with a model row; bench times are recorded
+       against one reference run on the same machine.
+     - Built in this revision. Every bench in the sign-off configuration has ``minutes``; the
+       sampler fault is caught by model_lock_preset of the fallback lock bench, and the
+       wrong-port clock fault by synth_unconstrained of the constraint check. Clean clone of
+       commit 785c2aa on the 8-core Xeon at 2.0 GHz: SIGNOFF OPEN in 56 minutes 22 seconds and
+       358.8 processor-minutes, every row at its earlier figure and all four faults caught.
+       Clean clone of commit 7638d70 on an 8-core AMD EPYC: SIGNOFF OPEN in 21 minutes 40
+       seconds and 147.5 processor-minutes, with the same rows and faults. Both runs, with every
+       bench as a multiple of the reference run, are in doc/simulation_time.md.
+   * - 35
+     - The loop bench compares the lock run's counts with a typed 29, so a loop at another ratio
+       passes with a count 4 to 10 off unless the bench is changed.
+     - minor
+     - Compare the count with the ratio.
+     - Not built yet. It comes with the routing of one pair a pulse in quarter mode.
+   * - 36
+     - The transistor run started in lock at tt starts about 5 LSB above its own settled code, so
+       it decides early on every cycle from cycle 6 and is still moving after the step, and the
+       model agreement compares a slewing base.
+     - minor
+     - Start the run at the code that the model settling run at the same end of the bracket
+       reaches, and print its last decisions.
+     - Not built yet. It comes with the routing of one pair a pulse in quarter mode.
+   * - 37
+     - In quarter mode the pair at its peak is shorted at every pulse, so the tracked code holds
+       the free ring fast by a static pull of about 0.5 %, and each pulse takes it back. On the
+       transistor run started in lock the 400 MHz sideband on clk_out is -28.4 dBc at tt, -37.6
+       at ss and -29.2 at ff against the specification's -30 dBc. The spur bench samples the
+       model once a reference cycle and cannot see that offset.
+     - critical
+     - Once the prediction holds, route each pulse to the one pair that the predicted crossing
+       names; measure the spur at every output edge up to half the output frequency, in the
+       model and on the transistor lock run; hold the pull to 0.2 %.
+     - Not built yet. The spur row's wording now counts the reference offset, and the
+       reference sideband stands on the pending list (spur-reference-sideband) with the three
+       transistor figures.
+   * - 38
+     - The tracking segment must carry the pull from the search code into lock during
+       acquisition, when no re-centre is allowed; a pull above its span pins the code at an end.
+     - major
+     - The tracking segment spans ±0.6 % around the locked code, the pull included.
+     - Not built yet. It comes with the monotonic tracking DAC (monotonic-dac and dac-bench on
+       the pending list).
+   * - 39
+     - The sequencer cannot tell a short reference gap from a supply step, and a gap of one edge
+       is missed about half the time at 39/4; today a short gap takes the lost-lock exit and
+       stops the clock for about 13,500 reference cycles.
+     - major
+     - refmon reports a gap, sampled on both edges of div_clk; the sequencer relocks at the held
+       codes with the output running after a flagged gap, and takes the lost-lock exit only
+       after the relock timeout or after a loss with no gap.
+     - Not built yet (short-gap-lock on the pending list).
+   * - 40
+     - A relock after a gap cannot be shown on transistors, because lockdet's shortest window is
+       256 cycles, over an hour a corner at 15 to 19 s a cycle.
+     - major
+     - On transistors the mux bench judges the 20 cycles around the return; the relock is
+       judged in the logic bench and the model.
+     - Not built yet (short-gap-lock on the pending list).
+   * - 41
+     - The 180 core-minute budget assumed a 2-core machine as fast as the one measured; a 2-core
+       machine 1.5 times slower needs 135 minutes, and a bench time-out of 144 minutes cannot
+       fire inside CI's 120.
+     - major
+     - Size CI on the slowest machine met: at most 60 minutes of wall time on the 8-core Xeon at
+       2.0 GHz and at most 110 processor-minutes on the fastest recorded machine; a 2-core
+       machine of the slower kind is not served, and the README says so; time-outs of at most 90
+       minutes.
+     - Built in this revision, but for the processor time. The time-outs are 5 to 30 minutes
+       before the patience of 3, at most 90 after it, and the README says that a 2-core machine
+       of the slower kind is not served. The wall time is met on the Xeon (56 minutes 22
+       seconds, clean clone of commit 785c2aa). The processor time is not: 147.5 processor-minutes on the EPYC, the fastest
+       machine recorded by its reference run, against 110, so
+       ci-processor-time stands on the pending list with the measured figures and the settings
+       that were tried (doc/simulation_time.md).
+   * - 42
+     - A gate-timed pulse would spread 1.92 from ss to ff; the measured spread is 1.30 (38.9 ps
+       at ss, 29.9 ps at ff, trim 10), because the resistor sets most of the delay. The slow
+       corner's strength must come from the switch, not from a wider pulse.
+     - minor
+     - Cut the pulse's wire-load sensitivity; the switch carries the slow corner's strength.
+     - Not built yet. It comes with the stronger injection at the slow corner (beta_quarter and
+       wire-load-margins on the pending list).
+   * - 43
+     - The decision instant sits a fixed time after the pulse while the quarter lock region
+       shrinks with the period: at 39/4 at tt the decision margin is 1.6 ps against 8 at 29/4,
+       and the transistor lock run's 400 MHz sideband is -27.2 dBc.
+     - major
+     - Phase-response rows at 39/4 at every corner; a strobe delay that keeps the margin at both
+       ends of the range; a decision bracket of about 4 ps.
+     - Not built yet. It comes with the stronger injection and the routing of one pair a pulse.

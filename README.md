@@ -121,6 +121,13 @@ build/flow and `make power` the power bench. `make loop-corners` (the whole tran
 with three return phases and longer windows) run at every corner outside CI, and
 doc/simulation_time.md records their results.
 
+`make check` is sized for a machine with 8 cores. On an 8-core Xeon at 2.0 GHz, the slowest
+machine it has run on, the whole CI script took 56 minutes of wall time and about 360
+processor-minutes, so a 2-core machine of that kind would need about three hours, past CI's
+limit of 120 minutes: such a machine is not served. doc/simulation_time.md gives every bench's
+time as a multiple of one short reference run, so that you can tell from that run alone how
+long the sign-off will take on your machine.
+
 Nothing is drawn on ASAP7, so a doubled wire load stands in for layout. `make wireload` runs
 every bench at every corner with its own wire load and with twice it, and writes the margins to
 doc/wire_load.md. Its runs were made before the bias branch was doubled and have not been

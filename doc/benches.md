@@ -316,8 +316,15 @@ after the tree, and routing. The routed block is then opened once for each corne
 corner's Liberty alone and parasitics from the kit's extraction rules, and timed with a 5 %
 early and late derate. Power is estimated at the typical Liberty for 4.0 GHz operation (ref at
 400 MHz, div_clk at 500 MHz), vectorless, with the inputs toggling once in ten reference
-cycles and the sampler outputs every other cycle. The script runs on one thread, and
+cycles and the sampler outputs every other cycle. The script runs on two threads, and
 `make flow` runs it outside sign-off into build/flow.
+
+`flow/run.sh constraints` is the constraint check. It runs the stock flow's synthesis alone and
+then check_setup on the synthesised netlist with the same constraints, once with the kit's slow
+Liberty and once with its fast Liberty, and prints the larger count of findings (row
+synth_unconstrained). It takes about a minute, so the planted wrong-port clock fault is aimed at
+it. Under that fault a patched copy gave 814 findings against none on the clean constraints,
+and flow_unconstrained judges the same check on the routed logic.
 
 | Constraint | Value | Where it comes from |
 |---|---|---|

@@ -576,3 +576,11 @@ search moved once in the bracket check (band 16 to 20 to 17), which adds two 256
 and the last 4096-cycle fine count ended at cycle 12,499, so the 1,024-cycle lock window could
 not close before the run's 13,700 cycles. The case now runs 15,500 cycles, room for three band
 moves, and its checks are unchanged.
+
+## Sign-off ran past the flow's time-out on a slower machine
+On an 8-core Xeon at 2.0 GHz the logic's flow on one thread had not routed after the bench's
+default 30 minutes while the spec benches shared the machine, so every flow row and the power
+goal ended in errors, and the wrong-port clock fault could catch nothing. Detailed routing alone
+took about 20 processor-minutes there. The flow now runs on two threads with a time-out of 90
+minutes, and the clock fault is aimed at the constraint check of the synthesised logic, which
+takes about a minute.

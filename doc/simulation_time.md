@@ -32,11 +32,155 @@ netlist the top had 7,697 equations and its operating point failed, and even a 1
 27 minutes for the loop alone, so together with its code search it overran the 30-minute bench
 limit.
 
-## Budget of the benches
+## What CI must fit
 
-The sign-off must end within 60 minutes on 8 cores, and its benches must add up to at most 180
-core-minutes, so that a 2-core machine still ends inside CI's 120 minutes. The whole transistor
-loop cannot fit that: two runs of 78 reference cycles at typical took 2,030 s and 2,090 s (26 to
+CI stops at 120 minutes, and a revision lands only if its CI passes on the machine it gets.
+The sign-off is sized on the slowest machine it has met, an 8-core Xeon at 2.0 GHz: the whole
+`bash .ci/run` must end within 60 minutes of wall time there, and take at most 110
+processor-minutes on the fastest machine recorded here. Every bench in
+signoff/ocafracmult.toml has a time-out of its own, `minutes`, which signoff multiplies by its
+patience of 3. Each `minutes` is at least the bench's slowest recorded run, so that the time-out
+is at least three times it and the bench stays under a third of its time-out, and at most 30, so
+that a bench that hangs still gets a verdict 90 minutes after it starts, inside CI's 120. A
+2-core machine of the slower kind would need about three hours and is not served (README,
+Set-up and test). Nothing in a bench is limited by seconds: every run is limited by reference
+cycles, time points or iterations.
+
+The earlier budget of 180 core-minutes on 8 cores, under which most of the records below were
+taken, assumed that a 2-core machine was as fast as the one measured. It no longer applies.
+
+## Reference run
+
+One short run tells a slow machine from a slow bench: the ring bench at tt_0p70v_25c,
+`signoff sim signoff/ocafracmult.toml ring --corner tt_0p70v_25c`, run alone on the idle
+machine after `make kit rtl venv` (one ngspice thread; a free run of the ring with its DAC,
+bias, switches, sampler and buffers). Bench times below are also given as multiples of it.
+
+| Processor (lscpu model name) | Cores | Reference run | How it was taken |
+|---|---|---|---|
+| Intel(R) Xeon(R) Processor @ 2.00GHz | 8 | 26.0 s of wall time, 26.8 s user | one run, 22 December 2026 |
+| AMD EPYC | 8 | 13.2 s of wall time, 13.9 s user | median of three runs (14.8, 13.2 and 13.2 s), 22 December 2026 |
+
+By this run the Xeon is about twice as slow as the EPYC. The limits take the Xeon at about 2.6
+times the processor time of the fastest machine recorded for the same work, and the fewest
+processor-minutes recorded here for a whole CI run with the mux, power and flow benches are
+161.3 (the clean clone of commit 8d67f43 below, on a machine whose processor was not recorded).
+
+## Clean clones on the two machines
+
+A clean clone of commit 7638d70 ran `bash .ci/run` with an empty HOME and a read-only copy of
+the shared documents beside it, alone on the idle 8-core AMD EPYC, on 22 December 2026. It took
+21 minutes 40 seconds of wall time and 147.5 processor-minutes (8,643 s user and 208 s system
+for the whole script). The spec checks took 1,071 s and the faults 214 s; the last line was
+SIGNOFF OPEN, with the four rows of the pending list failed and the four faults caught. Every
+row printed in the datasheet's table printed the same value at its printed precision. The
+table below comes from `python3 tools/benchtime.py build/signoff/ocafracmult --reference 13.2`
+on that run's folder: each bench's wall time summed over its runs (corners), its slowest run,
+and that run as a multiple of the EPYC's reference run. A bench that runs several ngspice runs
+side by side (mux, model and spur), the flow on two threads and the logic bench's cases, three
+at a time, take more processor time than their minutes here.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 3.5 | 3.5 | 16 |
+| faults/ref_clock_port | constraints | 0.3 | 0.3 | 2 |
+| faults/ring_latch_own_side | ring | 0.6 | 0.2 | 1 |
+| faults/sampler_polarity | fallback_lock | 3.8 | 1.4 | 6 |
+| spec | bands | 9.8 | 3.4 | 15 |
+| spec | clk_mux | 3.6 | 1.4 | 6 |
+| spec | constraints | 0.5 | 0.5 | 2 |
+| spec | div8 | 1.1 | 0.4 | 2 |
+| spec | fallback_lock | 4.4 | 1.6 | 7 |
+| spec | flow | 8.1 | 8.1 | 37 |
+| spec | holdover | 7.2 | 2.5 | 11 |
+| spec | kick | 3.6 | 1.5 | 7 |
+| spec | logic | 6.1 | 6.1 | 28 |
+| spec | loop | 28.0 | 9.7 | 44 |
+| spec | model | 19.0 | 8.6 | 39 |
+| spec | mux | 29.9 | 10.8 | 49 |
+| spec | power | 4.6 | 4.6 | 21 |
+| spec | pulse | 1.3 | 0.5 | 2 |
+| spec | ring | 0.9 | 0.3 | 1 |
+| spec | sampler | 0.7 | 0.2 | 1 |
+| spec | sampler_mismatch | 2.6 | 0.9 | 4 |
+| spec | spur | 5.2 | 1.8 | 8 |
+| spec | startup | 1.3 | 0.5 | 2 |
+| spec | tap_buf | 0.0 | 0.0 | 0 |
+| all | | 146.3 | | |
+
+A clean clone of commit 785c2aa (the time-outs, the flow on two threads and the fallback lock
+bench, before the spur and model benches ran their independent runs side by side) ran `bash
+.ci/run` the same way on the 8-core Xeon at 2.0 GHz, on 22 December 2026. It took 56 minutes 22
+seconds of wall time and 358.8 processor-minutes (21,170 s user and 356 s system), the spec
+checks 2,801 s and the faults 515 s, and ended SIGNOFF OPEN with the same failed rows and all
+four faults caught. Its run folder was not kept; the bench times written down from it are below,
+with the slowest run as a multiple of the Xeon's reference run of 26.0 s.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| spec | mux | 73.2 | 26.2 | 60 |
+| spec | loop | 71.1 | 24.8 | 57 |
+| spec | model | 49.6 | 22.0 | 51 |
+| spec | spur | 24.8 | 8.7 | 20 |
+| spec | flow | 20.8 | 20.8 | 48 |
+| spec | bands | 18.5 | 6.4 | 15 |
+| spec | holdover | 17.3 | 5.8 | 13 |
+| spec | logic | 15.3 | 15.3 | 35 |
+| spec | fallback_lock | 12.0 | 4.1 | 9 |
+| spec | power | 10.8 | 10.8 | 25 |
+| faults/sampler_polarity | fallback_lock | 9.2 | 3.3 | 8 |
+| faults/quarter_step | logic | 8.7 | 8.7 | 20 |
+| faults/ring_latch_own_side | ring | 1.7 | | |
+| faults/ref_clock_port | constraints | 0.8 | 0.8 | 2 |
+
+On the Xeon the long benches took 1.0 to 1.3 times as many reference runs as on the EPYC
+(the reference run is taken alone, the benches share the machine, and the model and spur
+benches changed between the two commits), so the reference run predicts a bench's time on
+another machine to about a third. Measured against the limits: the Xeon's wall time of 56 minutes 22 seconds is
+within the 60 minutes, and every bench's slowest run on either machine is under its `minutes`
+(the nearest are the mux chain at 26.2 of 30 and the model bench at 22.0 of 25, both on the
+Xeon, before the model bench's free runs went side by side). The processor time is not within
+its limit: 147.5 processor-minutes on the EPYC, the fastest machine recorded here by its
+reference run, against 110.
+
+The holdover row at ff printed 2.0701 % on the EPYC, as in the datasheet, and 2.0568 % on the
+Xeon, in the runs of both commit d25f7b9 and commit 785c2aa; the model's runs behind it give a
+different value on the two machines at that digit, and the cause has not been traced. The Xeon's
+other rows were compared with its own run of d25f7b9 and were the same; they were not compared
+one by one with the EPYC's.
+
+## Where the long transistor runs spend their time
+
+These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux
+chain at tt, and from runs of copies of those decks, on the Xeon while the time-outs were set.
+They were not repeated on the EPYC.
+
+- The loop bench's three-cycle pilot run took 2,987 time points over 8.5 ns, a mean step of
+  2.85 ps against its 3 ps ceiling, with 47 rejected points. The mux chain took 40,889 points,
+  also at the ceiling. The time step is held by the ceiling, not by the truncation error, so a
+  run's cost follows its simulated time.
+- Each point took about four Newton iterations, the same with the XSPICE devices taken out.
+  Loading the matrix (device evaluation) took 87 % of the time, factoring 5 % and solving 2 %.
+- Every XSPICE bridge in the decks already has rise and fall delays of a few picoseconds, so no
+  bridge adds a breakpoint at the 1 ns default.
+- An absolute current tolerance a hundred times larger saved 5 % of the iterations. It was not
+  taken, because it loosens the solution rather than the run's settings.
+- Verilator in place of Icarus behind d_cosim gave no gain on a transistor run (100.7 s against
+  96.1 s). On a model settling run it gave the same figures in 24 s against 30 s, but each run
+  compiles its own model for about 15 s, so it was not taken.
+- With eight runs sharing the machine, one run took about 1.5 times the processor time that it
+  took alone (33.6 s against 22.8 s for the same deck), so processor time grows with the load.
+- The mux bench's three start-phase free runs, the spur bench's three independent transistor
+  runs and the model bench's four free runs now run side by side. That shortens each bench's
+  wall time; it does not lower its processor time. Every figure printed the same in a run of
+  each at ss (but for model_s_per_ref_cycle, the model bench's own run time).
+
+No change of settings was found that lowers the processor time and keeps every figure, so the
+processor-time target is not met and stands on the pending list (ci-processor-time).
+
+## What each bench runs
+
+The whole transistor loop cannot fit CI: two runs of 78 reference cycles at typical took 2,030 s and 2,090 s (26 to
 27 s a cycle with seven to eight other runs on the machine). The loop bench therefore runs the
 specification's two-run form at every corner, and the whole loop is the make target
 `make loop-corners`.
@@ -54,18 +198,18 @@ specification's two-run form at every corner, and the whole loop is the make tar
 | pulse, sampler, sampler_mismatch, tap_buf, div8, startup, ring | block decks, divider and pulse with KLU | 0.5 to 1.7 minutes each | signoff sim |
 | mux | code check at the 29/4 and 28/4 presets, three free runs for the start phase, then one chained transient of the whole analog top with the whole logic through d_cosim (47 reference cycles: release, supply step, short gap, stop, fallback release, loss, return) | 9.2 to 10.1 minutes of one thread a corner (454 to 508 s the chain, 9.7 to 10.8 s a reference cycle), before the 28/4 codes came from a preset table and saved about 90 s of it | signoff sim mux, each corner |
 | power | free run at the 40/4 preset, alignment run, the split top locked at 10 for 18 reference cycles | 342 s of ngspice at tt with the code search that the preset table now replaces (91 s of it) | signoff sim power, tt |
-| flow | the kit's stock OpenROAD flow on the logic up to routing, then timing at the slow and fast corners and power at typical, one thread | 10.8 minutes of wall time and 10.8 processor-minutes (7.0 minutes of wall time and 11 processor-minutes on two threads); detailed routing takes about 80 % | bash flow/run.sh |
+| flow | the kit's stock OpenROAD flow on the logic up to routing, then timing at the slow and fast corners and power at typical, one thread then (two threads since commit 894ce8f) | 10.8 minutes of wall time and 10.8 processor-minutes (7.0 minutes of wall time and 11 processor-minutes on two threads); detailed routing takes about 80 % | bash flow/run.sh |
 | model, noise part | two kicked ring transients (124 to 136 s each) and two sets of 16 .noise operating points (31 to 33 s each), at tt alone, on two threads | 365 s of ngspice, 184 s of wall time | signoff sim model, tt |
 | fallback_lock | phase-response run of A alone with 5 coarse pulses (first pulse 2.45 ns after the start), one free run, 242 model cycles with the tracking RTL at a 30 ps ceiling | 151 to 166 s of ngspice and 173 to 185 s of wall time, two corners side by side with other runs on the machine (164 to 191 s and 182 to 207 s with the sampler fault) | signoff sim fallback_lock, each corner, with and without the fault |
 
-The three planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
-corner (25 s each), the sampler fault the whole model bench at every corner, and the
-quarter-step fault the logic bench, which measures its table first and then starts no case
-after its first failed check. Under that fault the logic bench took 7.1 processor-minutes, and
-the model bench at typical under the sampler fault took 7.5. The model bench, run six times, is
-the largest item. The sampler fault has since been aimed at model_lock_preset, so it reruns the
-fallback lock bench at every corner instead, and the clean-clone totals below were all measured
-before that change.
+The four planted faults rerun their rows: the ring-cell fault reruns the ring deck at every
+corner (25 s each), the sampler fault the fallback lock bench at every corner (it reran the
+whole model bench at every corner until commit 0322d6a), the wrong-port clock fault the
+constraint check (it reran the whole flow until commit fc1131c), and the quarter-step fault the
+logic bench, which measures its table first and then starts no case after its first failed
+check. Under that fault the logic bench took 7.1 processor-minutes, and the model bench at
+typical under the sampler fault took 7.5. The clean-clone totals in the rest of this section
+and in the last section were all measured before the sampler and clock faults were re-aimed.
 
 The benches' processor time moves by about a third with the machine's load. The last two clean
 clones of the revision before the holdover and spur benches ran the same benches with the same
