@@ -100,7 +100,7 @@ def test_goals_come_from_the_report_and_a_report_without_them_fails(tmp_path):
 
 def test_the_flow_and_the_constraint_check_name_the_logic_they_read():
     routed = runs.Row("flow_route", "flow", "route_violations", max=0, corners=("tt_0p70v_25c",))
-    synthesised = runs.Row("synth_unconstrained", "constraints", "unconstrained", max=0,
+    synthesised = runs.Row("synth_unconstrained", "constraints", "unconstrained_endpoints", max=0,
                            corners=("tt_0p70v_25c",))
     assert datasheet.source(routed) == "routed logic"
     assert datasheet.source(synthesised) == "synthesised logic"
