@@ -61,22 +61,24 @@ def compile_ring(folder):
 TRACK_WRAPPER = """`timescale 1ps / 1ps
 
 module track_model #(
+    parameter int BOTH_PAIRS = 0,
     parameter int RATIO = 32,
     parameter int START_GAIN = 9,
     parameter int TRACK_GAIN = 4,
     parameter int FINE_INIT = 512
 ) (
     input  wire [9:0]  din,
-    output wire [20:0] dout
+    output wire [22:0] dout
 );
 
+  localparam logic BOTH_BIT = BOTH_PAIRS;
   localparam logic [1:0] RATIO_BITS = RATIO % 4;
   localparam logic [3:0] START_BITS = START_GAIN;
   localparam logic [3:0] TRACK_BITS = TRACK_GAIN;
   localparam logic [9:0] FINE_BITS = FINE_INIT;
 
   track_cosim loop (
-      .din ({din[9:6], RATIO_BITS, START_BITS, TRACK_BITS, FINE_BITS, din[5:0]}),
+      .din ({BOTH_BIT, din[9:6], RATIO_BITS, START_BITS, TRACK_BITS, FINE_BITS, din[5:0]}),
       .dout(dout)
   );
 
@@ -84,16 +86,17 @@ endmodule
 """
 
 
-def compile_track(folder, name, ratio, fine_init):
+def compile_track(folder, name, ratio, fine_init, both_pairs=False):
     """Compile the tracking RTL in its wrapper for one run; returns the vvp file name."""
     wrapper = (ROOT / "rtl/track_cosim.sv").read_text()
-    if "[29:0] din" not in wrapper or "[20:0] dout" not in wrapper:
+    if "[30:0] din" not in wrapper or "[22:0] dout" not in wrapper:
         raise ModelError("rtl/track_cosim.sv has another port layout than this deck drives")
     (Path(folder) / "track_model.sv").write_text(TRACK_WRAPPER)
     sources = ["track_model.sv", ROOT / "rtl/track_cosim.sv", ROOT / "rtl/track.sv",
                ROOT / "rtl/crossing_decode.sv"]
     target = f"{name}.vvp"
-    settings = [f"-Ptrack_model.RATIO={ratio}", f"-Ptrack_model.START_GAIN={START_SHIFT}",
+    settings = [f"-Ptrack_model.BOTH_PAIRS={int(bool(both_pairs))}",
+                f"-Ptrack_model.RATIO={ratio}", f"-Ptrack_model.START_GAIN={START_SHIFT}",
                 f"-Ptrack_model.TRACK_GAIN={TRACK_SHIFT}", f"-Ptrack_model.FINE_INIT={fine_init}"]
     result = subprocess.run(["iverilog", "-g2012", "-s", "track_model", *settings, "-o", target,
                              *map(str, sources)], cwd=folder, stdout=subprocess.PIPE,
@@ -181,10 +184,11 @@ def track_lines(vdd, program, enable_at):
         "Vload load_a 0 0",
         "aref [ref rst_a enable_a load_a] [ref_d rst_d enable_d load_d] to_digital",
         "alogic [ref_d rst_d enable_d load_d " + " ".join(samples) + "]",
-        "+ [" + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d full_d miss_d"
-        " gear_d3 gear_d2 gear_d1 gear_d0] track_logic",
+        "+ [en3_d en0_d " + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d"
+        " full_d miss_d gear_d3 gear_d2 gear_d1 gear_d0] track_logic",
         f'.model track_logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12',
-        "aprobe [cross_d1 cross_d0 valid_d miss_d] [cross1 cross0 valid miss] to_analog",
+        "aprobe [cross_d1 cross_d0 valid_d miss_d en3_d en0_d] [cross1 cross0 valid miss en3 en0]"
+        " to_analog",
     ] + code_lines("fine", FINE_BITS)
 
 
@@ -393,10 +397,11 @@ def loop_deck(table, run):
         f".options reltol={RELTOL} method=trap",
         *sources,
         "Binja inj_a 0 V = V(pulse) * V(gate) * V(en0) * (1 - V(en3))",
+        "Binjb inj_b 0 V = V(pulse) * V(gate) * (1 - V(en0)) * V(en3)",
         "Binjab inj_ab 0 V = V(pulse) * V(gate) * V(en0) * V(en3)",
         "Vdrift drift 0 PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in drift) + ")",
         "Vsupply supply 0 PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in supply) + ")",
-        "Nring inj_a inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
+        "Nring inj_a inj_b inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
         "div_clk ring",
         ring_model(table, run["phase0"]),
         f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
@@ -409,10 +414,9 @@ def loop_deck(table, run):
     if run["logic"] == "track":
         inject = run["inject_at"]
         lines += [f"Vband band 0 {run.get('band', table['band'])}",
-                  f"Vgate gate 0 PWL(0 0 {inject - 50e-12:.6e} 0 {inject - 40e-12:.6e} 1)",
-                  "Ven0 en0 0 1", f"Ven3 en3 0 {1 if run['ratio'] % 2 else 0}"]
+                  f"Vgate gate 0 PWL(0 0 {inject - 50e-12:.6e} 0 {inject - 40e-12:.6e} 1)"]
         lines += track_lines(vdd, run["program"], inject + REF_PERIOD)
-        probes += ["v(cross1)", "v(cross0)", "v(valid)", "v(miss)"]
+        probes += ["v(cross1)", "v(cross0)", "v(valid)", "v(miss)", "v(en0)", "v(en3)"]
     else:
         lines += ["adiv [div_clk] [div_d] to_digital"]
         lines += ctrl_lines(vdd, run["program"], run["writes"])
@@ -538,7 +542,8 @@ def run_loop(sim, table, run):
     A ctrl run may name a library from compile_ctrl_library, which then replaces Icarus.
     """
     if run["logic"] == "track":
-        program = compile_track(sim.folder, run["name"], run["ratio"], run["fine_init"])
+        program = compile_track(sim.folder, run["name"], run["ratio"], run["fine_init"],
+                                run.get("both_pairs", False))
     else:
         program = run.get("library") or compile_ctrl(sim.folder)
     text, probes, stop = loop_deck(table, dict(run, program=program))

@@ -3,11 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring_ilo(inj_a, inj_ab, band, fine, supply, drift, ph, p0, p1, p2, p3, p4, p5, p6, p7,
+module ring_ilo(inj_a, inj_b, inj_ab, band, fine, supply, drift, ph, p0, p1, p2, p3, p4, p5, p6, p7,
                 p8, p9, p10, p11, clk, div_clk);
-    input inj_a, inj_ab, band, fine, supply, drift;
+    input inj_a, inj_b, inj_ab, band, fine, supply, drift;
     output ph, p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, clk, div_clk;
-    electrical inj_a, inj_ab, band, fine, supply, drift;
+    electrical inj_a, inj_b, inj_ab, band, fine, supply, drift;
     electrical ph, p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, clk, div_clk;
 
     // tuning at the fitted point
@@ -22,6 +22,7 @@ module ring_ilo(inj_a, inj_ab, band, fine, supply, drift, ph, p0, p1, p2, p3, p4
 
     // Phase response of one pulse in ring cycles, as a Fourier series of the ring phase at the
     // pulse. A pulse on A alone repeats every half cycle and one on A and B every quarter.
+    // B alone is A alone a quarter cycle later, because pair B is pair A delayed by 90 degrees.
     parameter real pulse_area = 34e-12 from (0:inf);
     parameter real a0 = 0;
     parameter real ac1 = 0, as1 = 0, ac2 = 0, as2 = 0, ac3 = 0, as3 = 0, ac4 = 0, as4 = 0;
@@ -38,7 +39,7 @@ module ring_ilo(inj_a, inj_ab, band, fine, supply, drift, ph, p0, p1, p2, p3, p4
     parameter real sharpness = 8 from (0:inf);
     parameter real phase0 = 0;
 
-    real code, frequency, theta, shift_a, shift_ab, rate;
+    real code, frequency, theta, shift_a, shift_b, shift_ab, rate;
 
     analog function real response;
         input x, c0, c1, s1, c2, s2, c3, s3, c4, s4, c5, s5, c6, s6, c7, s7, c8, s8;
@@ -64,9 +65,11 @@ module ring_ilo(inj_a, inj_ab, band, fine, supply, drift, ph, p0, p1, p2, p3, p4
         // add the measured shift over each pulse as a rate
         shift_a = response(2 * V(ph), a0, ac1, as1, ac2, as2, ac3, as3, ac4, as4,
                            ac5, as5, ac6, as6, ac7, as7, ac8, as8);
+        shift_b = response(2 * (V(ph) - 0.25), a0, ac1, as1, ac2, as2, ac3, as3, ac4, as4,
+                           ac5, as5, ac6, as6, ac7, as7, ac8, as8);
         shift_ab = response(4 * V(ph), q0, qc1, qs1, qc2, qs2, qc3, qs3, qc4, qs4,
                             qc5, qs5, qc6, qs6, qc7, qs7, qc8, qs8);
-        rate = frequency + (V(inj_a) * shift_a + V(inj_ab) * shift_ab) / pulse_area;
+        rate = frequency + (V(inj_a) * shift_a + V(inj_b) * shift_b + V(inj_ab) * shift_ab) / pulse_area;
 
         // integrate the phase, pair 0 rising at whole cycles
         theta = phase0 + idt(rate, 0);

@@ -31,6 +31,8 @@ module ocafracmult_ctrl (
   logic preset;
   logic track_on;
   logic bypass;
+  logic both_pairs;
+  logic [1:0] pairs;
   logic [5:0] ratio;
   logic ratio_error;
   logic [1:0] window_shift;
@@ -86,6 +88,7 @@ module ocafracmult_ctrl (
       .preset        (preset),
       .track_enable  (track_on),
       .bypass        (bypass),
+      .both_pairs    (both_pairs),
       .ratio         (ratio),
       .ratio_error   (ratio_error),
       .window_shift  (window_shift),
@@ -113,7 +116,9 @@ module ocafracmult_ctrl (
       .track_shift(track_shift),
       .fine_init  (fine_init),
       .samp       (samp),
+      .both_pairs (both_pairs),
       .fine       (fine_tracked),
+      .pairs      (pairs),
       .gear       (),
       .crossing   (),
       .valid      (),
@@ -155,7 +160,6 @@ module ocafracmult_ctrl (
       .track_load    (track_load),
       .track_enable  (track_enable),
       .track_ratio   (track_ratio),
-      .inj_en        (inj_en),
       .gate_request  (gate_request),
       .hold_ack      (hold_ack),
       .lock_enable   (lock_enable),
@@ -182,6 +186,9 @@ module ocafracmult_ctrl (
   );
 
   assign ref_lost = hold;
+
+  // Enable pair A (0) and pair B (3) as the tracker routes the next pulse
+  assign inj_en = {2'b00, pairs[1], 2'b00, pairs[0]};
 
   // Bypass sends the reference to the output whatever the sequencer does
   assign out_sel = bypass ? 2'b10 : seq_out_sel;

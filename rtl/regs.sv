@@ -23,6 +23,7 @@ module regs (
     output logic              preset,
     output logic              track_enable,
     output logic              bypass,
+    output logic              both_pairs,
     output logic [5:0]        ratio,
     output logic              ratio_error,
     output logic [1:0]        window_shift,
@@ -61,6 +62,7 @@ module regs (
       preset       <= 1'b0;
       track_enable <= 1'b1;
       bypass       <= 1'b0;
+      both_pairs   <= 1'b0;
       ratio        <= 6'd32;
       ratio_error  <= 1'b0;
       window_shift <= 2'd0;
@@ -77,6 +79,7 @@ module regs (
           CONTROL: begin
             track_enable <= reg_wdata[1];
             bypass       <= reg_wdata[3];
+            both_pairs   <= reg_wdata[4];
           end
           RATIO: begin
             // Refuse ratios outside 24 to 40 and keep the old one
@@ -112,7 +115,7 @@ module regs (
   // Select and register the read data
   always_comb begin
     case (reg_addr)
-      CONTROL:  selected = {12'd0, bypass, 1'b0, track_enable, 1'b0};
+      CONTROL:  selected = {11'd0, both_pairs, bypass, 1'b0, track_enable, 1'b0};
       RATIO:    selected = {10'd0, ratio};
       STATUS:   selected = {4'd0, state, 2'd0, released, ratio_error, lost_sync, cal_failed,
                             quarter_failed, locked};

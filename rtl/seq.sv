@@ -20,7 +20,6 @@ module seq (
     output logic              track_load,
     output logic              track_enable,
     output logic [5:0]        track_ratio,
-    output logic [5:0]        inj_en,
     output logic              gate_request,
     output logic              hold_ack,
     output logic              lock_enable,
@@ -179,7 +178,6 @@ module seq (
       track_load      <= 1'b0;
       track_enable    <= 1'b0;
       track_ratio     <= 6'd32;
-      inj_en          <= 6'b000001;
       gate_request    <= 1'b0;
       hold_ack        <= 1'b0;
       lock_enable     <= 1'b0;
@@ -371,7 +369,6 @@ module seq (
 
           // Let the code settle, then inject and track
           INJECT: begin
-            inj_en <= track_ratio[0] ? 6'b001001 : 6'b000001;
             timer  <= timer + 14'd1;
             if (timer[3:0] == INJECT_CYCLES) begin
               gate_request <= 1'b1;

@@ -11,7 +11,9 @@ module track (
     input  logic [3:0] track_shift,
     input  logic [9:0] fine_init,
     input  logic [5:0] samp,
+    input  logic       both_pairs,
     output logic [9:0] fine,
+    output logic [1:0] pairs,
     output logic [3:0] gear,
     output logic [1:0] crossing,
     output logic       valid,
@@ -24,6 +26,7 @@ module track (
   localparam int FRACTION = 7;
   localparam int WIDTH = 10 + FRACTION;
   localparam logic [WIDTH-1:0] MIDSCALE = {1'b1, {(WIDTH - 1) {1'b0}}};
+  localparam logic [7:0] ROUTE_AGREE = 8'd4;
 
   logic [1:0] reset_chain;
   logic reset_sync_n;
@@ -44,6 +47,10 @@ module track (
   logic [WIDTH:0] raised;
   logic [WIDTH:0] lowered;
   logic [WIDTH-1:0] level_next;
+  logic [1:0] now_crossing;
+  logic now_valid;
+  logic [1:0] route_crossing;
+  logic holds;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -65,6 +72,27 @@ module track (
       .valid   (seen_valid),
       .early   (seen_early)
   );
+
+  crossing_decode decode_now (
+      .samp    (samp),
+      .crossing(now_crossing),
+      .valid   (now_valid),
+      .early   ()
+  );
+
+  // Route the next pulse on the falling edge, while ref is low, so no pulse is cut or doubled
+  // In quarter mode the pulse goes to the one pair whose crossing it will meet, once the
+  // snapshot now in the samplers and the ones before it follow the prediction. Both pairs fire
+  // during capture and after any snapshot that breaks it.
+  assign route_crossing = now_crossing + ratio[1:0];
+  assign holds = enable && seeded && now_valid && now_crossing == expected
+                 && agree_count >= ROUTE_AGREE;
+
+  always_ff @(negedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) pairs <= 2'b01;
+    else if (ratio[0] && !both_pairs && holds) pairs <= route_crossing[0] ? 2'b10 : 2'b01;
+    else pairs <= {ratio[0], 1'b1};
+  end
 
   // Check the crossing against the ratio
   assign match = seeded && seen_crossing == expected;

@@ -5,6 +5,7 @@
 //
 // | din   | signal           | dout  | signal             |
 // |-------|------------------|-------|--------------------|
+// | 30    | both_pairs       | 22:21 | pairs (B, A)       |
 // | 29    | ref (clock)      | 20:11 | fine[9:0]          |
 // | 28    | rst_n            | 10:9  | crossing[1:0]      |
 // | 27    | enable           | 8     | valid              |
@@ -25,8 +26,8 @@
 `timescale 1ps / 1ps
 
 module track_cosim (
-    input  wire [29:0] din,
-    output wire [20:0] dout
+    input  wire [30:0] din,
+    output wire [22:0] dout
 );
 
   wire [7:0] agree_count;
@@ -42,7 +43,9 @@ module track_cosim (
       .track_shift(din[19:16]),
       .fine_init  (din[15:6]),
       .samp       (din[5:0]),
+      .both_pairs (din[30]),
       .fine       (dout[20:11]),
+      .pairs      (dout[22:21]),
       .gear       (dout[3:0]),
       .crossing   (dout[10:9]),
       .valid      (dout[8]),

@@ -20,8 +20,9 @@ F0 = 3.2e9
 TOOLS = shutil.which("openvaf") and shutil.which("ngspice")
 
 
-def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH):
-    """Free-running ring with one optional pulse on inj_a; returns the ring's edge times."""
+def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH, node="inj_a"):
+    """Free-running ring with one optional pulse on inj_a (or node); returns the ring's edge
+    times."""
     pulse = "0"
     if pulse_at is not None:
         top = deck.PULSE_WIDTH - deck.PULSE_EDGE
@@ -30,9 +31,10 @@ def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH):
                  f"{pulse_at + 2 * deck.PULSE_EDGE + top:.6e} 0)")
     lines = [
         "* ring test", f".options reltol={deck.RELTOL} method=trap",
-        f"Vinj inj_a 0 {pulse}", "Vab inj_ab 0 0", "Vband band 0 12", "Vfine fine 0 469",
-        "Vsupply supply 0 0.7", "Vdrift drift 0 0",
-        "Nring inj_a inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
+        *[f"V{name} {name} 0 {pulse if name == node else 0}"
+          for name in ("inj_a", "inj_b", "inj_ab")],
+        "Vband band 0 12", "Vfine fine 0 469", "Vsupply supply 0 0.7", "Vdrift drift 0 0",
+        "Nring inj_a inj_b inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
         "div_clk ring",
         f".model ring ring_ilo f0={F0} band0=12 fine0=469 pulse_area={area} {extra}",
         f".tran 1p {stop:.6e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -96,6 +98,29 @@ def test_pulse_shift_follows_the_ring_phase(folder):
     # the pulse spans 0.2 of the response's period, which smooths its first harmonic by 7 %
     smoothing = np.sinc(2 * F0 * deck.PULSE_WIDTH)
     assert shift == pytest.approx(0.01 * math.sin(2 * math.pi * 2 / 16) * smoothing, rel=0.03)
+
+
+def test_pulse_on_b_is_a_a_quarter_later(folder):
+    # the same pulse a quarter cycle later on B shifts the ring as it does on A
+    centre = (10 + 1 / 16) / F0
+    top = deck.PULSE_WIDTH - deck.PULSE_EDGE
+    shifts = []
+    for node, delay in (("inj_a", 0.0), ("inj_b", 0.25 / F0)):
+        start = centre + delay - deck.PULSE_EDGE - top / 2
+        data = ring_run(folder, "as1=0.01 ac2=0.004", pulse_at=start, node=node)
+        edges = deck.ring_edges(data["time"], data["v(ph)"])
+        late = edges[edges > centre + delay + 50e-12][0]
+        shifts.append((np.round((late - edges[0]) * F0) / F0 - (late - edges[0])) * F0)
+    assert abs(shifts[0]) > 1e-3
+    assert shifts[1] == pytest.approx(shifts[0], rel=1e-3)
+
+    # check a pulse on B at A's instant gives another shift
+    data = ring_run(folder, "as1=0.01 ac2=0.004", pulse_at=centre - deck.PULSE_EDGE - top / 2,
+                    node="inj_b")
+    edges = deck.ring_edges(data["time"], data["v(ph)"])
+    late = edges[edges > centre + 50e-12][0]
+    other = (np.round((late - edges[0]) * F0) / F0 - (late - edges[0])) * F0
+    assert abs(other - shifts[0]) > 1e-3
 
 
 def test_ring_edges_rejects_a_backward_phase():
