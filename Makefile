@@ -12,8 +12,8 @@ VENV := $(BUILD)/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv kit rtl synth test logic-reset check sim bands loop-corners injection-corners wireload \
-	crossings plots power flow mux-long clean
+.PHONY: all venv kit rtl synth test logic-reset check sim bands loop-corners routing-both injection-corners \
+	wireload crossings plots power flow mux-long clean
 
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R \
 	DFFHQNx1_ASAP7_75t_R NAND2x1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
@@ -97,6 +97,11 @@ power: kit
 # The whole transistor loop at every corner, outside CI (over 30 minutes a corner)
 loop-corners: kit
 	LOOP_FORM=whole signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/loop-corners
+
+# The loop bench with both pairs fired on every quarter pulse (CONTROL bit 4), outside CI, for
+# the datasheet's figures of that routing
+routing-both: kit
+	LOOP_ROUTING=both signoff sim $(CONFIG) loop -j 3 --out $(BUILD)/routing-both
 
 # The loop's lock region with dense pulses at every corner, outside CI (30 to 55 minutes a corner)
 injection-corners: kit

@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -153,11 +154,16 @@ def read_hold(waves, table, fine, sign):
     locked_error = measure.freq_error_ppm(waves.ring, waves.ref_edges, RATIO, 4, LOCK_WINDOW,
                                           start)
     flags = {flag: waves.flag(f"v({flag})", last) for flag in
-             ("locked", "sel0", "en0", "en3", "gate", "quarter_failed", "cal_failed",
-              "ref_lost")}
-    wanted = {"locked": True, "sel0": True, "en0": True, "en3": True, "gate": True,
-              "quarter_failed": False, "cal_failed": False, "ref_lost": False}
+             ("locked", "sel0", "gate", "quarter_failed", "cal_failed", "ref_lost")}
+    wanted = {"locked": True, "sel0": True, "gate": True, "quarter_failed": False,
+              "cal_failed": False, "ref_lost": False}
     wrong = [flag for flag in wanted if flags[flag] != wanted[flag]]
+
+    # check the last two pulses went to A and B, one pair each
+    routes = [(waves.flag("v(en0)", when), waves.flag("v(en3)", when))
+              for when in (last - REF_PERIOD - 0.1e-9, last - 0.1e-9)]
+    if sorted(routes) != [(False, True), (True, False)]:
+        wrong.append("en0 and en3")
     if wrong or abs(locked_error) > LOCK_PPM:
         raise BenchError(f"{name}: not in quarter lock before the loss (flags {', '.join(wrong)} "
                          f"wrong, {locked_error:+.2f} ppm)")
@@ -212,13 +218,19 @@ def read_hold(waves, table, fine, sign):
 def holdover_bench(sim):
     band, fine = loop.preset(sim)
 
-    # ring table and supply sensitivity near 29/4, then the quarter phase response
+    # ring table and supply sensitivity near 29/4, then the phase responses of A alone and of
+    # A and B together side by side
     tuning = ring_tuning(sim, band, fine)
-    response = phase_response.phase_response(sim, band, fine, phase_response.QUARTER,
-                                             tuning["nominal"], points=RESPONSE_POINTS,
-                                             lead=RESPONSE_LEAD)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(loop.alone_response, sim, band, fine, tuning["nominal"],
+                            RESPONSE_POINTS, RESPONSE_LEAD),
+                pool.submit(phase_response.phase_response, sim, band, fine, loop.BOTH,
+                            tuning["nominal"], points=RESPONSE_POINTS, lead=RESPONSE_LEAD)]
+        response, response_both = [run.result() for run in runs]
     phase_response.print_table(response)
-    series, figures = loop.quarter_fit(response)
+    phase_response.print_table(response_both)
+    series, figures = loop.quarter_fit(response, order=2)
+    series_both, _ = loop.quarter_fit(response_both, order=4)
 
     # model runs with the whole logic at each end of the decision bracket, each sign of the step
     folder = sim.folder / "model"
@@ -226,12 +238,15 @@ def holdover_bench(sim):
     print("  vlnggen ctrl_model ...", flush=True)
     library = deck.compile_ctrl_library(folder / "logic")
     deck.compile_ring(folder)
-    fitted = loop.rate_form_series(series, response)
+    fitted = loop.rate_form_series(series, response, order=2)
+    fitted_both = loop.rate_form_series(series_both, response_both, order=4)
     ends = {}
     for name, end in zip(("early", "late"), figures["ends"]):
-        series_end = loop.model_series(series, fitted, response, end["decision_ps"])
+        series_end = loop.model_series(series, fitted, response, end["decision_ps"], order=2)
+        both_end = loop.model_series(series_both, fitted_both, response_both, end["decision_ps"],
+                                     order=4)
         table = loop.quarter_model(sim, band, fine, 1 / response["period"], tuning["gain"],
-                                   tuning["curve"], response, series_end, end)
+                                   tuning["curve"], response, series_end, both_end, end)
         table["supply_gains"] = tuning["sensitivity"]
         print(f"model at the {name} end ({end['decision_ps']:+.2f} ps): {table['f0'] / 1e9:.5f} "
               f"GHz at fine {fine} on the whole top, {(table['f0'] / TARGET - 1) * 100:+.4f} % "
@@ -262,7 +277,7 @@ def holdover_bench(sim):
           f"{ring}")
     print(f"supply_sens_up = {tuning['sensitivity'][+1]:.4f}   {ring}")
     print(f"supply_sens_down = {tuning['sensitivity'][-1]:.4f}   {ring}")
-    measured = "quarter phase response on transistors"
+    measured = "phase response of A alone at 29/4 on transistors"
     for name, end in zip(("early", "late"), figures["ends"]):
         print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {measured}, {name} end")
         print(f"beta_quarter_{name} = {end['beta']:.4f}   {measured}, {name} end")

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,10 +18,14 @@ sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
 import fit  # noqa: E402
 
-# Loop run: quarter ratio 29/4 with A and B injected, settled, then a 40-cycle window
+# Loop run: quarter ratio 29/4, settled, then a 40-cycle window
+# The tracking RTL routes each pulse. Both pairs fire during capture, and once the crossing
+# prediction holds each pulse goes to the one pair whose crossing it meets.
 LOOP_NUM = 29
 LOOP_DEN = 4
 LOOP_PAIRS = (0, 3)
+ALONE = phase_response.FALLBACK
+BOTH = phase_response.QUARTER
 SETTLE_CYCLES = 36
 LOOP_WINDOW = 40
 LOOP_CYCLES = SETTLE_CYCLES + LOOP_WINDOW + 2
@@ -31,6 +36,12 @@ START_PHASE_DEG = 150.0
 # started in lock
 FINE_STEP = 48
 RESPONSE_POINTS = 12
+
+# A alone meets a crossing every half cycle, so its five coarse pulses lie 69 ps apart, and the
+# second run's pulses, placed from them, landed up to 12 ps off at tt. A third run therefore
+# places AIMED_POINTS pulses inside the decision bracket that the first two found. Its first
+# pulse repeats the first run's first crossing and is left out.
+AIMED_POINTS = 5
 
 # The model settles for 320 cycles before its window. At the slow corner the preset code lies
 # 42 LSB below the lock code, and after 160 cycles the tracking gain was still shifting down
@@ -78,19 +89,25 @@ def build_logic(sim):
         raise BenchError("iverilog failed: " + result.stdout.strip())
 
 
-def logic_block(vdd, fine_init, ratio, enable_at, start_shift=START_SHIFT):
-    """Tracking RTL through d_cosim; every code it drives leaves through a dac_bridge."""
+def logic_block(vdd, fine_init, ratio, enable_at, start_shift=START_SHIFT, both_pairs=False,
+                routed=True):
+    """Tracking RTL through d_cosim; every code it drives leaves through a dac_bridge.
+
+    Where routed, the enables of pairs A and B leave inverted, because the top takes them
+    through a kit inverter.
+    """
     high, low = "logic_high", "logic_low"
 
     def levels(value, width):
         return [high if bit else low for bit in reversed(bits(value, width))]
 
-    inputs = (levels(ratio % 4, 2) + levels(start_shift, 4) + levels(TRACK_SHIFT, 4)
-              + levels(fine_init, FINE_BITS) + [f"samp_d{k}" for k in reversed(range(6))])
+    inputs = ([high if both_pairs else low] + levels(ratio % 4, 2) + levels(start_shift, 4)
+              + levels(TRACK_SHIFT, 4) + levels(fine_init, FINE_BITS) + [f"samp_d{k}" for k in reversed(range(6))])
     fine_out = [f"fine_d{k}" for k in reversed(range(FINE_BITS))]
     fine_in = [f"fine{k}_in" for k in reversed(range(FINE_BITS))]
     gear = [f"gear_d{k}" for k in reversed(range(4))]
-    return "\n".join([
+    route = ["aroute [pair_a_n_d pair_b_n_d] [en0_n_in en3_n_in] to_code"] if routed else []
+    return "\n".join(route + [
         f"Vrst rst_a 0 PWL(0 0 20p 0 40p {vdd})",
         f"Venable enable_a 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd})",
         "Vload load_a 0 0",
@@ -101,16 +118,21 @@ def logic_block(vdd, fine_init, ratio, enable_at, start_shift=START_SHIFT):
         " to_digital",
         f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
         "rise_delay=1e-12 fall_delay=1e-12",
-        "alogic [ref_d rst_d enable_d load_d " + " ".join(inputs) + "]",
-        "+ [" + " ".join(fine_out) + " cross_d1 cross_d0 valid_d early_d agree_d full_d miss_d "
-        + " ".join(gear) + "] track_logic",
+        "alogic [" + inputs[0] + " ref_d rst_d enable_d load_d " + " ".join(inputs[1:]) + "]",
+        "+ [pair_b_d pair_a_d " + " ".join(fine_out)
+        + " cross_d1 cross_d0 valid_d early_d agree_d full_d miss_d " + " ".join(gear)
+        + "] track_logic",
         ".model track_logic d_cosim simulation=\"ivlng\" sim_args=[\"track_cosim.vvp\"] delay=1e-12",
         "adac [" + " ".join(fine_out) + "]",
         "+ [" + " ".join(fine_in) + "] to_code",
         f".model to_code dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12",
-        "aprobe [cross_d1 cross_d0 valid_d early_d agree_d miss_d " + " ".join(gear) + "]",
-        "+ [cross1 cross0 valid early agree miss gear3 gear2 gear1 gear0] to_probe",
+        "ainv_a pair_a_d pair_a_n_d route_not",
+        "ainv_b pair_b_d pair_b_n_d route_not",
+        ".model route_not d_inverter rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15",
+        "aprobe [cross_d1 cross_d0 valid_d early_d agree_d miss_d pair_a_d pair_b_d "
+        + " ".join(gear) + "]",
+        "+ [cross1 cross0 valid early agree miss route_a route_b gear3 gear2 gear1 gear0] to_probe",
         ".model to_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
         "t_rise=1e-12 t_fall=1e-12",
     ])
@@ -131,25 +153,32 @@ def reference_steps(delay, cycles, step_cycle, step):
     ])
 
 
-def loop_deck(sim, name, band, fine, delay, pairs, cycles, step=None, start_shift=START_SHIFT):
+def loop_deck(sim, name, band, fine, delay, pairs, cycles, step=None, start_shift=START_SHIFT,
+              both_pairs=False):
     """The whole transistor loop at 29/4 with the tracking RTL.
 
-    step, where given, is (reference cycle, seconds): the reference edges from that cycle on
-    come later by that much.
+    pairs LOOP_PAIRS lets the tracking RTL route every pulse to A, B or both; any other pairs
+    are enabled for good. step, where given, is (reference cycle, seconds): the reference edges
+    from that cycle on come later by that much.
     """
+    routed = tuple(pairs) == LOOP_PAIRS
     vdd = sim.corner["vdd"]
     fine_nodes = [f"fine{k}_in" for k in range(FINE_BITS)]
     stop = delay + cycles * REF_PERIOD
     enable_at = delay + REF_PERIOD
     probes = ["v(ref)", "v(clk_out)", "v(xtop.xring.p0)", "v(xtop.xring.p6)", "v(xtop.xring.p3)",
               "v(xtop.xring.p9)", "v(xtop.strobe)", "v(cross1)", "v(cross0)", "v(valid)",
-              "v(early)", "v(agree)", "v(miss)"] + [f"v(gear{k})" for k in range(4)] \
+              "v(early)", "v(agree)", "v(miss)", "v(route_a)", "v(route_b)"] \
+        + [f"v(gear{k})" for k in range(4)] \
         + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
     reference = reference_source(delay) if step is None else reference_steps(delay, cycles, *step)
     deck = [sim.preamble(f"loop {name}"), reference, loads(), top_instance(fine_nodes)]
     deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
-    deck += controls(vdd, pairs, True)
-    deck += [logic_block(vdd, fine, LOOP_NUM, enable_at, start_shift)]
+    static = controls(vdd, pairs, True)
+    if routed:
+        static = [line for line in static if line.split()[0] not in ("Ven0", "Ven3")]
+    deck += static
+    deck += [logic_block(vdd, fine, LOOP_NUM, enable_at, start_shift, both_pairs, routed)]
     deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
     # Print 12 digits, because time points 10 fs apart merge at the default 8 in a long run.
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -252,12 +281,23 @@ def step_mismatch(transistors, model, step=STEP):
     return float(difference[cycle] / step * 100), cycle
 
 
-def lock_step(sim, band, fine, frequency, decision_delay, settled_ps):
+def count_error(counts, ratio):
+    """Sum of the differences of whole four-cycle output counts from N of the ratio N/4."""
+    values = np.asarray(counts)
+    if values.ndim != 1 or values.size == 0 or not np.issubdtype(values.dtype, np.integer):
+        raise ValueError(f"counts {counts!r}: whole output counts are needed")
+    if int(ratio) != ratio or not 24 <= ratio <= 40:
+        raise ValueError(f"ratio {ratio}: N of N/4 from 24 to 40 is needed")
+    return int(np.sum(np.abs(values - int(ratio))))
+
+
+def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs=False):
     """Transistor loop started in lock, then a reference phase step.
 
     The ring starts at the lock code with A rising at the sampler's decision instant, and
     track runs at its tracking gain. Returns the output count over whole four-cycle patterns
-    before and after the step, the edge response to the step and the first decisions after it.
+    before and after the step, the edge response to the step, the decisions and routes before
+    it, the first decisions after it, and the sidebands of the output before it.
     """
     target = (-360.0 * decision_delay * frequency) % 360.0
     delay = align_start(sim, band, fine, frequency, target)
@@ -265,7 +305,7 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps):
     # stop after the reference edge that closes the last response cycle
     cycles = LOCK_PRE + STEP_AFTER
     data = loop_deck(sim, "lock_step", band, fine, delay, LOOP_PAIRS, cycles,
-                     step=(LOCK_PRE, STEP), start_shift=TRACK_SHIFT)
+                     step=(LOCK_PRE, STEP), start_shift=TRACK_SHIFT, both_pairs=both_pairs)
     vdd = sim.corner["vdd"]
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -294,9 +334,25 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps):
     if not np.all(np.isfinite(response)):
         raise BenchError("lock run: a reference edge has no output edge before it")
 
-    # read the decisions on the first pulses after the step
+    # read the sidebands of the two whole patterns before the step
+    try:
+        spurs = measure.edge_spurs(out_edges, ref_edges[LOCK_PRE - 8:LOCK_PRE + 1], LOOP_NUM,
+                                   LOOP_DEN)
+    except ValueError as error:
+        raise BenchError(f"lock run sidebands: {error}") from error
+
+    # read the decisions and the routes of the settled cycles and of the first after the step
     # track registers a decision on the reference edge after its strobe, so the decision on
-    # the pulse of edge LOCK_PRE + n shows after edge LOCK_PRE + n + 1.
+    # the pulse of edge n shows after edge n + 1. The route of the pulse of edge n is set at
+    # the falling edge before it.
+    settled = np.arange(LOCK_PRE - 8, LOCK_PRE)
+    read = ref_falls[settled + 1]
+    before_early = sample_at(t, data["v(early)"], read) > 0.5
+    before_valid = sample_at(t, data["v(valid)"], read) > 0.5
+    route = ref_edges[settled] - 0.1e-9
+    routes = ["AB"[int(b)] if a != b else ("both" if a else "none")
+              for a, b in zip(sample_at(t, data["v(route_a)"], route) > 0.5,
+                              sample_at(t, data["v(route_b)"], route) > 0.5)]
     read = ref_falls[LOCK_PRE + 1:LOCK_PRE + 5]
     early = sample_at(t, data["v(early)"], read) > 0.5
     valid = sample_at(t, data["v(valid)"], read) > 0.5
@@ -304,11 +360,22 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps):
     for n, value in enumerate(response):
         print(f"  {n:2d} {value * 1e12:+8.3f}")
     print(f"lock run: counts {counts} over cycles {windows[0]} to {windows[0] + 3} and "
-          f"{windows[1]} to {windows[1] + 3} (29 expected each), decisions after the step "
-          f"{''.join('E' if e else 'L' for e in early)} valid {''.join(str(int(v)) for v in valid)}",
+          f"{windows[1]} to {windows[1] + 3} ({LOOP_NUM} expected each)", flush=True)
+    print(f"lock run: cycles {settled[0]} to {settled[-1]} before the step decided "
+          f"{''.join('E' if e else 'L' for e in before_early)} valid "
+          f"{''.join(str(int(v)) for v in before_valid)}, pulses routed to {' '.join(routes)}",
           flush=True)
+    print(f"lock run: decisions after the step {''.join('E' if e else 'L' for e in early)} "
+          f"valid {''.join(str(int(v)) for v in valid)}", flush=True)
+    print("lock run sidebands before the step: "
+          + ", ".join(f"{offset / 1e6:.0f} MHz {level:.1f} dBc" for offset, level in spurs.items()),
+          flush=True)
+    periods = np.diff(out_edges[(out_edges >= ref_edges[LOCK_PRE - 8])
+                                & (out_edges <= ref_edges[LOCK_PRE])])
     return {"counts": counts, "response": response, "early": early, "valid": valid,
-            "drift": drift, "drift_cycle": drift_cycle}
+            "drift": drift, "drift_cycle": drift_cycle, "spurs": spurs, "routes": routes,
+            "shortest_ps": float(np.min(periods)) * 1e12,
+            "longest_ps": float(np.max(periods)) * 1e12}
 
 
 def preset(sim):
@@ -325,36 +392,40 @@ def whole_loop(sim):
     report_loop(sim, data, band, fine, delay, frequency)
 
 
-def quarter_fit(response):
-    """Series, decision instant, lock region, beta and pull of a quarter phase response.
+def quarter_fit(response, order=4):
+    """Series, decision instant, lock region, beta and pull of a phase response at 29/4, of A
+    and B together (order 4, a quarter cycle apart) or of A alone (order 2).
 
     beta, the pull and the decision margin are read at the middle of the decision bracket and
     at both of its ends, because the pulses fix the flip only to within the bracket.
     """
+    if order not in (2, 4):
+        raise ValueError(f"order {order}: 4 for A and B together, 2 for A alone")
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
     early, late, height = phase_response.lock_region(x, shift, span)
     period_ps = response["period"] * 1e12
-    series = fit.fourier_fit((-4 * np.asarray(x) / period_ps) % 1.0,
+    series = fit.fourier_fit((-order * np.asarray(x) / period_ps) % 1.0,
                              np.asarray(shift) / period_ps)
 
     def at(where_ps):
-        where = (-4 * where_ps / period_ps) % 1.0
+        where = (-order * where_ps / period_ps) % 1.0
         pull = float(fit.fourier_eval(series, where)) * period_ps
         return {"decision_ps": float(where_ps),
-                "beta": float(-4 * fit.fourier_slope(series, where)),
+                "beta": float(-order * fit.fourier_slope(series, where)),
                 "pull_pct": pull * 1e-12 / REF_PERIOD * 100,
                 "margin_ps": min(where_ps - early, late - where_ps)}
 
     figures = dict(at(instant), bracket_ps=bracket[1] - bracket[0], misfits=misfits,
                    early_ps=early, late_ps=late, range_pct=height * 1e-12 / REF_PERIOD * 100,
                    strobe_ps=float(np.nanmean(response["strobe_ps"])),
-                   ends=[at(bracket[0]), at(bracket[1])])
-    print(f"quarter response: decision {instant:+.2f} ps after the pulse centre "
+                   ends=[at(bracket[0]), at(bracket[1])], order=order)
+    name = "A and B" if order == 4 else "A alone"
+    print(f"{name} response: decision {instant:+.2f} ps after the pulse centre "
           f"(bracket {bracket[0]:+.2f} to {bracket[1]:+.2f} ps), lock region {early:+.2f} to "
           f"{late:+.2f} ps, range {figures['range_pct']:.3f} %", flush=True)
-    for name, end in zip(("early", "late"), figures["ends"]):
-        print(f"  {name} end {end['decision_ps']:+.2f} ps: beta {end['beta']:.3f}, pull "
+    for end_name, end in zip(("early", "late"), figures["ends"]):
+        print(f"  {end_name} end {end['decision_ps']:+.2f} ps: beta {end['beta']:.3f}, pull "
               f"{end['pull_pct']:+.3f} %, decision margin {end['margin_ps']:.2f} ps", flush=True)
     return series, figures
 
@@ -373,70 +444,101 @@ def worse_end(ends):
             "margin_ps": min(end["margin_ps"] for end in ends)}
 
 
-def response_points(response):
-    """Ring phases (4 theta) and shifts in cycles of a quarter phase response."""
+def response_points(response, order=4):
+    """Ring phases (order theta) and shifts in cycles of a phase response."""
     period_ps = response["period"] * 1e12
-    return ((-4 * np.asarray(response["crossing_ps"]) / period_ps) % 1.0,
+    return ((-order * np.asarray(response["crossing_ps"]) / period_ps) % 1.0,
             np.asarray(response["shift_ps"]) / period_ps)
 
 
-def rate_form_series(series, response):
-    """The quarter series whose model rate form lies on the measured shifts."""
+def rate_form_series(series, response, order=4):
+    """The series whose model rate form lies on the measured shifts."""
     width = float(np.mean(response["width_ps"])) * 1e-12
     try:
         return fit.rate_form_fit(series, width, deck.PULSE_EDGE, response["period"],
-                                 *response_points(response))
+                                 *response_points(response, order), order=order)
     except ValueError as error:
         raise BenchError(str(error)) from error
 
 
-def model_series(series, fitted, response, where_ps):
-    """The quarter series matched to the model's rate form at a decision instant (ps), from
-    the plain fit and its rate-form fit."""
+def model_series(series, fitted, response, where_ps, order=4):
+    """The series matched to the model's rate form at a decision instant (ps), from the plain
+    fit and its rate-form fit."""
     period = response["period"]
-    where = (-4 * where_ps / (period * 1e12)) % 1.0
+    where = (-order * where_ps / (period * 1e12)) % 1.0
     width = float(np.mean(response["width_ps"])) * 1e-12
     try:
         matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
-                                               *response_points(response), fitted=fitted)
+                                               *response_points(response, order), order=order,
+                                               fitted=fitted)
     except ValueError as error:
         raise BenchError(str(error)) from error
-    before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where)
-    after = fit.rate_form_beta(matched, width, deck.PULSE_EDGE, period, where)
-    print(f"  model at {where_ps:+.2f} ps: rate-form beta {before:.3f} from the plain fit, "
-          f"{after:.3f} matched (harmonic {harmonic})", flush=True)
+    before = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where, order=order)
+    after = fit.rate_form_beta(matched, width, deck.PULSE_EDGE, period, where, order=order)
+    name = "A and B" if order == 4 else "A alone"
+    print(f"  model of {name} at {where_ps:+.2f} ps: rate-form beta {before:.3f} from the plain "
+          f"fit, {after:.3f} matched (harmonic {harmonic})", flush=True)
     return matched
 
 
-def quarter_table(sim, band, fine):
-    """The model's tables at 29/4, one at each end of the decision bracket, from transistor
-    runs at the preset codes."""
-    points = [(code, free_frequency(sim, band, code)) for code in (fine - FINE_STEP, fine + FINE_STEP)]
-    response = phase_response.phase_response(sim, band, fine, phase_response.QUARTER,
-                                             (points[0][1] + points[1][1]) / 2,
-                                             points=RESPONSE_POINTS)
-    phase_response.print_table(response)
-    points.append((fine, 1 / response["period"]))
+def alone_response(sim, band, fine, frequency, points, lead=phase_response.FIRST_EDGE):
+    """Phase response of A alone at 29/4 in three runs, the last inside the decision bracket."""
+    first = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=points,
+                                          lead=lead)
+    _, bracket, _ = phase_response.decision_instant(first["crossing_ps"], first["crossed"])
+    aimed = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=AIMED_POINTS,
+                                          window=bracket, earlier=first, lead=lead)
+    return phase_response.merge(first, aimed, skip=1)
+
+
+def measure_responses(sim, band, fine):
+    """Free runs either side of the preset code, then the phase responses of A alone and of A
+    and B together at 29/4, each pair of runs side by side."""
+    codes = (fine - FINE_STEP, fine + FINE_STEP)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        frequencies = list(pool.map(lambda code: free_frequency(sim, band, code), codes))
+    frequency = sum(frequencies) / 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {ALONE: pool.submit(alone_response, sim, band, fine, frequency, RESPONSE_POINTS),
+                BOTH: pool.submit(phase_response.phase_response, sim, band, fine, BOTH, frequency,
+                                  points=RESPONSE_POINTS)}
+        responses = {pairs: run.result() for pairs, run in runs.items()}
+    for pairs in (ALONE, BOTH):
+        phase_response.print_table(responses[pairs])
+    return list(zip(codes, frequencies)), responses
+
+
+def quarter_table(sim, band, fine, both_pairs=False):
+    """The model's tables at 29/4, one at each end of the decision bracket of the routing's
+    response (A alone, or A and B together where both pairs fire on every pulse), from
+    transistor runs at the preset codes, with the figures of both responses."""
+    points, responses = measure_responses(sim, band, fine)
+    alone, both = responses[ALONE], responses[BOTH]
+    points.append((fine, 1 / alone["period"]))
     f0, gain, curve = fit.fine_curve(points, fine)
-    series, figures = quarter_fit(response)
-    fitted = rate_form_series(series, response)
-    tables = [quarter_model(sim, band, fine, f0, gain, curve, response,
-                            model_series(series, fitted, response, end["decision_ps"]), end)
-              for end in figures["ends"]]
-    return tables, figures
+    series_a, figures = quarter_fit(alone, order=2)
+    series_ab, figures_both = quarter_fit(both, order=4)
+    fitted_a = rate_form_series(series_a, alone, order=2)
+    fitted_ab = rate_form_series(series_ab, both, order=4)
+    tables = []
+    for end in (figures_both if both_pairs else figures)["ends"]:
+        matched_a = model_series(series_a, fitted_a, alone, end["decision_ps"], order=2)
+        matched_ab = model_series(series_ab, fitted_ab, both, end["decision_ps"], order=4)
+        tables.append(quarter_model(sim, band, fine, f0, gain, curve, both if both_pairs
+                                    else alone, matched_a, matched_ab, end))
+    return tables, figures, figures_both
 
 
-def quarter_model(sim, band, fine, f0, gain, curve, response, series, figures):
-    """Model table for quarter mode with the series of A and B together, deciding at
+def quarter_model(sim, band, fine, f0, gain, curve, response, series_a, series_ab, figures):
+    """Model table at 29/4 with the series of A alone and of A and B together, deciding at
     figures["decision_ps"]."""
     # The model's pulse and strobe share one delay from the reference, which drops out of every
     # figure of its runs, so a nominal delay stands for the measured one.
-    zero = {"c0": 0.0, "cos": np.zeros(fit.HARMONICS), "sin": np.zeros(fit.HARMONICS)}
     return {
         "corner": sim.corner["corner"], "vdd": sim.corner["vdd"], "band": band, "fine": fine,
         "frequency": f0, "f0": f0, "fine_gain": gain, "fine_curve": curve, "band_period": 0.0,
         "supply_gain": 0.0, "swing": 0.3, "vcm": 0.25, "polarity": [1] * 6,
-        "response_a": zero, "response_ab": series,
+        "response_a": series_a, "response_ab": series_ab,
         "curve": {"width_ps": float(np.mean(response["width_ps"]))},
         "timing": {"pulse_centre": 100e-12, "decision": figures["decision_ps"] * 1e-12},
     }
@@ -461,7 +563,7 @@ def model_simulator(sim):
     return model_sim
 
 
-def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None):
+def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None, both_pairs=False):
     """The model settling from a preset code and the start phase, then a reference step.
 
     The series is matched to the transistors only near the decision instant, and far from it
@@ -476,7 +578,8 @@ def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None):
     print(f"model settling run {name}: starts at fine {start}", flush=True)
     run = {"name": name, "logic": "track", "ratio": LOOP_NUM, "cycles": cycles, "band": band,
            "inject_at": inject, "fine_init": start, "step": (MODEL_SETTLE, STEP),
-           "phase0": deck.phase_zero(table, inject, START_PHASE_DEG / 360.0)}
+           "phase0": deck.phase_zero(table, inject, START_PHASE_DEG / 360.0),
+           "both_pairs": both_pairs}
     edges, ref_edges, data = deck.run_loop(model_sim, table, run)
     start = ref_edges[MODEL_SETTLE - LOOP_WINDOW - 1]
     error = measure.freq_error_ppm(edges, ref_edges[:MODEL_SETTLE], LOOP_NUM, LOOP_DEN,
@@ -485,10 +588,22 @@ def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None):
     code = int(round(float(np.interp(ref_edges[MODEL_SETTLE - 1], data["time"], data["v(fine)"]))))
     offsets = measure.edge_before(edges, ref_edges) - ref_edges
     response = step_response(offsets, MODEL_SETTLE, STEP_AFTER, 1 / table["f0"])
+
+    # count the pulses of the window that fired both pairs
+    pulses = ref_edges[MODEL_SETTLE - LOOP_WINDOW:MODEL_SETTLE] + table["timing"]["pulse_centre"]
+    both = int(np.sum((np.interp(pulses, data["time"], data["v(en0)"]) > 0.5)
+                      & (np.interp(pulses, data["time"], data["v(en3)"]) > 0.5)))
+    try:
+        spurs = measure.edge_spurs(edges, ref_edges[MODEL_SETTLE - LOOP_WINDOW:MODEL_SETTLE + 1],
+                                   LOOP_NUM, LOOP_DEN)
+    except ValueError as error:
+        raise BenchError(f"model settling run {name} sidebands: {error}") from error
     print(f"model settling run {name}: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine "
-          f"code {code}, {model_sim.seconds[name]:.0f} s for {cycles} cycles", flush=True)
+          f"code {code}, {both} of {LOOP_WINDOW} pulses on both pairs, largest sideband "
+          f"{max(spurs.values()):.1f} dBc, {model_sim.seconds[name]:.0f} s for {cycles} cycles",
+          flush=True)
     return {"error": error, "wander": wander, "code": code, "response": response,
-            "cost": model_sim.seconds[name] / cycles}
+            "cost": model_sim.seconds[name] / cycles, "both": both, "spurs": spurs}
 
 
 def correction_sign(response, early, valid, follow):
@@ -505,28 +620,67 @@ def correction_sign(response, early, valid, follow):
     return 1 if bool(np.all(np.asarray(early)[off] & np.asarray(valid)[off])) else -1
 
 
+def routing():
+    """The routing of the run: "one" pair a pulse once the prediction holds (the product's), or
+    "both" pairs on every pulse (CONTROL bit 4), from LOOP_ROUTING."""
+    form = os.environ.get("LOOP_ROUTING", "one")
+    if form not in ("one", "both"):
+        raise BenchError(f"LOOP_ROUTING={form}: not one or both")
+    return form
+
+
+def print_response(figures, source, suffix=""):
+    """The figures of one phase response at both ends of its decision bracket."""
+    worse = worse_end(figures["ends"])
+    print(f"beta_quarter{suffix} = {worse['beta']:.4f}   {source}, worse end of the decision "
+          "bracket")
+    print(f"pull{suffix}_pct = {worse['pull_pct']:.4f}   {source}, worse end of the decision "
+          "bracket")
+    print(f"decision_margin{suffix}_ps = {worse['margin_ps']:.3f}   {source}, worse end of the "
+          "decision bracket")
+    for end_name, end in zip(("early", "late"), figures["ends"]):
+        print(f"beta_quarter{suffix}_{end_name} = {end['beta']:.4f}   {source}, {end_name} end")
+        print(f"pull{suffix}_{end_name}_pct = {end['pull_pct']:.4f}   {source}, {end_name} end")
+        print(f"decision_margin{suffix}_{end_name}_ps = {end['margin_ps']:.3f}   {source}, "
+              f"{end_name} end")
+        print(f"decision{suffix}_{end_name}_ps = {end['decision_ps']:.3f}   {source}, "
+              f"{end_name} end")
+    print(f"beta_quarter{suffix}_middle = {figures['beta']:.4f}   {source}, middle of the bracket")
+    print(f"lock_range{suffix}_pct = {figures['range_pct']:.4f}   {source}, the same at both ends")
+    print(f"lock_early{suffix}_ps = {figures['early_ps']:.3f}   {source}")
+    print(f"lock_late{suffix}_ps = {figures['late_ps']:.3f}   {source}")
+    print(f"decision{suffix}_ps = {figures['decision_ps']:.3f}   {source}, middle of the bracket")
+    print(f"decision_bracket{suffix}_ps = {figures['bracket_ps']:.3f}   {source}")
+
+
 def two_run(sim):
     """Settling runs in the model fitted at this corner, one at each end of the decision
     bracket, then the transistors started in lock."""
+    form = routing()
+    both_pairs = form == "both"
     band, fine = preset(sim)
     build_logic(sim)
-    tables, figures = quarter_table(sim, band, fine)
+    tables, alone, both = quarter_table(sim, band, fine, both_pairs)
+    figures = both if both_pairs else alone
     names = ("settle_early", "settle_late")
     model_sim = model_simulator(sim)
-    settled = [model_settle(model_sim, table, band, fine, name, end["pull_pct"])
-               for table, name, end in zip(tables, names, figures["ends"])]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(model_settle, model_sim, table, band, fine, name, end["pull_pct"],
+                            both_pairs)
+                for table, name, end in zip(tables, names, figures["ends"])]
+        settled = [run.result() for run in runs]
 
-    # start the transistors between the two settled codes, the ring at the bracket's middle
-    code = int(round(np.mean([run["code"] for run in settled])))
+    # start the transistors at the early end, with the code that its model run settled at
     gain = tables[0]["fine_gain"]
+    code = settled[0]["code"]
     frequency = tables[0]["f0"] * (1 + gain * (code - fine))
-    after_strobe = (figures["decision_ps"] - figures["strobe_ps"]) * 1e-12
+    after_strobe = (figures["ends"][0]["decision_ps"] - figures["strobe_ps"]) * 1e-12
     beta = min(end["beta"] for end in figures["ends"])
     allowed = SETTLED_PS * 1e-12 + REF_PERIOD * abs(gain) / beta
-    locked = lock_step(sim, band, code, frequency, after_strobe, allowed)
+    locked = lock_step(sim, band, code, frequency, after_strobe, allowed, both_pairs)
 
     # judge the lock against the model at each end
-    counts_error = sum(abs(count - 29) for count in locked["counts"])
+    counts_error = count_error(locked["counts"], LOOP_NUM)
     follow = locked["response"][-1] - locked["response"][0]
     sign = correction_sign(locked["response"], locked["early"], locked["valid"], follow)
     mismatches = [step_mismatch(locked["response"], run["response"]) for run in settled]
@@ -539,45 +693,53 @@ def two_run(sim):
     side = int(np.argmax([pct for pct, _ in mismatches]))
     lock = int(np.argmax([abs(run["error"]) for run in settled]))
     wander = int(np.argmax([run["wander"] for run in settled]))
-    worse = worse_end(figures["ends"])
+    spur = int(np.argmax([max(run["spurs"].values()) for run in settled]))
     ends = ("early", "late")
-    model_run = "model settling run at the {} end of the decision bracket"
-    fitted = "quarter phase response on transistors"
+    routed = "both pairs on every pulse" if both_pairs else "one pair a pulse"
+    model_run = "model settling run at the {} end of the decision bracket, " + routed
+    lock_run = f"transistor run started in lock, {routed}"
+    fitted = "phase response of A alone at 29/4 on transistors"
+    fitted_both = "phase response of A and B together at 29/4 on transistors"
 
     # print the figures, each with its run
     print("loop_form = 2")
+    print(f"loop_routing_both = {int(both_pairs)}   {routed}")
     print(f"freq_error_ppm = {abs(settled[lock]['error']):.3f}   {model_run.format(ends[lock])}")
     print(f"freq_error_early_ppm = {abs(settled[0]['error']):.3f}   {model_run.format('early')}")
     print(f"freq_error_late_ppm = {abs(settled[1]['error']):.3f}   {model_run.format('late')}")
     print(f"phase_wander_ps = {settled[wander]['wander']:.3f}   {model_run.format(ends[wander])}")
     print(f"settled_fine_early = {settled[0]['code']}   {model_run.format('early')}")
     print(f"settled_fine_late = {settled[1]['code']}   {model_run.format('late')}")
+    print(f"model_both_pair_pulses = {max(run['both'] for run in settled)}   model settling runs, "
+          f"last {LOOP_WINDOW} pulses before the step")
+    print(f"model_spur_dbc = {max(settled[spur]['spurs'].values()):.2f}   "
+          f"{model_run.format(ends[spur])}, every output edge of the last {LOOP_WINDOW} cycles "
+          "before the step")
     print(f"model_s_per_ref_cycle = {max(run['cost'] for run in settled):.3f}   model settling runs")
-    print(f"fine_start = {code}   transistor run started in lock")
-    print(f"base_drift_ps = {locked['drift'] * 1e12:.3f}   transistor run started in lock, "
+    print(f"fine_start = {code}   {lock_run}, the early end's settled code")
+    print(f"base_drift_ps = {locked['drift'] * 1e12:.3f}   {lock_run}, "
           f"cycle {locked['drift_cycle']}")
-    print(f"lock_count_error = {counts_error}   transistor run started in lock")
-    print(f"lock_correction_sign = {sign}   transistor run started in lock")
-    print(f"step_mismatch_pct = {mismatches[side][0]:.2f}   transistor run started in lock "
-          f"against the {model_run.format(ends[side])}, cycle {mismatches[side][1]}")
+    print(f"lock_count_error = {counts_error}   {lock_run}")
+    print(f"lock_correction_sign = {sign}   {lock_run}")
+    print(f"lock_spur_dbc = {max(locked['spurs'].values()):.2f}   {lock_run}, clk_out edges of "
+          "the two patterns before the step (schematic)")
+    for offset, level in locked["spurs"].items():
+        print(f"lock_spur_{offset / 1e6:.0f}mhz_dbc = {level:.2f}   {lock_run} (schematic)")
+    print(f"lock_shortest_period_ps = {locked['shortest_ps']:.2f}   {lock_run}, two patterns "
+          "before the step")
+    print(f"lock_longest_period_ps = {locked['longest_ps']:.2f}   {lock_run}, two patterns "
+          "before the step")
+    print(f"step_mismatch_pct = {mismatches[side][0]:.2f}   {lock_run} against the "
+          f"{model_run.format(ends[side])}, cycle {mismatches[side][1]}")
     print(f"step_mismatch_early_pct = {mismatches[0][0]:.2f}   against the {model_run.format('early')}")
     print(f"step_mismatch_late_pct = {mismatches[1][0]:.2f}   against the {model_run.format('late')}")
-    print(f"beta_quarter = {worse['beta']:.4f}   {fitted}, worse end of the decision bracket")
-    print(f"pull_pct = {worse['pull_pct']:.4f}   {fitted}, worse end of the decision bracket")
-    print(f"decision_margin_ps = {worse['margin_ps']:.3f}   {fitted}, worse end of the decision "
-          "bracket")
-    for name, end in zip(ends, figures["ends"]):
-        print(f"beta_quarter_{name} = {end['beta']:.4f}   {fitted}, {name} end")
-        print(f"pull_{name}_pct = {end['pull_pct']:.4f}   {fitted}, {name} end")
-        print(f"decision_margin_{name}_ps = {end['margin_ps']:.3f}   {fitted}, {name} end")
-        print(f"decision_{name}_ps = {end['decision_ps']:.3f}   {fitted}, {name} end")
-    print(f"beta_quarter_middle = {figures['beta']:.4f}   {fitted}, middle of the bracket")
-    print(f"lock_range_pct = {figures['range_pct']:.4f}   {fitted}, the same at both ends")
-    print(f"lock_early_ps = {figures['early_ps']:.3f}   {fitted}")
-    print(f"lock_late_ps = {figures['late_ps']:.3f}   {fitted}")
-    print(f"decision_ps = {figures['decision_ps']:.3f}   {fitted}, middle of the bracket")
-    print(f"decision_bracket_ps = {figures['bracket_ps']:.3f}   {fitted}")
-    print(f"decision_after_strobe_ps = {after_strobe * 1e12:.3f}   {fitted}")
+    if both_pairs:
+        print_response(both, fitted_both)
+        print_response(alone, fitted, "_one")
+    else:
+        print_response(alone, fitted)
+        print_response(both, fitted_both, "_both")
+    print(f"decision_after_strobe_ps = {after_strobe * 1e12:.3f}   {fitted}, early end")
     print(f"bench_s = {sum(sim.seconds.values()):.0f}")
 
 

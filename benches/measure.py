@@ -226,3 +226,28 @@ def supply_sensitivity(f_nom, f_up, vdd_nom, vdd_up):
     if vdd_up == vdd_nom:
         raise ValueError("vdd_up equals vdd_nom")
     return ((f_up - f_nom) / f_nom) / ((vdd_up - vdd_nom) / vdd_nom)
+
+
+def edge_spurs(edges, ref_edges, ratio, pattern=4):
+    """Sideband levels in dBc of the output phase taken at every output edge (provisional)."""
+    bounds = np.asarray(ref_edges, dtype=float)
+    cycles = bounds.size - 1
+    if cycles < 2 * pattern or cycles % pattern:
+        raise ValueError(f"{cycles} reference cycles are not two or more whole patterns")
+    times = np.asarray(edges, dtype=float)
+    times = times[(times >= bounds[0]) & (times < bounds[-1])]
+    count = ratio * cycles // pattern
+    if times.size != count:
+        raise ValueError(f"{times.size} output edges where {count} were expected")
+    period = (bounds[-1] - bounds[0]) / count
+    index = np.arange(count)
+    deviation = times - index * period
+    deviation -= np.mean(deviation)
+    phase = 2 * np.pi * deviation / period
+    terms = np.fft.fft(phase) / count
+    step = cycles // pattern
+    levels = {}
+    for m in range(step, count // 2 + 1, step):
+        offset = m / step * (1 / (bounds[1] - bounds[0])) / pattern
+        levels[offset] = 20 * np.log10(max(abs(terms[m]), 1e-15))
+    return levels

@@ -433,15 +433,16 @@ def noise_budget(sim, table):
     curve = table["curve"]
     modes = [noise.Mode("fallback", FALLBACK_TARGET, 8, curve["beta"],
                         "fallback_beta, transistor phase response of A alone"),
-             noise.Mode("quarter", QUARTER_TARGET, 29 / 4, curve["beta_ab"],
-                        "transistor phase response of A alone added at both pairs, as "
-                        "model_beta_quarter is matched to")]
+             noise.Mode("quarter", QUARTER_TARGET, 29 / 4, curve["beta"],
+                        "transistor phase response of A alone, the one pair that each pulse "
+                        "reaches in quarter lock")]
     codes = {"fallback": (table["band"], table["fine"], table["frequency"]),
              "quarter": (*model_codes(table, QUARTER_TARGET), None)}
     print(f"noise budget: fallback at band {codes['fallback'][0]}, fine {codes['fallback'][1]}; "
           f"quarter at band {codes['quarter'][0]}, fine {codes['quarter'][1]} (this bench's "
           "tuning table)", flush=True)
-    print(f"noise_beta_quarter = {curve['beta_ab']:.3f}", flush=True)
+    print(f"noise_beta_quarter = {curve['beta']:.3f}", flush=True)
+    print(f"noise_beta_both = {curve['beta_ab']:.3f}", flush=True)
 
     def factory(name):
         return Simulator(dict(sim.corner, dir=sim.folder / f"noise_{name}"))

@@ -474,7 +474,10 @@ def check_release(run, event):
     if rises.size != 1:
         return False, f"out_sel rose {rises.size} times"
     outputs = run.edges("v(clk_out)", "rise", rises[0], end)
-    quarter = run.high("v(xtop.en3)", end)
+    # Pair B fires on every other pulse once the quarter prediction holds, so look over two
+    # reference cycles.
+    last = (run.t > end - 2 * REF_PERIOD) & (run.t < end)
+    quarter = bool(np.any(run.data["v(xtop.en3)"][last] > run.vdd / 2))
     count = outputs.size
     rate = (count - 1) / (outputs[-1] - outputs[0]) if count > 2 else 0.0
     seen = count >= 4 and quarter == (event["ratio"] % 2 == 1) \

@@ -578,13 +578,18 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
     return merge(coarse, second)
 
 
-def merge(first, second):
-    """Pool the pulses of two calls at the same codes and pairs."""
+# Entries of a result that hold one value a pulse
+PULSE_KEYS = ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
+              "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads",
+              "pair_slopes", "pair_levels")
+
+
+def merge(first, second, skip=0):
+    """Pool the pulses of two calls at the same codes and pairs, leaving out the first skip
+    pulses of the second."""
     merged = dict(first)
-    for key in ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
-                "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads",
-                "pair_slopes", "pair_levels"):
-        merged[key] = np.concatenate([first[key], second[key]])
+    for key in PULSE_KEYS:
+        merged[key] = np.concatenate([first[key], second[key][skip:]])
     merged["period"] = (first["period"] + second["period"]) / 2
     merged["seconds"] = first["seconds"] + second["seconds"]
     merged["name"] = first["name"] + "+" + second["name"]

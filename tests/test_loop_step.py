@@ -162,6 +162,42 @@ def test_quarter_fit_reads_slope_pull_and_height_at_both_ends():
     assert figures["beta"] == pytest.approx(expected_at(STEP_PS / 2)["beta"], rel=1e-4)
 
 
+def test_quarter_fit_of_a_alone_reads_the_half_cycle_response():
+    print("fit of A alone: a sine over half a cycle, order 2")
+    span = PERIOD_PS / 2
+    step = span / GRID
+    x = -span / 2 + step * np.arange(GRID)
+    shift = QUARTER_PULL_PS + HALF_PS * np.sin(4 * np.pi * x / PERIOD_PS)
+    response = {"crossing_ps": x, "shift_ps": shift, "span_ps": span,
+                "crossed": x <= x[GRID // 2] + 1e-9, "period": PERIOD_PS * 1e-12,
+                "strobe_ps": np.full(GRID, -20.0), "width_ps": np.full(GRID, 34.0)}
+    _, figures = loop.quarter_fit(response, order=2)
+    assert figures["early_ps"] == pytest.approx(-PERIOD_PS / 8)
+    assert figures["late_ps"] == pytest.approx(PERIOD_PS / 8)
+    for end, where in zip(figures["ends"], (0.0, step)):
+        angle = 4 * np.pi * where / PERIOD_PS
+        assert end["beta"] == pytest.approx(HALF_PS * 4 * np.pi / PERIOD_PS * np.cos(angle),
+                                            rel=1e-4)
+        assert end["pull_pct"] == pytest.approx(
+            (QUARTER_PULL_PS + HALF_PS * np.sin(angle)) / 2500.0 * 100, rel=1e-4)
+
+    # check that an order other than 2 and 4 is refused
+    with pytest.raises(ValueError):
+        loop.quarter_fit(response, order=3)
+
+
+def test_count_error_compares_with_the_ratio():
+    print("whole-pattern counts against N of N/4")
+    assert loop.count_error([29, 29], 29) == 0
+    assert loop.count_error([25, 26], 25) == 1
+    assert loop.count_error([26, 25], 25) == 1
+    assert loop.count_error([39, 38], 39) == 1
+    assert loop.count_error([29, 29], 39) == 20
+    for counts, ratio in (([], 29), ([29.5, 29], 29), ([29], 41), ([29], 28.5)):
+        with pytest.raises(ValueError):
+            loop.count_error(counts, ratio)
+
+
 def test_decision_margin_is_the_nearer_edge_in_both_orders():
     print("decision margins nearer the early and then the late edge")
     for below, nearer in ((11, "early"), (GRID - 13, "late")):
