@@ -70,7 +70,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
 | constraints | The kit's stock synthesis of the logic (`flow/run.sh constraints`), then check_setup on the synthesised netlist with the flow's constraints at the kit's slow and fast corners. The planted wrong-port clock fault is aimed at its row | synth_unconstrained |
 | kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
-| pulse, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
+| pulse, pulse_route, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 ## Results
 

@@ -185,6 +185,44 @@ gave the same error in both runs to 0.00001 %, and in an earlier typical run the
 moved the error by one fine LSB (0.013 %), because the tracking dither stood one code apart at
 the loss (typical run of commit 7f3aba2).
 
+## Pulse bench
+
+The pulse bench (benches/pulse.sp) drives pulse_gen and phase_sel through kit inverters and
+loads them with the six eight-fin switch gates and the sampler clock inputs. It measures the
+pulse width at each trim code, the gate edges, the A to B skew, the strobe and the charge that
+one pulse passes, and shows that no pulse leaves while inj_gate is low.
+
+In quarter lock the logic moves the pulse between A and B on every reference cycle, and a
+second deck (benches/pulse_route.sp, bench pulse_route) shows that no pulse is cut or doubled
+at that rate. At trim 10 it enables both pairs for three reference edges, then A alone on odd
+and B alone on even edges for sixteen more, with the enables driven through kit inverters. On
+the first eight the enables move about 13 ps after ref falls at pulse_gen, sooner than a
+register clocked on that edge can deliver them. On the last eight they move 0.3 ns before ref
+rises, where the 500 ps of output delay in the constraints keeps the logic's change at least
+0.5 ns before that edge. Each cycle, from one fall of ref to the next, the enabled gate must
+carry exactly one pulse that reaches 90 % of vdd and whose width is within 1 ps of that gate's
+pulse with both pairs enabled, and the other gate must not cross half of vdd.
+pulse_route_errors counts every gate and cycle that breaks this, and also any failed
+measurement and any enable change outside the low phase of ref. The largest width change and
+the largest excursion of the disabled gate are printed as pulse_route_width_spread_ps and
+pulse_route_off_peak_pct, and each reads -1, which fails, when a pulse or a peak is missing. In
+a trial run at typical with the last eight changes moved 0.33 ns later, into the pulse, those
+pulses were cut to 30.9 ps and the deck printed 16 errors (eight cut pulses and eight changes
+outside the low phase).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| pulse_route_errors | 0 | 0 | 0 |
+| pulse_route_width_spread_ps (limit 1 ps) | 0.112 | 0.055 | 0.115 |
+| pulse_route_off_peak_pct (limit 10 %) | 0.133 | 0.151 | 0.144 |
+| pulse_route_width_a_ps, both pairs enabled | 34.16 | 38.92 | 29.93 |
+| pulse_route_early_change_ps, after ref falls | 12.9 | 13.4 | 12.6 |
+| pulse_route_late_change_ps, before ref rises | 297.2 | 296.5 | 297.7 |
+
+A routed pulse, with one driver of the selector switching, is 0.05 to 0.12 ps narrower than
+with both pairs enabled. The run takes 71 s of one thread at tt, 119 s at ss and 95 s at ff on
+a shared machine.
+
 ## Spur bench
 
 In quarter mode the pulse reaches A and B together, and at 29/4 the crossing that it meets
