@@ -49,15 +49,17 @@ AIMED_POINTS = 5
 MODEL_SETTLE = 320
 
 # Transistor run started in lock: settled cycles, then a 20 ps reference phase step (a larger
-# step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The start
-# lands 20 to 30 ps from the transistors' own lock point, where the phase response is flat, and
-# at tt the pattern still moved by 2.5 ps at cycle 9 and by 1.5 ps at cycle 10. The run
-# therefore settles for 15 cycles, and the bench fails unless its last two patterns before the
+# step leaves the decoding pairs inside the sampler offset) and ten cycles after it. The run
+# starts at the code where the model settled, with A rising at the early end's decision
+# instant. Both pairs fire until the tracking RTL's prediction holds (four pulses), and at that
+# code, which carries the pull of one pair, they push the crossing towards the late edge of
+# their lock region. One pair a pulse then brings it back within about seven cycles. The run
+# therefore settles for 21 cycles, and the bench fails unless its last two patterns before the
 # step agree within SETTLED_PS and one tracking step's dither (a fine step over beta, in time).
 # The output count is read over four reference cycles opening at the edge of the settled
 # pattern that lies farthest from an output edge. At ff the pattern puts an output edge 4 ps
 # after one reference edge, and a window opening there lost that edge while the start settled.
-LOCK_PRE = 15
+LOCK_PRE = 21
 STEP_AFTER = 10
 SETTLED_PS = 0.5
 STEP = 20e-12
@@ -392,6 +394,11 @@ def whole_loop(sim):
     report_loop(sim, data, band, fine, delay, frequency)
 
 
+# Pulses land within about 3 ps of their targets, and the pull moves by about 0.025 % a ps at
+# ff, so a bracket narrower than that is widened to it about its middle.
+LANDING_PS = 3.0
+
+
 def quarter_fit(response, order=4):
     """Series, decision instant, lock region, beta and pull of a phase response at 29/4, of A
     and B together (order 4, a quarter cycle apart) or of A alone (order 2).
@@ -403,6 +410,8 @@ def quarter_fit(response, order=4):
         raise ValueError(f"order {order}: 4 for A and B together, 2 for A alone")
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
+    if bracket[1] - bracket[0] < LANDING_PS:
+        bracket = (instant - LANDING_PS / 2, instant + LANDING_PS / 2)
     early, late, height = phase_response.lock_region(x, shift, span)
     period_ps = response["period"] * 1e12
     series = fit.fourier_fit((-order * np.asarray(x) / period_ps) % 1.0,

@@ -26,7 +26,7 @@ module track (
   localparam int FRACTION = 7;
   localparam int WIDTH = 10 + FRACTION;
   localparam logic [WIDTH-1:0] MIDSCALE = {1'b1, {(WIDTH - 1) {1'b0}}};
-  localparam logic [7:0] ROUTE_AGREE = 8'd4;
+  localparam logic [7:0] ROUTE_AGREE = 8'd2;
 
   logic [1:0] reset_chain;
   logic reset_sync_n;

@@ -124,7 +124,7 @@ QUARTER_PULL_PS = -8.0
 HALF_PS = 8.24
 PERIOD_PS = 345.0
 SPAN_PS = PERIOD_PS / 4
-GRID = 32
+GRID = 24
 STEP_PS = SPAN_PS / GRID
 
 
@@ -200,7 +200,7 @@ def test_count_error_compares_with_the_ratio():
 
 def test_decision_margin_is_the_nearer_edge_in_both_orders():
     print("decision margins nearer the early and then the late edge")
-    for below, nearer in ((11, "early"), (GRID - 13, "late")):
+    for below, nearer in ((7, "early"), (GRID - 9, "late")):
         response = known_response(below)
         _, figures = loop.quarter_fit(response)
         x = response["crossing_ps"]
@@ -211,6 +211,19 @@ def test_decision_margin_is_the_nearer_edge_in_both_orders():
             expected = PERIOD_PS / 16 - high
         assert figures["early_ps"] < low < high < figures["late_ps"]
         assert loop.worse_end(figures["ends"])["margin_ps"] == pytest.approx(expected)
+
+
+def test_a_narrow_bracket_is_widened_to_the_landing_accuracy():
+    print("decisions that flip between two crossings 1 ps apart")
+    response = known_response(GRID // 2)
+    response["crossing_ps"] = response["crossing_ps"].copy()
+    response["crossing_ps"][GRID // 2 + 1] = response["crossing_ps"][GRID // 2] + 1.0
+    _, figures = loop.quarter_fit(response)
+    middle = response["crossing_ps"][GRID // 2] + 0.5
+    assert figures["decision_ps"] == pytest.approx(middle)
+    assert figures["bracket_ps"] == pytest.approx(loop.LANDING_PS)
+    assert figures["ends"][0]["decision_ps"] == pytest.approx(middle - loop.LANDING_PS / 2)
+    assert figures["ends"][1]["decision_ps"] == pytest.approx(middle + loop.LANDING_PS / 2)
 
 
 def test_worse_end_takes_each_figure_where_it_is_worse():

@@ -35,7 +35,12 @@ centred under the injection. It is a pre-layout design on predictive models.
 Every code from the logic reaches its block through a kit inverter. The tracking logic
 (rtl/track.sv) captures `samp` on the falling edge of `ref`, decodes the crossing met from the
 never-injected pairs 1, 2, 4 and 5, and integrates the deciding pair's early or late into
-`fine[9:0]`.
+`fine[9:0]`. In quarter mode it also routes the pulses. Both A and B fire while the crossing
+prediction is being captured, and once three snapshots in a row follow it, each pulse goes to
+the one pair whose crossing it will meet (A for crossings 0 and 2, B for 1 and 3), so that no
+pair is shorted at its peak. A snapshot that breaks the prediction brings both pairs back. The
+enables change on the falling edge of `ref`, so no pulse is cut or doubled. CONTROL bit 4
+(both_pairs) keeps both pairs on every quarter pulse.
 
 ## Control logic
 

@@ -584,3 +584,23 @@ goal ended in errors, and the wrong-port clock fault could catch nothing. Detail
 took about 20 processor-minutes there. The flow now runs on two threads with a time-out of 90
 minutes, and the clock fault is aimed at the constraint check of the synthesised logic, which
 takes about a minute.
+
+## Reference spur of both pairs fired on every quarter pulse
+In quarter mode the pulse shorted A and B together on every reference edge. One of them is at
+its crossing and the other at its peak, and the pair at its peak is squashed by its short, so
+every pulse retarded the ring whatever its phase error. The tracked code then held the free ring
+fast by a static pull of 0.43 to 0.64 % at tt (loop bench, both ends of the decision bracket),
+and each pulse took back the phase gained since the last, a sawtooth whose first sideband is
+20·log10(p·N/4). On clk_out of the loop bench's transistor run started in lock this was -28.4
+dBc at 400 MHz at tt and -29.2 dBc at ff against the specification's -30 dBc. The spur bench
+sampled the model's phase once a reference cycle and could not see that offset, so the spur row
+passed. Once the crossing prediction holds, each pulse now goes to the one pair whose crossing
+it meets, both pairs fire only during capture and after a broken prediction, and the spur is
+measured at every output edge, in the model and on the transistor lock run.
+
+## Phase response of A alone at 29/4 aimed from five coarse pulses
+The first loop bench run with the routing measured A alone at 29/4 with the two runs that serve
+A and B together. A alone meets a crossing every half cycle, so the five coarse pulses lie 69 ps
+apart, the aimed pulses landed up to 11.8 ps from their targets, and the decision bracket came
+out 25 ps wide at tt, with β 0.017 at its early end. A third run now places five pulses inside
+the bracket of the first two (0.08 to 1.21 ps at tt).
