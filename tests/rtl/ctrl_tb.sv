@@ -32,6 +32,22 @@ module ctrl_tb;
   localparam logic [15:0] TRACK_ON = 16'h0002;
   localparam logic [15:0] START = 16'h0003;
   localparam logic [15:0] PRESET_NOW = 16'h0006;
+  localparam logic [15:0] BOTH_PAIRS = 16'h0010;
+  localparam logic [5:0] PAIR_A = 6'b000001;
+  localparam logic [5:0] PAIR_B = 6'b001000;
+  localparam logic [5:0] PAIRS_AB = 6'b001001;
+  localparam int ROUTE_WATCH = 40;
+  localparam int PULL_TOLERANCE = 3;
+
+  // Routing waits for four agreeing snapshots after the one that seeds the prediction. The
+  // gate rises with tracking, so the seed is the snapshot of the edge before the first pulse,
+  // and at least five pulses fire on both pairs.
+  localparam int CAPTURE_PULSES = 5;
+
+  // Forms of the injection routing
+  localparam int ROUTED = 0;
+  localparam int BOTH = 1;
+  localparam int ALONE = 2;
 
   logic ref_clk = 1'b0;
   logic div_clk = 1'b0;
@@ -61,6 +77,7 @@ module ctrl_tb;
   bit preset_used = 1'b0;
   bit slips_allowed = 1'b0;
   bit loss_expected = 1'b0;
+  bit both_pairs = 1'b0;
   real ring_scale = 1.0;
   real band_range = BAND_SPAN;
   real fine_step = FINE_LSB;
@@ -88,6 +105,19 @@ module ctrl_tb;
   int bracket_band = -1;
   int first_bracket_band = -1;
   int bracket_moves = 0;
+  int enable_changes_high = 0;
+  int bad_enables = 0;
+  logic [5:0] first_enables[$];
+
+  // Pulses of the routing watch
+  bit route_watch = 1'b0;
+  int watched_pulses = 0;
+  int both_pulses = 0;
+  int single_pulses = 0;
+  int alone_pulses = 0;
+  int wrong_pair_pulses = 0;
+  int repeated_pulses = 0;
+  logic [5:0] last_enables = '0;
 
   int passed = 0;
   int failed = 0;
@@ -135,6 +165,20 @@ module ctrl_tb;
               * (1.0 + fine_step * (real'(fine_code) - 512.0));
   endfunction
 
+  // Fine code that sets the ring to a frequency in a band
+  function automatic real fine_for(input logic [5:0] band_code, input real hz);
+    fine_for = 512.0 + (hz / ring_hz(band_code, 10'd512) - 1.0) / fine_step;
+  endfunction
+
+  // Pull that the tracking should record over a search code at 29/4. One pair a pulse adds
+  // none. The samplers read the ring after the pulse, so with both pairs the tracking centres
+  // the phase after the static pull, and the ring must gain pull / (1 - beta) every cycle.
+  function automatic real expected_pull(input logic [15:0] codes, input bit both);
+    real target;
+    target = 2.9e9 * (1.0 + (both ? QUARTER_PULL / (1.0 - QUARTER_BETA) / 7.25 : 0.0));
+    expected_pull = fine_for(codes[15:10], target) - real'(codes[9:0]);
+  endfunction
+
   function automatic real phase_now();
     phase_now = theta + frequency * ($realtime - theta_time) * 1.0e-12;
   endfunction
@@ -158,31 +202,45 @@ module ctrl_tb;
     if (dut.sequencer.current == 2 && frequency < lowest_search_hz) lowest_search_hz = frequency;
   end
 
-  // Pull the ring towards the nearest injected crossing at each pulse
-  function automatic int nearest_attractor(input real phase, input bit quarter);
-    real spacing;
-    spacing = quarter ? 0.25 : 0.5;
-    nearest_attractor = int'($floor(fraction(phase) / spacing + 0.5)) % (quarter ? 4 : 2);
-    if (!quarter) nearest_attractor *= 2;
+  // Nearest crossing c (0 to 3) that a pulse on the given pairs ({B, A}) attracts
+  function automatic int nearest_attractor(input real phase, input logic [1:0] fired);
+    real distance;
+    real best;
+    nearest_attractor = 0;
+    best = 1.0;
+    for (int c = 0; c < 4; c++) begin
+      distance = fraction(phase - 0.25 * c + 0.5) - 0.5;
+      if (distance < 0.0) distance = -distance;
+      if ((fired == 2'b00 || fired[c % 2]) && distance < best) begin
+        best = distance;
+        nearest_attractor = c;
+      end
+    end
   endfunction
 
+  // Pull the ring towards the nearest crossing of the pairs that the pulse reaches. Both pairs
+  // together pull as the quarter injection with its static pull, one pair as in fallback, and
+  // a dead pair B takes no part.
   always @(posedge ref_clk) begin
     real phase;
     real error;
-    bit quarter;
+    logic [1:0] fired;
     int attractor;
     logic [5:0] signs;
     phase = phase_now();
     if (inj_gate) begin
-      quarter = inj_en[3] && !pair_b_dead;
+      fired = {inj_en[3] && !pair_b_dead, inj_en[0]};
       if (capture >= 0 && injections == 0) begin
         phase = $floor(phase) + 0.25 * capture + 0.06;
         first_crossing = capture;
       end
-      attractor = nearest_attractor(phase, quarter);
+      attractor = nearest_attractor(phase, fired);
       error = fraction(phase - 0.25 * attractor + 0.5) - 0.5;
-      phase -= beta_scale * (quarter ? QUARTER_BETA : FALLBACK_BETA) * error
-               + (quarter ? QUARTER_PULL : 0.0);
+      if (fired == 2'b11)
+        phase -= beta_scale * QUARTER_BETA * error + QUARTER_PULL;
+      else if (fired != 2'b00)
+        phase -= beta_scale * FALLBACK_BETA * error;
+      watch_route(attractor);
       if (last_attractor >= 0 && attractor != (last_attractor + dut.track_ratio) % 4 && out_sel == 2'b01
           && !slips_allowed && ref_running) begin
         slips++;
@@ -199,6 +257,23 @@ module ctrl_tb;
     for (int k = 0; k < 6; k++) signs[k] = fraction(phase - k / 12.0) > 0.0 && fraction(phase - k / 12.0) < 0.5;
     samp <= #STROBE_DELAY signs;
   end
+
+  // Count the forms of the routed pulses while watched
+  task automatic watch_route(input int attractor);
+    if (inj_en != PAIR_A && inj_en != PAIR_B && inj_en != PAIRS_AB) bad_enables++;
+    if (injections < 12 && dut.track_ratio[0]) first_enables.push_back(inj_en);
+    if (route_watch) begin
+      watched_pulses++;
+      if (inj_en == PAIRS_AB) both_pulses++;
+      if (inj_en == PAIR_A) alone_pulses++;
+      if (inj_en == PAIR_A || inj_en == PAIR_B) begin
+        single_pulses++;
+        if (inj_en != (attractor % 2 ? PAIR_B : PAIR_A)) wrong_pair_pulses++;
+        if (inj_en == last_enables) repeated_pulses++;
+      end
+      last_enables = inj_en;
+    end
+  endtask
 
   // Clock mux acknowledge
   always #1000 begin
@@ -219,6 +294,15 @@ module ctrl_tb;
   always @(band) if (out_sel != 2'b00 || !out_stopped) band_moves_running++;
   always @(posedge inj_gate) if (out_sel != 2'b00 && !preset_used) gate_rises_running++;
   always @(posedge ref_lost) if (!loss_expected) false_losses++;
+
+  // The enables may change only while ref is low, so that no pulse is cut or doubled
+  always @(inj_en) begin
+    if (!$isunknown(inj_en) && ref_clk !== 1'b0) begin
+      enable_changes_high++;
+      if (enable_changes_high <= 5)
+        $display("inj_en changed to %b at %0t ps with ref high", inj_en, $time);
+    end
+  end
 
   // Follow the band through the bracket check
   always @(posedge ref_clk) begin
@@ -277,7 +361,8 @@ module ctrl_tb;
     $display("%s: cold start to %0d/4", name, ratio);
     write(RATIO, 16'(ratio));
     releases = 0;
-    write(CONTROL, START);
+    write(CONTROL, START | (both_pairs ? BOTH_PAIRS : 16'h0000));
+    first_enables.delete();
     repeat (2) @(posedge ref_clk);
 
     // Forget slips that the bench caused by changing the ring before the stop
@@ -295,21 +380,78 @@ module ctrl_tb;
                                              name, gate_rises_running));
     check(false_losses == 0, $sformatf("%s: %0d false reference losses", name, false_losses));
     check(bad_selects == 0, $sformatf("%s: out_sel 11 seen", name));
+    check(bad_enables == 0, $sformatf("%s: %0d pulses with inj_en outside A, B and both", name,
+                                      bad_enables));
+    check(enable_changes_high == 0, $sformatf("%s: inj_en changed %0d times with ref high", name,
+                                              enable_changes_high));
     check(slips == 0, $sformatf("%s: %0d slips with the output released", name, slips));
     unlocked_releases = 0;
     band_moves_running = 0;
     gate_rises_running = 0;
     false_losses = 0;
     bad_selects = 0;
+    bad_enables = 0;
+    enable_changes_high = 0;
     slips = 0;
+  endtask
+
+  // Watch a number of pulses and check that each went where the routing sends it: one pair a
+  // pulse, alternating and on the pair of the crossing met, both pairs on every pulse, or
+  // pair A alone
+  task automatic check_routes(input string name, input int form);
+    watched_pulses = 0;
+    both_pulses = 0;
+    single_pulses = 0;
+    alone_pulses = 0;
+    wrong_pair_pulses = 0;
+    repeated_pulses = 0;
+    last_enables = '0;
+    @(negedge ref_clk);
+    route_watch = 1'b1;
+    repeat (ROUTE_WATCH) @(posedge ref_clk);
+    #1;
+    route_watch = 1'b0;
+    $display("  %0d pulses watched: %0d on both pairs, %0d on one (%0d on A)", watched_pulses,
+             both_pulses, single_pulses, alone_pulses);
+    check(watched_pulses == ROUTE_WATCH, $sformatf("%s: %0d pulses watched", name, watched_pulses));
+    case (form)
+      BOTH: check(both_pulses == ROUTE_WATCH, $sformatf("%s: %0d of %0d pulses on both pairs", name,
+                                                        both_pulses, ROUTE_WATCH));
+      ALONE: check(alone_pulses == ROUTE_WATCH, $sformatf("%s: %0d of %0d pulses on pair A alone",
+                                                          name, alone_pulses, ROUTE_WATCH));
+      default: begin
+        check(single_pulses == ROUTE_WATCH, $sformatf("%s: %0d of %0d pulses on one pair", name,
+                                                      single_pulses, ROUTE_WATCH));
+        check(wrong_pair_pulses == 0 && repeated_pulses == 0,
+              $sformatf("%s: %0d pulses on the wrong pair, %0d repeats", name, wrong_pair_pulses,
+                        repeated_pulses));
+      end
+    endcase
+  endtask
+
+  // The quarter injection starts on both pairs until the prediction holds
+  task automatic check_capture(input string name, input bit both);
+    string listed;
+    int leading;
+    listed = "";
+    foreach (first_enables[i]) listed = {listed, $sformatf(" %b", first_enables[i])};
+    $display("  first quarter pulses:%s", listed);
+    leading = 0;
+    while (leading < first_enables.size() && first_enables[leading] == PAIRS_AB) leading++;
+    check(first_enables.size() == 12, $sformatf("%s: %0d quarter pulses recorded", name,
+                                                first_enables.size()));
+    if (both)
+      check(leading == first_enables.size(), $sformatf("%s: capture left both pairs", name));
+    else check(leading >= CAPTURE_PULSES && leading < first_enables.size(),
+               $sformatf("%s: %0d pulses on both pairs before routing", name, leading));
   endtask
 
   task automatic check_quarter_lock(input string name);
     real error;
     check(out_sel == 2'b01 && locked, $sformatf("%s: not released in lock", name));
-    check(inj_en == 6'b001001, $sformatf("%s: inj_en %b", name, inj_en));
     check(!quarter_failed && !cal_failed, $sformatf("%s: quarter_failed %b cal_failed %b", name,
                                                      quarter_failed, cal_failed));
+    check_routes(name, both_pairs ? BOTH : ROUTED);
     ring_error(400, 29, error);
     check(error < 1.0e-5 && error > -1.0e-5, $sformatf("%s: ring off 29/4 by %.2e", name, error));
   endtask
@@ -362,12 +504,22 @@ module ctrl_tb;
     write(RATIO, 16'd24);
     read(RATIO, data);
     check(data == 16'd24, $sformatf("ratio 24 refused, read %0d", data));
+    read(CONTROL, data);
+    check(data == TRACK_ON, $sformatf("CONTROL reset %h", data));
+    write(CONTROL, TRACK_ON | BOTH_PAIRS);
+    read(CONTROL, data);
+    check(data == (TRACK_ON | BOTH_PAIRS) && dut.both_pairs,
+          $sformatf("CONTROL both_pairs read %h", data));
+    write(CONTROL, TRACK_ON);
+    read(CONTROL, data);
+    check(data == TRACK_ON && !dut.both_pairs,
+          $sformatf("CONTROL both_pairs cleared, read %h", data));
     check(out_sel == 2'b00 && !inj_gate && !locked, "idle state not stopped");
 
     // Cold start to 8 on the product windows
     cold_start(32, "ratio 8", cycles);
     check(out_sel == 2'b01 && locked, "ratio 8: not released in lock");
-    check(inj_en == 6'b000001, $sformatf("ratio 8: inj_en %b", inj_en));
+    check_routes("ratio 8", ALONE);
     check(!quarter_failed && !cal_failed, "ratio 8: failure flag set");
     ring_error(400, 32, error);
     check(error < 1.0e-5 && error > -1.0e-5, $sformatf("ratio 8: ring off 8 by %.2e", error));
@@ -380,6 +532,7 @@ module ctrl_tb;
     // Cold start to 29/4 with shortened windows
     write(WINDOW, 16'd2);
     cold_start(29, "ratio 29/4", cycles);
+    check_capture("ratio 29/4", 1'b0);
     check_quarter_lock("ratio 29/4");
     check(releases == 1, $sformatf("ratio 29/4: %0d releases", releases));
     read(FALLBACK, fallback_codes);
@@ -392,7 +545,10 @@ module ctrl_tb;
     error = ring_hz(search_codes[15:10], search_codes[9:0]) / 2.9e9 - 1.0;
     $display("  quarter search leaves the free-running ring off by %.3f %%", 100.0 * error);
     check(error < 1.5e-3 && error > -1.5e-3, $sformatf("ratio 29/4: search off by %.2e", error));
-    check($signed(data) >= 10 && $signed(data) <= 32, $sformatf("ratio 29/4: pull %0d", $signed(data)));
+    error = $signed(data) - expected_pull(search_codes, 1'b0);
+    check(error <= PULL_TOLERANCE && error >= -PULL_TOLERANCE,
+          $sformatf("ratio 29/4: pull %0d, expected %.1f", $signed(data),
+                    expected_pull(search_codes, 1'b0)));
     check_rules("ratio 29/4");
 
     // Cold start to 29/4 with the shortest windows
@@ -405,8 +561,10 @@ module ctrl_tb;
     // The ends of the quarter range
     foreach (quarter_ends[i]) begin
       cold_start(quarter_ends[i], $sformatf("ratio %0d/4", quarter_ends[i]), cycles);
-      check(out_sel == 2'b01 && locked && inj_en == 6'b001001 && !quarter_failed,
+      check(out_sel == 2'b01 && locked && !quarter_failed,
             $sformatf("ratio %0d/4: not released in quarter lock", quarter_ends[i]));
+      check_capture($sformatf("ratio %0d/4", quarter_ends[i]), 1'b0);
+      check_routes($sformatf("ratio %0d/4", quarter_ends[i]), ROUTED);
       ring_error(400, quarter_ends[i], error);
       check(error < 1.0e-5 && error > -1.0e-5,
             $sformatf("ratio %0d/4: ring off by %.2e", quarter_ends[i], error));
@@ -420,7 +578,8 @@ module ctrl_tb;
     $display("ratio write while locked");
     write(RATIO, 16'd32);
     repeat (200) @(posedge ref_clk);
-    check(out_sel == 2'b01 && inj_en == 6'b001001 && locked, "ratio write disturbed the lock");
+    check(out_sel == 2'b01 && locked, "ratio write disturbed the lock");
+    check_routes("ratio write while locked", ROUTED);
     write(RATIO, 16'd29);
 
     // Start injection in each of the four capture points
@@ -429,10 +588,42 @@ module ctrl_tb;
       cold_start(29, $sformatf("capture point %0d", point), cycles);
       check(first_crossing == point, $sformatf("capture point %0d: first crossing %0d", point,
                                                first_crossing));
+      check_capture($sformatf("capture point %0d", point), 1'b0);
       check_quarter_lock($sformatf("capture point %0d", point));
       check_rules($sformatf("capture point %0d", point));
     end
     capture = -1;
+
+    // Both pairs on every pulse through CONTROL bit 4, then switched off and on in lock
+    both_pairs = 1'b1;
+    cold_start(29, "both pairs", cycles);
+    read(CONTROL, data);
+    check(data == (TRACK_ON | BOTH_PAIRS), $sformatf("both pairs: CONTROL read %h", data));
+    read(SEARCH, search_codes);
+    read(PULL, data);
+    $display("  pull %0d, %.1f expected with both pairs and %.1f with one", $signed(data),
+             expected_pull(search_codes, 1'b1), expected_pull(search_codes, 1'b0));
+    error = $signed(data) - expected_pull(search_codes, 1'b1);
+    check(error <= PULL_TOLERANCE && error >= -PULL_TOLERANCE,
+          $sformatf("both pairs: pull %0d, expected %.1f", $signed(data),
+                    expected_pull(search_codes, 1'b1)));
+    check_capture("both pairs", 1'b1);
+    check_quarter_lock("both pairs");
+    check_rules("both pairs");
+    $display("  both_pairs cleared in lock");
+    write(CONTROL, TRACK_ON);
+    both_pairs = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    check_quarter_lock("both pairs cleared");
+    $display("  both_pairs set in lock");
+    write(CONTROL, TRACK_ON | BOTH_PAIRS);
+    both_pairs = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    check_quarter_lock("both pairs set again");
+    check(releases == 1, $sformatf("both pairs: %0d releases", releases));
+    check_rules("both pairs switched in lock");
+    write(CONTROL, TRACK_ON);
+    both_pairs = 1'b0;
 
     // Quarter failure and return to N - 1
     pair_b_dead = 1'b1;
@@ -440,7 +631,7 @@ module ctrl_tb;
     read(FALLBACK, fallback_codes);
     check(out_sel == 2'b01 && locked, "quarter failure: not released in lock");
     check(quarter_failed && !cal_failed, "quarter failure: flags");
-    check(inj_en == 6'b000001, $sformatf("quarter failure: inj_en %b", inj_en));
+    check_routes("quarter failure", ALONE);
     check(band == fallback_codes[15:10], "quarter failure: fallback band not restored");
     ring_error(400, 28, error);
     check(error < 1.0e-5 && error > -1.0e-5, $sformatf("quarter failure: ring off 28/4 by %.2e", error));

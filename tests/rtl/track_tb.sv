@@ -13,6 +13,7 @@ module track_tb;
   localparam real FINE_LSB = 1.3e-4;
   localparam int SETTLE_CYCLES = 60;
   localparam int SETTLE_BAND = 3;
+  localparam int CAPTURE_PULSES = 6;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -34,16 +35,18 @@ module track_tb;
   logic agree;
   logic miss;
   logic [7:0] agree_count;
-  logic [27:0] outputs;
+  logic [29:0] outputs;
 
   int passed = 0;
   int failed = 0;
   int unknown_outputs = 0;
+  int pair_changes = 0;
+  int pair_changes_high = 0;
   bit watching = 1'b0;
 
   track dut (.*);
 
-  assign outputs = {fine, gear, crossing, valid, early, agree, miss, agree_count};
+  assign outputs = {pairs, fine, gear, crossing, valid, early, agree, miss, agree_count};
 
   always #HALF_PERIOD clk = !clk;
 
@@ -51,8 +54,21 @@ module track_tb;
   always @(negedge clk) begin
     if (watching && $isunknown(outputs)) begin
       unknown_outputs++;
-      $display("unknown output at %0t ps: fine=%b gear=%b crossing=%b valid=%b early=%b agree=%b miss=%b count=%b",
-               $time, fine, gear, crossing, valid, early, agree, miss, agree_count);
+      $display("unknown output at %0t ps: pairs=%b fine=%b gear=%b crossing=%b valid=%b early=%b %s",
+               $time, pairs, fine, gear, crossing, valid, early,
+               $sformatf("agree=%b miss=%b count=%b", agree, miss, agree_count));
+    end
+  end
+
+  // Count route changes, which must all fall while clk is low
+  always @(pairs) begin
+    if (!$isunknown(pairs)) begin
+      pair_changes++;
+      if (clk !== 1'b0) begin
+        pair_changes_high++;
+        if (pair_changes_high <= 5)
+          $display("pairs changed to %b at %0t ps with clk high", pairs, $time);
+      end
     end
   end
 
@@ -131,6 +147,42 @@ module track_tb;
     end
   endtask
 
+
+  // Pairs that the pulse meeting crossing c must fire once the prediction holds
+  function automatic logic [1:0] routed(input int c);
+    routed = c % 2 ? 2'b10 : 2'b01;
+  endfunction
+
+  // Run a locked sequence at ratio n from crossing first and check the pairs of every pulse.
+  // The pairs shown after strobe k fire the next pulse, which meets crossing first + (k + 1) n.
+  task automatic run_routes(input int n, input int first, input int cycles, input bit both,
+                            input string name);
+    int next_crossing;
+    logic [1:0] expected_pairs;
+    logic [1:0] previous_pairs;
+    $display("%s: ratio %0d from crossing %0d, both_pairs %b", name, n, first, both);
+    set_ratio(n);
+    both_pairs = both;
+    enable = 1'b0;
+    strobe(90 * first);
+    check(pairs == {n[0], 1'b1}, $sformatf("%s: pairs %b while disabled", name, pairs));
+    enable = 1'b1;
+    previous_pairs = pairs;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      strobe(90 * (first + cycle * n) + (cycle % 2 ? -OFFSET : OFFSET));
+      next_crossing = (first + (cycle + 1) * n) % 4;
+      if (n % 2 == 0) expected_pairs = 2'b01;
+      else if (both || cycle < CAPTURE_PULSES - 1) expected_pairs = 2'b11;
+      else expected_pairs = routed(next_crossing);
+      check(pairs == expected_pairs, $sformatf("%s: cycle %0d pairs %b, expected %b (crossing %0d)",
+                                               name, cycle, pairs, expected_pairs, next_crossing));
+      if (n % 2 && !both && cycle >= CAPTURE_PULSES)
+        check(pairs != previous_pairs,
+              $sformatf("%s: cycle %0d kept pairs %b", name, cycle, pairs));
+      previous_pairs = pairs;
+    end
+    both_pairs = 1'b0;
+  endtask
 
   // Run a behavioural ring at 29/4 whose free-running code is target and
   // whose edge error x (ps, positive early) follows x <- (1 - beta)(x + drift)
@@ -375,6 +427,61 @@ module track_tb;
     check(valid && !miss && agree, "prediction lost after the invalid snapshot");
     set_gain(7, 7);
 
+    // Capture on both pairs, then one pair a pulse
+    for (int c = 0; c < 4; c++) begin
+      run_routes(29, c, 16, 1'b0, $sformatf("route 29/4 crossing %0d", c));
+      run_routes(39, c, 16, 1'b0, $sformatf("route 39/4 crossing %0d", c));
+    end
+
+    // Keep both pairs on every pulse when asked
+    run_routes(29, 0, 16, 1'b1, "both pairs 29/4");
+    run_routes(39, 3, 16, 1'b1, "both pairs 39/4");
+
+    // Keep pair A alone at the fallback ratios
+    run_routes(28, 0, 12, 1'b0, "fallback 28/4");
+    run_routes(30, 0, 12, 1'b0, "fallback 30/4");
+    run_routes(30, 1, 12, 1'b0, "fallback 30/4 on B crossings");
+
+    // Return to both pairs after a skipped crossing, then route again
+    $display("route after a skipped crossing");
+    run_routes(29, 0, 10, 1'b0, "route before the skip");
+    strobe(90 * (1 + 10 * 29) + OFFSET);
+    check(valid && !agree && pairs == 2'b11, $sformatf("skip left pairs %b", pairs));
+    for (int cycle = 1; cycle < 8; cycle++) begin
+      strobe(90 * (1 + (10 + cycle) * 29) + OFFSET);
+      check(pairs == (cycle < CAPTURE_PULSES - 1 ? 2'b11 : routed((1 + (11 + cycle) * 29) % 4)),
+            $sformatf("cycle %0d after the skip pairs %b", cycle, pairs));
+    end
+
+    // Return to both pairs after an invalid snapshot, then route again
+    $display("route after an invalid snapshot");
+    run_routes(29, 2, 10, 1'b0, "route before the invalid snapshot");
+    strobe(90 * (2 + 10 * 29) + 45);
+    check(!valid && miss && pairs == 2'b11, $sformatf("invalid snapshot left pairs %b", pairs));
+    for (int cycle = 1; cycle < 8; cycle++) begin
+      strobe(90 * (2 + (10 + cycle) * 29) + OFFSET);
+      check(pairs == (cycle < CAPTURE_PULSES - 1 ? 2'b11 : routed((2 + (11 + cycle) * 29) % 4)),
+            $sformatf("cycle %0d after the invalid snapshot pairs %b", cycle, pairs));
+    end
+
+    // Follow both_pairs at once in either direction while routed
+    $display("both_pairs set and cleared while routed");
+    run_routes(29, 1, 10, 1'b0, "route before both_pairs");
+    both_pairs = 1'b1;
+    strobe(90 * (1 + 10 * 29) + OFFSET);
+    check(pairs == 2'b11, $sformatf("both_pairs set left pairs %b", pairs));
+    both_pairs = 1'b0;
+    strobe(90 * (1 + 11 * 29) + OFFSET);
+    check(pairs == routed((1 + 12 * 29) % 4), $sformatf("both_pairs cleared left pairs %b", pairs));
+
+    // Fall back to both pairs when tracking is disabled
+    enable = 1'b0;
+    strobe(90 * (1 + 12 * 29) + OFFSET);
+    check(pairs == 2'b11, $sformatf("disable left pairs %b", pairs));
+
+    $display("pairs changed %0d times, %0d with clk high", pair_changes, pair_changes_high);
+    check(pair_changes >= 100, $sformatf("only %0d route changes seen", pair_changes));
+    check(pair_changes_high == 0, $sformatf("%0d route changes with clk high", pair_changes_high));
     check(unknown_outputs == 0, "unknown outputs seen");
     $display("reset_unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
