@@ -23,6 +23,7 @@ WINDOW = 0x4
 PRESET = 0x8
 START = 0x3
 PRESET_NOW = 0x6
+BOTH_PAIRS = 0x10
 
 # The ring phase is an integral of a rate that changes only at the pulse and strobe
 # breakpoints, so these runs take a step ceiling far above the model bench's 3 ps. It stays
@@ -39,8 +40,18 @@ QUARTER_CYCLES = {2: 7800, 3: 4200}
 MIN_PULSE = 0.40
 LOCK_PPM = 20.0
 LOCK_WINDOW = 40
-QUARTER_FLAGS = (1, 1)
-FALLBACK_FLAGS = (0, 1)
+
+# Injection forms, as the pairs (A, B) that a pulse reaches
+ROUTED = "one pair a pulse"
+BOTH = "both pairs"
+ALONE = "pair A alone"
+
+# Supply sensitivity (%/%) that moves the ring beyond the quarter lock range on a 1 % step
+SUPPLY_LOSS_GAIN = 2.5
+
+# Routing needs four agreeing snapshots after the one that seeds the prediction, so a quarter
+# injection starts with at least five pulses on both pairs.
+CAPTURE_PULSES = 5
 
 
 def scaled_table(table, scale):
@@ -234,7 +245,7 @@ def run_case(sim, case, library=None, max_step=MAX_STEP):
            "output_select": True, "max_step": max_step, "raw": True}
     if library is not None:
         run["library"] = library
-    for key in ("gaps", "supply", "drift"):
+    for key in ("gaps", "supply", "drift", "step", "offsets"):
         if case.get(key) is not None:
             run[key] = case[key]
     ring, ref_edges, data = deck.run_loop(sim, table, run)
@@ -373,15 +384,15 @@ def check_stop_after_loss(waves, record, origin, what):
     return True
 
 
-def check_lock(waves, record, ratio, quarter=None):
-    """Released in lock at the end, mode flags right, frequency within the lock limit."""
+def check_lock(waves, record, table, ratio, form=None):
+    """Released in lock at the end, the routing form over the last window, frequency within
+    the lock limit."""
     end = waves.stop
-    quarter = ratio % 2 == 1 if quarter is None else quarter
+    form = (ROUTED if ratio % 2 else ALONE) if form is None else form
     record.check(waves.flag("v(sel0)", end) and waves.flag("v(locked)", end),
                  "not released in lock at the end")
-    modes = (int(waves.flag("v(en3)", end)), int(waves.flag("v(en0)", end)))
-    wanted = QUARTER_FLAGS if quarter else FALLBACK_FLAGS
-    record.check(modes == wanted, f"inj_en pairs 3 and 0 at {modes}, {wanted} expected")
+    last = cycle_of(waves.ref_edges[-1])
+    check_form(waves, record, table, form, last + 1 - LOCK_WINDOW, last + 1, "last window")
     record.check(not waves.flag("v(cal_failed)", end), "cal_failed set")
     error = frequency_error(waves, ratio)
     print(f"  {record.name}: ring {error:+.2f} ppm against {ratio}/4 over the last "
@@ -393,10 +404,114 @@ def check_never(waves, record, probe, what):
     record.check(not np.any(waves.data[probe] > 0.5), what)
 
 
+def pulses(waves, table):
+    """The pairs that every gated pulse reached and the crossing read at its decision.
+
+    Returns the reference cycles of the gated pulses, the pairs (en0, en3) at each pulse's
+    centre, whether they held over the whole pulse, and the crossing.
+    """
+    centre = waves.ref_edges + table["timing"]["pulse_centre"]
+    half = deck.pulse_width(table) / 2 + deck.PULSE_EDGE
+    decision = centre + table["timing"]["decision"]
+    inside = decision < waves.stop
+    centre, decision = centre[inside], decision[inside]
+    gated = waves.flag("v(gate)", centre)
+    centre, decision = centre[gated], decision[gated]
+    pairs = np.stack([waves.flag("v(en0)", centre), waves.flag("v(en3)", centre)], axis=1)
+    held = np.ones(centre.size, dtype=bool)
+    for offset in (-half, half):
+        held &= np.all(np.stack([waves.flag("v(en0)", centre + offset),
+                                 waves.flag("v(en3)", centre + offset)], axis=1) == pairs,
+                       axis=1)
+    crossings = np.asarray([crossing_at(phase) for phase in waves.at("v(ph)", decision)],
+                           dtype=int)
+    cycles = np.asarray([cycle_of(when) for when in centre], dtype=int)
+    return cycles, pairs, held, crossings
+
+
+def pair_names(pairs):
+    return ["AB" if a and b else "A" if a else "B" if b else "none" for a, b in pairs]
+
+
+def form_misses(pairs, crossings, form):
+    """Indices of the pulses that break a routing form.
+
+    One pair a pulse must alternate and reach the pair of the crossing met (A for 0 and 2, B
+    for 1 and 3).
+    """
+    a, b = pairs[:, 0], pairs[:, 1]
+    if form == BOTH:
+        return np.flatnonzero(~(a & b))
+    if form == ALONE:
+        return np.flatnonzero(~(a & ~b))
+    single = a != b
+    named = b == (crossings % 2 == 1)
+    alternating = np.concatenate(([True], np.any(pairs[1:] != pairs[:-1], axis=1)))
+    return np.flatnonzero(~(single & named & alternating))
+
+
+def check_form(waves, record, table, form, begin, end, what):
+    """Every gated pulse from cycle begin to end in one routing form."""
+    cycles, pairs, _, crossings = pulses(waves, table)
+    inside = (cycles >= begin) & (cycles < end)
+    misses = form_misses(pairs[inside], crossings[inside], form)
+    names = pair_names(pairs[inside])
+    listed = ", ".join(f"{cycles[inside][n]} {names[n]} at {crossings[inside][n]}"
+                       for n in misses[:4])
+    record.check(inside.sum() > 0 and misses.size == 0,
+                 f"{what}: {misses.size} of {inside.sum()} pulses not {form} ({listed})")
+
+
+def check_enable_edges(waves, record, table):
+    """en0 and en3 change only while ref is low, and every pulse meets one steady pair set.
+
+    The reference is high for the first half of each of its cycles and low through gaps. Each
+    change is read at the first time point of the new level, which is no earlier than the
+    change itself. en0 rises at reset in every run, so a run without a change has lost its
+    probe.
+    """
+    changes = np.sort(np.concatenate([waves.rises(probe) for probe in ("v(en0)", "v(en3)")]
+                                     + [waves.falls(probe) for probe in ("v(en0)", "v(en3)")]))
+    last = np.searchsorted(waves.ref_edges, changes, side="right") - 1
+    high = (last >= 0) & (changes - waves.ref_edges[np.maximum(last, 0)] < PERIOD / 2)
+    late = [f"{when * 1e9:.3f} ns" for when in changes[high][:4]]
+    record.check(changes.size > 0 and not np.any(high),
+                 f"{np.count_nonzero(high)} of {changes.size} enable changes with ref high "
+                 f"({', '.join(late)})")
+    cycles, _, held, _ = pulses(waves, table)
+    record.check(bool(np.all(held)), f"enables changed inside the pulses of cycles "
+                                     f"{[int(cycle) for cycle in cycles[~held][:4]]}")
+
+
+def check_capture_routes(waves, record, table, both=False):
+    """Capture on both pairs from the first gated pulse, then one pair a pulse to the end."""
+    cycles, pairs, _, crossings = pulses(waves, table)
+    names = pair_names(pairs)
+    leading = next((n for n, name in enumerate(names) if name != "AB"), len(names))
+    print(f"  {record.name}: {leading} pulses on both pairs from cycle {cycles[0]}, then "
+          f"{' '.join(names[leading:leading + 8])}", flush=True)
+    if both:
+        last = min(leading, len(names) - 1)
+        record.check(leading == len(names),
+                     f"pulse of cycle {cycles[last]} on {names[last]}, not on both pairs")
+        return
+    record.check(CAPTURE_PULSES <= leading < len(names),
+                 f"{leading} of {len(names)} pulses on both pairs before the routing began")
+    if leading < len(names):
+        misses = form_misses(pairs[leading:], crossings[leading:], ROUTED)
+        first = [f"{cycles[leading + n]} {names[leading + n]} at {crossings[leading + n]}"
+                 for n in misses[:4]]
+        record.check(misses.size == 0, f"{misses.size} pulses not {ROUTED} after the routing "
+                                       f"began ({', '.join(first)})")
+
+
 def fallback_band(waves):
-    """Band in use when the fallback lock first held, or None."""
+    """Band in use when the fallback lock first held, or None.
+
+    Pair B is never enabled in fallback, where in quarter lock it is on every other cycle.
+    """
     for when in waves.rises("v(locked)"):
-        if not waves.flag("v(en3)", when):
+        if not np.any(waves.flag("v(en3)", when - PERIOD * np.arange(4))):
             return waves.code("band", when)
     return None
 
@@ -426,10 +541,12 @@ def capture_case(table, point):
               f"{phase % 1:.3f}", flush=True)
         record.check(crossing_at(phase) == point,
                      f"injection began at crossing {crossing_at(phase)}")
-        check_lock(waves, record, ratio)
+        check_capture_routes(waves, record, table)
+        check_lock(waves, record, table, ratio)
         check_releases(waves, record, preset=True)
         check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
     return {"name": f"capture_{point}", "table": table, "cycles": 450, "writes": writes,
@@ -441,7 +558,7 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
     writes = writes_for([(RATIO, ratio), (WINDOW, windows), (CONTROL, START)])
 
     def check(waves, record):
-        check_lock(waves, record, ratio)
+        check_lock(waves, record, table, ratio)
         check_releases(waves, record)
         fallback = fallback_band(waves)
         quarter = waves.code("band", waves.stop)
@@ -451,6 +568,7 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
                      f"fallback band {fallback} and quarter band {quarter}")
         check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
     return {"name": f"cold_{ratio}", "table": table, "cycles": QUARTER_CYCLES[windows],
@@ -461,26 +579,40 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
 def quarter_failure_case(table):
     ratio = 29
 
-    # Pair A alone still holds 29/4 in the model, because the fine tracking keeps the
-    # frequency and every other pulse meets an A crossing, so the quarter pulses are
-    # taken out altogether instead.
-    dead = scaled_response(table, 0.0, keys=("response_ab",))
+    # The samplers of pairs 2 and 4 are offset by 0.7 of the swing, so each misreads the B
+    # crossing 30 degrees from its own zero and reads both A crossings, 60 degrees away, right.
+    # No quarter sequence of snapshots can then agree, while fallback decodes as before.
+    # Taking out the quarter injection alone no longer fails quarter lock, because the free
+    # ring follows the prediction long enough for the routed pulses on one pair to hold it.
+    offsets = [0.0] * 6
+    offsets[2] = offsets[4] = 0.7 * table["swing"]
     writes = writes_for([(RATIO, ratio), (WINDOW, SHORT_WINDOWS), (CONTROL, START)])
 
     def check(waves, record):
         end = waves.stop
         record.check(waves.flag("v(quarter_failed)", end), "quarter_failed not set")
-        check_lock(waves, record, ratio - 1, quarter=False)
+        check_lock(waves, record, table, ratio - 1)
         check_releases(waves, record)
         fallback = fallback_band(waves)
         record.check(fallback == waves.code("band", end),
                      f"band {waves.code('band', end)} at the end, fallback band {fallback}")
+        failed = waves.rises("v(quarter_failed)")
+        gates = waves.rises("v(gate)")
+        if failed.size and gates.size >= 2:
+            check_form(waves, record, table, BOTH, cycle_of(gates[1]), cycle_of(failed[0]),
+                       "quarter attempt")
+            check_form(waves, record, table, ALONE, cycle_of(failed[0]) + 1, cycle_of(end) + 1,
+                       "after the quarter failure")
+        record.check(failed.size == 1 and gates.size == 3,
+                     f"{failed.size} quarter failures and {gates.size} gate rises, 1 and 3 "
+                     "expected")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio - 1)
 
-    return {"name": "quarter_failure", "table": dead, "cycles": 5300, "writes": writes,
-            "phase0": 0.3, "check": check,
-            "about": "cold start to 29/4 with no quarter injection, return to 28/4"}
+    return {"name": "quarter_failure", "table": table, "cycles": 5300, "writes": writes,
+            "phase0": 0.3, "offsets": offsets, "check": check,
+            "about": "cold start to 29/4 with the B crossings misread, return to 28/4"}
 
 
 def reference_loss_case(table):
@@ -516,8 +648,9 @@ def reference_loss_case(table):
         record.check(bool(rises) and bool(stops) and stops[0] < rises[0] - 1e-9,
                      "injection back before the output stopped")
         record.check(not waves.flag("v(ref_lost)", waves.stop), "loss still flagged")
-        check_lock(waves, record, ratio)
+        check_lock(waves, record, table, ratio)
         check_releases(waves, record, expected=2, preset=True)
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
     return {"name": "reference_loss", "table": table, "cycles": 2500, "writes": writes,
@@ -546,6 +679,7 @@ def short_gap_case(table):
         # sequence starts again, which the reference loss and supply cases follow to relock.
         check_stop_after_loss(waves, record, gap, "gap")
         check_releases(waves, record, preset=True)
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
     return {"name": "short_gap", "table": table, "cycles": 750, "writes": writes,
@@ -574,8 +708,9 @@ def slow_ring_case(table):
               flush=True)
         record.check(lowest <= 1.65e9, f"search never met 1.6 GHz ({lowest / 1e9:.3f} GHz)")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
-        check_lock(waves, record, ratio)
+        check_lock(waves, record, table, ratio)
         check_releases(waves, record)
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
     return {"name": "slow_ring", "table": slow, "cycles": 15500, "writes": writes,
@@ -583,27 +718,42 @@ def slow_ring_case(table):
             "about": f"cold start to 24/4 on the product windows, ring scaled by {scale:.3f}"}
 
 
-def supply_step_case(table):
+def supply_step_case(table, gain=None):
+    """A 1 % supply step in quarter lock, at the measured supply sensitivity or at a given one.
+
+    Lock may hold through the step at the measured sensitivity, or end in the lost-lock exit,
+    and both are correct. A sensitivity given above the lock range must end in the exit.
+    """
     ratio = 29
     codes = codes_for(table, ratio / 4 * deck.REF_HZ)
     writes = preset_writes(ratio, codes, SHORT_WINDOWS)
     step = 500
     at = edge_time(step) + 0.5 * PERIOD
     vdd = table["vdd"]
+    stepped = table if gain is None else dict(table, supply_gain=gain)
 
     def check(waves, record):
         record.check(waves.flag("v(locked)", at), "not locked before the step")
         lost = check_stop_after_loss(waves, record, step, "step")
-        record.check(lost, "lock not lost after the step")
+        if gain is not None:
+            record.check(lost, "lock not lost after the step")
+        if not lost:
+            print(f"  {record.name}: lock held through the step", flush=True)
+            after = waves.time > at
+            record.check(bool(np.all(waves.select()[after])), "output stopped after the step")
         failed = waves.flag("v(quarter_failed)", waves.stop)
-        check_lock(waves, record, ratio - 1 if failed else ratio, quarter=not failed)
-        check_releases(waves, record, expected=2, preset=True)
+        check_lock(waves, record, table, ratio - 1 if failed else ratio)
+        check_releases(waves, record, expected=2 if lost else 1, preset=True)
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio)
 
-    return {"name": "supply_step", "table": table, "cycles": 4700, "writes": writes,
+    sensitivity = stepped["supply_gain"]
+    return {"name": "supply_step" if gain is None else "supply_step_loss", "table": stepped,
+            "cycles": 4700, "writes": writes,
             "phase0": 0.0, "supply": [(0.0, vdd), (at, vdd), (at + 1e-9, 1.01 * vdd)],
-            "check": check, "about": "preset at 29/4, supply up 1 % in lock"}
+            "check": check,
+            "about": f"preset at 29/4, supply up 1 % in lock at {sensitivity:.2f} %/%"}
 
 
 def slipping_case(table):
@@ -620,6 +770,7 @@ def slipping_case(table):
         print(f"  {record.name}: ring {error:+.3%} off 29/4 (model)", flush=True)
         record.check(abs(error) >= 1e-3, f"ring does not slip ({error:+.3%})")
         check_never(waves, record, "v(cal_failed)", "cal_failed set")
+        check_enable_edges(waves, record, table)
 
     return {"name": "slipping", "table": weak, "cycles": 900, "writes": writes,
             "phase0": 0.0, "drift": [(0.0, drift)], "check": check,
@@ -633,7 +784,8 @@ def ratio_case(table):
 
     def check(waves, record):
         check_never(waves, record, "v(en3)", "a quarter ratio was taken")
-        check_lock(waves, record, 32)
+        check_lock(waves, record, table, 32)
+        check_enable_edges(waves, record, table)
         check_no_runt(waves, record, 32)
 
     return {"name": "ratio_range", "table": table, "cycles": 450, "writes": writes,
@@ -650,10 +802,71 @@ def calibration_failure_case(table):
         check_never(waves, record, "v(sel0)", "output released")
         check_never(waves, record, "v(gate)", "injection enabled")
         check_never(waves, record, "v(locked)", "lock reported")
+        check_enable_edges(waves, record, table)
 
     return {"name": "calibration_failure", "table": slow, "cycles": 600, "writes": writes,
             "phase0": 0.0, "check": check,
             "about": "cold start to 8 with the ring at 0.3 of its speed"}
+
+
+def both_pairs_case(table):
+    ratio = 29
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, SHORT_WINDOWS, control=PRESET_NOW | BOTH_PAIRS)
+    phase0 = preset_phase0(table, preset_cycle(writes), *codes, 0.25 + 0.06)
+
+    def check(waves, record):
+        check_capture_routes(waves, record, table, both=True)
+        check_lock(waves, record, table, ratio, form=BOTH)
+        check_releases(waves, record, preset=True)
+        check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
+        check_enable_edges(waves, record, table)
+        check_no_runt(waves, record, ratio)
+
+    return {"name": "both_pairs", "table": table, "cycles": 450, "writes": writes,
+            "phase0": phase0, "check": check,
+            "about": "preset at 29/4 with both_pairs set, injection begins at crossing 1"}
+
+
+def broken_prediction_case(table):
+    ratio = 29
+    codes = codes_for(table, ratio / 4 * deck.REF_HZ)
+    writes = preset_writes(ratio, codes, SHORT_WINDOWS)
+    phase0 = preset_phase0(table, preset_cycle(writes), *codes, 0.5 + 0.06)
+
+    # A reference step of a quarter ring cycle moves every later pulse to the next crossing.
+    step = 400
+    size = 1 / (ratio * deck.REF_HZ)
+
+    def check(waves, record):
+        record.check(waves.flag("v(locked)", edge_time(step - 1))
+                     and waves.flag("v(sel0)", edge_time(step - 1)),
+                     "not released in lock before the step")
+        check_form(waves, record, table, ROUTED, step - LOCK_WINDOW, step, "before the step")
+        cycles, pairs, _, crossings = pulses(waves, table)
+        names = pair_names(pairs)
+        broken = [n for n in range(1, cycles.size) if cycles[n] >= step
+                  and cycles[n] == cycles[n - 1] + 1
+                  and crossings[n] != (crossings[n - 1] + ratio) % 4]
+        if record.check(bool(broken), "no snapshot after the step broke the prediction"):
+            first = broken[0]
+            print(f"  {record.name}: crossing {crossings[first]} at cycle {cycles[first]} "
+                  f"after {crossings[first - 1]}, then "
+                  f"{' '.join(names[first + 1:first + 8])}", flush=True)
+            record.check(first + 1 < cycles.size and cycles[first + 1] == cycles[first] + 1
+                         and names[first + 1] == "AB",
+                         f"pulse after the broken prediction at cycle {cycles[first]} on "
+                         f"{names[first + 1] if first + 1 < len(names) else 'none'}")
+            record.check("B" not in names[first + 1:],
+                         "pair B alone fired after the broken prediction")
+        lost = check_stop_after_loss(waves, record, step, "step")
+        record.check(lost, "lock not lost after the step")
+        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
+        check_enable_edges(waves, record, table)
+
+    return {"name": "broken_prediction", "table": table, "cycles": step + 30, "writes": writes,
+            "phase0": phase0, "step": (step, size), "check": check,
+            "about": "preset at 29/4, reference stepped a quarter ring cycle in lock"}
 
 
 def all_cases(table):
@@ -665,8 +878,10 @@ def all_cases(table):
     cases = [capture_case(table, point) for point in range(4)]
     cases += [slow_ring_case(table), quarter_case(table, 25, 0.1, windows=2),
               quarter_failure_case(table), supply_step_case(table),
+              supply_step_case(table, gain=SUPPLY_LOSS_GAIN),
               quarter_case(table, 29, 0.6), quarter_case(table, 39, 0.35),
               reference_loss_case(table)]
     cases += [slipping_case(table), short_gap_case(table), ratio_case(table),
-              calibration_failure_case(table)]
+              calibration_failure_case(table), both_pairs_case(table),
+              broken_prediction_case(table)]
     return cases

@@ -213,6 +213,118 @@ def test_cold_starts_use_the_short_windows_where_they_can():
         windows[case["name"]] = written[-1] if written else 0
     assert windows["slow_ring"] == 0
     assert windows["cold_25"] == 2
-    for name in ("cold_29", "cold_39", "quarter_failure", "supply_step",
-                 "reference_loss"):
+    for name in ("cold_29", "cold_39", "quarter_failure", "supply_step", "supply_step_loss",
+                 "reference_loss", "both_pairs", "broken_prediction"):
         assert windows[name] == 3
+
+
+def route_waves(routes, change_at=0.5 * PERIOD + 10e-12, cycles=12):
+    """Waves of a ring at 29/4 whose crossing steps by one a cycle from 0, with the gate on and
+    the enables of cycle k set change_at after edge k - 1 (the first cycle's from the start).
+
+    routes: (en0, en3) of every cycle.
+    """
+    table = model_table()
+    edges = deck.START + PERIOD * np.arange(cycles)
+    decision = table["timing"]["pulse_centre"] + table["timing"]["decision"]
+    time_points = np.arange(0.0, edges[-1] + PERIOD, 5e-12)
+    phase = 2.9e9 * (time_points - deck.START - decision) + 10.0
+    levels = {"v(en0)": np.zeros(time_points.size), "v(en3)": np.zeros(time_points.size)}
+    for cycle, route in enumerate(routes):
+        begin = 0.0 if cycle == 0 else edges[cycle - 1] + change_at
+        for probe, level in zip(("v(en0)", "v(en3)"), route):
+            levels[probe][time_points >= begin] = level
+    data = {"time": time_points, "v(ph)": phase, "v(gate)": np.ones(time_points.size), **levels}
+    return logic_cases.Waves(data, None, edges), table
+
+
+ROUTED = [(1, 0), (0, 1)] * 6
+
+
+def test_pulses_read_the_pairs_and_crossings_of_every_pulse():
+    waves, table = route_waves(ROUTED)
+    cycles, pairs, held, crossings = logic_cases.pulses(waves, table)
+    assert list(cycles) == list(range(12))
+    assert [tuple(int(level) for level in pair) for pair in pairs] == ROUTED
+    assert list(crossings) == [0, 1, 2, 3] * 3
+    assert np.all(held)
+
+
+def test_routed_form_needs_one_alternating_pair_named_by_the_crossing():
+    crossings = np.array([0, 1, 2, 3, 0, 1])
+    routed = np.array(ROUTED[:6], dtype=bool)
+    assert logic_cases.form_misses(routed, crossings, logic_cases.ROUTED).size == 0
+
+    # swapped pairs, a repeat and both pairs each break it
+    assert list(logic_cases.form_misses(routed[:, ::-1], crossings, logic_cases.ROUTED)) \
+        == list(range(6))
+    repeated = routed.copy()
+    repeated[3] = (True, False)
+    assert list(logic_cases.form_misses(repeated, crossings, logic_cases.ROUTED)) == [3, 4]
+    both = routed.copy()
+    both[4] = (True, True)
+    assert list(logic_cases.form_misses(both, crossings, logic_cases.ROUTED)) == [4]
+
+
+def test_both_and_alone_forms():
+    crossings = np.array([0, 1, 2, 3])
+    pairs = np.array([(1, 1), (1, 1), (1, 0), (0, 1)], dtype=bool)
+    assert list(logic_cases.form_misses(pairs, crossings, logic_cases.BOTH)) == [2, 3]
+    assert list(logic_cases.form_misses(pairs, crossings, logic_cases.ALONE)) == [0, 1, 3]
+
+
+def test_enable_edges_pass_only_while_ref_is_low():
+    waves, table = route_waves(ROUTED)
+    record = logic_cases.Record("low")
+    logic_cases.check_enable_edges(waves, record, table)
+    assert record.missed == [] and record.passed == 2
+
+    # a change just after the edge, before the pulse, is caught by the reference level alone
+    waves, table = route_waves(ROUTED, change_at=PERIOD + 10e-12)
+    record = logic_cases.Record("high")
+    logic_cases.check_enable_edges(waves, record, table)
+    assert len(record.missed) == 1 and "with ref high" in record.missed[0]
+
+    # a change inside the pulse cuts it
+    waves, table = route_waves(ROUTED, change_at=PERIOD + table["timing"]["pulse_centre"])
+    record = logic_cases.Record("cut")
+    logic_cases.check_enable_edges(waves, record, table)
+    assert len(record.missed) == 2 and "inside the pulses" in record.missed[1]
+
+
+def test_enable_edges_fail_without_any_change():
+    waves, table = route_waves([(0, 0)] * 12)
+    record = logic_cases.Record("none")
+    logic_cases.check_enable_edges(waves, record, table)
+    assert len(record.missed) == 1 and "0 of 0" in record.missed[0]
+
+
+def test_capture_routes_count_the_pulses_on_both_pairs():
+    routes = [(1, 1)] * 6 + ROUTED[:6]
+    waves, table = route_waves(routes)
+    record = logic_cases.Record("capture")
+    logic_cases.check_capture_routes(waves, record, table)
+    assert record.missed == []
+
+    # too short a capture, and a pulse on the wrong pair after it
+    short = [(1, 1)] * 4 + [(1, 0), (0, 1)] * 4
+    wrong = [(1, 1)] * 6 + [(1, 0), (0, 1), (1, 0), (1, 0), (1, 0), (0, 1)]
+    for routes, count in ((short, 1), (wrong, 1)):
+        waves, table = route_waves(routes)
+        record = logic_cases.Record("capture")
+        logic_cases.check_capture_routes(waves, record, table)
+        assert len(record.missed) == count
+    waves, table = route_waves(routes)
+    record = logic_cases.Record("both")
+    logic_cases.check_capture_routes(waves, record, table, both=True)
+    assert len(record.missed) == 1
+
+
+def test_fallback_band_skips_a_quarter_lock_on_a_cycle_of_pair_a():
+    waves, _ = route_waves(ROUTED)
+    locked = (waves.time > deck.START + 8.5 * PERIOD).astype(float)
+    waves.data.update({"v(locked)": locked, "v(band)": np.full(waves.time.size, 15.0)})
+    assert logic_cases.fallback_band(waves) is None
+    waves, _ = route_waves([(1, 0)] * 12)
+    waves.data.update({"v(locked)": locked, "v(band)": np.full(waves.time.size, 16.0)})
+    assert logic_cases.fallback_band(waves) == 16

@@ -71,6 +71,7 @@ sequencer's states, the band search and the windows are described in rtl/registe
 | | | 1 | track | read/write | 1 | Lets the integrator move the fine code. With 0 the code holds while the snapshots are still decoded and checked. |
 | | | 2 | preset | write 1 | 0 | Loads band and fine from PRESET, enables injection for the mode of RATIO and releases the output at once. Reads as 0. |
 | | | 3 | bypass | read/write | 0 | Drives `out_sel` to 2'b10 (reference) whatever the sequencer does. |
+| | | 4 | both_pairs | read/write | 0 | Fires pairs A and B on every quarter pulse. With 0, each pulse goes to the one pair that the predicted crossing names once the prediction holds. |
 | 0x1 | RATIO | 5:0 | ratio | read/write | 32 | N, for an output of N/4 times the reference. |
 | 0x2 | STATUS | 0 | locked | read | 0 | Lock detector holds. |
 | | | 1 | quarter_failed | read | 0 | Quarter lock timed out and the output runs at N - 1. |
