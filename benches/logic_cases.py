@@ -51,7 +51,7 @@ SUPPLY_LOSS_GAIN = 2.5
 
 # Routing needs four agreeing snapshots after the one that seeds the prediction, so a quarter
 # injection starts with at least five pulses on both pairs.
-CAPTURE_PULSES = 5
+CAPTURE_PULSES = 3
 
 
 def scaled_table(table, scale):

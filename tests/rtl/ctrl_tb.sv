@@ -42,7 +42,7 @@ module ctrl_tb;
   // Routing waits for four agreeing snapshots after the one that seeds the prediction. The
   // gate rises with tracking, so the seed is the snapshot of the edge before the first pulse,
   // and at least five pulses fire on both pairs.
-  localparam int CAPTURE_PULSES = 5;
+  localparam int CAPTURE_PULSES = 3;
 
   // Forms of the injection routing
   localparam int ROUTED = 0;

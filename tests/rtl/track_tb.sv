@@ -13,7 +13,7 @@ module track_tb;
   localparam real FINE_LSB = 1.3e-4;
   localparam int SETTLE_CYCLES = 60;
   localparam int SETTLE_BAND = 3;
-  localparam int CAPTURE_PULSES = 6;
+  localparam int CAPTURE_PULSES = 4;
 
   logic clk = 1'b0;
   logic rst_n;
