@@ -325,24 +325,27 @@ def whole_loop(sim):
     report_loop(sim, data, band, fine, delay, frequency)
 
 
-def quarter_fit(response):
-    """Series, decision instant, lock region, beta and pull of a quarter phase response.
+def quarter_fit(response, order=4):
+    """Series, decision instant, lock region, beta and pull of a phase response at 29/4, of A and
+    B together (order 4, the series taken in four times the ring phase) or of A alone (order 2).
 
     beta, the pull and the decision margin are read at the middle of the decision bracket and
     at both of its ends, because the pulses fix the flip only to within the bracket.
     """
+    if order not in fit.ORDERS:
+        raise ValueError(f"order {order} is not one of {fit.ORDERS}")
     x, shift, span = response["crossing_ps"], response["shift_ps"], response["span_ps"]
     instant, bracket, misfits = phase_response.decision_instant(x, response["crossed"])
     early, late, height = phase_response.lock_region(x, shift, span)
     period_ps = response["period"] * 1e12
-    series = fit.fourier_fit((-4 * np.asarray(x) / period_ps) % 1.0,
+    series = fit.fourier_fit((-order * np.asarray(x) / period_ps) % 1.0,
                              np.asarray(shift) / period_ps)
 
     def at(where_ps):
-        where = (-4 * where_ps / period_ps) % 1.0
+        where = (-order * where_ps / period_ps) % 1.0
         pull = float(fit.fourier_eval(series, where)) * period_ps
         return {"decision_ps": float(where_ps),
-                "beta": float(-4 * fit.fourier_slope(series, where)),
+                "beta": float(-order * fit.fourier_slope(series, where)),
                 "pull_pct": pull * 1e-12 / REF_PERIOD * 100,
                 "margin_ps": min(where_ps - early, late - where_ps)}
 
@@ -350,7 +353,8 @@ def quarter_fit(response):
                    early_ps=early, late_ps=late, range_pct=height * 1e-12 / REF_PERIOD * 100,
                    strobe_ps=float(np.nanmean(response["strobe_ps"])),
                    ends=[at(bracket[0]), at(bracket[1])])
-    print(f"quarter response: decision {instant:+.2f} ps after the pulse centre "
+    label = "quarter response" if order == 4 else "A alone"
+    print(f"{label}: decision {instant:+.2f} ps after the pulse centre "
           f"(bracket {bracket[0]:+.2f} to {bracket[1]:+.2f} ps), lock region {early:+.2f} to "
           f"{late:+.2f} ps, range {figures['range_pct']:.3f} %", flush=True)
     for name, end in zip(("early", "late"), figures["ends"]):

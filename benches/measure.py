@@ -226,3 +226,79 @@ def supply_sensitivity(f_nom, f_up, vdd_nom, vdd_up):
     if vdd_up == vdd_nom:
         raise ValueError("vdd_up equals vdd_nom")
     return ((f_up - f_nom) / f_nom) / ((vdd_up - vdd_nom) / vdd_nom)
+
+
+def _edge_phase(edges, ref_edges, ratio, pattern):
+    """Phase at every output edge inside whole patterns, the reference period and the ratio."""
+    if int(ratio) != ratio or ratio < 1 or int(pattern) != pattern or pattern < 1:
+        raise ValueError(f"ratio {ratio}/{pattern} is not a ratio of positive integers")
+    ratio, pattern = int(ratio), int(pattern)
+    reference = _edges("ref_edges", ref_edges, minimum=2 * pattern + 1)
+    cycles = reference.size - 1
+    if cycles % pattern:
+        raise ValueError(f"{cycles} reference cycles are not whole patterns of {pattern}")
+
+    # check that the reference edges are evenly spaced
+    index = np.arange(reference.size, dtype=float)
+    reference_period, intercept = np.polyfit(index, reference, 1)
+    if np.max(np.abs(reference - reference_period * index - intercept)) > reference_period / 10:
+        raise ValueError("reference edges are not evenly spaced (an edge missing?)")
+
+    # take the output edges inside the window
+    output = _edges("edges", edges, minimum=2)
+    inside = output[(output >= reference[0]) & (output < reference[-1])]
+    expected = ratio * cycles // pattern
+    if inside.size != expected:
+        raise ValueError(f"{inside.size} output edges in {cycles} reference cycles, {expected} "
+                         f"expected at {ratio}/{pattern}")
+
+    # depart from a line of the ideal period
+    period = reference_period * pattern / ratio
+    index = np.arange(inside.size, dtype=float)
+    departure = inside - inside[0] - index * period
+
+    # remove the drift of the pattern means
+    means = departure.reshape(-1, ratio).mean(axis=1)
+    centres = np.arange(means.size) * ratio + (ratio - 1) / 2
+    slope, intercept = np.polyfit(centres, means, 1)
+    departure -= slope * index + intercept
+
+    # A departure this large is a slipped cycle, not a spur.
+    if np.max(np.abs(departure)) > period / 4:
+        raise ValueError(f"an output edge lies {np.max(np.abs(departure)) * 1e12:.1f} ps off "
+                         "the ideal line (a slipped cycle?)")
+    return -2 * math.pi * departure / period, reference_period, ratio, pattern
+
+
+def edge_phase(edges, ref_edges, ratio, pattern=4):
+    """Output phase in radians at every output edge from the first reference edge up to the
+    last, negative where an edge is late.
+
+    ref_edges must bound two or more whole patterns of pattern reference cycles, over each of
+    which the output makes ratio cycles. The phase is each edge's departure from a line of the
+    ideal period (pattern reference periods over ratio), less a straight line through the
+    pattern means. That removes a slow drift of the output, and leaves anything that repeats
+    every pattern as it is, because its pattern means are equal.
+    """
+    return _edge_phase(edges, ref_edges, ratio, pattern)[0]
+
+
+def edge_spurs(edges, ref_edges, ratio, pattern=4):
+    """Level in dBc of one sideband at every offset m * f_ref / pattern below half the output
+    frequency, keyed by the offset in whole Hz, from the phase at every output edge (edge_phase).
+
+    The level is 20 log10(|X| / K) for the K-point DFT of the phase in radians, so a phase of
+    amplitude a at that offset reads 20 log10(a / 2). The reference offset and its harmonics are
+    among the offsets, and an offset at exactly half the output frequency is left out.
+    """
+    phase, reference_period, ratio, pattern = _edge_phase(edges, ref_edges, ratio, pattern)
+    if ratio < 3:
+        raise ValueError(f"no offset of f_ref/{pattern} lies below half the output frequency "
+                         f"at {ratio}/{pattern}")
+    patterns = phase.size // ratio
+    terms = np.abs(np.fft.fft(phase)) / phase.size
+    levels = {}
+    for m in range(1, (ratio + 1) // 2):
+        offset = int(round(m / (pattern * reference_period)))
+        levels[offset] = 20 * math.log10(max(float(terms[m * patterns]), 1e-15))
+    return levels

@@ -252,60 +252,27 @@ def ring_seeds(sim, band, fine):
     return np.array(found[1:]), found[0], gain
 
 
-def spur_levels(phase, pattern=4):
-    """Sideband levels in dBc at every multiple of f_ref/pattern below f_ref.
-
-    phase: output phase in radians, taken at the same instant of every reference cycle over
-    whole patterns. Between pulses the output keeps its phase, so each value is held over its
-    cycle, and harmonic m of that held wave is the pattern's DFT term weighted by sinc(m/pattern).
-    A straight line through the pattern means is removed first, so a slow drift does not leak
-    into the spur bins. Returns {m: dBc}, the level of one sideband at m*f_ref/pattern.
-    """
-    values = np.asarray(phase, dtype=float)
-    if values.ndim != 1 or not np.all(np.isfinite(values)):
-        raise ValueError("phase must be a list of finite numbers, one a reference cycle")
-    if int(pattern) != pattern or pattern < 2:
-        raise ValueError(f"pattern of {pattern} cycles")
-    pattern = int(pattern)
-    if values.size < 2 * pattern or values.size % pattern:
-        raise ValueError(f"{values.size} cycles are not two or more whole patterns of {pattern}")
-
-    # remove the drift, then fold onto one pattern
-    blocks = values.reshape(-1, pattern)
-    centres = np.arange(blocks.shape[0]) * pattern + (pattern - 1) / 2
-    slope, intercept = np.polyfit(centres, blocks.mean(axis=1), 1)
-    folded = (values - slope * np.arange(values.size) - intercept).reshape(-1, pattern).mean(axis=0)
-
-    # weight each harmonic of the held wave
-    terms = np.fft.fft(folded) / pattern
-    levels = {}
-    for m in range(1, pattern):
-        amplitude = abs(terms[m]) * abs(np.sinc(m / pattern))
-        levels[m] = 20 * math.log10(max(amplitude, 1e-15))
-    return levels
-
-
-# Model in quarter mode at 29/4: settle from lock, then whole four-cycle patterns
+# Model in quarter mode at 29/4: settle from lock, then whole four-cycle patterns. The timing
+# errors begin once capture is over and the pulses are routed, so that the run that reads the
+# crossing met there and the measured run acquire alike.
 RATIO = 29
 PATTERN = 4
 MODEL_SETTLE = 200
 MODEL_WINDOW = 128
+SKEW_START = 40
+SETTLED_CHECK = 8
 
 # The spur runs take a 10 ps step ceiling. At typical, with 2 ps on B's pulses, the 200 MHz
 # spur moved by 0.04 dB against a run at 3 ps.
 MODEL_STEP = 10e-12
 
-def first_gated(table, inject_at):
-    """Index of the first pulse that the injection gate lets through."""
-    first = deck.START + table["timing"]["pulse_centre"]
-    return math.ceil((inject_at - first) / deck.REF_PERIOD)
-
 
 def cycle_errors(count, first, error, crossing):
-    """Timing error of each pulse: error on the cycles where B decides, none where A does.
+    """Timing error of each pulse from pulse first on: error on the cycles where B decides, none
+    where A does.
 
-    The first gated pulse meets crossing (0 A rising, 1 B rising, 2 A falling, 3 B falling),
-    and with N mod 4 = 1 every later pulse meets the next one, so B decides on every other cycle.
+    Pulse first meets crossing (0 A rising, 1 B rising, 2 A falling, 3 B falling), and with
+    N mod 4 = 1 every later pulse meets the next one, so B decides on every other cycle.
     """
     return [error if n >= first and (crossing + n - first) % 2 else 0.0 for n in range(count)]
 
@@ -319,14 +286,25 @@ def decoded_crossings(data, cycles):
     return np.where(valid, crossing, -1)
 
 
+def misrouted_pulses(data, table, cycles, crossings):
+    """Pulses that went to both pairs, and those that went to no pair or to the pair whose
+    crossing they did not meet (A meets crossings 0 and 2, B meets 1 and 3)."""
+    centres = deck.START + table["timing"]["pulse_centre"] + np.asarray(cycles) * deck.REF_PERIOD
+    on_a = np.interp(centres, data["time"], data["v(en0)"]) > 0.5
+    on_b = np.interp(centres, data["time"], data["v(en3)"]) > 0.5
+    wrong = (on_a == on_b) | (on_a != (np.asarray(crossings) % 2 == 0))
+    both = on_a & on_b
+    return int(np.count_nonzero(both)), int(np.count_nonzero(wrong & ~both))
+
+
 def model_spur(sim, table, decision_ps, pull, pulse_error, strobe_error, name):
-    """The model locked at 29/4 with A and B skewed; returns the spur levels.
+    """The model locked at 29/4 with A and B skewed; returns the sideband levels at every
+    output edge of the window, keyed by offset in Hz, and the pull that the settled code gives.
 
     The run starts with a crossing at the decision instant and the fine code that the pull
     there (cycles a pulse) brings to the ratio.
     """
     inject = deck.START + 2 * deck.REF_PERIOD
-    first = first_gated(table, inject)
     cycles = MODEL_SETTLE + MODEL_WINDOW + 2
     free = (RATIO / PATTERN - pull) * REF_HZ
     code = int(round(table["fine"] + (free / table["f0"] - 1) / table["fine_gain"]))
@@ -337,20 +315,22 @@ def model_spur(sim, table, decision_ps, pull, pulse_error, strobe_error, name):
            "fine_init": code, "phase0": deck.phase_zero(table, inject, start),
            "max_step": MODEL_STEP}
 
-    # read the crossing that the first gated pulse meets
-    # The logic starts from code 512 until it loads its initial code, so the start phase does
-    # not fix the crossing. The timing errors only begin after that pulse, so a short run of the
-    # same start meets the same one.
-    _, _, data = deck.run_loop(sim, table, dict(run, name=f"{name}_capture", cycles=first + 4))
-    seen = decoded_crossings(data, [first + 1])[0]
-    if seen < 0:
-        raise BenchError(f"{name}: no valid snapshot on the pulse after the first gated one")
-    crossing = (seen - 1) % 4
+    # read the crossing that the first skewed pulse meets
+    # The ring can slip a crossing while it acquires, so the start phase does not fix it. The
+    # run without errors is the measured run up to that pulse, its pulses written alike.
+    still = [0.0] * (SKEW_START + 3)
+    _, _, data = deck.run_loop(sim, table, dict(run, name=f"{name}_capture", cycles=SKEW_START + 2,
+                                                pulse_offsets=still, strobe_offsets=still))
+    seen = decoded_crossings(data, np.arange(SKEW_START - SETTLED_CHECK, SKEW_START))
+    if np.any(seen < 0) or np.any((np.diff(seen) - 1) % 4):
+        raise BenchError(f"{name}: the crossings before pulse {SKEW_START} do not step once a "
+                         "cycle (" + " ".join(str(value) for value in seen) + ")")
+    crossing = (seen[-1] + 1) % 4
 
     # run with the errors on B's cycles
     run.update(name=name, cycles=cycles,
-               pulse_offsets=cycle_errors(cycles + 1, first, pulse_error, crossing),
-               strobe_offsets=cycle_errors(cycles + 1, first, strobe_error, crossing))
+               pulse_offsets=cycle_errors(cycles + 1, SKEW_START, pulse_error, crossing),
+               strobe_offsets=cycle_errors(cycles + 1, SKEW_START, strobe_error, crossing))
     edges, ref_edges, data = deck.run_loop(sim, table, run)
 
     # check that B decides on the skewed cycles, every snapshot valid
@@ -358,32 +338,47 @@ def model_spur(sim, table, decision_ps, pull, pulse_error, strobe_error, name):
     found = decoded_crossings(data, window)
     if np.any(found < 0):
         raise BenchError(f"{name}: {np.count_nonzero(found < 0)} invalid snapshots in the window")
-    if np.any(found != (crossing + window - first) % 4):
+    if np.any(found != (crossing + window - SKEW_START) % 4):
         raise BenchError(f"{name}: the crossings met do not step B, A, B, A with the skewed "
                          "cycles on B")
 
-    # take the output phase at every reference edge of the window
-    phase = np.interp(ref_edges[window], data["time"], data["v(ph)"])
-    phase = 2 * math.pi * (phase - RATIO / PATTERN * window)
-    levels = spur_levels(phase, PATTERN)
+    # check that every pulse of the window went to the one pair that decides
+    both, wrong = misrouted_pulses(data, table, window, found)
+    if both or wrong:
+        raise BenchError(f"{name}: of {window.size} pulses in the window, {both} went to both "
+                         f"pairs and {wrong} to no pair or the other one")
+
+    # measure at every output edge of the window
+    bounds = ref_edges[MODEL_SETTLE:MODEL_SETTLE + MODEL_WINDOW + 1]
+    try:
+        levels = measure.edge_spurs(edges, bounds, RATIO, PATTERN)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
     error = measure.freq_error_ppm(edges, ref_edges, RATIO, PATTERN, MODEL_WINDOW,
                                    ref_edges[MODEL_SETTLE])
-    print(f"  {name}: fine code {code}, {error:+.3f} ppm, spurs "
-          + ", ".join(f"{m * REF_HZ / PATTERN / 1e6:.0f} MHz {level:.1f} dBc"
-                      for m, level in levels.items())
+
+    # read the pull from the code that the logic settled at
+    settled = float(np.mean(np.interp(bounds, data["time"], data["v(fine)"])))
+    offset = settled - table["fine"]
+    free = table["f0"] * (1 + table["fine_gain"] * offset + table["fine_curve"] * offset**2)
+    pull_pct = -(1 - RATIO / PATTERN * REF_HZ / free) * 100
+    print(f"  {name}: start code {code}, mean code {settled:.2f} in the window (a pull of "
+          f"{pull_pct:+.3f} %), every pulse of the window on one pair, {error:+.3f} ppm, spurs "
+          + ", ".join(f"{offset / 1e6:.0f} MHz {level:.1f} dBc"
+                      for offset, level in levels.items())
           + f", {sim.seconds[name]:.0f} s", flush=True)
-    return levels
+    return levels, pull_pct
 
 
-def response_null(series, period_ps, near, level):
+def response_null(series, period_ps, near, level, order=4):
     """Crossing position (ps after the pulse centre) where the fitted shift rises through level,
-    the one nearest near."""
-    span = period_ps / 4
+    the one nearest near, for a series taken in order times the ring phase."""
+    span = period_ps / order
     grid = near + np.linspace(-span / 2, span / 2, 721)
-    shift = fit.fourier_eval(series, (-4 * grid / period_ps) % 1.0) * period_ps - level
+    shift = fit.fourier_eval(series, (-order * grid / period_ps) % 1.0) * period_ps - level
     index = np.flatnonzero((shift[:-1] < 0) & (shift[1:] >= 0))
     if index.size == 0:
-        raise BenchError(f"the fitted quarter response never rises through {level:+.2f} ps")
+        raise BenchError(f"the fitted response never rises through {level:+.2f} ps")
     zeros = grid[index] - shift[index] * (grid[index + 1] - grid[index]) \
         / (shift[index + 1] - shift[index])
     return float(zeros[np.argmin(np.abs(zeros - near))])
@@ -445,19 +440,117 @@ def quarter_response(sim, band, fine):
     return result
 
 
+# Response of A alone: a coarse run of five pulses and a run of five aimed from it, then, where
+# the decision bracket is still wider than twice the landing accuracy of an aimed pulse, five
+# more pulses inside the bracket (at ff the aimed pulses landed up to 22 ps off and left a bracket
+# of 23 ps)
+ALONE_POINTS = 12
+BRACKET_WIDEST = 6.0
+BRACKET_POINTS = 5
+PULSE_KEYS = ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
+              "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads")
+
+
+def without_first(result):
+    """A phase response less its first pulse."""
+    return dict(result, **{key: result[key][1:] for key in PULSE_KEYS})
+
+
+def alone_response(sim, band, fine):
+    """The phase response of A alone at the 29/4 codes, which every pulse but those of capture
+    meets once the pulses are routed to one pair."""
+    result = phase_response.phase_response(sim, band, fine, phase_response.FALLBACK,
+                                           RATIO / PATTERN * REF_HZ, points=ALONE_POINTS,
+                                           lead=RESPONSE_LEAD)
+
+    # narrow a wide decision bracket
+    try:
+        _, (low, high), _ = phase_response.decision_instant(result["crossing_ps"],
+                                                            result["crossed"])
+    except ValueError as error:
+        raise BenchError(f"A alone: {error}") from error
+    if high - low > BRACKET_WIDEST:
+        print(f"A alone: decision bracket {low:+.2f} to {high:+.2f} ps, {BRACKET_POINTS} more "
+              "pulses inside it", flush=True)
+        # Its first pulse repeats the earlier runs' first pulse exactly, and the fit refuses a
+        # repeated phase, so that pulse is left out.
+        dense = phase_response.phase_response(sim, band, fine, phase_response.FALLBACK,
+                                              1 / result["period"], points=BRACKET_POINTS + 1,
+                                              window=(low, high), earlier=result,
+                                              lead=RESPONSE_LEAD)
+        result = phase_response.merge(result, without_first(dense))
+    phase_response.print_table(result)
+    return result
+
+
+def matched_model_series(series, response, decision_ps, width, order, label):
+    """The model's series matched through its rate form at the decision instant, with the
+    rate form's beta before and after matching."""
+    period = response["period"]
+    where = (-order * decision_ps * 1e-12 / period) % 1.0
+    phases = (-order * np.asarray(response["crossing_ps"]) * 1e-12 / period) % 1.0
+    shifts = np.asarray(response["shift_ps"]) * 1e-12 / period
+    try:
+        matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
+                                               phases, shifts, order=order)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from error
+    plain = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where, order=order)
+    model = fit.rate_form_beta(matched, width, deck.PULSE_EDGE, period, where, order=order)
+    print(f"{label}: the model's rate form gives beta {plain:.3f} before matching and "
+          f"{model:.3f} after (harmonic {harmonic})", flush=True)
+    return matched, model
+
+
+def model_strobe(series, width, period, decision_ps, order):
+    """Strobe time after the pulse centre (s) at which the model's samplers flip for a ring
+    whose undisturbed crossing lies at the measured decision instant.
+
+    The model's ring has taken part of the pulse's shift by the strobe, so its samplers see the
+    crossing earlier or later than the undisturbed ring would. With its strobe at the decision
+    instant itself, the model settled at typical with a pull of 0.06 % against the 0.14 % that
+    A alone gives there on transistors.
+    """
+    crossing = decision_ps * 1e-12
+    where = (-order * crossing / period) % 1.0
+    strobe = crossing
+    for _ in range(60):
+        taken = float(fit.rate_form_shift(series, width, deck.PULSE_EDGE, period, [where],
+                                          order=order, until=strobe)[0]) * period
+        moved = crossing - taken
+        if abs(moved - strobe) < 1e-16:
+            return moved
+        strobe = moved
+    raise BenchError(f"no strobe time flips the model at {decision_ps:+.2f} ps")
+
+
+def response_figures(series, response, figures, order, label):
+    """Null of a fitted response midway up its rising branch, and the decision's offset from it."""
+    period_ps = response["period"] * 1e12
+    level = (float(np.min(response["shift_ps"])) + float(np.max(response["shift_ps"]))) / 2
+    null = response_null(series, period_ps, figures["decision_ps"], level, order)
+    print(f"{label}: null {null:+.2f} ps (shift {level:+.2f} ps), decision "
+          f"{figures['decision_ps']:+.2f} ps, beta {figures['beta']:.3f}, pull "
+          f"{figures['pull_pct']:+.3f} %", flush=True)
+    return null, figures["decision_ps"] - null
+
+
 def spur_bench(sim):
-    """Pulse and ring mismatch on transistors, the quarter response, then the model's spur."""
+    """Pulse and ring mismatch on transistors, the responses of A alone and of A and B together,
+    then the model's spur."""
     band, fine = loop.preset(sim)
 
-    # Run the pulse path, the ring seeds and the quarter response side by side, because none
-    # needs another's result and each is one ngspice run of one thread.
+    # Run the four transistor parts side by side, because none needs another's result, three
+    # at a time of one thread each. The response of A alone takes two runs in turn, so it goes
+    # first, and the short pulse path waits for a free thread.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        pulses = pool.submit(pulse_skews, sim)
+        alone_task = pool.submit(alone_response, sim, band, fine)
         seeds = pool.submit(ring_seeds, sim, band, fine)
         quarter = pool.submit(quarter_response, sim, band, fine)
+        pulses = pool.submit(pulse_skews, sim)
         (skews, nominal_skew, widths), (departures, nominal_departures, gain) = \
             pulses.result(), seeds.result()
-        response = quarter.result()
+        response, alone = quarter.result(), alone_task.result()
 
     # skew of the pulse path under mismatch
     pulse_skew = mismatch_figure(skews)
@@ -468,43 +561,54 @@ def spur_bench(sim):
     pair_figures[0, 0] = 0.0
     pair_skew = float(np.max(pair_figures))
 
-    # quarter response, fitted, and the model's series matched to it at the decision instant
-    series, figures = loop.quarter_fit(response)
-    period = response["period"]
-    period_ps = period * 1e12
-    where = (-4 * figures["decision_ps"] / period_ps) % 1.0
-    pulse_width = float(np.mean(response["width_ps"])) * 1e-12
-    try:
-        matched, harmonic = fit.matched_series(
-            series, pulse_width, deck.PULSE_EDGE, period, where,
-            (-4 * np.asarray(response["crossing_ps"]) / period_ps) % 1.0,
-            np.asarray(response["shift_ps"]) / period_ps)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
-    plain_beta = fit.rate_form_beta(series, pulse_width, deck.PULSE_EDGE, period, where)
-    model_beta = fit.rate_form_beta(matched, pulse_width, deck.PULSE_EDGE, period, where)
-    table = loop.quarter_model(sim, band, fine, 1 / period, gain, 0.0, response, matched, figures)
+    # fit both responses
+    series_a, figures_a = loop.quarter_fit(alone, order=2)
+    series_ab, figures_ab = loop.quarter_fit(response)
+    null_a, offset_a = response_figures(series_a, alone, figures_a, 2, "A alone")
+    null_ab, offset_ab = response_figures(series_ab, response, figures_ab, 4, "quarter response")
 
-    # place the null midway up the rising branch
-    level = (float(np.min(response["shift_ps"])) + float(np.max(response["shift_ps"]))) / 2
-    null = response_null(series, period_ps, figures["decision_ps"], level)
-    strobe_offset = figures["decision_ps"] - null
-    print(f"quarter response: null {null:+.2f} ps (shift {level:+.2f} ps), decision "
-          f"{figures['decision_ps']:+.2f} ps, beta {figures['beta']:.3f}, the model's rate form "
-          f"{plain_beta:.3f} before matching and {model_beta:.3f} after (harmonic {harmonic})",
-          flush=True)
+    # match the model's series, both at one pulse width
+    widths_ps = np.concatenate([alone["width_ps"], response["width_ps"]])
+    width = float(np.mean(widths_ps)) * 1e-12
+    print(f"model pulse width {width * 1e12:.2f} ps (A alone {np.mean(alone['width_ps']):.2f}, "
+          f"A and B {np.mean(response['width_ps']):.2f})", flush=True)
+    matched_a, model_beta_a = matched_model_series(series_a, alone, figures_a["decision_ps"],
+                                                   width, 2, "A alone")
+    matched_ab, model_beta_ab = matched_model_series(series_ab, response,
+                                                     figures_ab["decision_ps"], width, 4,
+                                                     "quarter response")
+
+    # place the model's strobe where its samplers flip at the decision instant of A alone
+    strobe = model_strobe(matched_a, width, alone["period"], figures_a["decision_ps"], 2)
+    strobe_both = model_strobe(matched_ab, width, response["period"],
+                               figures_ab["decision_ps"], 4)
+    print(f"model strobe {strobe * 1e12:+.2f} ps after the pulse centre for the decision "
+          f"instant of A alone ({strobe_both * 1e12:+.2f} ps for that of A and B)", flush=True)
+
+    # build the table: A alone for routed pulses, A and B for capture
+    table = loop.quarter_model(sim, band, fine, 1 / alone["period"], gain, 0.0, response,
+                               matched_ab, figures_a)
+    table["response_a"] = matched_a
+    table["curve"]["width_ps"] = width * 1e12
+    table["timing"]["decision"] = strobe
 
     # run the model with both signs of the pair skew against the pulse skew
     folder = sim.folder / "model"
     model_sim = Simulator(dict(sim.corner, dir=folder))
     deck.compile_ring(folder)
-    pull = float(fit.fourier_eval(series, where))
-    levels = {}
+    pull = float(fit.fourier_eval(series_a, (-2 * figures_a["decision_ps"] * 1e-12
+                                             / alone["period"]) % 1.0))
+    estimate = 20 * math.log10(max(abs(figures_a["pull_pct"]) / 100 * RATIO / PATTERN, 1e-15))
+    print(f"A alone: a pull of {figures_a['pull_pct']:+.3f} % puts the reference sideband near "
+          f"{estimate:.1f} dBc", flush=True)
+    levels, pulls = {}, []
     for sign, name in ((1, "spur_same"), (-1, "spur_opposite")):
-        found = model_spur(model_sim, table, figures["decision_ps"], pull,
-                           (pulse_skew + sign * pair_skew) * 1e-12, sign * pair_skew * 1e-12, name)
-        for m, level_dbc in found.items():
-            levels[m] = max(levels.get(m, -math.inf), level_dbc)
+        found, model_pull = model_spur(model_sim, table, figures_a["decision_ps"], pull,
+                                       (pulse_skew + sign * pair_skew) * 1e-12,
+                                       sign * pair_skew * 1e-12, name)
+        pulls.append(model_pull)
+        for offset, level_dbc in found.items():
+            levels[offset] = max(levels.get(offset, -math.inf), level_dbc)
 
     # print the figures
     print(f"pulse_skew_ps = {pulse_skew:.4f}")
@@ -516,13 +620,21 @@ def spur_bench(sim):
     print(f"pair_b_skew_ps = {float(np.max(pair_figures[3])):.4f}")
     print(f"pair_skew_nominal_ps = {float(np.max(np.abs(nominal_departures))):.4f}")
     print(f"fine_lsb_ppm = {gain * 1e6:.2f}")
-    print(f"beta_quarter = {figures['beta']:.4f}")
-    print(f"beta_model = {model_beta:.4f}")
-    print(f"pull_pct = {figures['pull_pct']:.4f}")
-    print(f"decision_ps = {figures['decision_ps']:.3f}")
-    print(f"null_ps = {null:.3f}")
-    print(f"strobe_offset_ps = {strobe_offset:.3f}")
-    for m, level_dbc in levels.items():
-        print(f"spur_{round(m * REF_HZ / PATTERN / 1e6)}mhz_dbc = {level_dbc:.2f}")
+    print(f"beta_quarter = {figures_a['beta']:.4f}")
+    print(f"beta_model = {model_beta_a:.4f}")
+    print(f"pull_pct = {figures_a['pull_pct']:.4f}")
+    print(f"pull_model_pct = {max(pulls, key=abs):.4f}")
+    print(f"decision_ps = {figures_a['decision_ps']:.3f}")
+    print(f"model_strobe_ps = {strobe * 1e12:.3f}")
+    print(f"null_ps = {null_a:.3f}")
+    print(f"strobe_offset_ps = {offset_a:.3f}")
+    print(f"beta_both = {figures_ab['beta']:.4f}")
+    print(f"beta_model_both = {model_beta_ab:.4f}")
+    print(f"pull_both_pct = {figures_ab['pull_pct']:.4f}")
+    print(f"decision_both_ps = {figures_ab['decision_ps']:.3f}")
+    print(f"null_both_ps = {null_ab:.3f}")
+    print(f"strobe_offset_both_ps = {offset_ab:.3f}")
+    for offset, level_dbc in levels.items():
+        print(f"spur_{round(offset / 1e6)}mhz_dbc = {level_dbc:.2f}")
     print(f"spur_dbc = {max(levels.values()):.2f}")
     print(f"bench_s = {sum(sim.seconds.values()) + sum(model_sim.seconds.values()):.0f}")

@@ -224,13 +224,15 @@ def decision_fit(lags, decisions, period, span=(-10e-12, 40e-12), step=0.25e-12)
             "count": [lag.size for lag, _ in pairs]}
 
 
-def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
+def rate_form_shift(series, width, edge, period, phases, steps=200, order=4, until=None):
     """Shift in cycles that the model ring takes from one pulse at each phase (order times theta
     at the pulse centre, as the series is indexed: 4 for A and B together, 2 for A alone).
 
     The model adds series(order theta) / width to its rate while its trapezoid pulse (area width,
     edges edge) is high, so the phase it reads moves during the pulse, both with time and with
-    the shift already taken, and the shift it ends with is not series at the centre.
+    the shift already taken, and the shift it ends with is not series at the centre. until,
+    where given, is a time after the pulse centre (s) at which the shift taken so far is
+    returned instead.
     """
     if width <= edge or edge < 0 or period <= 0:
         raise ValueError("pulse width must exceed its edge, and the period must be positive")
@@ -240,6 +242,7 @@ def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
     frequency = 1 / period
     top = width - edge
     begin, end = -top / 2 - edge, top / 2 + edge
+    stop = end if until is None else min(max(float(until), begin), end)
 
     def weight(t):
         return np.clip(np.minimum(t - begin, end - t) / edge, 0.0, 1.0) if edge else 1.0
@@ -251,6 +254,9 @@ def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
     theta = phases / order + frequency * begin
     for low, high in ((begin, begin + edge), (begin + edge, end - edge), (end - edge, end)):
         count = max(1, int(round(steps * (high - low) / (end - begin))))
+        high = min(high, stop)
+        if high <= low:
+            continue
         step = (high - low) / count
         for n in range(count):
             t = low + n * step
@@ -259,7 +265,7 @@ def rate_form_shift(series, width, edge, period, phases, steps=200, order=4):
             k3 = rate(t + step / 2, theta + step / 2 * k2)
             k4 = rate(t + step, theta + step * k3)
             theta = theta + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return theta - (phases / order + frequency * end)
+    return theta - (phases / order + frequency * stop)
 
 
 def match_rate_form(series, width, edge, period, where, harmonic=1, iterations=12, order=4,

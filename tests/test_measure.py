@@ -191,3 +191,143 @@ def test_supply_sensitivity():
         measure.supply_sensitivity(3e9, 3.1e9, 0.7, 0.7)
     with pytest.raises(ValueError):
         measure.supply_sensitivity(np.nan, 3.1e9, 0.7, 0.735)
+
+
+REF_PERIOD = 2.5e-9
+
+
+def pulled_edges(ratio, pull, cycles=64, pulse=0.3, start=1e-9):
+    """Output edges of a ring that runs fast by pull (a share of the reference period) and is
+    held still for pull * T_ref at a pulse in every reference cycle, and the reference edges."""
+    hold = pull * REF_PERIOD
+    period = (REF_PERIOD - hold) * 4 / ratio
+    edges, pulses = [], 0
+    for k in range(ratio * (cycles + 2) // 4):
+        time = start + 0.37 * period + k * period + pulses * hold
+        # every pulse before the edge holds it back
+        while start + (pulses + pulse) * REF_PERIOD < time:
+            pulses += 1
+            time += hold
+        edges.append(time)
+    return np.array(edges), start + REF_PERIOD * np.arange(cycles + 1)
+
+
+@pytest.mark.parametrize("ratio", [29, 39])
+@pytest.mark.parametrize("pull", [0.002, 0.005])
+def test_pull_gives_its_reference_sideband(ratio, pull):
+    print(f"sawtooth of a {pull * 100:.1f} % pull at {ratio}/4")
+    edges, reference = pulled_edges(ratio, pull)
+    levels = measure.edge_spurs(edges, reference, ratio)
+    assert levels[400_000_000] == pytest.approx(20 * math.log10(pull * ratio / 4), abs=0.5)
+    assert levels[800_000_000] == pytest.approx(20 * math.log10(pull * ratio / 8), abs=0.5)
+    assert max(levels, key=levels.get) == 400_000_000
+    assert sorted(levels) == [m * 100_000_000 for m in range(1, (ratio + 1) // 2)]
+
+
+def test_pull_twice_as_large_reads_six_db_higher():
+    small = measure.edge_spurs(*pulled_edges(29, 0.002), 29)
+    large = measure.edge_spurs(*pulled_edges(29, 0.004), 29)
+    assert large[400_000_000] - small[400_000_000] == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def skewed_edges(ratio, skew, cycles=64, start=1e-9):
+    """Edges at ratio/4 with those in every other reference cycle late by skew."""
+    period = REF_PERIOD * 4 / ratio
+    edges = start + 0.37 * period + np.arange(ratio * (cycles + 2) // 4) * period
+    reference = start + REF_PERIOD * np.arange(cycles + 1)
+    late = np.floor((edges - start) / REF_PERIOD) % 2 == 1
+    return edges + np.where(late, skew, 0.0), reference
+
+
+@pytest.mark.parametrize("skew", [1e-12, -2e-12])
+def test_skew_of_every_other_cycle_gives_the_200_mhz_sideband(skew):
+    print(f"every other reference cycle {skew * 1e12:+.0f} ps late at 29/4")
+    edges, reference = skewed_edges(29, skew)
+    levels = measure.edge_spurs(edges, reference, 29)
+    period = REF_PERIOD * 4 / 29
+    assert levels[200_000_000] == pytest.approx(20 * math.log10(2 * abs(skew) / period), abs=0.2)
+    assert levels[600_000_000] == pytest.approx(levels[200_000_000] - 20 * math.log10(3),
+                                                abs=0.2)
+    assert max(levels[100_000_000], levels[400_000_000]) < levels[200_000_000] - 20
+
+
+def clock_sideband(edges, reference, ratio, offset):
+    """Sidebands either side of a square clock rising at the edges and falling midway, in dBc
+    from the clock's own Fourier transform over the window."""
+    inside = edges[(edges >= reference[0]) & (edges < reference[-1])]
+    falls = (inside + edges[np.searchsorted(edges, inside, side="right")]) / 2
+    carrier = ratio / 4 / REF_PERIOD
+
+    def term(frequency):
+        return abs(np.sum(np.exp(-2j * np.pi * frequency * inside)
+                          - np.exp(-2j * np.pi * frequency * falls))) / frequency
+
+    return [20 * math.log10(term(carrier + side * offset) / term(carrier)) for side in (1, -1)]
+
+
+def test_skew_sideband_matches_the_clock_spectrum_on_both_sides():
+    print("200 MHz sideband against the Fourier transform of the clock itself")
+    edges, reference = skewed_edges(29, 1.5e-12)
+    level = measure.edge_spurs(edges, reference, 29)[200_000_000]
+    assert clock_sideband(edges, reference, 29, 200e6) == pytest.approx([level, level], abs=0.2)
+
+
+def test_late_edges_read_as_negative_phase():
+    print("phase sign of a late edge")
+    edges, reference = skewed_edges(29, 2e-12)
+    phase = measure.edge_phase(edges, reference, 29)
+    period = REF_PERIOD * 4 / 29
+    inside = edges[(edges >= reference[0]) & (edges < reference[-1])]
+    late = np.floor((inside - reference[0]) / REF_PERIOD) % 2 == 1
+    assert np.max(phase[late]) < np.min(phase[~late])
+    assert np.ptp(phase) == pytest.approx(2 * math.pi * 2e-12 / period, rel=1e-6)
+
+
+def test_drift_leaves_the_sidebands():
+    print("pull with a frequency drift of 20 ppm under it")
+    edges, reference = pulled_edges(29, 0.005)
+    steady = measure.edge_spurs(edges, reference, 29)
+    drifting = measure.edge_spurs(edges * (1 + 20e-6) - 1e-9 * 20e-6, reference, 29)
+    for offset, level in steady.items():
+        assert drifting[offset] == pytest.approx(level, abs=0.05)
+
+
+def test_record_shorter_than_two_patterns_fails():
+    print("one pattern of four reference cycles, then two")
+    edges, reference = pulled_edges(29, 0.005, cycles=8)
+    assert len(measure.edge_spurs(edges, reference, 29)) == 14
+    with pytest.raises(ValueError):
+        measure.edge_spurs(edges, reference[:5], 29)
+    with pytest.raises(ValueError):
+        measure.edge_spurs(edges, reference[:8], 29)
+
+
+@pytest.mark.parametrize("garble", ["nan", "unsorted", "missing", "extra", "ratio", "half",
+                                    "reference", "slip", "empty", "fraction"])
+def test_garbled_edges_fail(garble):
+    print(f"garbled edge record: {garble}")
+    edges, reference = pulled_edges(29, 0.005, cycles=16)
+    ratio, pattern = 29, 4
+    if garble == "nan":
+        edges[40] = math.nan
+    elif garble == "unsorted":
+        edges[[40, 41]] = edges[[41, 40]]
+    elif garble == "missing":
+        edges = np.delete(edges, 40)
+    elif garble == "extra":
+        edges = np.sort(np.append(edges, edges[40] + 1e-12))
+    elif garble == "ratio":
+        ratio = 31
+    elif garble == "half":
+        reference = reference[:-2]
+    elif garble == "reference":
+        reference = np.delete(reference, 5)
+    elif garble == "slip":
+        edges[100:] += REF_PERIOD * 4 / 29
+        edges = edges[:-1]
+    elif garble == "empty":
+        edges = []
+    elif garble == "fraction":
+        ratio = 29.5
+    with pytest.raises(ValueError):
+        measure.edge_spurs(edges, reference, ratio, pattern)

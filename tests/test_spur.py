@@ -13,71 +13,6 @@ import spur  # noqa: E402
 import fit  # noqa: E402
 from simulator import BenchError  # noqa: E402
 
-REF = 2.5e-9
-CARRIER = 2.9e9
-SAMPLES_PER_CYCLE = 64
-
-
-def carrier_sidebands(phase, offsets_hz):
-    """Sidebands of a 2.9 GHz carrier whose phase holds each value for a reference cycle, in dBc
-    from an FFT of the carrier itself."""
-    t = np.arange(len(phase) * SAMPLES_PER_CYCLE) * REF / SAMPLES_PER_CYCLE
-    held = np.repeat(np.asarray(phase, dtype=float), SAMPLES_PER_CYCLE)
-    spectrum = np.abs(np.fft.rfft(np.cos(2 * math.pi * CARRIER * t + held)))
-    spacing = 1 / (t.size * REF / SAMPLES_PER_CYCLE)
-    carrier = int(round(CARRIER / spacing))
-    return {offset: 20 * math.log10(spectrum[carrier + int(round(offset / spacing))]
-                                    / spectrum[carrier]) for offset in offsets_hz}
-
-
-def test_alternating_phase_gives_the_square_wave_sideband():
-    print("alternating phase of 10 mrad against the carrier's own spectrum")
-    phase = np.array([0.01, -0.01] * 32)
-    levels = spur.spur_levels(phase)
-    expected = 20 * math.log10(2 * 0.01 / math.pi)
-    assert levels[2] == pytest.approx(expected, abs=0.05)
-    assert levels[2] == pytest.approx(carrier_sidebands(phase, [200e6])[200e6], abs=0.5)
-    assert levels[1] < -200 and levels[3] < -200
-
-
-def test_quarter_pattern_matches_the_carrier_at_every_offset():
-    print("one late cycle in four against the carrier's own spectrum")
-    phase = np.tile([0.0, 0.03, 0.0, 0.0], 16)
-    levels = spur.spur_levels(phase)
-    measured = carrier_sidebands(phase, [100e6, 200e6, 300e6])
-    for m, offset in ((1, 100e6), (2, 200e6), (3, 300e6)):
-        assert levels[m] == pytest.approx(measured[offset], abs=0.5)
-    assert levels[1] > levels[2] > levels[3]
-
-
-def test_double_amplitude_reads_six_db_higher():
-    print("a factor of 2 in phase amplitude")
-    small = spur.spur_levels(np.tile([0.0, 0.01, 0.0, 0.01], 8))
-    large = spur.spur_levels(np.tile([0.0, 0.02, 0.0, 0.02], 8))
-    assert large[2] - small[2] == pytest.approx(20 * math.log10(2), abs=0.01)
-    assert small[2] == pytest.approx(20 * math.log10(0.01 / math.pi), abs=0.05)
-
-
-def test_drift_and_offset_leave_the_spur():
-    print("phase ramp and offset under the pattern")
-    pattern = np.tile([0.0, 0.01, 0.0, 0.01], 16)
-    ramp = 0.5 + 1e-3 * np.arange(pattern.size)
-    assert spur.spur_levels(pattern + ramp)[2] == pytest.approx(spur.spur_levels(pattern)[2],
-                                                               abs=0.01)
-
-
-@pytest.mark.parametrize("phase", [[], [0.0] * 7, [0.0, 0.1, 0.0, 0.1, math.nan, 0.0, 0.1, 0.0],
-                                   [0.0] * 10, np.zeros((4, 4)), ["a"] * 8])
-def test_missing_or_garbled_phase_fails(phase):
-    print(f"garbled phase input {phase!r:.40}")
-    with pytest.raises(ValueError):
-        spur.spur_levels(phase)
-
-
-def test_pattern_must_be_whole():
-    with pytest.raises(ValueError):
-        spur.spur_levels(np.zeros(8), pattern=1.5)
-
 
 def ideal_pairs(t, period, departures):
     """Six sine pairs 30 degrees apart, crossing (rising, falling) moved by departures (s)."""
@@ -242,8 +177,8 @@ def test_match_that_cannot_converge_fails():
         fit.rate_form_shift(quarter_series(), 3e-12, 3e-12, 345e-12, [0.0])
 
 
-def test_errors_fall_on_every_other_cycle_from_the_first_gated():
-    print("B's cycles from the first gated pulse")
+def test_errors_fall_on_every_other_cycle_from_the_first_skewed():
+    print("B's cycles from the first skewed pulse")
     assert spur.cycle_errors(8, 2, 1.0, 0) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
     assert spur.cycle_errors(8, 2, 1.0, 2) == [0, 0, 0, 1.0, 0, 1.0, 0, 1.0]
     assert spur.cycle_errors(8, 2, 1.0, 1) == [0, 0, 1.0, 0, 1.0, 0, 1.0, 0]
@@ -262,12 +197,6 @@ def test_decoded_crossings_read_after_the_next_reference_edge():
     assert list(found) == [-1, 1, 2, 3]
 
 
-def test_first_gated_pulse():
-    table = {"timing": {"pulse_centre": 100e-12}}
-    assert spur.first_gated(table, spur.deck.START + 2 * spur.deck.REF_PERIOD) == 2
-    assert spur.first_gated(table, spur.deck.START + 50e-12) == 0
-
-
 def test_null_where_the_response_rises_through_the_level():
     print("null of a first-harmonic response")
     period_ps = 345.0
@@ -280,6 +209,38 @@ def test_null_where_the_response_rises_through_the_level():
     assert shifted == pytest.approx(period_ps / 4 * math.asin(0.5) / (2 * math.pi), abs=0.01)
     with pytest.raises(BenchError):
         spur.response_null(series, period_ps, 0.0, 10.0)
+
+
+def test_null_of_a_response_taken_in_twice_the_ring_phase():
+    print("null of A alone, whose response repeats every half cycle")
+    period_ps = 345.0
+    series = quarter_series(-0.02, 0.0, -0.01)
+    level = -period_ps * 0.02 + 0.5 * period_ps * 0.01
+    alone = spur.response_null(series, period_ps, 0.0, level, order=2)
+    assert alone == pytest.approx(period_ps / 2 * math.asin(0.5) / (2 * math.pi), abs=0.01)
+    assert alone == pytest.approx(2 * spur.response_null(series, period_ps, 0.0, level), abs=0.01)
+
+
+def routing_data(pairs, period=spur.deck.REF_PERIOD):
+    """en0 and en3 held over each reference cycle at the levels given, one (A, B) a cycle."""
+    t = spur.deck.START + np.arange(len(pairs) * 8) * period / 8
+    cycle = np.floor((t - spur.deck.START) / period).astype(int)
+    levels = np.array(pairs, dtype=float)
+    return {"time": t, "v(en0)": levels[cycle, 0], "v(en3)": levels[cycle, 1]}
+
+
+def test_misrouted_pulses_counts_both_pairs_and_the_wrong_pair():
+    print("pulses routed to A for crossings 0 and 2 and to B for 1 and 3")
+    table = {"timing": {"pulse_centre": 100e-12}}
+    crossings = [2, 3, 0, 1, 2, 3]
+    right = [(1, 0), (0, 1), (1, 0), (0, 1), (1, 0), (0, 1)]
+    assert spur.misrouted_pulses(routing_data(right), table, range(6), crossings) == (0, 0)
+    swapped = [(0, 1), (1, 0)] + right[2:]
+    assert spur.misrouted_pulses(routing_data(swapped), table, range(6), crossings) == (0, 2)
+    doubled = right[:3] + [(1, 1)] + right[4:5] + [(0, 0)]
+    assert spur.misrouted_pulses(routing_data(doubled), table, range(6), crossings) == (1, 1)
+    assert spur.misrouted_pulses(routing_data(right), table, range(6), [3, 0, 1, 2, 3, 0]) \
+        == (0, 6)
 
 
 def test_second_harmonic_match_and_bad_harmonic():
@@ -377,3 +338,67 @@ def test_rate_form_fit_ends_on_a_dense_grid_without_a_penalty():
     assert np.max(np.abs(after - together)) < 3e-4
     assert np.max(np.abs(fit.rate_form_shift(series_ab, width, 3e-12, period_ps * 1e-12, grid,
                                              order=4) - together)) > 3e-3
+
+
+def test_fit_of_a_alone_reads_slope_and_pull_at_the_decision():
+    print("A alone: a sine response repeating every half cycle, taken in twice the ring phase")
+    period_ps, half_ps, pull_ps, grid = 345.0, 9.0, -2.5, 24
+    span = period_ps / 2
+    x = -span / 2 + span / grid * np.arange(grid)
+    below = grid // 2 + 2
+    response = {"crossing_ps": x, "shift_ps": pull_ps + half_ps * np.sin(4 * np.pi * x / period_ps),
+                "span_ps": span, "crossed": x <= x[below] + 1e-9, "period": period_ps * 1e-12,
+                "strobe_ps": np.full(grid, -20.0), "width_ps": np.full(grid, 34.0)}
+    _, figures = spur.loop.quarter_fit(response, order=2)
+    where = (x[below] + x[below + 1]) / 2
+    angle = 4 * np.pi * where / period_ps
+    assert figures["decision_ps"] == pytest.approx(where)
+    assert figures["beta"] == pytest.approx(half_ps * 4 * np.pi / period_ps * np.cos(angle),
+                                            rel=1e-3)
+    assert figures["pull_pct"] == pytest.approx((pull_ps + half_ps * np.sin(angle)) / 25.0,
+                                                rel=1e-3)
+    assert figures["early_ps"] == pytest.approx(-period_ps / 8)
+    assert figures["late_ps"] == pytest.approx(period_ps / 8)
+    with pytest.raises(ValueError):
+        spur.loop.quarter_fit(response, order=3)
+
+
+def test_model_strobe_leads_a_constant_delay_by_half_of_it():
+    print("strobe of a model ring that a constant 2 ps delay slows during the pulse")
+    period, width = 345e-12, 34e-12
+    delay = quarter_series(-2e-12 / period, 0.0, 0.0)
+    # by time t the model has taken the delay times the pulse area up to t over the width
+    expected = 1e-12 / (1 - 2e-12 / width)
+    for order in (2, 4):
+        assert spur.model_strobe(delay, width, period, 0.0, order) == pytest.approx(expected,
+                                                                                   abs=1e-15)
+    advance = quarter_series(2e-12 / period, 0.0, 0.0)
+    assert spur.model_strobe(advance, width, period, 3.0, 2) == pytest.approx(
+        2e-12 / (1 + 2e-12 / width), abs=1e-15)
+
+
+def test_shift_taken_by_a_time_within_the_pulse():
+    print("a constant shift through the model's trapezoid, read at its centre and after it")
+    period, width, edge = 345e-12, 34e-12, 3e-12
+    series = quarter_series(-0.01, 0.0, 0.0)
+    at = [fit.rate_form_shift(series, width, edge, period, [0.2], until=until)[0]
+          for until in (-40e-12, 0.0, 5e-12, 40e-12)]
+    assert at[0] == 0.0
+    assert at[1] == pytest.approx(-0.005, abs=1e-9)
+    assert at[2] == pytest.approx(-0.01 * (width / 2 + 5e-12) / width, abs=1e-9)
+    assert at[3] == pytest.approx(float(fit.rate_form_shift(series, width, edge, period, [0.2])[0]),
+                                  abs=1e-12)
+
+
+def test_response_without_its_first_pulse_keeps_the_run_figures():
+    print("a phase response of three pulses less its first")
+    result = {key: np.arange(3.0) for key in spur.PULSE_KEYS}
+    result.update(sampler_lags=np.arange(18.0).reshape(3, 6), pair_slopes=np.ones((1, 6)),
+                  pair_levels=np.ones((1, 6)), period=345e-12, name="run", seconds=1.0)
+    trimmed = spur.without_first(result)
+    assert list(trimmed["crossing_ps"]) == [1.0, 2.0]
+    assert trimmed["sampler_lags"].shape == (2, 6) and trimmed["sampler_lags"][0, 0] == 6.0
+    assert trimmed["pair_slopes"].shape == (1, 6) and trimmed["period"] == 345e-12
+    assert list(result["crossing_ps"]) == [0.0, 1.0, 2.0]
+    merged = spur.phase_response.merge(result, trimmed)
+    assert merged["crossing_ps"].size == 5 and merged["pair_levels"].shape == (2, 6)

@@ -187,81 +187,115 @@ the loss (typical run of commit 7f3aba2).
 
 ## Spur bench
 
-In quarter mode the pulse reaches A and B together, and at 29/4 the crossing that it meets
-steps by one each reference cycle (A rising, B rising, A falling, B falling), so B decides on
-every other cycle. Any difference between the timing of A's and B's injection therefore
-alternates the correction, and the output carries a spur at 200 MHz from the carrier. The spur
-bench (`signoff sim signoff/ocafracmult.toml spur --corner CORNER`) measures the two timing
-differences on transistors under mismatch and runs the model with them.
+In quarter mode at 29/4 the crossing that each reference pulse meets steps by one each reference
+cycle (A rising, B rising, A falling, B falling). Once the tracking logic's prediction holds,
+each pulse goes to the pair whose crossing it meets, so B takes every other pulse. Two effects
+put spurs on the output. Any difference between the timing of A's and B's injection alternates
+the correction and gives a spur at 200 MHz from the carrier. The static pull, which the injected
+pair takes back at every pulse, gives a sawtooth of phase and a spur at the reference offset
+(400 MHz) and its harmonics. The spur bench (`signoff sim signoff/ocafracmult.toml spur --corner
+CORNER`) measures the timing differences and the phase responses on transistors and runs the
+model with them.
 
 | Part | What it runs | Figures |
 |---|---|---|
 | Pulse path | pulse_gen and phase_sel with A and B enabled and trim 10, driven through kit inverters and loaded by the eight-fin switch gates, one reference pulse for the nominal circuit and for each of 30 seeds | pulse_skew_ps, the skew of B's pulse centre against A's |
 | Ring | The ring with its pair loads at the 29/4 codes, settled once, then the nominal ring and every seed started through .ic from that state and measured over four ring cycles; the same settling run at a fine code 48 higher gives the fine gain | pair_skew_ps, the largest departure of any pair crossing from its 30-degree slot, taken from A rising |
-| Quarter response | The whole top at the 29/4 codes, five pulses in one run, aimed at the decision instant, 5 ps either side of it and 20 ps either side near the ends of the lock region | beta_quarter, decision_ps, null_ps, strobe_offset_ps |
-| Model | The model with the tracking RTL at 29/4, started with a crossing at the decision instant, 200 cycles to settle and 128 measured, once with each sign of the pair skew against the pulse skew | spur_dbc and the spur at each offset |
+| Response of A alone | The whole top at the 29/4 codes with A alone enabled, five pulses spread over one crossing spacing, five aimed from them, and five more inside the decision bracket where it is still wider than 6 ps | beta_quarter, pull_pct, decision_ps, null_ps, strobe_offset_ps |
+| Quarter response | The whole top at the 29/4 codes with A and B enabled, five pulses in one run, aimed at the decision instant, 5 ps either side of it and 20 ps either side near the ends of the lock region | beta_both, pull_both_pct, decision_both_ps, null_both_ps, strobe_offset_both_ps |
+| Model | The model with the tracking RTL at 29/4 and one pair a pulse, started with a crossing at the decision instant of A alone, 200 cycles to settle and 128 measured, once with each sign of the pair skew against the pulse skew | spur_dbc, the spur at every offset (spur_100mhz_dbc to spur_1400mhz_dbc), pull_model_pct |
 
 Every seed shifts the threshold of every device of its block (delvtrand, sigma of
 vt_sigma_fin over the square root of the fin count, NumPy seeds 1 to 30), and each skew figure
 is the larger of 3 sigma and the worst seed. The pair figure takes that statistic for each of
 the eleven crossings after A rising and keeps the largest.
 
-Both skews are put on the cycles where B decides, which puts all of them into the 200 MHz spur.
+Both skews are put on the pulses that go to B, which puts all of them into the 200 MHz spur.
 The pulse skew moves the pulse alone. The pair skew moves B's crossings against both the pulse
 and the strobe, so in the model's ideal ring it moves both.
 
-The logic starts from code 512 until it loads its initial code, so the start phase does not fix
-the crossing that the first gated pulse meets. A short model run of the same start reads it
-first, and the bench fails unless the crossings that the logic decodes in the measured window
-step by one each cycle from there, with the skewed cycles on B.
+The ring can slip a crossing while it acquires, so the start phase does not fix the crossing
+that a given pulse meets. The skews therefore begin at pulse 40, after capture, and a run of the
+same start without them reads the crossing met there. The bench fails unless the crossings that
+the logic decodes in the measured window step by one each cycle from there with the skewed
+cycles on B, and unless every pulse of the window went to the one pair whose crossing it met.
 
-The quarter response never reaches zero, because the pair at its peak is shorted too and every
-pulse pulls the ring. The null is therefore taken where the fitted response rises through the
-middle of its measured range, which is where a ring centred in its lock range settles.
-strobe_offset_ps is the decision instant less that null, untrimmed. The model's strobe sits at
-the measured decision instant, so the offset is part of the spur run.
+The model takes the response of A alone for the pulses on one pair (B alone is the same response
+a quarter cycle later) and that of A and B together for the pulses of capture. It adds a pulse's
+shift to its ring as a rate while the pulse is high, so its phase moves during the pulse and it
+would take a smoothed copy of each measured response. The bench therefore adds a constant and
+one harmonic to each fitted series so that the model gives the measured shift and slope at the
+decision instant, and prints the model's own correction as beta_model and beta_model_both. By
+the time the model's samplers strobe, its ring has also taken part of the pulse's shift, so the
+strobe (model_strobe_ps) is placed where the samplers flip for a ring whose undisturbed crossing
+lies at the decision instant of A alone. With the strobe at the decision instant itself, the
+model settled at typical with a pull of 0.06 % against the 0.14 % of the transistors.
+pull_model_pct is the pull of the fine code that the model's logic settles at, which can sit
+one or two codes (0.013 % each) from the measured pull.
 
-The model adds a pulse's shift to its ring as a rate while the pulse is high, and its phase
-moves during the pulse, so it would take a smoothed copy of the measured response (a per-cycle
-correction of 0.40 against 0.59 at typical, 0.31 against 0.44 at ss and 0.44 against 0.66 at
-ff). The bench adds a constant and one harmonic (the first or the second, whichever leaves the
-model ring faster during a pulse) to the fitted series so that the model gives the measured
-shift and slope at the decision instant, and prints the model's own correction as beta_model.
-The spur is read from the model's phase at every reference edge of the window, held over its
-cycle and folded onto the four-cycle pattern (spur_levels in benches/spur.py). A sideband's
-level is the harmonic's amplitude in radians over two.
+The null is taken where each fitted response rises through the middle of its measured range,
+which is where a ring centred in its lock range settles. strobe_offset_ps is the decision
+instant less that null, untrimmed.
 
-The figures below come from the spur runs at the corners' own wire load in doc/wire_load.md
-(`signoff sim signoff/ocafracmult.toml spur` at each corner of this revision, with the resized
-selector drivers and the buffered sampler latch, run on 21 December 2026). The spur is the model's, run with skews that the bench
-measures on the schematic. The other figures come from the schematic.
+The spur is measured at every output edge of the window, the model ring's rising crossings of
+pair 0 (edge_spurs in benches/measure.py). A line of the ideal period (four reference periods
+over 29) is laid through the edges, a straight line through the means of the four-cycle
+patterns is taken off to remove a slow drift, and each edge's departure from the line is the
+output phase there. A sideband's level is 20·log10(|X|/K) for the K-point DFT of that phase in
+radians, which is the amplitude of its phase in radians over two, and it is given at every
+multiple of 100 MHz below half the output frequency. A static pull p reads 20·log10(p·N/4) at
+400 MHz. Note that a phase sampled once a reference cycle cannot show that sideband, because the
+sawtooth repeats every reference cycle. Sampled at the output edges, the sawtooth's harmonics
+near the output frequency fold onto the other offsets, so a pull also shows at 100 to 300 MHz,
+15 to 20 dB below its reference sideband. Only rising edges are used, so near half the output
+frequency a level reads up to 6 dB above that of a clock whose falling edges lie midway between
+its rising edges.
+
+One pulse in four (A rising) is centred within a picosecond of an output edge, and the model's
+ring has taken part of that pulse's shift at the edge. That edge sits 1.4 ps (tt) to 2.0 ps
+(ss) off the sawtooth, which puts a floor of -52 to -58 dBc at every offset in the model.
+
+The figures below come from the spur runs at each corner's own wire load (`signoff sim
+signoff/ocafracmult.toml spur` at each corner of this revision, run on 22 December 2026). The
+spur is the model's, run with skews and responses that the bench measures on the schematic. The
+other figures come from the schematic.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Source |
 |---|---|---|---|---|
-| spur_dbc, largest spur at 100, 200 and 300 MHz (limit -30 dBc) | -45.1 dBc | -49.5 dBc | -43.6 dBc | model |
+| spur_dbc, largest spur at any offset (limit -30 dBc) | -41.3 dBc at 400 MHz | -52.5 dBc at 200 MHz | -43.2 dBc at 400 MHz | model |
+| spur_400mhz_dbc | -41.3 dBc | -57.7 dBc | -43.2 dBc | model |
+| spur_200mhz_dbc | -46.3 dBc | -52.5 dBc | -47.9 dBc | model |
 | pulse_skew_ps, B's pulse centre against A's | 0.38 ps | 0.51 ps | 0.30 ps | schematic |
-| pair_skew_ps, largest pair departure from its slot | 1.73 ps | 1.61 ps | 1.86 ps | schematic |
-| pair_b_skew_ps, B's crossings alone | 1.37 ps | 1.23 ps | 1.28 ps | schematic |
-| beta_quarter, at the decision instant, and beta_model | 0.59 | 0.42 | 0.66 | schematic, model matched to it |
-| decision_ps, decision instant after the pulse centre | 1.10 ps | 4.41 ps | -1.90 ps | schematic |
-| null_ps | -2.29 ps | -1.76 ps | -1.92 ps | schematic |
-| strobe_offset_ps, decision instant less the null | 3.38 ps | 6.17 ps | 0.02 ps | schematic |
-| pull_pct at the decision instant | -0.40 % | -0.25 % | -0.43 % | schematic |
-| fine_lsb_ppm, ring alone | 137.8 | 121.5 | 134.8 | schematic |
+| pair_skew_ps, largest pair departure from its slot | 1.55 ps | 1.37 ps | 1.32 ps | schematic |
+| pair_b_skew_ps, B's crossings alone | 1.26 ps | 1.09 ps | 1.08 ps | schematic |
+| beta_quarter, A alone at its decision instant, and beta_model | 0.56 | 0.31 | 0.53 | schematic, model matched to it |
+| pull_pct, A alone at its decision instant | -0.142 % | -0.003 % | -0.116 % | schematic |
+| pull_model_pct, the model's settled code | -0.115 % | +0.002 % | -0.092 % | model |
+| decision_ps, A alone, after the pulse centre | -0.65 ps | 5.63 ps | -0.73 ps | schematic |
+| model_strobe_ps, after the pulse centre | -2.64 ps | 3.59 ps | -2.50 ps | model |
+| null_ps and strobe_offset_ps, A alone | -2.12 and 1.46 ps | -3.13 and 8.76 ps | 1.35 and -2.08 ps | schematic |
+| beta_both, A and B together | 0.66 | 0.42 | 0.66 | schematic |
+| pull_both_pct, A and B together | -0.586 % | -0.181 % | -0.470 % | schematic |
+| decision_both_ps, A and B together | -5.82 ps | 7.83 ps | -3.33 ps | schematic |
+| fine_lsb_ppm, ring alone | 137.8 | 121.3 | 131.1 | schematic |
 | pulse_width_difference_ps, B's width less A's | 0.81 ps | 1.07 ps | 0.57 ps | schematic |
 
-Both skews stay inside the budget of 3 ps for the pulse path and 2 ps for the pair spacing, and
-the spur comes almost entirely at 200 MHz. The decision instant is read from the deciding
-sampler's answers on the two pulses either side of it, so it carries up to ±2.5 ps, which is
-most of the strobe offset at ss. The model has one phase response for all four crossings and
-pulses of one width, so the width difference between A and B is printed but not run. In two
-runs at ss, a pulse that met A falling 3.4 ps after the pulse centre shifted the ring by
-6.7 ps, and one that met B rising at 2.8 ps by 7.9 ps, where the slope accounts for 0.2 ps of
-the difference. The model leaves such a difference between crossings out as well.
+Both skews stay inside the budget of 3 ps for the pulse path and 2 ps for the pair spacing. At
+tt and ff the reference sideband is the largest spur, and the pull of A alone stays inside its
+bound of 0.2 % (ocafracmult architecture, Budgets). The decision bracket of A alone is 3.0, 5.2
+and 4.0 ps wide at tt, ss and ff (at ff after the five extra pulses, from 23 ps). The quarter
+response's pulses are aimed from stored data, which placed them up to 12 ps from their targets
+at tt and 14 ps at ss, so the figures of A and B together carry brackets of 11 and 17 ps there.
+The model has one phase response for all four crossings and pulses of one width, so the width
+difference between A and B is printed but not run. In two runs at ss, a pulse that met A
+falling 3.4 ps after the pulse centre shifted the ring by 6.7 ps, and one that met B rising at
+2.8 ps by 7.9 ps, where the slope accounts for 0.2 ps of the difference. The model leaves such
+a difference between crossings out as well.
 
-The bench costs 4.5 minutes of one thread at typical on an idle machine, and 5.0 to 5.6 minutes
-of processor time at ss and ff with ten other runs on the machine. The ring seeds (84 to 142 s)
-and the quarter response (116 to 163 s) take most of it.
+The bench took 3.6, 3.0 and 4.8 minutes at tt, ss and ff, with 6.5, 5.6 and 8.4 minutes of
+processor time, on a machine shared with other runs. The transistor runs go three at a time.
+The response of A alone takes two or three runs in turn (142 to 248 s of ngspice) and sets the
+time, ahead of the ring seeds (73 to 96 s) and the quarter response (69 to 83 s).
 
 ## Mux bench
 
