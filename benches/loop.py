@@ -38,9 +38,11 @@ FINE_STEP = 48
 RESPONSE_POINTS = 12
 
 # A alone meets a crossing every half cycle, so its five coarse pulses lie 69 ps apart, and the
-# second run's pulses, placed from them, landed up to 12 ps off at tt. A third run therefore
-# places AIMED_POINTS pulses inside the decision bracket that the first two found. Its first
-# pulse repeats the first run's first crossing and is left out.
+# second run's pulses, placed from them, landed up to 12 ps off at tt and 22 ps off at ff. Where
+# the decision bracket of the first two runs is still wider than BRACKET_WIDEST, a third run
+# places AIMED_POINTS pulses inside it. Its first pulse repeats the first run's first crossing
+# and is left out.
+BRACKET_WIDEST = 6.0
 AIMED_POINTS = 5
 
 # The model settles for 320 cycles before its window. At the slow corner the preset code lies
@@ -491,13 +493,43 @@ def model_series(series, fitted, response, where_ps, order=4):
 
 
 def alone_response(sim, band, fine, frequency, points, lead=phase_response.FIRST_EDGE):
-    """Phase response of A alone at 29/4 in three runs, the last inside the decision bracket."""
+    """Phase response of A alone at 29/4, with a third run inside a wide decision bracket."""
     first = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=points,
                                           lead=lead)
-    _, bracket, _ = phase_response.decision_instant(first["crossing_ps"], first["crossed"])
-    aimed = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=AIMED_POINTS,
-                                          window=bracket, earlier=first, lead=lead)
+    try:
+        _, (low, high), _ = phase_response.decision_instant(first["crossing_ps"], first["crossed"])
+    except ValueError as error:
+        raise BenchError(f"A alone: {error}") from error
+    if high - low <= BRACKET_WIDEST:
+        return first
+    print(f"A alone: decision bracket {low:+.2f} to {high:+.2f} ps, {AIMED_POINTS} more pulses "
+          "inside it", flush=True)
+    aimed = phase_response.phase_response(sim, band, fine, ALONE, frequency,
+                                          points=AIMED_POINTS + 1, window=(low, high),
+                                          earlier=first, lead=lead)
     return phase_response.merge(first, aimed, skip=1)
+
+
+def model_strobe(series, width, period, decision_ps, order):
+    """Strobe time after the pulse centre (s) at which the model's samplers flip for a ring
+    whose undisturbed crossing lies at the measured decision instant.
+
+    The model's ring has taken part of the pulse's shift by the strobe, so its samplers see the
+    crossing earlier or later than the undisturbed ring would. With its strobe at the decision
+    instant itself, the model settled at typical with a pull of 0.06 % against the 0.14 % that
+    A alone gives there on transistors.
+    """
+    crossing = decision_ps * 1e-12
+    where = (-order * crossing / period) % 1.0
+    strobe = crossing
+    for _ in range(60):
+        taken = float(fit.rate_form_shift(series, width, deck.PULSE_EDGE, period, [where],
+                                          order=order, until=strobe)[0]) * period
+        moved = crossing - taken
+        if abs(moved - strobe) < 1e-16:
+            return moved
+        strobe = moved
+    raise BenchError(f"no strobe time flips the model at {decision_ps:+.2f} ps")
 
 
 def measure_responses(sim, band, fine):
@@ -534,13 +566,20 @@ def quarter_table(sim, band, fine, both_pairs=False):
         matched_a = model_series(series_a, fitted_a, alone, end["decision_ps"], order=2)
         matched_ab = model_series(series_ab, fitted_ab, both, end["decision_ps"], order=4)
         tables.append(quarter_model(sim, band, fine, f0, gain, curve, both if both_pairs
-                                    else alone, matched_a, matched_ab, end))
+                                    else alone, matched_a, matched_ab, end,
+                                    order=4 if both_pairs else 2))
     return tables, figures, figures_both
 
 
-def quarter_model(sim, band, fine, f0, gain, curve, response, series_a, series_ab, figures):
-    """Model table at 29/4 with the series of A alone and of A and B together, deciding at
-    figures["decision_ps"]."""
+def quarter_model(sim, band, fine, f0, gain, curve, response, series_a, series_ab, figures,
+                  order=2, width=None):
+    """Model table at 29/4 with the series of A alone and of A and B together, its samplers
+    flipping where the transistors decide at figures["decision_ps"] on the routing's series (A
+    alone, order 2, or A and B together, order 4)."""
+    width = float(np.mean(response["width_ps"])) * 1e-12 if width is None else width
+    strobe = model_strobe(series_a if order == 2 else series_ab, width, response["period"],
+                          figures["decision_ps"], order)
+
     # The model's pulse and strobe share one delay from the reference, which drops out of every
     # figure of its runs, so a nominal delay stands for the measured one.
     return {
@@ -548,8 +587,8 @@ def quarter_model(sim, band, fine, f0, gain, curve, response, series_a, series_a
         "frequency": f0, "f0": f0, "fine_gain": gain, "fine_curve": curve, "band_period": 0.0,
         "supply_gain": 0.0, "swing": 0.3, "vcm": 0.25, "polarity": [1] * 6,
         "response_a": series_a, "response_ab": series_ab,
-        "curve": {"width_ps": float(np.mean(response["width_ps"]))},
-        "timing": {"pulse_centre": 100e-12, "decision": figures["decision_ps"] * 1e-12},
+        "curve": {"width_ps": width * 1e12},
+        "timing": {"pulse_centre": 100e-12, "decision": strobe},
     }
 
 

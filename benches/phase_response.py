@@ -578,10 +578,10 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
     return merge(coarse, second)
 
 
-# Entries of a result that hold one value a pulse
+# Entries of a result that hold one value a pulse, and one a run
 PULSE_KEYS = ("centres", "width_ps", "crossing_ps", "kind", "shift_ps", "spread_ps", "crossed",
-              "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads",
-              "pair_slopes", "pair_levels")
+              "strobe_ps", "phase_deg", "ref_strobe_ps", "sampler_lags", "sampler_reads")
+RUN_KEYS = ("pair_slopes", "pair_levels")
 
 
 def merge(first, second, skip=0):
@@ -590,6 +590,8 @@ def merge(first, second, skip=0):
     merged = dict(first)
     for key in PULSE_KEYS:
         merged[key] = np.concatenate([first[key], second[key][skip:]])
+    for key in RUN_KEYS:
+        merged[key] = np.concatenate([first[key], second[key]])
     merged["period"] = (first["period"] + second["period"]) / 2
     merged["seconds"] = first["seconds"] + second["seconds"]
     merged["name"] = first["name"] + "+" + second["name"]

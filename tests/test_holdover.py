@@ -129,7 +129,7 @@ def ring_edges(bounds, errors):
     return np.concatenate(times)
 
 
-def synthetic_waves(locked=True, leaves_ring=False, flagged=True):
+def synthetic_waves(locked=True, leaves_ring=False, flagged=True, both_pairs=False):
     start, period = holdover.deck.START, holdover.REF_PERIOD
     last = start + (holdover.LOSS_CYCLE - 1) * period
     held_at = last + 25e-9
@@ -137,9 +137,14 @@ def synthetic_waves(locked=True, leaves_ring=False, flagged=True):
     ring = ring_edges([start, last, held_at, stop], [0.0, FAST, HELD_ERROR])
 
     # sample every waveform on a 1 ns grid with each change 0.1 ns wide
-    changes = {"sel0": 30e-9, "en0": 30e-9, "en3": 30e-9, "gate": 30e-9, "locked": 700e-9}
+    changes = {"sel0": 30e-9, "gate": 30e-9, "locked": 700e-9}
     time = np.arange(0.0, stop, 1e-9) + 0.37e-9
     levels = {name: (time > at).astype(float) for name, at in changes.items()}
+
+    # route A and B in turn, changing half a period after each reference edge
+    cycle = np.floor((time - start - period / 2) / period)
+    levels["en0"] = ((time > 30e-9) & ((cycle % 2 == 0) | both_pairs)).astype(float)
+    levels["en3"] = ((time > 30e-9) & ((cycle % 2 == 1) | both_pairs)).astype(float)
     if not locked:
         levels["locked"][:] = 0.0
     levels["gate"][time > held_at] = 0.0
@@ -157,6 +162,12 @@ def synthetic_waves(locked=True, leaves_ring=False, flagged=True):
 
 TABLE = {"f0": TARGET * 0.999, "fine": PRESET, "fine_gain": 1.4e-4, "fine_curve": 0.0,
          "supply_gains": {+1: 0.6, -1: 0.7}}
+
+
+def test_hold_needs_one_pair_a_pulse_before_the_loss():
+    print("synthetic hold with both pairs on every pulse")
+    with pytest.raises(holdover.BenchError, match="en0 and en3"):
+        holdover.read_hold(synthetic_waves(both_pairs=True), TABLE, PRESET, +1)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])

@@ -307,7 +307,7 @@ def test_capture_routes_count_the_pulses_on_both_pairs():
     assert record.missed == []
 
     # too short a capture, and a pulse on the wrong pair after it
-    short = [(1, 1)] * 4 + [(1, 0), (0, 1)] * 4
+    short = [(1, 1)] * 2 + [(1, 0), (0, 1)] * 5
     wrong = [(1, 1)] * 6 + [(1, 0), (0, 1), (1, 0), (1, 0), (1, 0), (0, 1)]
     for routes, count in ((short, 1), (wrong, 1)):
         waves, table = route_waves(routes)
