@@ -49,8 +49,8 @@ ALONE = "pair A alone"
 # Supply sensitivity (%/%) that moves the ring beyond the quarter lock range on a 1 % step
 SUPPLY_LOSS_GAIN = 2.5
 
-# Routing needs four agreeing snapshots after the one that seeds the prediction, so a quarter
-# injection starts with at least five pulses on both pairs.
+# Routing needs two agreeing snapshots after the one that seeds the prediction, so a quarter
+# injection starts with at least three pulses on both pairs.
 CAPTURE_PULSES = 3
 
 

@@ -285,6 +285,22 @@ def step_mismatch(transistors, model, step=STEP):
     return float(difference[cycle] / step * 100), cycle
 
 
+def sideband_levels(edges, bounds):
+    """Sidebands at 29/4 of the output edges between the first and the last of bounds, whole
+    patterns of reference edges, all moved to lie midway between two output edges.
+
+    An output edge can lie a few ps from a reference edge (4 ps at ff), where the window would
+    count it or not by chance.
+    """
+    edges = np.asarray(edges, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    before, after = edges[edges <= bounds[0]], edges[edges > bounds[0]]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no output edge on each side of the window's first reference edge")
+    shift = (before[-1] + after[0]) / 2 - bounds[0]
+    return measure.edge_spurs(edges, bounds + shift, LOOP_NUM, LOOP_DEN)
+
+
 def count_error(counts, ratio):
     """Sum of the differences of whole four-cycle output counts from N of the ratio N/4."""
     values = np.asarray(counts)
@@ -340,8 +356,7 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
 
     # read the sidebands of the two whole patterns before the step
     try:
-        spurs = measure.edge_spurs(out_edges, ref_edges[LOCK_PRE - 8:LOCK_PRE + 1], LOOP_NUM,
-                                   LOOP_DEN)
+        spurs = sideband_levels(out_edges, ref_edges[LOCK_PRE - 9:LOCK_PRE])
     except ValueError as error:
         raise BenchError(f"lock run sidebands: {error}") from error
 
@@ -349,7 +364,7 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
     # track registers a decision on the reference edge after its strobe, so the decision on
     # the pulse of edge n shows after edge n + 1. The route of the pulse of edge n is set at
     # the falling edge before it.
-    settled = np.arange(LOCK_PRE - 8, LOCK_PRE)
+    settled = np.arange(LOCK_PRE - 9, LOCK_PRE - 1)
     read = ref_falls[settled + 1]
     before_early = sample_at(t, data["v(early)"], read) > 0.5
     before_valid = sample_at(t, data["v(valid)"], read) > 0.5
@@ -372,10 +387,11 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
     print(f"lock run: decisions after the step {''.join('E' if e else 'L' for e in early)} "
           f"valid {''.join(str(int(v)) for v in valid)}", flush=True)
     print("lock run sidebands before the step: "
-          + ", ".join(f"{offset / 1e6:.0f} MHz {level:.1f} dBc" for offset, level in spurs.items()),
+          + ", ".join(f"{round(offset / 1e8) * 100} MHz {level:.1f} dBc"
+                      for offset, level in spurs.items()),
           flush=True)
-    periods = np.diff(out_edges[(out_edges >= ref_edges[LOCK_PRE - 8])
-                                & (out_edges <= ref_edges[LOCK_PRE])])
+    periods = np.diff(out_edges[(out_edges >= ref_edges[LOCK_PRE - 9])
+                                & (out_edges <= ref_edges[LOCK_PRE - 1])])
     return {"counts": counts, "response": response, "early": early, "valid": valid,
             "drift": drift, "drift_cycle": drift_cycle, "spurs": spurs, "routes": routes,
             "shortest_ps": float(np.min(periods)) * 1e12,
@@ -642,8 +658,7 @@ def model_settle(model_sim, table, band, fine, name="settle", pull_pct=None, bot
     both = int(np.sum((np.interp(pulses, data["time"], data["v(en0)"]) > 0.5)
                       & (np.interp(pulses, data["time"], data["v(en3)"]) > 0.5)))
     try:
-        spurs = measure.edge_spurs(edges, ref_edges[MODEL_SETTLE - LOOP_WINDOW:MODEL_SETTLE + 1],
-                                   LOOP_NUM, LOOP_DEN)
+        spurs = sideband_levels(edges, ref_edges[MODEL_SETTLE - LOOP_WINDOW - 1:MODEL_SETTLE])
     except ValueError as error:
         raise BenchError(f"model settling run {name} sidebands: {error}") from error
     print(f"model settling run {name}: {error:+.2f} ppm, wander {wander:.3f} ps, settled fine "
@@ -772,7 +787,8 @@ def two_run(sim):
     print(f"lock_spur_dbc = {max(locked['spurs'].values()):.2f}   {lock_run}, clk_out edges of "
           "the two patterns before the step (schematic)")
     for offset, level in locked["spurs"].items():
-        print(f"lock_spur_{offset / 1e6:.0f}mhz_dbc = {level:.2f}   {lock_run} (schematic)")
+        print(f"lock_spur_{round(offset / 1e8) * 100}mhz_dbc = {level:.2f}   {lock_run} "
+              "(schematic)")
     print(f"lock_shortest_period_ps = {locked['shortest_ps']:.2f}   {lock_run}, two patterns "
           "before the step")
     print(f"lock_longest_period_ps = {locked['longest_ps']:.2f}   {lock_run}, two patterns "

@@ -299,3 +299,18 @@ def test_pulled_code_lands_where_the_pull_brings_the_ring_to_29_4():
     assert frequency * (1 - 0.3 / 100) == pytest.approx(2.9e9, rel=1.3e-4)
     assert code > 400
     assert loop.pulled_code(table, 0.0) == 400
+
+
+def test_sidebands_take_a_window_midway_between_output_edges():
+    print("sawtooth of 0.2 % at 29/4 with an output edge 0.5 ps after a reference edge")
+    period = 2.5e-9
+    pull = 0.002
+    bounds = 1e-9 + period * np.arange(9)
+    count = 29 * 10
+    ideal = bounds[0] - 3 * period / 29 * 4 + np.arange(count) * period * 4 / 29
+    elapsed = (ideal - bounds[0]) % period
+    edges = ideal - pull * elapsed + 0.5e-12
+    levels = loop.sideband_levels(edges, bounds)
+    assert levels[400_000_000] == pytest.approx(20 * np.log10(pull * 29 / 4), abs=0.5)
+    with pytest.raises(ValueError):
+        loop.sideband_levels(edges[edges > bounds[0] + 1e-9], bounds)

@@ -39,9 +39,9 @@ module ctrl_tb;
   localparam int ROUTE_WATCH = 40;
   localparam int PULL_TOLERANCE = 3;
 
-  // Routing waits for four agreeing snapshots after the one that seeds the prediction. The
+  // Routing waits for two agreeing snapshots after the one that seeds the prediction. The
   // gate rises with tracking, so the seed is the snapshot of the edge before the first pulse,
-  // and at least five pulses fire on both pairs.
+  // and at least three pulses fire on both pairs.
   localparam int CAPTURE_PULSES = 3;
 
   // Forms of the injection routing

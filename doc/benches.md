@@ -11,30 +11,49 @@ figures, while the datasheet has the clean clone's figures on the product's circ
 
 The whole transistor loop costs 26 s of one thread a reference cycle on a loaded machine, so a
 settled run with a 40-cycle window takes over 30 minutes a corner. The loop bench therefore
-runs the specification's two-run form at every corner.
+runs the specification's two-run form at every corner, on the product's routing of one pair a
+pulse in quarter lock.
 
-The bench first measures, on transistors at the preset codes, the fine slope and the phase
-response of one pulse with A and B fired together: five coarse pulses spread over a crossing
-spacing, then five aimed pulses, four of them splitting the coarse decision bracket. The
-decision instant is known only to within the final bracket (4 to 11 ps wide), so β, the pull and
-the decision margin are read at both of its ends, and each row is judged at the end where it is
-worse. The lock range is the height of the response and is the same at both ends.
+The bench first measures, on transistors at the preset codes, the fine slope and two phase
+responses side by side: A alone at 29/4, which every pulse meets once the routing holds (B alone
+is the same response a quarter cycle later), and A and B fired together, which the capture
+pulses meet. Each takes five coarse pulses spread over a crossing spacing, then five aimed
+pulses that split the coarse decision bracket. A alone meets a crossing only every half cycle,
+so its aimed pulses can land 10 to 20 ps off, and where its bracket is still wider than 6 ps a
+third run places five more pulses inside it. The decision instant is known only to within the
+final bracket, which is widened to the pulses' landing accuracy of 3 ps where it comes out
+narrower, so β, the pull and the decision margin are read at both of its ends, and each row is
+judged at the end where it is worse. The lock range is the height of the response and is the
+same at both ends. The rows beta_quarter, injection_pull, decision_margin and
+lock_range_quarter take A alone. The same figures of A and B together are printed with the
+suffix _both, because they describe the routing that CONTROL bit 4 selects.
 
-The first run is the model at each end of the bracket. Its series is fitted so that the model's
-own rate form (the shift spread over the pulse) reproduces the measured shifts, then matched in
-value and slope at that end's decision instant. Fitted plainly, the series gave the model a
-correction of 0.41, 0.31 and 0.44 at the early ends at tt, ss and ff, against the transistors'
-0.62, 0.52 and 0.65 (this revision's loop runs). Each model run starts at the code
-that the pull at its decision instant brings to 29/4, 150 degrees past A rising, settles for
-320 reference cycles, and gives the frequency error and the wander over the last 40, then takes
-a 20 ps reference step. The second run is the transistor loop with the tracking RTL, started at
-the mean of the two settled codes with A rising at the middle of the bracket. It settles for 15
-cycles, and the bench fails unless its last two four-cycle patterns before the step agree
-within 0.5 ps plus one tracking step's dither. The run then takes the same 20 ps step, which
-gives the output count over whole four-cycle patterns, the correction's sign, and, against the
-model at each end, the agreement row (the worse end's). Every figure that the bench prints
-names the run that made it. `make loop-corners` runs the whole transistor loop at every corner
-instead, and doc/loop_corners.md records its results.
+The first run is the model at each end of A alone's bracket, with the tracking RTL routing its
+pulses as the product does. Each series is fitted so that the model's own rate form (the shift
+spread over the pulse) reproduces the measured shifts, then matched in value and slope at that
+end's decision instant. The model's samplers strobe where its ring, which has taken part of the
+pulse's shift by then, flips at the measured decision instant. Each model run starts at the code
+that the pull at its decision instant brings to 29/4, 150 degrees past A rising, settles for 320
+reference cycles, and gives the frequency error, the wander and the sidebands at every output
+edge over the last 40, and the count of pulses that still fired both pairs, then takes a 20 ps
+reference step.
+
+The second run is the transistor loop with the tracking RTL, whose pair enables drive the
+selector through the top's kit inverters. It starts at the code where the early end's model run
+settled, with A rising at the early end's decision instant. Both pairs fire until the prediction
+holds (four pulses), and at that code they push the crossing towards the late edge of their own
+lock region, so the run settles for 21 cycles. The bench fails unless its last two four-cycle
+patterns before the step agree within 0.5 ps plus one tracking step's dither. It prints the
+decisions and the pair that each pulse reached over those two patterns, and the sidebands of
+clk_out from its rising edges over them (lock_spur_dbc and one figure for each 100 MHz offset up
+to half the output frequency, the schematic's counterpart of the spur bench's model figure),
+with the shortest and longest output period. The run then takes the same 20 ps step, which
+gives the output count over whole four-cycle patterns against N of the ratio, the correction's
+sign, and, against the model at each end, the agreement row (the worse end's). Every figure that
+the bench prints names the run that made it. `LOOP_ROUTING=both` runs the whole bench with both
+pairs on every pulse (`make routing-both`, at every corner, outside CI). `make loop-corners`
+runs the whole transistor loop at every corner instead, and doc/loop_corners.md records its
+results.
 
 ## Logic bench
 
