@@ -253,7 +253,8 @@ def power_deck(sim, name, band, fine, delay, paths, members, stop):
         + [f"v(fine{k}_in)" for k in range(FINE_BITS)]
     deck = [preamble, reference_source(delay), loads(), top, "Vtop vdd vdd_top 0"]
     deck += code_sources("band", band, BAND_BITS, vdd, inverted=True)
-    deck += controls(vdd, PAIRS, True)
+    # let the tracking RTL drive A and B, which routes A alone at an integer ratio
+    deck += [line for line in controls(vdd, PAIRS, True) if line.split()[0] not in ("Ven0", "Ven3")]
     deck += [logic_block(vdd, fine, 4 * RATIO, delay + REF_PERIOD, TRACK_SHIFT)]
     deck += [ring_ic(vdd), f".tran 1p {stop:.6e} 0 {sim.max_step:.1e} uic"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",

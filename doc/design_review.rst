@@ -471,9 +471,10 @@ named below, rerun its rows at every corner before you rely on the figure.
      - major
      - A supply-step case passes either with the lock held and no miss, or with the lost-lock
        exit, an acknowledged stop and a relock with no runt. The model forces each outcome once.
-     - Not built yet. It comes with the supply-insensitive feed of case 23. Until then the logic
-       bench's supply_step case accepts only the lost-lock exit, and the mux bench's step shows
-       only the held output, because its run is shorter than a lock window.
+     - Built in the logic bench, with the routing of one pair a pulse: supply_step passes with
+       either outcome (at tt the lock held through the step), and supply_step_loss forces the
+       lost-lock exit with a supply gain of 2.5 %/%, beyond the lock range. The mux bench's
+       step still shows only the held output, because its run is shorter than a lock window.
 
 Review after the flow, power, jitter and mux bench
 --------------------------------------------------
@@ -518,7 +519,9 @@ are recorded in doc/simulation_time.md.
        passes with a count 4 to 10 off unless the bench is changed.
      - minor
      - Compare the count with the ratio.
-     - Not built yet. It comes with the routing of one pair a pulse in quarter mode.
+     - Built. The loop bench compares each whole-pattern count with N of the ratio
+       (count_error), and a test feeds counts one off at 25/4 and 39/4 and counts of 29 at
+       39/4 (tests/test_loop_step.py).
    * - 36
      - The transistor run started in lock at tt starts about 5 LSB above its own settled code, so
        it decides early on every cycle from cycle 6 and is still moving after the step, and the
@@ -526,7 +529,15 @@ are recorded in doc/simulation_time.md.
      - minor
      - Start the run at the code that the model settling run at the same end of the bracket
        reaches, and print its last decisions.
-     - Not built yet. It comes with the routing of one pair a pulse in quarter mode.
+     - Built. The transistor run starts at the code where the early end's model run settled,
+       with A rising at the early end's decision instant, and prints the decisions and the pair
+       reached over the two patterns before the step. The model's samplers now strobe where its
+       ring flips at the measured decision instant, because by the strobe it has taken part of
+       the pulse's shift, and with the strobe at the instant itself the model carried about
+       half the transistors' pull. In the loop bench at tt on this revision (signoff sim, before
+       the final clean clone) the run started at code 309 and decided early on all eight of
+       those pulses, and the model agreement was 3.1 % at the early end and 4.6 % at the late
+       end, at cycle 2.
    * - 37
      - In quarter mode the pair at its peak is shorted at every pulse, so the tracked code holds
        the free ring fast by a static pull of about 0.5 %, and each pulse takes it back. On the
@@ -537,9 +548,17 @@ are recorded in doc/simulation_time.md.
      - Once the prediction holds, route each pulse to the one pair that the predicted crossing
        names; measure the spur at every output edge up to half the output frequency, in the
        model and on the transistor lock run; hold the pull to 0.2 %.
-     - Not built yet. The spur row's wording now counts the reference offset, and the
-       reference sideband stands on the pending list (spur-reference-sideband) with the three
-       transistor figures.
+     - Built. The tracking RTL routes each pulse once three snapshots follow the prediction,
+       with both pairs during capture and after a broken prediction, and CONTROL bit 4 keeps
+       both. The enables change on the falling edge of ref (pulse_route bench, track_tb,
+       ctrl_tb and the logic bench's routing cases). The spur bench measures the model's phase
+       at every output edge up to half the output frequency, and the loop bench prints the
+       same measure of clk_out on the transistor run started in lock (row
+       spur_quarter_schematic). injection_pull is held to 0.2 %. In the loop bench on this
+       revision (signoff sim at each corner, before the final clean clone) the transistor run's
+       largest sideband was -42.2 dBc at tt and -42.9 dBc at ss, at 400 MHz, and the pull of A
+       alone -0.146 % and -0.075 % at the worse end; the spur bench gave -40.8 dBc at tt. The
+       datasheet gives every corner from the clean clone.
    * - 38
      - The tracking segment must carry the pull from the search code into lock during
        acquisition, when no re-centre is allowed; a pull above its span pins the code at an end.

@@ -81,3 +81,12 @@ end, and 1.871 % at ff at the late end, with 0.562 % of pull carried in the trac
 An eightfold branch gave 1.741 % at ff with a supply sensitivity of 1.202 %/%, but it cost the
 fast corner's model agreement (doc/attempts/jitter_fallback.md), so the row stays on the
 pending list until the supply-insensitive feed is built.
+
+## After the routing of one pair a pulse
+
+With each quarter pulse routed to the one pair whose crossing it meets, the tracked code carries
+only the pull of that pair (-0.146 % at tt, -0.075 % at ss and -0.169 % at ff at the worse end
+of the decision bracket, loop bench), not the 0.43 to 0.64 % of both pairs. The holdover bench
+on this revision (signoff sim at each corner, before the final clean clone) then gave 0.762 % at
+tt, 1.041 % at ss and 1.685 % at ff against 2 %, so the row is met without the
+supply-insensitive feed, which stays on the pending list for the supply sensitivity.
