@@ -64,12 +64,12 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | Bench | What it runs | Rows |
 |---|---|---|
 | bands | Ring with its pair loads, every band at both fine ends, supply sensitivity, then the sequencer's own band search on that table in Icarus | band_low, band_high, band_overlap, band_search |
-| loop | The two-run form at 29/4 in quarter mode (doc/benches.md) | lock rows, model_agreement, decision margin, quarter β, lock range, pull |
+| loop | The two-run form at 29/4 in quarter mode with the product's routing: the phase responses of A alone and of A and B together on transistors, the model settling at each end of the decision bracket, and the transistor loop started in lock with the routing from the tracking RTL, with the sidebands of clk_out (doc/benches.md) | lock rows, model_agreement, decision margin, quarter β, lock range, pull, spur_quarter_schematic |
 | model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model from reset, through the sequencer's own band and fine search at window shift 2, from both capture points, and a drift run with seeded sampler offsets, and at typical the random-jitter estimate from ISF kicks and .noise (doc/noise_budget.md) | model_lock_fallback, model_lock_fallback_wander, model_search_lands, jitter rows |
 | fallback_lock | One phase-response run of A alone with five coarse pulses and one free run on transistors at the model bench's 3.2 GHz preset codes, then the model fitted to them started in lock at 8 in fallback with the tracking RTL for 242 reference cycles (Benches, section Fallback lock bench). The planted sampler fault is aimed at its row | model_lock_preset |
-| logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends and the supply gain on transistors, then 15 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
-| holdover | Ring tuning and supply sensitivity at the 29/4 preset and a short quarter phase response on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (doc/benches.md) | holdover |
-| spur | Pulse path and ring under mismatch on transistors, the quarter phase response, then the model in quarter mode at 29/4 with the measured skews (doc/benches.md) | spur_quarter |
+| logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends and the supply gain on transistors, then 18 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
+| holdover | Ring tuning and supply sensitivity at the 29/4 preset and short phase responses of A alone and of A and B together on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (doc/benches.md) | holdover |
+| spur | Pulse path and ring under mismatch on transistors, the phase responses of A alone and of A and B together, then the model in quarter mode at 29/4 with the product's routing and the measured skews, its sidebands taken at every output edge up to half the output frequency (doc/benches.md) | spur_quarter |
 | mux | The whole analog top with the whole logic through d_cosim on transistors, one chained run of 47 reference cycles through a release at 29/4, a 1 % supply step, a short gap, a stop, a release at the 28/4 fallback codes, a reference loss and the return (doc/benches.md) | mux_min_pulse, mux_events_seen |
 | power | The whole analog top locked at 10 in fallback on transistors at typical, each block on its own supply branch, averaged over eight whole reference cycles | power_analog, power_shares, power_lock_count |
 | flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
