@@ -17,10 +17,12 @@ FINE_BITS = 10
 FINE_TOP = 2**FINE_BITS - 1
 
 # Transient settings: trap from a supply ramp with a 3 ps ceiling, over 100 steps a ring cycle.
-# A run whose time step still collapses is run once more at half the ceiling, which then holds
-# for the bench.
+# A run whose time step still collapses is run again at two thirds of the ceiling, at most
+# twice, and the last ceiling then holds for the bench. At ff the mux chain collapsed at the same
+# edge at 3, 1.5 and 1 ps and went past it at 2 ps, so a smaller ceiling alone is no cure.
 MAX_STEP = 3e-12
-RETRIES = 1
+RETRIES = 2
+RETRY_SCALE = 2 / 3
 
 # Capacitance added to every node at the corners that need it. At ff and -40 C Newton stops
 # converging on a kit inverter net whose driver is kicked past the rail by a fast edge, at any
@@ -82,7 +84,7 @@ class Simulator:
         return "\n".join(lines)
 
     def run(self, name, deck):
-        """Run one deck, once more at half the time-step ceiling if the step collapses."""
+        """Run one deck, again at a smaller time-step ceiling if the step collapses."""
         for attempt in range(RETRIES + 1):
             try:
                 return self.run_once(name, deck)
@@ -92,7 +94,7 @@ class Simulator:
                 ceiling = f"{self.max_step:.1e} uic"
                 if ceiling not in deck:
                     raise
-                self.max_step /= 2
+                self.max_step *= RETRY_SCALE
                 deck = deck.replace(ceiling, f"{self.max_step:.1e} uic")
                 print(f"  {name}: time step collapsed, running again at a "
                       f"{self.max_step * 1e12:.1f} ps ceiling", flush=True)

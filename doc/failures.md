@@ -604,3 +604,10 @@ A and B together. A alone meets a crossing every half cycle, so the five coarse 
 apart, the aimed pulses landed up to 11.8 ps from their targets, and the decision bracket came
 out 25 ps wide at tt, with β 0.017 at its early end. A third run now places five pulses inside
 the bracket of the first two (0.08 to 1.21 ps at tt).
+
+## Mux chain time step at ff
+With the pulses routed to one pair a cycle, the clean clone's mux chain at ff_0p735v_m40c stopped
+at 15.4 ns with "Timestep too small" on the reference source's branch, at the 3 ps ceiling and
+again at 1.5 ps. Copies of the same deck collapsed at 1 ps as well and went past that edge at
+2 ps, and at 3 ps with four times the node shunt. A collapsed run is now run again at two thirds
+of its ceiling, at most twice (3, 2 and 1.33 ps), and the shunt is unchanged.

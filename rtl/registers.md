@@ -8,7 +8,7 @@ The register map is the table in the ocafracmult datasheet (section Registers).
 
 ## Injection routing
 
-In fallback and at integer ratios every pulse goes to pair A alone (`inj_en` = 6'b000001). In quarter mode the tracker routes each pulse. Both pairs (6'b001001) fire while injection captures the ring, and again after any snapshot that is invalid or breaks the crossing prediction. Once the snapshot in the samplers matches the prediction and the four before it agreed, the next pulse goes to the one pair whose crossing it will meet: pair A (6'b000001) for crossings 0 and 2 and pair B (6'b001000) for crossings 1 and 3. In quarter lock the enables therefore alternate between A and B every reference cycle. They are registered on the falling edge of `ref`, so they change only while `ref` is low and no pulse is cut or doubled.
+In fallback and at integer ratios every pulse goes to pair A alone (`inj_en` = 6'b000001). In quarter mode the tracker routes each pulse. Both pairs (6'b001001) fire while injection captures the ring, and again after any snapshot that is invalid or breaks the crossing prediction. Once the snapshot in the samplers matches the prediction and the two before it agreed, the next pulse goes to the one pair whose crossing it will meet: pair A (6'b000001) for crossings 0 and 2 and pair B (6'b001000) for crossings 1 and 3. In quarter lock the enables therefore alternate between A and B every reference cycle. They are registered on the falling edge of `ref`, so they change only while `ref` is low and no pulse is cut or doubled.
 
 Set both_pairs (CONTROL bit 4) to fire both pairs on every quarter pulse. It takes effect on the next falling edge of `ref`. Every write to CONTROL writes both_pairs too, so include the bit with start or preset when you want it.
 
