@@ -81,26 +81,31 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its margin, the margin at
 twice the wire load and the source of each figure, from the whole `signoff run` of a clean clone
-of commit 8d67f43 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
+of commit c8d5749 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
 specification from that run:
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
 | Band coverage, lowest and highest frequency | 0.98, 6.46 GHz | 0.71, 5.60 GHz | 1.56, 8.02 GHz | 2.4 to 4.0 GHz covered | schematic |
-| Quarter lock at 29/4, frequency error and wander | 0.61 ppm, 0.52 ps | 1.22 ppm, 0.63 ps | 0.51 ppm, 0.45 ps | 20 ppm, 2 ps | model settling run of the two-run form |
+| Quarter lock at 29/4, frequency error and wander | 0.86 ppm, 0.55 ps | 0.86 ppm, 0.59 ps | 0.70 ppm, 0.46 ps | 20 ppm, 2 ps | model settling run of the two-run form |
 | Quarter lock at 29/4, count and correction | 0, right sign | 0, right sign | 0, right sign | 0, right sign | schematic run started in lock |
 | Fallback lock at 8 after a cold start | 0.74 ppm | 1.00 ppm | 0.57 ppm | 20 ppm | model |
-| Model against transistors, 20 ps step | 19.6 % | 8.5 % | 9.4 % | 20 % | model and schematic |
-| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 2.57, 2.56 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise |
-| Largest spur in quarter mode | -45.3 dBc | -50.5 dBc | -46.7 dBc | -30 dBc | model with skews from the schematic |
-| Narrowest output pulse in a mode switch or reference loss | 48.6 % | 48.2 % | 47.9 % | 40 % | schematic |
-| Holdover error over 10 µs with a 1 % supply step | 1.15 % | 1.27 % | 2.07 % | 2 % | model |
-| Power at 4.0 GHz, analog and logic | 0.93, 0.94 mW | | | 14 mW in total | schematic, and routed logic |
+| Model against transistors, 20 ps step | 4.6 % | 9.3 % | 17.7 % | 20 % | model and schematic |
+| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 2.57, 2.63 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise |
+| Largest spur in quarter mode, every sideband up to half the output frequency | -40.8 dBc | -52.5 dBc | -42.7 dBc | -30 dBc | model with skews from the schematic |
+| The same measure of clk_out, transistor run started in lock | -42.1 dBc | -42.8 dBc | -39.5 dBc | -30 dBc | schematic, without mismatch |
+| Narrowest output pulse in a mode switch or reference loss | 48.6 % | 47.9 % | 47.0 % | 40 % | schematic |
+| Holdover error over 10 µs with a 1 % supply step | 0.76 % | 1.04 % | 1.70 % | 2 % | model |
+| Power at 4.0 GHz, analog and logic | 0.93, 0.81 mW | | | 14 mW in total | schematic, and routed logic |
 
-The fast corner's holdover error, the quarter β at ss, the supply sensitivity at ss and ff and
-the sampler offset are missed and stand on the pending list with their reasons and recorded
-attempts. The loop bench runs the specification's two-run form, so its frequency error and
-wander come from the model settling run, and its count, correction and β from transistors.
+Every figure above is with the product's routing of one pair a pulse in quarter lock. With
+both pairs on every pulse (CONTROL bit 4) the transistor run's largest sideband is -28.0, -36.8
+and -29.7 dBc at tt, ss and ff (`make routing-both`), and the datasheet's section Quarter routing
+compares the two forms. The quarter β at ss, the supply sensitivity at ss and ff and the sampler
+offset are missed and stand on the pending list with their reasons and recorded attempts, as do
+CI's processor time and its estimated wall time on the slower machine. The loop bench runs the
+specification's two-run form, so its frequency error and wander come from the model settling
+run, and its count, correction, sidebands and β from transistors.
 
 ## Set-up and test
 

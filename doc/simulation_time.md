@@ -149,6 +149,56 @@ different value on the two machines at that digit, and the cause has not been tr
 other rows were compared with its own run of d25f7b9 and were the same; they were not compared
 one by one with the EPYC's.
 
+## Clean clone with one pair a pulse
+
+The routing of one pair a pulse made the loop bench measure two phase responses side by side
+(A alone in two or three runs, A and B together in two), run its two model settling runs side by
+side, and settle the transistor run started in lock for 21 cycles instead of 15, because the
+capture pulses on both pairs push the crossing away from the lock point of one pair. The spur
+and holdover benches measure A alone as well. A clean clone of commit c8d5749 ran `bash .ci/run`
+with an empty HOME alone on the idle 8-core AMD EPYC on 22 December 2026. It took 35 minutes 19
+seconds of wall time and 218.1 processor-minutes (12,830 s user and 253 s system), the spec
+checks 1,888 s and the faults 207 s, and ended SIGNOFF OPEN with the three rows of the pending
+list failed (sampler_offset, supply_sensitivity and beta_quarter) and the four faults caught. The
+mux chain at ff collapsed at its 3 ps ceiling and finished at 2 ps (doc/failures.md). The table
+is `python3 tools/benchtime.py build/signoff/ocafracmult --reference 13.2` on that run's folder.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 3.4 | 3.4 | 16 |
+| faults/ref_clock_port | constraints | 0.4 | 0.4 | 2 |
+| faults/ring_latch_own_side | ring | 0.6 | 0.2 | 1 |
+| faults/sampler_polarity | fallback_lock | 3.6 | 1.2 | 6 |
+| spec | bands | 16.8 | 5.8 | 26 |
+| spec | clk_mux | 3.7 | 1.3 | 6 |
+| spec | constraints | 0.4 | 0.4 | 2 |
+| spec | div8 | 1.2 | 0.4 | 2 |
+| spec | fallback_lock | 4.4 | 1.5 | 7 |
+| spec | flow | 8.4 | 8.4 | 38 |
+| spec | holdover | 12.9 | 4.5 | 21 |
+| spec | kick | 3.6 | 1.4 | 6 |
+| spec | logic | 6.7 | 6.7 | 31 |
+| spec | loop | 49.8 | 17.8 | 81 |
+| spec | model | 29.1 | 13.2 | 60 |
+| spec | mux | 40.7 | 18.7 | 85 |
+| spec | power | 5.0 | 5.0 | 23 |
+| spec | pulse | 1.5 | 0.6 | 3 |
+| spec | pulse_route | 3.2 | 1.1 | 5 |
+| spec | ring | 1.0 | 0.3 | 2 |
+| spec | sampler | 0.8 | 0.3 | 1 |
+| spec | sampler_mismatch | 2.8 | 1.0 | 4 |
+| spec | spur | 14.6 | 5.2 | 24 |
+| spec | startup | 1.6 | 0.6 | 3 |
+| spec | tap_buf | 0.1 | 0.0 | 0 |
+| all | | 216.2 | | |
+
+Every bench's slowest run is under its `minutes` on this machine (the nearest are the mux chain
+at 18.7 of 30 and the loop at 17.8 of 30). This revision was not run on the Xeon. Scaled by the
+2.5 times the EPYC's wall time that the Xeon took for commit 785c2aa, the whole run would take
+about 88 minutes there against the 60 allowed, and the loop and mux benches about 45 minutes
+each, still under their 90-minute time-outs. The processor time, 218.1 against 110, is further
+over its limit than before. Both stand on the pending list.
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux
