@@ -488,12 +488,13 @@ def rate_form_series(series, response, order=4):
         raise BenchError(str(error)) from error
 
 
-def model_series(series, fitted, response, where_ps, order=4):
+def model_series(series, fitted, response, where_ps, order=4, width=None):
     """The series matched to the model's rate form at a decision instant (ps), from the plain
-    fit and its rate-form fit."""
+    fit and its rate-form fit (fitted, or None to fit it here), for a model pulse of width
+    (s, the response's mean width if None)."""
     period = response["period"]
     where = (-order * where_ps / (period * 1e12)) % 1.0
-    width = float(np.mean(response["width_ps"])) * 1e-12
+    width = float(np.mean(response["width_ps"])) * 1e-12 if width is None else width
     try:
         matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
                                                *response_points(response, order), order=order,

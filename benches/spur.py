@@ -441,23 +441,13 @@ def quarter_response(sim, band, fine):
     return result
 
 
-def matched_model_series(series, response, decision_ps, width, order, label):
-    """The model's series matched through its rate form at the decision instant, with the
-    rate form's beta before and after matching."""
-    period = response["period"]
-    where = (-order * decision_ps * 1e-12 / period) % 1.0
-    phases = (-order * np.asarray(response["crossing_ps"]) * 1e-12 / period) % 1.0
-    shifts = np.asarray(response["shift_ps"]) * 1e-12 / period
-    try:
-        matched, harmonic = fit.matched_series(series, width, deck.PULSE_EDGE, period, where,
-                                               phases, shifts, order=order)
-    except ValueError as error:
-        raise BenchError(f"{label}: {error}") from error
-    plain = fit.rate_form_beta(series, width, deck.PULSE_EDGE, period, where, order=order)
-    model = fit.rate_form_beta(matched, width, deck.PULSE_EDGE, period, where, order=order)
-    print(f"{label}: the model's rate form gives beta {plain:.3f} before matching and "
-          f"{model:.3f} after (harmonic {harmonic})", flush=True)
-    return matched, model
+def matched_model_series(series, response, decision_ps, width, order):
+    """The model's series matched through its rate form at the decision instant, and the rate
+    form's beta after matching."""
+    matched = loop.model_series(series, None, response, decision_ps, order, width)
+    where = (-order * decision_ps * 1e-12 / response["period"]) % 1.0
+    return matched, fit.rate_form_beta(matched, width, deck.PULSE_EDGE, response["period"],
+                                       where, order=order)
 
 
 def response_figures(series, response, figures, order, label):
@@ -510,10 +500,9 @@ def spur_bench(sim):
     print(f"model pulse width {width * 1e12:.2f} ps (A alone {np.mean(alone['width_ps']):.2f}, "
           f"A and B {np.mean(response['width_ps']):.2f})", flush=True)
     matched_a, model_beta_a = matched_model_series(series_a, alone, figures_a["decision_ps"],
-                                                   width, 2, "A alone")
+                                                   width, 2)
     matched_ab, model_beta_ab = matched_model_series(series_ab, response,
-                                                     figures_ab["decision_ps"], width, 4,
-                                                     "quarter response")
+                                                     figures_ab["decision_ps"], width, 4)
 
     # place the model's strobe where its samplers flip at the decision instant of A alone
     strobe = loop.model_strobe(matched_a, width, alone["period"], figures_a["decision_ps"], 2)

@@ -186,6 +186,15 @@ module track_tb;
 
   // Run a behavioural ring at 29/4 whose free-running code is target and
   // whose edge error x (ps, positive early) follows x <- (1 - beta)(x + drift)
+  // Both pairs until the prediction holds again after a break at cycle 10, then routed
+  task automatic check_reroute(input int first, input string what);
+    for (int cycle = 1; cycle < 8; cycle++) begin
+      strobe(90 * (first + (10 + cycle) * 29) + OFFSET);
+      check(pairs == (cycle < CAPTURE_PULSES - 1 ? 2'b11 : routed((first + (11 + cycle) * 29) % 4)),
+            $sformatf("cycle %0d after the %s pairs %b", cycle, what, pairs));
+    end
+  endtask
+
   task automatic settle(input real beta, input real target, input real start_error,
                         input int cycles);
     real error;
@@ -447,22 +456,14 @@ module track_tb;
     run_routes(29, 0, 10, 1'b0, "route before the skip");
     strobe(90 * (1 + 10 * 29) + OFFSET);
     check(valid && !agree && pairs == 2'b11, $sformatf("skip left pairs %b", pairs));
-    for (int cycle = 1; cycle < 8; cycle++) begin
-      strobe(90 * (1 + (10 + cycle) * 29) + OFFSET);
-      check(pairs == (cycle < CAPTURE_PULSES - 1 ? 2'b11 : routed((1 + (11 + cycle) * 29) % 4)),
-            $sformatf("cycle %0d after the skip pairs %b", cycle, pairs));
-    end
+    check_reroute(1, "skip");
 
     // Return to both pairs after an invalid snapshot, then route again
     $display("route after an invalid snapshot");
     run_routes(29, 2, 10, 1'b0, "route before the invalid snapshot");
     strobe(90 * (2 + 10 * 29) + 45);
     check(!valid && miss && pairs == 2'b11, $sformatf("invalid snapshot left pairs %b", pairs));
-    for (int cycle = 1; cycle < 8; cycle++) begin
-      strobe(90 * (2 + (10 + cycle) * 29) + OFFSET);
-      check(pairs == (cycle < CAPTURE_PULSES - 1 ? 2'b11 : routed((2 + (11 + cycle) * 29) % 4)),
-            $sformatf("cycle %0d after the invalid snapshot pairs %b", cycle, pairs));
-    end
+    check_reroute(2, "invalid snapshot");
 
     // Follow both_pairs at once in either direction while routed
     $display("both_pairs set and cleared while routed");
