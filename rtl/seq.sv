@@ -388,12 +388,18 @@ module seq (
           LOCK: begin
             timer <= timer + 14'd1;
             if (locked && at_fallback && quarter_target && !quarter_failed) begin
-              // Keep the fallback codes and go on to the quarter ratio
+              // Keep the fallback codes and go on to the quarter ratio. Injection and tracking
+              // stop on the edge that changes the ratio, because the tracker still holds a
+              // prediction made at the fallback ratio and would send the next pulse to pair B
+              // alone.
               fallback_band   <= band;
               fallback_fine   <= fine_tracked;
               fallback_search <= search_fine;
               at_fallback     <= 1'b0;
               track_ratio     <= target_ratio;
+              gate_request    <= 1'b0;
+              track_enable    <= 1'b0;
+              lock_enable     <= 1'b0;
               resume          <= BAND;
               timer           <= '0;
               current         <= STOP;

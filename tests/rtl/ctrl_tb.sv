@@ -107,6 +107,9 @@ module ctrl_tb;
   int bracket_moves = 0;
   int enable_changes_high = 0;
   int bad_enables = 0;
+  int handovers = 0;
+  int handover_pulses = 0;
+  int handover_b_pulses = 0;
   logic [5:0] first_enables[$];
 
   // Pulses of the routing watch
@@ -304,6 +307,26 @@ module ctrl_tb;
     end
   end
 
+  // Count pulses from the fallback lock to the quarter search. The sequencer goes from LOCK to
+  // STOP with an odd ratio only at this handover. The pulse on the edge that sees the fallback
+  // lock is the last one at the fallback ratio, and none may follow it before the quarter search.
+  always @(posedge ref_clk) begin
+    static bit handing_over = 1'b0;
+    static int last_state = 0;
+    if (dut.sequencer.current == 1 && last_state == 6 && dut.track_ratio[0]) begin
+      handing_over = 1'b1;
+      handovers++;
+    end else if (dut.sequencer.current != 1) begin
+      handing_over = 1'b0;
+    end
+    if (handing_over && inj_gate) begin
+      handover_pulses++;
+      if (inj_en == PAIR_B) handover_b_pulses++;
+      $display("pulse on inj_en %b at %0t ps after the fallback lock", inj_en, $time);
+    end
+    last_state = dut.sequencer.current;
+  end
+
   // Follow the band through the bracket check
   always @(posedge ref_clk) begin
     if (dut.sequencer.current == 3) begin
@@ -385,6 +408,8 @@ module ctrl_tb;
     check(enable_changes_high == 0, $sformatf("%s: inj_en changed %0d times with ref high", name,
                                               enable_changes_high));
     check(slips == 0, $sformatf("%s: %0d slips with the output released", name, slips));
+    check(handover_pulses == 0, $sformatf("%s: %0d pulses (%0d on B alone) after the fallback lock", name,
+                                          handover_pulses, handover_b_pulses));
     unlocked_releases = 0;
     band_moves_running = 0;
     gate_rises_running = 0;
@@ -393,6 +418,8 @@ module ctrl_tb;
     bad_enables = 0;
     enable_changes_high = 0;
     slips = 0;
+    handover_pulses = 0;
+    handover_b_pulses = 0;
   endtask
 
   // Watch a number of pulses and check that each went where the routing sends it: one pair a
@@ -531,7 +558,9 @@ module ctrl_tb;
 
     // Cold start to 29/4 with shortened windows
     write(WINDOW, 16'd2);
+    handovers = 0;
     cold_start(29, "ratio 29/4", cycles);
+    check(handovers == 1, $sformatf("ratio 29/4: %0d handovers from the fallback lock", handovers));
     check_capture("ratio 29/4", 1'b0);
     check_quarter_lock("ratio 29/4");
     check(releases == 1, $sformatf("ratio 29/4: %0d releases", releases));

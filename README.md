@@ -48,7 +48,9 @@ The logic (rtl/) runs on the reference clock, apart from the frequency counter a
 reference monitor, which run on `div_clk`. The sequencer searches band and fine code with the
 output stopped and injection off, enables injection, and releases the output once the lock
 detector holds. A quarter ratio first locks its fallback ratio (the half-integer ratio just
-below) and keeps those codes for a return with `quarter_failed` set. The tracking integrator
+below) and keeps those codes for a return with `quarter_failed` set. Injection and tracking stop
+on the edge that sets the quarter ratio, so no pulse is routed by a prediction made at the
+fallback ratio. The tracking integrator
 acquires at 4 LSB a cycle, drops one gear at each reversal of its decision while the crossings
 follow the prediction, and tracks at 1/8 LSB a cycle. It returns to the start gain when a
 crossing breaks the prediction, because a slipping ring reverses its decisions at the beat.
@@ -101,8 +103,8 @@ specification from that run:
 Every figure above is with the product's routing of one pair a pulse in quarter lock. With
 both pairs on every pulse (CONTROL bit 4) the transistor run's largest sideband is -28.0, -36.8
 and -29.7 dBc at tt, ss and ff (`make routing-both`), and the datasheet's section Quarter routing
-compares the two forms. The quarter β at ss, the supply sensitivity at ss and ff and the sampler
-offset are missed and stand on the pending list with their reasons and recorded attempts, as do
+compares the two forms. The quarter β at ss, the supply sensitivity at ss and ff, the sampler
+offset and the DAC and bias term of the jitter estimate (at most 0.5 ps) are missed and stand on the pending list with their reasons and recorded attempts, as do
 CI's processor time and its estimated wall time on the slower machine. The loop bench runs the
 specification's two-run form, so its frequency error and wander come from the model settling
 run, and its count, correction, sidebands and β from transistors.

@@ -44,7 +44,9 @@ The sequencer then runs the same steps for every target:
    detector has held for a 1024-cycle window with every snapshot where it was predicted.
 3. For a quarter ratio it first locks the fallback ratio (N - 1, the half-integer ratio just
    below), saves those codes, stops the output, searches again at the quarter frequency, enables
-   injection and releases the output on quarter lock. Both A and B fire until the crossing
+   injection and releases the output on quarter lock. Injection and tracking stop on the same
+   reference edge that sets the quarter ratio, so no pulse reaches either pair between the
+   fallback lock and the quarter search. Both A and B fire until the crossing
    prediction holds, and from then on each pulse goes to the one pair whose crossing it meets,
    A and B in turn. A snapshot that breaks the prediction brings both back until it holds again.
 
