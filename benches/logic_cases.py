@@ -516,6 +516,31 @@ def fallback_band(waves):
     return None
 
 
+def hold_codes(waves, gap):
+    """Fine codes behind the held code of a reference loss from cycle gap on, in a fallback
+    lock after a quarter failure.
+
+    Returns the codes on entry to the fallback and quarter injections (the search codes), the
+    tracked code that the sequencer records at the relock, the tracked code at the loss and
+    the held code. The sequencer records the code that the tracker set on the edge where
+    locked rose.
+    """
+    failed = waves.rises("v(quarter_failed)")
+    gates = waves.rises("v(gate)")
+    last = edge_time(gap - 1)
+    relock = [when for when in waves.rises("v(locked)") if failed.size and when > failed[0]]
+    lost = [when for when in waves.rises("v(ref_lost)") if when > last]
+    if not failed.size or gates.size < 2 or not relock or not lost:
+        raise ValueError(f"{failed.size} quarter failures, {gates.size} gate rises, "
+                         f"{len(relock)} relocks and {len(lost)} losses")
+    return {"search": waves.code("fine", gates[0] - PERIOD / 2),
+            "quarter_search": waves.code("fine", gates[1] - PERIOD / 2),
+            "relock": waves.code("fine", relock[0] + PERIOD / 2),
+            "loss": waves.code("fine", last + PERIOD / 2),
+            "held": waves.code("fine", lost[0] + 1e-9),
+            "lost_at": lost[0]}
+
+
 # Cases
 
 def preset_writes(ratio, codes, window, control=PRESET_NOW):
@@ -579,14 +604,22 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
 def quarter_failure_case(table):
     ratio = 29
 
-    # The samplers of pairs 2 and 4 are offset by 0.7 of the swing, so each misreads the B
-    # crossing 30 degrees from its own zero and reads both A crossings, 60 degrees away, right.
-    # No quarter sequence of snapshots can then agree, while fallback decodes as before.
+    # The samplers of pairs 2 and 4 are offset beyond the swing, so both always read high. Every
+    # crossing but 2 needs one of them low, so a ring that follows the quarter ratio decodes at
+    # most one snapshot in four. No two successive snapshots can then agree and the quarter
+    # attempt fails, while the fallback lock at crossing 2 decodes as before.
+    # An offset inside the swing leaves the edge of each B window readable, and a ring that
+    # meets its crossings early there can agree three times and take one pair a pulse.
     # Taking out the quarter injection alone no longer fails quarter lock, because the free
     # ring follows the prediction long enough for the routed pulses on one pair to hold it.
     offsets = [0.0] * 6
-    offsets[2] = offsets[4] = 0.7 * table["swing"]
+    offsets[2] = offsets[4] = -1.2 * table["swing"]
     writes = writes_for([(RATIO, ratio), (WINDOW, SHORT_WINDOWS), (CONTROL, START)])
+    fallback_hz = (ratio - 1) / 4 * deck.REF_HZ
+
+    # The reference stops for good in the fallback lock, after the last edge that the lock
+    # checks read, and the run ends in the holdover.
+    gap, hold = 5300, 30
 
     def check(waves, record):
         end = waves.stop
@@ -606,13 +639,40 @@ def quarter_failure_case(table):
         record.check(failed.size == 1 and gates.size == 3,
                      f"{failed.size} quarter failures and {gates.size} gate rises, 1 and 3 "
                      "expected")
-        check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         check_enable_edges(waves, record, table)
         check_no_runt(waves, record, ratio - 1)
 
-    return {"name": "quarter_failure", "table": table, "cycles": 5300, "writes": writes,
-            "phase0": 0.3, "offsets": offsets, "check": check,
-            "about": "cold start to 29/4 with the B crossings misread, return to 28/4"}
+        # reference loss in the fallback lock
+        before = waves.time < edge_time(gap)
+        record.check(not np.any(waves.data["v(ref_lost)"][before] > 0.5),
+                     "reference loss flagged before the gap")
+        codes = hold_codes(waves, gap)
+        pull = codes["relock"] - codes["search"]
+        expected = codes["loss"] - pull
+        quarter = codes["loss"] - (codes["relock"] - codes["quarter_search"])
+        band = waves.code("band", end)
+        print(f"  {record.name}: held fine {codes['held']} from tracked {codes['loss']} "
+              f"(step {codes['held'] - codes['loss']:+d}), pull {pull:+d} from tracked "
+              f"{codes['relock']} at the relock and fallback search code {codes['search']}, "
+              f"{expected} expected", flush=True)
+        print(f"  {record.name}: quarter search code {codes['quarter_search']} would hold "
+              f"{quarter}, {ring_hz(table, band, quarter) / fallback_hz - 1:+.3%} off 28/4 "
+              "(model)", flush=True)
+        record.check(quarter != expected,
+                     f"the quarter search code holds {quarter} as well, so the pulls are not told "
+                     "apart")
+        record.check(codes["held"] == expected,
+                     f"held fine {codes['held']}, {expected} expected from the fallback pull "
+                     f"{pull:+d}")
+        rate = ring_rate(waves, codes["lost_at"] + 2e-9, end - 1e-9)
+        error = rate / fallback_hz - 1
+        print(f"  {record.name}: holdover frequency error {error:+.3%} (model)", flush=True)
+        record.check(abs(error) <= 1.5e-3, f"holdover off by {error:+.3%}")
+
+    return {"name": "quarter_failure", "table": table, "cycles": gap + hold, "writes": writes,
+            "phase0": 0.3, "offsets": offsets, "gaps": [(gap, hold)], "check": check,
+            "about": "cold start to 29/4 with samplers 2 and 4 stuck high, return to 28/4, then "
+                     "the reference lost"}
 
 
 def reference_loss_case(table):

@@ -328,3 +328,35 @@ def test_fallback_band_skips_a_quarter_lock_on_a_cycle_of_pair_a():
     waves, _ = route_waves([(1, 0)] * 12)
     waves.data.update({"v(locked)": locked, "v(band)": np.full(waves.time.size, 16.0)})
     assert logic_cases.fallback_band(waves) == 16
+
+
+def test_hold_codes_read_each_code_on_its_own_edge():
+    print("hold codes read after a quarter failure and a reference loss")
+    cycles, gap = 40, 30
+    edges = deck.START + PERIOD * np.arange(cycles)
+    time_points = np.arange(0.0, edges[-1] + PERIOD, 50e-12)
+
+    # every edge sets the fine code to 100 plus its cycle, 55 ps late through the bridges
+    cycle = np.floor((time_points - deck.START - 55e-12) / PERIOD)
+    fine = 100 + np.clip(cycle, 0, gap - 1)
+    lost_at = edges[gap - 1] + 10.3 * PERIOD
+    fine[time_points > lost_at] = 7
+
+    def level(*spans):
+        wave = np.zeros(time_points.size)
+        for begin, end in spans:
+            wave[(time_points > edges[begin] + 55e-12) & (time_points < end)] = 1.0
+        return wave
+
+    data = {"time": time_points, "v(fine)": fine,
+            "v(gate)": level((5, edges[8]), (10, edges[14]), (16, lost_at)),
+            "v(quarter_failed)": level((14, np.inf)),
+            "v(locked)": level((7, edges[8]), (20, np.inf)),
+            "v(ref_lost)": (time_points > lost_at).astype(float)}
+    waves = logic_cases.Waves(data, None, edges[:gap])
+    codes = logic_cases.hold_codes(waves, gap)
+    assert codes["search"] == 104
+    assert codes["quarter_search"] == 109
+    assert codes["relock"] == 120
+    assert codes["loss"] == 129
+    assert codes["held"] == 7
