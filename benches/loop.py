@@ -58,6 +58,8 @@ MODEL_SETTLE = 320
 # their lock region. One pair a pulse then brings it back within about seven cycles. The run
 # therefore settles for 21 cycles, and the bench fails unless its last two patterns before the
 # step agree within SETTLED_PS and one tracking step's dither (a fine step over beta, in time).
+# With one pair a pulse it also fails unless each pulse of those two patterns went to the one
+# pair that its predicted crossing names, A and B in turn.
 # The output count is read over four reference cycles opening at the edge of the settled
 # pattern that lies farthest from an output edge. At ff the pattern puts an output edge 4 ps
 # after one reference edge, and a window opening there lost that edge while the start settled.
@@ -311,6 +313,25 @@ def count_error(counts, ratio):
     return int(np.sum(np.abs(values - int(ratio))))
 
 
+def check_routing(routes, predicted, pulses=8):
+    """Raise BenchError unless at least pulses pulses each went to exactly one pair, the one that
+    its predicted crossing names (A for an even crossing, B for an odd one), A and B in turn."""
+    routes = list(routes)
+    predicted = list(predicted)
+    if len(routes) < pulses or len(predicted) != len(routes):
+        raise BenchError(f"lock run: {len(routes)} routed pulses and {len(predicted)} predicted "
+                         f"crossings, {pulses} of each needed")
+
+    for n, (route, crossing) in enumerate(zip(routes, predicted)):
+        if route not in ("A", "B"):
+            raise BenchError(f"lock run: settled pulse {n} went to {route}, not to one pair")
+        if route != "AB"[int(crossing) % 2]:
+            raise BenchError(f"lock run: settled pulse {n} went to {route}, but its predicted "
+                             f"crossing {int(crossing)} names {'AB'[int(crossing) % 2]}")
+        if n > 0 and route == routes[n - 1]:
+            raise BenchError(f"lock run: settled pulses {n - 1} and {n} both went to {route}")
+
+
 def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs=False):
     """Transistor loop started in lock, then a reference phase step.
 
@@ -363,7 +384,8 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
     # read the decisions and the routes of the settled cycles and of the first after the step
     # track registers a decision on the reference edge after its strobe, so the decision on
     # the pulse of edge n shows after edge n + 1. The route of the pulse of edge n is set at
-    # the falling edge before it.
+    # the falling edge before it, from the crossing of pulse n - 1 advanced by N mod 4, and
+    # that crossing shows after edge n.
     settled = np.arange(LOCK_PRE - 9, LOCK_PRE - 1)
     read = ref_falls[settled + 1]
     before_early = sample_at(t, data["v(early)"], read) > 0.5
@@ -372,6 +394,10 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
     routes = ["AB"[int(b)] if a != b else ("both" if a else "none")
               for a, b in zip(sample_at(t, data["v(route_a)"], route) > 0.5,
                               sample_at(t, data["v(route_b)"], route) > 0.5)]
+    read = ref_falls[settled]
+    seen = (2 * (sample_at(t, data["v(cross1)"], read) > 0.5)
+            + (sample_at(t, data["v(cross0)"], read) > 0.5))
+    predicted = [int(crossing) for crossing in (seen + LOOP_NUM) % 4]
     read = ref_falls[LOCK_PRE + 1:LOCK_PRE + 5]
     early = sample_at(t, data["v(early)"], read) > 0.5
     valid = sample_at(t, data["v(valid)"], read) > 0.5
@@ -382,8 +408,8 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
           f"{windows[1]} to {windows[1] + 3} ({LOOP_NUM} expected each)", flush=True)
     print(f"lock run: cycles {settled[0]} to {settled[-1]} before the step decided "
           f"{''.join('E' if e else 'L' for e in before_early)} valid "
-          f"{''.join(str(int(v)) for v in before_valid)}, pulses routed to {' '.join(routes)}",
-          flush=True)
+          f"{''.join(str(int(v)) for v in before_valid)}, pulses routed to {' '.join(routes)} "
+          f"for predicted crossings {' '.join(map(str, predicted))}", flush=True)
     print(f"lock run: decisions after the step {''.join('E' if e else 'L' for e in early)} "
           f"valid {''.join(str(int(v)) for v in valid)}", flush=True)
     print("lock run sidebands before the step: "
@@ -392,6 +418,12 @@ def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs
           flush=True)
     periods = np.diff(out_edges[(out_edges >= ref_edges[LOCK_PRE - 9])
                                 & (out_edges <= ref_edges[LOCK_PRE - 1])])
+
+    # hold the settled pulses to one pair each
+    if not both_pairs:
+        check_routing(routes, predicted, settled.size)
+        print(f"lock run: cycles {settled[0]} to {settled[-1]} took one pair a pulse as predicted",
+              flush=True)
     return {"counts": counts, "response": response, "early": early, "valid": valid,
             "drift": drift, "drift_cycle": drift_cycle, "spurs": spurs, "routes": routes,
             "shortest_ps": float(np.min(periods)) * 1e12,
