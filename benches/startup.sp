@@ -45,6 +45,14 @@ echo "ring_swing_latched_v = $&latched_pp"
 echo "ring_swing_ramp_v = $&ramp_pp"
 echo "ring_starts_latched = $&latched_ok"
 echo "ring_starts_ramp = $&ramp_ok"
+
+* Settling of vbp after the ramp, to within 0.5 mV of its mean over the last 2 ns
+meas tran vbp_final avg v(xramp.vbp) from=4n to=6n
+let vbp_error = abs(v(xramp.vbp) - vbp_final)
+meas tran vbp_settled when vbp_error=0.5m fall=last
+let vbp_settle_ns = (vbp_settled - 1n) * 1e9
+echo "vbp_final_v = $&vbp_final"
+echo "vbp_settle_ns = $&vbp_settle_ns"
 quit
 .endc
 .end

@@ -614,3 +614,87 @@ are recorded in doc/simulation_time.md.
      - Phase-response rows at 39/4 at every corner; a strobe delay that keeps the margin at both
        ends of the range; a decision bracket of about 4 ps.
      - Not built yet. It comes with the stronger injection and the routing of one pair a pulse.
+
+Review after the quarter routing
+--------------------------------
+
+This review came after the quarter routing of one pair a pulse had landed. A clean clone of
+commit 5148c3d ran ``bash .ci/run`` with an empty HOME on an idle 8-core AMD EPYC, the
+sidebands of its transistor lock runs were computed again from clk_out, loops at points that
+no bench names were run on copies, and the changed code and logic were read (cases 44 and 45).
+The cases below are those of the feed and of the repairs that came with it. Cases 46, 48, 49,
+51, 53 and 55 of the same review belong to the monotonic DAC, the injection strength and the
+short gap, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - A cold start to a quarter ratio locks its fallback ratio first. On the edge where the
+       sequencer set the quarter ratio, injection and tracking stayed on, and the tracker routed
+       the next pulse by a prediction made at the fallback ratio, to pair B alone, into a ring
+       locked at the half-integer ratio. The output was stopped, so no runt followed.
+     - minor
+     - The sequencer clears injection, tracking and the lock detector on the edge that changes
+       the ratio.
+     - Built. The control testbench counts every pulse from the fallback lock to the end of the
+       stop that follows, after every case, and checks that the 29/4 cold start passes the
+       handover once. With the old sequencer the same testbench gave 14 failed checks, one
+       pulse on B alone (on both pairs with CONTROL bit 4) at every quarter cold start.
+   * - 45
+     - The loop bench judged spur_quarter_schematic, whose row says one pair a pulse, without
+       checking the routing of the transistor run it measured.
+     - minor
+     - With the product's routing the bench fails unless every settled pulse before the step
+       went to one pair, alternating, and to the pair that its predicted crossing names.
+     - Built in the loop bench (check_routing), with tests of a passing record, both pairs on one
+       pulse, no pair, the same pair twice, pairs opposite to their crossings and records too
+       short (tests/test_loop_routing.py). The loop bench at tt passed it (B A B A B A B A for
+       crossings 1 2 3 0 1 2 3 0).
+   * - 47
+     - The jitter estimate is 2.57 ps in fallback and 2.63 ps in quarter mode, and 2.50 ps of it
+       is the bias noise that the DAC mirrors from vbp, white to well above the injection's
+       30 MHz corner. Attempt 3 of the feed, unfiltered, would take the fallback row past 3 ps.
+     - major
+     - vbp held by a capacitor to vdd, with its corner well below 1 MHz, and the bias and DAC
+       term of the estimate at most 0.5 ps at typical.
+     - The rows jitter_feed_fallback and jitter_feed_quarter print the model bench's DAC and bias
+       term against 0.5 ps. Not met: the filters of attempt 4 on the feed cut the feed's noise
+       about sixfold on a stand-alone .noise deck (Supply sensitivity of the ring, section
+       Attempt 4) but are not in the product, and both rows stand on the pending list.
+   * - 50
+     - A filter to vdd leaves the mirrors without gate drive until it charges, so a band search
+       that starts then takes the fastest bands and ends in cal_failed.
+     - critical
+     - The filter's resistor is shorted until the bias is up, or the sequencer waits ten time
+       constants at ss before its first search, and the start-up bench prints vbp's settling.
+     - The start-up bench prints vbp_settle_ns, the time after the supply ramp at which vbp stays
+       within 0.5 mV of its final value (0.85, 1.60 and 0.38 ns at tt, ss and ff without a
+       filter). A settling switch across the filters was tried on a stand-alone deck and is not
+       enough at ss, where the gate lines are pulled down only by the follower's sink (Supply
+       sensitivity of the ring, section Attempt 4). Not built yet.
+   * - 52
+     - With vbp filtered, the static part of a supply step arrives at the filter's pace, while
+       the model applies the whole step at once through a static gain.
+     - major
+     - The room is judged against the ring's change about 100 ns after the step plus the
+       tracking lag, and the model's supply input takes the measured step response.
+     - Measured for attempt 4 on stand-alone decks (+0.107 and +0.141 % 100 ns after a +1 % step
+       at tt and ss, against 0.202 and 0.379 % static). Not built yet in the product or the
+       model, because the filters are not in the product.
+   * - 54
+     - Rejected. After a quarter failure the recorded pull could have been taken against the
+       quarter ratio's search code, about -3.6 %, and a reference loss would then step the held
+       code by that much.
+     - rejected
+     - The sequencer already restores the fallback search code with the fallback codes.
+     - The logic bench's quarter_failure case now removes the reference in the fallback lock
+       that follows the quarter failure and checks that the held code steps back by exactly the
+       fallback ratio's own pull, that the quarter search code would have held another code,
+       and that the holdover stays within 0.15 % of 28/4.

@@ -611,3 +611,37 @@ at 15.4 ns with "Timestep too small" on the reference source's branch, at the 3 
 again at 1.5 ps. Copies of the same deck collapsed at 1 ps as well and went past that edge at
 2 ps, and at 3 ps with four times the node shunt. A collapsed run is now run again at two thirds
 of its ceiling, at most twice (3, 2 and 1.33 ps), and the shunt is unchanged.
+
+## Ring feed that follows the supply and carries the bias noise
+The clean clone of commit 5148c3d gave a supply sensitivity of
+0.652, 0.955 and 1.504 %/% at tt, ss and ff against quarter lock ranges of 0.704, 0.604 and
+0.584 %, so a 1 % supply step in quarter lock ends in the lost-lock exit at ss and ff, and the
+bias devices gave 2.50 ps of the 2.57 ps fallback jitter estimate. Three causes set the
+sensitivity: the start-up's leak out of vbp at ff, Nn2 without drain headroom at ss, and the
+DAC base's output conductance, which sees vdd - vring grow with the supply. The noise comes
+from vbp, which the DAC's base and upper units mirror with no filter between them. Attempt 3 of
+the feed removes the three causes, and its fourth attempt adds a 1 MΩ and 2 pF filter to vdd
+on each DAC gate line, which on stand-alone decks halves the fast part of a step and cuts the
+feed's noise about sixfold (Supply sensitivity of the ring, section Attempt 4). It is not
+fixed in this revision: every bench starts its transient from a supply ramp, so 2 µs filters
+would leave the DAC without gate drive for the whole of each run, and a settling switch on the
+filters pulls the gate lines down at ss only through the follower's few-microampere sink.
+The benches must start from the feed's operating point before the feed can change.
+
+## Quarter handover that fired B alone into the fallback lock
+A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer
+set the quarter ratio, injection and tracking stayed on for one more cycle, and the tracker
+routed that pulse by a prediction made at the fallback ratio. At 29/4 it went to pair B alone,
+into a ring locked at 28/4 with B at its peak (the control testbench saw it on every quarter
+cold start, on both pairs where CONTROL bit 4 was set). The sequencer now clears injection,
+tracking and the lock detector on the edge that changes the ratio, and the control testbench
+counts every pulse from the fallback lock to the end of the stop that follows, which must be
+none.
+Without the stray pulse the ring met the quarter search at another phase, and the logic bench's
+quarter_failure case then routed one pulse to B alone (cycle 3644 at tt). Its samplers 2 and 4
+were offset by 0.7 of the swing to stop every quarter snapshot sequence from agreeing, but an
+offset inside the swing leaves the edge of each B window readable, and a ring still meeting its
+crossings early there decoded crossings 2, 3 and 0 in a row, which the routing rule answers with
+one pair. The two samplers are now offset by 1.2 of the swing below zero, so both always read
+high, a ring that follows 29/4 decodes at most one snapshot in four, and the case checks what its
+description says. The same case passed with the earlier sequencer and both offsets.

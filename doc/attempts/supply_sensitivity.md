@@ -12,6 +12,7 @@ the small rise of vring itself.
 | 1 | bias with stacked pmos and nmos, a follower between the diode and Nn2, start-up pull-up gated by vn, DAC base at 52 fins | 0.386 | 0.494 | 0.376 | bands bench, `signoff sim` at each corner, commit 03ca24e (ff with the divider fix) |
 | 2 | attempt 1 with a 66-fin DAC base, the upper DAC units (sources and switches of bits 5 to 9) and the low segment's reference at twice their fins | 0.399 | 0.534 | 0.376 | bands bench, `signoff sim` at each corner, commit 8ee4a97 |
 | 3 | bias with a follower-driven vbp and cascoded pmos branches, start-up gated by vn, cascoded DAC base with its own rvt-diode gate | 0.201 | 0.382 | 0.205 | bands bench, `signoff sim` at each corner, commit 3038bc6 |
+| 4 | attempt 3's feed with an RC filter (1 MΩ, 2 pF to vdd) on each DAC gate line it feeds: vbp at the DAC, the base gate and the cascode gate (1 pF) | 0.202 | 0.379 | 0.208 | stand-alone decks of the ring with its pair loads, 22 December 2026 (static; the filters pass DC) |
 
 Attempts 1 and 2 never reached the product's netlists. Attempt 2 meets the row at every corner,
 and the holdover row at ff with it, but the loop bench at tt and ss and the model bench at ss
@@ -414,3 +415,103 @@ does not follow the fitted model after the 20 ps step. The model's per-cycle cor
 to be weaker than the transistors' (the plain fitted series against the series matched to the
 model's rate form), and the edge jump every fourth cycle after the step is not explained. Both
 must be settled before the bias is changed again.
+
+## Attempt 4
+
+Attempt 4 starts from attempt 3's bias and DAC base (the netlists of commit 3038bc6) and adds a
+low-pass filter on every gate line that the DAC takes from the feed, so that the bias noise no
+longer reaches the ring. Each filter is a resistor from the line to a new gate node and a
+capacitor from that node to vdd, the rail on which the mirrors' sources sit, so that a supply
+step reaches both ends of each gate at once. The netlist change inside fine_dac was:
+
+```
+Rf1 vbp vbpf {1meg*rscale}
+Cf1 vbpf vdd {2p*cscale}
+Rf2 vbase vbasef {1meg*rscale}
+Cf2 vbasef vdd {2p*cscale}
+Rf3 vcas vcasf {1meg*rscale}
+Cf3 vcasf vdd {1p*cscale}
+```
+
+with the copy branch, the low segment's reference and the upper units on vbpf, the base on
+vbasef and its cascode on vcasf. The corners lie at 80 and 160 kHz. Attempt 4 never reached
+the product's netlists, for the reason given under Outcome below.
+
+### Stand-alone figures
+
+These come from short ngspice decks (not project benches) run on 22 December 2026 against the
+cells of this revision: the ring with its pair loads at band 32 and mid code, and bias and DAC
+alone with vring held at its ring value. The static sensitivity is that of attempt 3 (the
+filters carry no DC current), measured from a supply ramp at vdd and at 1.01 vdd. The step
+response comes from runs started at the operating point, with vdd stepped by +1 % at 5 ns.
+At ff the operating point did not converge, so that run started from the ramp with the filter
+nodes set by .ic from an operating point of bias and DAC alone, which left the ring 1.8 % fast
+and drifting by -0.27 % over 100 ns, and only its first figure is given.
+
+| Quantity | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| Ring frequency, %/% of vdd, static, this revision | 0.654 | 0.954 | 1.511 |
+| Ring frequency, %/% of vdd, static, attempts 3 and 4 | 0.202 | 0.379 | 0.208 |
+| Ring change 1 to 6 ns after a +1 % step, attempt 4 | +0.107 % | +0.154 % | +0.111 % |
+| Ring change 10 to 20 ns after the step, attempt 4 | +0.103 % | +0.141 % | |
+| Ring change 95 to 105 ns after the step, attempt 4 | +0.107 % | +0.141 % | |
+| Ring change 1 to 6 ns and 95 to 105 ns after the step, this revision | +0.647, +0.640 % | | |
+| Supply current of ring and feed, attempt 4 | 1.143 mA | 0.936 mA | 1.492 mA (attempt 3) |
+| Supply current of ring and feed, this revision | 1.104 mA | 0.901 mA | 1.541 mA |
+
+With the filters the fast part of a step (the DAC's output conductance and vring) is half the
+static figure at tt and 40 % of it at ss. The slow part follows at the filters' pace (about
+2 µs), which the tracking integrator can follow.
+
+The noise was read from .noise of the DAC's output current into the held vring at tt (mid
+code, 100 kHz to 1 GHz). Relative to the DC current, at 30 MHz it was 1.29e-7 per root hertz
+for this revision, 2.55e-7 for attempt 3 and 1.29e-8 for attempt 4. Weighted by the ring's
+1/f² and the injection's high-pass at 30 MHz over 1 to 200 MHz, attempt 4 gives 6.4 times
+less than this revision and attempt 3 twice as much. Scaled from the model bench's 2.51 ps for
+this revision's DAC and bias term, that puts attempt 3 near 5 ps, past the fallback jitter
+row, and attempt 4 near 0.4 ps, most of it the base device's own noise, which rises towards 1 MHz. This is a scaled
+estimate from a stand-alone .noise deck, not the model bench's budget. With only vbp and the
+base gate filtered the figure at 30 MHz was 6.9e-8, because the copy branch's diode then
+reached the ring through the cascode's gate.
+
+### Power-up with a settling switch
+
+An 8-fin slvt nMOS across each filter resistor, its gate held high for the first 100 ns after
+a 1 ns supply ramp, was tried on bias and DAC alone with vring held. The DAC current came
+within 1 % of its final value at 97 ns at tt and 48 ns at ff, and within 0.1 % at 239 ns at tt
+(after a step when the switch opened) and 61 ns at ff. At ss it reached only 0.28 mA of about
+0.69 mA by 400 ns. The capacitors to vdd start with vdd on the gate lines, so the mirrors have
+no gate drive until the lines are pulled down, and the only pull-down on vbp is the follower's
+sink (Nfs), a few microamperes. The switch needs a pull-down of its own, or the sequencer must
+wait about ten time constants at ss, before the first band search.
+
+### Attempt 3 on the routing of one pair a pulse
+
+The loop bench was run at ss on attempt 3's netlists with the codes searched in the same run
+(band 9, fine 561, 2.90002 GHz), on a copy of this revision's benches (`signoff sim loop` on
+22 December 2026, 29/4 with one pair a pulse). The model settling runs locked (-0.77 and
+-0.53 ppm, 0.54 and 0.66 ps), but the bench stopped before its rows: the transistor run
+started in lock did not settle within its 21 cycles, because the pattern moved by -4.3 ps at
+cycle 17 against the 1.42 ps allowed. Its decisions stayed late from cycle 12 to 22 and the
+fine code stepped once by one LSB at cycle 16. The phase response of A alone gave a decision
+bracket of +3.53 to +6.53 ps, β of 0.435 and 0.377 at its ends (0.466 and 0.431 for this
+revision) and a lock range of 0.567 %. Its aimed pulses landed up to 10.8 ps from their
+targets, so the bracket ends rest on a coarser fit than this revision's.
+
+vring recovers from a pulse as fast with attempt 3 as with this revision's feed. In a copy of the A-alone phase run
+with vring written out, each pulse dipped the mean of vring by 2.0 to 2.7 mV for one ring
+period, with attempt 3 as with this revision's feed, and it was back within 0.1 mV in the next
+period. The cause of the late decisions and of the slow quarter β at ss with attempt 3 is not
+found yet.
+
+### Outcome
+
+Attempt 4 removes the three causes, brings the static sensitivity to 0.20, 0.38 and 0.21 %/%,
+halves the fast part of a step, and cuts the feed's noise about sixfold on stand-alone decks,
+but it is not in the product for two reasons. Every bench starts its transient from a supply
+ramp and measures from 0.5 ns after it, so 2 µs filters would leave the DAC without gate drive
+for the whole of every run, and an .ic on the filter nodes leaves a drift of tenths of a
+percent. The benches must first start from the feed's operating point, and the filters need a
+settling switch that charges them within the sequencer's wait at ss. The loop at ss on
+attempt 3 must also settle before the feed changes. supply_sensitivity, jitter_feed_fallback
+and jitter_feed_quarter stay on the pending list with these figures.
