@@ -665,7 +665,7 @@ short gap, which are not built yet.
      - vbp held by a capacitor to vdd, with its corner well below 1 MHz, and the bias and DAC
        term of the estimate at most 0.5 ps at typical.
      - The rows jitter_feed_fallback and jitter_feed_quarter print the model bench's DAC and bias
-       term against 0.5 ps. Not met: the filters of attempt 4 on the feed cut the feed's noise
+       term against 0.5 ps (2.514 and 2.58 ps in the clean clone of commit d64e2a6). Not met: the filters of attempt 4 on the feed cut the feed's noise
        about sixfold on a stand-alone .noise deck (Supply sensitivity of the ring, section
        Attempt 4) but are not in the product, and both rows stand on the pending list.
    * - 50

@@ -22,6 +22,8 @@ END = "<!-- end of results table -->"
 SOURCES = {
     "model.jitter_fallback_ps": "estimate from sensitivities and device noise",
     "model.jitter_quarter_ps": "estimate from sensitivities and device noise",
+    "model.noise_fallback_dac_ps": "estimate from sensitivities and device noise",
+    "model.noise_quarter_dac_ps": "estimate from sensitivities and device noise",
     "logic.reset_unknown_outputs": "Icarus",
     "logic.failed_checks": "model fitted in the same run",
     "logic.cases_run": "model fitted in the same run",

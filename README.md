@@ -83,7 +83,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its margin, the margin at
 twice the wire load and the source of each figure, from the whole `signoff run` of a clean clone
-of commit c8d5749 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
+of commit d64e2a6 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
 specification from that run:
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
@@ -98,7 +98,7 @@ specification from that run:
 | The same measure of clk_out, transistor run started in lock | -42.1 dBc | -42.8 dBc | -39.5 dBc | -30 dBc | schematic, without mismatch |
 | Narrowest output pulse in a mode switch or reference loss | 48.6 % | 47.9 % | 47.0 % | 40 % | schematic |
 | Holdover error over 10 µs with a 1 % supply step | 0.76 % | 1.04 % | 1.70 % | 2 % | model |
-| Power at 4.0 GHz, analog and logic | 0.93, 0.81 mW | | | 14 mW in total | schematic, and routed logic |
+| Power at 4.0 GHz, analog and logic | 0.93, 1.12 mW | | | 14 mW in total | schematic, and routed logic |
 
 Every figure above is with the product's routing of one pair a pulse in quarter lock. With
 both pairs on every pulse (CONTROL bit 4) the transistor run's largest sideband is -28.0, -36.8

@@ -39,7 +39,9 @@ Both totals meet their limits (3.0 ps in fallback, 4.5 ps in quarter mode and th
 stretch), and the DAC and bias term sets both. Of its 2.51 ps, 2.50 ps is the noise of the bias
 devices, which the DAC's base device and upper units mirror from vbp, and the DAC's own devices
 give 0.29 ps. That noise is white to well above the 30 MHz corner of the injection's high-pass,
-so the injection removes little of it. With the first cut of the bias (11 µA branches) the same
+so the injection removes little of it. The rows jitter_feed_fallback and jitter_feed_quarter
+judge this term against 0.5 ps, and the clean clone of commit d64e2a6 gave 2.514 and 2.58 ps
+(2.50 and 2.56 ps of it from the bias devices), so both stand on the pending list. With the first cut of the bias (11 µA branches) the same
 bench gave 3.77 ps in fallback, 3.73 ps of it from the bias (doc/attempts/jitter_fallback.md),
 and the bias now runs its branches at twice that current. A vbp held by a decoupling capacitor,
 with its corner well below 1 MHz, would leave about 0.6 ps in total.

@@ -199,6 +199,55 @@ about 88 minutes there against the 60 allowed, and the loop and mux benches abou
 each, still under their 90-minute time-outs. The processor time, 218.1 against 110, is further
 over its limit than before. Both stand on the pending list.
 
+## Clean clone with the quarter handover and the feed's jitter rows
+
+A clean clone of commit d64e2a6 (the quarter handover, the reference loss in the quarter failure
+case, the loop bench's routing check, vbp's settling in the start-up bench and the rows on the
+feed's jitter term) ran `bash .ci/run` with an empty HOME alone on an 8-core AMD EPYC on
+22 December 2026. It took 39 minutes 47 seconds of wall time and 228.2 processor-minutes
+(13,522 s user and 172 s system), the spec checks 2,007 s and the faults 365 s, and ended
+SIGNOFF OPEN with the five rows of the pending list failed (sampler_offset, supply_sensitivity,
+beta_quarter, jitter_feed_fallback and jitter_feed_quarter) and the four faults caught. The
+reference run on this machine took 22.4 s of wall time (median of five runs after a warm-up,
+timed as whole processes, just after the clean clone), against 13.2 s on the EPYC of the run
+above, so the two machines differ and their minutes do not compare one to one. The changes add
+30 model cycles to one logic case and a measure to the start-up deck, and no transistor run.
+The table is `python3 tools/benchtime.py build/signoff/ocafracmult --reference 22.4` on that
+run's folder.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 6.0 | 6.0 | 16 |
+| faults/ref_clock_port | constraints | 0.5 | 0.5 | 1 |
+| faults/ring_latch_own_side | ring | 1.0 | 0.4 | 1 |
+| faults/sampler_polarity | fallback_lock | 5.9 | 2.1 | 6 |
+| spec | bands | 14.6 | 5.2 | 14 |
+| spec | clk_mux | 5.2 | 1.9 | 5 |
+| spec | constraints | 0.5 | 0.5 | 1 |
+| spec | div8 | 1.7 | 0.6 | 2 |
+| spec | fallback_lock | 5.0 | 1.7 | 5 |
+| spec | flow | 11.2 | 11.2 | 30 |
+| spec | holdover | 14.7 | 5.0 | 13 |
+| spec | kick | 3.8 | 1.3 | 4 |
+| spec | logic | 7.9 | 7.9 | 21 |
+| spec | loop | 44.4 | 16.1 | 43 |
+| spec | model | 23.9 | 10.9 | 29 |
+| spec | mux | 47.0 | 22.8 | 61 |
+| spec | power | 6.4 | 6.4 | 17 |
+| spec | pulse | 1.6 | 0.5 | 1 |
+| spec | pulse_route | 4.2 | 1.5 | 4 |
+| spec | ring | 1.0 | 0.4 | 1 |
+| spec | sampler | 1.1 | 0.4 | 1 |
+| spec | sampler_mismatch | 3.6 | 1.3 | 3 |
+| spec | spur | 12.2 | 4.6 | 12 |
+| spec | startup | 2.0 | 0.8 | 2 |
+| spec | tap_buf | 0.1 | 0.0 | 0 |
+| all | | 225.7 | | |
+
+Every bench's slowest run is under its `minutes` (the nearest is the mux chain at 22.8 of 30).
+This revision was not run on the Xeon. The processor time, 228.2 against 110, stays on the
+pending list.
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux
