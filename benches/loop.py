@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import injection
+from logic_cases import ROUTED, form_misses
 import measure
 import phase_response
 from simulator import (BAND_BITS, FINE_BITS, REF_HZ, REF_PERIOD, ROOT, BenchError, Simulator, bits,
@@ -315,21 +316,19 @@ def count_error(counts, ratio):
 
 def check_routing(routes, predicted, pulses=8):
     """Raise BenchError unless at least pulses pulses each went to exactly one pair, the one that
-    its predicted crossing names (A for an even crossing, B for an odd one), A and B in turn."""
+    its predicted crossing names, A and B in turn (the logic bench's rule for one pair a pulse)."""
     routes = list(routes)
     predicted = list(predicted)
     if len(routes) < pulses or len(predicted) != len(routes):
         raise BenchError(f"lock run: {len(routes)} routed pulses and {len(predicted)} predicted "
                          f"crossings, {pulses} of each needed")
 
-    for n, (route, crossing) in enumerate(zip(routes, predicted)):
-        if route not in ("A", "B"):
-            raise BenchError(f"lock run: settled pulse {n} went to {route}, not to one pair")
-        if route != "AB"[int(crossing) % 2]:
-            raise BenchError(f"lock run: settled pulse {n} went to {route}, but its predicted "
-                             f"crossing {int(crossing)} names {'AB'[int(crossing) % 2]}")
-        if n > 0 and route == routes[n - 1]:
-            raise BenchError(f"lock run: settled pulses {n - 1} and {n} both went to {route}")
+    pairs = np.array([[route in ("A", "both"), route in ("B", "both")] for route in routes])
+    misses = form_misses(pairs, np.array(predicted, dtype=int), ROUTED)
+    if misses.size:
+        listed = ", ".join(f"pulse {n} went to {routes[n]} for predicted crossing {predicted[n]}"
+                           for n in misses)
+        raise BenchError(f"lock run: settled pulses not {ROUTED}: {listed}")
 
 
 def lock_step(sim, band, fine, frequency, decision_delay, settled_ps, both_pairs=False):

@@ -22,7 +22,7 @@ def test_one_pair_a_pulse_as_predicted_passes():
 def test_a_pulse_on_both_pairs_or_none_fails(route):
     routes = list(ROUTES)
     routes[5] = route
-    with pytest.raises(BenchError, match=f"pulse 5 went to {route}, not to one pair"):
+    with pytest.raises(BenchError, match=f"pulse 5 went to {route} for predicted crossing 2"):
         loop.check_routing(routes, PREDICTED)
 
 
@@ -30,13 +30,13 @@ def test_two_pulses_in_a_row_on_one_pair_fail():
     # crossings that name the repeated pair, so only the turn can catch it
     routes = ["B", "A", "A", "B", "A", "B", "A", "B"]
     predicted = [1, 2, 0, 1, 2, 3, 0, 1]
-    with pytest.raises(BenchError, match="pulses 1 and 2 both went to A"):
+    with pytest.raises(BenchError, match="pulse 2 went to A for predicted crossing 0"):
         loop.check_routing(routes, predicted)
 
 
 def test_pairs_against_the_predicted_crossings_fail():
     routes = ["A", "B", "A", "B", "A", "B", "A", "B"]
-    with pytest.raises(BenchError, match="predicted crossing 1 names B"):
+    with pytest.raises(BenchError, match="pulse 0 went to A for predicted crossing 1"):
         loop.check_routing(routes, PREDICTED)
 
 
