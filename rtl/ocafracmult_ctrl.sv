@@ -1,6 +1,9 @@
 // ocafracmult control logic
 
-module ocafracmult_ctrl (
+module ocafracmult_ctrl #(
+    // Reference cycles from reset release to the first request the sequencer may take
+    parameter int unsigned FEED_WAIT = 16384
+) (
     // ref is a keyword, so the reference port is an escaped identifier
     input  logic        \ref ,
     input  logic        div_clk,
@@ -24,8 +27,18 @@ module ocafracmult_ctrl (
     output logic        ref_lost
 );
 
+  localparam int unsigned WAIT_BITS = FEED_WAIT > 0 ? $clog2(FEED_WAIT + 1) : 1;
+
   logic [1:0] reset_chain;
   logic reset_n;
+
+  logic [WAIT_BITS-1:0] wait_left;
+  logic feed_ready;
+  logic start_held;
+  logic preset_held;
+  logic request;
+  logic seq_start;
+  logic seq_preset;
 
   logic start;
   logic preset;
@@ -65,6 +78,34 @@ module ocafracmult_ctrl (
 
   assign reset_n = reset_chain[1];
 
+  // Count the feed filter's settling from reset release
+  always_ff @(posedge \ref  or negedge reset_n) begin
+    if (!reset_n) wait_left <= WAIT_BITS'(FEED_WAIT);
+    else if (wait_left != '0) wait_left <= wait_left - 1'b1;
+  end
+
+  assign feed_ready = wait_left == '0;
+
+  // Hold back requests until the feed has settled. Each request replaces the one held before
+  // it, and a write of start and preset together keeps both, so the sequencer takes start.
+  always_ff @(posedge \ref  or negedge reset_n) begin
+    if (!reset_n) begin
+      start_held  <= 1'b0;
+      preset_held <= 1'b0;
+    end else if (feed_ready) begin
+      start_held  <= 1'b0;
+      preset_held <= 1'b0;
+    end else if (start || preset) begin
+      start_held  <= start;
+      preset_held <= preset;
+    end
+  end
+
+  // Pass the held request on the first ready cycle unless a new one arrives with it
+  assign request    = start || preset;
+  assign seq_start  = feed_ready && (request ? start : start_held);
+  assign seq_preset = feed_ready && (request ? preset : preset_held);
+
   regs registers (
       .clk           (\ref ),
       .rst_n         (reset_n),
@@ -78,6 +119,7 @@ module ocafracmult_ctrl (
       .cal_failed    (cal_failed),
       .ref_lost      (ref_lost),
       .released      (out_sel == 2'b01),
+      .feed_ready    (feed_ready),
       .state         (state),
       .band          (band),
       .fine          (fine_tracked),
@@ -143,8 +185,8 @@ module ocafracmult_ctrl (
   seq sequencer (
       .clk           (\ref ),
       .rst_n         (reset_n),
-      .start         (start),
-      .preset        (preset),
+      .start         (seq_start),
+      .preset        (seq_preset),
       .preset_codes  (preset_codes),
       .ratio_setting (ratio),
       .window_shift  (window_shift),

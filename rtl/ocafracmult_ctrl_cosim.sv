@@ -27,7 +27,10 @@ module ocafracmult_ctrl_cosim (
     output wire [30:0] dout
 );
 
-  ocafracmult_ctrl logic_top (
+  // The cosimulated benches start with the feed already settled
+  ocafracmult_ctrl #(
+      .FEED_WAIT(0)
+  ) logic_top (
       .\ref          (din[31]),
       .div_clk       (din[30]),
       .rst_n         (din[29]),

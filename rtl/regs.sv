@@ -13,6 +13,7 @@ module regs (
     input  logic              cal_failed,
     input  logic              ref_lost,
     input  logic              released,
+    input  logic              feed_ready,
     input  logic [3:0]        state,
     input  logic [5:0]        band,
     input  logic [9:0]        fine,
@@ -117,8 +118,8 @@ module regs (
     case (reg_addr)
       CONTROL:  selected = {11'd0, both_pairs, bypass, 1'b0, track_enable, 1'b0};
       RATIO:    selected = {10'd0, ratio};
-      STATUS:   selected = {4'd0, state, 2'd0, released, ratio_error, lost_sync, cal_failed,
-                            quarter_failed, locked};
+      STATUS:   selected = {4'd0, state, 1'b0, feed_ready, released, ratio_error, lost_sync,
+                            cal_failed, quarter_failed, locked};
       CODES:    selected = {band, fine};
       WINDOW:   selected = {14'd0, window_shift};
       GAIN:     selected = {8'd0, track_shift, start_shift};

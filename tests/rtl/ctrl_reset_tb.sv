@@ -6,6 +6,8 @@ module ctrl_reset_tb;
 
   localparam int REF_HALF = 1250;
   localparam int DIV_HALF = 1379;
+  localparam int FEED_WAIT = 16384;
+  localparam logic [3:0] STATUS = 4'h2;
 
   logic ref_clk = 1'b0;
   logic div_clk = 1'b0;
@@ -91,6 +93,16 @@ module ctrl_reset_tb;
     end
   endtask
 
+  // Read a register on the falling edges of the reference
+  task automatic read(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_sel  = 1'b1;
+    reg_addr = address;
+    @(negedge ref_clk);
+    reg_sel = 1'b0;
+    data = reg_rdata;
+  endtask
+
   // Reset, release and watch for a while
   task automatic reset_run(input string name, input bit running);
     $display("reset with %s", name);
@@ -115,6 +127,8 @@ module ctrl_reset_tb;
   endtask
 
   initial begin
+    logic [15:0] data;
+
     reset_run("ref running", 1'b1);
 
     // Read a register to show the read path is alive
@@ -125,7 +139,28 @@ module ctrl_reset_tb;
     reg_sel = 1'b0;
     check(reg_rdata == 16'h0002, $sformatf("TRIM read %h", reg_rdata));
 
+    // Read feed_ready before and after the wait
+    read(STATUS, data);
+    check(!data[6], $sformatf("feed_ready set during the wait, status %h", data));
+    repeat (FEED_WAIT) @(posedge ref_clk);
+    read(STATUS, data);
+    check(data[6], $sformatf("feed_ready clear after the wait, status %h", data));
+
     reset_run("ref stopped", 1'b0);
+    reset_run("ref running again", 1'b1);
+
+    // Reset again halfway through the wait, then check that the wait starts over
+    $display("reset halfway through the wait");
+    repeat (FEED_WAIT / 2) @(posedge ref_clk);
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (FEED_WAIT / 2 + 100) @(posedge ref_clk);
+    read(STATUS, data);
+    check(!data[6], $sformatf("feed_ready set before the restarted wait ended, status %h", data));
+    repeat (FEED_WAIT / 2) @(posedge ref_clk);
+    read(STATUS, data);
+    check(data[6], $sformatf("feed_ready clear after the restarted wait, status %h", data));
 
     $display("reset_unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);

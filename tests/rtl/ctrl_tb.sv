@@ -38,6 +38,10 @@ module ctrl_tb;
   localparam logic [5:0] PAIRS_AB = 6'b001001;
   localparam int ROUTE_WATCH = 40;
   localparam int PULL_TOLERANCE = 3;
+  localparam int FEED_WAIT = 16384;
+  localparam logic [3:0] IDLE = 4'd0;
+  localparam logic [3:0] STOP = 4'd1;
+  localparam logic [3:0] INJECT = 4'd5;
 
   // Routing waits for two agreeing snapshots after the one that seeds the prediction. The
   // gate rises with tracking, so the seed is the snapshot of the edge before the first pulse,
@@ -122,11 +126,25 @@ module ctrl_tb;
   int repeated_pulses = 0;
   logic [5:0] last_enables = '0;
 
+  // Second instance with the product's feed wait, on a register bus and reset of its own
+  logic waiting_rst_n = 1'b1;
+  logic waiting_sel = 1'b0;
+  logic waiting_we = 1'b0;
+  logic [3:0] waiting_addr = '0;
+  logic [15:0] waiting_wdata = '0;
+  logic [15:0] waiting_rdata;
+  int waiting_edges = 0;
+  int waiting_left_at = -1;
+  logic [3:0] waiting_entered = '0;
+
   int passed = 0;
   int failed = 0;
   string missed[$];
 
-  ocafracmult_ctrl dut (
+  // The bench checks the sequence from the first write, so the feed wait is left out here
+  ocafracmult_ctrl #(
+      .FEED_WAIT(0)
+  ) dut (
       .\ref          (ref_clk),
       .div_clk       (div_clk),
       .rst_n         (rst_n),
@@ -147,6 +165,29 @@ module ctrl_tb;
       .quarter_failed(quarter_failed),
       .cal_failed    (cal_failed),
       .ref_lost      (ref_lost)
+  );
+
+  ocafracmult_ctrl waiting (
+      .\ref          (ref_clk),
+      .div_clk       (div_clk),
+      .rst_n         (waiting_rst_n),
+      .reg_sel       (waiting_sel),
+      .reg_we        (waiting_we),
+      .reg_addr      (waiting_addr),
+      .reg_wdata     (waiting_wdata),
+      .reg_rdata     (waiting_rdata),
+      .samp          (samp),
+      .out_stopped   (1'b1),
+      .band          (),
+      .fine          (),
+      .inj_en        (),
+      .inj_gate      (),
+      .out_sel       (),
+      .pw_trim       (),
+      .locked        (),
+      .quarter_failed(),
+      .cal_failed    (),
+      .ref_lost      ()
   );
 
   task automatic check(input bit condition, input string what);
@@ -358,6 +399,80 @@ module ctrl_tb;
     @(negedge ref_clk);
     reg_sel = 1'b0;
     data = reg_rdata;
+  endtask
+
+  // Register access of the waiting instance
+  task automatic write_waiting(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    waiting_sel   = 1'b1;
+    waiting_we    = 1'b1;
+    waiting_addr  = address;
+    waiting_wdata = data;
+    @(negedge ref_clk);
+    waiting_sel = 1'b0;
+    waiting_we  = 1'b0;
+  endtask
+
+  task automatic read_waiting(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    waiting_sel  = 1'b1;
+    waiting_we   = 1'b0;
+    waiting_addr = address;
+    @(negedge ref_clk);
+    waiting_sel = 1'b0;
+    data = waiting_rdata;
+  endtask
+
+  // Count reference edges from the waiting instance's reset release, and note the first edge
+  // that takes its sequencer out of IDLE
+  always begin
+    @(posedge ref_clk);
+    #1;
+    if (!waiting_rst_n) begin
+      waiting_edges = 0;
+      waiting_left_at = -1;
+      waiting_entered = '0;
+    end else begin
+      waiting_edges++;
+      if (waiting_left_at < 0 && waiting.state != IDLE) begin
+        waiting_left_at = waiting_edges;
+        waiting_entered = waiting.state;
+      end
+    end
+  end
+
+  // Reset the waiting instance and release it between two edges
+  task automatic reset_waiting();
+    @(negedge ref_clk);
+    waiting_rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    waiting_rst_n = 1'b1;
+  endtask
+
+  // Write requests right after reset release and check that the sequencer takes the last one
+  // on the edge after the wait. Release takes two edges in the reset synchroniser, then the
+  // wait runs for FEED_WAIT edges, and the sequencer moves on the next one.
+  task automatic check_feed_wait(input string name, input logic [15:0] first,
+                                 input logic [15:0] second, input logic [3:0] expected);
+    logic [15:0] data;
+    $display("%s", name);
+    reset_waiting();
+
+    // Writes are lost until the reset synchroniser has released the register block
+    repeat (4) @(posedge ref_clk);
+    write_waiting(CONTROL, first);
+    if (second != 16'h0000) write_waiting(CONTROL, second);
+    read_waiting(STATUS, data);
+    check(!data[6], $sformatf("%s: feed_ready set during the wait", name));
+    while (waiting_edges < FEED_WAIT + 8) @(posedge ref_clk);
+    $display("  left IDLE for state %0d on edge %0d after release", waiting_entered, waiting_left_at);
+    check(waiting_left_at == FEED_WAIT + 3, $sformatf("%s: left IDLE on edge %0d, expected %0d", name,
+                                                      waiting_left_at, FEED_WAIT + 3));
+    check(waiting_entered == expected, $sformatf("%s: entered state %0d, expected %0d", name,
+                                                 waiting_entered, expected));
+    read_waiting(STATUS, data);
+    check(data[6], $sformatf("%s: feed_ready clear after the wait", name));
   endtask
 
   // Wait a bounded number of reference cycles for the output to be released
@@ -917,6 +1032,37 @@ module ctrl_tb;
     repeat (400) @(posedge ref_clk);
     check(cal_failed && out_sel == 2'b00 && !inj_gate, "stuck mux: no failure");
     mux_stuck = 1'b0;
+
+    // Requests during the feed wait, each after a reset of its own
+    check_feed_wait("feed wait: start", START, 16'h0000, STOP);
+    check_feed_wait("feed wait: preset after a second reset", PRESET_NOW, 16'h0000, INJECT);
+    check_feed_wait("feed wait: start, then preset", START, PRESET_NOW, INJECT);
+    check_feed_wait("feed wait: preset, then start", PRESET_NOW, START, STOP);
+    check_feed_wait("feed wait: start and preset in one write", START | PRESET_NOW, 16'h0000, STOP);
+
+    // A start after the wait moves both instances on the same edge
+    $display("feed wait: start after the wait");
+    read(STATUS, data);
+    check(data[6], $sformatf("start after the wait: status %h with no wait", data));
+    reset_waiting();
+    while (waiting_edges < FEED_WAIT + 8) @(posedge ref_clk);
+    check(waiting.state == IDLE, $sformatf("start after the wait: state %0d with no request",
+                                           waiting.state));
+    begin
+      logic [3:0] main_before;
+      main_before = dut.state;
+      fork
+        write(CONTROL, START);
+        write_waiting(CONTROL, START);
+      join
+      check(dut.state == main_before && waiting.state == IDLE,
+            "start after the wait: a state moved on the write edge");
+      @(posedge ref_clk);
+      #1;
+      check(main_before != STOP && dut.state == STOP && waiting.state == STOP,
+            $sformatf("start after the wait: states %0d and %0d from %0d and %0d", dut.state,
+                      waiting.state, main_before, IDLE));
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     foreach (missed[i]) $display("miss: %s", missed[i]);

@@ -16,6 +16,30 @@ Set both_pairs (CONTROL bit 4) to fire both pairs on every quarter pulse. It tak
 
 RATIO accepts 24 to 40 only. A write outside that range leaves the ratio as it was and sets ratio_error, and the next accepted write clears it. A new ratio takes effect when you write start, so a write in the middle of a sequence never changes its target.
 
+## Feed wait
+
+The analog feed of the ring passes through an RC filter (1 MΩ and 2 pF to vdd) that must charge after power-up before the first band search. Its time constant is 2 µs at typical and 2.88 µs at the slow corner with both parts 20 % high. The control logic therefore counts FEED_WAIT reference cycles from reset release, 16384 by default (41 µs at 400 MHz, about 14 time constants at the slow corner), and the sequencer stays in IDLE until the count ends. Every reset, including one in the middle of the wait, starts the count again.
+
+You can write start or preset during the wait. The request is held and reaches the sequencer as one pulse on the first cycle after the wait. The sequencer then leaves IDLE on rising edge FEED_WAIT + 3 of `ref` after `rst_n` rises, because the reset synchroniser takes two edges and the sequencer one more. It uses RATIO and PRESET as they stand at that point, not as they were when you wrote the request. Only one request is held, and the rules for it are:
+
+| Writes during the wait | Request passed on |
+|---|---|
+| start | start |
+| preset | preset |
+| start, then preset in a later write | preset |
+| preset, then start in a later write | start |
+| start and preset in one write | start, as outside the wait |
+
+A request written on the edge that ends the wait replaces the held one. After the wait, a start or preset moves the sequencer on the edge after the one that takes the write.
+
+STATUS shows when the wait has ended:
+
+| Address | Name | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x2 | STATUS | 6 | feed_ready | read | 0 | The feed wait has ended and start or preset goes straight to the sequencer. |
+
+The cosimulation wrapper (rtl/ocafracmult_ctrl_cosim.sv) sets FEED_WAIT to 0, because the cosimulated benches start with the feed already settled. With FEED_WAIT at 0 there is no wait, and feed_ready reads 1 once the register block is out of reset.
+
 ## Windows and gains
 
 With window_shift at 0 the windows are the product's: the band search and the first eight fine steps count over 256 reference cycles, the last two fine steps over 4096 and the lock detector over 1024. The count targets scale with them (8N, 128N and 32N). A lock attempt times out after 8191 reference cycles at the same scale. Testbenches can set window_shift to 2 or 3 to run a sequence four or eight times faster, at a coarser frequency resolution.
@@ -30,7 +54,7 @@ The band search picks the slowest band whose count at fine code 512 reaches the 
 
 | State | Name | Output | Meaning |
 |---|---|---|---|
-| 0 | IDLE | stop | After reset, waiting for start. |
+| 0 | IDLE | stop | After reset, waiting for the feed wait to end and for start. |
 | 1 | STOP | stop | Waiting for `out_stopped` (255 cycles at most). |
 | 2 | BAND | stop | Band search with injection off. |
 | 3 | BRACKET | stop | Checks that fine codes 0 and 1023 bracket the target, and moves to a neighbouring band when they do not. |
