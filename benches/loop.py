@@ -39,12 +39,15 @@ FINE_STEP = 48
 RESPONSE_POINTS = 12
 
 # A alone meets a crossing every half cycle, so its five coarse pulses lie 69 ps apart, and the
-# second run's pulses, placed from them, landed up to 12 ps off at tt and 22 ps off at ff. Where
-# the decision bracket of the first two runs is still wider than BRACKET_WIDEST, a third run
-# places AIMED_POINTS pulses inside it. Its first pulse repeats the first run's first crossing
-# and is left out.
-BRACKET_WIDEST = 6.0
+# second run's pulses, placed from them, landed up to 12 ps off at tt and 22 ps off at ff. While
+# the decision bracket is still wider than BRACKET_WIDEST, the pulses' landing accuracy, a
+# further run places AIMED_POINTS pulses inside it, at most AIMED_RUNS times. Each first pulse
+# repeats the first run's first crossing and is left out. With one such run the bracket at tt
+# ended at +2.2 or +3.4 ps as the pulses happened to land, on a response whose slope falls from
+# 0.56 to 0.45 across it.
+BRACKET_WIDEST = 3.0
 AIMED_POINTS = 5
+AIMED_RUNS = 2
 
 # The model settles for 320 cycles before its window. At the slow corner the preset code lies
 # 42 LSB below the lock code, and after 160 cycles the tracking gain was still shifting down
@@ -542,20 +545,24 @@ def model_series(series, fitted, response, where_ps, order=4, width=None):
 
 def alone_response(sim, band, fine, frequency, points, lead=phase_response.FIRST_EDGE):
     """Phase response of A alone at 29/4, with a third run inside a wide decision bracket."""
-    first = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=points,
-                                          lead=lead)
-    try:
-        _, (low, high), _ = phase_response.decision_instant(first["crossing_ps"], first["crossed"])
-    except ValueError as error:
-        raise BenchError(f"A alone: {error}") from error
-    if high - low <= BRACKET_WIDEST:
-        return first
-    print(f"A alone: decision bracket {low:+.2f} to {high:+.2f} ps, {AIMED_POINTS} more pulses "
-          "inside it", flush=True)
-    aimed = phase_response.phase_response(sim, band, fine, ALONE, frequency,
-                                          points=AIMED_POINTS + 1, window=(low, high),
-                                          earlier=first, lead=lead)
-    return phase_response.merge(first, aimed, skip=1)
+    result = phase_response.phase_response(sim, band, fine, ALONE, frequency, points=points,
+                                           lead=lead)
+    for run in range(AIMED_RUNS):
+        try:
+            _, (low, high), _ = phase_response.decision_instant(result["crossing_ps"],
+                                                                result["crossed"])
+        except ValueError as error:
+            raise BenchError(f"A alone: {error}") from error
+        if high - low <= BRACKET_WIDEST:
+            break
+        print(f"A alone: decision bracket {low:+.2f} to {high:+.2f} ps, {AIMED_POINTS} more "
+              "pulses inside it", flush=True)
+        aimed = phase_response.phase_response(sim, band, fine, ALONE, frequency,
+                                              points=AIMED_POINTS + 1, window=(low, high),
+                                              earlier=result, lead=lead,
+                                              suffix="_dense" if run == 0 else f"_dense{run + 1}")
+        result = phase_response.merge(result, aimed, skip=1)
+    return result
 
 
 def model_strobe(series, width, period, decision_ps, order):

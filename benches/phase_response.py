@@ -523,7 +523,7 @@ def coarse_run(sim, band, fine, pairs, frequency, lead=FIRST_EDGE):
 
 
 def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, earlier=None,
-                   lead=FIRST_EDGE):
+                   lead=FIRST_EDGE, suffix="_dense"):
     """Phase response of the free-running ring to single pulses on the given pairs.
 
     Without window the response is measured in two runs that together cost as much as one run
@@ -545,11 +545,11 @@ def phase_response(sim, band, fine, pairs, frequency, points=24, window=None, ea
         # run leaves an error that adds up over the run (0.02 % is 10 ps over 24 pulses).
         period = earlier["period"]
         span = span_of(pairs, period) * 1e12
-        print(f"phase response {base}_dense: {points} pulses, pairs {list(pairs)}", flush=True)
+        print(f"phase response {base}{suffix}: {points} pulses, pairs {list(pairs)}", flush=True)
         targets = golden_targets(points, window[0], window[1])
         targets[0] = earlier["crossing_ps"][0]
         delays = schedule(targets[0], targets, earlier["crossing_ps"], earlier["shift_ps"], span)
-        return measured_run(sim, f"{base}_dense", band, fine, pairs, period,
+        return measured_run(sim, f"{base}{suffix}", band, fine, pairs, period,
                             reference_edges(period, 0.0, delays * 1e-12, lead), start)
 
     dense = points - COARSE - RUN_COST

@@ -21,6 +21,11 @@ FINE_TOP = 2**FINE_BITS - 1
 # twice, and the last ceiling then holds for the bench. At ff the mux chain collapsed at the same
 # edge at 3, 1.5 and 1 ps and went past it at 2 ps, so a smaller ceiling alone is no cure.
 MAX_STEP = 3e-12
+
+# The bias settles within 1.6 ns of the supply ramp at every corner, so its copy into the DAC's
+# gate filter is let go at 3 ns. The copy's 10 Ohm lets the 2 pF follow the 100 ps ramp within
+# 0.5 ns. At 100 Ohm the filter still sat 1 % slow in the ring's first 2.7 ns at ss.
+FEED_RELEASE = 3e-9
 RETRIES = 2
 RETRY_SCALE = 2 / 3
 
@@ -160,7 +165,19 @@ def ring_ic(vdd):
         phase = math.radians(-30.0 * k)
         value = level * (0.5 + 0.5 * math.sin(phase + math.pi / 2))
         lines.append(f"v(xtop.xring.p{k})={value:.4f}")
-    return ".ic " + " ".join(lines)
+    return "\n".join([".ic " + " ".join(lines), *feed_precharge("xtop.xring")])
+
+
+def feed_precharge(ring):
+    """Bench lines that hold the DAC's gate filter at vbp until FEED_RELEASE, then let go.
+
+    The product charges the filter through its 1 MOhm during the sequencer's power-up wait,
+    which no transistor bench can afford to run. The start-up bench runs that charge itself.
+    """
+    return [f"Efeed feed_copy 0 {ring}.vbp 0 1",
+            f"Sfeed feed_copy {ring}.xdac.vbpf feed_hold 0 feed_switch",
+            f"Vfeed feed_hold 0 PWL(0 1 {FEED_RELEASE:.3e} 1 {FEED_RELEASE + 10e-12:.3e} 0)",
+            ".model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
 
 
 def top_instance(fine_nodes, sel=("0", "vdd_sel1")):

@@ -10,7 +10,7 @@ import numpy as np
 import measure
 import phase_response
 from mismatch import block_devices, mismatch_figure, netlist_subcircuits, seed_runs, vt_sigma
-from simulator import FINE_TOP, REF_HZ, ROOT, BenchError, Simulator, read_run
+from simulator import FINE_TOP, REF_HZ, ROOT, BenchError, Simulator, feed_precharge, read_run
 
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
@@ -136,7 +136,8 @@ def fine_sources(fine):
 def ring_start_ic():
     """Pair 0 apart and the rest near mid swing, as the ring bench starts, so it runs at once."""
     values = (0.3, 0.25, 0.15, 0.05, 0.05, 0.15, 0.0, 0.05, 0.15, 0.25, 0.25, 0.15)
-    return ".ic " + " ".join(f"v(xring.p{k})={value}" for k, value in enumerate(values))
+    return "\n".join([".ic " + " ".join(f"v(xring.p{k})={value}" for k, value in enumerate(values)),
+                      *feed_precharge("xring")])
 
 
 def raw_names(path):

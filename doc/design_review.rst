@@ -664,30 +664,39 @@ short gap, which are not built yet.
      - major
      - vbp held by a capacitor to vdd, with its corner well below 1 MHz, and the bias and DAC
        term of the estimate at most 0.5 ps at typical.
-     - The rows jitter_feed_fallback and jitter_feed_quarter print the model bench's DAC and bias
-       term against 0.5 ps (2.514 and 2.58 ps in the clean clone of commit d64e2a6). Not met: the filters of attempt 4 on the feed cut the feed's noise
-       about sixfold on a stand-alone .noise deck (Supply sensitivity of the ring, section
-       Attempt 4) but are not in the product, and both rows stand on the pending list.
+     - Built. Every gate of the DAC sits on vbpf, which holds vbp through 1 MΩ and 2 pF to vdd
+       (80 kHz at typical). The rows jitter_feed_fallback and jitter_feed_quarter give 0.281 and
+       0.278 ps against 0.5 ps (model bench at tt on the schematic), of which the bias devices
+       give 0.03 ps. Capacitors of 20, 200 and 500 fF with the same corner, and 2 pF with 300 Ω
+       in series, were run in the loop bench at tt on copies (doc/failures.md, Gate filter
+       size).
    * - 50
      - A filter to vdd leaves the mirrors without gate drive until it charges, so a band search
        that starts then takes the fastest bands and ends in cal_failed.
      - critical
      - The filter's resistor is shorted until the bias is up, or the sequencer waits ten time
        constants at ss before its first search, and the start-up bench prints vbp's settling.
-     - The start-up bench prints vbp_settle_ns, the time after the supply ramp at which vbp stays
-       within 0.5 mV of its final value (0.85, 1.60 and 0.38 ns at tt, ss and ff without a
-       filter). A settling switch across the filters was tried on a stand-alone deck and is not
-       enough at ss, where the gate lines are pulled down only by the follower's sink (Supply
-       sensitivity of the ring, section Attempt 4). Not built yet.
+     - Built as the wait. The control logic holds start and preset for 16,384 reference cycles
+       (41 µs) after reset, and STATUS bit 6 reads feed_ready. The control testbenches check the
+       wait, the request that is passed on and a restart by a reset inside it. The feed bench
+       runs the bias and the DAC from a 1 ns supply ramp for 45 µs and judges the time at which
+       the ring current last leaves 0.05 % of its final value against the wait (row
+       feed_settle): 17.0, 23.6 and 10.9 µs at tt, ss and ff. The start-up bench still prints
+       vbp_settle_ns, the bias alone. A settling switch across the filter was tried on a
+       stand-alone deck and was too slow at ss (Supply sensitivity of the ring, section Attempt
+       4). The transistor benches start with the filter held at vbp for 3 ns by an ideal copy,
+       which is the state after the wait.
    * - 52
      - With vbp filtered, the static part of a supply step arrives at the filter's pace, while
        the model applies the whole step at once through a static gain.
      - major
      - The room is judged against the ring's change about 100 ns after the step plus the
        tracking lag, and the model's supply input takes the measured step response.
-     - Measured for attempt 4 on stand-alone decks (+0.107 and +0.141 % 100 ns after a +1 % step
-       at tt and ss, against 0.202 and 0.379 % static). Not built yet in the product or the
-       model, because the filters are not in the product.
+     - Not built. The filter is in the product, but no bench measures the ring's response to a
+       step on transistors yet, and the model still applies the bands bench's static gain at
+       once, the larger change. The pending list names it (feed-step-model). Attempt 4's
+       stand-alone decks gave +0.107 and +0.141 % 100 ns after a +1 % step at tt and ss with
+       attempt 3's bias, against 0.202 and 0.379 % static.
    * - 54
      - Rejected. After a quarter failure the recorded pull could have been taken against the
        quarter ratio's search code, about -3.6 %, and a reference loss would then step the held

@@ -56,6 +56,14 @@ follow the prediction, and tracks at 1/8 LSB a cycle. It returns to the start ga
 crossing breaks the prediction, because a slipping ring reverses its decisions at the beat.
 The sequencer's states, the band search and the windows are described in rtl/registers.md.
 
+The DAC takes its gates from vbp through a 1 MΩ and 2 pF low-pass to vdd, which keeps the
+bias devices' noise out of the ring. The filter charges for about 24 µs after power-up at the
+slow corner, so the control logic holds a start or preset written after reset until 16,384
+reference cycles (41 µs) have passed, and STATUS bit 6 (feed_ready) then reads 1. The feed
+bench runs that charge from a supply ramp at every corner. The transistor benches cannot run
+41 µs, so each starts with the filter held at vbp by an ideal copy for its first 3 ns, as it
+stands after the wait (benches/simulator.py, feed_precharge).
+
 ## Registers
 
 The register map, the modes and the start-up sequence are in the datasheet (doc/datasheet.md),
@@ -77,14 +85,16 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
 | constraints | The kit's stock synthesis of the logic (`flow/run.sh constraints`), then check_setup on the synthesised netlist with the flow's constraints at the kit's slow and fast corners. The planted wrong-port clock fault is aimed at its row | synth_unconstrained |
 | kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
+| feed | The bias and the DAC from a 1 ns supply ramp for 45 µs, the ring replaced by a resistor, and the time the ring current last leaves 0.05 % of its final value | feed_settle |
 | pulse, pulse_route, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its margin, the margin at
 twice the wire load and the source of each figure, from the whole `signoff run` of a clean clone
-of commit d64e2a6 (22 December 2026, last line SIGNOFF OPEN). The binding rows of the
-specification from that run:
+of commit d64e2a6 (22 December 2026, last line SIGNOFF OPEN), made before the DAC's gate
+filter. The binding rows of the specification from that run, apart from the jitter row, which
+comes from the model bench with the filter:
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
 |---|---|---|---|---|---|
@@ -93,7 +103,7 @@ specification from that run:
 | Quarter lock at 29/4, count and correction | 0, right sign | 0, right sign | 0, right sign | 0, right sign | schematic run started in lock |
 | Fallback lock at 8 after a cold start | 0.74 ppm | 1.00 ppm | 0.57 ppm | 20 ppm | model |
 | Model against transistors, 20 ps step | 4.6 % | 9.3 % | 17.7 % | 20 % | model and schematic |
-| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 2.57, 2.63 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise |
+| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 0.50, 0.57 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise, model bench of the revision with the DAC's gate filter |
 | Largest spur in quarter mode, every sideband up to half the output frequency | -40.8 dBc | -52.5 dBc | -42.7 dBc | -30 dBc | model with skews from the schematic |
 | The same measure of clk_out, transistor run started in lock | -42.1 dBc | -42.8 dBc | -39.5 dBc | -30 dBc | schematic, without mismatch |
 | Narrowest output pulse in a mode switch or reference loss | 48.6 % | 47.9 % | 47.0 % | 40 % | schematic |
@@ -104,7 +114,7 @@ Every figure above is with the product's routing of one pair a pulse in quarter 
 both pairs on every pulse (CONTROL bit 4) the transistor run's largest sideband is -28.0, -36.8
 and -29.7 dBc at tt, ss and ff (`make routing-both`), and the datasheet's section Quarter routing
 compares the two forms. The quarter β at ss, the supply sensitivity at ss and ff, the sampler
-offset and the DAC and bias term of the jitter estimate (at most 0.5 ps) are missed and stand on the pending list with their reasons and recorded attempts, as do
+offset are missed and stand on the pending list with their reasons and recorded attempts, as do
 CI's processor time and its estimated wall time on the slower machine. The loop bench runs the
 specification's two-run form, so its frequency error and wander come from the model settling
 run, and its count, correction, sidebands and β from transistors.

@@ -19,8 +19,8 @@ responses side by side: A alone at 29/4, which every pulse meets once the routin
 is the same response a quarter cycle later), and A and B fired together, which the capture
 pulses meet. Each takes five coarse pulses spread over a crossing spacing, then five aimed
 pulses that split the coarse decision bracket. A alone meets a crossing only every half cycle,
-so its aimed pulses can land 10 to 20 ps off, and where its bracket is still wider than 6 ps a
-third run places five more pulses inside it. The decision instant is known only to within the
+so its aimed pulses can land 10 to 20 ps off, and while its bracket is still wider than 3 ps a
+further run places five more pulses inside it, at most twice. The decision instant is known only to within the
 final bracket, which is widened to the pulses' landing accuracy of 3 ps where it comes out
 narrower, so β, the pull and the decision margin are read at both of its ends, and each row is
 judged at the end where it is worse. The lock range is the height of the response and is the
@@ -258,7 +258,7 @@ model with them.
 |---|---|---|
 | Pulse path | pulse_gen and phase_sel with A and B enabled and trim 10, driven through kit inverters and loaded by the eight-fin switch gates, one reference pulse for the nominal circuit and for each of 30 seeds | pulse_skew_ps, the skew of B's pulse centre against A's |
 | Ring | The ring with its pair loads at the 29/4 codes, settled once, then the nominal ring and every seed started through .ic from that state and measured over four ring cycles; the same settling run at a fine code 48 higher gives the fine gain | pair_skew_ps, the largest departure of any pair crossing from its 30-degree slot, taken from A rising |
-| Response of A alone | The whole top at the 29/4 codes with A alone enabled, five pulses spread over one crossing spacing, five aimed from them, and five more inside the decision bracket where it is still wider than 6 ps | beta_quarter, pull_pct, decision_ps, null_ps, strobe_offset_ps |
+| Response of A alone | The whole top at the 29/4 codes with A alone enabled, five pulses spread over one crossing spacing, five aimed from them, and five more inside the decision bracket while it is still wider than 3 ps, in at most two more runs | beta_quarter, pull_pct, decision_ps, null_ps, strobe_offset_ps |
 | Quarter response | The whole top at the 29/4 codes with A and B enabled, five pulses in one run, aimed at the decision instant, 5 ps either side of it and 20 ps either side near the ends of the lock region | beta_both, pull_both_pct, decision_both_ps, null_both_ps, strobe_offset_both_ps |
 | Model | The model with the tracking RTL at 29/4 and one pair a pulse, started with a crossing at the decision instant of A alone, 200 cycles to settle and 128 measured, once with each sign of the pair skew against the pulse skew | spur_dbc, the spur at every offset (spur_100mhz_dbc to spur_1400mhz_dbc), pull_model_pct |
 

@@ -36,7 +36,10 @@ output select with its stop acknowledge. Every code enters the analog top throug
 ## Operation
 
 After reset the output is stopped. You write the ratio N into RATIO and set start in CONTROL.
-The sequencer then runs the same steps for every target:
+The DAC's gate filter needs up to 24 µs after power-up to charge, so a start or preset written
+in the first 16,384 reference cycles after reset (41 µs) is held and taken when that wait
+ends. STATUS bit 6 (feed_ready) reads 1 from then on. The sequencer then runs the same steps
+for every target:
 
 1. With injection off, it searches the band over 256-cycle windows of the frequency counter and
    the fine code by binary search, with the last two steps counted over 4096 reference cycles.
@@ -55,12 +58,15 @@ If quarter lock does not come within its timeout, the saved fallback codes come 
 is injected, and the output is released at N - 1 with quarter_failed set. A band search that
 cannot bracket its target ends in cal_failed with the output stopped. A loss of lock after
 release (for example after a supply step larger than the lock range) stops the output with
-acknowledge and starts the search again. With this revision's feed a 1 % supply step in quarter
-lock at 29/4 moves the ring by 0.65, 0.96 and 1.50 % at tt, ss and ff, against quarter lock
-ranges of 0.70, 0.60 and 0.58 %, so the lock holds at tt (the logic bench's supply_step case)
-and the step ends in the lost-lock exit at ss and ff. In holdover the same step leaves the
-output 0.76, 1.04 and 1.70 % off at tt, ss and ff, a margin of 1.24, 0.96 and 0.30 % to the
-2 % limit (holdover bench, model fitted at each corner).
+acknowledge and starts the search again. A 1 % supply step in quarter lock at 29/4 moves the
+ring by 0.65, 0.95 and 1.50 % at tt, ss and ff once the DAC's gate filter has passed it on
+(static gain of the bands bench, the ss figure from this revision and the others from the
+clean clone of commit d64e2a6), against quarter lock ranges of 0.66, 0.55 and 0.63 % (loop
+bench of this revision). The model applies that static change at once, so the lock holds at tt
+(the logic bench's supply_step case) and the step ends in the lost-lock exit at ss and ff. In
+holdover the same step leaves the output 0.76, 1.04 and 1.71 % off at tt, ss and ff, a margin
+of 1.24, 0.96 and 0.29 % to the 2 % limit (holdover bench, model fitted at each corner, the ff
+figure from this revision and the others from the clean clone of commit d64e2a6).
 
 When the reference is lost, the reference monitor (on div_clk) clears the injection gate within
 a few div_clk cycles and the codes hold, less the injection pull recorded at lock, so the ring
@@ -88,6 +94,7 @@ sequencer's states, the band search and the windows are described in rtl/registe
 | | | 3 | ref_lost | read | 0 | The reference monitor holds the codes. |
 | | | 4 | ratio_error | read | 0 | The last write to RATIO was refused. |
 | | | 5 | released | read | 0 | `out_sel` is 2'b01. |
+| | | 6 | feed_ready | read | 0 | The 16,384-cycle power-up wait after reset has ended. |
 | | | 11:8 | state | read | 0 | Sequencer state. |
 | 0x3 | CODES | 15:10 | band | read | 32 | Band code in use. |
 | | | 9:0 | fine | read | 512 | Fine code of the integrator. |
@@ -160,28 +167,29 @@ nearly 12 mW of the limit.
 
 ## Random jitter
 
-Integrated from 1 to 200 MHz at typical, the random jitter is estimated at 2.57 ps rms in
-fallback at 3.2 GHz (limit 3.0 ps) and 2.63 ps rms in quarter mode at 2.9 GHz (limit 4.5 ps,
-stretch 4.0 ps), from the model bench of the clean clone of commit c8d5749. This is an estimate
+Integrated from 1 to 200 MHz at typical, the random jitter is estimated at 0.50 ps rms in
+fallback at 3.2 GHz (limit 3.0 ps) and 0.57 ps rms in quarter mode at 2.9 GHz (limit 4.5 ps,
+stretch 4.0 ps), from the model bench at tt of the revision with the DAC's gate filter
+(`signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c`). This is an estimate
 from sensitivities and device noise: the ring's impulse sensitivity comes from charge kicks in a
 transistor transient, the device noise from .noise at 16 bias points of the cycle, and the
-injection's measured per-cycle correction shapes the ring noise. That correction is 0.52, the
+injection's measured per-cycle correction shapes the ring noise. That correction is 0.55, the
 phase response of A alone, in both modes, because in quarter lock each pulse reaches one pair.
 No transient run shows random jitter, because ngspice devices are silent in transient.
 doc/noise_budget.md gives the method.
 
 | Source | Fallback, 3.2 GHz | Quarter, 2.9 GHz | Plan's budget, fallback |
 |---|---|---|---|
-| Ring devices | 0.45 ps | 0.42 ps | 1.8 ps |
-| DAC and bias | 2.51 ps | 2.58 ps | 0.5 ps |
-| Tap and output buffers | 0.12 ps | 0.12 ps | 0.3 ps |
-| Injection path | 0.17 ps | 0.16 ps | 0.5 ps |
+| Ring devices | 0.33 ps | 0.43 ps | 1.8 ps |
+| DAC and bias | 0.28 ps | 0.28 ps | 0.5 ps |
+| Tap and output buffers | 0.12 ps | 0.13 ps | 0.3 ps |
+| Injection path | 0.17 ps | 0.17 ps | 0.5 ps |
 | Reference (-150 dBc/Hz at 400 MHz, times N) | 0.15 ps | 0.15 ps | 0.2 ps |
-| Total | 2.57 ps | 2.63 ps | 2.0 ps |
+| Total | 0.50 ps | 0.57 ps | 2.0 ps |
 
-The bias noise that the DAC copies from vbp into the ring's supply sets the figure (2.50 ps of
-the DAC and bias term). The bias branch runs at twice its first current for this reason
-(doc/attempts/jitter_fallback.md), and a decoupled vbp is the larger repair.
+The DAC takes its gates from vbp through a 1 MΩ and 2 pF low-pass to vdd, so the bias devices
+give 0.03 ps of the DAC and bias term and the DAC's own devices the rest. Before the filter the
+bias gave 2.50 ps of a 2.57 ps total.
 
 ## Output switching
 

@@ -618,15 +618,55 @@ The clean clone of commit 5148c3d gave a supply sensitivity of
 0.584 %, so a 1 % supply step in quarter lock ends in the lost-lock exit at ss and ff, and the
 bias devices gave 2.50 ps of the 2.57 ps fallback jitter estimate. Three causes set the
 sensitivity: the start-up's leak out of vbp at ff, Nn2 without drain headroom at ss, and the
-DAC base's output conductance, which sees vdd - vring grow with the supply. The noise comes
-from vbp, which the DAC's base and upper units mirror with no filter between them. Attempt 3 of
-the feed removes the three causes, and its fourth attempt adds a 1 MΩ and 2 pF filter to vdd
-on each DAC gate line, which on stand-alone decks halves the fast part of a step and cuts the
-feed's noise about sixfold (Supply sensitivity of the ring, section Attempt 4). It is not
-fixed in this revision: every bench starts its transient from a supply ramp, so 2 µs filters
-would leave the DAC without gate drive for the whole of each run, and a settling switch on the
-filters pulls the gate lines down at ss only through the follower's few-microampere sink.
-The benches must start from the feed's operating point before the feed can change.
+DAC base's output conductance, which sees vdd - vring grow with the supply. The noise came
+from vbp, which the DAC's base and upper units mirrored with no filter between them.
+The noise half is fixed. Every gate of the DAC now sits on vbpf, which holds vbp through
+1 MΩ and 2 pF to vdd, and the control logic waits 16,384 reference cycles after reset before
+its first search while the filter charges (24 µs at ss on the feed bench). The bias devices now
+give 0.03 ps and the DAC's own devices 0.28 ps of the estimate. The supply half is not fixed,
+because attempt 3's bias changes the ring current and so every corner's codes (Supply
+sensitivity of the ring, sections Attempt 3 and Attempt 4).
+
+## Gate filter that charged for the whole of every bench
+A 2 µs filter on the DAC's gates would leave the ring without current for the whole of every
+transistor run, since each starts from a supply ramp. A settling switch across the filter's
+resistor was tried on stand-alone decks and was too slow at ss, where vbp can pull the gate
+line down only through a few microamperes. The benches now hold the filter at vbp through an
+ideal copy for their first 3 ns and then let go, which is the state that the sequencer's wait
+leaves. The feed bench runs the real charge for 45 µs without the ring.
+The first copy had 100 Ω. Across the 100 ps ramp it left the gates a few millivolts high for
+about 2 ns, and the loop bench's short free runs at ss read the ring 1.4 % slow (2.8411 against
+2.8814 GHz at band 9, fine 451). With 10 Ω both free runs agree with the unfiltered circuit
+within 0.01 %. The start-up deck keeps 100 Ω, since its ramp takes 1 ns and 10 Ω doubled its
+run time.
+The feed deck's time step collapsed in the bias 0.5 ns into the ramp with a 20 ns ceiling,
+while the same deck ran from a supply that was up at once. A breakpoint every 0.1 ns of the
+ramp lets it through.
+
+## Gate filter size
+With the 2 pF filter, the loop bench at tt first gave a quarter beta of 0.491 at the late end of
+its decision bracket, against 0.530 for the unfiltered feed. Copies with 20 fF, 200 fF (10 MΩ),
+500 fF (4 MΩ) and 2 pF with 300 Ω in series gave 0.546, 0.534, 0.524 and 0.522 there. The
+responses lie on one curve: taken to a crossing of +3.03 ps along their own slope, the
+unfiltered feed, 2 pF, 200 fF and 500 fF give -1.55, -1.55, -1.54 and -1.55 ps of shift. The
+spread came from where each bracket happened to end, from -0.9 to +2.1 ps at best and -1.9 to
++3.4 ps at worst, on a response whose slope falls from 0.56 to 0.45 across it. The bench ran
+one aimed run inside a bracket wider than 6 ps, which left 5.3 ps at tt. It now runs up to two
+while the bracket is wider than the pulses' landing accuracy of about 3 ps, and the same
+circuit at tt then gives 0.567 and 0.531 at the two ends of a bracket from -1.39 to +1.61 ps. The smaller capacitors failed elsewhere. At 200 fF the loop
+bench at ss sampled nothing between +5.6 and +51.9 ps, so its lock region ended at the decision
+(margin 0 ps, range 0.38 %). At 500 fF the model bench's kicks into vring were no longer linear
+(a double kick gave 1.153 of twice a single one), since each kick now moves the gate line and
+stays for microseconds. With 300 Ω in series the model bench's fit of A and B did not settle.
+The filter keeps 2 pF.
+
+## Gate leakage across the filter resistor
+The DAC's gates leak through the kit's gate current model, so vbpf settles 74 to 165 µV above
+vbp (feed bench at ff and ss). A millivolt on the gates moves the ring by 0.22 to 0.43 % (a
+stand-alone ring deck at each corner, not a project bench), so the drop is worth less than
+0.04 % of the frequency. It is static and the band and fine search take it up. In a bench that
+starts with the filter held at vbp the gates then drift by less than 0.1 mV a microsecond,
+under 0.01 % of the frequency over the longest transistor run (118 ns).
 
 ## Quarter handover that fired B alone into the fallback lock
 A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer

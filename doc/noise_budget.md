@@ -22,34 +22,32 @@ The tracking integrator (about 1 MHz) sits at the lower edge of the band and is 
 ## Results
 
 The figures below come from the model (ISF kicks and .noise on the schematic) in the model bench
-at tt_0p70v_25c of the clean clone's `signoff run` of the revision with the doubled bias branch,
-with β of 0.524 for A alone and 0.560 for A and B from the same run. They are rms over 1 to
-200 MHz, in ps, against the budgeted terms.
+at tt_0p70v_25c (`signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c` on the
+revision with the DAC's gate filter), with β of 0.546 for A alone and 0.537 for A and B from
+the same run. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
 
 | Source | Fallback, 3.2 GHz | Budget | Quarter, 2.9 GHz | Budget |
 |---|---|---|---|---|
-| Ring devices | 0.45 | 1.8 | 0.41 | 2.5 |
-| DAC and bias | 2.51 | 0.5 | 2.51 | |
-| Tap and output buffers | 0.12 | 0.3 | 0.12 | |
+| Ring devices | 0.33 | 1.8 | 0.43 | 2.5 |
+| DAC and bias | 0.28 | 0.5 | 0.28 | |
+| Tap and output buffers | 0.12 | 0.3 | 0.13 | |
 | Injection path | 0.17 | 0.5 | 0.17 | |
-| Reference | 0.15 | 0.2 | 0.16 | |
-| Total | 2.57 | 2.0 | 2.56 | 2.7 |
+| Reference | 0.15 | 0.2 | 0.15 | |
+| Total | 0.50 | 2.0 | 0.57 | 2.7 |
 
 Both totals meet their limits (3.0 ps in fallback, 4.5 ps in quarter mode and the 4.0 ps
-stretch), and the DAC and bias term sets both. Of its 2.51 ps, 2.50 ps is the noise of the bias
-devices, which the DAC's base device and upper units mirror from vbp, and the DAC's own devices
-give 0.29 ps. That noise is white to well above the 30 MHz corner of the injection's high-pass,
-so the injection removes little of it. The rows jitter_feed_fallback and jitter_feed_quarter
-judge this term against 0.5 ps, and the clean clone of commit d64e2a6 gave 2.514 and 2.58 ps
-(2.50 and 2.56 ps of it from the bias devices), so both stand on the pending list. With the first cut of the bias (11 µA branches) the same
-bench gave 3.77 ps in fallback, 3.73 ps of it from the bias (doc/attempts/jitter_fallback.md),
-and the bias now runs its branches at twice that current. A vbp held by a decoupling capacitor,
-with its corner well below 1 MHz, would leave about 0.6 ps in total.
+stretch) with a wide margin. Every gate of the DAC sits on vbpf, which holds vbp through 1 MΩ
+and 2 pF to vdd, a corner of 80 kHz far below the injection's 30 MHz, so the bias devices now
+give 0.03 ps of the DAC and bias term and the DAC's own devices 0.28 ps. The rows
+jitter_feed_fallback and jitter_feed_quarter judge this term against 0.5 ps and give 0.281 and
+0.278 ps. Before the filter the same term was 2.514 ps in fallback and 2.58 ps in quarter mode
+(clean clone of commit d64e2a6), 2.50 and 2.56 ps of it from the bias devices, which the DAC's
+base device and upper units mirrored from vbp.
 
-In the same run the kicks were linear within 6 % (2 fC against 1 fC at the same phase, in both
-modes). At 3.2 GHz the ISF of p0 ran from -1.02e13 to 2.33e13 rad/C with a mean of 0.70e13 rad/C,
-so flicker near the carrier is weighted strongly, and the ISF of vring was flat at 1.65e13 rad/C,
-which is the ring's frequency gain of about 2.6 GHz/mA.
+In the same run the kicks were linear within 5 % (2 fC against 1 fC at the same phase, in both
+modes). At 3.2 GHz the ISF of p0 ran from -0.45e13 to 2.60e13 rad/C with a mean of 0.89e13
+rad/C, so flicker near the carrier is weighted strongly, and the ISF of vring was flat at
+1.65e13 rad/C, which is the ring's frequency gain of about 2.6 GHz/mA.
 
 ## Plot
 
