@@ -627,6 +627,9 @@ fixed in this revision: every bench starts its transient from a supply ramp, so 
 would leave the DAC without gate drive for the whole of each run, and a settling switch on the
 filters pulls the gate lines down at ss only through the follower's few-microampere sink.
 The benches must start from the feed's operating point before the feed can change.
+A 1 MΩ and 2 pF filter on the DAC's gates with a power-up wait in the control logic met the
+feed's jitter rows, but its clean clone lost the model's fallback lock at ss (DAC and bias term
+of the jitter estimate, section Attempt 1), so it stays out of the product.
 
 ## Quarter handover that fired B alone into the fallback lock
 A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer

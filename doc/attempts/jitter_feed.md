@@ -1,0 +1,40 @@
+# DAC and bias term of the jitter estimate
+
+The rows jitter_feed_fallback and jitter_feed_quarter judge the DAC and bias term of the model
+bench's jitter estimate at tt against 0.5 ps. This revision gives 2.514 and 2.58 ps, 2.50 and
+2.56 ps of it the bias devices' noise, which the DAC mirrors from vbp.
+
+## Attempt 1: gate filter with a power-up wait
+
+Every gate of fine_dac was moved onto vbpf, which held vbp through 1 MΩ and 2 pF to vdd (80 kHz
+at typical). The control logic held start and preset for 16,384 reference cycles after reset
+(41 µs, STATUS bit 6 feed_ready), a new feed bench ran the bias and the DAC from a 1 ns supply
+ramp for 45 µs, and the transistor benches held the filter at vbp with an ideal copy for their
+first 3 ns. The work is kept on the branch feed-filter (commit aebddf5) and is not in the
+product.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| DAC and bias term, fallback and quarter | 0.281, 0.278 ps | | | model bench at tt |
+| Jitter estimate, fallback and quarter | 0.50, 0.57 ps | | | model bench at tt |
+| Filter settled to 0.05 % of the ring current | 17.0 µs | 23.6 µs | 10.9 µs | feed bench |
+| Gate leakage drop across the resistor | 79 µV | 165 µV | 74 µV | feed bench |
+| Quarter β of A alone, worse end | 0.531 | 0.386 | 0.584 | loop bench, up to two aimed runs |
+| model_agreement | 4.96 % | 3.56 % | 14.51 % | loop bench |
+
+Both rows were met, and the loop, mux at tt, holdover at ff and logic benches met their rows.
+The clean clone of commit aebddf5 (`bash .ci/run`, 23 December 2026) then failed at the
+fallback ratio, which no single-bench run had covered. At ss the model bench's fallback lock
+missed by 4,888 ppm with 265 ps of wander, the fallback lock bench by 6,690 ppm, and the spur
+bench stopped because the decisions of its quarter response never flipped. At ff the model's
+band and fine search landed 0.199 % beyond its target. The planted sampler fault could then
+catch nothing, since its row failed without it. The cause at ss was not found in this session.
+
+Two side findings stand. With one aimed run inside the decision bracket of A alone, the loop
+bench at tt gave a quarter β of 0.491 or 0.530 at the late end, as the bracket happened to end
+at +3.4 or +2.2 ps on the same response. Taken to a crossing of +3.03 ps along their own slope,
+the unfiltered feed and filters of 2 pF, 500 fF and 200 fF give -1.55, -1.55, -1.55 and -1.54 ps
+of shift there. Smaller filter capacitors with the same corner failed elsewhere: at 500 fF the
+model bench's kicks into vring were no longer linear (1.153 of twice a single kick), and at
+200 fF the loop bench at ss sampled nothing between +5.6 and +51.9 ps and ended its lock region
+at the decision.
