@@ -627,9 +627,28 @@ fixed in this revision: every bench starts its transient from a supply ramp, so 
 would leave the DAC without gate drive for the whole of each run, and a settling switch on the
 filters pulls the gate lines down at ss only through the follower's few-microampere sink.
 The benches must start from the feed's operating point before the feed can change.
-A 1 MΩ and 2 pF filter on the DAC's gates with a power-up wait in the control logic met the
-feed's jitter rows, but its clean clone lost the model's fallback lock at ss (DAC and bias term
-of the jitter estimate, section Attempt 1), so it stays out of the product.
+
+## Gate filter that lost the fallback lock at ss
+A 1 MΩ and 2 pF filter to vdd on every DAC gate, with a 16,384-cycle power-up wait in the
+control logic and the benches starting with the filter held at vbp, met the feed's jitter rows
+(DAC and bias term of the jitter estimate, section Attempt 1). Its clean clone lost the fallback
+ratio at ss: the model bench's phase response of A alone at 3.2 GHz ended its lock region at
++3.5 ps, before the decision instant at +5.8 ps, so the model never locked (4,888 ppm), and the
+fallback lock bench missed by 6,690 ppm. The cause is not proven. The likely one is that the
+2 pF line keeps, for microseconds, the charge that each pulse couples from vring through the
+DAC's gate-drain capacitance (the base device's drain is vring), so the ring's period steps at
+every pulse of a sparse phase-response run, where the unfiltered vbp recovered within
+picoseconds. The response there was not monotonic (-3.55 ps of shift at -2.45 ps, -3.70 ps at
++0.24 ps). It is not fixed. A cascode on the base device, or a follower between the filter and
+the gates, would test the cause and remove the coupling, and the filter stays out of the
+product until one of them does.
+
+## Bench copy of the gate filter that left the ring slow
+The first ideal copy that held the filter at vbp in the benches had 100 Ω. Across the 100 ps
+supply ramp it left the gates a few millivolts high for about 2 ns, and the loop bench's short
+free runs at ss read the ring 1.4 % slow (2.8411 against 2.8814 GHz at band 9, fine 451). A
+10 Ω copy brought both free runs within 0.01 % of the unfiltered circuit. This bench change is
+on the branch of the filter and not in the product's benches.
 
 ## Quarter handover that fired B alone into the fallback lock
 A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer

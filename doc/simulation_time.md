@@ -248,6 +248,51 @@ Every bench's slowest run is under its `minutes` (the nearest is the mux chain a
 This revision was not run on the Xeon. The processor time, 228.2 against 110, stays on the
 pending list.
 
+## Clean clone of the revision that records the gate filter
+
+A clean clone of commit b175f60 (the product of commit f27cb28 with the gate filter's attempt
+recorded) ran `bash .ci/run` with an empty HOME alone on an 8-core AMD EPYC on 23 December
+2026. It took 45 minutes 5 seconds of wall time and 276.2 processor-minutes (16,375 s user and
+199 s system), the spec checks 2,372 s and the faults 312 s, and ended SIGNOFF OPEN with the
+five rows of the pending list failed and the four faults caught. The reference run took 17.0
+to 17.7 s of wall time (three runs just after, median 17.3 s), against 13.4 s after the clean
+clone of commit f27cb28 on the same machine, which took 31 minutes 8 seconds and 191.9
+processor-minutes. The circuits and benches are those of f27cb28, so the difference is the
+machine's speed on the day. The table is `python3 tools/benchtime.py
+build/signoff/ocafracmult --reference 17.3` on that run's folder.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 5.1 | 5.1 | 18 |
+| faults/ref_clock_port | constraints | 0.6 | 0.6 | 2 |
+| faults/ring_latch_own_side | ring | 1.2 | 0.4 | 1 |
+| faults/sampler_polarity | fallback_lock | 6.0 | 2.1 | 7 |
+| spec | bands | 19.2 | 6.6 | 23 |
+| spec | clk_mux | 6.1 | 2.1 | 7 |
+| spec | constraints | 0.5 | 0.5 | 2 |
+| spec | div8 | 2.1 | 0.8 | 3 |
+| spec | fallback_lock | 6.0 | 2.1 | 7 |
+| spec | flow | 12.3 | 12.3 | 43 |
+| spec | holdover | 16.9 | 5.8 | 20 |
+| spec | kick | 4.3 | 1.6 | 5 |
+| spec | logic | 8.1 | 8.1 | 28 |
+| spec | loop | 60.3 | 21.4 | 74 |
+| spec | model | 33.2 | 15.3 | 53 |
+| spec | mux | 53.2 | 24.8 | 86 |
+| spec | power | 6.7 | 6.7 | 23 |
+| spec | pulse | 1.7 | 0.6 | 2 |
+| spec | pulse_route | 4.1 | 1.5 | 5 |
+| spec | ring | 1.2 | 0.4 | 1 |
+| spec | sampler | 1.0 | 0.4 | 1 |
+| spec | sampler_mismatch | 3.7 | 1.2 | 4 |
+| spec | spur | 17.8 | 6.5 | 23 |
+| spec | startup | 2.1 | 0.8 | 3 |
+| spec | tap_buf | 0.1 | 0.0 | 0 |
+| all | | 273.5 | | |
+
+Every bench's slowest run is under its `minutes` (the nearest is the mux chain at 24.8 of 30).
+The processor time, 276.2 against 110, stays on the pending list.
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux

@@ -10,8 +10,10 @@ Every gate of fine_dac was moved onto vbpf, which held vbp through 1 MΩ and 2 p
 at typical). The control logic held start and preset for 16,384 reference cycles after reset
 (41 µs, STATUS bit 6 feed_ready), a new feed bench ran the bias and the DAC from a 1 ns supply
 ramp for 45 µs, and the transistor benches held the filter at vbp with an ideal copy for their
-first 3 ns. The work is kept on the branch feed-filter (commit aebddf5) and is not in the
-product.
+first 3 ns. The filter is that of attempt 4 on the supply sensitivity (Supply sensitivity of
+the ring, section Attempt 4), which was run only on stand-alone decks, here on this revision's
+bias and inside the product's benches. The work is kept on the branch feed-filter (commit
+aebddf5) and is not in the product.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -22,13 +24,15 @@ product.
 | Quarter β of A alone, worse end | 0.531 | 0.386 | 0.584 | loop bench, up to two aimed runs |
 | model_agreement | 4.96 % | 3.56 % | 14.51 % | loop bench |
 
-Both rows were met, and the loop, mux at tt, holdover at ff and logic benches met their rows.
+Both rows were met. The loop bench met its rows at every corner apart from beta_quarter at ss,
+which is pending on this revision too, and the mux bench at tt, the holdover bench at ff and the
+logic bench met theirs, each run once with `signoff sim` at that corner.
 The clean clone of commit aebddf5 (`bash .ci/run`, 23 December 2026) then failed at the
 fallback ratio, which no single-bench run had covered. At ss the model bench's fallback lock
 missed by 4,888 ppm with 265 ps of wander, the fallback lock bench by 6,690 ppm, and the spur
 bench stopped because the decisions of its quarter response never flipped. At ff the model's
 band and fine search landed 0.199 % beyond its target. The planted sampler fault could then
-catch nothing, since its row failed without it. The cause at ss was not found in this session.
+catch nothing, since its row failed without it. The cause at ss is not proven (Design failures, section Gate filter that lost the fallback lock at ss).
 
 Two side findings stand. With one aimed run inside the decision bracket of A alone, the loop
 bench at tt gave a quarter β of 0.491 or 0.530 at the late end, as the bracket happened to end
