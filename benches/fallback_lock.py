@@ -35,7 +35,7 @@ def fine_tuning(code, period, second):
 
 
 def fitted_table(sim, band, code, response, tuning):
-    """The model's table from the coarse phase run at the preset codes and the fine tuning."""
+    """The model's table from the phase response at the preset codes and the fine tuning."""
     sampler = model.sampler_reading(response)
     series_a, series_ab, curve = model.fit_response(response, sampler["polarity"])
 
@@ -100,9 +100,13 @@ def fallback_lock_bench(sim):
     begin = time.time()
     band, code = preset_codes(sim, model.PRESETS, model.FALLBACK_TARGET, FINE_STEP)
 
-    # one coarse phase run of A alone at the preset codes, then the fine slope
-    response = phase_response.coarse_run(sim, band, code, phase_response.FALLBACK,
-                                         model.FALLBACK_TARGET, lead=model.RESPONSE_LEAD)
+    # the phase response of A alone at the preset codes as the model bench takes it, a coarse
+    # run and one aimed run, then the fine slope
+    # The coarse run alone left the response's peak in a 42 ps gap at ss with the DAC's gate
+    # filter, and its fit held the ring with a beta of 0.04, so the model never locked.
+    response = phase_response.phase_response(sim, band, code, phase_response.FALLBACK,
+                                             model.FALLBACK_TARGET, points=model.RESPONSE_POINTS,
+                                             lead=model.RESPONSE_LEAD)
     phase_response.print_table(response)
     second = (code + FINE_STEP, free_frequency(sim, band, code + FINE_STEP))
     tuning = fine_tuning(code, response["period"], second)

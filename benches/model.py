@@ -48,10 +48,15 @@ QUARTER_STEP = 30e-12
 # searches its own codes instead. A band four steps slower gives the band line that the
 # quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
 # at zero here and measured where holdover needs it.
+# The fast corner's first codes (band 25, fine 483) ran 1.5 % slow once the bias branch was
+# doubled, and the search then landed in band 24, outside the characterised band, where the
+# band line from bands 25 and 29 put the ring 0.18 % fast (the capbank's bit 0 is worth 6.75 ps
+# there against 7.30 ps a band from 25 to 29). Its codes are now those that the model bench's
+# search found in the clean clone of commit c4b0341 (band 24, fine 430 in both cold starts).
 PRESETS = {
     "tt_0p70v_25c": (12, 472, "model bench search at tt_0p70v_25c"),
     "ss_0p665v_125c": (7, 384, "model bench search at ss_0p665v_125c"),
-    "ff_0p735v_m40c": (25, 483, "model bench search at ff_0p735v_m40c"),
+    "ff_0p735v_m40c": (24, 430, "model bench search at ff_0p735v_m40c"),
 }
 RESPONSE_POINTS = 12
 

@@ -367,8 +367,14 @@ def dense_targets(x, s, crossed, span, count):
     Half the pulses, rounded up and never fewer than three where there are three, split the
     coarse decision bracket evenly, so that the bracket comes down to about the accuracy with
     which pulses land (3 ps). With four of five the later pulses landed up to 6 ps off at ff
-    and 16 ps off in the fallback response at ss, so the bracket came out wider. The rest go one at a time into the middle of the widest gap, and a gap on the
-    rising branch counts twice, because beta, the pull and the lock region are read there.
+    and 16 ps off in the fallback response at ss, so the bracket came out wider. The rest go
+    one at a time into the middle of the widest gap, and a gap that reaches into the rising
+    branch counts twice, because beta, the pull and the lock region are read there. The branch
+    reaches out to the coarse points on either side of its lowest and highest ones, because
+    its true ends can lie anywhere up to them: judged by a fixed margin alone, a 44 ps gap
+    after the highest coarse point (+5.4 ps) of the fallback response at ss was never filled,
+    the peak near +19 ps went unmeasured, and the lock region seemed to end before the
+    decision instant.
     """
     x = wrap(x, span)
     chosen = []
@@ -383,11 +389,16 @@ def dense_targets(x, s, crossed, span, count):
     # fill the widest gaps, those on the rising branch weighted twice
     early, late, _ = lock_region(x, s, span)
     margin = span / COARSE / 2
+    ordered = np.argsort(x)
+    sorted_x, sorted_s = x[ordered], np.asarray(s, dtype=float)[ordered]
+    before_low = sorted_x[(int(np.argmin(sorted_s)) - 1) % x.size]
+    after_high = sorted_x[(int(np.argmax(sorted_s)) + 1) % x.size]
     while len(chosen) < count:
         placed = np.sort(wrap(np.concatenate([x, chosen]), span))
         gaps = np.diff(np.concatenate([placed, [placed[0] + span]]))
         middles = placed + gaps / 2
-        on_branch = (middles - early + margin) % span <= late - early + 2 * margin
+        on_branch = (((middles - early + margin) % span <= late - early + 2 * margin)
+                     | ((middles - before_low) % span <= (after_high - before_low) % span))
         best = int(np.argmax(gaps * np.where(on_branch, 2.0, 1.0)))
         chosen.append(float(wrap(middles[best], span)))
     return np.array(chosen[:count])

@@ -395,14 +395,16 @@ AIM_OFFSETS = (-20.0, -5.0, 0.0, 5.0, 20.0)
 # lead meets at the preset codes, the decision instant, and the quarter response (crossing ps after
 # the pulse centre, shift ps), all from a ten-pulse run of the loop bench's phase response with
 # the same lead and codes while this bench was written. They only place the pulses, and every
-# figure comes from where the pulses of this bench's own run land.
+# figure comes from where the pulses of this bench's own run land. With the DAC's gate filter the
+# ring leaves its .ic state at another pace, and at ss the first pulse of this bench's quarter
+# run landed 40.6 ps from its aim, so that corner's first crossing is taken from that run.
 AIM = {
     "tt_0p70v_25c": {
         "period": 345.037, "first": 18.1, "decision": -2.9,
         "curve": [(-42.5, -16.3), (-31.7, -19.7), (-25.6, -20.8), (-18.9, -20.3), (-6.3, -14.3),
                   (0.4, -10.2), (10.0, -5.4), (18.1, -3.0), (34.8, -8.3)]},
     "ss_0p665v_125c": {
-        "period": 345.270, "first": -41.4, "decision": -0.6,
+        "period": 345.270, "first": -0.8, "decision": -0.6,
         "curve": [(-41.4, -13.0), (-22.2, -16.3), (-16.7, -15.3), (-10.8, -13.2), (-4.0, -10.2),
                   (2.8, -7.9), (10.1, -3.9), (21.4, -1.8), (31.3, -3.9), (37.5, -8.0)]},
     "ff_0p735v_m40c": {
@@ -416,29 +418,39 @@ def quarter_response(sim, band, fine):
     """The phase response of A and B fired together, five pulses in one run.
 
     The ring runs free until the first pulse, so moving that pulse later by a delay meets the
-    crossing that much earlier, and the first pulse is aimed like the rest.
+    crossing that much earlier, and the first pulse is aimed like the rest. Where the decisions
+    of the run do not flip, the aiming data no longer fits the circuit: the run is aimed once
+    more from where its first pulse landed and at its own period.
     """
     corner = sim.corner["corner"]
     if corner not in AIM:
         raise BenchError(f"no aiming data for {corner}")
     aim = AIM[corner]
     period = aim["period"] * 1e-12
+    first = aim["first"]
     x, shift = np.array(aim["curve"]).T
-    span = phase_response.span_of(QUARTER_PAIRS, period) * 1e12
     targets = aim["decision"] + np.array(AIM_OFFSETS)
-    first_delay = (aim["first"] - targets[0]) % span
-    delays = phase_response.schedule(targets[0], targets, x, shift, span)
-    edges = phase_response.reference_edges(period, first_delay * 1e-12, delays * 1e-12,
-                                           RESPONSE_LEAD)
     start = RESPONSE_LEAD - (phase_response.FIRST_EDGE - phase_response.START_FIT)
-    print("quarter response: pulses aimed at " + " ".join(f"{target:+.1f}" for target in targets)
-          + " ps", flush=True)
-    result = phase_response.measured_run(sim, f"phase_ab_b{band}_f{fine}", band, fine,
-                                         QUARTER_PAIRS, period, edges, start)
-    missed = phase_response.wrap(result["crossing_ps"] - targets, result["span_ps"])
-    print(f"quarter response: pulses landed up to {np.max(np.abs(missed)):.1f} ps from their "
-          "targets", flush=True)
-    phase_response.print_table(result)
+    for attempt, suffix in enumerate(("", "_again")):
+        span = phase_response.span_of(QUARTER_PAIRS, period) * 1e12
+        first_delay = (first - targets[0]) % span
+        delays = phase_response.schedule(targets[0], targets, x, shift, span)
+        edges = phase_response.reference_edges(period, first_delay * 1e-12, delays * 1e-12,
+                                               RESPONSE_LEAD)
+        print("quarter response: pulses aimed at "
+              + " ".join(f"{target:+.1f}" for target in targets) + " ps", flush=True)
+        result = phase_response.measured_run(sim, f"phase_ab_b{band}_f{fine}{suffix}", band, fine,
+                                             QUARTER_PAIRS, period, edges, start)
+        missed = phase_response.wrap(result["crossing_ps"] - targets, result["span_ps"])
+        print(f"quarter response: pulses landed up to {np.max(np.abs(missed)):.1f} ps from their "
+              "targets", flush=True)
+        phase_response.print_table(result)
+        if phase_response.flip_bracket(result["crossing_ps"], result["crossed"]) is not None:
+            return result
+        if attempt == 0:
+            first, period = first + float(missed[0]), result["period"]
+            print(f"quarter response: the decisions never flip, so the run is aimed again from a "
+                  f"first crossing at {first:+.1f} ps", flush=True)
     return result
 
 

@@ -339,3 +339,14 @@ def test_coarse_run_spreads_its_pulses_from_the_lead(monkeypatch):
     assert seen["edges"][0] == pytest.approx(2.45e-9)
     assert np.diff(seen["edges"]) == pytest.approx(np.full(4, whole + 0.4 * period / 2))
     assert seen["start"] == pytest.approx(2.45e-9 - (pr.FIRST_EDGE - pr.START_FIT))
+
+
+def test_dense_targets_fill_the_gap_past_the_highest_coarse_point():
+    print("fallback coarse run at ss with the filtered feed: peak at the last point before a gap")
+    # Crossing positions, shifts and decisions of the five coarse pulses of that run, in ps.
+    x = np.array([5.40, -54.61, 49.16, -4.84, -59.65])
+    s = np.array([-1.575, -7.312, -5.597, -4.669, -7.167])
+    crossed = np.array([False, True, False, True, True])
+    targets = pr.dense_targets(x, s, crossed, 156.3, 5)
+    beyond = targets[(targets > 5.40) & (targets < 49.16)]
+    assert beyond.size == 1 and beyond[0] > 10.0
