@@ -10,7 +10,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simulator import BAND_BITS, FINE_TOP, ROOT, BenchError, Simulator, free_frequency
+import numpy as np
+
+from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, ROOT, BenchError, Simulator, feed_precharge,
+                       free_frequency, read_run)
 
 import bands
 import logic_cases
@@ -27,6 +30,12 @@ WORKERS = 3
 BAND_ENDS = ((0, FINE_TOP), (2**BAND_BITS - 1, 0))
 SLOWEST_END = 0.8e9
 SUPPLY_STEP = 0.01
+
+# Feed step
+# The filter has charged long before FEED_STEP_AT in the bench, since the copy holds it at vbp
+# from the start, and FEED_HOLD is ten of its time constants at ss.
+FEED_STEP_AT = 50e-9
+FEED_HOLD = 30e-6
 
 
 def run_icarus(folder, name, sources):
@@ -90,6 +99,52 @@ def supply_gain(sim, band, fine, frequency):
     return gain
 
 
+def feed_step(sim):
+    """Share of the static supply gain that arrives at once, the filter's time constant for the
+    rest, and the share that has arrived 100 ns after a 1 % step.
+
+    The bias and the DAC at mid code take the step with a resistor near the ring's own vring over
+    its current in place of the ring, as the feed bench runs them, since a transistor ring
+    cannot run for the filter's microseconds. The resistor's current moves 0.644, 1.05 and
+    1.64 % for the ring's 0.652, 0.955 and 1.504 %/% at tt, ss and ff, so its shares stand for
+    the ring's.
+    """
+    ramp = " ".join(f"{k / 10:.1f}n {{{k / 10:.1f}*vdd}}" for k in range(1, 11))
+    up = f"{FEED_STEP_AT:.4e} {{vdd}} {FEED_STEP_AT + 100e-12:.4e} {{1.01*vdd}}"
+    stop = FEED_STEP_AT + FEED_HOLD
+    probes = ["v(vring)"]
+    deck = [f"* logic bench: feed step at {sim.corner['corner']}",
+            f".include {sim.corner['header']}", f".include {sim.corner['netlist']}",
+            f"Vdd vdd 0 PWL(0 0 {ramp} {up})", "Vss vss 0 0", "Von on 0 0",
+            f"Voff off 0 PWL(0 0 1n {{vdd}} {up})",
+            "xbias vbp vdd vss bias",
+            "xdac vring " + " ".join(["off"] * (FINE_BITS - 1)) + " on vbp vdd vss fine_dac",
+            "Rring vring vss 330", *feed_precharge("vbp", "xdac"),
+            f".tran 1p {stop:.4e} 0 20n uic", ".control", "set wr_singlescale", "set wr_vecnames",
+            "run", "wrdata feed_step.txt " + " ".join(probes), "echo bench_done", "quit", ".endc",
+            ".end", ""]
+    sim.run("feed_step", "\n".join(deck))
+    data = read_run(sim, "feed_step", probes, stop)
+
+    # share of the static change against time after the step
+    time_after = data["time"] - FEED_STEP_AT
+    before = float(np.interp(0.0, time_after, data["v(vring)"]))
+    static = float(data["v(vring)"][-1])
+    share = (data["v(vring)"] - before) / (static - before)
+    fast = float(np.interp(10e-9, time_after, share))
+    at_100ns = float(np.interp(100e-9, time_after, share))
+    after = time_after > 10e-9
+    level = fast + (1 - np.exp(-1)) * (1 - fast)
+    crossed = np.flatnonzero(after & (share >= level))
+    if crossed.size == 0:
+        raise BenchError("feed step: the ring current never reached 63 % of its slow part")
+    tau = float(time_after[crossed[0]])
+    print(f"  feed step: {(static / before - 1) * 100:+.3f} % of ring current for 1 % of supply, "
+          f"{fast:.3f} of it within 10 ns, {at_100ns:.3f} within 100 ns, the rest with a "
+          f"{tau * 1e6:.2f} us time constant", flush=True)
+    return fast, tau, at_100ns
+
+
 def logic_table(sim):
     """The model's table at this corner, measured on transistors in this run."""
     begin = time.time()
@@ -101,6 +156,7 @@ def logic_table(sim):
             for band, code in BAND_ENDS]
     table["band_period"], slopes = band_line(table, ends)
     table["supply_gain"] = supply_gain(sim, table["band"], table["fine"], table["f0"])
+    table["supply_share"], table["supply_tau"], share_100ns = feed_step(sim)
     (Path(sim.folder) / "logic_table.json").write_text(
         json.dumps(table, indent=1, default=model.json_value))
 
@@ -116,6 +172,9 @@ def logic_table(sim):
     print(f"band_period = {table['band_period']:.5f}")
     print(f"band_period_near = {near:.5f}")
     print(f"supply_gain = {table['supply_gain']:.3f}")
+    print(f"supply_gain_100ns = {table['supply_gain'] * share_100ns:.3f}")
+    print(f"supply_share = {table['supply_share']:.3f}")
+    print(f"supply_tau_us = {table['supply_tau'] * 1e6:.3f}")
     print(f"table_s = {time.time() - begin:.0f}")
     return table
 

@@ -245,7 +245,7 @@ def run_case(sim, case, library=None, max_step=MAX_STEP):
            "output_select": True, "max_step": max_step, "raw": True}
     if library is not None:
         run["library"] = library
-    for key in ("gaps", "supply", "drift", "step", "offsets"):
+    for key in ("gaps", "supply", "drift", "step", "offsets", "sampler_pairs"):
         if case.get(key) is not None:
             run[key] = case[key]
     ring, ref_edges, data = deck.run_loop(sim, table, run)
@@ -604,16 +604,17 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
 def quarter_failure_case(table):
     ratio = 29
 
-    # The samplers of pairs 2 and 4 are offset beyond the swing, so both always read high. Every
-    # crossing but 2 needs one of them low, so a ring that follows the quarter ratio decodes at
-    # most one snapshot in four. No two successive snapshots can then agree and the quarter
-    # attempt fails, while the fallback lock at crossing 2 decodes as before.
+    # Sampler 2 reads pair 4. The two agree at A's crossings (0 and 2) and differ at B's, so a
+    # ring that follows the quarter ratio decodes at most every other snapshot, no two
+    # successive snapshots agree and the quarter attempt fails, while the fallback lock decodes
+    # at either of A's crossings.
+    # Samplers 2 and 4 stuck high left crossing 2 alone readable, and the fallback relock at
+    # crossing 0 of the tt table (phase response in two runs) then never held.
     # An offset inside the swing leaves the edge of each B window readable, and a ring that
     # meets its crossings early there can agree three times and take one pair a pulse.
     # Taking out the quarter injection alone no longer fails quarter lock, because the free
     # ring follows the prediction long enough for the routed pulses on one pair to hold it.
-    offsets = [0.0] * 6
-    offsets[2] = offsets[4] = -1.2 * table["swing"]
+    sampler_pairs = [0, 1, 4, 3, 4, 5]
     writes = writes_for([(RATIO, ratio), (WINDOW, SHORT_WINDOWS), (CONTROL, START)])
     fallback_hz = (ratio - 1) / 4 * deck.REF_HZ
 
@@ -670,8 +671,9 @@ def quarter_failure_case(table):
         record.check(abs(error) <= 1.5e-3, f"holdover off by {error:+.3%}")
 
     return {"name": "quarter_failure", "table": table, "cycles": gap + hold, "writes": writes,
-            "phase0": 0.3, "offsets": offsets, "gaps": [(gap, hold)], "check": check,
-            "about": "cold start to 29/4 with samplers 2 and 4 stuck high, return to 28/4, then "
+            "phase0": 0.3, "sampler_pairs": sampler_pairs, "gaps": [(gap, hold)],
+            "check": check,
+            "about": "cold start to 29/4 with sampler 2 on pair 4, return to 28/4, then "
                      "the reference lost"}
 
 
@@ -790,7 +792,7 @@ def supply_step_case(table, gain=None):
     step = 500
     at = edge_time(step) + 0.5 * PERIOD
     vdd = table["vdd"]
-    stepped = table if gain is None else dict(table, supply_gain=gain)
+    stepped = table if gain is None else dict(table, supply_gain=gain, supply_share=1.0)
 
     def check(waves, record):
         record.check(waves.flag("v(locked)", at), "not locked before the step")

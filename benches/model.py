@@ -71,10 +71,11 @@ BAND_PROBE = 4
 # count over 1,024 cycles, so one count is 0.1 % of the frequency, inside the 0.14 to 0.16 % that
 # the lock range reaches on the slow side at the corners. At shift 3 a count is 0.2 %. The search
 # ends about 3,280 cycles after the start and the lock detector holds about 260 cycles later.
-# Each band move of the bracket check adds about 150 cycles.
+# A capture that moves the crossing after the first window has started costs one more window
+# of 256 cycles, and each band move of the bracket check adds about 150 cycles.
 COLD_PHASES = (0.0, 0.5, 0.25)
 COLD_WINDOW_SHIFT = 2
-COLD_CYCLES = 3700
+COLD_CYCLES = 4000
 
 # The random jitter rows are judged at typical alone, so the noise budget runs there only.
 NOISE_CORNERS = ("tt_0p70v_25c",)

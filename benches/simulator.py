@@ -165,17 +165,17 @@ def ring_ic(vdd):
         phase = math.radians(-30.0 * k)
         value = level * (0.5 + 0.5 * math.sin(phase + math.pi / 2))
         lines.append(f"v(xtop.xring.p{k})={value:.4f}")
-    return "\n".join([".ic " + " ".join(lines), *feed_precharge("xtop.xring")])
+    return "\n".join([".ic " + " ".join(lines), *feed_precharge("xtop.xring.vbp", "xtop.xring.xdac")])
 
 
-def feed_precharge(ring):
+def feed_precharge(vbp, dac):
     """Bench lines that hold the DAC's gate filter at vbp until FEED_RELEASE, then let go.
 
     The product charges the filter through its 1 MOhm during the sequencer's power-up wait,
     which no transistor bench can afford to run. The start-up bench runs that charge itself.
     """
-    return [f"Efeed feed_copy 0 {ring}.vbp 0 1",
-            f"Sfeed feed_copy {ring}.xdac.vbpf feed_hold 0 feed_switch",
+    return [f"Efeed feed_copy 0 {vbp} 0 1",
+            f"Sfeed feed_copy {dac}.vbpf feed_hold 0 feed_switch",
             f"Vfeed feed_hold 0 PWL(0 1 {FEED_RELEASE:.3e} 1 {FEED_RELEASE + 10e-12:.3e} 0)",
             ".model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
 

@@ -137,7 +137,7 @@ def ring_start_ic():
     """Pair 0 apart and the rest near mid swing, as the ring bench starts, so it runs at once."""
     values = (0.3, 0.25, 0.15, 0.05, 0.05, 0.15, 0.0, 0.05, 0.15, 0.25, 0.25, 0.15)
     return "\n".join([".ic " + " ".join(f"v(xring.p{k})={value}" for k, value in enumerate(values)),
-                      *feed_precharge("xring")])
+                      *feed_precharge("xring.vbp", "xring.xdac")])
 
 
 def raw_names(path):

@@ -666,7 +666,8 @@ short gap, which are not built yet.
        term of the estimate at most 0.5 ps at typical.
      - Built. Every gate of the DAC sits on vbpf, which holds vbp through 1 MΩ and 2 pF to vdd
        (80 kHz at typical). The rows jitter_feed_fallback and jitter_feed_quarter give 0.281 and
-       0.278 ps against 0.5 ps (model bench at tt on the schematic), of which the bias devices
+       0.279 ps against 0.5 ps (model bench at tt of the clean clone of commit df8618b), of
+       which the bias devices
        give 0.03 ps. Capacitors of 20, 200 and 500 fF with the same corner, and 2 pF with 300 Ω
        in series, were run in the loop bench at tt on copies (doc/failures.md, Gate filter
        size).
@@ -692,11 +693,19 @@ short gap, which are not built yet.
      - major
      - The room is judged against the ring's change about 100 ns after the step plus the
        tracking lag, and the model's supply input takes the measured step response.
-     - Not built. The filter is in the product, but no bench measures the ring's response to a
-       step on transistors yet, and the model still applies the bands bench's static gain at
-       once, the larger change. The pending list names it (feed-step-model). Attempt 4's
-       stand-alone decks gave +0.107 and +0.141 % 100 ns after a +1 % step at tt and ss with
-       attempt 3's bias, against 0.202 and 0.379 % static.
+     - Built with a resistor for the ring. The feed bench steps the supply of the bias and the
+       DAC up 1 % once the filter has charged, with a resistor near the ring's own vring over
+       its current in place of the ring, and prints the share of the static change in ring
+       current that has arrived 10 ns and 100 ns after the step (0.60 and 0.62 at tt, 0.44 and
+       0.46 at ss, 0.27 and 0.32 at ff, `signoff sim` of the feed bench at each corner). The
+       resistor's current moves 0.644, 1.05 and 1.64 % for the ring's 0.652, 0.955 and 1.504
+       %/%, so the shares stand for the ring's, and the ring then moves about 0.40, 0.44 and
+       0.48 % 100 ns after a 1 % step against 0.65, 0.95 and 1.50 % static (share times the
+       bands bench's figure). The logic bench runs the same step at its corner and gives the
+       model's supply input that share at once and the rest through the filter's pole (0.611
+       and 2.05 µs at tt, logic bench outside CI on this revision). The ring itself is not run
+       through the step on transistors, because a run of the filter's microseconds is too
+       long.
    * - 54
      - Rejected. After a quarter failure the recorded pull could have been taken against the
        quarter ratio's search code, about -3.6 %, and a reference loss would then step the held

@@ -117,7 +117,8 @@ def ring_model(table, phase0):
         "f0": table["f0"], "band0": table["band"], "fine0": table["fine"],
         "vdd0": table["vdd"], "band_period": table["band_period"],
         "fine_gain": table["fine_gain"], "fine_curve": table["fine_curve"],
-        "supply_gain": table["supply_gain"], "pulse_area": pulse_width(table),
+        "supply_gain": table["supply_gain"], "supply_share": table.get("supply_share", 1.0),
+        "supply_tau": table.get("supply_tau", 0.0), "pulse_area": pulse_width(table),
         "vcm": table["vcm"], "swing": table["swing"], "vhigh": table["vdd"], "phase0": phase0,
     }
     for prefix, series in (("a", table["response_a"]), ("q", table["response_ab"])):
@@ -152,12 +153,14 @@ def pulse_train(name, node, high, first, width, edge, count=None, step=None, off
     return f"V{name} {node} 0 PWL(" + " ".join(points) + ")"
 
 
-def sampler_lines(table, offsets=None):
-    """Six samplers: the pair's difference less the offset, captured at the decision instant."""
+def sampler_lines(table, offsets=None, pairs=None):
+    """Six samplers: the pair's difference less the offset, captured at the decision instant.
+    Sampler k reads pair k unless pairs names another."""
     polarity = table["polarity"]
     offsets = offsets if offsets is not None else [0.0] * 6
-    lines = [f"Bs{k} sense{k} 0 V = {polarity[k]} * (V(p{k}) - V(p{k + 6})) - {offsets[k]:.6e}"
-             for k in range(6)]
+    pairs = pairs if pairs is not None else list(range(6))
+    lines = [f"Bs{k} sense{k} 0 V = {polarity[k]} * (V(p{pairs[k]}) - V(p{pairs[k] + 6})) "
+             f"- {offsets[k]:.6e}" for k in range(6)]
 
     # Data leaves its bridge before the strobe does, so each flip-flop takes the sign at the
     # strobe's own time point, which is a breakpoint of the strobe source.
@@ -356,7 +359,7 @@ def loop_deck(table, run):
     run: name, cycles, phase0 (ring phase at t = 0, cycles), logic ("track" or "ctrl"),
     program (its vvp file). For "track": ratio (N of N/4), inject_at (time of the first gated
     pulse) and fine_init. For "ctrl": writes (register writes). Optional: drift and supply as
-    (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers),
+    (time, value) points, step as (reference cycle, seconds), offsets (V, six samplers), sampler_pairs (the pair each sampler reads),
     max_step (time step ceiling, s), gaps as (first missing reference cycle, count),
     pulse_offsets and strobe_offsets (seconds added to each pulse or strobe, cycle 0 on), and for
     "ctrl" output_select (probes only the phase, the codes as 1024 band + fine, and the flags
@@ -409,7 +412,7 @@ def loop_deck(table, run):
         ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12",
     ]
-    lines += sampler_lines(table, run.get("offsets"))
+    lines += sampler_lines(table, run.get("offsets"), run.get("sampler_pairs"))
     probes = ["v(ph)", "v(fine)", "v(band)"]
     if run["logic"] == "track":
         inject = run["inject_at"]

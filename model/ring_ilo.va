@@ -9,6 +9,7 @@ module ring_ilo(inj_a, inj_b, inj_ab, band, fine, supply, drift, ph, p0, p1, p2,
     output ph, p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, clk, div_clk;
     electrical inj_a, inj_b, inj_ab, band, fine, supply, drift;
     electrical ph, p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, clk, div_clk;
+    electrical lag;
 
     // tuning at the fitted point
     parameter real f0 = 3.2e9 from (0:inf);
@@ -19,6 +20,12 @@ module ring_ilo(inj_a, inj_b, inj_ab, band, fine, supply, drift, ph, p0, p1, p2,
     parameter real fine_gain = 1.3e-4;
     parameter real fine_curve = 0;
     parameter real supply_gain = 0.66;
+
+    // Supply step in two parts. The DAC's gate filter holds the mirrors' gate-source voltage
+    // through a step, so supply_share of the static gain arrives at once (the DAC's output
+    // conductance) and the rest follows the filter's pole at supply_tau.
+    parameter real supply_share = 1 from [0:1];
+    parameter real supply_tau = 0 from [0:inf);
 
     // Phase response of one pulse in ring cycles, as a Fourier series of the ring phase at the
     // pulse. A pulse on A alone repeats every half cycle and one on A and B every quarter.
@@ -56,11 +63,15 @@ module ring_ilo(inj_a, inj_b, inj_ab, band, fine, supply, drift, ph, p0, p1, p2,
     endfunction
 
     analog begin
+        // lag the filter's part of the supply
+        I(lag) <+ V(lag) - V(supply) + ddt(supply_tau * V(lag));
+
         // follow band, fine, supply and drift
         code = V(fine) - fine0;
         frequency = f0 * (1 + fine_gain * code + fine_curve * code * code)
-                    * (1 + supply_gain * (V(supply) / vdd0 - 1)) * (1 + V(drift))
-                    / (1 + band_period * (V(band) - band0));
+                    * (1 + supply_gain * (supply_share * (V(supply) / vdd0 - 1)
+                                          + (1 - supply_share) * (V(lag) / vdd0 - 1)))
+                    * (1 + V(drift)) / (1 + band_period * (V(band) - band0));
 
         // add the measured shift over each pulse as a rate
         shift_a = response(2 * V(ph), a0, ac1, as1, ac2, as2, ac3, as3, ac4, as4,

@@ -20,7 +20,8 @@ F0 = 3.2e9
 TOOLS = shutil.which("openvaf") and shutil.which("ngspice")
 
 
-def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH, node="inj_a"):
+def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH, node="inj_a",
+             supply="0.7"):
     """Free-running ring with one optional pulse on inj_a (or node); returns the ring's edge
     times."""
     pulse = "0"
@@ -33,7 +34,7 @@ def ring_run(folder, extra, stop=6e-9, pulse_at=None, area=deck.PULSE_WIDTH, nod
         "* ring test", f".options reltol={deck.RELTOL} method=trap",
         *[f"V{name} {name} 0 {pulse if name == node else 0}"
           for name in ("inj_a", "inj_b", "inj_ab")],
-        "Vband band 0 12", "Vfine fine 0 469", "Vsupply supply 0 0.7", "Vdrift drift 0 0",
+        "Vband band 0 12", "Vfine fine 0 469", f"Vsupply supply 0 {supply}", "Vdrift drift 0 0",
         "Nring inj_a inj_b inj_ab band fine supply drift ph p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 clk "
         "div_clk ring",
         f".model ring ring_ilo f0={F0} band0=12 fine0=469 pulse_area={area} {extra}",
@@ -69,6 +70,18 @@ def test_free_ring_runs_at_f0(folder):
     # check the divider toggles at an eighth of the ring
     divided = measure.crossings(data["time"], data["v(div_clk)"], 0.35, "rise")
     assert 1 / np.mean(np.diff(divided)) == pytest.approx(F0 / 8, rel=1e-6)
+
+
+def test_supply_step_arrives_in_two_parts(folder):
+    print("supply up 1 % at 5 ns: 0.4 of the gain at once, the rest with a 10 ns lag")
+    step = 5e-9
+    data = ring_run(folder, "supply_gain=0.6 supply_share=0.4 supply_tau=10e-9", stop=75e-9,
+                    supply=f"PWL(0 0.7 {step:.3e} 0.7 {step + 10e-12:.3e} 0.707)")
+    rate = np.gradient(data["v(ph)"], data["time"])
+    for after in (0.2e-9, 10e-9, 65e-9):
+        inside = (data["time"] > step + after - 0.1e-9) & (data["time"] < step + after + 0.1e-9)
+        expected = 0.006 * (0.4 + 0.6 * (1 - math.exp(-after / 10e-9)))
+        assert np.mean(rate[inside]) / F0 - 1 == pytest.approx(expected, rel=0.02), after
 
 
 def test_fine_code_moves_the_ring(folder):

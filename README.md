@@ -77,7 +77,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | loop | The two-run form at 29/4 in quarter mode with the product's routing: the phase responses of A alone and of A and B together on transistors, the model settling at each end of the decision bracket, and the transistor loop started in lock with the routing from the tracking RTL, with the sidebands of clk_out (doc/benches.md) | lock rows, model_agreement, decision margin, quarter β, lock range, pull, spur_quarter_schematic |
 | model | Block characterisation on transistors at 3.2 GHz (fine slope, band step, seeded sampler offsets, and the phase response of one pulse, from whose runs the sampler polarity and swing are also read), then cold starts to 8 in fallback in the model from reset, through the sequencer's own band and fine search at window shift 2, from both capture points, and a drift run with seeded sampler offsets, and at typical the random-jitter estimate from ISF kicks and .noise (doc/noise_budget.md) | model_lock_fallback, model_lock_fallback_wander, model_search_lands, jitter rows |
 | fallback_lock | One phase-response run of A alone with five coarse pulses and one free run on transistors at the model bench's 3.2 GHz preset codes, then the model fitted to them started in lock at 8 in fallback with the tracking RTL for 242 reference cycles (Benches, section Fallback lock bench). The planted sampler fault is aimed at its row | model_lock_preset |
-| logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends and the supply gain on transistors, then 18 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
+| logic | Reset test of the whole logic in Icarus, the model bench's characterisation at typical with both band ends, the supply gain on transistors and the feed's step response on the bias and DAC, then 18 cases of the whole logic (Verilator through d_cosim) around the model fitted in the same run | logic_reset, logic_bench, logic_cases |
 | holdover | Ring tuning and supply sensitivity at the 29/4 preset and short phase responses of A alone and of A and B together on transistors, then the whole logic in the model with the reference removed and the supply stepped by 1 % (doc/benches.md) | holdover |
 | spur | Pulse path and ring under mismatch on transistors, the phase responses of A alone and of A and B together, then the model in quarter mode at 29/4 with the product's routing and the measured skews, its sidebands taken at every output edge up to half the output frequency (doc/benches.md) | spur_quarter |
 | mux | The whole analog top with the whole logic through d_cosim on transistors, one chained run of 47 reference cycles through a release at 29/4, a 1 % supply step, a short gap, a stop, a release at the 28/4 fallback codes, a reference loss and the return (doc/benches.md) | mux_min_pulse, mux_events_seen |
@@ -85,7 +85,7 @@ and the sequencer's states, the band search and the windows in rtl/registers.md.
 | flow | The kit's stock OpenROAD flow on the logic (flow/run.sh), then timing one corner at a time at the kit's slow and fast corners with a 5 % derate, and power at typical | flow rows, power_logic, flow_unconstrained |
 | constraints | The kit's stock synthesis of the logic (`flow/run.sh constraints`), then check_setup on the synthesised netlist with the flow's constraints at the kit's slow and fast corners. The planted wrong-port clock fault is aimed at its row | synth_unconstrained |
 | kick | Two rings from the same .ic, one strobed six times at spread phases through its samplers and one not, compared crossing by crossing | sampler_kick |
-| feed | The bias and the DAC from a 1 ns supply ramp for 45 µs, the ring replaced by a resistor, and the time the ring current last leaves 0.05 % of its final value | feed_settle |
+| feed | The bias and the DAC from a 1 ns supply ramp for 45 µs, the ring replaced by a resistor, and the time the ring current last leaves 0.05 % of its final value, then a 1 % supply step and the share of its static change in ring current that has arrived 10 ns and 100 ns after it | feed_settle |
 | pulse, pulse_route, sampler, sampler_mismatch, tap_buf, div8, clk_mux, startup, ring | Block decks and the sampler's seeded offset search | project rows |
 
 ## Results
@@ -103,7 +103,7 @@ comes from the model bench with the filter:
 | Quarter lock at 29/4, count and correction | 0, right sign | 0, right sign | 0, right sign | 0, right sign | schematic run started in lock |
 | Fallback lock at 8 after a cold start | 0.74 ppm | 1.00 ppm | 0.57 ppm | 20 ppm | model |
 | Model against transistors, 20 ps step | 4.6 % | 9.3 % | 17.7 % | 20 % | model and schematic |
-| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 0.50, 0.57 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise, model bench of the revision with the DAC's gate filter |
+| Random jitter, fallback at 3.2 GHz and quarter at 2.9 GHz | 0.50, 0.57 ps | | | 3.0, 4.5 ps | estimate from sensitivities and device noise, model bench of the clean clone of commit df8618b |
 | Largest spur in quarter mode, every sideband up to half the output frequency | -40.8 dBc | -52.5 dBc | -42.7 dBc | -30 dBc | model with skews from the schematic |
 | The same measure of clk_out, transistor run started in lock | -42.1 dBc | -42.8 dBc | -39.5 dBc | -30 dBc | schematic, without mismatch |
 | Narrowest output pulse in a mode switch or reference loss | 48.6 % | 47.9 % | 47.0 % | 40 % | schematic |

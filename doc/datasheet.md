@@ -58,15 +58,19 @@ If quarter lock does not come within its timeout, the saved fallback codes come 
 is injected, and the output is released at N - 1 with quarter_failed set. A band search that
 cannot bracket its target ends in cal_failed with the output stopped. A loss of lock after
 release (for example after a supply step larger than the lock range) stops the output with
-acknowledge and starts the search again. A 1 % supply step in quarter lock at 29/4 moves the
-ring by 0.65, 0.95 and 1.50 % at tt, ss and ff once the DAC's gate filter has passed it on
-(static gain of the bands bench, the ss figure from this revision and the others from the
-clean clone of commit d64e2a6), against quarter lock ranges of 0.66, 0.55 and 0.63 % (loop
-bench of this revision). The model applies that static change at once, so the lock holds at tt
-(the logic bench's supply_step case) and the step ends in the lost-lock exit at ss and ff. In
-holdover the same step leaves the output 0.76, 1.04 and 1.71 % off at tt, ss and ff, a margin
-of 1.24, 0.96 and 0.29 % to the 2 % limit (holdover bench, model fitted at each corner, the ff
-figure from this revision and the others from the clean clone of commit d64e2a6).
+acknowledge and starts the search again.
+
+The DAC's gate filter holds the mirrors' gate-source voltage through a supply step, so a 1 %
+step reaches the ring in two parts. A share arrives at once through the DAC's output
+conductance and the rest follows the filter's pole. The shares within 100 ns are 0.62, 0.46
+and 0.32 at tt, ss and ff (feed bench, bias and DAC with a resistor for the ring), so the ring
+moves about 0.40, 0.44 and 0.48 % 100 ns after the step against 0.64, 0.95 and 1.50 % once the
+filter has passed it on (static gain of the bands bench, clean clone of commit df8618b). The
+quarter lock ranges are 0.66, 0.55 and 0.63 % (loop bench, same run). The logic bench's model takes the
+two-part response measured at its own corner. In holdover the same step leaves the output
+0.76, 1.04 and 1.65 % off at tt, ss and ff, a margin of 1.24, 0.96 and 0.35 % to the 2 % limit
+(holdover bench, model fitted at each corner with the static gain, clean clone of commit
+df8618b).
 
 When the reference is lost, the reference monitor (on div_clk) clears the injection gate within
 a few div_clk cycles and the codes hold, less the injection pull recorded at lock, so the ring

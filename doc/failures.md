@@ -658,7 +658,9 @@ bench at ss sampled nothing between +5.6 and +51.9 ps, so its lock region ended 
 (margin 0 ps, range 0.38 %). At 500 fF the model bench's kicks into vring were no longer linear
 (a double kick gave 1.153 of twice a single one), since each kick now moves the gate line and
 stays for microseconds. With 300 Ω in series the model bench's fit of A and B did not settle.
-The filter keeps 2 pF.
+The filter keeps 2 pF. The empty stretch at 200 fF was the aimed run's placement, mended later
+(Fallback lock lost at ss with the gate filter), so that failure does not speak against the
+smaller capacitor.
 
 ## Gate leakage across the filter resistor
 The DAC's gates leak through the kit's gate current model, so vbpf settles 74 to 165 µV above
@@ -668,27 +670,54 @@ stand-alone ring deck at each corner, not a project bench), so the drop is worth
 starts with the filter held at vbp the gates then drift by less than 0.1 mV a microsecond,
 under 0.01 % of the frequency over the longest transistor run (118 ns).
 
-## Gate filter that lost the fallback lock at ss
-A 1 MΩ and 2 pF filter to vdd on every DAC gate, with a 16,384-cycle power-up wait in the
-control logic and the benches starting with the filter held at vbp, met the feed's jitter rows
-(DAC and bias term of the jitter estimate, section Attempt 1). Its clean clone lost the fallback
-ratio at ss: the model bench's phase response of A alone at 3.2 GHz ended its lock region at
-+3.5 ps, before the decision instant at +5.8 ps, so the model never locked (4,888 ppm), and the
-fallback lock bench missed by 6,690 ppm. The cause is not proven. The likely one is that the
-2 pF line keeps, for microseconds, the charge that each pulse couples from vring through the
-DAC's gate-drain capacitance (the base device's drain is vring), so the ring's period steps at
-every pulse of a sparse phase-response run, where the unfiltered vbp recovered within
-picoseconds. The response there was not monotonic (-3.55 ps of shift at -2.45 ps, -3.70 ps at
-+0.24 ps). It is not fixed. A cascode on the base device, or a follower between the filter and
-the gates, would test the cause and remove the coupling, and the filter stays out of the
-product until one of them does.
+## Fallback lock lost at ss with the gate filter
+The first clean clone with the gate filter lost the fallback ratio at ss. The model bench's
+phase response of A alone ended its lock region at +3.5 ps, before the decision instant at
++5.8 ps, so the model never locked (4,888 ppm). The fallback lock bench missed by 6,690 ppm, and
+the spur bench stopped because the decisions of its quarter run never flipped. At ff the model's
+search landed 0.199 % outside the lock range.
+The filter itself was not the cause. The model bench's characterisation at ss, run once with and
+once without the filter, gave free-running periods of 312.646 and 312.629 ps and coarse
+responses on one curve (-4.67 ps of shift at -4.84 ps with the filter, -6.05 ps at -8.08 ps
+without). What differed was where the pulses landed, because the filtered ring leaves its .ic
+state at another pace, and that uncovered three bench weaknesses:
+- The aimed run judged a gap to be on the rising branch by its middle, within a fixed margin of
+  the highest and lowest coarse points. The highest sat at +5.4 ps and the next at +49.2 ps, so
+  the branch's peak near +19 ps was never measured. The branch now reaches out to the coarse
+  points beside its lowest and highest ones, and the same run then measured the lock region to
+  +33.3 ps.
+- The fallback lock bench fitted its model to the five coarse pulses alone, which left the same
+  gap, and the fit held the ring with a beta of 0.04. It now takes the model bench's two runs
+  (153 s of characterisation at ss, against 86 s for the coarse run).
+- The spur bench aims its quarter run from stored data, and at ss the first pulse landed 40.6 ps
+  from its aim. That corner's first crossing now comes from this bench's own run, and a run whose
+  decisions never flip is aimed once more from where its first pulse landed.
+At ff the model bench's codes (band 25, fine 483) had run 1.5 % slow since the bias branch was
+doubled, and its search landed in band 24, outside the characterised band. There the band line
+from bands 25 and 29 put the ring 0.18 % fast, because the capbank's bit 0 is worth 6.75 ps at
+fine 483 against 7.30 ps a band from 25 to 29. The bench now starts from band 24, fine 430,
+where its search landed in the clean clone of commit c4b0341.
+The first guess, that the 2 pF line keeps the charge that each pulse couples from vring through
+the DAC's gate-drain capacitance, was wrong, and no cascode or follower was added.
 
-## Bench copy of the gate filter that left the ring slow
-The first ideal copy that held the filter at vbp in the benches had 100 Ω. Across the 100 ps
-supply ramp it left the gates a few millivolts high for about 2 ns, and the loop bench's short
-free runs at ss read the ring 1.4 % slow (2.8411 against 2.8814 GHz at band 9, fine 451). A
-10 Ω copy brought both free runs within 0.01 % of the unfiltered circuit. This bench change is
-on the branch of the filter and not in the product's benches.
+## Cold start that ended before its second lock window
+With the fast corner's model codes at band 24, one of the model bench's cold starts at ff
+(ring phase 0.5) locked at -1.6 ppm, and its lock detector still had not asserted when the run
+ended at 3,700 cycles. A replay of that run's snapshots and divider edges through the control
+logic in iverilog showed why. The first snapshots after injection decode as crossing 1, so
+the first window starts on them, and the crossing then moves to 0 while the ring is pulled in.
+The invalid snapshot and the broken prediction on the way are two misses, which clear that
+window, and the next one holds at cycle 3,800. The logic works as designed, since a capture
+that moves the crossing costs one window. The cold starts now run 4,000 cycles.
+
+## Quarter-failure case that read one crossing of A
+The logic bench's quarter_failure case stops quarter lock by making some snapshots unreadable,
+and first held the samplers of pairs 2 and 4 high, which left crossing 2 alone readable. With
+the tt table of the two-run phase response, the fallback relock after the quarter failure
+captured at crossing 0, so no snapshot decoded and the lock detector never held (0 releases,
+15 failed checks in the clean clone of commit df8618b). Sampler 2 now reads pair 4. The two
+agree at both crossings of A and differ at both of B, so the quarter attempt still fails and
+the fallback relocks at either crossing of A.
 
 ## Quarter handover that fired B alone into the fallback lock
 A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer

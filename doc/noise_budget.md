@@ -22,9 +22,9 @@ The tracking integrator (about 1 MHz) sits at the lower edge of the band and is 
 ## Results
 
 The figures below come from the model (ISF kicks and .noise on the schematic) in the model bench
-at tt_0p70v_25c (`signoff sim signoff/ocafracmult.toml model --corner tt_0p70v_25c` on the
-revision with the DAC's gate filter), with β of 0.546 for A alone and 0.537 for A and B from
-the same run. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
+at tt_0p70v_25c of the clean clone of commit df8618b (`bash .ci/run`, 23 December 2026), the
+first with the DAC's gate filter, with β of 0.543 for A alone and 0.539 for A and B from the
+same run. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
 
 | Source | Fallback, 3.2 GHz | Budget | Quarter, 2.9 GHz | Budget |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ stretch) with a wide margin. Every gate of the DAC sits on vbpf, which holds vbp
 and 2 pF to vdd, a corner of 80 kHz far below the injection's 30 MHz, so the bias devices now
 give 0.03 ps of the DAC and bias term and the DAC's own devices 0.28 ps. The rows
 jitter_feed_fallback and jitter_feed_quarter judge this term against 0.5 ps and give 0.281 and
-0.278 ps. Before the filter the same term was 2.514 ps in fallback and 2.58 ps in quarter mode
+0.279 ps. Before the filter the same term was 2.514 ps in fallback and 2.58 ps in quarter mode
 (clean clone of commit d64e2a6), 2.50 and 2.56 ps of it from the bias devices, which the DAC's
 base device and upper units mirrored from vbp.
 

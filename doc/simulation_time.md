@@ -293,6 +293,52 @@ build/signoff/ocafracmult --reference 17.3` on that run's folder.
 Every bench's slowest run is under its `minutes` (the nearest is the mux chain at 24.8 of 30).
 The processor time, 276.2 against 110, stays on the pending list.
 
+## Clean clone with the gate filter and the mended benches
+
+A clean clone of commit df8618b (the DAC's gate filter, the feed bench, the fallback lock
+bench's second phase run and the aimed run that fills the gap past the coarse peak) ran
+`bash .ci/run` with an empty HOME alone on an 8-core AMD EPYC on 23 December 2026. It took 38
+minutes 40 seconds of wall time and 244.5 processor-minutes (14,499 s user and 174 s system),
+the spec checks 2,018 s and the faults 285 s, and ended SIGNOFF FAIL on the logic bench's
+quarter-failure case (Design failures, section Quarter-failure case that read one crossing of
+A), which stopped the logic bench at tt after its eighth case and so left it short of its full
+time. The reference run was not repeated that afternoon, so the table's last column is taken
+against the morning's 17.3 s. The table is `python3 tools/benchtime.py build/signoff/ocafracmult
+--reference 17.3` on that run's folder.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 3.8 | 3.8 | 13 |
+| faults/ref_clock_port | constraints | 0.4 | 0.4 | 1 |
+| faults/ring_latch_own_side | ring | 0.8 | 0.3 | 1 |
+| faults/sampler_polarity | fallback_lock | 7.2 | 2.5 | 9 |
+| spec | bands | 15.4 | 5.2 | 18 |
+| spec | clk_mux | 3.3 | 1.1 | 4 |
+| spec | constraints | 0.3 | 0.3 | 1 |
+| spec | div8 | 1.2 | 0.4 | 1 |
+| spec | fallback_lock | 7.0 | 2.4 | 8 |
+| spec | feed | 0.0 | 0.0 | 0 |
+| spec | flow | 9.5 | 9.5 | 33 |
+| spec | holdover | 19.7 | 6.8 | 24 |
+| spec | kick | 2.7 | 1.0 | 3 |
+| spec | logic | 6.4 | 6.4 | 22 |
+| spec | loop | 60.6 | 20.9 | 72 |
+| spec | model | 26.7 | 12.9 | 45 |
+| spec | mux | 46.5 | 20.4 | 71 |
+| spec | power | 6.1 | 6.1 | 21 |
+| spec | pulse | 1.6 | 0.5 | 2 |
+| spec | pulse_route | 3.9 | 1.5 | 5 |
+| spec | ring | 0.8 | 0.3 | 1 |
+| spec | sampler | 0.7 | 0.2 | 1 |
+| spec | sampler_mismatch | 3.0 | 1.0 | 4 |
+| spec | spur | 23.2 | 8.6 | 30 |
+| spec | startup | 1.2 | 0.4 | 2 |
+| spec | tap_buf | 0.0 | 0.0 | 0 |
+| all | | 252.2 | | |
+
+Every bench's slowest run is under its `minutes`. The feed bench takes under 4 s a corner. The
+processor time stays on the pending list.
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux

@@ -1,8 +1,10 @@
 # DAC and bias term of the jitter estimate
 
 The rows jitter_feed_fallback and jitter_feed_quarter judge the DAC and bias term of the model
-bench's jitter estimate at tt against 0.5 ps. This revision gives 2.514 and 2.58 ps, 2.50 and
-2.56 ps of it the bias devices' noise, which the DAC mirrors from vbp.
+bench's jitter estimate at tt against 0.5 ps. Without a filter the clean clone of commit
+d64e2a6 gave 2.514 and 2.58 ps, 2.50 and 2.56 ps of it the bias devices' noise, which the DAC
+mirrors from vbp. Attempt 1 met both rows, and the clean clone of commit df8618b gives 0.281
+and 0.279 ps.
 
 ## Attempt 1: gate filter with a power-up wait
 
@@ -32,7 +34,14 @@ fallback ratio, which no single-bench run had covered. At ss the model bench's f
 missed by 4,888 ppm with 265 ps of wander, the fallback lock bench by 6,690 ppm, and the spur
 bench stopped because the decisions of its quarter response never flipped. At ff the model's
 band and fine search landed 0.199 % beyond its target. The planted sampler fault could then
-catch nothing, since its row failed without it. The cause at ss is not proven (Design failures, section Gate filter that lost the fallback lock at ss).
+catch nothing, since its row failed without it. The filter was not the cause. The aimed phase
+run had left the response's peak unmeasured, the fallback lock bench fitted five coarse pulses
+alone, the spur bench's stored aim no longer fitted the ring's start, and the fast corner's
+model codes lay outside the band where its search landed (Design failures, section Fallback
+lock lost at ss with the gate filter). With those benches mended, the clean clone of commit
+df8618b met every row at every corner apart from the logic bench at tt, whose quarter-failure
+case needed a fallback relock at one crossing of A out of two (Design failures, section
+Quarter-failure case that read one crossing of A).
 
 Two side findings stand. With one aimed run inside the decision bracket of A alone, the loop
 bench at tt gave a quarter β of 0.491 or 0.530 at the late end, as the bracket happened to end
