@@ -67,7 +67,9 @@ and 0.32 at tt, ss and ff (feed bench, bias and DAC with a resistor for the ring
 moves about 0.40, 0.44 and 0.48 % 100 ns after the step against 0.64, 0.95 and 1.50 % once the
 filter has passed it on (static gain of the bands bench, clean clone of commit df8618b). The
 quarter lock ranges are 0.66, 0.55 and 0.63 % (loop bench, same run). The logic bench's model takes the
-two-part response measured at its own corner. In holdover the same step leaves the output
+two-part response measured at its own corner. With it the logic bench's supply_step case held quarter lock at 29/4 through a 1 % step at
+tt, ss and ff (`signoff sim` of the logic bench at each corner on commit e73e2f1, CI runs it at
+tt). In holdover the same step leaves the output
 0.76, 1.04 and 1.65 % off at tt, ss and ff, a margin of 1.24, 0.96 and 0.35 % to the 2 % limit
 (holdover bench, model fitted at each corner with the static gain, clean clone of commit
 df8618b).
