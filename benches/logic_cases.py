@@ -36,6 +36,9 @@ MAX_STEP = 100e-12
 SHORT_WINDOWS = 3
 QUARTER_CYCLES = {2: 7800, 3: 4200}
 
+# The sequencer starts injection this many LSB above the code that its search found
+START_OFFSET = 13
+
 # Output and lock rules
 MIN_PULSE = 0.40
 LOCK_PPM = 20.0
@@ -520,10 +523,10 @@ def hold_codes(waves, gap):
     """Fine codes behind the held code of a reference loss from cycle gap on, in a fallback
     lock after a quarter failure.
 
-    Returns the codes on entry to the fallback and quarter injections (the search codes), the
-    tracked code that the sequencer records at the relock, the tracked code at the loss and
-    the held code. The sequencer records the code that the tracker set on the edge where
-    locked rose.
+    Returns the codes that the fallback and quarter searches found (the code on entry to each
+    injection less the sequencer's start offset), the tracked code that the sequencer records
+    at the relock, the tracked code at the loss and the held code. The sequencer records the
+    code that the tracker set on the edge where locked rose.
     """
     failed = waves.rises("v(quarter_failed)")
     gates = waves.rises("v(gate)")
@@ -533,8 +536,8 @@ def hold_codes(waves, gap):
     if not failed.size or gates.size < 2 or not relock or not lost:
         raise ValueError(f"{failed.size} quarter failures, {gates.size} gate rises, "
                          f"{len(relock)} relocks and {len(lost)} losses")
-    return {"search": waves.code("fine", gates[0] - PERIOD / 2),
-            "quarter_search": waves.code("fine", gates[1] - PERIOD / 2),
+    return {"search": waves.code("fine", gates[0] - PERIOD / 2) - START_OFFSET,
+            "quarter_search": waves.code("fine", gates[1] - PERIOD / 2) - START_OFFSET,
             "relock": waves.code("fine", relock[0] + PERIOD / 2),
             "loss": waves.code("fine", last + PERIOD / 2),
             "held": waves.code("fine", lost[0] + 1e-9),
@@ -601,7 +604,13 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
             "about": f"cold start to {ratio}/4, window_shift {windows}"}
 
 
-def quarter_failure_case(table):
+def quarter_failure_case(table, phase0=0.3, name="quarter_failure", told_apart=True):
+    """Quarter failure, return to the fallback and a reference loss there.
+
+    With told_apart False, a run whose two searches end on one fine code prints that it cannot
+    tell the pulls apart instead of failing, since no held code could then show which pull the
+    sequencer used.
+    """
     ratio = 29
 
     # Sampler 2 reads pair 4. The two agree at A's crossings (0 and 2) and differ at B's, so a
@@ -659,9 +668,13 @@ def quarter_failure_case(table):
         print(f"  {record.name}: quarter search code {codes['quarter_search']} would hold "
               f"{quarter}, {ring_hz(table, band, quarter) / fallback_hz - 1:+.3%} off 28/4 "
               "(model)", flush=True)
-        record.check(quarter != expected,
-                     f"the quarter search code holds {quarter} as well, so the pulls are not told "
-                     "apart")
+        if told_apart:
+            record.check(quarter != expected,
+                         f"the quarter search code holds {quarter} as well, so the pulls are not "
+                         "told apart")
+        elif quarter == expected:
+            print(f"  {record.name}: the quarter search code holds {quarter} as well, so this "
+                  "run cannot tell the pulls apart", flush=True)
         record.check(codes["held"] == expected,
                      f"held fine {codes['held']}, {expected} expected from the fallback pull "
                      f"{pull:+d}")
@@ -670,11 +683,11 @@ def quarter_failure_case(table):
         print(f"  {record.name}: holdover frequency error {error:+.3%} (model)", flush=True)
         record.check(abs(error) <= 1.5e-3, f"holdover off by {error:+.3%}")
 
-    return {"name": "quarter_failure", "table": table, "cycles": gap + hold, "writes": writes,
-            "phase0": 0.3, "sampler_pairs": sampler_pairs, "gaps": [(gap, hold)],
+    return {"name": name, "table": table, "cycles": gap + hold, "writes": writes,
+            "phase0": phase0, "sampler_pairs": sampler_pairs, "gaps": [(gap, hold)],
             "check": check,
-            "about": "cold start to 29/4 with sampler 2 on pair 4, return to 28/4, then "
-                     "the reference lost"}
+            "about": f"cold start to 29/4 at ring phase {phase0} with sampler 2 on pair 4, "
+                     "return to 28/4, then the reference lost"}
 
 
 def reference_loss_case(table):
@@ -939,7 +952,8 @@ def all_cases(table):
     """
     cases = [capture_case(table, point) for point in range(4)]
     cases += [slow_ring_case(table), quarter_case(table, 25, 0.1, windows=2),
-              quarter_failure_case(table), supply_step_case(table),
+              quarter_failure_case(table, told_apart=False),
+              quarter_failure_case(table, 0.05, "quarter_failure_early"), supply_step_case(table),
               supply_step_case(table, gain=SUPPLY_LOSS_GAIN),
               quarter_case(table, 29, 0.6), quarter_case(table, 39, 0.35),
               reference_loss_case(table)]

@@ -53,6 +53,11 @@ module seq (
   localparam logic [1:0] BAND_MOVES = 2'd3;
   localparam logic [5:0] SLOWEST_BAND = 6'd63;
 
+  // Injection starts this many LSB above the searched code, about the pull at the decision
+  // instant, so that the ring starts near the middle of its lock range rather than near its
+  // slow end. The pull stays recorded against the searched code.
+  localparam logic [9:0] START_OFFSET = 10'd13;
+
   state_t current;
   state_t resume;
 
@@ -68,6 +73,7 @@ module seq (
   logic retried;
   logic release_now;
   logic armed;
+  logic start_offset;
 
   logic [3:0] step;
   logic [1:0] band_moves;
@@ -98,6 +104,8 @@ module seq (
   logic signed [20:0] corrected;
   logic [9:0] refined;
   logic signed [10:0] pull_now;
+  logic [10:0] offset_sum;
+  logic [9:0] offset_code;
 
   // Synchronise the mux acknowledge and the reference monitor's hold
   always_ff @(posedge clk or negedge rst_n) begin
@@ -133,6 +141,8 @@ module seq (
   assign band_trial = band_found | (6'd1 << step);
   assign fine_trial = fine_found | (10'd1 << step);
   assign pull_now   = $signed({1'b0, fine_tracked}) - $signed({1'b0, search_fine});
+  assign offset_sum  = {1'b0, search_fine} + {1'b0, START_OFFSET};
+  assign offset_code = offset_sum[10] ? 10'd1023 : offset_sum[9:0];
 
   // Correct the code by the count error. One count over the long window is
   // 60/N LSB at 0.013 % a step, so a gain of two LSB a count converges at
@@ -160,6 +170,7 @@ module seq (
       retried         <= 1'b0;
       release_now     <= 1'b0;
       armed           <= 1'b0;
+      start_offset    <= 1'b0;
       step            <= '0;
       band_moves      <= '0;
       band_found      <= '0;
@@ -201,6 +212,7 @@ module seq (
         cal_failed     <= 1'b0;
         pull           <= '0;
         measuring      <= 1'b0;
+        start_offset   <= 1'b0;
         track_enable   <= 1'b0;
         lock_enable    <= 1'b0;
         gate_request   <= 1'b0;
@@ -221,6 +233,7 @@ module seq (
         cal_failed     <= 1'b0;
         pull           <= '0;
         measuring      <= 1'b0;
+        start_offset   <= 1'b0;
         band           <= preset_codes[15:10];
         fine_init      <= preset_codes[9:0];
         search_fine    <= preset_codes[9:0];
@@ -241,6 +254,7 @@ module seq (
         gate_request <= 1'b0;
         hold_ack     <= 1'b1;
         measuring    <= 1'b0;
+        start_offset <= 1'b0;
         out_sel      <= OUT_STOP;
         returning    <= current == RUN;
         current      <= RETURN;
@@ -355,10 +369,11 @@ module seq (
                 fine_found <= refined;
               end
               if (step == 0) begin
-                search_fine <= refined;
-                fine_init   <= refined;
-                track_load  <= 1'b1;
-                release_now <= 1'b0;
+                search_fine  <= refined;
+                fine_init    <= refined;
+                track_load   <= 1'b1;
+                start_offset <= 1'b1;
+                release_now  <= 1'b0;
                 timer       <= '0;
                 current     <= INJECT;
               end else begin
@@ -370,6 +385,11 @@ module seq (
           // Let the code settle, then inject and track
           INJECT: begin
             timer  <= timer + 14'd1;
+            if (start_offset) begin
+              fine_init    <= offset_code;
+              track_load   <= 1'b1;
+              start_offset <= 1'b0;
+            end
             if (timer[3:0] == INJECT_CYCLES) begin
               gate_request <= 1'b1;
               track_enable <= 1'b1;

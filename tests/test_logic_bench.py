@@ -355,8 +355,8 @@ def test_hold_codes_read_each_code_on_its_own_edge():
             "v(ref_lost)": (time_points > lost_at).astype(float)}
     waves = logic_cases.Waves(data, None, edges[:gap])
     codes = logic_cases.hold_codes(waves, gap)
-    assert codes["search"] == 104
-    assert codes["quarter_search"] == 109
+    assert codes["search"] == 104 - logic_cases.START_OFFSET
+    assert codes["quarter_search"] == 109 - logic_cases.START_OFFSET
     assert codes["relock"] == 120
     assert codes["loss"] == 129
     assert codes["held"] == 7

@@ -46,8 +46,9 @@ enables change on the falling edge of `ref`, so no pulse is cut or doubled. CONT
 
 The logic (rtl/) runs on the reference clock, apart from the frequency counter and the
 reference monitor, which run on `div_clk`. The sequencer searches band and fine code with the
-output stopped and injection off, enables injection, and releases the output once the lock
-detector holds. A quarter ratio first locks its fallback ratio (the half-integer ratio just
+output stopped and injection off, moves the fine code 13 LSB above the searched one (about the
+pull, so that injection starts near the middle of the lock range), enables injection, and
+releases the output once the lock detector holds. A quarter ratio first locks its fallback ratio (the half-integer ratio just
 below) and keeps those codes for a return with `quarter_failed` set. Injection and tracking stop
 on the edge that sets the quarter ratio, so no pulse is routed by a prediction made at the
 fallback ratio. The tracking integrator

@@ -72,7 +72,7 @@ within 20 ppm of its ratio over the last 40 reference cycles, and that no output
 | capture_0 to capture_3 | Injection started at each of the four crossings, quarter lock at 29/4 |
 | cold_25, cold_29, cold_39 | Cold starts with shortened windows, fallback and quarter codes in different bands |
 | slow_ring | Cold start to 24/4 on the product's own windows, with a ring scaled so that its band search meets 1.6 GHz |
-| quarter_failure | Samplers of pairs 2 and 4 offset so that the quarter prediction never holds, return to 28/4 in fallback with no runt, then the reference removed: the held code steps back by the fallback ratio's own pull |
+| quarter_failure, quarter_failure_early | Sampler 2 reading pair 4 so that the quarter prediction never holds, return to 28/4 in fallback with no runt, then the reference removed: the held code steps back by the fallback ratio's own pull. The run from ring phase 0.05 must also show that pull apart from the quarter search's, which the run from 0.3 cannot at tt, because both searches end on one fine code there |
 | reference_loss | Reference stopped for 40 cycles, injection off within 10.5 div_clk cycles, codes held within 0.15 %, output stopped before the relock |
 | short_gap | Gap one cycle shorter than the loss threshold, no loss flagged |
 | supply_step | 1 % supply step in quarter lock, lost-lock exit and relock |

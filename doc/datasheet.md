@@ -43,8 +43,11 @@ for every target:
 
 1. With injection off, it searches the band over 256-cycle windows of the frequency counter and
    the fine code by binary search, with the last two steps counted over 4096 reference cycles.
-2. It enables injection, lets the integrator acquire and releases the output once the lock
-   detector has held for a 1024-cycle window with every snapshot where it was predicted.
+2. It loads the searched fine code plus 13 LSB, about the pull at the decision instant, so
+   that the ring starts near the middle of its lock range rather than near its slow end. It
+   then enables injection, lets the integrator acquire and releases the output once the lock
+   detector has held for a 1024-cycle window with every snapshot where it was predicted. The
+   pull in PULL is still counted from the searched code.
 3. For a quarter ratio it first locks the fallback ratio (N - 1, the half-integer ratio just
    below), saves those codes, stops the output, searches again at the quarter frequency, enables
    injection and releases the output on quarter lock. Injection and tracking stop on the same

@@ -719,6 +719,26 @@ captured at crossing 0, so no snapshot decoded and the lock detector never held 
 agree at both crossings of A and differ at both of B, so the quarter attempt still fails and
 the fallback relocks at either crossing of A.
 
+## Searched code at the slow end of the fallback lock range
+The fine search aims the free-running ring at the target, but injection on A holds it over a
+range of free-running offsets that is not centred there, because the decision instant sits off
+the null of the phase response (the pull). In a run of the whole sign-off with glibc's FMA and
+AVX2 paths turned off (GLIBC_TUNABLES, to move the last bits of libm and see which figures
+move), the model bench at ss measured a lock range of -0.040 to +0.403 % and a searched code at
++0.014 %, so model_search_lands kept 0.054 % against 0.147 % in the clean clone of commit
+d64e2a6. A search a few LSB lower would have started injection outside the range. The
+sequencer now loads the searched code plus 13 LSB (about the pull at typical, 0.17 %) before it
+turns injection on, and still records the pull from the searched code, so the held code of a
+reference loss does not move. With it the model bench at ss gave a margin of 0.220 % (`signoff
+sim` of the model bench at ss on the schematic). The logic bench's quarter-failure case read
+the searched codes as the codes on entry to injection, and now takes the offset off them.
+With the offset its run at tt from ring phase 0.3 held the right code (578) but could no longer
+show which pull the sequencer used, because the fallback and quarter searches ended on the same
+fine code (578 in bands 16 and 15). That run stays in the logic bench and prints that it cannot
+tell the pulls apart, and a second run from ring phase 0.05, whose quarter search ends at 318,
+must tell them apart. Runs of the case alone from phases 0.05, 0.55 and 0.8 on the same table
+gave quarter search codes of 318, 594 and 574, and held the right code in each.
+
 ## Quarter handover that fired B alone into the fallback lock
 A cold start to a quarter ratio locks its fallback ratio first. On the edge where the sequencer
 set the quarter ratio, injection and tracking stayed on for one more cycle, and the tracker

@@ -59,7 +59,7 @@ The band search picks the slowest band whose count at fine code 512 reaches the 
 | 2 | BAND | stop | Band search with injection off. |
 | 3 | BRACKET | stop | Checks that fine codes 0 and 1023 bracket the target, and moves to a neighbouring band when they do not. |
 | 4 | FINE | stop | Fine search with injection off. |
-| 5 | INJECT | stop | Codes settle, then injection and tracking turn on. |
+| 5 | INJECT | stop | After a search the fine code moves 13 LSB above the searched code, then the codes settle and injection and tracking turn on. |
 | 6 | LOCK | stop | Waiting for the lock detector, with a timeout. When the fallback of a quarter ratio locks, injection, tracking and the lock detector are turned off on the edge that sets the quarter ratio. |
 | 7 | RUN | ring | Output released and lock watched. |
 | 8 | RETURN | stop | The reference came back after a loss. |
