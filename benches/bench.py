@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bands import bands_bench  # noqa: E402
+from dac import dac_bench  # noqa: E402
 from fallback_lock import fallback_lock_bench  # noqa: E402
 from holdover import holdover_bench  # noqa: E402
 from injection import injection_bench  # noqa: E402
@@ -22,7 +23,7 @@ BENCHES = {"logic": logic_bench, "injection": injection_bench, "model": model_be
            "fallback_lock": fallback_lock_bench, "loop": loop_bench, "codes": codes_bench,
            "pilot": pilot_bench, "bands": bands_bench,
            "sampler_offset": sampler_offset_bench, "holdover": holdover_bench,
-           "spur": spur_bench, "power": power_bench, "mux": mux_bench}
+           "spur": spur_bench, "power": power_bench, "mux": mux_bench, "dac": dac_bench}
 
 
 def main(argv):

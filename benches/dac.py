@@ -1,0 +1,305 @@
+"""Unary fine DAC steps and re-centre jumps"""
+
+import re
+
+import numpy as np
+
+from loop import PRESETS
+from mismatch import block_devices, netlist_subcircuits, threshold_shifts, vt_sigma
+from simulator import BAND_BITS, FINE_BITS, ROOT, BenchError, bits
+
+COARSE_CELLS = 27
+TRACK_CELLS = 96
+COARSE_MID = COARSE_CELLS // 2
+SEEDS = 30
+
+# Current added at vring for the conversion, either side of the locked point
+PROBE_AMPS = 3e-6
+PROBE_START = 3e-9
+PROBE_PERIODS = 6
+
+# Quarter lock range of each corner from the loop bench (lock_range_quarter, in % of f). A
+# re-centre may move the ring by a third of a quarter of it.
+QUARTER_LOCK_PCT = {"tt_0p70v_25c": 0.704, "ss_0p665v_125c": 0.604, "ff_0p735v_m40c": 0.584}
+
+
+def tracking_steps(currents):
+    """Step of every tracking code from the currents at codes 0 to M (last axis)."""
+    return np.diff(np.asarray(currents, dtype=float), axis=-1)
+
+
+def larger_of(nominal, seeds, side):
+    """Larger of 3 sigma over the seeds and the worst seed, taken toward one side.
+
+    nominal holds one value per item and seeds one row per seed. side "low" gives the smaller
+    of nominal - 3 sigma and the lowest seed, "high" the larger of nominal + 3 sigma and the
+    highest seed.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    seeds = np.asarray(seeds, dtype=float)
+    if seeds.ndim != 2 or seeds.shape[0] < 3 or seeds.shape[1:] != nominal.shape:
+        raise BenchError("need one row of values for each of at least three seeds")
+    if not (np.all(np.isfinite(seeds)) and np.all(np.isfinite(nominal))):
+        raise BenchError("a value is not finite")
+    sigma = seeds.std(axis=0, ddof=1)
+    if side == "low":
+        return np.minimum(nominal - 3 * sigma, seeds.min(axis=0))
+    if side == "high":
+        return np.maximum(nominal + 3 * sigma, seeds.max(axis=0))
+    raise BenchError(f"unknown side {side}")
+
+
+def step_figures(nominal, seeds):
+    """Nominal step and the smallest and largest step over it, from tracking-code currents."""
+    steps = tracking_steps(nominal)
+    seed_steps = tracking_steps(seeds)
+    step = float(steps.mean())
+    if not step > 0:
+        raise BenchError("the nominal tracking segment does not add current")
+    low = larger_of(steps, seed_steps, "low")
+    high = larger_of(steps, seed_steps, "high")
+    own = seed_steps / seed_steps.mean(axis=-1, keepdims=True)
+    own_low = larger_of(steps / step, own, "low")
+    own_high = larger_of(steps / step, own, "high")
+    gains = seed_steps.mean(axis=-1) / step
+    return {"step": step, "min_ratio": float(low.min()) / step,
+            "max_ratio": float(high.max()) / step,
+            "own_min_ratio": float(own_low.min()), "own_max_ratio": float(own_high.max()),
+            "gain_sigma": float(gains.std(ddof=1)),
+            "worst_low_code": int(low.argmin()) + 1, "worst_high_code": int(high.argmax()) + 1}
+
+
+def jump_figure(nominal, seeds):
+    """Largest re-centre jump by size, the larger of |nominal| + 3 sigma and the worst seed."""
+    nominal = np.asarray(nominal, dtype=float)
+    seeds = np.asarray(seeds, dtype=float)
+    if seeds.ndim != 2 or seeds.shape[0] < 3 or seeds.shape[1:] != nominal.shape:
+        raise BenchError("need one row of jumps for each of at least three seeds")
+    sigma = seeds.std(axis=0, ddof=1)
+    return float(np.maximum(np.abs(nominal) + 3 * sigma, np.abs(seeds).max(axis=0)).max())
+
+
+def ring_lines(sim, band, fine):
+    """The ring at its preset codes, with a current source into its supply node."""
+    band_nodes = ["high" if bit else "off" for bit in bits(band, BAND_BITS)]
+    fine_nodes = ["off" if bit else "high" for bit in bits(fine, FINE_BITS)]
+    return [f"* dac conversion at band {band} fine {fine}", f".include {sim.corner['header']}",
+            f".include {sim.corner['netlist']}", f".include {ROOT / 'spice/ring.sp'}",
+            "Vdd vdd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0", "Vhigh high 0 {vdd}", "Voff off 0 0",
+            "xring " + " ".join(band_nodes + fine_nodes),
+            "+ off off off off off off off q0 q1 q2 q3 q4 q5 tap vdd vss ring",
+            "Ctap tap vss {1.5f*cscale}",
+            "Vfeed feed_hold 0 PWL(0 1 3n 1 3.01n 0)",
+            ".model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+            "Efeed_xring feed_xring 0 xring.vbp 0 1",
+            "Sfeed_xring feed_xring xring.xdac.vbpf feed_hold 0 feed_switch",
+            "Iprobe vdd xring.vring dc 0",
+            ".ic v(xring.p0)=0.3 v(xring.p6)=0 v(xring.p1)=0.25 v(xring.p7)=0.05",
+            "+ v(xring.p2)=0.15 v(xring.p8)=0.15 v(xring.p3)=0.05 v(xring.p9)=0.25",
+            "+ v(xring.p4)=0.05 v(xring.p10)=0.25 v(xring.p5)=0.15 v(xring.p11)=0.15"]
+
+
+def ring_conversion(sim):
+    """Ring frequency per current added at vring, and vring, at the preset codes.
+
+    Two transistor runs of the ring with today's DAC at the 29/4 preset, with 3 uA taken from
+    and added to vring, give the slope over the same settling window, so the period creep after
+    the .ic start cancels. vring is the mean of the two runs.
+    """
+    corner = sim.corner["corner"]
+    if corner not in PRESETS:
+        raise BenchError(f"no preset codes for {corner}")
+    band, fine, _ = PRESETS[corner]
+    stop = PROBE_START + (PROBE_PERIODS + 1.5) / 2.9e9
+    lines = ring_lines(sim, band, fine)
+    lines += [f".tran 1p {stop:.4e} 0 {sim.max_step:.1e} uic", ".control",
+              f"foreach current {-PROBE_AMPS:.3e} {PROBE_AMPS:.3e}",
+              "  alter iprobe dc = $current", "  run",
+              "  let pair = v(xring.p0) - v(xring.p6)",
+              f"  meas tran first when pair=0 rise=1 td={PROBE_START:.3e}",
+              f"  meas tran last when pair=0 rise={PROBE_PERIODS + 1} td={PROBE_START:.3e}",
+              f"  let frequency = {PROBE_PERIODS} / (last - first)",
+              "  meas tran supply avg v(xring.vring) from=$&first to=$&last",
+              "  echo \"probe $current $&frequency $&supply\"", "  destroy all", "end",
+              "echo bench_done", "quit", ".endc", ".end", ""]
+    log = sim.run("conversion", "\n".join(lines))
+    found = re.findall(r"^probe (\S+) (\S+) (\S+)", log, re.MULTILINE)
+    if len(found) != 2:
+        raise BenchError(f"conversion: {len(found)} of 2 ring runs measured")
+    (_, low_f, low_v), (_, high_f, high_v) = [(float(a), float(b), float(c)) for a, b, c in found]
+    frequency = (low_f + high_f) / 2
+    pct_per_amp = (high_f - low_f) / frequency / (2 * PROBE_AMPS) * 100
+    vring = (low_v + high_v) / 2
+    print(f"ring at band {band} fine {fine}: {low_f / 1e9:.5f} and {high_f / 1e9:.5f} GHz "
+          f"at -/+{PROBE_AMPS * 1e6:.0f} uA, vring {vring:.4f} V", flush=True)
+    return frequency, vring, pct_per_amp
+
+
+def run_recovered(sim, name, deck):
+    """Run a DC deck, accepting singular-matrix warnings that gmin stepping got past.
+
+    A large jump of the code state can leave Newton on a singular matrix for a moment, and
+    ngspice then finishes the point by gmin stepping. Any other error still fails the run.
+    """
+    try:
+        return sim.run(name, deck)
+    except BenchError as error:
+        if "singular matrix" not in str(error).lower():
+            raise
+    log = (sim.folder / f"{name}.log").read_text()
+    failures = [line for line in log.splitlines()
+                if re.search(r"^\s*(error|fatal)|aborted|timestep too small|gmin stepping failed",
+                             line, re.IGNORECASE)]
+    if failures or "bench_done" not in log:
+        raise BenchError(f"{name}: {failures[0].strip() if failures else 'no end'} (see log)")
+    count = len(re.findall(r"singular matrix", log))
+    print(f"  {name}: {count} singular-matrix warnings, each passed by gmin stepping", flush=True)
+    return log
+
+
+def dac_states(levels):
+    """Code states of one sweep as (coarse count, tracking count): the tracking codes at the
+    middle coarse count, every coarse count at each tracking level, then both ends."""
+    states = [(COARSE_MID, code) for code in range(TRACK_CELLS + 1)]
+    for level in levels:
+        states += [(count, level) for count in range(COARSE_CELLS + 1)]
+    return states + [(0, 0), (COARSE_CELLS, TRACK_CELLS)]
+
+
+def line_source(name, node, states, cell, segment, vdd):
+    """Behavioural code line that follows the state index, low (on) while the cell is in use.
+
+    Only the line's changes are written, as short ramps between whole indices.
+    """
+    values = [0 if state[segment] > cell else vdd for state in states]
+    points = [(-1.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [(index - 0.75, values[index - 1]), (index - 0.25, values[index])]
+    points.append((len(values), values[-1]))
+    table = ", ".join(f"{x:g}, {y:g}" for x, y in points)
+    return f"B{name} {node} 0 V = pwl(V(index), {table})"
+
+
+def dac_lines(sim, vring, states, title):
+    """Bias and fine_dac_unary with vring held and every code line driven from one index."""
+    vdd = sim.corner["vdd"]
+    coarse = [f"nc{k}" for k in range(COARSE_CELLS)]
+    track = [f"nt{k}" for k in range(TRACK_CELLS)]
+    lines = [f"* {title}", f".include {sim.corner['header']}", f".include {sim.corner['netlist']}",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "xbias vbp vdd vss bias",
+             f"Vring vring 0 {vring:.5f}", "Vindex index 0 0",
+             ".options rshunt=1e12"]
+    lines += [line_source(f"c{k}", f"nc{k}", states, k, 0, vdd) for k in range(COARSE_CELLS)]
+    lines += [line_source(f"t{k}", f"nt{k}", states, k, 1, vdd) for k in range(TRACK_CELLS)]
+    nodes = ["vring", "vbp", "vdd", "vss", *coarse, *track]
+    lines += ["xdac " + " ".join(nodes[:24])]
+    lines += ["+ " + " ".join(nodes[start:start + 24]) for start in range(24, len(nodes), 24)]
+    lines[-1] += " fine_dac_unary"
+    return lines
+
+
+def run_dac(sim, name, vring, seeds, levels):
+    """One deck: the nominal circuit and each seed, every state in one DC sweep.
+
+    Each code state is a point of a DC sweep of the index, so every point starts from the last
+    one. A separate op for each code began with gmin stepping every time and took 0.35 s. The
+    1 TOhm shunt on every node keeps the stack nodes of a cell that turns off from leaving the
+    matrix singular at ff; it leaks under 1 pA, against a 160 nA step.
+    """
+    sigma_fin = vt_sigma()
+    subcircuits = netlist_subcircuits([sim.corner["netlist"]])
+    devices = (block_devices(subcircuits, "bias", "xbias.")
+               + block_devices(subcircuits, "fine_dac_unary", "xdac."))
+    states = dac_states(levels)
+    lines = dac_lines(sim, vring, states, f"dac {name}") + [".control"]
+    for circuit in range(seeds + 1):
+        if circuit:
+            lines += threshold_shifts(devices, circuit, sigma_fin)
+        lines += [f"dc vindex 0 {len(states) - 1} 1",
+                  "let first = i(vring)[0]", "let current = (i(vring) - first) * 1e9",
+                  f"echo \"first {circuit} $&first\"", f"echo \"states {circuit} $&current\"",
+                  "destroy all"]
+    lines += ["echo bench_done", "quit", ".endc", ".end", ""]
+    log = run_recovered(sim, name, "\n".join(lines))
+
+    # read the currents back, in amperes from the first state
+    table = np.full((seeds + 1, len(states)), np.nan)
+    for circuit, values in re.findall(r'^"?states (\d+) ([^"\n]*)', log, re.MULTILINE):
+        row = np.array(values.split(), dtype=float) * 1e-9
+        if row.size == len(states):
+            table[int(circuit)] = row
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{name}: a circuit's sweep is missing from the log")
+    sweep = table[:, :TRACK_CELLS + 1]
+    coarse = {}
+    for number, level in enumerate(levels):
+        start = TRACK_CELLS + 1 + number * (COARSE_CELLS + 1)
+        coarse[level] = table[:, start:start + COARSE_CELLS + 1]
+    whole = table[:, -1] - table[:, -2]
+    return sweep, coarse, whole
+
+
+def recentre_levels(cells):
+    """Tracking codes of the down re-centre, the middle and the up re-centre, cells apart."""
+    down = (TRACK_CELLS - 2 * cells) // 2
+    if down < 0:
+        raise BenchError(f"a coarse cell is worth {cells} tracking cells, more than half of "
+                         f"{TRACK_CELLS}")
+    return down, down + cells, down + 2 * cells
+
+
+def dac_bench(sim):
+    """Tracking steps, span, range and re-centre jumps of fine_dac_unary."""
+    corner = sim.corner["corner"]
+    if corner not in QUARTER_LOCK_PCT:
+        raise BenchError(f"no quarter lock range for {corner}")
+
+    # measure the conversion on the ring
+    frequency, vring, pct_per_amp = ring_conversion(sim)
+    print(f"dac_vring_v = {vring:.4f}")
+    print(f"dac_ring_ghz = {frequency / 1e9:.5f}")
+    print(f"dac_pct_per_ua = {pct_per_amp * 1e-6:.5f}")
+
+    # find a coarse cell's worth in tracking cells on the nominal circuit
+    sweep, coarse, _ = run_dac(sim, "dac_nominal", vring, 0, [0])
+    track_cell = (sweep[0, -1] - sweep[0, 0]) / TRACK_CELLS
+    coarse_cell = (coarse[0][0, -1] - coarse[0][0, 0]) / COARSE_CELLS
+    cells = int(round(coarse_cell / track_cell))
+    levels = recentre_levels(cells)
+    print(f"coarse cell {coarse_cell * 1e6:.3f} uA, tracking cell {track_cell * 1e9:.1f} nA, "
+          f"{coarse_cell / track_cell:.2f} tracking cells; re-centres at codes {levels[0]} "
+          f"and {levels[2]}", flush=True)
+    print(f"dac_recentre_cells = {cells}")
+
+    # run the nominal circuit and every seed
+    sweep, coarse, whole = run_dac(sim, "dac_seeds", vring, SEEDS, levels)
+    steps = step_figures(sweep[0], sweep[1:])
+    print(f"smallest step at code {steps['worst_low_code']}, largest at code "
+          f"{steps['worst_high_code']}", flush=True)
+    step_pct = steps["step"] * pct_per_amp
+    span_pct = float((sweep[:, -1] - sweep[:, 0]).min()) * pct_per_amp / 2
+    range_pct = float(whole.min()) * pct_per_amp
+
+    # jumps up at the top level and down at the bottom level, for every coarse cell
+    down, middle, up = levels
+    jumps_up = coarse[middle][:, 1:] - coarse[up][:, :-1]
+    jumps_down = coarse[middle][:, :-1] - coarse[down][:, 1:]
+    jumps = np.concatenate([jumps_up, jumps_down], axis=1)
+    jump_pct = jump_figure(jumps[0], jumps[1:]) * pct_per_amp
+    quarter = QUARTER_LOCK_PCT[corner] / 4
+    print(f"nominal jumps {jumps[0].min() * pct_per_amp:+.4f} to "
+          f"{jumps[0].max() * pct_per_amp:+.4f} %", flush=True)
+
+    # print the figures
+    print(f"dac_track_step_nominal_pct = {step_pct:.5f}")
+    print(f"dac_track_step_min_ratio = {steps['min_ratio']:.4f}")
+    print(f"dac_track_step_max_ratio = {steps['max_ratio']:.4f}")
+    print(f"dac_track_span_pct = {span_pct:.4f}")
+    print(f"dac_fine_range_pct = {range_pct:.3f}")
+    print(f"dac_recentre_jump_pct = {jump_pct:.4f}")
+    print(f"dac_recentre_jump_ratio = {jump_pct / quarter:.4f}")
+    print(f"dac_track_gain_sigma_pct = {steps['gain_sigma'] * 100:.2f}")
+    print(f"dac_track_step_own_min_ratio = {steps['own_min_ratio']:.4f}")
+    print(f"dac_track_step_own_max_ratio = {steps['own_max_ratio']:.4f}")
+    print(f"dac_seconds = {sum(sim.seconds.values()):.1f}")

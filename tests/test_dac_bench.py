@@ -1,0 +1,113 @@
+"""DAC bench step and jump figures"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from dac import (COARSE_CELLS, TRACK_CELLS, dac_states, jump_figure, larger_of,  # noqa: E402
+                 line_source, recentre_levels, step_figures, tracking_steps)
+from simulator import BenchError  # noqa: E402
+
+
+def seeded_currents(step, seeds, spread, rng):
+    """Tracking-code currents of a nominal circuit and seeded ones with cell errors."""
+    nominal = np.arange(TRACK_CELLS + 1) * step
+    cells = step * (1 + spread * rng.standard_normal((seeds, TRACK_CELLS)))
+    rows = np.concatenate([np.zeros((seeds, 1)), np.cumsum(cells, axis=1)], axis=1)
+    return nominal, rows
+
+
+def test_steps_from_currents():
+    print("checking steps from a cumulative current")
+    steps = tracking_steps([1.0, 1.5, 2.5, 2.75])
+    assert steps == pytest.approx([0.5, 1.0, 0.25])
+    rows = tracking_steps([[0, 1, 3], [0, 2, 2]])
+    assert rows.tolist() == [[1, 2], [2, 0]]
+
+
+def test_larger_of_takes_the_worse_side():
+    print("checking the larger-of rule on both sides")
+    seeds = np.array([[1.0], [1.1], [0.9], [1.0]])
+    sigma = seeds.std(ddof=1)
+    assert larger_of([1.0], seeds, "low")[0] == pytest.approx(1.0 - 3 * sigma)
+    assert larger_of([1.0], seeds, "high")[0] == pytest.approx(1.0 + 3 * sigma)
+
+    # one far seed beats 3 sigma of the rest
+    seeds = np.array([[1.0]] * 9 + [[0.1]])
+    assert larger_of([1.0], seeds, "low")[0] == pytest.approx(
+        min(0.1, 1.0 - 3 * seeds.std(ddof=1)))
+
+
+def test_larger_of_refuses_bad_input():
+    print("checking refused inputs")
+    with pytest.raises(BenchError):
+        larger_of([1.0], [[1.0], [1.0]], "low")
+    with pytest.raises(BenchError):
+        larger_of([1.0, 1.0], [[1.0], [1.0], [1.0]], "low")
+    with pytest.raises(BenchError):
+        larger_of([1.0], [[1.0], [np.nan], [1.0]], "low")
+    with pytest.raises(BenchError):
+        larger_of([1.0], [[1.0], [1.0], [1.0]], "middle")
+
+
+def test_step_figures_even_cells():
+    print("checking the step figures of a matched segment")
+    nominal = np.arange(TRACK_CELLS + 1) * 2.0
+    seeds = np.tile(nominal, (30, 1))
+    figures = step_figures(nominal, seeds)
+    assert figures["step"] == pytest.approx(2.0)
+    assert figures["min_ratio"] == pytest.approx(1.0)
+    assert figures["max_ratio"] == pytest.approx(1.0)
+
+
+def test_step_figures_find_a_backward_step():
+    print("checking that a step backwards gives a negative ratio")
+    nominal, seeds = seeded_currents(1.0, 30, 0.05, np.random.default_rng(3))
+    seeds[7, 41:] -= 1.5
+    figures = step_figures(nominal, seeds)
+    assert figures["min_ratio"] < 0
+    assert figures["worst_low_code"] == 41
+    assert figures["max_ratio"] < 2
+
+
+def test_step_figures_spread():
+    print("checking the ratios of a 10 % cell spread")
+    nominal, seeds = seeded_currents(1.0, 30, 0.1, np.random.default_rng(5))
+    figures = step_figures(nominal, seeds)
+    assert 0.4 < figures["min_ratio"] < 0.75
+    assert 1.25 < figures["max_ratio"] < 1.6
+
+
+def test_jump_figure():
+    print("checking the jump figure on signed jumps")
+    nominal = np.array([0.01, -0.02])
+    seeds = np.array([[0.0, -0.02], [0.02, -0.03], [0.01, -0.01], [0.01, -0.05]])
+    expected = max(0.02 + 3 * seeds[:, 1].std(ddof=1), 0.05,
+                   0.01 + 3 * seeds[:, 0].std(ddof=1))
+    assert jump_figure(nominal, seeds) == pytest.approx(expected)
+
+
+def test_states_and_levels():
+    print("checking the sweep states and re-centre levels")
+    levels = recentre_levels(32)
+    assert levels == (16, 48, 80)
+    states = dac_states(levels)
+    assert len(states) == TRACK_CELLS + 1 + 3 * (COARSE_CELLS + 1) + 2
+    assert states[TRACK_CELLS + 1] == (0, 16)
+    with pytest.raises(BenchError):
+        recentre_levels(TRACK_CELLS)
+
+
+def test_line_source_follows_the_index():
+    print("checking a code line's table")
+    states = [(0, 0), (0, 1), (0, 2), (1, 0)]
+    line = line_source("t1", "nt1", states, 1, 1, 0.7)
+    table = [float(x) for x in line.split("pwl(V(index), ")[1].rstrip(")").split(",")]
+    points = list(zip(table[::2], table[1::2]))
+    assert points[0] == (-1.0, 0.7)
+    assert np.interp(1, *zip(*points)) == pytest.approx(0.7)
+    assert np.interp(2, *zip(*points)) == pytest.approx(0.0)
+    assert np.interp(3, *zip(*points)) == pytest.approx(0.7)

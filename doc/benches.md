@@ -387,6 +387,43 @@ to stop). The logic bench takes the lost-lock exit on the same step around the m
 event and the returns at 0, 1/3 and 2/3 of the output period. Its results are in
 doc/simulation_time.md.
 
+## DAC bench
+
+The dac bench (`python3 benches/bench.py dac`) measures spice/fine_dac_unary.sp, the unary
+replacement of the fine DAC, at the ring's supply. It first runs the ring of spice/ring.sp with
+today's DAC at the corner's 29/4 preset codes twice, with 3 µA taken from vring and then 3 µA
+added, and reads the frequency over six periods from 3 ns. The slope gives the conversion from
+current to % of f, and the mean vring of the two runs is the voltage at which the DAC is held.
+Both runs share the same window, so the period creep after the .ic start cancels.
+
+The DAC and the bias then run in DC with vring held by a source. Every code line is a
+behavioural source that follows one index, and each code state is a point of a DC sweep of that
+index, so every point starts from the last. The states are the tracking codes 0 to M at the
+middle coarse count, every coarse count at three tracking codes, and the empty and full DAC. A
+first run of the nominal circuit gives a coarse cell's worth in tracking cells at that corner
+(n), and the three tracking codes are then the down re-centre, the middle and the up re-centre,
+n cells apart. The second run repeats the sweep for the nominal circuit and seeds 1 to 30, with
+every device of the bias and the DAC given its delvtrand.
+
+| Figure | How it is read |
+|---|---|
+| dac_track_step_nominal_pct | Mean tracking step of the nominal circuit, in % of f |
+| dac_track_step_min_ratio | Smallest step over the nominal step, each step taken as the lower of nominal − 3σ and its worst seed |
+| dac_track_step_max_ratio | Largest step over the nominal step, each step taken as the higher of nominal + 3σ and its worst seed |
+| dac_track_span_pct | Half the tracking segment's span, the smallest of the nominal circuit and the seeds |
+| dac_fine_range_pct | Empty to full DAC (coarse range and tracking span), the smallest of the nominal circuit and the seeds |
+| dac_recentre_jump_pct | Change of current when one coarse cell turns on and n tracking cells turn off (up), or the reverse (down), over every coarse cell, as the larger of the nominal jump's size plus 3σ and the worst seed |
+| dac_recentre_jump_ratio | The jump over a quarter of the corner's quarter lock range (0.704, 0.604 and 0.584 % at tt, ss and ff, from the loop bench) |
+| dac_track_gain_sigma_pct | Sigma of the seeds' mean tracking step against the nominal one |
+| dac_track_step_own_min_ratio, dac_track_step_own_max_ratio | The step ratios with each seed's steps taken over that seed's own mean step, which leaves out the common gain error |
+
+The rows dac_track_step_min, dac_track_step_max, dac_track_span and dac_recentre_jump judge
+the first four ratios and the span. The bias's own mismatch moves vbp, and with it the base, the
+coarse cells and the tracking reference together, so it enters the step ratios as a gain error.
+The own-step figures show the share that comes from the cells. A large change of the code state
+can leave a DC point on a singular matrix for a moment, and ngspice then finishes it by gmin
+stepping. The bench accepts those warnings and fails on any other error.
+
 ## Power bench
 
 The power bench (`make power`) runs the whole analog top on transistors at typical, locked at
