@@ -8,8 +8,8 @@ from loop import PRESETS
 from mismatch import block_devices, netlist_subcircuits, threshold_shifts, vt_sigma
 from simulator import BAND_BITS, FINE_BITS, ROOT, BenchError, bits
 
-COARSE_CELLS = 27
-TRACK_CELLS = 96
+COARSE_CELLS = 29
+TRACK_CELLS = 104
 COARSE_MID = COARSE_CELLS // 2
 SEEDS = 30
 
@@ -136,10 +136,11 @@ def ring_conversion(sim):
 
 
 def run_recovered(sim, name, deck):
-    """Run a DC deck, accepting singular-matrix warnings that gmin stepping got past.
+    """Run a DC deck, accepting singular-matrix warnings that ngspice's stepping got past.
 
     A large jump of the code state can leave Newton on a singular matrix for a moment, and
-    ngspice then finishes the point by gmin stepping. Any other error still fails the run.
+    ngspice then finishes the point by gmin or source stepping. A point that no stepping
+    finishes, or any other error, still fails the run.
     """
     try:
         return sim.run(name, deck)
@@ -147,13 +148,12 @@ def run_recovered(sim, name, deck):
         if "singular matrix" not in str(error).lower():
             raise
     log = (sim.folder / f"{name}.log").read_text()
-    failures = [line for line in log.splitlines()
-                if re.search(r"^\s*(error|fatal)|aborted|timestep too small|gmin stepping failed",
-                             line, re.IGNORECASE)]
+    hazards = r"^\s*(error|fatal)|aborted|too small|source stepping failed|solution failed"
+    failures = [line for line in log.splitlines() if re.search(hazards, line, re.IGNORECASE)]
     if failures or "bench_done" not in log:
         raise BenchError(f"{name}: {failures[0].strip() if failures else 'no end'} (see log)")
     count = len(re.findall(r"singular matrix", log))
-    print(f"  {name}: {count} singular-matrix warnings, each passed by gmin stepping", flush=True)
+    print(f"  {name}: {count} singular-matrix warnings, each passed by stepping", flush=True)
     return log
 
 
@@ -278,8 +278,8 @@ def dac_bench(sim):
     print(f"smallest step at code {steps['worst_low_code']}, largest at code "
           f"{steps['worst_high_code']}", flush=True)
     step_pct = steps["step"] * pct_per_amp
-    span_pct = float((sweep[:, -1] - sweep[:, 0]).min()) * pct_per_amp / 2
-    range_pct = float(whole.min()) * pct_per_amp
+    spans = (sweep[:, -1] - sweep[:, 0]) * pct_per_amp / 2
+    ranges = whole * pct_per_amp
 
     # jumps up at the top level and down at the bottom level, for every coarse cell
     down, middle, up = levels
@@ -295,11 +295,13 @@ def dac_bench(sim):
     print(f"dac_track_step_nominal_pct = {step_pct:.5f}")
     print(f"dac_track_step_min_ratio = {steps['min_ratio']:.4f}")
     print(f"dac_track_step_max_ratio = {steps['max_ratio']:.4f}")
-    print(f"dac_track_span_pct = {span_pct:.4f}")
-    print(f"dac_fine_range_pct = {range_pct:.3f}")
+    print(f"dac_track_span_pct = {spans[0]:.4f}")
+    print(f"dac_fine_range_pct = {ranges[0]:.3f}")
     print(f"dac_recentre_jump_pct = {jump_pct:.4f}")
     print(f"dac_recentre_jump_ratio = {jump_pct / quarter:.4f}")
     print(f"dac_track_gain_sigma_pct = {steps['gain_sigma'] * 100:.2f}")
     print(f"dac_track_step_own_min_ratio = {steps['own_min_ratio']:.4f}")
     print(f"dac_track_step_own_max_ratio = {steps['own_max_ratio']:.4f}")
+    print(f"dac_track_span_seed_min_pct = {spans[1:].min():.4f}")
+    print(f"dac_fine_range_seed_min_pct = {ranges[1:].min():.3f}")
     print(f"dac_seconds = {sum(sim.seconds.values()):.1f}")

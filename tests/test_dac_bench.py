@@ -93,10 +93,10 @@ def test_jump_figure():
 def test_states_and_levels():
     print("checking the sweep states and re-centre levels")
     levels = recentre_levels(32)
-    assert levels == (16, 48, 80)
+    assert levels == (20, 52, 84)
     states = dac_states(levels)
     assert len(states) == TRACK_CELLS + 1 + 3 * (COARSE_CELLS + 1) + 2
-    assert states[TRACK_CELLS + 1] == (0, 16)
+    assert states[TRACK_CELLS + 1] == (0, 20)
     with pytest.raises(BenchError):
         recentre_levels(TRACK_CELLS)
 

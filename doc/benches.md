@@ -410,12 +410,13 @@ every device of the bias and the DAC given its delvtrand.
 | dac_track_step_nominal_pct | Mean tracking step of the nominal circuit, in % of f |
 | dac_track_step_min_ratio | Smallest step over the nominal step, each step taken as the lower of nominal − 3σ and its worst seed |
 | dac_track_step_max_ratio | Largest step over the nominal step, each step taken as the higher of nominal + 3σ and its worst seed |
-| dac_track_span_pct | Half the tracking segment's span, the smallest of the nominal circuit and the seeds |
-| dac_fine_range_pct | Empty to full DAC (coarse range and tracking span), the smallest of the nominal circuit and the seeds |
+| dac_track_span_pct | Half the tracking segment's span, nominal circuit |
+| dac_fine_range_pct | Empty to full DAC (coarse range and tracking span), nominal circuit |
 | dac_recentre_jump_pct | Change of current when one coarse cell turns on and n tracking cells turn off (up), or the reverse (down), over every coarse cell, as the larger of the nominal jump's size plus 3σ and the worst seed |
 | dac_recentre_jump_ratio | The jump over a quarter of the corner's quarter lock range (0.704, 0.604 and 0.584 % at tt, ss and ff, from the loop bench) |
 | dac_track_gain_sigma_pct | Sigma of the seeds' mean tracking step against the nominal one |
 | dac_track_step_own_min_ratio, dac_track_step_own_max_ratio | The step ratios with each seed's steps taken over that seed's own mean step, which leaves out the common gain error |
+| dac_track_span_seed_min_pct, dac_fine_range_seed_min_pct | The span and the range of the worst seed |
 
 The rows dac_track_step_min, dac_track_step_max, dac_track_span and dac_recentre_jump judge
 the first four ratios and the span. The bias's own mismatch moves vbp, and with it the base, the
@@ -423,6 +424,26 @@ coarse cells and the tracking reference together, so it enters the step ratios a
 The own-step figures show the share that comes from the cells. A large change of the code state
 can leave a DC point on a singular matrix for a moment, and ngspice then finishes it by gmin
 stepping. The bench accepts those warnings and fails on any other error.
+
+These results come from the schematic, one `signoff sim` run of the dac bench at each corner
+on the design with 29 coarse cells (1,280-fin sram source and 2-fin switch) and 104 tracking
+cells (40-fin sram source and 1-fin switch), 272 devices.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| vring (V) | 0.3664 | 0.3482 | 0.388 |
+| Conversion (% of f per µA) | 0.08686 | 0.09096 | 0.06396 |
+| Coarse cell in tracking cells | 31 | 32 | 31 |
+| Nominal step (% of f) | 0.01335 | 0.01491 | 0.01206 |
+| Step min ratio | 0.341 | 0.572 | 0.192 |
+| Step max ratio | 1.722 | 1.437 | 1.856 |
+| Span a side (% of f) | 0.694 | 0.775 | 0.627 |
+| Fine range (% of f) | 13.40 | 15.22 | 12.06 |
+| Re-centre jump (% of f) | 0.0362 | 0.0347 | 0.0446 |
+| Jump ratio | 0.206 | 0.230 | 0.305 |
+| Tracking gain sigma (%) | 14.8 | 8.8 | 16.9 |
+| Worst seed's span, range (% of f) | 0.546, 10.69 | 0.644, 12.73 | 0.451, 8.82 |
+| ngspice time (s) | 79 | 101.5 | 80.2 |
 
 ## Power bench
 

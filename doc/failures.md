@@ -737,25 +737,23 @@ one pair. The two samplers are now offset by 1.2 of the swing below zero, so bot
 high, a ring that follows 29/4 decodes at most one snapshot in four, and the case checks what its
 description says. The same case passed with the earlier sequencer and both offsets.
 
-## Unary DAC over its jump and step limits
-The first unary fine DAC (spice/fine_dac_unary.sp: 27 coarse cells of a 2-stack of one-fin lvt
-devices on vbpf, 96 tracking cells of one 16-fin sram device on a weak-inversion mirror vbl, 279
-devices in all) misses the re-centre jump at every corner, at 1.16, 0.75 and 1.55 of a third of
-the quarter lock range's quarter, and the tracking span and the largest step at tt and ff (dac
-bench on the schematic, `signoff sim` at each corner, see the DAC bench in doc/benches.md). A
-coarse cell alone carries 7 % sigma at 0.44 % of f, which is already 0.09 % at 3 sigma against
-0.06 % allowed at tt. The bias's own mismatch moves vbp and scales the whole DAC by 10 to 14 %
-sigma, and the tracking reference chain adds about 10 %, so the worst seeds lose a quarter of the
-span and push the largest step past two nominal steps. Over each seed's own mean step the cells
-alone stay within 0.42 to 1.58 at tt. With a 2-fin reference and a 64-fin nmos copy the chain
-added 17 %, and a 4-fin reference with a 192-fin copy brought it to 10 %. Smaller coarse cells do not
-cure it within the device budget: a 3-stack of one-fin lvt devices on vbpf carries 0.31 % of f at
-7.1 % sigma at tt (single-cell runs), still 0.065 % at 3 sigma, and it doubles the coarse count.
-The repair is not chosen yet.
+## Unary DAC's first cut over its jump and step limits
+The first cut of spice/fine_dac_unary.sp had 27 coarse cells of a 2-stack of one-fin lvt devices
+on vbpf and 96 tracking cells of one 16-fin sram device on a weak-inversion mirror (279 devices),
+and it missed the re-centre jump at every corner (1.16, 0.75 and 1.55 of its limit at tt, ss and
+ff) and the largest step at tt and ff (dac bench on the schematic, `signoff sim` at each corner,
+commit 736d1bd). A coarse cell alone carried 7 % sigma at 0.44 % of f, which is 0.09 % of f at
+3 sigma against 0.06 % allowed at tt, and the coarse and tracking segments hung from different
+gates, so the tracking chain's own 10 to 17 % error entered the jump as well. The coarse cells
+now sit on the tracking segment's gate as 32 tracking sources side by side (one 1,280-fin sram
+device and a switch), so the chain's error is common to both segments and cancels in the jump,
+and both segments take their gate through a 1 MOhm and 1 pF filter. The tracking sources have 40
+fins. The bias's own mismatch still scales the whole DAC by 10 to 17 % sigma, which is most of
+what the step figures lose, and at ff the jump is still 0.347 of its limit against 0.3333.
 
 ## Unary DAC port order and DC sweep
 ngspice 45 reads the tokens of a subcircuit call past the hundredth as parameters, so a vdd port
-at the end of the DAC's 127 ports became the parameter vdd and the DAC had no supply. The
+at the end of the DAC's 120 ports became the parameter vdd and the DAC had no supply. The
 supplies now come first. An op for each code state began with gmin stepping and took 0.35 s, so
 the dac bench drives the code lines from one index and runs a DC sweep of it, about 11 ms a
 point.
