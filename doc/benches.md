@@ -418,8 +418,9 @@ every device of the bias and the DAC given its delvtrand.
 | dac_track_step_own_min_ratio, dac_track_step_own_max_ratio | The step ratios with each seed's steps taken over that seed's own mean step, which leaves out the common gain error |
 | dac_track_span_seed_min_pct, dac_fine_range_seed_min_pct | The span and the range of the worst seed |
 
-The rows dac_track_step_min, dac_track_step_max, dac_track_span and dac_recentre_jump judge
-the first four ratios and the span. The bias's own mismatch moves vbp, and with it the base, the
+The rows dac_track_step_min, dac_track_step_max and dac_recentre_jump judge the first three
+ratios, and dac_track_span judges the worst seed's span. The span row is missed at tt and ff
+(signoff/pending). The bias's own mismatch moves vbp, and with it the base, the
 coarse cells and the tracking reference together, so it enters the step ratios as a gain error.
 The own-step figures show the share that comes from the cells. A large change of the code state
 can leave a DC point on a singular matrix for a moment, and ngspice then finishes it by gmin
