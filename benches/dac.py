@@ -6,7 +6,7 @@ import numpy as np
 
 from loop import PRESETS
 from mismatch import block_devices, netlist_subcircuits, threshold_shifts, vt_sigma
-from simulator import BAND_BITS, FINE_BITS, ROOT, BenchError, bits
+from simulator import BAND_BITS, FINE_BITS, ROOT, BenchError, bits, feed_precharge
 
 COARSE_CELLS = 29
 TRACK_CELLS = 104
@@ -89,10 +89,7 @@ def ring_lines(sim, band, fine):
             "xring " + " ".join(band_nodes + fine_nodes),
             "+ off off off off off off off q0 q1 q2 q3 q4 q5 tap vdd vss ring",
             "Ctap tap vss {1.5f*cscale}",
-            "Vfeed feed_hold 0 PWL(0 1 3n 1 3.01n 0)",
-            ".model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
-            "Efeed_xring feed_xring 0 xring.vbp 0 1",
-            "Sfeed_xring feed_xring xring.xdac.vbpf feed_hold 0 feed_switch",
+            *feed_precharge("xring.vbp", "xring.xdac"),
             "Iprobe vdd xring.vring dc 0",
             ".ic v(xring.p0)=0.3 v(xring.p6)=0 v(xring.p1)=0.25 v(xring.p7)=0.05",
             "+ v(xring.p2)=0.15 v(xring.p8)=0.15 v(xring.p3)=0.05 v(xring.p9)=0.25",

@@ -36,13 +36,21 @@ xb off high high high off off off off high high off off high high off high
 Ctapa tapa vss {1.5f*cscale}
 Ctapb tapb vss {1.5f*cscale}
 
-* DAC gate filters held at vbp until 3 ns, as after the sequencer's power-up wait
+* DAC gate filters held at their lines until 3 ns, as after the sequencer's power-up wait
 Vfeed feed_hold 0 PWL(0 1 3n 1 3.01n 0)
 .model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 Efeed_xa feed_xa 0 xa.vbp 0 1
 Sfeed_xa feed_xa xa.xdac.vbpf feed_hold 0 feed_switch
+Efeedb_xa feedb_xa 0 xa.xdac.vbase 0 1
+Sfeedb_xa feedb_xa xa.xdac.vbasef feed_hold 0 feed_switch
+Efeedc_xa feedc_xa 0 xa.xdac.vcas 0 1
+Sfeedc_xa feedc_xa xa.xdac.vcasf feed_hold 0 feed_switch
 Efeed_xb feed_xb 0 xb.vbp 0 1
 Sfeed_xb feed_xb xb.xdac.vbpf feed_hold 0 feed_switch
+Efeedb_xb feedb_xb 0 xb.xdac.vbase 0 1
+Sfeedb_xb feedb_xb xb.xdac.vbasef feed_hold 0 feed_switch
+Efeedc_xb feedc_xb 0 xb.xdac.vcas 0 1
+Sfeedc_xb feedc_xb xb.xdac.vcasf feed_hold 0 feed_switch
 
 * same start for both rings
 .ic v(xa.p0)=0.3 v(xa.p6)=0 v(xa.p1)=0.25 v(xa.p7)=0.05

@@ -12,11 +12,15 @@ xring off off off off off high high high high high high high high high high off
 + off off off off off off off q0 q1 q2 q3 q4 q5 tap vdd vss ring
 Ctap tap vss {1.5f*cscale}
 
-* DAC gate filters held at vbp until 3 ns, as after the sequencer's power-up wait
+* DAC gate filters held at their lines until 3 ns, as after the sequencer's power-up wait
 Vfeed feed_hold 0 PWL(0 1 3n 1 3.01n 0)
 .model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 Efeed_xring feed_xring 0 xring.vbp 0 1
 Sfeed_xring feed_xring xring.xdac.vbpf feed_hold 0 feed_switch
+Efeedb_xring feedb_xring 0 xring.xdac.vbase 0 1
+Sfeedb_xring feedb_xring xring.xdac.vbasef feed_hold 0 feed_switch
+Efeedc_xring feedc_xring 0 xring.xdac.vcas 0 1
+Sfeedc_xring feedc_xring xring.xdac.vcasf feed_hold 0 feed_switch
 
 * Pair 0 apart, the rest near mid swing, so the ring starts at once
 .ic v(xring.p0)=0.3 v(xring.p6)=0 v(xring.p1)=0.25 v(xring.p7)=0.05

@@ -168,14 +168,23 @@ def ring_ic(vdd):
     return "\n".join([".ic " + " ".join(lines), *feed_precharge("xtop.xring.vbp", "xtop.xring.xdac")])
 
 
-def feed_precharge(vbp, dac):
-    """Bench lines that hold the DAC's gate filter at vbp until FEED_RELEASE, then let go.
+# DAC gate filters and the lines they hold
+FEED_FILTERS = (("vbp", "vbpf"), ("vbase", "vbasef"), ("vcas", "vcasf"))
 
-    The product charges the filter through its 1 MOhm during the sequencer's power-up wait,
+
+def feed_precharge(vbp, dac):
+    """Bench lines that hold the DAC's gate filters at their lines until FEED_RELEASE, then let go.
+
+    The product charges the filters through their 1 MOhm during the sequencer's power-up wait,
     which no transistor bench can afford to run. The start-up bench runs that charge itself.
+    vbp is the bias output's node, dac the DAC instance, whose own lines feed the other filters.
     """
-    return [f"Efeed feed_copy 0 {vbp} 0 1",
-            f"Sfeed feed_copy {dac}.vbpf feed_hold 0 feed_switch",
+    lines = []
+    for line, filtered in FEED_FILTERS:
+        source = vbp if line == "vbp" else f"{dac}.{line}"
+        lines += [f"Efeed_{line} feed_{line} 0 {source} 0 1",
+                  f"Sfeed_{line} feed_{line} {dac}.{filtered} feed_hold 0 feed_switch"]
+    return [*lines,
             f"Vfeed feed_hold 0 PWL(0 1 {FEED_RELEASE:.3e} 1 {FEED_RELEASE + 10e-12:.3e} 0)",
             ".model feed_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
 

@@ -25,14 +25,22 @@ xramp b1r b1r b1r b1r b1r b1r f1r f1r f1r f1r f1r f1r f1r f1r f1r f0r
 + off off off off off off off r0 r1 r2 r3 r4 r5 tapr vramp vss ring
 Ctr tapr vss {1.5f*cscale}
 
-* DAC gate filters held at vbp until 3 ns, as after the sequencer's power-up wait. The 1 ns
+* DAC gate filters held at their lines until 3 ns, as after the sequencer's power-up wait. The 1 ns
 * ramp lets the copy's 100 Ohm through, and 10 Ohm doubles the deck's time.
 Vfeed feed_hold 0 PWL(0 1 3n 1 3.01n 0)
 .model feed_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 Efeed_latched feed_latched 0 xlatched.vbp 0 1
 Sfeed_latched feed_latched xlatched.xdac.vbpf feed_hold 0 feed_switch
+Efeedb_latched feedb_latched 0 xlatched.xdac.vbase 0 1
+Sfeedb_latched feedb_latched xlatched.xdac.vbasef feed_hold 0 feed_switch
+Efeedc_latched feedc_latched 0 xlatched.xdac.vcas 0 1
+Sfeedc_latched feedc_latched xlatched.xdac.vcasf feed_hold 0 feed_switch
 Efeed_ramp feed_ramp 0 xramp.vbp 0 1
 Sfeed_ramp feed_ramp xramp.xdac.vbpf feed_hold 0 feed_switch
+Efeedb_ramp feedb_ramp 0 xramp.xdac.vbase 0 1
+Sfeedb_ramp feedb_ramp xramp.xdac.vbasef feed_hold 0 feed_switch
+Efeedc_ramp feedc_ramp 0 xramp.xdac.vcas 0 1
+Sfeedc_ramp feedc_ramp xramp.xdac.vcasf feed_hold 0 feed_switch
 
 .ic v(xlatched.p0)=0.4 v(xlatched.p2)=0.4 v(xlatched.p4)=0.4 v(xlatched.p6)=0.4
 + v(xlatched.p8)=0.4 v(xlatched.p10)=0.4 v(xlatched.p1)=0 v(xlatched.p3)=0
