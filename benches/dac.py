@@ -18,10 +18,6 @@ PROBE_AMPS = 3e-6
 PROBE_START = 3e-9
 PROBE_PERIODS = 6
 
-# Quarter lock range of each corner from the loop bench (lock_range_quarter, in % of f). A
-# re-centre may move the ring by a third of a quarter of it.
-QUARTER_LOCK_PCT = {"tt_0p70v_25c": 0.704, "ss_0p665v_125c": 0.604, "ff_0p735v_m40c": 0.584}
-
 
 def tracking_steps(currents):
     """Step of every tracking code from the currents at codes 0 to M (last axis)."""
@@ -69,12 +65,31 @@ def step_figures(nominal, seeds):
             "worst_low_code": int(low.argmin()) + 1, "worst_high_code": int(high.argmax()) + 1}
 
 
+def recentre_jumps(coarse, levels):
+    """Change of current at every up and down re-centre, one column each, a row per circuit.
+
+    coarse maps each tracking level to its currents at coarse counts 0 to N. An up re-centre
+    goes from count k at the top level to k + 1 at the middle one, a down re-centre from k + 1
+    at the bottom level to k at the middle one.
+    """
+    if len(levels) != 3 or any(level not in coarse for level in levels):
+        raise BenchError(f"need the coarse counts at three tracking levels, not {levels}")
+    down, middle, up = [np.asarray(coarse[level], dtype=float) for level in levels]
+    if down.ndim != 2 or down.shape[1] < 2 or not down.shape == middle.shape == up.shape:
+        raise BenchError("need one table of coarse counts per level, all of one shape")
+    jumps_up = middle[:, 1:] - up[:, :-1]
+    jumps_down = middle[:, :-1] - down[:, 1:]
+    return np.concatenate([jumps_up, jumps_down], axis=1)
+
+
 def jump_figure(nominal, seeds):
     """Largest re-centre jump by size, the larger of |nominal| + 3 sigma and the worst seed."""
     nominal = np.asarray(nominal, dtype=float)
     seeds = np.asarray(seeds, dtype=float)
     if seeds.ndim != 2 or seeds.shape[0] < 3 or seeds.shape[1:] != nominal.shape:
         raise BenchError("need one row of jumps for each of at least three seeds")
+    if not (np.all(np.isfinite(seeds)) and np.all(np.isfinite(nominal))):
+        raise BenchError("a jump is not finite")
     sigma = seeds.std(axis=0, ddof=1)
     return float(np.maximum(np.abs(nominal) + 3 * sigma, np.abs(seeds).max(axis=0)).max())
 
@@ -248,10 +263,6 @@ def recentre_levels(cells):
 
 def dac_bench(sim):
     """Tracking steps, span, range and re-centre jumps of fine_dac_unary."""
-    corner = sim.corner["corner"]
-    if corner not in QUARTER_LOCK_PCT:
-        raise BenchError(f"no quarter lock range for {corner}")
-
     # measure the conversion on the ring
     frequency, vring, pct_per_amp = ring_conversion(sim)
     print(f"dac_vring_v = {vring:.4f}")
@@ -279,12 +290,8 @@ def dac_bench(sim):
     ranges = whole * pct_per_amp
 
     # jumps up at the top level and down at the bottom level, for every coarse cell
-    down, middle, up = levels
-    jumps_up = coarse[middle][:, 1:] - coarse[up][:, :-1]
-    jumps_down = coarse[middle][:, :-1] - coarse[down][:, 1:]
-    jumps = np.concatenate([jumps_up, jumps_down], axis=1)
+    jumps = recentre_jumps(coarse, levels)
     jump_pct = jump_figure(jumps[0], jumps[1:]) * pct_per_amp
-    quarter = QUARTER_LOCK_PCT[corner] / 4
     print(f"nominal jumps {jumps[0].min() * pct_per_amp:+.4f} to "
           f"{jumps[0].max() * pct_per_amp:+.4f} %", flush=True)
 
@@ -294,8 +301,7 @@ def dac_bench(sim):
     print(f"dac_track_step_max_ratio = {steps['max_ratio']:.4f}")
     print(f"dac_track_span_pct = {spans[0]:.4f}")
     print(f"dac_fine_range_pct = {ranges[0]:.3f}")
-    print(f"dac_recentre_jump_pct = {jump_pct:.4f}")
-    print(f"dac_recentre_jump_ratio = {jump_pct / quarter:.4f}")
+    print(f"dac_recentre_jump_pct = {jump_pct:.5f}")
     print(f"dac_track_gain_sigma_pct = {steps['gain_sigma'] * 100:.2f}")
     print(f"dac_track_step_own_min_ratio = {steps['own_min_ratio']:.4f}")
     print(f"dac_track_step_own_max_ratio = {steps['own_max_ratio']:.4f}")

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 from dac import (COARSE_CELLS, TRACK_CELLS, dac_states, jump_figure, larger_of,  # noqa: E402
-                 line_source, recentre_levels, step_figures, tracking_steps)
+                 line_source, recentre_jumps, recentre_levels, step_figures, tracking_steps)
 from simulator import BenchError  # noqa: E402
 
 
@@ -81,13 +81,58 @@ def test_step_figures_spread():
     assert 1.25 < figures["max_ratio"] < 1.6
 
 
-def test_jump_figure():
+def test_jump_figure_known_answers():
     print("checking the jump figure on signed jumps")
-    nominal = np.array([0.01, -0.02])
-    seeds = np.array([[0.0, -0.02], [0.02, -0.03], [0.01, -0.01], [0.01, -0.05]])
-    expected = max(0.02 + 3 * seeds[:, 1].std(ddof=1), 0.05,
-                   0.01 + 3 * seeds[:, 0].std(ddof=1))
-    assert jump_figure(nominal, seeds) == pytest.approx(expected)
+
+    # the worst seed wins in the negative column, whichever column comes first
+    nominal = np.array([0.5, -1.0])
+    seeds = np.array([[0.0, -10.0], [1.0, -10.0], [2.0, -10.0]])
+    assert jump_figure(nominal, seeds) == pytest.approx(10.0)
+    assert jump_figure(nominal[::-1], seeds[:, ::-1]) == pytest.approx(10.0)
+
+    # 3 sigma wins: |0.5| + 3 * 1 beats the worst seed of 2
+    assert jump_figure([0.5, 0.1], [[0.0, 0.1], [1.0, 0.1], [2.0, 0.1]]) == pytest.approx(3.5)
+    assert jump_figure([0.1, -0.5], [[0.1, 0.0], [0.1, -1.0], [0.1, -2.0]]) == pytest.approx(3.5)
+
+
+def test_jump_figure_refuses_bad_input():
+    print("checking refused jump inputs")
+    with pytest.raises(BenchError):
+        jump_figure([0.1], [[0.1], [0.2]])
+    with pytest.raises(BenchError):
+        jump_figure([0.1, 0.2], [[0.1], [0.2], [0.3]])
+    with pytest.raises(BenchError):
+        jump_figure([0.1], [[0.1], [np.nan], [0.3]])
+    with pytest.raises(BenchError):
+        jump_figure([np.inf], [[0.1], [0.2], [0.3]])
+
+
+def test_recentre_jumps_pair_the_right_states():
+    print("checking which states a re-centre jump joins")
+
+    # currents of coarse count k at tracking level L: 100 k + L, so a re-centre up from level 9
+    # to level 5 adds 100 - 4 and one down from level 1 to level 5 takes off 100 - 4
+    levels = (1, 5, 9)
+    counts = np.arange(4)
+    coarse = {level: np.array([100.0 * counts + level]) for level in levels}
+    jumps = recentre_jumps(coarse, levels)
+    assert jumps.tolist() == [[96.0, 96.0, 96.0, -96.0, -96.0, -96.0]]
+
+    # a cell worth more at one count shows in both of its jumps, with opposite signs
+    coarse[5] = coarse[5] + np.array([0.0, 0.0, 3.0, 0.0])
+    jumps = recentre_jumps(coarse, levels)
+    assert jumps.tolist() == [[96.0, 99.0, 96.0, -96.0, -96.0, -93.0]]
+
+
+def test_recentre_jumps_refuse_bad_input():
+    print("checking refused coarse tables")
+    table = np.zeros((2, 4))
+    with pytest.raises(BenchError):
+        recentre_jumps({1: table, 5: table}, (1, 5, 9))
+    with pytest.raises(BenchError):
+        recentre_jumps({1: table, 5: table, 9: np.zeros((2, 3))}, (1, 5, 9))
+    with pytest.raises(BenchError):
+        recentre_jumps({1: table[0], 5: table[0], 9: table[0]}, (1, 5, 9))
 
 
 def test_states_and_levels():
