@@ -6,7 +6,8 @@ import numpy as np
 
 from loop import PRESETS
 from mismatch import block_devices, netlist_subcircuits, threshold_shifts, vt_sigma
-from simulator import BAND_BITS, FINE_BITS, ROOT, BenchError, bits, feed_precharge
+from simulator import (BAND_BITS, FINE_BITS, REF_PERIOD, ROOT, BenchError, bits, feed_precharge,
+                       read_run)
 
 COARSE_CELLS = 29
 TRACK_CELLS = 104
@@ -17,6 +18,21 @@ SEEDS = 30
 PROBE_AMPS = 3e-6
 PROBE_START = 3e-9
 PROBE_PERIODS = 6
+
+# Code edge of the transient case and the delays at which it is read
+EDGE_TIME = 5e-9
+EDGE_RAMP = 20e-12
+EDGE_DELAYS = (REF_PERIOD, 100e-9)
+EDGE_STOP = EDGE_TIME + 105e-9
+
+# Each code line is driven through about the pull of a kit INVx1 (three rvt fins) near its rail
+# at tt, 2 to 2.5 kOhm.
+DRIVE_OHMS = 2.5e3
+
+# A one-LSB step is about 2e-4 of the current through vring, under ngspice's default reltol of
+# 1e-3, so the transient tightens reltol and caps its step.
+EDGE_RELTOL = 1e-5
+EDGE_MAX_STEP = 50e-12
 
 
 def tracking_steps(currents):
@@ -193,17 +209,26 @@ def line_source(name, node, states, cell, segment, vdd):
     return f"B{name} {node} 0 V = pwl(V(index), {table})"
 
 
-def dac_lines(sim, vring, states, title):
-    """Bias and fine_dac_unary with vring held and every code line driven from one index."""
+def dac_lines(sim, vring, states, title, index="0", drive=None):
+    """Bias and fine_dac_unary with vring held and every code line driven from one index.
+
+    index is the value or source of the index, and drive a resistance between each line's
+    source and the DAC's code input.
+    """
     vdd = sim.corner["vdd"]
     coarse = [f"nc{k}" for k in range(COARSE_CELLS)]
     track = [f"nt{k}" for k in range(TRACK_CELLS)]
     lines = [f"* {title}", f".include {sim.corner['header']}", f".include {sim.corner['netlist']}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "xbias vbp vdd vss bias",
-             f"Vring vring 0 {vring:.5f}", "Vindex index 0 0",
+             f"Vring vring 0 {vring:.5f}", f"Vindex index 0 {index}",
              ".options rshunt=1e12"]
-    lines += [line_source(f"c{k}", f"nc{k}", states, k, 0, vdd) for k in range(COARSE_CELLS)]
-    lines += [line_source(f"t{k}", f"nt{k}", states, k, 1, vdd) for k in range(TRACK_CELLS)]
+    for segment, nodes in enumerate((coarse, track)):
+        for cell, node in enumerate(nodes):
+            if drive is None:
+                lines.append(line_source(node[1:], node, states, cell, segment, vdd))
+            else:
+                lines += [line_source(node[1:], f"d{node}", states, cell, segment, vdd),
+                          f"R{node} d{node} {node} {drive:g}"]
     nodes = ["vring", "vbp", "vdd", "vss", *coarse, *track]
     lines += ["xdac " + " ".join(nodes[:24])]
     lines += ["+ " + " ".join(nodes[start:start + 24]) for start in range(24, len(nodes), 24)]
@@ -252,6 +277,46 @@ def run_dac(sim, name, vring, seeds, levels):
     return sweep, coarse, whole
 
 
+def edge_response(time, values, edge, delays, settle=1e-9):
+    """Change of a waveform at each delay after an edge, from its mean over the ns before it."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise BenchError("need one value for each time point, at least three")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("a time or value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("the time points do not rise")
+    if time[0] > edge - settle or time[-1] < edge + max(delays):
+        raise BenchError(f"the waveform from {time[0]:.3e} to {time[-1]:.3e} s does not cover "
+                         f"the edge at {edge:.3e} s and its delays")
+    before = np.interp(np.linspace(edge - settle, edge - settle / 10, 64), time, values).mean()
+    return [float(np.interp(edge + delay, time, values) - before) for delay in delays]
+
+
+def run_edge(sim, name, vring, before, after):
+    """Transient of one code edge from the DC operating point, filters charged.
+
+    The index moves from the state before to the one after over twice EDGE_RAMP, so every line
+    that changes ramps in EDGE_RAMP, centred on EDGE_TIME. The analysis starts from its own
+    operating point, where the gate filters hold their DC charge. Returns the changes of the
+    DAC's current and of vblf at EDGE_DELAYS.
+    """
+    index = f"PWL(0 0 {EDGE_TIME - EDGE_RAMP:.4e} 0 {EDGE_TIME + EDGE_RAMP:.4e} 1)"
+    probes = ["i(vring)", "v(xdac.vblf)"]
+    lines = dac_lines(sim, vring, [before, after], f"dac edge {name}", index, DRIVE_OHMS)
+    lines += [f".options reltol={EDGE_RELTOL:g}",
+              f".tran 1p {EDGE_STOP:.4e} 0 {EDGE_MAX_STEP:.1e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt {' '.join(probes)}",
+              "echo bench_done", "quit", ".endc", ".end", ""]
+    run_recovered(sim, name, "\n".join(lines))
+    data = read_run(sim, name, probes, EDGE_STOP)
+    current = edge_response(data["time"], data["i(vring)"], EDGE_TIME, EDGE_DELAYS)
+    line = edge_response(data["time"], data["v(xdac.vblf)"], EDGE_TIME, EDGE_DELAYS)
+    return current, line
+
+
 def recentre_levels(cells):
     """Tracking codes of the down re-centre, the middle and the up re-centre, cells apart."""
     down = (TRACK_CELLS - 2 * cells) // 2
@@ -262,7 +327,7 @@ def recentre_levels(cells):
 
 
 def dac_bench(sim):
-    """Tracking steps, span, range and re-centre jumps of fine_dac_unary."""
+    """Tracking steps, span, range, re-centre jumps and code edges of fine_dac_unary."""
     # measure the conversion on the ring
     frequency, vring, pct_per_amp = ring_conversion(sim)
     print(f"dac_vring_v = {vring:.4f}")
@@ -307,4 +372,28 @@ def dac_bench(sim):
     print(f"dac_track_step_own_max_ratio = {steps['own_max_ratio']:.4f}")
     print(f"dac_track_span_seed_min_pct = {spans[1:].min():.4f}")
     print(f"dac_fine_range_seed_min_pct = {ranges[1:].min():.3f}")
+
+    # run one tracking step and one re-centre up with the filters in place
+    _, middle, up = levels
+    static_step = sweep[0, middle + 1] - sweep[0, middle]
+    static_recentre = coarse[middle][0, COARSE_MID + 1] - coarse[up][0, COARSE_MID]
+    if not static_step > 0:
+        raise BenchError(f"the nominal step at code {middle} does not add current")
+    cases = {"step": ((COARSE_MID, middle), (COARSE_MID, middle + 1)),
+             "recentre": ((COARSE_MID, up), (COARSE_MID + 1, middle))}
+    delays = [f"{delay * 1e9:g}ns".replace(".", "p") for delay in EDGE_DELAYS]
+    for case, (before, after) in cases.items():
+        current, line = run_edge(sim, f"dac_edge_{case}", vring, before, after)
+        print(f"{case} edge from {before} to {after}: current "
+              + ", ".join(f"{change * 1e9:+.1f} nA" for change in current)
+              + ", vblf " + ", ".join(f"{change * 1e6:+.1f} uV" for change in line)
+              + " at " + " and ".join(delays), flush=True)
+        for delay, change in zip(delays, current):
+            print(f"dac_{case}_transient_ratio_{delay} = {change / static_step:.4f}")
+        if case == "step" and not current[0] > 0:
+            print("the step edge moves the current the wrong way within one reference cycle",
+                  flush=True)
+    print(f"dac_recentre_static_ratio = {static_recentre / static_step:.4f}")
+    edge_seconds = sum(sim.seconds[f"dac_edge_{case}"] for case in cases)
+    print(f"dac_edge_seconds = {edge_seconds:.1f}")
     print(f"dac_seconds = {sum(sim.seconds.values()):.1f}")

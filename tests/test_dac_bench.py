@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from dac import (COARSE_CELLS, TRACK_CELLS, dac_states, jump_figure, larger_of,  # noqa: E402
-                 line_source, recentre_jumps, recentre_levels, step_figures, tracking_steps)
+from dac import (COARSE_CELLS, TRACK_CELLS, dac_lines, dac_states, edge_response,  # noqa: E402
+                 jump_figure, larger_of, line_source, recentre_jumps, recentre_levels,
+                 step_figures, tracking_steps)
 from simulator import BenchError  # noqa: E402
 
 
@@ -156,3 +157,53 @@ def test_line_source_follows_the_index():
     assert np.interp(1, *zip(*points)) == pytest.approx(0.7)
     assert np.interp(2, *zip(*points)) == pytest.approx(0.0)
     assert np.interp(3, *zip(*points)) == pytest.approx(0.7)
+
+
+def settling_edge(rise):
+    """A level of 1 that moves by rise at 5 ns and settles with a 1 ns time constant."""
+    time = np.linspace(0, 20e-9, 4001)
+    after = np.clip(time - 5e-9, 0, None)
+    return time, 1.0 + rise * (1 - np.exp(-after / 1e-9))
+
+
+def test_edge_response_known_answers():
+    print("checking the change read after an edge")
+    for rise in (2e-7, -2e-7):
+        time, values = settling_edge(rise)
+        changes = edge_response(time, values, 5e-9, (1e-9, 10e-9))
+        assert changes[0] == pytest.approx(rise * (1 - np.exp(-1)), rel=1e-4)
+        assert changes[1] == pytest.approx(rise * (1 - np.exp(-10)), rel=1e-4)
+
+
+def test_edge_response_refuses_bad_input():
+    print("checking refused waveforms")
+    time, values = settling_edge(1.0)
+    with pytest.raises(BenchError):
+        edge_response(time, values[:-1], 5e-9, (1e-9,))
+    with pytest.raises(BenchError):
+        edge_response(time, np.where(time > 8e-9, np.nan, values), 5e-9, (1e-9,))
+    with pytest.raises(BenchError):
+        edge_response(time[::-1], values[::-1], 5e-9, (1e-9,))
+    with pytest.raises(BenchError):
+        edge_response(time, values, 5e-9, (1e-9, 100e-9))
+    with pytest.raises(BenchError):
+        edge_response(time, values, 0.5e-9, (1e-9,))
+
+
+def test_dac_lines_drive_every_line():
+    print("checking that every code line goes through its drive resistance")
+
+    class Corner:
+        corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+
+    states = [(14, 52), (14, 53)]
+    plain = dac_lines(Corner, 0.37, states, "plain")
+    driven = dac_lines(Corner, 0.37, states, "driven", "PWL(0 0 1n 1)", 2500)
+    resistors = [line for line in driven if line.startswith("R")]
+    assert len(resistors) == COARSE_CELLS + TRACK_CELLS
+    assert "Rnt52 dnt52 nt52 2500" in resistors
+    assert not any(line.startswith("R") for line in plain)
+    assert "Vindex index 0 PWL(0 0 1n 1)" in driven
+    assert any(line.startswith("Bt52 dnt52 0 ") for line in driven)
+    assert any(line.startswith("Bt52 nt52 0 ") for line in plain)
+
