@@ -26,7 +26,7 @@ Nsu1 su1 vn vdd vdd pmos_rvt nfin=1 $ three weak rvt in series, gated by vn
 Nsu2 su2 vn su1 vdd pmos_rvt nfin=1 $ three weak rvt in series, gated by vn
 Nsu3 kick vn su2 vdd pmos_rvt nfin=1 $ three weak rvt in series, gated by vn
 Nsx kick vn vss vss nmos_slvt nfin=4 $ holds kick under 30 mV once the bias runs
-Nst vbp kick vss vss nmos_lvt nfin=4 $ pulls vbp past its operating point at power-up, leaks under 10 nA
+Nst vbp kick vss vss nmos_lvt nfin=1 $ one fin: four pulled vbp down 0.35 V in 30 ps at ff, faster than the transient could follow
 
 Cpa pa vss {cwire}
 Cpb pb vss {cwire}
