@@ -104,3 +104,84 @@ def test_the_flow_and_the_constraint_check_name_the_logic_they_read():
                            corners=("tt_0p70v_25c",))
     assert datasheet.source(routed) == "routed logic"
     assert datasheet.source(synthesised) == "synthesised logic"
+
+
+def test_the_readme_table_gives_each_corner_with_its_unit_in_either_order(tmp_path):
+    for order in ([95.0, 91.5, 99.0], [99.0, 95.0, 91.5]):
+        write_values(tmp_path, [f"tap_swing,{corner},{value},%,schematic"
+                                for corner, value in zip(CORNERS, order)])
+        lines = datasheet.binding_table([HIGH], CORNERS, datasheet.read_run(tmp_path))
+        assert lines[0] == "| Row | " + " | ".join(CORNERS) + " | Limit | Source |"
+        cells = line_of(lines, "tap_swing")
+        assert cells[1:4] == [f"{value:g} %" for value in order]
+        assert cells[4:] == ["at least 90 %", "schematic"]
+
+
+def test_a_readme_row_judged_at_one_corner_leaves_the_others_empty(tmp_path):
+    write_values(tmp_path, ["power_analog,tt_0p70v_25c,6.2,mW,schematic"])
+    cells = line_of(datasheet.binding_table([TYPICAL], CORNERS, datasheet.read_run(tmp_path)),
+                    "power_analog")
+    assert cells[1:4] == ["6.2 mW", "", ""]
+    assert cells[4] == "at most 14 mW"
+
+
+def test_a_readme_row_without_its_figure_says_missing(tmp_path):
+    write_values(tmp_path, ["tap_swing,tt_0p70v_25c,95,%,schematic"])
+    cells = line_of(datasheet.binding_table([HIGH], CORNERS, datasheet.read_run(tmp_path)),
+                    "tap_swing")
+    assert cells[1:4] == ["95 %", "missing", "missing"]
+
+
+def test_the_readme_needs_exactly_one_pair_of_markers():
+    begin, end = datasheet.README_BEGIN, datasheet.README_END
+    text = f"## Results\n\nBefore.\n\n{begin}\nold\n{end}\n\nAfter.\n"
+    new = datasheet.write_readme(text, ["| a |"], "the run")
+    assert "old" not in new and "| a |" in new and "from the run." in new
+    assert new.startswith("## Results\n\nBefore.\n\n") and new.endswith("\n\nAfter.\n")
+    for broken in ["no markers", f"{begin}\nold\n", f"old\n{end}\n", text + text,
+                   f"{end}\nold\n{begin}\n",
+                   f"{datasheet.BEGIN}\nold\n{datasheet.END}\n"]:
+        with pytest.raises(runs.RunError):
+            datasheet.write_readme(broken, [], "the run")
+
+
+def run_main(tmp_path, monkeypatch, readme_text):
+    sheet = tmp_path / "datasheet.md"
+    readme = tmp_path / "README.md"
+    sheet.write_text(f"# Datasheet\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n")
+    readme.write_text(readme_text)
+    monkeypatch.setattr(datasheet, "DATASHEET", sheet)
+    monkeypatch.setattr(datasheet, "README", readme)
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    status = datasheet.main([str(tmp_path / "run"), "--name", "the synthetic run"])
+    return status, sheet.read_text(), readme.read_text()
+
+
+def test_one_call_writes_both_tables_from_the_run(tmp_path, monkeypatch):
+    _, locked, corners = runs.read_config(datasheet.LIMITS)
+    write_values(tmp_path / "run", [f"{row.name},{corner},1,{row.unit},schematic"
+                                    for row in locked for corner in corners
+                                    if not row.corners or corner in row.corners])
+    (tmp_path / "run" / "report.json").write_text('{"checks": {"goals": {"items": []}}}')
+    readme_text = f"# ocafracmult\n\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\n"
+    status, sheet, readme = run_main(tmp_path, monkeypatch, readme_text)
+    assert status == 0
+    assert "Figures from the synthetic run." in sheet
+    assert "from the synthetic run." in readme and "\nold\n" not in readme
+    table = [line for line in readme.splitlines() if line.startswith("| ")]
+    assert [line.split("|")[1].strip() for line in table[1:]] == [row.name for row in locked]
+
+
+def test_a_missing_values_table_fails_and_writes_nothing(tmp_path, monkeypatch):
+    readme_text = f"# ocafracmult\n\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\n"
+    status, sheet, readme = run_main(tmp_path, monkeypatch, readme_text)
+    assert status == 1
+    assert "\nold\n" in sheet and readme == readme_text
+
+
+def test_a_readme_without_markers_leaves_the_datasheet_alone(tmp_path, monkeypatch):
+    write_values(tmp_path / "run", ["band_low,tt_0p70v_25c,1,GHz,schematic"])
+    (tmp_path / "run" / "report.json").write_text('{"checks": {"goals": {"items": []}}}')
+    status, sheet, readme = run_main(tmp_path, monkeypatch, "# ocafracmult\n")
+    assert status == 1
+    assert "\nold\n" in sheet and readme == "# ocafracmult\n"
