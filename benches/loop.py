@@ -83,9 +83,9 @@ TRACK_SHIFT = 4
 # them, so its first task is to take up the injection pull. A run at another wire load searches
 # its own codes instead.
 PRESETS = {
-    "tt_0p70v_25c": (14, 298, "codes bench at tt_0p70v_25c: 2.89972 GHz"),
-    "ss_0p665v_125c": (9, 499, "codes bench at ss_0p665v_125c: 2.89988 GHz"),
-    "ff_0p735v_m40c": (29, 519, "codes bench at ff_0p735v_m40c: 2.89983 GHz"),
+    "tt_0p70v_25c": (15, 459, "codes bench at tt_0p70v_25c: 2.89979 GHz"),
+    "ss_0p665v_125c": (9, 560, "codes bench at ss_0p665v_125c: 2.89983 GHz"),
+    "ff_0p735v_m40c": (27, 511, "codes bench at ff_0p735v_m40c: 2.90013 GHz"),
 }
 
 

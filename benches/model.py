@@ -43,20 +43,15 @@ STEP_SETTLE = 200
 # response by 0.02 ps at most.
 QUARTER_STEP = 30e-12
 
-# Free-running codes for 3.2 GHz at each corner, from the code search of the first model bench
-# runs (transistors, injection off) at the corners' own wire load. A run at another wire load
+# Free-running codes for 3.2 GHz at each corner, from `CODES_RATIO=32 python3 benches/bench.py
+# codes` (transistors, injection off) at the corners' own wire load. A run at another wire load
 # searches its own codes instead. A band four steps slower gives the band line that the
 # quarter runs at 29/4 need. The supply is held in every run of this bench, so its gain is left
 # at zero here and measured where holdover needs it.
-# The fast corner's first codes (band 25, fine 483) ran 1.5 % slow once the bias branch was
-# doubled, and the search then landed in band 24, outside the characterised band, where the
-# band line from bands 25 and 29 put the ring 0.18 % fast (the capbank's bit 0 is worth 6.75 ps
-# there against 7.30 ps a band from 25 to 29). Its codes are now those that the model bench's
-# search found in the clean clone of commit c4b0341 (band 24, fine 430 in both cold starts).
 PRESETS = {
-    "tt_0p70v_25c": (12, 472, "model bench search at tt_0p70v_25c"),
-    "ss_0p665v_125c": (7, 384, "model bench search at ss_0p665v_125c"),
-    "ff_0p735v_m40c": (24, 430, "model bench search at ff_0p735v_m40c"),
+    "tt_0p70v_25c": (12, 378, "codes bench at tt_0p70v_25c: 3.20009 GHz"),
+    "ss_0p665v_125c": (7, 444, "codes bench at ss_0p665v_125c: 3.20016 GHz"),
+    "ff_0p735v_m40c": (22, 334, "codes bench at ff_0p735v_m40c: 3.19989 GHz"),
 }
 RESPONSE_POINTS = 12
 

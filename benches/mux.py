@@ -26,9 +26,9 @@ FALLBACK = 28
 # Free-running codes for 28/4, from `CODES_RATIO=28 python3 benches/bench.py codes` at the
 # corners' own wire load, as the loop's table for 29/4
 FALLBACK_PRESETS = {
-    "tt_0p70v_25c": (15, 292, "codes bench at tt_0p70v_25c: 2.79965 GHz"),
-    "ss_0p665v_125c": (9, 233, "codes bench at ss_0p665v_125c: 2.79983 GHz"),
-    "ff_0p735v_m40c": (30, 416, "codes bench at ff_0p735v_m40c: 2.80007 GHz"),
+    "tt_0p70v_25c": (16, 524, "codes bench at tt_0p70v_25c: 2.80002 GHz"),
+    "ss_0p665v_125c": (9, 314, "codes bench at ss_0p665v_125c: 2.79952 GHz"),
+    "ff_0p735v_m40c": (28, 414, "codes bench at ff_0p735v_m40c: 2.80009 GHz"),
 }
 
 WINDOW_SHIFT = 3

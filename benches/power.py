@@ -20,7 +20,7 @@ PAIRS = (0,)
 
 # Free-running codes for 40/4 at the typical corner, where power is judged, from
 # `CODES_RATIO=40 python3 benches/bench.py codes` at the corner's own wire load
-PRESETS = {"tt_0p70v_25c": (7, 435, "codes bench at tt_0p70v_25c: 3.99985 GHz")}
+PRESETS = {"tt_0p70v_25c": (7, 341, "codes bench at tt_0p70v_25c: 3.99998 GHz")}
 SETTLE_CYCLES = 10
 AVERAGE_CYCLES = 8
 
