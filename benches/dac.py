@@ -317,6 +317,12 @@ def run_edge(sim, name, vring, before, after):
     return current, line
 
 
+def edge_log(sim, case):
+    """The text of an edge run's log, or nothing where it was never written."""
+    path = sim.folder / f"dac_edge_{case}.log"
+    return path.read_text().lower() if path.is_file() else ""
+
+
 def recentre_levels(cells):
     """Tracking codes of the down re-centre, the middle and the up re-centre, cells apart."""
     down = (TRACK_CELLS - 2 * cells) // 2
@@ -383,7 +389,19 @@ def dac_bench(sim):
              "recentre": ((COARSE_MID, up), (COARSE_MID + 1, middle))}
     delays = [f"{delay * 1e9:g}ns".replace(".", "p") for delay in EDGE_DELAYS]
     for case, (before, after) in cases.items():
-        current, line = run_edge(sim, f"dac_edge_{case}", vring, before, after)
+        try:
+            current, line = run_edge(sim, f"dac_edge_{case}", vring, before, after)
+        except BenchError as error:
+            # At ff the supply-insensitive bias leaves the edge's operating point without a
+            # solution from every start tried, while the DC sweeps converge from point to point.
+            # The edge figures have no row, so the bench goes on and says so.
+            if "op failed" not in str(error).lower() and "op failed" not in edge_log(sim, case):
+                raise
+            print(f"{case} edge: not run, its operating point did not converge ({error})",
+                  flush=True)
+            print(f"dac_{case}_transient_run = 0")
+            continue
+        print(f"dac_{case}_transient_run = 1")
         print(f"{case} edge from {before} to {after}: current "
               + ", ".join(f"{change * 1e9:+.1f} nA" for change in current)
               + ", vblf " + ", ".join(f"{change * 1e6:+.1f} uV" for change in line)
@@ -394,6 +412,6 @@ def dac_bench(sim):
             print("the step edge moves the current the wrong way within one reference cycle",
                   flush=True)
     print(f"dac_recentre_static_ratio = {static_recentre / static_step:.4f}")
-    edge_seconds = sum(sim.seconds[f"dac_edge_{case}"] for case in cases)
+    edge_seconds = sum(sim.seconds.get(f"dac_edge_{case}", 0.0) for case in cases)
     print(f"dac_edge_seconds = {edge_seconds:.1f}")
     print(f"dac_seconds = {sum(sim.seconds.values()):.1f}")

@@ -211,11 +211,14 @@ def ring_phase_at(rising, period, instants):
 
 
 def align_start(sim, band, fine, frequency, target_deg=START_PHASE_DEG):
-    """Shift the reference so that the first strobe meets the ring at target_deg past A rising."""
+    """Shift the reference so that the strobe of the first injected reference edge meets the
+    ring at target_deg past A rising."""
     delay = 1.0e-9
 
-    # Run one reference cycle, because only the first strobe after the first edge is read.
-    data = loop_deck(sim, "loop_align", band, fine, delay, pairs=(), cycles=1)
+    # Read the strobe of the second edge, where injection starts. Until that edge the tracking
+    # RTL holds the code at mid-scale, which at ss ran the ring 0.7 % off the lock code and put
+    # the first pulse 17 ps from a start aimed at the first strobe.
+    data = loop_deck(sim, "loop_align", band, fine, delay, pairs=(), cycles=2)
     t = data["time"]
     vdd = sim.corner["vdd"]
     rising = measure.diff_crossings(t, data["v(xtop.xring.p0)"], data["v(xtop.xring.p6)"], "rise")
@@ -223,12 +226,12 @@ def align_start(sim, band, fine, frequency, target_deg=START_PHASE_DEG):
     # skip any strobe that the supply ramp makes before the first reference edge
     strobes = measure.crossings(t, data["v(xtop.strobe)"], vdd / 2, "rise")
     strobes = strobes[strobes > delay]
-    if strobes.size < 1:
-        raise BenchError("align run: no strobe after the first reference edge")
+    if strobes.size < 2:
+        raise BenchError("align run: no strobe after the second reference edge")
     period = 1 / frequency
-    phase = ring_phase_at(rising, period, strobes[:1])[0]
+    phase = ring_phase_at(rising, period, strobes[1:2])[0]
     shift = ((target_deg - phase) / 360.0 % 1.0) * period
-    print(f"align: first strobe at {phase:.0f} deg after A rising, reference delayed "
+    print(f"align: first injected strobe at {phase:.0f} deg after A rising, reference delayed "
           f"{shift * 1e12:.1f} ps for {target_deg:.0f} deg", flush=True)
     return delay + shift
 
