@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -36,8 +37,24 @@ MAX_STEP = 100e-12
 SHORT_WINDOWS = 3
 QUARTER_CYCLES = {2: 7800, 3: 4200}
 
+
+def localparam(text, name):
+    """Value of one decimal localparam in SystemVerilog text, sized (10'd13) or not."""
+    found = re.findall(rf"^\s*localparam\b[^;=]*\b{name}\s*=([^;]*);", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of localparam {name} found, 1 expected")
+    match = re.fullmatch(r"\s*(?:(\d+)\s*'[dD]\s*)?(\d+)\s*", found[0])
+    if match is None:
+        raise ValueError(f"localparam {name} = {found[0].strip()} is not a decimal number")
+    width, value = match.groups()
+    if width is not None and int(value) >= 2**int(width):
+        raise ValueError(f"localparam {name} = {found[0].strip()} overflows its width")
+    return int(value)
+
+
 # The sequencer starts injection this many LSB above the code that its search found
-START_OFFSET = 13
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "seq.sv"
+START_OFFSET = localparam(SEQUENCER.read_text(), "START_OFFSET")
 
 # Output and lock rules
 MIN_PULSE = 0.40

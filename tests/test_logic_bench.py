@@ -360,3 +360,33 @@ def test_hold_codes_read_each_code_on_its_own_edge():
     assert codes["relock"] == 120
     assert codes["loss"] == 129
     assert codes["held"] == 7
+
+
+SEQ_LINES = """  localparam logic [3:0] INJECT_CYCLES = 4'd4;
+  // Injection starts above the searched code
+  localparam logic [9:0] START_OFFSET = 10'd13;
+"""
+
+
+def test_localparam_reads_the_start_offset_of_the_sequencer():
+    print("start offset read from the sequencer's localparam")
+    assert logic_cases.localparam(SEQ_LINES, "START_OFFSET") == 13
+    assert logic_cases.localparam(SEQ_LINES, "INJECT_CYCLES") == 4
+    assert logic_cases.START_OFFSET == logic_cases.localparam(
+        (ROOT / "rtl/seq.sv").read_text(), "START_OFFSET")
+
+
+def test_localparam_refuses_a_missing_or_garbled_line():
+    print("missing, repeated and garbled localparams raise")
+    missing = SEQ_LINES.replace("START_OFFSET", "START_SHIFT")
+    commented = SEQ_LINES.replace("  localparam logic [9:0] START",
+                                  "  // localparam logic [9:0] START")
+    repeated = SEQ_LINES + "  localparam logic [9:0] START_OFFSET = 10'd14;\n"
+    for text in (missing, commented, repeated):
+        with pytest.raises(ValueError, match="definitions"):
+            logic_cases.localparam(text, "START_OFFSET")
+    for value in ("10'h0d", "10'd1 3", "10'd", "START + 1", "10'd1024"):
+        garbled = SEQ_LINES.replace("10'd13", value)
+        with pytest.raises(ValueError, match="START_OFFSET"):
+            logic_cases.localparam(garbled, "START_OFFSET")
+
