@@ -525,15 +525,65 @@ def check_capture_routes(waves, record, table, both=False):
                                        f"began ({', '.join(first)})")
 
 
-def fallback_band(waves):
-    """Band in use when the fallback lock first held, or None.
+def fallback_lock(waves):
+    """Time at which the fallback lock first held, or None.
 
     Pair B is never enabled in fallback, where in quarter lock it is on every other cycle.
     """
     for when in waves.rises("v(locked)"):
         if not np.any(waves.flag("v(en3)", when - PERIOD * np.arange(4))):
-            return waves.code("band", when)
+            return when
     return None
+
+
+def fallback_band(waves):
+    """Band in use when the fallback lock first held, or None."""
+    when = fallback_lock(waves)
+    return None if when is None else waves.code("band", when)
+
+
+def searches(waves):
+    """The search before every rise of the gate, from the gate's fall before it or the start.
+
+    Each gives the rise, the band that injection began in, how many bands the span met, whether
+    the fine code met both its ends there, and whether the output stayed stopped throughout.
+    """
+    found = []
+    for rise in waves.rises("v(gate)"):
+        begin = max([0.0] + [when for when in waves.falls("v(gate)") if when < rise])
+        inside = (waves.time > begin) & (waves.time < rise)
+        fine = waves.data["v(fine)"][inside]
+        found.append({"at": rise, "band": waves.code("band", rise),
+                      "bands": int(np.unique(waves.data["v(band)"][inside]).size),
+                      "fine_ends": bool(np.any(fine == 0) and np.any(fine == FINE_TOP)),
+                      "stopped": not np.any(waves.select()[inside])})
+    return found
+
+
+def fine_span(table, band):
+    """Lowest and highest ring frequency of the model over a band's fine range."""
+    frequencies = ring_hz(table, band, np.arange(FINE_TOP + 1))
+    return float(frequencies.min()), float(frequencies.max())
+
+
+def check_own_search(record, table, search, ratio, what):
+    """A band and fine search of its own with the output stopped, ending in a band whose fine
+    range covers the ratio's target in the measured table."""
+    if not record.check(search is not None, f"no {what} search"):
+        return
+    band = search["band"]
+    low, high = fine_span(table, band)
+    target = ratio / 4 * deck.REF_HZ
+    print(f"  {record.name}: {what} search for {ratio}/4 at cycle {cycle_of(search['at'])} "
+          f"met {search['bands']} bands and chose band {band}, fine range {low / 1e9:.4f} to "
+          f"{high / 1e9:.4f} GHz (model)", flush=True)
+    record.check(search["bands"] >= deck.BAND_BITS and search["fine_ends"],
+                 f"{what} search met {search['bands']} bands and "
+                 f"{'both' if search['fine_ends'] else 'not both'} fine ends")
+    record.check(search["stopped"], f"output released during the {what} search")
+    record.check(low < target < high,
+                 f"{what} band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
+                 f"{ratio}/4 is {target / 1e9:.4f} GHz")
 
 
 def hold_codes(waves, gap):
@@ -609,8 +659,17 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
         quarter = waves.code("band", waves.stop)
         print(f"  {record.name}: fallback band {fallback}, quarter band {quarter}, fine "
               f"{waves.code('fine', waves.stop)}", flush=True)
-        record.check(fallback is not None and fallback != quarter,
-                     f"fallback band {fallback} and quarter band {quarter}")
+
+        # each ratio searched on its own, the last search before the fallback lock and the
+        # first after it
+        lock = fallback_lock(waves)
+        if record.check(lock is not None, "no fallback lock"):
+            found = searches(waves)
+            before = [search for search in found if search["at"] < lock]
+            after = [search for search in found if search["at"] > lock]
+            check_own_search(record, table, before[-1] if before else None, ratio - 1,
+                             "fallback")
+            check_own_search(record, table, after[0] if after else None, ratio, "quarter")
         check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         check_enable_edges(waves, record, table)

@@ -390,3 +390,57 @@ def test_localparam_refuses_a_missing_or_garbled_line():
         with pytest.raises(ValueError, match="START_OFFSET"):
             logic_cases.localparam(garbled, "START_OFFSET")
 
+
+def search_waves():
+    """Two searches, each ending in a rise of the gate: the first with every band and both fine
+    ends met and the output stopped, the second with one fine end and the output released."""
+    time_points = np.arange(0.0, 100e-9, 0.5e-9)
+
+    def steps(levels, start=0.0):
+        wave = np.full(time_points.size, float(start))
+        for begin, level in levels:
+            wave[time_points >= begin * 1e-9] = level
+        return wave
+
+    band = steps([(5, 16), (10, 24), (15, 20), (20, 22), (25, 23), (55, 48), (60, 40),
+                  (65, 44), (70, 46), (75, 45)], 32)
+    fine = steps([(26, 1023), (27, 0), (28, 600), (76, 1023), (77, 700)], 512)
+    data = {"time": time_points, "v(band)": band, "v(fine)": fine,
+            "v(gate)": steps([(30, 1), (50, 0), (80, 1)]),
+            "v(sel0)": steps([(60, 1), (62, 0)]), "v(sel1)": np.zeros(time_points.size)}
+    return logic_cases.Waves(data, None, deck.START + PERIOD * np.arange(40))
+
+
+def test_searches_read_each_span_before_a_gate_rise():
+    print("searches read from the gate's fall before each of its rises")
+    first, second = logic_cases.searches(search_waves())
+    assert first["at"] == pytest.approx(30e-9) and second["at"] == pytest.approx(80e-9)
+    assert (first["band"], first["bands"], first["fine_ends"], first["stopped"]) \
+        == (23, 6, True, True)
+    assert (second["band"], second["bands"], second["fine_ends"], second["stopped"]) \
+        == (45, 6, False, False)
+
+
+def test_own_search_needs_a_band_that_covers_its_target():
+    print("each ratio's band must cover its target over the fine range")
+    table = small_table()
+    search = {"at": 30e-9, "band": 12, "bands": 6, "fine_ends": True, "stopped": True}
+    low, high = logic_cases.fine_span(table, 12)
+    assert low == pytest.approx(3.2e9 * (1 - 1.3e-4 * 472))
+    assert high == pytest.approx(3.2e9 * (1 + 1.3e-4 * 551))
+
+    record = logic_cases.Record("covered")
+    logic_cases.check_own_search(record, table, search, 32, "fallback")
+    assert record.missed == [] and record.passed == 4
+
+    # a band too fast for the target, a short search and no search at all
+    record = logic_cases.Record("missed")
+    logic_cases.check_own_search(record, table, search, 29, "quarter")
+    assert len(record.missed) == 1 and "quarter band 12" in record.missed[0]
+    record = logic_cases.Record("short")
+    logic_cases.check_own_search(record, table, dict(search, bands=1, stopped=False), 32,
+                                 "quarter")
+    assert len(record.missed) == 2
+    record = logic_cases.Record("none")
+    logic_cases.check_own_search(record, table, None, 32, "quarter")
+    assert record.missed == ["no quarter search"]
