@@ -5,15 +5,14 @@ import re
 import resource
 import shutil
 import subprocess
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, ROOT, BenchError, Simulator, feed_precharge,
-                       free_frequency, read_run)
+from simulator import (BAND_BITS, FINE_BITS, FINE_TOP, NODE_SHUNT, ROOT, BenchError, Simulator,
+                       feed_precharge, free_frequency, read_run)
 
 import bands
 import logic_cases
@@ -113,13 +112,18 @@ def feed_step(sim):
     up = f"{FEED_STEP_AT:.4e} {{vdd}} {FEED_STEP_AT + 100e-12:.4e} {{1.01*vdd}}"
     stop = FEED_STEP_AT + FEED_HOLD
     probes = ["v(vring)"]
+
+    # The bias start-up under the ramp stalls the time step at ff, so this deck takes the node
+    # shunt that the free runs and phase responses carry there.
+    shunt = NODE_SHUNT.get(sim.corner["corner"])
+    options = [f".options cshunt={shunt:.0e}"] if shunt else []
     deck = [f"* logic bench: feed step at {sim.corner['corner']}",
             f".include {sim.corner['header']}", f".include {sim.corner['netlist']}",
             f"Vdd vdd 0 PWL(0 0 {ramp} {up})", "Vss vss 0 0", "Von on 0 0",
             f"Voff off 0 PWL(0 0 1n {{vdd}} {up})",
             "xbias vbp vdd vss bias",
             "xdac vring " + " ".join(["off"] * (FINE_BITS - 1)) + " on vbp vdd vss fine_dac",
-            "Rring vring vss 330", *feed_precharge("vbp", "xdac"),
+            "Rring vring vss 330", *feed_precharge("vbp", "xdac"), *options,
             f".tran 1p {stop:.4e} 0 20n uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "run", "wrdata feed_step.txt " + " ".join(probes), "echo bench_done", "quit", ".endc",
             ".end", ""]
@@ -201,17 +205,9 @@ def model_cases(folder, table, names=None):
     deck.compile_ring(shared)
     compiled = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # run the cases, starting no new case after a failed check
-    failing = threading.Event()
-
+    # run every case, whatever the cases before it gave
     def one(case):
-        if failing.is_set():
-            print(f"case {case['name']}: not started after a failed check", flush=True)
-            return None
-        result = logic_cases.timed_case(case_folder(folder, case, shared), case, library)
-        if result[0].missed:
-            failing.set()
-        return result
+        return logic_cases.timed_case(case_folder(folder, case, shared), case, library)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, cases))
@@ -220,19 +216,14 @@ def model_cases(folder, table, names=None):
     # list the misses
     print("case                  checks  misses  ngspice s", flush=True)
     failed, ran, seconds = 0, 0, 0.0
-    for case, result in zip(cases, results):
-        if result is None:
-            print(f"{case['name']:<20} not run", flush=True)
-            failed += 1
-            continue
-        record, used, finished = result
+    for case, (record, used, finished) in zip(cases, results):
         print(f"{case['name']:<20} {record.passed + len(record.missed):7d} "
               f"{len(record.missed):7d} {used:10.0f}", flush=True)
         failed += len(record.missed)
         ran += int(finished)
         seconds += used
-    for case, result in zip(cases, results):
-        for text in result[0].missed if result else ["not run after a failed check"]:
+    for case, (record, _, _) in zip(cases, results):
+        for text in record.missed:
             print(f"miss: {case['name']}: {text}", flush=True)
     build = compiled.ru_utime + compiled.ru_stime - before.ru_utime - before.ru_stime
     runs = after.ru_utime + after.ru_stime - compiled.ru_utime - compiled.ru_stime

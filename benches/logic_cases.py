@@ -1021,11 +1021,7 @@ def broken_prediction_case(table):
 
 
 def all_cases(table):
-    """Every case, the four short quarter captures first and then the longest first.
-
-    A bench run starts no new case after a failed check, so a broken quarter path fails within
-    the first minute of the run.
-    """
+    """Every case, the four short quarter captures first and then the longest first."""
     cases = [capture_case(table, point) for point in range(4)]
     cases += [slow_ring_case(table), quarter_case(table, 25, 0.1, windows=2),
               quarter_failure_case(table, told_apart=False),
