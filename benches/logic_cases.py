@@ -815,11 +815,20 @@ def short_gap_case(table):
     writes = preset_writes(ratio, codes, 2)
     gap = 500
 
+    # Aim the first pulse just after A's rising crossing. A ring met nearer B's crossing moves
+    # its decoded crossing while A pulls it in, and that miss costs the first 256-cycle lock
+    # window, so the next one would end after the gap.
+    phase0 = preset_phase0(table, preset_cycle(writes), *codes, 0.06)
+
     # refmon flags a loss after six div_clk samples without a change, which at 8 is six
     # reference cycles, so five missing cycles stay one short of it.
     missing = 5
 
     def check(waves, record):
+        cycle, phase = first_gated(waves, table)
+        print(f"  {record.name}: first gated decision at cycle {cycle}, ring phase "
+              f"{phase % 1:.3f}", flush=True)
+        record.check(crossing_at(phase) == 0, f"injection began at crossing {crossing_at(phase)}")
         record.check(waves.flag("v(locked)", edge_time(gap - 1)), "not locked before the gap")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         after = (waves.time > edge_time(gap - 1)) & (waves.time < edge_time(gap + missing + 20))
@@ -834,8 +843,8 @@ def short_gap_case(table):
         check_no_runt(waves, record, ratio)
 
     return {"name": "short_gap", "table": table, "cycles": 750, "writes": writes,
-            "phase0": 0.2, "gaps": [(gap, missing)], "check": check,
-            "about": "preset at 8, reference gone for 5 cycles"}
+            "phase0": phase0, "gaps": [(gap, missing)], "check": check,
+            "about": "preset at 8, injection begins at crossing 0, reference gone for 5 cycles"}
 
 
 def slow_ring_case(table):
