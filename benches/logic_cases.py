@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -36,8 +37,24 @@ MAX_STEP = 100e-12
 SHORT_WINDOWS = 3
 QUARTER_CYCLES = {2: 7800, 3: 4200}
 
+
+def localparam(text, name):
+    """Value of one decimal localparam in SystemVerilog text, sized (10'd13) or not."""
+    found = re.findall(rf"^\s*localparam\b[^;=]*\b{name}\s*=([^;]*);", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of localparam {name} found, 1 expected")
+    match = re.fullmatch(r"\s*(?:(\d+)\s*'[dD]\s*)?(\d+)\s*", found[0])
+    if match is None:
+        raise ValueError(f"localparam {name} = {found[0].strip()} is not a decimal number")
+    width, value = match.groups()
+    if width is not None and int(value) >= 2**int(width):
+        raise ValueError(f"localparam {name} = {found[0].strip()} overflows its width")
+    return int(value)
+
+
 # The sequencer starts injection this many LSB above the code that its search found
-START_OFFSET = 13
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "seq.sv"
+START_OFFSET = localparam(SEQUENCER.read_text(), "START_OFFSET")
 
 # Output and lock rules
 MIN_PULSE = 0.40
@@ -508,15 +525,65 @@ def check_capture_routes(waves, record, table, both=False):
                                        f"began ({', '.join(first)})")
 
 
-def fallback_band(waves):
-    """Band in use when the fallback lock first held, or None.
+def fallback_lock(waves):
+    """Time at which the fallback lock first held, or None.
 
     Pair B is never enabled in fallback, where in quarter lock it is on every other cycle.
     """
     for when in waves.rises("v(locked)"):
         if not np.any(waves.flag("v(en3)", when - PERIOD * np.arange(4))):
-            return waves.code("band", when)
+            return when
     return None
+
+
+def fallback_band(waves):
+    """Band in use when the fallback lock first held, or None."""
+    when = fallback_lock(waves)
+    return None if when is None else waves.code("band", when)
+
+
+def searches(waves):
+    """The search before every rise of the gate, from the gate's fall before it or the start.
+
+    Each gives the rise, the band that injection began in, how many bands the span met, whether
+    the fine code met both its ends there, and whether the output stayed stopped throughout.
+    """
+    found = []
+    for rise in waves.rises("v(gate)"):
+        begin = max([0.0] + [when for when in waves.falls("v(gate)") if when < rise])
+        inside = (waves.time > begin) & (waves.time < rise)
+        fine = waves.data["v(fine)"][inside]
+        found.append({"at": rise, "band": waves.code("band", rise),
+                      "bands": int(np.unique(waves.data["v(band)"][inside]).size),
+                      "fine_ends": bool(np.any(fine == 0) and np.any(fine == FINE_TOP)),
+                      "stopped": not np.any(waves.select()[inside])})
+    return found
+
+
+def fine_span(table, band):
+    """Lowest and highest ring frequency of the model over a band's fine range."""
+    frequencies = ring_hz(table, band, np.arange(FINE_TOP + 1))
+    return float(frequencies.min()), float(frequencies.max())
+
+
+def check_own_search(record, table, search, ratio, what):
+    """A band and fine search of its own with the output stopped, ending in a band whose fine
+    range covers the ratio's target in the measured table."""
+    if not record.check(search is not None, f"no {what} search"):
+        return
+    band = search["band"]
+    low, high = fine_span(table, band)
+    target = ratio / 4 * deck.REF_HZ
+    print(f"  {record.name}: {what} search for {ratio}/4 at cycle {cycle_of(search['at'])} "
+          f"met {search['bands']} bands and chose band {band}, fine range {low / 1e9:.4f} to "
+          f"{high / 1e9:.4f} GHz (model)", flush=True)
+    record.check(search["bands"] >= deck.BAND_BITS and search["fine_ends"],
+                 f"{what} search met {search['bands']} bands and "
+                 f"{'both' if search['fine_ends'] else 'not both'} fine ends")
+    record.check(search["stopped"], f"output released during the {what} search")
+    record.check(low < target < high,
+                 f"{what} band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
+                 f"{ratio}/4 is {target / 1e9:.4f} GHz")
 
 
 def hold_codes(waves, gap):
@@ -592,8 +659,17 @@ def quarter_case(table, ratio, phase0, windows=SHORT_WINDOWS):
         quarter = waves.code("band", waves.stop)
         print(f"  {record.name}: fallback band {fallback}, quarter band {quarter}, fine "
               f"{waves.code('fine', waves.stop)}", flush=True)
-        record.check(fallback is not None and fallback != quarter,
-                     f"fallback band {fallback} and quarter band {quarter}")
+
+        # each ratio searched on its own, the last search before the fallback lock and the
+        # first after it
+        lock = fallback_lock(waves)
+        if record.check(lock is not None, "no fallback lock"):
+            found = searches(waves)
+            before = [search for search in found if search["at"] < lock]
+            after = [search for search in found if search["at"] > lock]
+            check_own_search(record, table, before[-1] if before else None, ratio - 1,
+                             "fallback")
+            check_own_search(record, table, after[0] if after else None, ratio, "quarter")
         check_never(waves, record, "v(quarter_failed)", "quarter_failed set")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         check_enable_edges(waves, record, table)
@@ -739,11 +815,20 @@ def short_gap_case(table):
     writes = preset_writes(ratio, codes, 2)
     gap = 500
 
+    # Aim the first pulse just after A's rising crossing. A ring met nearer B's crossing moves
+    # its decoded crossing while A pulls it in, and that miss costs the first 256-cycle lock
+    # window, so the next one would end after the gap.
+    phase0 = preset_phase0(table, preset_cycle(writes), *codes, 0.06)
+
     # refmon flags a loss after six div_clk samples without a change, which at 8 is six
     # reference cycles, so five missing cycles stay one short of it.
     missing = 5
 
     def check(waves, record):
+        cycle, phase = first_gated(waves, table)
+        print(f"  {record.name}: first gated decision at cycle {cycle}, ring phase "
+              f"{phase % 1:.3f}", flush=True)
+        record.check(crossing_at(phase) == 0, f"injection began at crossing {crossing_at(phase)}")
         record.check(waves.flag("v(locked)", edge_time(gap - 1)), "not locked before the gap")
         check_never(waves, record, "v(ref_lost)", "reference loss flagged")
         after = (waves.time > edge_time(gap - 1)) & (waves.time < edge_time(gap + missing + 20))
@@ -758,8 +843,8 @@ def short_gap_case(table):
         check_no_runt(waves, record, ratio)
 
     return {"name": "short_gap", "table": table, "cycles": 750, "writes": writes,
-            "phase0": 0.2, "gaps": [(gap, missing)], "check": check,
-            "about": "preset at 8, reference gone for 5 cycles"}
+            "phase0": phase0, "gaps": [(gap, missing)], "check": check,
+            "about": "preset at 8, injection begins at crossing 0, reference gone for 5 cycles"}
 
 
 def slow_ring_case(table):
@@ -945,11 +1030,7 @@ def broken_prediction_case(table):
 
 
 def all_cases(table):
-    """Every case, the four short quarter captures first and then the longest first.
-
-    A bench run starts no new case after a failed check, so a broken quarter path fails within
-    the first minute of the run.
-    """
+    """Every case, the four short quarter captures first and then the longest first."""
     cases = [capture_case(table, point) for point in range(4)]
     cases += [slow_ring_case(table), quarter_case(table, 25, 0.1, windows=2),
               quarter_failure_case(table, told_apart=False),
