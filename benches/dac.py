@@ -209,11 +209,68 @@ def line_source(name, node, states, cell, segment, vdd):
     return f"B{name} {node} 0 V = pwl(V(index), {table})"
 
 
-def dac_lines(sim, vring, states, title, index="0", drive=None):
+def bias_nodeset(sim, tag, shifts=()):
+    """Path of a .nodeset file with the bias's operating point alone, under the given threshold
+    shifts of its own devices.
+
+    At ff the operating points of the supply-insensitive bias under the DAC did not converge
+    from ngspice's own start for several seeds, nor for the re-centre edge, and each took minutes
+    of stepping before it failed. The bias alone converges at once, and its voltages as a
+    nodeset only guide Newton. Each file is made on first use and kept for the run.
+    """
+    path = sim.folder / f"bias_nodeset_{tag}.txt"
+    if not path.is_file():
+        name = f"bias_op_{tag}"
+        lines = ["* bias operating point", f".include {sim.corner['header']}",
+                 f".include {sim.corner['netlist']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+                 "xbias vbp vdd vss bias", ".control", *shifts, "op", f"wrnodev {name}.txt",
+                 "echo bench_done", "quit", ".endc", ".end", ""]
+        try:
+            sim.run(name, "\n".join(lines))
+        except BenchError as error:
+            # Some seeds at ff need a leak on every node to converge, which only guides here.
+            if "op failed" not in str(error).lower():
+                raise
+            print(f"  {name}: no operating point, run again with a 1 GOhm shunt on every node",
+                  flush=True)
+            sim.run(name, "\n".join([*lines[:5], ".options rshunt=1e9", *lines[5:]]))
+
+        # turn the written initial conditions into a nodeset, which a DC sweep reads
+        written = sim.folder / f"{name}.txt"
+        found = re.findall(r"^\.ic (v\(\S+\)) = (\S+)$", written.read_text(), re.MULTILINE)
+        if not any(node == "v(vbp)" for node, _ in found):
+            raise BenchError(f"{name}: no voltage of vbp in its node voltages")
+        path.write_text("".join(f".nodeset {node}={value}\n" for node, value in found))
+    return path
+
+
+def shunted_guess(sim, name, vring, states, shifts, nodeset):
+    """Path of a .nodeset file with the first state's operating point under a 1 GOhm shunt.
+
+    At ff a few seeds find no operating point under the 1 TOhm shunt even from the bias's own.
+    A thousand times the shunt converges there, and its leak into the gate filters moves the
+    currents by about 1.5 %, so it serves only as the start of the real run.
+    """
+    guess = f"{name}_guess"
+    lines = dac_lines(sim, vring, states, f"dac {guess}", nodeset=nodeset)
+    lines = [".options rshunt=1e9" if line == ".options rshunt=1e12" else line for line in lines]
+    lines += [".control", *shifts, "op", f"wrnodev {guess}.txt", "echo bench_done", "quit",
+              ".endc", ".end", ""]
+    run_recovered(sim, guess, "\n".join(lines))
+    found = re.findall(r"^\.ic (v\(\S+\)) = (\S+)$", (sim.folder / f"{guess}.txt").read_text(),
+                       re.MULTILINE)
+    if not any(node == "v(vbp)" for node, _ in found):
+        raise BenchError(f"{guess}: no voltage of vbp in its node voltages")
+    path = sim.folder / f"{guess}_nodeset.txt"
+    path.write_text("".join(f".nodeset {node}={value}\n" for node, value in found))
+    return path
+
+
+def dac_lines(sim, vring, states, title, index="0", drive=None, nodeset=None):
     """Bias and fine_dac_unary with vring held and every code line driven from one index.
 
-    index is the value or source of the index, and drive a resistance between each line's
-    source and the DAC's code input.
+    index is the value or source of the index, drive a resistance between each line's source
+    and the DAC's code input, and nodeset a file of starting voltages for the operating point.
     """
     vdd = sim.corner["vdd"]
     coarse = [f"nc{k}" for k in range(COARSE_CELLS)]
@@ -222,6 +279,8 @@ def dac_lines(sim, vring, states, title, index="0", drive=None):
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "xbias vbp vdd vss bias",
              f"Vring vring 0 {vring:.5f}", f"Vindex index 0 {index}",
              ".options rshunt=1e12"]
+    if nodeset is not None:
+        lines.append(f".include {nodeset}")
     for segment, nodes in enumerate((coarse, track)):
         for cell, node in enumerate(nodes):
             if drive is None:
@@ -237,28 +296,40 @@ def dac_lines(sim, vring, states, title, index="0", drive=None):
 
 
 def run_dac(sim, name, vring, seeds, levels):
-    """One deck: the nominal circuit and each seed, every state in one DC sweep.
+    """The nominal circuit and each seed, every state in one DC sweep, a deck a circuit.
 
     Each code state is a point of a DC sweep of the index, so every point starts from the last
     one. A separate op for each code began with gmin stepping every time and took 0.35 s. The
     1 TOhm shunt on every node keeps the stack nodes of a cell that turns off from leaving the
-    matrix singular at ff; it leaks under 1 pA, against a 160 nA step.
+    matrix singular at ff; it leaks under 1 pA, against a 160 nA step. Each circuit has a deck
+    of its own, because its nodeset is the bias's operating point under that circuit's shifts.
     """
     sigma_fin = vt_sigma()
     subcircuits = netlist_subcircuits([sim.corner["netlist"]])
-    devices = (block_devices(subcircuits, "bias", "xbias.")
-               + block_devices(subcircuits, "fine_dac_unary", "xdac."))
+    biased = block_devices(subcircuits, "bias", "xbias.")
+    devices = biased + block_devices(subcircuits, "fine_dac_unary", "xdac.")
     states = dac_states(levels)
-    lines = dac_lines(sim, vring, states, f"dac {name}") + [".control"]
+    logs = []
     for circuit in range(seeds + 1):
-        if circuit:
-            lines += threshold_shifts(devices, circuit, sigma_fin)
-        lines += [f"dc vindex 0 {len(states) - 1} 1",
-                  "let first = i(vring)[0]", "let current = (i(vring) - first) * 1e9",
-                  f"echo \"first {circuit} $&first\"", f"echo \"states {circuit} $&current\"",
-                  "destroy all"]
-    lines += ["echo bench_done", "quit", ".endc", ".end", ""]
-    log = run_recovered(sim, name, "\n".join(lines))
+        shifts = threshold_shifts(devices, circuit, sigma_fin) if circuit else []
+        nodeset = bias_nodeset(sim, f"s{circuit}", shifts[:len(biased)])
+        title = f"dac {name} circuit {circuit}"
+        control = [".control", *shifts, f"dc vindex 0 {len(states) - 1} 1",
+                   "let first = i(vring)[0]", "let current = (i(vring) - first) * 1e9",
+                   f"echo \"first {circuit} $&first\"", f"echo \"states {circuit} $&current\"",
+                   "echo bench_done", "quit", ".endc", ".end", ""]
+        deck = dac_lines(sim, vring, states, title, nodeset=nodeset) + control
+        try:
+            logs.append(run_recovered(sim, f"{name}_s{circuit}", "\n".join(deck)))
+        except BenchError as error:
+            if "op failed" not in str(error).lower():
+                raise
+            print(f"  {name} circuit {circuit}: no operating point from the bias's own, run again "
+                  f"from one found with a 1 GOhm shunt on every node", flush=True)
+            guess = shunted_guess(sim, f"{name}_s{circuit}", vring, states, shifts, nodeset)
+            deck = dac_lines(sim, vring, states, title, nodeset=guess) + control
+            logs.append(run_recovered(sim, f"{name}_s{circuit}_guided", "\n".join(deck)))
+    log = "\n".join(logs)
 
     # read the currents back, in amperes from the first state
     table = np.full((seeds + 1, len(states)), np.nan)
@@ -304,7 +375,8 @@ def run_edge(sim, name, vring, before, after):
     """
     index = f"PWL(0 0 {EDGE_TIME - EDGE_RAMP:.4e} 0 {EDGE_TIME + EDGE_RAMP:.4e} 1)"
     probes = ["i(vring)", "v(xdac.vblf)"]
-    lines = dac_lines(sim, vring, [before, after], f"dac edge {name}", index, DRIVE_OHMS)
+    lines = dac_lines(sim, vring, [before, after], f"dac edge {name}", index, DRIVE_OHMS,
+                      bias_nodeset(sim, "s0"))
     lines += [f".options reltol={EDGE_RELTOL:g}",
               f".tran 1p {EDGE_STOP:.4e} 0 {EDGE_MAX_STEP:.1e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",

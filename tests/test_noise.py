@@ -196,7 +196,8 @@ def test_ring_devices_at_p0():
     assert "n.xring.xc0.nsw5" in devices and "n.xring.xt0.nminp" in devices
     assert "n.xring.xs1.nmp1" not in devices
     supply = noise.supply_devices()
-    assert "n.xring.xdac.nbase" in supply and "n.xring.xbias.nn2" in supply
+    assert "n.xring.xdac.nbase" in supply and "n.xring.xbias.nn2b" in supply
+    assert "n.xring.xdac.ncas" in supply and "n.xring.xbias.nn2" not in supply
     with pytest.raises(noise.NoiseError):
         noise.node_devices("nowhere")
 
