@@ -716,3 +716,77 @@ short gap, which are not built yet.
        that follows the quarter failure and checks that the held code steps back by exactly the
        fallback ratio's own pull, that the quarter search code would have held another code,
        and that the holdover stays within 0.15 % of 28/4.
+
+Review after the gate filter
+----------------------------
+
+This review came after the DAC's gate filter and the unary DAC cell had landed. A clean clone of
+commit 0e4ac4f ran ``bash .ci/run`` with an empty HOME on an idle 8-core AMD EPYC, its feed
+bench and the changed code were read, and loops at points that no bench names were run on
+copies. The cases below are those of the supply-insensitive bias and the repairs that came with
+it. Cases 60, 61, 62, 64 and 65 of the same review belong to the injection strength, the ratio
+steps and the sixth mode, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The datasheet's generated results table and the README's table of binding rows came
+       from a clean clone made before the gate filter, so the datasheet printed a fallback
+       jitter of 2.566 ps where the product's run gave 0.501 ps.
+     - minor
+     - Both tables are generated from the closing clean clone's run folder, which they name.
+     - Built. tools/datasheet.py writes both tables in one call between their markers, and its
+       tests check the README table's cells, the empty cells of a row judged at one corner, and
+       that missing markers or a missing values table fail with neither file written
+       (tests/test_datasheet.py). Both tables name the clean clone they come from.
+   * - 57
+     - The dac bench judged the re-centre jump against quarter lock ranges typed in from an old
+       loop run, while benches share no results and the ranges had moved.
+     - minor
+     - The jump is judged in % of f against a fixed 0.046 %, a twelfth of the smallest quarter
+       lock range measured (0.55 % at ss).
+     - Built. The row dac_recentre_jump judges dac.dac_recentre_jump_pct at most 0.046 %, and
+       the typed table is gone. Its tests give known answers with the worst taken in both orders
+       and reject bad tables (tests/test_dac_bench.py).
+   * - 58
+     - The 13 LSB start offset was typed in rtl/seq.sv and again in the logic bench, so a change
+       to one would leave the bench checking the other.
+     - minor
+     - One definition, read by the bench.
+     - LOGIC58
+   * - 59
+     - The logic bench missed checks at ss and ff in single runs outside CI. At ss cold_39 locked
+       and failed only its check that the fallback and quarter codes lie in different bands. At
+       ff short_gap's preset at 8 was not locked before its gap, and the bench then started none
+       of the cases after it.
+     - major
+     - cold_39 checks that each ratio was searched on its own in a band that covers it, the late
+       lock at ff is found and mended, and every case runs after another fails.
+     - LOGIC59
+   * - 63
+     - The DAC's gates sit on lines held only through 1 MΩ, so a code edge that swings a
+       source's drain couples through its gate-drain capacitance into every cell on the same
+       gate and decays with the filter. No bench saw it, since the dac bench was DC alone.
+     - minor
+     - The dac bench runs a tracking step and a re-centre of the unary DAC as transients with its
+       filters in place and prints the change one reference cycle and 100 ns after the edge
+       against the static step.
+     - Built, and the case is confirmed for the unary cell, whose cells all hang from one
+       filtered gate (vblf). The dac bench's edges (`signoff sim` of the dac bench at tt and ss
+       on commit b498110) give a tracking step 2.13 and 1.72 times its static step one
+       reference cycle after the edge at tt and ss, still 2.10 and 1.68 times at 100 ns, with
+       the right sign, because vblf falls by 64 µV as the cell's drain swings. A re-centre,
+       whose static change is +0.06 and -0.42 of a step, moves the current by -2.8 steps at
+       both corners within one reference cycle and by -2.7 and -4.6 steps at 100 ns, because
+       the 31 tracking sources that turn off lift vblf by 153 and 305 µV. That is 0.036 and
+       0.047 % of f against the row's 0.046 %, so at ss the transient jump is over the limit
+       that the static jump meets. The unary DAC is not in the product yet, and this finding
+       stands on the pending list with the monotonic DAC. At ff the edges' operating point did
+       not converge on the supply-insensitive bias, and the bench prints that.

@@ -57,13 +57,18 @@ follow the prediction, and tracks at 1/8 LSB a cycle. It returns to the start ga
 crossing breaks the prediction, because a slipping ring reverses its decisions at the beat.
 The sequencer's states, the band search and the windows are described in rtl/registers.md.
 
-The DAC takes its gates from vbp through a 1 MΩ and 2 pF low-pass to vdd, which keeps the
-bias devices' noise out of the ring. The filter charges for about 24 µs after power-up at the
+The ring's current comes from a bias that holds every current-setting device at a drain voltage
+that does not move with the supply: a constant-gm core whose pmos drains sit above vbp, a
+follower that drives vbp, a start-up released once the bias runs, and a DAC base under a
+cascode whose gate sits one threshold below vdd. The ring moves 0.20, 0.38 and 0.21 % per % of
+vdd at tt, ss and ff (bands bench). Each of the DAC's three gate lines (vbp, the base's gate
+and the cascode's gate) reaches the DAC through a 1 MΩ low-pass to vdd, which keeps the bias
+devices' noise out of the ring. The filters charge for about 27 µs after power-up at the
 slow corner, so the control logic holds a start or preset written after reset until 16,384
 reference cycles (41 µs) have passed, and STATUS bit 6 (feed_ready) then reads 1. The feed
 bench runs that charge from a supply ramp at every corner. The transistor benches cannot run
-41 µs, so each starts with the filter held at vbp by an ideal copy for its first 3 ns, as it
-stands after the wait (benches/simulator.py, feed_precharge).
+41 µs, so each starts with the filters held at their lines by ideal copies for its first 3 ns,
+as they stand after the wait (benches/simulator.py, feed_precharge).
 
 ## Registers
 
@@ -119,8 +124,8 @@ from the jitter row, which comes from the model bench with the filter:
 Every figure above is with the product's routing of one pair a pulse in quarter lock. With
 both pairs on every pulse (CONTROL bit 4) the transistor run's largest sideband is -28.0, -36.8
 and -29.7 dBc at tt, ss and ff (`make routing-both`), and the datasheet's section Quarter routing
-compares the two forms. The quarter β at ss, the supply sensitivity at ss and ff, the sampler
-offset are missed and stand on the pending list with their reasons and recorded attempts, as do
+compares the two forms. The quarter β at ss, the sampler offset and the unary DAC's tracking
+span are missed and stand on the pending list with their reasons and recorded attempts, as do
 CI's processor time and its estimated wall time on the slower machine. The loop bench runs the
 specification's two-run form, so its frequency error and wander come from the model settling
 run, and its count, correction, sidebands and β from transistors.

@@ -15,10 +15,7 @@ signoff sim refuses rscale for a deck that names no resistor itself, although th
 
 ## Rows that do not pass
 
-- supply_sensitivity at slow_cold: miss, 1.057 against at most 0.8
-- supply_sensitivity at fast_hot_low: miss, 0.879 against at most 0.8
-- supply_sensitivity at slow_fast_passives: miss, 1.251 against at most 0.8
-- supply_sensitivity at fast_slow_passives: miss, 1.672 against at most 0.8
+- band_overlap at fast_slow_passives: miss, 7.37 % against at least 10 %
 
 These rows were not run, because signoff sim refuses the crossing's conditions for their testbench:
 
@@ -35,12 +32,12 @@ Slow transistors and passives at -40 °C (ss_0p665v_125c, temp = -40).
 
 | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
-| supply_sensitivity | 1.057 | at most 0.8 | miss | 1 |
+| supply_sensitivity | 0.205 | at most 0.8 | pass | 1 |
 | search_divider | 1 | at least 1 | pass | 1 |
-| band_low | 0.609 GHz | at most 2.4 GHz | pass | 1 |
-| band_high | 5.176 GHz | at least 4 GHz | pass | 1 |
-| band_overlap | 29.07 % | at least 10 % | pass | 1 |
-| band_search | 0.51 % | at least 0 % | pass | 1 |
+| band_low | 0.7037 GHz | at most 2.4 GHz | pass | 1 |
+| band_high | 5.762 GHz | at least 4 GHz | pass | 1 |
+| band_overlap | 13.89 % | at least 10 % | pass | 1 |
+| band_search | 0.44 % | at least 0 % | pass | 1 |
 | mux_switch_pulse | 48.9 % | at least 40 % | pass | 2 |
 | mux_stop_ack | 1 | at least 1 | pass | 2 |
 | out_duty | 48.96 % | 45 to 55 % | pass | 2 |
@@ -50,7 +47,7 @@ Slow transistors and passives at -40 °C (ss_0p665v_125c, temp = -40).
 | ring_start_latched | 1 | at least 1 | pass | 5 |
 | ring_start_ramp | 1 | at least 1 | pass | 5 |
 | div8_toggle | 1 | at least 1 | pass | 6 |
-| ring_pair_duty | 0.114 % | at most 5 % | pass | 7 |
+| ring_pair_duty | 0.1948 % | at most 5 % | pass | 7 |
 | tap_swing | 103.8 % | at least 90 % | pass | 8 |
 | tap_duty | 50.7 % | 45 to 55 % | pass | 8 |
 
@@ -60,12 +57,12 @@ Fast transistors and passives at 125 °C and 0.665 V (ff_0p735v_m40c, temp = 125
 
 | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
-| supply_sensitivity | 0.879 | at most 0.8 | miss | 9 |
+| supply_sensitivity | 0.316 | at most 0.8 | pass | 9 |
 | search_divider | 1 | at least 1 | pass | 9 |
-| band_low | 1.566 GHz | at most 2.4 GHz | pass | 9 |
-| band_high | 7.649 GHz | at least 4 GHz | pass | 9 |
-| band_overlap | 59.48 % | at least 10 % | pass | 9 |
-| band_search | 4.06 % | at least 0 % | pass | 9 |
+| band_low | 1.495 GHz | at most 2.4 GHz | pass | 9 |
+| band_high | 7.478 GHz | at least 4 GHz | pass | 9 |
+| band_overlap | 64.92 % | at least 10 % | pass | 9 |
+| band_search | 4.88 % | at least 0 % | pass | 9 |
 | mux_switch_pulse | 49.41 % | at least 40 % | pass | 10 |
 | mux_stop_ack | 1 | at least 1 | pass | 10 |
 | out_duty | 49.45 % | 45 to 55 % | pass | 10 |
@@ -75,7 +72,7 @@ Fast transistors and passives at 125 °C and 0.665 V (ff_0p735v_m40c, temp = 125
 | ring_start_latched | 1 | at least 1 | pass | 13 |
 | ring_start_ramp | 1 | at least 1 | pass | 13 |
 | div8_toggle | 1 | at least 1 | pass | 14 |
-| ring_pair_duty | 0.271 % | at most 5 % | pass | 15 |
+| ring_pair_duty | 0.1309 % | at most 5 % | pass | 15 |
 | tap_swing | 103 % | at least 90 % | pass | 16 |
 | tap_duty | 51.08 % | 45 to 55 % | pass | 16 |
 
@@ -85,12 +82,12 @@ Slow transistors with resistors and capacitors 20 % low (ss_0p665v_125c, rscale 
 
 | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
-| supply_sensitivity | 1.251 | at most 0.8 | miss | 17 |
+| supply_sensitivity | 0.727 | at most 0.8 | pass | 17 |
 | search_divider | 1 | at least 1 | pass | 17 |
-| band_low | 1.105 GHz | at most 2.4 GHz | pass | 17 |
-| band_high | 6.111 GHz | at least 4 GHz | pass | 17 |
-| band_overlap | 52.61 % | at least 10 % | pass | 17 |
-| band_search | 3.47 % | at least 0 % | pass | 17 |
+| band_low | 1.149 GHz | at most 2.4 GHz | pass | 17 |
+| band_high | 6.404 GHz | at least 4 GHz | pass | 17 |
+| band_overlap | 57.7 % | at least 10 % | pass | 17 |
+| band_search | 3.6 % | at least 0 % | pass | 17 |
 | mux_switch_pulse | 48.61 % | at least 40 % | pass, cscale alone | 18 (refused), 19 |
 | mux_stop_ack | 1 | at least 1 | pass, cscale alone | 18 (refused), 19 |
 | out_duty | 48.67 % | 45 to 55 % | pass, cscale alone | 18 (refused), 19 |
@@ -100,7 +97,7 @@ Slow transistors with resistors and capacitors 20 % low (ss_0p665v_125c, rscale 
 | ring_start_latched | 1 | at least 1 | pass, cscale alone | 22 (refused), 23 |
 | ring_start_ramp | 1 | at least 1 | pass, cscale alone | 22 (refused), 23 |
 | div8_toggle | 1 | at least 1 | pass, cscale alone | 24 (refused), 25 |
-| ring_pair_duty | 0.08803 % | at most 5 % | pass, cscale alone | 26 (refused), 27 |
+| ring_pair_duty | 0.2622 % | at most 5 % | pass, cscale alone | 26 (refused), 27 |
 | tap_swing | 103 % | at least 90 % | pass | 28 |
 | tap_duty | 51.04 % | 45 to 55 % | pass | 28 |
 
@@ -110,12 +107,12 @@ Fast transistors with resistors and capacitors 20 % high (ff_0p735v_m40c, rscale
 
 | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
-| supply_sensitivity | 1.672 | at most 0.8 | miss | 29 |
+| supply_sensitivity | 0.223 | at most 0.8 | pass | 29 |
 | search_divider | 1 | at least 1 | pass | 29 |
-| band_low | 1.095 GHz | at most 2.4 GHz | pass | 29 |
-| band_high | 7.914 GHz | at least 4 GHz | pass | 29 |
-| band_overlap | 40.54 % | at least 10 % | pass | 29 |
-| band_search | 3.16 % | at least 0 % | pass | 29 |
+| band_low | 0.884 GHz | at most 2.4 GHz | pass | 29 |
+| band_high | 6.303 GHz | at least 4 GHz | pass | 29 |
+| band_overlap | 7.37 % | at least 10 % | miss | 29 |
+| band_search | 1.03 % | at least 0 % | pass | 29 |
 | mux_switch_pulse | 49.59 % | at least 40 % | pass, cscale alone | 30 (refused), 31 |
 | mux_stop_ack | 1 | at least 1 | pass, cscale alone | 30 (refused), 31 |
 | out_duty | 49.62 % | 45 to 55 % | pass, cscale alone | 30 (refused), 31 |
@@ -125,7 +122,7 @@ Fast transistors with resistors and capacitors 20 % high (ff_0p735v_m40c, rscale
 | ring_start_latched | 1 | at least 1 | pass, cscale alone | 34 (refused), 35 |
 | ring_start_ramp | 1 | at least 1 | pass, cscale alone | 34 (refused), 35 |
 | div8_toggle | 1 | at least 1 | pass, cscale alone | 36 (refused), 37 |
-| ring_pair_duty | 0.207 % | at most 5 % | pass, cscale alone | 38 (refused), 39 |
+| ring_pair_duty | 0.293 % | at most 5 % | pass, cscale alone | 38 (refused), 39 |
 | tap_swing | 103.3 % | at least 90 % | pass | 40 |
 | tap_duty | 51.07 % | 45 to 55 % | pass | 40 |
 
@@ -133,43 +130,43 @@ Fast transistors with resistors and capacitors 20 % high (ff_0p735v_m40c, rscale
 
 | Run | Crossing | Bench | Date (UTC) | Commit | Wall time | Command |
 |---|---|---|---|---|---|---|
-| 1 | slow_cold | bands | 2026-12-21 15:32 | 080c9fe | 412 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/bands` |
+| 1 | slow_cold | bands | 2026-12-23 22:40 | 69bef1b | 533 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/bands` |
 | 2 | slow_cold | clk_mux | 2026-12-21 15:14 | f27b71e | 215 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/clk_mux` |
 | 3 | slow_cold | pulse | 2026-12-21 15:21 | f27b71e | 60 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/pulse` |
 | 4 | slow_cold | sampler | 2026-12-21 15:58 | 080c9fe | 31 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/sampler` |
-| 5 | slow_cold | startup | 2026-12-21 16:00 | 080c9fe | 60 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/startup` |
+| 5 | slow_cold | startup | 2026-12-23 23:17 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 35 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/startup` |
 | 6 | slow_cold | div8 | 2026-12-21 15:22 | f27b71e | 43 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/div8` |
-| 7 | slow_cold | ring | 2026-12-21 16:04 | 080c9fe | 38 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/ring` |
+| 7 | slow_cold | ring | 2026-12-23 23:15 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 25 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/ring` |
 | 8 | slow_cold | tap_buf | 2026-12-21 15:23 | f27b71e | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at temp=-40 --out build/crossings/slow_cold/tap_buf` |
-| 9 | fast_hot_low | bands | 2026-12-21 15:39 | 080c9fe | 349 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/bands` |
+| 9 | fast_hot_low | bands | 2026-12-23 22:49 | 69bef1b | 512 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/bands` |
 | 10 | fast_hot_low | clk_mux | 2026-12-21 15:14 | f27b71e | 199 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/clk_mux` |
 | 11 | fast_hot_low | pulse | 2026-12-21 15:21 | f27b71e | 56 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/pulse` |
 | 12 | fast_hot_low | sampler | 2026-12-21 15:59 | 080c9fe | 26 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/sampler` |
-| 13 | fast_hot_low | startup | 2026-12-21 16:01 | 080c9fe | 64 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/startup` |
+| 13 | fast_hot_low | startup | 2026-12-23 23:17 | 74c0ef7 | 44 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/startup` |
 | 14 | fast_hot_low | div8 | 2026-12-21 15:22 | f27b71e | 44 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/div8` |
-| 15 | fast_hot_low | ring | 2026-12-21 16:05 | 080c9fe | 34 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/ring` |
+| 15 | fast_hot_low | ring | 2026-12-23 23:15 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 29 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/ring` |
 | 16 | fast_hot_low | tap_buf | 2026-12-21 15:23 | f27b71e | 2 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at temp=125 --at vdd=0.665 --out build/crossings/fast_hot_low/tap_buf` |
-| 17 | slow_fast_passives | bands | 2026-12-21 15:44 | 080c9fe | 353 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/bands` |
+| 17 | slow_fast_passives | bands | 2026-12-23 22:57 | 69bef1b | 472 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/bands` |
 | 18 | slow_fast_passives | clk_mux | 2026-12-21 15:17 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/clk_mux` |
 | 19 | slow_fast_passives | clk_mux | 2026-12-21 15:17 | f27b71e | 211 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/clk_mux_capacitors` |
 | 20 | slow_fast_passives | pulse | 2026-12-21 15:22 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml pulse --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/pulse` |
 | 21 | slow_fast_passives | sampler | 2026-12-21 15:59 | 080c9fe | 24 s | `signoff sim signoff/ocafracmult.toml sampler --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/sampler` |
-| 22 | slow_fast_passives | startup | 2026-12-21 16:02 | 080c9fe | 1 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/startup` |
-| 23 | slow_fast_passives | startup | 2026-12-21 16:02 | 080c9fe | 58 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/startup_capacitors` |
+| 22 | slow_fast_passives | startup | 2026-12-23 23:18 | 74c0ef7 | 1 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/startup` |
+| 23 | slow_fast_passives | startup | 2026-12-23 23:18 | 74c0ef7 | 45 s | `signoff sim signoff/ocafracmult.toml startup --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/startup_capacitors` |
 | 24 | slow_fast_passives | div8 | 2026-12-21 15:23 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/div8` |
 | 25 | slow_fast_passives | div8 | 2026-12-21 15:23 | f27b71e | 40 s | `signoff sim signoff/ocafracmult.toml div8 --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/div8_capacitors` |
-| 26 | slow_fast_passives | ring | 2026-12-21 16:05 | 080c9fe | 1 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/ring` |
-| 27 | slow_fast_passives | ring | 2026-12-21 16:05 | 080c9fe | 21 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/ring_capacitors` |
+| 26 | slow_fast_passives | ring | 2026-12-23 23:16 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 1 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/ring` |
+| 27 | slow_fast_passives | ring | 2026-12-23 23:16 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 26 s | `signoff sim signoff/ocafracmult.toml ring --corner ss_0p665v_125c -j 1 --at cscale=0.8 --out build/crossings/slow_fast_passives/ring_capacitors` |
 | 28 | slow_fast_passives | tap_buf | 2026-12-21 15:23 | f27b71e | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ss_0p665v_125c -j 1 --at rscale=0.8 --at cscale=0.8 --out build/crossings/slow_fast_passives/tap_buf` |
-| 29 | fast_slow_passives | bands | 2026-12-21 15:50 | 080c9fe | 476 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/bands` |
+| 29 | fast_slow_passives | bands | 2026-12-23 23:24 | 74c0ef7 | 555 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/bands` |
 | 30 | fast_slow_passives | clk_mux | 2026-12-21 15:18 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/clk_mux` |
 | 31 | fast_slow_passives | clk_mux | 2026-12-21 15:18 | f27b71e | 194 s | `signoff sim signoff/ocafracmult.toml clk_mux --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/clk_mux_capacitors` |
 | 32 | fast_slow_passives | pulse | 2026-12-21 15:22 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml pulse --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/pulse` |
 | 33 | fast_slow_passives | sampler | 2026-12-21 16:00 | 080c9fe | 32 s | `signoff sim signoff/ocafracmult.toml sampler --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/sampler` |
-| 34 | fast_slow_passives | startup | 2026-12-21 16:03 | 080c9fe | 2 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/startup` |
-| 35 | fast_slow_passives | startup | 2026-12-21 16:03 | 080c9fe | 62 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/startup_capacitors` |
+| 34 | fast_slow_passives | startup | 2026-12-23 23:19 | 74c0ef7 | 1 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/startup` |
+| 35 | fast_slow_passives | startup | 2026-12-23 23:19 | 74c0ef7 | 45 s | `signoff sim signoff/ocafracmult.toml startup --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/startup_capacitors` |
 | 36 | fast_slow_passives | div8 | 2026-12-21 15:23 | f27b71e | 1 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/div8` |
 | 37 | fast_slow_passives | div8 | 2026-12-21 15:23 | f27b71e | 39 s | `signoff sim signoff/ocafracmult.toml div8 --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/div8_capacitors` |
-| 38 | fast_slow_passives | ring | 2026-12-21 16:06 | 080c9fe | 1 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/ring` |
-| 39 | fast_slow_passives | ring | 2026-12-21 16:06 | 080c9fe | 27 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/ring_capacitors` |
+| 38 | fast_slow_passives | ring | 2026-12-23 23:16 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 1 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/ring` |
+| 39 | fast_slow_passives | ring | 2026-12-23 23:16 | 4472286 with uncommitted benches/loop.py, signoff/ocafracmult.toml | 26 s | `signoff sim signoff/ocafracmult.toml ring --corner ff_0p735v_m40c -j 1 --at cscale=1.2 --out build/crossings/fast_slow_passives/ring_capacitors` |
 | 40 | fast_slow_passives | tap_buf | 2026-12-21 15:23 | f27b71e | 3 s | `signoff sim signoff/ocafracmult.toml tap_buf --corner ff_0p735v_m40c -j 1 --at rscale=1.2 --at cscale=1.2 --out build/crossings/fast_slow_passives/tap_buf` |

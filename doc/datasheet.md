@@ -63,19 +63,21 @@ cannot bracket its target ends in cal_failed with the output stopped. A loss of 
 release (for example after a supply step larger than the lock range) stops the output with
 acknowledge and starts the search again.
 
-The DAC's gate filter holds the mirrors' gate-source voltage through a supply step, so a 1 %
-step reaches the ring in two parts. A share arrives at once through the DAC's output
-conductance and the rest follows the filter's pole. The shares within 100 ns are 0.62, 0.46
-and 0.32 at tt, ss and ff (feed bench, bias and DAC with a resistor for the ring), so the ring
-moves about 0.40, 0.44 and 0.48 % 100 ns after the step against 0.64, 0.95 and 1.50 % once the
-filter has passed it on (static gain of the bands bench, clean clone of commit df8618b). The
-quarter lock ranges are 0.66, 0.55 and 0.63 % (loop bench, same run). The logic bench's model takes the
-two-part response measured at its own corner. With it the logic bench's supply_step case held quarter lock at 29/4 through a 1 % step at
-tt, ss and ff (`signoff sim` of the logic bench at each corner on commit e73e2f1, CI runs it at
-tt). In holdover the same step leaves the output
-0.76, 1.04 and 1.65 % off at tt, ss and ff, a margin of 1.24, 0.96 and 0.35 % to the 2 % limit
-(holdover bench, model fitted at each corner with the static gain, clean clone of commit
-df8618b).
+The ring's feed holds every current-setting device off its drain limit, so the ring moves 0.20,
+0.38 and 0.21 % per % of vdd at tt, ss and ff (bands bench). The DAC's gate filters hold the
+mirrors' gate-source voltage through a supply step, so a 1 % step reaches the ring in two
+parts. A share arrives at once through the DAC's output conductance and the rest follows the
+filters' pole. The shares within 100 ns are 0.50, 0.34 and 0.65 at tt, ss and ff (feed bench,
+bias and DAC with a resistor for the ring), so the ring moves about 0.10, 0.13 and 0.13 % 100 ns
+after the step against 0.20, 0.38 and 0.21 % once the filters have passed it on. The quarter
+lock ranges are 0.61, 0.51 and 0.71 % (loop bench), so a 1 % step at any corner stays well
+inside quarter lock. The logic bench's model takes the two-part response measured at its own
+corner, and its supply_step case holds quarter lock at 29/4 through a 1 % step at tt, ss and ff
+(`signoff sim` of the logic bench at each corner on commit ce8d462, CI runs it at tt). In
+holdover the same step leaves the output 0.31 and 0.38 % off at tt and ff, a margin of 1.69 and
+1.62 % to the 2 % limit, and 0.42 % at ff with twice the wire load (holdover bench, model
+fitted at each corner, `signoff sim` on commits 74c0ef7 and 69bef1b). The results table below
+gives every corner from one run.
 
 When the reference is lost, the reference monitor (on div_clk) clears the injection gate within
 a few div_clk cycles and the codes hold, less the injection pull recorded at lock, so the ring

@@ -777,3 +777,39 @@ at the end of the DAC's 120 ports became the parameter vdd and the DAC had no su
 supplies now come first. An op for each code state began with gmin stepping and took 0.35 s, so
 the dac bench drives the code lines from one index and runs a DC sweep of it, about 11 ms a
 point.
+
+## Start-up kick faster than the transient at ff
+With the supply-insensitive bias (four-fin start-up transistor Nst), the feed bench's transient
+at ff failed 0.76 ns into its supply ramp (time step too small at xbias.pa, `signoff sim` of the
+feed bench at ff on commit e1e1290). Once the three start-up pull-ups let kick rise, Nst pulled
+vbp from 0.44 V to 0.10 V in about 30 ps, and pa, the node between the two stacked pmos of the
+first branch, jumped by 0.4 V. A 10 ps step ceiling let the deck through, while 20 ps to 20 ns
+did not, so the edge and not the circuit's end state was at fault. Nst is now one fin. The kick
+is slower, the bias still settles about 0.2 ns after the ramp at every corner, and the feed bench
+passes at ff with a 20 ns ceiling (feed_settle 12.2 µs).
+
+## Loop start aimed one edge before the first pulse
+The loop bench's transistor run at ss did not settle within its 21 cycles on the new feed (the
+pattern moved by -5.08 ps at cycle 17 against 1.48 ps allowed, `signoff sim` of the loop bench
+at ss on commit 69bef1b), as attempt 3 of the supply sensitivity had done (Supply sensitivity of
+the ring, section Attempt 4). The tracking RTL holds the fine code at mid-scale until the first
+reference edge that injects, while the run aimed its start at the strobe of the edge before
+that one. At the new ss code (fine 565) mid-scale runs the ring 0.7 % slow (a period of 347.2
+against 344.8 ps in the align run), so the first pulse met the ring about 17 ps late of its aim.
+The pulses of both pairs, which fire until the crossing prediction holds and retard the ring by
+their pull of -0.45 % at that code, then carried the crossing past the decoding pairs' table. Four
+snapshots in a row were invalid, the routing of one pair a pulse began at cycle 11 instead of
+cycle 4, and with a β of 0.37 the ring was still moving at cycle 17. At tt mid-scale runs the
+ring 0.7 % fast, so the same error started it early, where the capture's retard brought it back,
+and the run settled (0.43 ps). The previous feed's ss code (fine 499) lay 13 LSB from mid-scale.
+The align run now runs two reference cycles and aims the strobe of the first injected edge.
+
+## DAC bench operating points at ff on the new bias
+With the supply-insensitive bias the dac bench failed at ff. Its first DC point went through
+gmin and source stepping for each seed, 6 of the 30 seeds then failed their operating point
+(trouble at xbias.pa, the node between the first branch's stacked pmos), and the re-centre
+edge's transient could not find its operating point from any start tried (`signoff sim` of the
+dac bench at ff on commits 4472286 and 74c0ef7). The bias alone converges at once at ff. The
+bench now solves the bias alone first and hands its node voltages to every DAC deck as a
+nodeset, which only guides Newton. With it the nominal circuit and the failing seeds converged
+at ff in 28 s of ngspice, and the nominal steps agree with the run without it within 0.03 nA.

@@ -22,32 +22,34 @@ The tracking integrator (about 1 MHz) sits at the lower edge of the band and is 
 ## Results
 
 The figures below come from the model (ISF kicks and .noise on the schematic) in the model bench
-at tt_0p70v_25c of the clean clone of commit df8618b (`bash .ci/run`, 23 December 2026), the
-first with the DAC's gate filter, with β of 0.543 for A alone and 0.539 for A and B from the
-same run. They are rms over 1 to 200 MHz, in ps, against the budgeted terms.
+at tt_0p70v_25c on the supply-insensitive bias (`signoff sim signoff/ocafracmult.toml model
+--corner tt_0p70v_25c` on commit 69bef1b, 23 December 2026), with β of 0.454 for A alone and
+0.476 for A and B from the same run. They are rms over 1 to 200 MHz, in ps, against the
+budgeted terms.
 
 | Source | Fallback, 3.2 GHz | Budget | Quarter, 2.9 GHz | Budget |
 |---|---|---|---|---|
-| Ring devices | 0.33 | 1.8 | 0.43 | 2.5 |
-| DAC and bias | 0.28 | 0.5 | 0.28 | |
-| Tap and output buffers | 0.12 | 0.3 | 0.13 | |
-| Injection path | 0.17 | 0.5 | 0.17 | |
-| Reference | 0.15 | 0.2 | 0.15 | |
-| Total | 0.50 | 2.0 | 0.57 | 2.7 |
+| Ring devices | 0.44 | 1.8 | 0.46 | 2.5 |
+| DAC and bias | 0.38 | 0.5 | 0.37 | |
+| Tap and output buffers | 0.12 | 0.3 | 0.12 | |
+| Injection path | 0.15 | 0.5 | 0.15 | |
+| Reference | 0.14 | 0.2 | 0.14 | |
+| Total | 0.62 | 2.0 | 0.63 | 2.7 |
 
 Both totals meet their limits (3.0 ps in fallback, 4.5 ps in quarter mode and the 4.0 ps
-stretch) with a wide margin. Every gate of the DAC sits on vbpf, which holds vbp through 1 MΩ
-and 2 pF to vdd, a corner of 80 kHz far below the injection's 30 MHz, so the bias devices now
-give 0.03 ps of the DAC and bias term and the DAC's own devices 0.28 ps. The rows
-jitter_feed_fallback and jitter_feed_quarter judge this term against 0.5 ps and give 0.281 and
-0.279 ps. Before the filter the same term was 2.514 ps in fallback and 2.58 ps in quarter mode
-(clean clone of commit d64e2a6), 2.50 and 2.56 ps of it from the bias devices, which the DAC's
-base device and upper units mirrored from vbp.
+stretch) with a wide margin. Each of the DAC's three gate lines (vbp, the base's gate and the
+cascode's gate) reaches the DAC through 1 MΩ and 1 or 2 pF to vdd, corners of 80 and 160 kHz
+far below the injection's 30 MHz, so the bias devices give 0.08 ps of the DAC and bias term
+and the DAC's own devices 0.37 ps. The rows jitter_feed_fallback and jitter_feed_quarter judge
+this term against 0.5 ps and give 0.376 and 0.368 ps. Most of it is the cascoded base's own
+noise, which no filter reaches. The previous bias, with one slvt base on vbpf, gave 0.281 and
+0.279 ps (clean clone of commit df8618b), and before the filter the term was 2.514 and 2.58 ps
+(clean clone of commit d64e2a6), 2.50 and 2.56 ps of it from the bias devices.
 
-In the same run the kicks were linear within 5 % (2 fC against 1 fC at the same phase, in both
-modes). At 3.2 GHz the ISF of p0 ran from -0.45e13 to 2.60e13 rad/C with a mean of 0.89e13
+In the same run the kicks were linear within 2 % (2 fC against 1 fC at the same phase, in both
+modes). At 3.2 GHz the ISF of p0 ran from -0.44e13 to 2.71e13 rad/C with a mean of 0.95e13
 rad/C, so flicker near the carrier is weighted strongly, and the ISF of vring was flat at
-1.65e13 rad/C, which is the ring's frequency gain of about 2.6 GHz/mA.
+1.76e13 rad/C, which is the ring's frequency gain of about 2.8 GHz/mA.
 
 ## Plot
 

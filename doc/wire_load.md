@@ -20,12 +20,14 @@ These margins turn negative at the doubled wire load:
 - model_agreement at ss_0p665v_125c: margin -452.7 % at 2x against 0.98 % at 1x
 - model_lock_fallback at ss_0p665v_125c: margin -7771 ppm at 2x against 19.66 ppm at 1x
 - model_lock_fallback_wander at ss_0p665v_125c: margin -240.1 ps at 2x against 1.317 ps at 1x
-- holdover at ff_0p735v_m40c: margin -0.0432 % at 2x against 0.0198 % at 1x
 - pulse_width at ss_0p665v_125c: margin -7.79 ps at 2x against 6.07 ps at 1x
 
 These rows miss their limit at both loads:
 
 - beta_quarter at ss_0p665v_125c: margin -0.1018 at 2x against -0.0112 at 1x
+- injection_pull at tt_0p70v_25c: margin -0.279 % at 2x against -0.1756 % at 1x
+- injection_pull at ss_0p665v_125c: margin -0.177 % at 2x against -0.1037 % at 1x
+- injection_pull at ff_0p735v_m40c: margin -0.3944 % at 2x against -0.2661 % at 1x
 - supply_sensitivity at ss_0p665v_125c: margin -0.155 at 2x against -0.154 at 1x
 - supply_sensitivity at ff_0p735v_m40c: margin -0.779 at 2x against -0.778 at 1x
 - sampler_offset at tt_0p70v_25c: margin -27.72 mV at 2x against -28.21 mV at 1x
@@ -38,6 +40,7 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 - beta_quarter at tt_0p70v_25c: margin 0.0723 at 1x and 0.0298 at 2x
 - band_search at ss_0p665v_125c: margin 1.55 % at 1x and 0.75 % at 2x
 - band_search at ff_0p735v_m40c: margin 4.71 % at 1x and 3 % at 2x
+- holdover at tt_0p70v_25c: margin 1.691 % at 1x and 0.7977 % at 2x
 - pulse_width at tt_0p70v_25c: margin 9.16 ps at 1x and 0.89 ps at 2x
 
 ## Margins by bench
@@ -61,9 +64,12 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | lock_range_quarter | schematic | tt_0p70v_25c | at least 0.4 % | 0.7282 | 0.3282 | 0.7991 | 0.3991 | 0.0709 | 1x: 1, 2x: 2 |
 | lock_range_quarter | schematic | ss_0p665v_125c | at least 0.4 % | 0.5907 | 0.1907 | 0.6779 | 0.2779 | 0.0872 | 1x: 3, 2x: 4 |
 | lock_range_quarter | schematic | ff_0p735v_m40c | at least 0.4 % | 0.6935 | 0.2935 | 0.7812 | 0.3812 | 0.0877 | 1x: 5, 2x: 6 |
-| injection_pull | schematic | tt_0p70v_25c | -1 to 1 % | -0.3756 | 0.6244 | -0.479 | 0.521 | -0.1034 | 1x: 1, 2x: 2 |
-| injection_pull | schematic | ss_0p665v_125c | -1 to 1 % | -0.3037 | 0.6963 | -0.377 | 0.623 | -0.0733 | 1x: 3, 2x: 4 |
-| injection_pull | schematic | ff_0p735v_m40c | -1 to 1 % | -0.4661 | 0.5339 | -0.5944 | 0.4056 | -0.1283 | 1x: 5, 2x: 6 |
+| injection_pull | schematic | tt_0p70v_25c | -0.2 to 0.2 % | -0.3756 | -0.1756 | -0.479 | -0.279 | -0.1034 | 1x: 1, 2x: 2 |
+| injection_pull | schematic | ss_0p665v_125c | -0.2 to 0.2 % | -0.3037 | -0.1037 | -0.377 | -0.177 | -0.0733 | 1x: 3, 2x: 4 |
+| injection_pull | schematic | ff_0p735v_m40c | -0.2 to 0.2 % | -0.4661 | -0.2661 | -0.5944 | -0.3944 | -0.1283 | 1x: 5, 2x: 6 |
+| spur_quarter_schematic | schematic | tt_0p70v_25c | at most -30 dBc | missing (not printed) |  | missing (not printed) |  |  | 1x: 1, 2x: 2 |
+| spur_quarter_schematic | schematic | ss_0p665v_125c | at most -30 dBc | missing (not printed) |  | missing (not printed) |  |  | 1x: 3, 2x: 4 |
+| spur_quarter_schematic | schematic | ff_0p735v_m40c | at most -30 dBc | missing (not printed) |  | missing (not printed) |  |  | 1x: 5, 2x: 6 |
 | lock_quarter_typical | model settling run | tt_0p70v_25c | at most 20 ppm | 1.265 | 18.73 | 0.793 | 19.21 | 0.472 | 1x: 1, 2x: 2 |
 | lock_quarter_typical (outside its corners) | model settling run | ss_0p665v_125c | at most 20 ppm | 0.972 | 19.03 | 4800 | -4780 | -4799 | 1x: 3, 2x: 4 |
 | lock_quarter_typical (outside its corners) | model settling run | ff_0p735v_m40c | at most 20 ppm | 0.165 | 19.84 | 0.778 | 19.22 | -0.613 | 1x: 5, 2x: 6 |
@@ -84,6 +90,15 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
+| model_search_lands | model | tt_0p70v_25c | at least 0 % | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| model_search_lands | model | ss_0p665v_125c | at least 0 % | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| model_search_lands | model | ff_0p735v_m40c | at least 0 % | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_feed_fallback | model | tt_0p70v_25c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_feed_fallback (outside its corners) | model | ss_0p665v_125c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_feed_fallback (outside its corners) | model | ff_0p735v_m40c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+| jitter_feed_quarter | model | tt_0p70v_25c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
+| jitter_feed_quarter (outside its corners) | model | ss_0p665v_125c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
+| jitter_feed_quarter (outside its corners) | model | ff_0p735v_m40c | at most 0.5 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
 | model_lock_fallback | model | tt_0p70v_25c | at most 20 ppm | 0.04 | 19.96 | 1.383 | 18.62 | -1.343 | 1x: 7, 2x: 8 |
 | model_lock_fallback | model | ss_0p665v_125c | at most 20 ppm | 0.336 | 19.66 | 7791 | -7771 | -7791 | 1x: 9, 2x: 10 |
 | model_lock_fallback | model | ff_0p735v_m40c | at most 20 ppm | 0.218 | 19.78 | 2.167 | 17.83 | -1.949 | 1x: 11, 2x: 12 |
@@ -99,6 +114,14 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | jitter_quarter_stretch (stretch) | model | tt_0p70v_25c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 7, 2x: 8 |
 | jitter_quarter_stretch (stretch) (outside its corners) | model | ss_0p665v_125c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 9, 2x: 10 |
 | jitter_quarter_stretch (stretch) (outside its corners) | model | ff_0p735v_m40c | at most 4 ps | missing (not printed) |  | missing (not printed) |  |  | 1x: 11, 2x: 12 |
+
+### fallback_lock
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| model_lock_preset | model | tt_0p70v_25c | at most 20 ppm | not run |  | not run |  |  |  |
+| model_lock_preset | model | ss_0p665v_125c | at most 20 ppm | not run |  | not run |  |  |  |
+| model_lock_preset | model | ff_0p735v_m40c | at most 20 ppm | not run |  | not run |  |  |  |
 
 ### bands
 
@@ -127,9 +150,9 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| holdover | model | tt_0p70v_25c | at most 2 % | 0.9686 | 1.031 | 1.202 | 0.7977 | -0.2337 | 1x: 19, 2x: 20 |
+| holdover | model | tt_0p70v_25c | at most 2 % | 0.309 | 1.691 | 1.202 | 0.7977 | -0.8933 | 1x: 19, 2x: 20 |
 | holdover | model | ss_0p665v_125c | at most 2 % | 1.248 | 0.7518 | 1.352 | 0.6479 | -0.1039 | 1x: 21, 2x: 22 |
-| holdover | model | ff_0p735v_m40c | at most 2 % | 1.98 | 0.0198 | 2.043 | -0.0432 | -0.063 | 1x: 23, 2x: 24 |
+| holdover | model | ff_0p735v_m40c | at most 2 % | 0.3762 | 1.624 | 0.4205 | 1.579 | -0.0443 | 1x: 23, 2x: 24 |
 
 ### spur
 
@@ -150,6 +173,20 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | pulse_gated | schematic | ss_0p665v_125c | at most 10 % | 0.01274 | 9.987 | 0.01197 | 9.988 | 0.0007717 | 1x: 33, 2x: 34 |
 | pulse_gated | schematic | ff_0p735v_m40c | at most 10 % | 0.007955 | 9.992 | 0.006447 | 9.994 | 0.001508 | 1x: 35, 2x: 36 |
 
+### pulse_route
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| pulse_route_errors | schematic | tt_0p70v_25c | at most 0 | not run |  | not run |  |  |  |
+| pulse_route_errors | schematic | ss_0p665v_125c | at most 0 | not run |  | not run |  |  |  |
+| pulse_route_errors | schematic | ff_0p735v_m40c | at most 0 | not run |  | not run |  |  |  |
+| pulse_route_width | schematic | tt_0p70v_25c | at most 1 ps | not run |  | not run |  |  |  |
+| pulse_route_width | schematic | ss_0p665v_125c | at most 1 ps | not run |  | not run |  |  |  |
+| pulse_route_width | schematic | ff_0p735v_m40c | at most 1 ps | not run |  | not run |  |  |  |
+| pulse_route_off | schematic | tt_0p70v_25c | at most 10 % | not run |  | not run |  |  |  |
+| pulse_route_off | schematic | ss_0p665v_125c | at most 10 % | not run |  | not run |  |  |  |
+| pulse_route_off | schematic | ff_0p735v_m40c | at most 10 % | not run |  | not run |  |  |  |
+
 ### sampler
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
@@ -165,6 +202,23 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | sampler_offset | schematic | tt_0p70v_25c | at most 20 mV | 48.21 | -28.21 | 47.72 | -27.72 | 0.491 | 1x: 43, 2x: 44 |
 | sampler_offset | schematic | ss_0p665v_125c | at most 20 mV | 49.95 | -29.95 | 48.75 | -28.75 | 1.202 | 1x: 45, 2x: 46 |
 | sampler_offset | schematic | ff_0p735v_m40c | at most 20 mV | 47.99 | -27.99 | 47.65 | -27.65 | 0.343 | 1x: 47, 2x: 48 |
+
+### dac
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| dac_track_step_min | schematic | tt_0p70v_25c | at least 0 | not run |  | not run |  |  |  |
+| dac_track_step_min | schematic | ss_0p665v_125c | at least 0 | not run |  | not run |  |  |  |
+| dac_track_step_min | schematic | ff_0p735v_m40c | at least 0 | not run |  | not run |  |  |  |
+| dac_track_step_max | schematic | tt_0p70v_25c | at most 2 | not run |  | not run |  |  |  |
+| dac_track_step_max | schematic | ss_0p665v_125c | at most 2 | not run |  | not run |  |  |  |
+| dac_track_step_max | schematic | ff_0p735v_m40c | at most 2 | not run |  | not run |  |  |  |
+| dac_track_span | schematic | tt_0p70v_25c | at least 0.6 % | not run |  | not run |  |  |  |
+| dac_track_span | schematic | ss_0p665v_125c | at least 0.6 % | not run |  | not run |  |  |  |
+| dac_track_span | schematic | ff_0p735v_m40c | at least 0.6 % | not run |  | not run |  |  |  |
+| dac_recentre_jump | schematic | tt_0p70v_25c | at most 0.046 % | not run |  | not run |  |  |  |
+| dac_recentre_jump | schematic | ss_0p665v_125c | at most 0.046 % | not run |  | not run |  |  |  |
+| dac_recentre_jump | schematic | ff_0p735v_m40c | at most 0.046 % | not run |  | not run |  |  |  |
 
 ### tap_buf
 
@@ -218,6 +272,14 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | ring_start_ramp | schematic | ss_0p665v_125c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 75, 2x: 76 |
 | ring_start_ramp | schematic | ff_0p735v_m40c | at least 1 | 1 | 0 | 1 | 0 | 0 | 1x: 77, 2x: 78 |
 
+### feed
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| feed_settle | schematic | tt_0p70v_25c | at most 40.96 us | not run |  | not run |  |  |  |
+| feed_settle | schematic | ss_0p665v_125c | at most 40.96 us | not run |  | not run |  |  |  |
+| feed_settle | schematic | ff_0p735v_m40c | at most 40.96 us | not run |  | not run |  |  |  |
+
 ### kick
 
 | Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
@@ -225,6 +287,17 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | sampler_kick | schematic | tt_0p70v_25c | at most 1 ps | 0.558 | 0.442 | 0.555 | 0.445 | 0.003 | 1x: 79, 2x: 80 |
 | sampler_kick | schematic | ss_0p665v_125c | at most 1 ps | 0.389 | 0.611 | 0.509 | 0.491 | -0.12 | 1x: 81, 2x: 82 |
 | sampler_kick | schematic | ff_0p735v_m40c | at most 1 ps | 0.357 | 0.643 | 0.448 | 0.552 | -0.091 | 1x: 83, 2x: 84 |
+
+### mux
+
+| Row | Source | Corner | Limit | 1x | Margin 1x | 2x | Margin 2x | Change | Runs |
+|---|---|---|---|---|---|---|---|---|---|
+| mux_events_seen | schematic | tt_0p70v_25c | at least 7 | not run |  | not run |  |  |  |
+| mux_events_seen | schematic | ss_0p665v_125c | at least 7 | not run |  | not run |  |  |  |
+| mux_events_seen | schematic | ff_0p735v_m40c | at least 7 | not run |  | not run |  |  |  |
+| mux_min_pulse | schematic | tt_0p70v_25c | at least 40 % | not run |  | not run |  |  |  |
+| mux_min_pulse | schematic | ss_0p665v_125c | at least 40 % | not run |  | not run |  |  |  |
+| mux_min_pulse | schematic | ff_0p735v_m40c | at least 40 % | not run |  | not run |  |  |  |
 
 ## Runs
 
@@ -248,12 +321,12 @@ These margins still hold at the doubled wire load but lose more than a quarter o
 | 16 | bands | ss_0p665v_125c | 2x | 2026-12-21 15:57 | 080c9fe | 423 s | `signoff sim signoff/ocafracmult.toml bands --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/bands/ss_0p665v_125c/2x` |
 | 17 | bands | ff_0p735v_m40c | 1x | 2026-12-21 15:43 | 080c9fe | 415 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/bands/ff_0p735v_m40c/1x` |
 | 18 | bands | ff_0p735v_m40c | 2x | 2026-12-21 16:06 | 080c9fe | 327 s | `signoff sim signoff/ocafracmult.toml bands --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/bands/ff_0p735v_m40c/2x` |
-| 19 | holdover | tt_0p70v_25c | 1x | 2026-12-21 15:32 | 91cd4f3 | 248 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --out build/wireload/runs/holdover/tt_0p70v_25c/1x` |
+| 19 | holdover | tt_0p70v_25c | 1x | 2026-12-23 23:36 | 74c0ef7 |  | `imported from build/sim/holdover_tt` |
 | 20 | holdover | tt_0p70v_25c | 2x | 2026-12-21 15:50 | 080c9fe | 469 s | `signoff sim signoff/ocafracmult.toml holdover --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/tt_0p70v_25c/2x` |
 | 21 | holdover | ss_0p665v_125c | 1x | 2026-12-21 15:37 | 080c9fe | 288 s | `signoff sim signoff/ocafracmult.toml holdover --corner ss_0p665v_125c -j 1 --out build/wireload/runs/holdover/ss_0p665v_125c/1x` |
 | 22 | holdover | ss_0p665v_125c | 2x | 2026-12-21 15:57 | 080c9fe | 492 s | `signoff sim signoff/ocafracmult.toml holdover --corner ss_0p665v_125c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/ss_0p665v_125c/2x` |
-| 23 | holdover | ff_0p735v_m40c | 1x | 2026-12-21 15:43 | 080c9fe | 298 s | `signoff sim signoff/ocafracmult.toml holdover --corner ff_0p735v_m40c -j 1 --out build/wireload/runs/holdover/ff_0p735v_m40c/1x` |
-| 24 | holdover | ff_0p735v_m40c | 2x | 2026-12-21 16:06 | 080c9fe | 398 s | `signoff sim signoff/ocafracmult.toml holdover --corner ff_0p735v_m40c -j 1 --at cwire=3e-16 --out build/wireload/runs/holdover/ff_0p735v_m40c/2x` |
+| 23 | holdover | ff_0p735v_m40c | 1x | 2026-12-23 22:44 | 69bef1b |  | `imported from build/sim/holdover_ff` |
+| 24 | holdover | ff_0p735v_m40c | 2x | 2026-12-23 23:48 | 74c0ef7 |  | `imported from build/sim/holdover_ff_2x` |
 | 25 | spur | tt_0p70v_25c | 1x | 2026-12-21 15:32 | 91cd4f3 | 291 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --out build/wireload/runs/spur/tt_0p70v_25c/1x` |
 | 26 | spur | tt_0p70v_25c | 2x | 2026-12-21 15:50 | 080c9fe | 509 s | `signoff sim signoff/ocafracmult.toml spur --corner tt_0p70v_25c -j 1 --at cwire=3e-16 --out build/wireload/runs/spur/tt_0p70v_25c/2x` |
 | 27 | spur | ss_0p665v_125c | 1x | 2026-12-21 15:37 | 080c9fe | 369 s | `signoff sim signoff/ocafracmult.toml spur --corner ss_0p665v_125c -j 1 --out build/wireload/runs/spur/ss_0p665v_125c/1x` |

@@ -515,3 +515,41 @@ percent. The benches must first start from the feed's operating point, and the f
 settling switch that charges them within the sequencer's wait at ss. The loop at ss on
 attempt 3 must also settle before the feed changes. supply_sensitivity, jitter_feed_fallback
 and jitter_feed_quarter stay on the pending list with these figures.
+
+## Attempt 5
+
+Attempt 5 puts attempt 4 into the product: attempt 3's bias and cascoded DAC base, with a low-pass
+filter on each gate line that the DAC takes from the feed (vbp to vbpf through 1 MΩ and 2 pF,
+vbase to vbasef through 1 MΩ and 2 pF, vcas to vcasf through 1 MΩ and 1 pF, each capacitor to
+vdd). The transistor benches hold all three filter nodes at their lines through ideal copies for
+their first 3 ns, as they held vbpf before, and the control logic's 16,384-cycle power-up wait
+covers the charge. The start-up transistor Nst is one fin instead of four: with four, the feed
+bench's transient at ff failed 0.76 ns into the supply ramp (time step too small at xbias.pa),
+because the kick pulled vbp down by 0.35 V in 30 ps. With one fin the bias still settles about
+0.2 ns after the ramp at every corner (start-up bench, vbp_settle_ns 0.16, 0.22 and 0.13 ns).
+The bias and the DAC have 14 more devices than the previous revision's.
+
+### Figures
+
+Every figure below comes from `signoff sim signoff/ocafracmult.toml BENCH --corner CORNER` on
+the product's netlists of this attempt (commits 4f97567 and 69bef1b), run one bench and one
+corner at a time on 23 December 2026 while other benches shared the machine.
+
+| Row or figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Bench |
+|---|---|---|---|---|---|
+| supply_sensitivity, %/% | 0.202 | 0.379 | 0.207 | at most 0.8 | bands |
+| band_low, GHz | 0.995 | 0.696 | 1.510 | at most 2.4 | bands |
+| band_high, GHz | 6.526 | 5.606 | 7.635 | at least 4.0 | bands |
+| band_overlap, % | 45.7 | 40.1 | 50.7 | at least 10 | bands |
+| band_search, % | 2.16 | 0.74 | 2.82 | at least 0 | bands |
+| smallest fine range, % of f | 12.8 | 14.1 | 10.5 | | bands |
+| feed_settle, µs | 19.4 | 27.4 | 12.2 | at most 40.96 | feed |
+| static change of a 1 % supply step in the feed's resistor current, % | 0.222 | 0.425 | 0.244 | | feed |
+| share of it 10 ns after the step | 0.47 | 0.31 | 0.61 | | feed |
+| share of it 100 ns after the step | 0.50 | 0.34 | 0.65 | | feed |
+| ring_start_latched, ring_start_ramp | 1, 1 | 1, 1 | 1, 1 | at least 1 | startup |
+| holdover, % | | | 0.376 | at most 2 | holdover |
+
+The DAC current into vring held at 0.40 V at band 32 and mid code (a DC deck of bias and DAC
+alone, not a project bench) is 0.816, 0.651 and 1.050 mA at tt, ss and ff, against 0.789,
+0.631 and 1.125 mA for the previous revision, within 7 % at every corner.
