@@ -760,7 +760,9 @@ steps and the sixth mode, which are not built yet.
        to one would leave the bench checking the other.
      - minor
      - One definition, read by the bench.
-     - LOGIC58
+     - Built. The logic bench reads the offset from the sequencer's localparam in rtl/seq.sv
+       and refuses a missing, commented, repeated or garbled definition, with tests of each
+       (tests/test_logic_bench.py).
    * - 59
      - The logic bench missed checks at ss and ff in single runs outside CI. At ss cold_39 locked
        and failed only its check that the fallback and quarter codes lie in different bands. At
@@ -769,7 +771,16 @@ steps and the sixth mode, which are not built yet.
      - major
      - cold_39 checks that each ratio was searched on its own in a band that covers it, the late
        lock at ff is found and mended, and every case runs after another fails.
-     - LOGIC59
+     - Built. The cold quarter starts check that each ratio's search ran with the gate low and
+       the output stopped, visited at least six bands and both fine ends, and ended in a band
+       whose fine range covers that ratio's target in the bench's measured table. Every case
+       runs after another fails, each miss still counted. The late lock at ff came from the
+       short_gap case's fixed start phase, which on that corner's table put the first pulse
+       past B's falling crossing, so the capture moved the crossing after the first lock window
+       had opened. The case now aims its first pulse just after A's rising crossing (Design
+       failures, section Preset at 8 that locked after the short gap at ff). The logic bench
+       passed at tt, ss and ff with 0 failed checks and 19 cases (`signoff sim` at each corner
+       on commit ce8d462).
    * - 63
      - The DAC's gates sit on lines held only through 1 MΩ, so a code edge that swings a
        source's drain couples through its gate-drain capacitance into every cell on the same

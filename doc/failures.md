@@ -813,3 +813,24 @@ dac bench at ff on commits 4472286 and 74c0ef7). The bias alone converges at onc
 bench now solves the bias alone first and hands its node voltages to every DAC deck as a
 nodeset, which only guides Newton. With it the nominal circuit and the failing seeds converged
 at ff in 28 s of ngspice, and the nominal steps agree with the run without it within 0.03 nA.
+
+## Preset at 8 that locked after the short gap at ff
+In a `signoff sim` run of the logic bench at ff on commit 0e4ac4f, the short_gap case (a preset
+at 8 on window_shift 2, with five reference edges missing from cycle 500) was not locked at
+cycle 499, and the bench then started none of the four cases after it. The case started the
+ring at a fixed phase of 0.2 at time zero, so the crossing that its first pulse met depended on
+the table measured at the corner. With that commit's ff table the first gated decision came at
+ring phase 0.836, past B's falling crossing. A then pulled the ring to its own falling crossing
+over about ten cycles, and the decoded crossing moved from 3 to 2 at cycle 23. That snapshot
+broke the prediction after the lock detector's first 256-cycle window had started, so the
+window could not hold, and the next window took in the gap. The logic works as designed,
+because a capture that moves the crossing costs one window. The case now aims its first pulse at
+ring phase 0.06, just after A's rising crossing, as the capture cases do, and checks that
+injection began at crossing 0. The bench also runs every case after a failed one now, and it
+passed at tt, ss and ff on commit ce8d462.
+
+## Feed step deck at ff on the new bias
+The logic bench's feed step deck (bias and DAC from a supply ramp) stalled at ff on the
+supply-insensitive bias with a time step too small at 0.77 ns (xbias.pa), so no case was
+judged there. The deck now takes the fast corner's node shunt that the bench's free runs and
+phase responses already use (3e-17 F on every node).
