@@ -413,14 +413,22 @@ every device of the bias and the DAC given its delvtrand.
 | dac_track_span_pct | Half the tracking segment's span, nominal circuit |
 | dac_fine_range_pct | Empty to full DAC (coarse range and tracking span), nominal circuit |
 | dac_recentre_jump_pct | Change of current when one coarse cell turns on and n tracking cells turn off (up), or the reverse (down), over every coarse cell, as the larger of the nominal jump's size plus 3σ and the worst seed |
-| dac_recentre_jump_ratio | The jump over a quarter of the corner's quarter lock range (0.704, 0.604 and 0.584 % at tt, ss and ff, from the loop bench) |
+| dac_step_transient_ratio_2p5ns, dac_step_transient_ratio_100ns | Change of the DAC's current 2.5 ns and 100 ns after one tracking cell turns on, in a transient with the gate filters in place, over the static step |
+| dac_recentre_transient_ratio_2p5ns, dac_recentre_transient_ratio_100ns | The same for an up re-centre, over the static tracking step |
 | dac_track_gain_sigma_pct | Sigma of the seeds' mean tracking step against the nominal one |
 | dac_track_step_own_min_ratio, dac_track_step_own_max_ratio | The step ratios with each seed's steps taken over that seed's own mean step, which leaves out the common gain error |
 | dac_track_span_seed_min_pct, dac_fine_range_seed_min_pct | The span and the range of the worst seed |
 
-The rows dac_track_step_min, dac_track_step_max and dac_recentre_jump judge the first three
-ratios, and dac_track_span judges the worst seed's span. The span row is missed at tt and ff
-(signoff/pending). The bias's own mismatch moves vbp, and with it the base, the
+The rows dac_track_step_min and dac_track_step_max judge the two step ratios,
+dac_recentre_jump judges the jump in % of f against 0.046 % (a twelfth of the smallest quarter
+lock range measured, 0.55 % at ss), and dac_track_span judges the worst seed's span. The
+missed ones stand on the pending list. Each circuit runs in a deck of its own, started from a
+nodeset of the bias's operating point under the same seed, because at ff the supply-insensitive
+bias under the DAC found no operating point from ngspice's own start for several seeds. Where
+even that fails, a run with a 1 GΩ shunt on every node gives the start, and the real run keeps
+the 1 TΩ shunt. The two edge transients (20 ps edges through 2.5 kΩ, reltol 1e-5) print their
+figures without a row, and where their operating point does not converge the bench prints that
+they were not run. The bias's own mismatch moves vbp, and with it the base, the
 coarse cells and the tracking reference together, so it enters the step ratios as a gain error.
 The own-step figures show the share that comes from the cells. A large change of the code state
 can leave a DC point on a singular matrix for a moment, and ngspice then finishes it by gmin

@@ -834,3 +834,12 @@ The logic bench's feed step deck (bias and DAC from a supply ramp) stalled at ff
 supply-insensitive bias with a time step too small at 0.77 ns (xbias.pa), so no case was
 judged there. The deck now takes the fast corner's node shunt that the bench's free runs and
 phase responses already use (3e-17 F on every node).
+
+## Sign-off cut by time-outs without patience
+The clean clone of commit 67c66f7 ended SIGNOFF FAIL after 69 minutes 45 seconds on an 8-core
+AMD EPYC whose reference run took 24.5 s that night (13.2 s on the day the idle EPYC was
+recorded). Bands, loop, spur and holdover at tt, the dac bench and the mux bench at ff ran past
+their time-outs. The records of this project took every time-out as minutes times a patience of
+3, but the configuration never set patience, so each bench had its minutes alone. The
+configuration now sets patience = 3, and bands, holdover and spur, whose runs passed 10 minutes
+that night, have 15.

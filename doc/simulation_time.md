@@ -339,6 +339,53 @@ against the morning's 17.3 s. The table is `python3 tools/benchtime.py build/sig
 Every bench's slowest run is under its `minutes`. The feed bench takes under 4 s a corner. The
 processor time stays on the pending list.
 
+## Clean clone with the supply-insensitive bias
+
+A clean clone of commit 67c66f7 ran `bash .ci/run` with an empty HOME and a read-only copy of the
+shared documents beside it, alone on an 8-core AMD EPYC, on 24 December 2026. It took 69 minutes
+45 seconds of wall time and 429.3 processor-minutes (25,424 s user and 332 s system). The ring
+bench at tt, the reference run, took 24.5 and 31.7 s on that machine the same night, and 22.9
+and 24.8 s for the circuits of commit 0e4ac4f, against 13.2 s when the idle EPYC above was
+recorded, so most of the rise is the machine's. The spec checks took 3,474 s and the faults
+688 s, and the run ended SIGNOFF FAIL. Bands, loop, spur and holdover at tt, the dac bench and
+the mux bench at ff ran past their time-outs, because the configuration gave them no patience
+and their minutes alone (10 to 30) were shorter than the runs on that machine. The configuration
+now sets patience = 3, and bands, holdover and spur have 15 minutes. The logic bench missed one
+check (signoff/pending), so the quarter-step fault could not be counted as caught. The table is
+`python3 tools/benchtime.py build/signoff/ocafracmult --reference 24.5` on that run's folder. A
+run cut by its time-out is left out of its bench's slowest run.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 11.4 | 11.4 | 28 |
+| faults/ref_clock_port | constraints | 0.8 | 0.8 | 2 |
+| faults/ring_latch_own_side | ring | 1.7 | 0.6 | 2 |
+| faults/sampler_polarity | fallback_lock | 14.2 | 4.8 | 12 |
+| spec | bands | 28.9 | 9.9 | 24 |
+| spec | clk_mux | 8.9 | 3.0 | 7 |
+| spec | constraints | 0.7 | 0.7 | 2 |
+| spec | dac | 22.1 | 11.9 | 29 |
+| spec | div8 | 2.8 | 1.0 | 2 |
+| spec | fallback_lock | 14.9 | 5.1 | 13 |
+| spec | feed | 0.2 | 0.1 | 0 |
+| spec | flow | 22.8 | 22.8 | 56 |
+| spec | holdover | 29.0 | 10.0 | 24 |
+| spec | kick | 6.3 | 2.3 | 6 |
+| spec | logic | 15.8 | 15.8 | 39 |
+| spec | loop | 63.2 | 21.4 | 52 |
+| spec | model | 51.9 | 24.7 | 61 |
+| spec | mux | 52.6 | 27.2 | 67 |
+| spec | power | 13.2 | 13.2 | 32 |
+| spec | pulse | 3.7 | 1.5 | 4 |
+| spec | pulse_route | 7.7 | 2.6 | 6 |
+| spec | ring | 1.5 | 0.6 | 2 |
+| spec | sampler | 1.7 | 0.6 | 1 |
+| spec | sampler_mismatch | 6.3 | 2.2 | 5 |
+| spec | spur | 24.5 | 8.4 | 21 |
+| spec | startup | 2.9 | 1.0 | 2 |
+| spec | tap_buf | 0.1 | 0.0 | 0 |
+| all | | 409.8 | | |
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux

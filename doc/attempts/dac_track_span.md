@@ -17,3 +17,14 @@ it scales the whole DAC by 14.8, 8.8 and 16.9 % sigma at tt, ss and ff. More tra
 cost two devices each, and the count is already over its budget of about 200, so the repair
 is a segment reference whose mismatch does not follow the bias cell's (a reference of more
 fins, or one trimmed in the search), which is not built yet.
+
+## Attempt 2 on the supply-insensitive bias
+
+The bias that went into the product with the supply-insensitive feed sets vbp with a two-fin
+pmos stack in weak inversion, so its mismatch scales the unary DAC more than the old bias did.
+The same cell (attempt 2's netlist) on that bias gives a worst-seed span of 0.470 % at tt
+(`signoff sim` of the dac bench on commit b498110), 0.655 % at ss (same commit) and 0.335 % at
+ff (commit 6c62e55 with the bench's operating-point guidance), with nominal spans of 0.670,
+0.869 and 0.515 % and a gain spread of 25.9 % sigma at ff. The step rows, met on the old bias,
+are missed at ff (-0.110 and 2.309 against 0 and 2). This is not a new attempt at the span, and
+the repair stays a segment reference whose mismatch does not follow the bias cell's.

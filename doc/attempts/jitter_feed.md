@@ -51,3 +51,10 @@ of shift there. Smaller filter capacitors with the same corner failed elsewhere:
 model bench's kicks into vring were no longer linear (1.153 of twice a single kick), and at
 200 fF the loop bench at ss sampled nothing between +5.6 and +51.9 ps and ended its lock region
 at the decision.
+
+## On the supply-insensitive bias
+
+With the supply-insensitive bias each of the DAC's three gate lines has its own filter, and the
+model bench at tt (`signoff sim` on commit 69bef1b) gives 0.376 and 0.368 ps for the DAC and
+bias term, 0.08 ps of it from the bias devices, against 0.5 ps. The cascoded base's own noise
+sets most of the rest. The whole estimate is 0.621 ps in fallback and 0.632 ps in quarter mode.

@@ -13,15 +13,16 @@ the small rise of vring itself.
 | 2 | attempt 1 with a 66-fin DAC base, the upper DAC units (sources and switches of bits 5 to 9) and the low segment's reference at twice their fins | 0.399 | 0.534 | 0.376 | bands bench, `signoff sim` at each corner, commit 8ee4a97 |
 | 3 | bias with a follower-driven vbp and cascoded pmos branches, start-up gated by vn, cascoded DAC base with its own rvt-diode gate | 0.201 | 0.382 | 0.205 | bands bench, `signoff sim` at each corner, commit 3038bc6 |
 | 4 | attempt 3's feed with an RC filter (1 MΩ, 2 pF to vdd) on each DAC gate line it feeds: vbp at the DAC, the base gate and the cascode gate (1 pF) | 0.202 | 0.379 | 0.208 | stand-alone decks of the ring with its pair loads, 22 December 2026 (static; the filters pass DC) |
+| 5 | attempt 4 in the product's netlists, with a one-fin start-up kick and the benches' filters held at their lines for 3 ns | 0.202 | 0.379 | 0.207 | bands bench, `signoff sim` at each corner, commit 4f97567 |
 
 Attempts 1 and 2 never reached the product's netlists. Attempt 2 meets the row at every corner,
 and the holdover row at ff with it, but the loop bench at tt and ss and the model bench at ss
 then miss rows that the product meets (see Attempt 2 below), and attempt 1 misses
 model_agreement at tt and ss. Attempt 3 meets the row at every corner with the ring current
 within 8 % of the product's, but the loop bench at ss misses model_agreement (34.7 %), which the
-product meets, and its quarter β at ss falls from 0.49 to 0.38 (see Attempt 3 below). None of
-the three attempts is in the product's netlists, so the bias and the DAC base stay as they were
-and supply_sensitivity stays open with attempt 3's figures as its best.
+product meets, and its quarter β at ss falls from 0.49 to 0.38 (see Attempt 3 below). Attempt 5 puts
+attempt 4's feed into the product and meets the row at every corner and crossing (see Attempt 5
+below).
 
 ## Where the supply dependence came from
 
@@ -553,3 +554,80 @@ corner at a time on 23 December 2026 while other benches shared the machine.
 The DAC current into vring held at 0.40 V at band 32 and mid code (a DC deck of bias and DAC
 alone, not a project bench) is 0.816, 0.651 and 1.050 mA at tt, ss and ff, against 0.789,
 0.631 and 1.125 mA for the previous revision, within 7 % at every corner.
+
+### Loop at ss, and attempt 3's unsettled run
+
+The loop bench at ss first failed as attempt 3 had: its transistor run started in lock did not
+settle within 21 cycles (the pattern moved by -5.08 ps at cycle 17). The cause was the run's
+start, not the feed (Design failures, section Loop start aimed one edge before the first
+pulse). The tracking RTL holds mid-scale until the first injected edge, and at the new ss code
+mid-scale runs the ring 0.7 % slow, so the first pulse met the ring about 17 ps late of its aim
+and the capture with both pairs took ten cycles instead of four. With the start aimed at the
+strobe of the first injected edge, the run at ss settles (the pattern moved by 1.35 ps against
+1.48 ps allowed) and follows the model within 5.05 %. No edge jump every fourth cycle is seen
+after the step, and the agreement at ss is 5.05 % against attempt 3's 34.7 %.
+
+| Row (loop bench) | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| lock_quarter, ppm | 0.529 | 0.702 | 0.638 |
+| lock_quarter_wander, ps | 0.543 | 0.707 | 0.385 |
+| model_agreement, % | 4.84 | 5.05 | 8.74 |
+| loop_lock_count, loop_lock_correction | 0, 1 | 0, 1 | 0, 1 |
+| decision_margin, ps | 13.37 | 23.05 | 17.80 |
+| beta_quarter | 0.519 | 0.374, missed | 0.618 |
+| lock_range_quarter, % | 0.614 | 0.513 | 0.713 |
+| injection_pull, % | -0.147 | -0.040 | -0.186 |
+| spur_quarter_schematic, dBc | -42.41 | -43.59 | -38.87 |
+
+These come from `signoff sim` of the loop bench at each corner on commit 74c0ef7's benches (tt
+and ss) and on the working tree before it with the same circuits (ff). β at ss moves from 0.381
+on the previous bias to 0.374, which stays on the pending list with the injection strength.
+
+### Other benches on the new feed
+
+| Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Bench |
+|---|---|---|---|---|
+| model_lock_fallback, ppm | 1.00 | 0.44 | 0.57 | model |
+| model_search_lands, % | 0.299 | 0.257 | 0.103 | model |
+| jitter_fallback, jitter_quarter, ps | 0.621, 0.632 | | | model (estimate from sensitivities and device noise) |
+| jitter_feed_fallback, jitter_feed_quarter, ps | 0.376, 0.368 | | | model (estimate) |
+| model_lock_preset, ppm | 4.97 | 0.63 | 0.71 | fallback_lock |
+| holdover, % | 0.309 | | 0.376 (0.4205 at 2x) | holdover |
+| spur_quarter, dBc | | -51.1 | | spur |
+| mux_min_pulse, % and mux_events_seen | 48.4, 7 | 48.4, 7 | | mux |
+| power_analog, mW | 0.949 | | | power |
+
+The DAC and bias term of the jitter estimate rises from 0.28 to 0.38 ps, still inside its 0.5 ps
+row. Most of it is the cascoded base's own noise, which no filter reaches. The whole sign-off
+of the clean clone gives every row at every corner (datasheet, section Results).
+
+### Crossings
+
+The bands, ring and start-up benches ran again at the four crossings (doc/crossings.md). The
+supply sensitivity is 0.205, 0.316, 0.727 and 0.223 %/% at slow_cold, fast_hot_low,
+slow_fast_passives and fast_slow_passives, against 1.057, 0.879, 1.251 and 1.672 before, so the
+row now passes at every crossing. band_overlap at fast_slow_passives falls from 40.5 to 7.37 %,
+between bands 0 and 1 near 6 GHz, because the cascoded base carries more of the ring current
+at ff and the fine DAC's share of f falls there (10.5 % at the ff corner). That miss stands on the
+pending list.
+
+### The unary DAC on the new bias
+
+The unary DAC cell takes its reference from vbp, so the bias cell's mismatch scales all of it.
+The supply-insensitive bias sets vbp with a two-fin pmos stack in weak inversion, and at ff the
+dac bench gives a gain spread of 25.9 % sigma over its 30 seeds. The tracking steps of each seed
+stay within 0.53 to 1.48 of that seed's own mean, but against the nominal step the smallest
+and largest are -0.110 and 2.309 at ff, past their rows, which the previous bias met there.
+tt and ss still meet them (0.125 and 1.883 at tt, 0.434 and 1.570 at ss). The unary DAC is not
+in the product, and a bias mirror that matches better or a segment reference of its own is
+left to the DAC's own work. At ff the bench also needed the bias's own operating point as a
+nodeset, and a 1 GΩ shunt for a guess at several seeds, to converge at all (Design failures,
+section DAC bench operating points at ff on the new bias).
+
+### Outcome
+
+Attempt 5 is in the product. supply_sensitivity is met at every corner and at every crossing,
+the holdover margin at ff grows from 0.35 % to 1.62 % (1.58 % at twice the wire load), and every
+other row that the product met before is met again on the loop, model, holdover, spur,
+fallback lock, mux and power benches as far as they were run above, apart from the unary
+DAC's step rows at ff, which are listed.
