@@ -235,13 +235,16 @@ def bias_nodeset(sim, tag, shifts=()):
                   flush=True)
             sim.run(name, "\n".join([*lines[:5], ".options rshunt=1e9", *lines[5:]]))
 
-        # turn the written initial conditions into a nodeset, which a DC sweep reads
-        written = sim.folder / f"{name}.txt"
-        found = re.findall(r"^\.ic (v\(\S+\)) = (\S+)$", written.read_text(), re.MULTILINE)
-        if not any(node == "v(vbp)" for node, _ in found):
-            raise BenchError(f"{name}: no voltage of vbp in its node voltages")
-        path.write_text("".join(f".nodeset {node}={value}\n" for node, value in found))
+        write_nodeset(sim.folder / f"{name}.txt", path)
     return path
+
+
+def write_nodeset(written, path):
+    """Turn the initial conditions that wrnodev wrote into a nodeset, which a DC sweep reads."""
+    found = re.findall(r"^\.ic (v\(\S+\)) = (\S+)$", written.read_text(), re.MULTILINE)
+    if not any(node == "v(vbp)" for node, _ in found):
+        raise BenchError(f"{written.name}: no voltage of vbp in its node voltages")
+    path.write_text("".join(f".nodeset {node}={value}\n" for node, value in found))
 
 
 def shunted_guess(sim, name, vring, states, shifts, nodeset):
@@ -257,12 +260,8 @@ def shunted_guess(sim, name, vring, states, shifts, nodeset):
     lines += [".control", *shifts, "op", f"wrnodev {guess}.txt", "echo bench_done", "quit",
               ".endc", ".end", ""]
     run_recovered(sim, guess, "\n".join(lines))
-    found = re.findall(r"^\.ic (v\(\S+\)) = (\S+)$", (sim.folder / f"{guess}.txt").read_text(),
-                       re.MULTILINE)
-    if not any(node == "v(vbp)" for node, _ in found):
-        raise BenchError(f"{guess}: no voltage of vbp in its node voltages")
     path = sim.folder / f"{guess}_nodeset.txt"
-    path.write_text("".join(f".nodeset {node}={value}\n" for node, value in found))
+    write_nodeset(sim.folder / f"{guess}.txt", path)
     return path
 
 

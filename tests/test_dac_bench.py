@@ -207,3 +207,23 @@ def test_dac_lines_drive_every_line():
     assert any(line.startswith("Bt52 dnt52 0 ") for line in driven)
     assert any(line.startswith("Bt52 nt52 0 ") for line in plain)
 
+
+
+def test_nodeset_from_written_voltages(tmp_path):
+    import dac
+    written = tmp_path / "bias_op.txt"
+    written.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 0.735\n"
+                       ".ic v(xbias.pa) = 0.682686\n.ic v(vbp) = 0.309724\n")
+    path = tmp_path / "nodeset.txt"
+    dac.write_nodeset(written, path)
+    lines = path.read_text().splitlines()
+    assert lines == [".nodeset v(vdd)=0.735", ".nodeset v(xbias.pa)=0.682686",
+                     ".nodeset v(vbp)=0.309724"]
+
+
+def test_nodeset_without_vbp_fails(tmp_path):
+    import dac
+    written = tmp_path / "bias_op.txt"
+    written.write_text(".ic v(vdd) = 0.735\n.ic v(xbias.pa) = garbled\n")
+    with pytest.raises(dac.BenchError):
+        dac.write_nodeset(written, tmp_path / "nodeset.txt")
