@@ -592,8 +592,8 @@ on the previous bias to 0.374, which stays on the pending list with the injectio
 | jitter_fallback, jitter_quarter, ps | 0.621, 0.632 | | | model (estimate from sensitivities and device noise) |
 | jitter_feed_fallback, jitter_feed_quarter, ps | 0.376, 0.368 | | | model (estimate) |
 | model_lock_preset, ppm | 4.97 | 0.63 | 0.71 | fallback_lock |
-| holdover, % | 0.309 | | 0.376 (0.4205 at 2x) | holdover |
-| spur_quarter, dBc | | -51.1 | | spur |
+| holdover, % | 0.309 | 0.414 | 0.376 (0.4205 at 2x) | holdover |
+| spur_quarter, dBc | -42.1 | -51.1 | -41.5 | spur |
 | mux_min_pulse, % and mux_events_seen | 48.4, 7 | 48.4, 7 | | mux |
 | power_analog, mW | 0.949 | | | power |
 
