@@ -76,7 +76,7 @@ corner, and its supply_step case holds quarter lock at 29/4 through a 1 % step a
 (`signoff sim` of the logic bench at each corner on commit ce8d462, CI runs it at tt). In
 holdover the same step leaves the output 0.31, 0.41 and 0.38 % off at tt, ss and ff, a margin of
 1.69, 1.59 and 1.62 % to the 2 % limit, and 0.42 % at ff with twice the wire load (holdover bench,
-model fitted at each corner, `signoff sim` on commits 74c0ef7, 55b18e6 and 69bef1b). The results table below
+model fitted at each corner, `signoff sim` on commits 74c0ef7, 1271400 and 69bef1b). The results table below
 gives every corner from one run.
 
 When the reference is lost, the reference monitor (on div_clk) clears the injection gate within
