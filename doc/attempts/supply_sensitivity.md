@@ -594,7 +594,7 @@ on the previous bias to 0.374, which stays on the pending list with the injectio
 | model_lock_preset, ppm | 4.97 | 0.63 | 0.71 | fallback_lock |
 | holdover, % | 0.309 | 0.414 | 0.376 (0.4205 at 2x) | holdover |
 | spur_quarter, dBc | -42.1 | -51.1 | -41.5 | spur |
-| mux_min_pulse, % and mux_events_seen | 48.4, 7 | 48.4, 7 | | mux |
+| mux_min_pulse, % and mux_events_seen | 48.4, 7 | 48.4, 7 | 46.6, 7 | mux |
 | power_analog, mW | 0.949 | | | power |
 
 The DAC and bias term of the jitter estimate rises from 0.28 to 0.38 ps, still inside its 0.5 ps
