@@ -801,3 +801,22 @@ steps and the sixth mode, which are not built yet.
        that the static jump meets. The unary DAC is not in the product yet, and this finding
        stands on the pending list with the monotonic DAC. At ff the edges' operating point did
        not converge on the supply-insensitive bias, and the bench prints that.
+
+Finding after the supply-insensitive bias
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 66
+     - A reference returning after stopping low fires one pulse into the injected pair before
+       the output stops, since pulse_gen retimes its gate only on a falling reference edge.
+     - minor
+     - Stated in the datasheet.
+     - Not judged; mux_min_pulse still holds.

@@ -209,7 +209,8 @@ the loss (typical run of commit 7f3aba2).
 The pulse bench (benches/pulse.sp) drives pulse_gen and phase_sel through kit inverters and
 loads them with the six eight-fin switch gates and the sampler clock inputs. It measures the
 pulse width at each trim code, the gate edges, the A to B skew, the strobe and the charge that
-one pulse passes, and shows that no pulse leaves while inj_gate is low.
+one pulse passes, and shows that no pulse leaves on the two rising reference edges after
+inj_gate drops, once a falling edge has retimed it.
 
 In quarter lock the logic moves the pulse between A and B on every reference cycle, and a
 second deck (benches/pulse_route.sp, bench pulse_route) shows that no pulse is cut or doubled

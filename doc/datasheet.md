@@ -210,8 +210,10 @@ runs a preset release at 29/4, a 1 % supply step in quarter mode, a reference ga
 short of the loss threshold, a stop, a release at the 28/4 fallback codes, a reference loss and
 the reference's return. The narrowest clk_out pulse was 48.6 % of the output period at tt,
 48.2 % at ss and 47.9 % at ff, against 40 %. When the reference is lost, the monitor clears the
-injection within about 11 reference periods and the output runs on at the held codes. When it
-returns, no pulse reaches the ring before the sequencer stops the output.
+injection within about 11 reference periods and the output runs on at the held codes. When the
+reference returns after stopping low, its first rising edge still fires one pulse into the
+injected pair, because the pulse generator retimes the gate only on a falling reference edge,
+so the ring takes one phase step before the sequencer stops the output.
 
 ## Control logic implementation
 
