@@ -386,6 +386,49 @@ run cut by its time-out is left out of its bench's slowest run.
 | spec | tap_buf | 0.1 | 0.0 | 0 |
 | all | | 409.8 | | |
 
+## Clean clone with patience
+
+A clean clone of commit 1259d2b (the circuits of commit 67c66f7, the configuration's patience of
+3 and its longer minutes, and the dac bench's nodesets written through one function) ran `bash
+.ci/run` with an empty HOME, alone on an 8-core AMD EPYC, on 24 December 2026. It took 43
+minutes 53 seconds of wall time and 300.7 processor-minutes (17,732 s user and 310 s system).
+The ring bench at tt, the reference run, took 19.7 s on that machine just after it (median of
+three runs, 17.3 to 20.9 s, with `farm-bench`). The spec checks took 2,169 s and the faults 442
+s, no bench reached its time-out, and the run ended SIGNOFF OPEN, with every failed row on the
+pending list. The table is `python3 tools/benchtime.py build/signoff/ocafracmult --reference
+19.7` on that run's folder.
+
+| Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
+|---|---|---|---|---|
+| faults/quarter_step | logic | 7.3 | 7.3 | 22 |
+| faults/ref_clock_port | constraints | 0.5 | 0.5 | 1 |
+| faults/ring_latch_own_side | ring | 1.0 | 0.3 | 1 |
+| faults/sampler_polarity | fallback_lock | 8.1 | 2.7 | 8 |
+| spec | bands | 20.5 | 7.8 | 24 |
+| spec | clk_mux | 3.5 | 1.2 | 4 |
+| spec | constraints | 0.3 | 0.3 | 1 |
+| spec | dac | 14.2 | 7.6 | 23 |
+| spec | div8 | 1.9 | 0.7 | 2 |
+| spec | fallback_lock | 7.8 | 2.7 | 8 |
+| spec | feed | 0.1 | 0.0 | 0 |
+| spec | flow | 11.6 | 11.6 | 35 |
+| spec | holdover | 17.4 | 5.9 | 18 |
+| spec | kick | 3.2 | 1.2 | 4 |
+| spec | logic | 9.3 | 9.3 | 28 |
+| spec | loop | 63.9 | 22.3 | 68 |
+| spec | model | 31.5 | 15.5 | 47 |
+| spec | mux | 48.4 | 20.4 | 62 |
+| spec | power | 7.1 | 7.1 | 21 |
+| spec | pulse | 1.8 | 0.7 | 2 |
+| spec | pulse_route | 3.8 | 1.3 | 4 |
+| spec | ring | 0.9 | 0.3 | 1 |
+| spec | sampler | 1.2 | 0.5 | 1 |
+| spec | sampler_mismatch | 4.5 | 1.6 | 5 |
+| spec | spur | 23.4 | 8.5 | 26 |
+| spec | startup | 1.5 | 0.6 | 2 |
+| spec | tap_buf | 0.1 | 0.0 | 0 |
+| all | | 294.8 | | |
+
 ## Where the long transistor runs spend their time
 
 These figures come from ngspice's run statistics of the loop bench's pilot deck and the mux
