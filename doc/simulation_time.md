@@ -389,14 +389,14 @@ run cut by its time-out is left out of its bench's slowest run.
 ## Clean clone with patience
 
 A clean clone of commit 1259d2b (the circuits of commit 67c66f7, the configuration's patience of
-3 and its longer minutes, and the dac bench's nodesets written through one function) ran `bash
-.ci/run` with an empty HOME, alone on an 8-core AMD EPYC, on 24 December 2026. It took 43
+3 and its longer minutes, and the dac bench's nodesets written through one function) ran
+`bash .ci/run` with an empty HOME, alone on an 8-core AMD EPYC, on 24 December 2026. It took 43
 minutes 53 seconds of wall time and 300.7 processor-minutes (17,732 s user and 310 s system).
 The ring bench at tt, the reference run, took 19.7 s on that machine just after it (median of
-three runs, 17.3 to 20.9 s, with `farm-bench`). The spec checks took 2,169 s and the faults 442
-s, no bench reached its time-out, and the run ended SIGNOFF OPEN, with every failed row on the
-pending list. The table is `python3 tools/benchtime.py build/signoff/ocafracmult --reference
-19.7` on that run's folder.
+three runs, 17.3 to 20.9 s, with `farm-bench`). The spec checks took 2,169 s and the faults
+442 s, no bench reached its time-out, and the run ended SIGNOFF OPEN, with every failed row on
+the pending list. The table is
+`python3 tools/benchtime.py build/signoff/ocafracmult --reference 19.7` on that run's folder.
 
 | Part | Bench | Minutes | Slowest run, minutes | Slowest run, reference runs |
 |---|---|---|---|---|
